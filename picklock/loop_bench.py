@@ -24,7 +24,7 @@ TARGET_MHZ = 1000.0
 TARGET_BANDWIDTH = 1.6e6
 UNIT_CURRENT_TIMES_RP = 0.16  # V at 1.8 V, scales with VDD
 WINDOW = (0.5, 1.3)
-LOOP_CYCLES = 120
+LOOP_CYCLES = 80
 SETTLED_CYCLES = 10
 INITIAL_LAG = 1.5e-9
 STEP = 20e-12
@@ -110,7 +110,7 @@ def vco_deck(header, band, vint, vprop, vdd):
     return f"""vco preset point
 .include {header}
 .include blocks.spice
-.options method=trap
+.options method=trap xmu=0.4
 vdd vdd 0 {vdd}
 ven en_s 0 pwl(0 0 1n 0 1.1n {vdd})
 ren en_s en 1k
@@ -128,11 +128,12 @@ xwires 0 ph1 ph2 ph3 vco vint vprop vco_wires
 xdiv2 vdd 0 vco half div2_tspc
 xout vdd 0 vco clk outbuf
 cload clk 0 200f
-.tran 5p 70n 0 5p
+.nodeset v(ph1)=0 v(ph2)={vdd} v(ph3)={vdd}
+.tran {STEP} 80n 0 {STEP}
 .control
 run
-meas tran t1 when v(vco)={vdd / 2} rise=12
-meas tran t2 when v(vco)={vdd / 2} rise=32
+meas tran t1 when v(vco)={vdd / 2} rise=10
+meas tran t2 when v(vco)={vdd / 2} rise=30
 if t2 > t1
   let f_mhz = 20e-6/(t2 - t1)
   echo "f_mhz = $&f_mhz"
@@ -194,7 +195,7 @@ def loop_deck(header, vdd, band, vint, trim, reference_delay, pump_on, stop, rec
     return f"""picklock closed loop
 .include {header}
 .include blocks.spice
-.options method=trap
+.options method=trap xmu=0.4
 vsupply supply 0 {vdd}
 rsupply supply supply_r 1
 lsupply supply_r supply_l 0.5n
@@ -222,6 +223,7 @@ cclk clk_out 0 200f
 xlogic fdiv 0 0 vbench vbench fdiv_load sky130_fd_sc_hd__inv_1
 
 .ic v(xpll.vint)={vint}
+.nodeset v(xpll.ph1)=0 v(xpll.ph2)={vdd} v(xpll.ph3)={vdd}
 .tran {STEP} {stop} 0 {STEP}
 .control
 run
@@ -256,7 +258,7 @@ def main():
     print(f"iptrim_code = {trim}")
 
     # Open-loop pass: where the divider's edges fall once the ring has started.
-    run_ngspice(loop_deck(header, vdd, band, vint, trim, 1.0, 1.0, 100e-9, "open.txt"), "open")
+    run_ngspice(loop_deck(header, vdd, band, vint, trim, 1.0, 1.0, 70e-9, "open.txt"), "open")
     time_axis, waves = edges("open.txt", vdd)
     divider = measure.rising_edges(time_axis, waves["v(fdiv)"], vdd / 2)
     divider = divider[divider > 40e-9]

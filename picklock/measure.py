@@ -87,3 +87,29 @@ def window_power(time, volts, amps, start, stop):
     grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
     power = np.interp(grid, time, np.asarray(volts) * np.asarray(amps))
     return float(np.trapezoid(power, grid) / (stop - start))
+
+
+def cycle_frequency(edges, cycles):
+    """Mean frequency over each run of `cycles` periods, at the time of its last edge."""
+    edges = np.asarray(edges, dtype=float)
+    if cycles < 1 or edges.size < cycles + 1:
+        raise MeasureError(f"{edges.size} edges, {cycles + 1} needed")
+    spans = edges[cycles:] - edges[:-cycles]
+    if np.any(spans <= 0):
+        raise MeasureError("edges are not in order")
+    return edges[cycles:], cycles / spans
+
+
+def settling_time(times, values, start, tolerance):
+    """Time after start at which values last left tolerance (a fraction) of their final value."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.size < 2 or times[-1] <= start:
+        raise MeasureError("no values after the start")
+    final = values[-1]
+    if final <= 0:
+        raise MeasureError(f"final value {final:g} is not positive")
+    outside = np.nonzero(np.abs(values / final - 1) > tolerance)[0]
+    if outside.size == 0:
+        return max(times[0] - start, 0.0)
+    return max(times[outside[-1] + 1] - start, 0.0)

@@ -101,3 +101,28 @@ def test_read_wrdata_fails_on_bad_input(case):
 def test_read_wrdata_fails_on_a_missing_column():
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata("tests/cases/wrdata_good.txt", ["v(ref)", "v(fdiv)"])
+
+
+def test_cycle_frequency_of_a_known_chirp():
+    periods = np.array([1.0, 1.0, 2.0, 2.0, 2.0]) * 1e-9
+    edges = np.concatenate(([0.0], np.cumsum(periods)))
+    times, frequency = measure.cycle_frequency(edges, 2)
+    assert times == pytest.approx(edges[2:])
+    assert frequency == pytest.approx([1e9, 2 / 3e-9, 0.5e9, 0.5e9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_frequency(edges[:2], 2)
+
+
+def test_settling_time_is_the_last_exit_from_the_band():
+    times = np.arange(10.0)
+    values = np.array([0.5, 0.9, 1.02, 0.995, 1.011, 1.004, 1.0, 1.0, 1.0, 1.0])
+    assert measure.settling_time(times, values, 0.0, 0.01) == pytest.approx(5.0)
+    assert measure.settling_time(times, values, 2.0, 0.05) == pytest.approx(0.0)
+    assert measure.settling_time(times, np.ones(10), 0.0, 0.01) == pytest.approx(0.0)
+
+
+def test_settling_time_refuses_a_start_after_the_run_or_a_dead_output():
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(np.arange(3.0), [1.0, 1.0, 1.0], 5.0, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(np.arange(3.0), [1.0, 1.0, 0.0], 0.0, 0.01)

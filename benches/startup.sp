@@ -1,0 +1,39 @@
+picklock start-up from a cold supply
+.include ../spice/vco_core.spice
+.include ../spice/vco_wires.spice
+.include ../spice/picklock.spice
+.options method=trap
+
+* SUPPLY
+* The supply ramps in 200 ns, en_bias follows at 300 ns and en_vco 1 us later, as the sequencer does.
+vsupply supply 0 pwl(0 0 200n {vdd})
+rsupply supply supply_r 1
+lsupply supply_r vdd 0.5n
+vbench vbench 0 {vdd}
+
+* INPUTS
+vref ref_s 0 pulse(0 {vdd} 5n 60p 60p 9.94n 20n)
+xref ref_s 0 0 vbench vbench ref_in sky130_fd_sc_hd__buf_2
+ven_bias en_bias_s 0 pwl(0 0 300n 0 300.1n {vdd})
+xen_bias en_bias_s 0 0 vbench vbench en_bias sky130_fd_sc_hd__buf_2
+ven_vco en_vco_s 0 pwl(0 0 1.3u 0 1.3001u {vdd})
+xen_vco en_vco_s 0 0 vbench vbench en_vco sky130_fd_sc_hd__buf_2
+vlow low 0 0
+rlow low quiet 1k
+rhigh vbench busy 1k
+
+* Band 32 with vint held at the middle tap, as at the first step of the band search.
+xpll vdd 0 ref_in clk_out fdiv en_bias en_vco quiet
++ quiet quiet quiet quiet quiet busy quiet busy
++ quiet quiet quiet busy quiet busy busy quiet picklock
+cclk clk_out 0 200f
+xlogic fdiv 0 0 vbench vbench fdiv_load sky130_fd_sc_hd__inv_1
+
+.tran 20p 1.7u 0 50p
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(xpll.vco) v(xpll.vint) v(xpll.vcm) v(en_vco)
+.endc
+.end

@@ -1,0 +1,170 @@
+picklock vco bench: band sweep, tuning gains and power of the loaded ring
+
+* Newton can overshoot on the kit varactor's internal well node until its cosh
+* overflows. Damping the trapezoidal rule a little (xmu below 0.5) makes that rarer.
+.options method=trap xmu=0.4
+.csparam vsup={vdd}
+.include ../spice/vco_core.spice
+.include ../spice/vco_wires.spice
+
+* SUPPLIES
+* vcore feeds vco_core alone, so its current gives the block's power.
+vsup vdd 0 {vdd}
+vcore vddc 0 {vdd}
+rh1 vdd half 100k
+rh2 half 0 100k
+
+* ENABLE KICK
+* The ring rests with the NAND output high. The node set starts Newton there,
+* because a cold start can overshoot the varactors into a cosh overflow.
+ven enin 0 pulse(0 {vdd} 0.2n 50p 50p 1 2)
+xen enin 0 0 vdd vdd en_vco sky130_fd_sc_hd__buf_2
+.nodeset v(ph1)=0 v(ph2)={vdd} v(ph3)={vdd}
+
+* BAND CODE
+vb0 b0in 0 0
+vb1 b1in 0 0
+vb2 b2in 0 0
+vb3 b3in 0 0
+vb4 b4in 0 0
+vb5 b5in 0 0
+rbb0 b0in band0 1k
+rbb1 b1in band1 1k
+rbb2 b2in band2 1k
+rbb3 b3in band3 1k
+rbb4 b4in band4 1k
+rbb5 b5in band5 1k
+
+* CONTROL VOLTAGES
+vvint vintin 0 0.9
+rint vintin vint 200
+cint vint 0 1p
+vvcm vcmin 0 0.9
+rprop vcmin vprop 200
+cprop vprop 0 1p
+
+* BIAS
+* The real bias block sources iai. Its icp output sinks into a diode as the pump's would.
+ren_bias vdd en_bias 1k
+xbias vdd 0 en_bias iai_out icp vcm_bias vtap_lo vtap_mid vtap_hi bias
+viai iai_out iai 0
+xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* DEVICE UNDER TEST
+xdut vddc 0 en_vco band0 band1 band2 band3 band4 band5 vint vprop iai ph1 ph2 ph3 vco vco_core
+xwires 0 ph1 ph2 ph3 vco vint vprop vco_wires
+
+* LOAD
+* The divider's own output sees the prescaler's three clock pins.
+xdiv2 vdd 0 vco half_rate div2_tspc
+cpre half_rate 0 10f
+xout vdd 0 vco clk_out outbuf
+cload clk_out 0 200f
+
+.control
+set nset = 3
+set ncount = 6
+set period = 1e-9
+set outfile = vco_freq.txt
+op
+let iai_ua = 1e6 * i(viai)
+echo iai_ua = $&iai_ua
+destroy all
+echo "* band vint_v vprop_v f_mhz p_mw" > $outfile
+let last = $nset + $ncount
+set last = "$&last"
+
+* JOBS
+* The bands are swept from 0 to 63 at vint 0.5 V and back from 63 to 0 at 1.3 V, so
+* each run starts near the period of the one before. Bands 0, 32 and 63 then run at
+* vint 0.9 V with vprop at 0.9, 0.8 and 1.0 V, and the fastest setting follows band 0.
+set job = 0
+while $job < 138
+  let j = $job
+  let vp = 0.9
+  if j < 64
+    let band = j
+    let vi = 0.5
+  else
+    let band = 127 - j
+    let vi = 1.3
+  end
+  if j > 127
+    let m = j - 128 - (j gt 131)
+    let i = floor(m / 3)
+    let g = m - 3 * i
+    let band = 32 * i - floor(i / 2)
+    let vi = 0.9
+    let vp = 0.9 + 0.1 * (3 * g * g - 5 * g) / 2
+  end
+  if j = 131
+    let band = 0
+    let vi = 1.3
+    let vp = 1.3
+  end
+  set band = "$&band"
+  set vi = "$&vi"
+  set vp = "$&vp"
+  alter vvint dc = $vi
+  alter vvcm dc = $vp
+
+  let vb = vsup * (band - 2 * floor(band / 2))
+  alter vb0 dc = $&vb
+  let vb = vsup * (floor(band / 2) - 2 * floor(band / 4))
+  alter vb1 dc = $&vb
+  let vb = vsup * (floor(band / 4) - 2 * floor(band / 8))
+  alter vb2 dc = $&vb
+  let vb = vsup * (floor(band / 8) - 2 * floor(band / 16))
+  alter vb3 dc = $&vb
+  let vb = vsup * (floor(band / 16) - 2 * floor(band / 32))
+  alter vb4 dc = $&vb
+  let vb = vsup * floor(band / 32)
+  alter vb5 dc = $&vb
+
+* A run too short for the last edge is repeated with twice the time, and a run
+* that finds the ring much faster than guessed is repeated at the finer step, so
+* every figure comes from 45 steps a period or more. Edges are counted before any
+* measure, so no measure can fail.
+  set try = 0
+  set ok = 0
+  while $try < 5
+    let tstop = 0.5e-9 + ($nset + $ncount + 1) * $period * 1.08
+    let tstep = $period / 50
+    tran $&tstep $&tstop 0 $&tstep
+    let above = v(vco) gt v(half)
+    let points = length(above)
+    let rises = above[1,points-1] gt above[0,points-2]
+    let edges = mean(rises) * (points - 1)
+    if edges > $last - 0.5
+      meas tran ta when v(vco)=v(half) rise=$nset
+      meas tran tb when v(vco)=v(half) rise=$last
+      let pm = (tb - ta) / $ncount
+      if pm > 0.9 * $period
+        meas tran iavg avg i(vcore) from=$&ta to=$&tb
+        set ok = 1
+        let pw = -1e3 * vsup * iavg
+        let fm = 1e-6 / pm
+        echo $band $vi $vp $&fm $&pw >> $outfile
+      end
+      set period = "$&pm"
+    else
+      let p2 = 2 * $period
+      set period = "$&p2"
+    end
+    destroy all
+    if $ok = 1
+      break
+    end
+    let t2 = $try + 1
+    set try = "$&t2"
+  end
+  if $ok = 0
+    echo "error: no oscillation at band $band vint $vi vprop $vp"
+    echo "error" >> $outfile
+    quit 1
+  end
+  let j2 = $job + 1
+  set job = "$&j2"
+end
+.endc
+.end

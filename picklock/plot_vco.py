@@ -1,0 +1,46 @@
+"""Generates doc/plots/vco_tuning_tt.png from the band table of a vco bench run.
+
+Usage: python3 -m picklock.plot_vco RUN_FOLDER [OUTPUT]
+"""
+
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+from picklock.vco_post import TABLE_FILE, read_table
+
+OUTPUT = os.path.join("doc", "plots", "vco_tuning_tt.png")
+
+
+def plot(table, output):
+    bands = [row[0] for row in table]
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    ax.plot(bands, [row[2] for row in table], ".-", ms=3, lw=0.8, label="vint = 1.3 V")
+    ax.plot(bands, [row[1] for row in table], ".-", ms=3, lw=0.8, label="vint = 0.5 V")
+    ax.axhspan(800, 1000, color="0.9", zorder=0, label="800 to 1000 MHz")
+    ax.set_xlabel("band code")
+    ax.set_ylabel("frequency (MHz)")
+    ax.set_xlim(0, 63)
+    ax.grid(True, lw=0.3)
+    ax.legend(fontsize=8)
+    ax.set_title("VCO tuning, loaded schematic, tt", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(output)
+    plt.close(fig)
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(__doc__, file=sys.stderr)
+        return 2
+    output = argv[2] if len(argv) == 3 else OUTPUT
+    plot(read_table(os.path.join(argv[1], TABLE_FILE)), output)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
