@@ -29,7 +29,8 @@ xpll vdd 0 ref_in clk_out fdiv en_bias en_vco quiet
 cclk clk_out 0 200f
 xlogic fdiv 0 0 vbench vbench fdiv_load sky130_fd_sc_hd__inv_1
 
-.tran 20p 1.7u 0 50p
+* Every node starts at 0 V with the supply, so the operating point is skipped.
+.tran 20p 1.7u 0 50p uic
 .control
 run
 set wr_singlescale

@@ -1,0 +1,46 @@
+.subckt pfd vdd vss ref div up upb dn dnb
+
+* INPUT BUFFERS
+* Both inputs see the same two inverters and the same flip-flop clock load.
+xiref1 ref vss vss vdd vdd refb sky130_fd_sc_hd__inv_1
+xiref2 refb vss vss vdd vdd refclk sky130_fd_sc_hd__inv_1
+xidiv1 div vss vss vdd vdd divb sky130_fd_sc_hd__inv_1
+xidiv2 divb vss vss vdd vdd divclk sky130_fd_sc_hd__inv_1
+
+* PHASE DETECTOR
+xffup refclk vdd rstb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
+xffdn divclk vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
+
+* RESET DELAY
+* A nand and four inverters hold the reset back, so that up and dn last about 400 ps and both pumps
+* reach full current on every cycle.
+xrnand qup qdn vss vss vdd vdd rst0 sky130_fd_sc_hd__nand2_1
+xrd1 rst0 vss vss vdd vdd rst1 sky130_fd_sc_hd__inv_1
+xrd2 rst1 vss vss vdd vdd rst2 sky130_fd_sc_hd__inv_1
+xrd3 rst2 vss vss vdd vdd rst3 sky130_fd_sc_hd__inv_1
+xrd4 rst3 vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
+xcd2 vss rst2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate load, sets the delay
+
+* UP DRIVERS
+* The complement goes through an always-on transmission gate in place of an inverter, so up and upb
+* switch together.
+xupi1n qupb qup vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; first stage
+xupi1p qupb qup vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; 2:1 for equal edges
+xupo1n up qupb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; drives both pumps' switches
+xupo1p up qupb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 ; 2:1 for equal edges
+xuptgn qup vdd qupd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum size evens the two paths' delays
+xuptgp qup vss qupd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum size evens the two paths' delays
+xupo2n upb qupd vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; drives both pumps' switches
+xupo2p upb qupd vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 ; 2:1 for equal edges
+
+* DOWN DRIVERS
+xdni1n qdnb qdn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; first stage
+xdni1p qdnb qdn vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; 2:1 for equal edges
+xdno1n dn qdnb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; drives both pumps' switches
+xdno1p dn qdnb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 ; 2:1 for equal edges
+xdntgn qdn vdd qdnd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum size evens the two paths' delays
+xdntgp qdn vss qdnd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum size evens the two paths' delays
+xdno2n dnb qdnd vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; drives both pumps' switches
+xdno2p dnb qdnd vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 ; 2:1 for equal edges
+
+.ends pfd
