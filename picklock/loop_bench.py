@@ -1,11 +1,3 @@
-"""Closed-loop bench: presets the VCO near 1000 MHz at N = 20 and runs the whole loop on transistors.
-
-Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
-SIGNOFF_VDD set. PICKLOCK_STANDINS, a comma-separated list of block names, swaps those blocks
-for their behavioural stand-ins in benches/standin/; it exists for bringing the loop up in
-steps and is never set by the sign-off configuration.
-"""
-
 import math
 import os
 import re
@@ -246,6 +238,8 @@ def main():
     header = environment("SIGNOFF_HEADER")
     vdd = float(environment("SIGNOFF_VDD"))
     os.chdir(environment("SIGNOFF_DIR"))
+    # Blocks swapped for their behavioural stand-ins while the loop is brought up in steps.
+    # The sign-off configuration never sets this.
     standins = [name for name in os.environ.get("PICKLOCK_STANDINS", "").split(",") if name]
     Path("blocks.spice").write_text(block_netlist(standins))
 

@@ -1,5 +1,3 @@
-"""Edge, phase-error and power measurements on ngspice waveforms."""
-
 import numpy as np
 
 

@@ -1,5 +1,3 @@
-"""Start-up figures from the startup bench's record: when the ring starts and when its frequency settles."""
-
 import os
 import sys
 
