@@ -101,7 +101,8 @@ Dummy buffer out of range at the top of the window
    With only a PMOS input pair, the dummy branch could not follow vint at 1.3 V, which cost 63 ps. An NMOS LVT pair in parallel brought it to 30 ps.
 
 Static phase error at ff, three attempts
-   The pfdcp bench reads 115.4 ps at ff against the specification's 100 ps, at code 0 with vint at 0.5 V, and one of the first seven mismatch samples at tt reads 107.3 ps.
+   The pfdcp bench reads 115.4 ps at ff against the specification's 100 ps, at code 0 with vint at 0.5 V.
+   In the 16-sample mismatch run at tt the worst sample reads 157.5 ps, and five samples stop on cosh overflows of the varactor model at the operating point.
    The integral pump leaves a fixed 0.43 fC a cycle (the up side wins), the same at codes 0 and 31, so the error is largest where Ii is smallest.
 
    1. Half-size dummy switches beside the steering switches, to cancel their channel charge, gave 103 ps at ff (a scratch run).

@@ -16,7 +16,7 @@ picklock is an integer-N clock generator for a system on chip on SKY130. It mult
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), from the named bench run by `signoff sim signoff/picklock.toml BENCH --corner CORNER` at each corner. None comes from the model or an extracted layout yet. Limits are the specification's, and the rows under Project are the project's own.
+Every figure below comes from the schematic (transistors with junction areas and estimated wire loads), from the named bench run by `signoff sim signoff/picklock.toml BENCH --corner CORNER` at each corner. None comes from the model or an extracted layout yet. Limits are the specification's unless marked project, which are the project's own rows.
 
 | Figure | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -38,17 +38,18 @@ Every figure below comes from the schematic (transistors with junction areas and
 | Power locked at 1000 MHz (mW) | at most 14 at tt | 5.59 | 4.66 | 7.06 | loop |
 | Preset band / trim code chosen for 1000 MHz | | 13 / 0 | 8 / 0 | 28 / 0 | loop |
 | Divider miscounts at 0.35 and 2.9 GHz, N = 16, 18, 20 | | 0 | 0 | 0 | divshort |
-| fdiv duty cycle, least / greatest (%) | 40 to 60 (the plan's) | 44.6 / 51.8 | 44.6 / 51.7 | 44.6 / 52.0 | divshort |
+| fdiv duty cycle, least / greatest (%) | 40 to 60, a design target | 44.6 / 51.8 | 44.6 / 51.7 | 44.6 / 52.0 | divshort |
 | outbuf power at 1000 MHz into 200 fF (mW) | | 1.10 | 1.01 | 1.20 | divshort |
 | iai / icp (uA) | | 20.0 / 15.9 | 22.1 / 12.7 | 19.0 / 20.0 | biascheck |
 | Iu*Rp (V) | | 0.159 | 0.151 | 0.167 | biascheck |
-| Ring start after en_vco, from a cold supply (ns) | at most 20 (Project) | 0.81 | 1.02 | 0.59 | startup |
-| Ring settled within 0.5% after en_vco (ns) | at most 320 (Project) | 180.2 | 196.8 | 169.4 | startup |
+| Ring start after en_vco, from a cold supply (ns) | at most 20 (project) | 0.81 | 1.02 | 0.59 | startup |
+| Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 180.2 | 196.8 | 169.4 | startup |
 
-The 16-sample mismatch run of the static phase error (row static_phase_error_mismatch) is not met either: one of its first seven samples, run by hand, read 107.3 ps. Three attempts at both are recorded in doc/failures.rst.
+The 16-sample mismatch run of the static phase error (row static_phase_error_mismatch, pfdcp at tt in the CI run) is not met either. Its worst sample reads 157.5 ps, three of the sixteen exceed 100 ps, and five give no figure because the varactor model overflows at the bench's operating point. Three attempts are recorded in doc/failures.rst.
+The divshort and biascheck benches carry no row, so `signoff run` leaves them out. Their figures above come from `make divshort` and `make biascheck`, which run them at every corner.
 Outside CI, the startup bench also ran at ss with the temperature at -40 C (slow and cold): the ring started after 1.13 ns and settled in 137.1 ns.
 
-The transistor loop runs 80 reference cycles (1.6 us) at N = 20 with a 20 ps maximum step. At tt it took 89,130 time points and 1,679 s of CPU on one core; at ss 84,515 points and 1,557 s; at ff 92,006 points and 1,800 s. A whole CI run (`.ci/run` on a clean clone, 8 cores) took CI_WALL minutes of wall time.
+The transistor loop runs 80 reference cycles (1.6 us) at N = 20 with a 20 ps maximum step. At tt it took 89,130 time points and 1,679 s of CPU on one core; at ss 84,515 points and 1,557 s; at ff 92,006 points and 1,800 s. A whole CI run (`.ci/run` on a clean clone, 8 cores) took 44 minutes of wall time (2,644 s), against the 30 minutes aimed at, most of it in the three closed-loop runs.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -62,7 +63,7 @@ signoff/pending lists every row and part that is not met or not built, with its 
 
 - The phase-domain model, the spur and jitter bench, the logic with its flow, the C bring-up code and the drawn VCO core are not built yet, so their rows (bandwidth, margin, random jitter, cold start, spur, deterministic jitter, bring-up, logic, reset, flow, model agreement) stand open.
 - The specification's divider bench, which drives the dividers from the VCO at its fastest and slowest settings, is not built yet. The divshort bench checks the chain from a driven clock at 0.35 and 2.9 GHz meanwhile.
-- The static phase error misses the specification's 100 ps at ff (115.4 ps) and in the mismatch run, after three recorded attempts.
+- The static phase error misses the specification's 100 ps at ff (115.4 ps) and in the mismatch run (157.5 ps at worst), after three recorded attempts.
 - The four planted faults are not built yet.
 
 ## Loop bring-up
