@@ -123,3 +123,7 @@ Loop bring-up
 Behavioural oscillator that did not run
    The first stand-in for the oscillator integrated its frequency into a 1 nF node through 1 nS, so its phase moved a billionth of a cycle per cycle.
    The integrator is now 1 mS into 1 pF, which counts cycles directly.
+
+Varactor overflow left in the loop bench's operating point
+   Each closed-loop run logs one "out of range for cosh" from the varactor model while ngspice searches the operating point, then recovers and runs.
+   The line goes to ngspice's error stream, which the loop bench does not read, so the bench does not refuse it. This is still open.

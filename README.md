@@ -65,6 +65,7 @@ signoff/pending lists every row and part that is not met or not built, with its 
 - The specification's divider bench, which drives the dividers from the VCO at its fastest and slowest settings, is not built yet. The divshort bench checks the chain from a driven clock at 0.35 and 2.9 GHz meanwhile.
 - The static phase error misses the specification's 100 ps at ff (115.4 ps) and in the mismatch run (157.5 ps at worst), after three recorded attempts.
 - The four planted faults are not built yet.
+- The loop bench's operating point prints one recovered `Error: ... out of range for cosh` from the varactor model on ngspice's error stream at every corner (the loop.log of each run). The bench checks only ngspice's exit code and its standard output, so it passes over that line, where a signoff deck would void the run. The operating point must be made clean and the bench must then refuse any such line.
 
 ## Loop bring-up
 
