@@ -2,19 +2,29 @@ SHELL := /bin/bash
 .SHELLFLAGS := -eo pipefail -c
 
 CONFIG := signoff/picklock.toml
-PYTHON := python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORES := $(shell nproc)
 SIM := signoff sim $(CONFIG)
 
+# signoff's command benches call python3, which must be the environment's.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: test unit signoff pending lock vco divshort biascheck pfdcp bringup
+
+# PYTHON ENVIRONMENT
+$(VENV)/ready: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
 
 # CI
 test: unit signoff pending
 
-unit:
+unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
-signoff:
+signoff: $(VENV)/ready
 	signoff run $(CONFIG) -j $(CORES)
 
 pending:
@@ -22,15 +32,15 @@ pending:
 	@cat signoff/pending
 
 # DESIGN RUNS
-lock:
+lock: $(VENV)/ready
 	$(SIM) loop --corner tt --out build/lock
 	$(PYTHON) -m picklock.plot_lock build/lock/spec/loop/tt doc/plots/lock_tt.png
 
-vco:
+vco: $(VENV)/ready
 	$(SIM) vco --corner tt --out build/vco
 	$(PYTHON) -m picklock.plot_vco build/vco/spec/vco/tt doc/plots/vco_tuning_tt.png
 
-pfdcp divshort biascheck:
+pfdcp divshort biascheck: $(VENV)/ready
 	for corner in tt ss ff; do $(SIM) $@ --corner $$corner --out build/$@_$$corner || exit 1; done
 
 # LOOP BRING-UP
@@ -45,7 +55,7 @@ BRINGUP_STEPS := \
 	vco_core,vco_wires,div2_tspc \
 	vco_core,vco_wires
 
-bringup:
+bringup: $(VENV)/ready
 	step=0; for standins in $(BRINGUP_STEPS); do \
 	  step=$$((step + 1)); \
 	  PICKLOCK_STANDINS=$$standins $(SIM) loop --corner tt --out build/bringup_$$step \
