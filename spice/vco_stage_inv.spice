@@ -79,7 +79,7 @@ xc5_31 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * VARACTORS
 xvi out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=15 ; 15 short fingers in parallel: 10% tuning at band 0, 3% at band 63, low well resistance
-xvp out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=15 ; equal to the integral varactor, so Kp = Ki
+xvp out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=5 ; a third of the integral varactor, so the pump trim lands mid-range
 
 * ACTIVE INDUCTOR
 xmg1 gy out vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; gm1, sinks i1 once the node is past mid-rail
