@@ -1,0 +1,329 @@
+import math
+
+import numpy as np
+
+from picklock.model import params as parameters
+
+DIVIDE_RATIOS = (16, 18, 20)
+SETTLED = 1e-12  # start transient left, below which the ring counts as settled
+
+
+# TIME FUNCTIONS
+# Between two events every node is a constant, a ramp or an exponential, so the VCO frequency is a short
+# sum of terms c * s**k * exp(-lam * s) in the time s since the segment began, and its phase integrates
+# in closed form.
+class Terms:
+    def __init__(self, coefficients=(), powers=(), rates=()):
+        self.c = np.asarray(coefficients, dtype=float)
+        self.k = np.asarray(powers, dtype=int)
+        self.lam = np.asarray(rates, dtype=float)
+
+    @classmethod
+    def constant(cls, value):
+        return cls([value], [0], [0.0])
+
+    @classmethod
+    def relaxing(cls, start, final, tau):
+        if math.isinf(tau):
+            return cls.constant(start)
+        return cls([final, start - final], [0, 0], [0.0, 1.0 / tau])
+
+    @classmethod
+    def ramp(cls, start, slope):
+        return cls([start, slope], [0, 1], [0.0, 0.0])
+
+    def __add__(self, other):
+        return Terms(np.concatenate([self.c, other.c]), np.concatenate([self.k, other.k]),
+                     np.concatenate([self.lam, other.lam]))
+
+    def scaled(self, factor):
+        return Terms(self.c * factor, self.k, self.lam)
+
+    def __mul__(self, other):
+        return Terms(np.outer(self.c, other.c).ravel(), np.add.outer(self.k, other.k).ravel(),
+                     np.add.outer(self.lam, other.lam).ravel())
+
+    def value(self, s):
+        return float(np.sum(self.c * s ** self.k * np.exp(-self.lam * s)))
+
+    def integral(self, s):
+        return float(np.sum(self.c * _moment(self.k, self.lam, s)))
+
+
+def _moment(k, lam, s):
+    # Integral of s**k * exp(-lam * s) from 0 to s for k = 0, 1, 2. A short series replaces the closed
+    # form where lam * s is small, because the closed form cancels to nothing there.
+    x = lam * s
+    out = np.empty(len(k))
+    for i, (power, rate, product) in enumerate(zip(k, lam, x)):
+        if product < 1e-3:
+            series = sum((-product) ** n / math.factorial(n) / (power + n + 1) for n in range(6))
+            out[i] = s ** (power + 1) * series
+        elif power == 0:
+            out[i] = -math.expm1(-product) / rate
+        elif power == 1:
+            out[i] = (1 - math.exp(-product) * (1 + product)) / rate ** 2
+        else:
+            out[i] = (2 - math.exp(-product) * (product * product + 2 * product + 2)) / rate ** 3
+    return out
+
+
+# EVENT MODEL
+class EventModel:
+    def __init__(self, params, nsel):
+        self.params = parameters.validate(params)
+        pump = params["pump"]
+        self.vdd = params["vdd_v"]
+        self.vcm = params["vcm_v"]
+        self.taps = list(params["taps_v"])
+        self.quadratic = np.array([np.polyfit(self.taps, row, 2) for row in params["vco"]["f_tap_hz"]])
+        self.kp = np.array(params["vco"]["kp_hz_per_v"])
+        self.ring_tau = params["vco"]["settle_s"] / math.log(200.0)
+        self.ip = np.array(pump["ip_a"])
+        self.ii = np.array(pump["ii_a"])
+        self.ci = pump["ci_f"]
+        self.cprop = pump["cp_f"] + pump["cprop_f"]
+        self.filter_tau = pump["rp_ohm"] * self.cprop
+        self.tap_tau = params["taps"]["settle_tau_s"]
+        # The vprop switch is taken to have the same resistance as the vint path, so it settles faster
+        # in the ratio of the two capacitances.
+        self.prop_force_tau = self.tap_tau * self.cprop / self.ci
+        self.offset = pump["offset_s"]
+        self.reset_pulse = pump["reset_pulse_s"]
+        self.pfd_delay = params["pfd"]["delay_s"]
+
+        self.now = 0.0
+        self.vint = self.vcm
+        self.vprop = self.vcm
+        self.phase_error_s = None
+        self.phase_errors = []  # (reference edge time, divider less reference) for every PFD pair
+
+        self.en_bias = self.en_vco = self.en_pump = 0
+        self.band = 32
+        self.iptrim = 0
+        self.cal_force = 0
+        self.cal_tap = 1
+        self.nsel = nsel
+        self.ring_on_time = None
+
+        # divider, counted in VCO cycles
+        self.vco_cycles = 0.0
+        self.fdiv = 0
+        self.next_rise = self.divide_ratio * (1 - self.duty)
+        self.next_fall = math.inf
+
+        # PFD
+        self.pending_ref = []
+        self.pending_div = []
+        self.up = self.dn = False
+        self.up_time = self.dn_time = None
+        self.reset_end = None
+
+    @property
+    def divide_ratio(self):
+        if self.nsel not in (0, 1, 2):
+            raise ValueError(f"nsel {self.nsel} selects no divide ratio")
+        return DIVIDE_RATIOS[self.nsel]
+
+    @property
+    def duty(self):
+        return self.params["divider"]["duty"][self.nsel]
+
+    # CONTROLS
+    def set_controls(self, en_bias, en_vco, en_pump, band, nsel, iptrim, cal_force, cal_tap):
+        values = [int(v) for v in (en_bias, en_vco, en_pump, band, nsel, iptrim, cal_force, cal_tap)]
+        en_bias, en_vco, en_pump, band, nsel, iptrim, cal_force, cal_tap = values
+        if not 0 <= band < 64 or not 0 <= iptrim < 32 or not 0 <= cal_tap < 3 or nsel not in (0, 1, 2):
+            raise ValueError(f"control out of range: band {band}, iptrim {iptrim}, cal_tap {cal_tap}, nsel {nsel}")
+        ring_was_on = self.ring_running
+        self.en_bias, self.en_vco, self.en_pump = en_bias, en_vco, en_pump
+        self.band, self.nsel, self.iptrim = band, nsel, iptrim
+        self.cal_force, self.cal_tap = cal_force, cal_tap
+        if self.ring_running and not ring_was_on:
+            self.ring_on_time = self.now
+        elif not self.ring_running:
+            self.ring_on_time = None
+
+    @property
+    def ring_running(self):
+        return bool(self.en_bias and self.en_vco)
+
+    @property
+    def pumps_running(self):
+        return bool(self.en_bias and self.en_pump)
+
+    # SEGMENT BETWEEN EVENTS
+    def _pump_currents(self):
+        if not self.pumps_running:
+            return 0.0, 0.0
+        direction = int(self.up) - int(self.dn)
+        return direction * self.ii[self.iptrim], direction * self.ip[self.iptrim]
+
+    def _node_functions(self):
+        integral_current, proportional_current = self._pump_currents()
+        forced = self.cal_force and self.en_bias
+        if forced:
+            tau = self.tap_tau
+            vint = Terms.relaxing(self.vint, self.taps[self.cal_tap] + integral_current * tau / self.ci, tau)
+        else:
+            vint = Terms.ramp(self.vint, integral_current / self.ci)
+        rate = 1 / self.filter_tau + (1 / self.prop_force_tau if forced else 0.0)
+        tau = 1 / rate
+        vprop = Terms.relaxing(self.vprop - self.vcm, proportional_current * tau / self.cprop, tau)
+        return vint, vprop
+
+    def _frequency_function(self, vint, vprop):
+        if not self.ring_running:
+            return None
+        c2, c1, c0 = self.quadratic[self.band]
+        frequency = Terms.constant(c0) + vint.scaled(c1) + (vint * vint).scaled(c2) + vprop.scaled(self.kp[self.band])
+        left = math.exp(-(self.now - self.ring_on_time) / self.ring_tau)
+        if left > SETTLED:
+            frequency = frequency * Terms([1.0, -left], [0, 0], [0.0, 1 / self.ring_tau])
+        return frequency
+
+    def _crossing(self, frequency, cycles, length):
+        # Time within the segment at which the VCO has run the given cycles, or None past its end.
+        if frequency is None:
+            return None
+        if cycles <= 0:
+            return 0.0
+        total = frequency.integral(length)
+        if total < cycles:
+            return None
+        low, high = 0.0, length
+        s = length * cycles / total if total > 0 else length / 2
+        for _ in range(60):
+            error = frequency.integral(s) - cycles
+            if error > 0:
+                high = s
+            else:
+                low = s
+            if high - low < 1e-16:
+                break
+            slope = frequency.value(s)
+            step = s - error / slope if slope > 0 else None
+            s = step if step is not None and low < step < high else 0.5 * (low + high)
+        return high
+
+    def _move_to(self, time, vint, vprop, frequency):
+        s = time - self.now
+        if frequency is not None:
+            self.vco_cycles += frequency.integral(s)
+        self.vint = min(max(vint.value(s), 0.0), self.vdd)
+        self.vprop = min(max(self.vcm + vprop.value(s), 0.0), self.vdd)
+        self.now = time
+
+    # PHASE DETECTOR
+    def _pfd_input(self, which, time):
+        if self.reset_end is not None:
+            return
+        if which == "ref" and not self.up:
+            self.up, self.up_time = True, time
+        elif which == "div" and not self.dn:
+            self.dn, self.dn_time = True, time
+        if self.up and self.dn:
+            self.reset_end = time + self.reset_pulse
+            self.phase_error_s = self.dn_time - self.up_time
+            self.phase_errors.append((self.up_time - self.pfd_delay, self.phase_error_s))
+
+    def _pfd_reset(self):
+        self.up = self.dn = False
+        self.reset_end = None
+        # The pumps' fixed charge is lumped into one kick on Ci a cycle, sized so that the locked loop
+        # settles exactly at the fitted static phase error at every trim code.
+        if self.pumps_running:
+            self.vint = max(self.vint - self.ii[self.iptrim] * self.offset / self.ci, 0.0)
+
+    # STEPPING
+    def advance(self, t_end, reference_edges):
+        if t_end < self.now:
+            raise ValueError(f"advance to {t_end} s is before the model time {self.now} s")
+        for edge in reference_edges:
+            if not self.now - 1e-15 < edge <= t_end + 1e-15:
+                raise ValueError(f"reference edge {edge} s is outside ({self.now}, {t_end}] s")
+            self.pending_ref.append(edge + self.pfd_delay)
+        self.pending_ref.sort()
+        transitions = []
+
+        while True:
+            fixed = [(t_end, "end")]
+            if self.pending_ref:
+                fixed.append((self.pending_ref[0], "ref"))
+            if self.pending_div:
+                fixed.append((self.pending_div[0], "div"))
+            if self.reset_end is not None:
+                fixed.append((self.reset_end, "reset"))
+            time, kind = min(fixed, key=lambda item: item[0])
+            if time > t_end:
+                time, kind = t_end, "end"
+
+            vint, vprop = self._node_functions()
+            frequency = self._frequency_function(vint, vprop)
+            target = min(self.next_rise, self.next_fall)
+            crossing = self._crossing(frequency, target - self.vco_cycles, time - self.now)
+            if crossing is not None and self.now + crossing <= time:
+                self._move_to(self.now + crossing, vint, vprop, frequency)
+                self.vco_cycles = target
+                if target == self.next_rise:
+                    self.fdiv = 1
+                    self.next_fall = target + self.divide_ratio * self.duty
+                    self.next_rise = target + self.divide_ratio
+                    self.pending_div.append(self.now + self.pfd_delay)
+                else:
+                    self.fdiv = 0
+                    self.next_fall = math.inf
+                transitions.append((self.now, self.fdiv))
+                continue
+
+            self._move_to(max(time, self.now), vint, vprop, frequency)
+            if kind == "end":
+                break
+            if kind == "ref":
+                self._pfd_input("ref", self.pending_ref.pop(0))
+            elif kind == "div":
+                self._pfd_input("div", self.pending_div.pop(0))
+            else:
+                self._pfd_reset()
+        return transitions
+
+    def frequency_hz(self):
+        if not self.ring_running:
+            return 0.0
+        c2, c1, c0 = self.quadratic[self.band]
+        static = c0 + c1 * self.vint + c2 * self.vint ** 2 + self.kp[self.band] * (self.vprop - self.vcm)
+        return static * (1 - math.exp(-(self.now - self.ring_on_time) / self.ring_tau))
+
+
+# LOCKED-LOOP PHASE STEP
+def on_frequency_vint(params, nsel, band):
+    c2, c1, c0 = np.polyfit(params["taps_v"], params["vco"]["f_tap_hz"][band], 2)
+    target = DIVIDE_RATIOS[nsel] / params["ref_period_s"]
+    roots = [r.real for r in np.roots([c2, c1, c0 - target]) if abs(r.imag) < 1e-9 and 0 <= r.real <= params["vdd_v"]]
+    if not roots:
+        raise ValueError(f"band {band} does not reach {target / 1e6:.1f} MHz between 0 V and VDD")
+    return min(roots, key=lambda root: abs(root - params["taps_v"][1]))
+
+
+def phase_step_response(params, nsel, band, iptrim, vint_v, initial_error_s, cycles):
+    """Per-cycle phase error (s) of the locked loop started on frequency with a phase error."""
+    if vint_v is None:
+        vint_v = on_frequency_vint(params, nsel, band)
+    model = EventModel(params, nsel)
+    model.set_controls(1, 1, 1, band, nsel, iptrim, 0, 1)
+    model.ring_on_time = -math.inf
+    model.vint = vint_v
+    period = params["ref_period_s"]
+
+    # Put the first divider edge at the wanted distance from the first reference edge.
+    first_reference = period / 2 + max(0.0, -initial_error_s)
+    frequency = model.frequency_hz()
+    model.next_rise = frequency * (first_reference + initial_error_s)
+    model.next_fall = math.inf
+
+    edges = [first_reference + k * period for k in range(cycles)]
+    model.advance(edges[-1] + period / 2, edges)
+    errors = np.array([error for _, error in model.phase_errors[:cycles]])
+    if len(errors) < cycles:
+        raise RuntimeError(f"the loop gave {len(errors)} phase comparisons in {cycles} reference cycles")
+    return errors

@@ -1,0 +1,94 @@
+import copy
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from picklock.model import events
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 20e-9
+
+
+@pytest.fixture
+def params():
+    return json.loads((CASES / "params_example.json").read_text())
+
+
+def run(model, cycles, start=0):
+    transitions = []
+    for step in range(start, start + cycles):
+        end = (step + 1) * PERIOD
+        transitions += model.advance(end, [end - PERIOD / 2])
+    return transitions
+
+
+def test_locked_error_settles_to_the_pump_offset(params):
+    for offset in (30e-12, -45e-12):
+        params["pump"]["offset_s"] = offset
+        errors = events.phase_step_response(params, 2, 15, 10, None, 1e-9, 200)
+        assert errors[0] == pytest.approx(1e-9, abs=5e-12)
+        assert np.all(np.abs(errors[-10:] - offset) < 0.5e-12)
+
+
+def test_divider_lagging_speeds_the_vco_up(params):
+    lagging = events.phase_step_response(params, 2, 15, 10, None, 1e-9, 3)
+    leading = events.phase_step_response(params, 2, 15, 10, None, -1e-9, 3)
+    assert lagging[1] < lagging[0]
+    assert leading[1] > leading[0]
+
+
+def test_free_running_divider_counts_at_f_over_n(params):
+    model = events.EventModel(params, 0)
+    model.set_controls(1, 1, 0, 9, 0, 0, 1, 2)
+    transitions = run(model, 400)
+    rises = [time for time, level in transitions if level == 1 and time > 4e-6]
+    frequency = params["vco"]["f_tap_hz"][9][2]
+    assert (len(rises) - 1) / (rises[-1] - rises[0]) == pytest.approx(frequency / 16, rel=1e-3)
+
+    falls = [time for time, level in transitions if level == 0 and time > rises[0]]
+    assert (falls[0] - rises[0]) * frequency / 16 == pytest.approx(params["divider"]["duty"][0], rel=1e-3)
+
+
+def test_ring_is_silent_until_en_vco_and_then_settles(params):
+    model = events.EventModel(params, 2)
+    model.set_controls(1, 0, 0, 15, 2, 0, 1, 1)
+    assert run(model, 20) == []
+    model.set_controls(1, 1, 0, 15, 2, 0, 1, 1)
+    run(model, 1, start=20)
+    assert model.frequency_hz() < 0.5 * params["vco"]["f_tap_hz"][15][1]
+    settle = params["vco"]["settle_s"]
+    run(model, int(settle / PERIOD) + 1, start=21)
+    assert model.frequency_hz() == pytest.approx(params["vco"]["f_tap_hz"][15][1], rel=0.005)
+
+
+def test_cal_force_pulls_vint_to_its_tap_with_the_fitted_tau(params):
+    model = events.EventModel(params, 2)
+    model.set_controls(1, 0, 0, 15, 2, 0, 1, 0)
+    tau = params["taps"]["settle_tau_s"]
+    model.advance(tau, [])
+    start, tap = params["vcm_v"], params["taps_v"][0]
+    assert model.vint - tap == pytest.approx((start - tap) * np.exp(-1), rel=1e-6)
+
+
+def test_model_runs_on_without_reference(params):
+    model = events.EventModel(params, 2)
+    model.set_controls(1, 1, 1, 15, 2, 10, 0, 1)
+    transitions = []
+    for step in range(50):
+        transitions += model.advance((step + 1) * PERIOD, [])
+    assert len(transitions) > 50
+    assert model.vint < params["vcm_v"]
+
+
+def test_rejects_edges_outside_the_step_and_bad_controls(params):
+    model = events.EventModel(params, 2)
+    with pytest.raises(ValueError):
+        model.advance(PERIOD, [2 * PERIOD])
+    with pytest.raises(ValueError):
+        model.set_controls(1, 1, 1, 64, 2, 0, 0, 1)
+    broken = copy.deepcopy(params)
+    del broken["pump"]["ci_f"]
+    with pytest.raises(ValueError):
+        events.EventModel(broken, 2)
