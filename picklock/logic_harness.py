@@ -1,0 +1,396 @@
+import copy
+import json
+import math
+import os
+import tempfile
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.utils import get_sim_time
+from cocotb.triggers import Event, First, ReadOnly, RisingEdge, Timer
+
+from picklock.model import params as parameters
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = "picklock_ctrl"
+BUS_PERIOD_NS = 10
+BUS_PHASE_NS = 3            # keeps bus edges off the reference edges
+LOCK_TOLERANCE = 50e-12
+SETTLED_SAMPLES = 50        # one microsecond of reference cycles
+SETTLED_SPREAD = 10e-12
+MAX_CYCLES = 2500           # 50 us from enable
+
+# Register offsets and fields, as in regs/picklock_regs.tcl
+CONTROL, STATUS, BAND, TRIM, COUNT_SEARCH, COUNT_TRIM = 0x00, 0x04, 0x08, 0x0C, 0x10, 0x14
+TRIM_BOUNDS, TRIM_K, IRQ_ENABLE, IRQ_STATUS = 0x18, 0x1C, 0x20, 0x24
+STATUS_LOCK, STATUS_CAL_FAIL, STATUS_REF_PRESENT, STATUS_REF_LOST, STATUS_BUSY = 1, 2, 4, 8, 16
+
+# Sequencer states, as in ctrl_sequencer
+IDLE, BIAS_WAIT, VCO_WAIT, SEARCH_WAIT, SEARCH_COUNT = 0, 1, 2, 3, 4
+LOW_WAIT, LOW_COUNT, HIGH_WAIT, HIGH_COUNT, TRIM_STATE, CHECK, RELEASE, RUN, FAIL = range(5, 14)
+CONTROLS = ("en_bias", "en_vco", "en_pump", "band", "nsel", "iptrim", "cal_force", "cal_tap")
+
+
+class HarnessError(RuntimeError):
+    """A logic simulation that could not run or gave no usable answer."""
+
+
+# MEASUREMENT
+def lock_time(times, errors, start, tolerance=LOCK_TOLERANCE, settled=SETTLED_SAMPLES,
+              spread=SETTLED_SPREAD):
+    """Time from start until the phase error stays within tolerance of its final value."""
+    if len(times) != len(errors):
+        raise HarnessError(f"{len(times)} times against {len(errors)} phase errors")
+    if len(errors) < settled:
+        raise HarnessError(f"{len(errors)} phase errors, at least {settled} needed")
+    if not all(math.isfinite(x) for x in list(times) + list(errors)):
+        raise HarnessError("a phase error or its time is not a number")
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise HarnessError("phase error times do not increase")
+
+    tail = errors[-settled:]
+    final = sum(tail) / settled
+    if max(abs(e - final) for e in tail) > spread:
+        raise HarnessError(f"the phase error has not settled: its last {settled} values spread "
+                           f"over {1e12 * (max(tail) - min(tail)):.1f} ps")
+    outside = [i for i, e in enumerate(errors) if abs(e - final) > tolerance]
+    first_inside = outside[-1] + 1 if outside else 0
+    return times[first_inside] - start
+
+
+def trim_code(low, high, trim_k):
+    """iptrim of the RTL's rule, for checking: smallest code with (8 + code) * D >= TRIM_K."""
+    difference = high - low
+    for code in range(32):
+        if (8 + code) * difference >= trim_k:
+            return code
+    return 31
+
+
+def target_hz(params, nsel):
+    return (16, 18, 20)[nsel] / params["ref_period_s"]
+
+
+# CLOSED LOOP
+class ClosedLoop:
+    """The RTL closed around the event model, stepped once a reference period."""
+
+    def __init__(self, dut, params, nsel, ring_delay=0.0):
+        from picklock.model.events import EventModel
+
+        self.dut = dut
+        self.params = params
+        self.period = params["ref_period_s"]
+        self.model = EventModel(params, nsel)
+        self.ring_delay = ring_delay
+        self.origin_ps = int(round(get_sim_time("ps")))
+        self.reference = True       # scenarios pause the reference through this flag
+        self.adjust = None          # callable(loop, controls) -> controls seen by the model
+        self.stopping = False
+        self.task = None
+        self.waiters = []
+
+        self.steps = 0
+        self.enable_time = None
+        self.pump_time = None
+        self.lock_flag_time = None
+        self.lock_drop_time = None
+        self.restarts = 0
+        self.ref_lost_seen = False
+        self.states = []
+        self.controls = {}
+        self.locked = False
+
+    # DRIVING
+    def _to_ps(self, time):
+        return self.origin_ps + int(round(time * 1e12))
+
+    def _read(self):
+        values = {}
+        for name in CONTROLS:
+            value = getattr(self.dut, name).value
+            if not value.is_resolvable:
+                raise HarnessError(f"{name} is {value} at {self.model.now * 1e6:.3f} us")
+            values[name] = int(value)
+        return values
+
+    def _watch(self, controls):
+        time = self.model.now
+        if controls["en_bias"] and self.enable_time is None:
+            self.enable_time = time
+        if controls["en_pump"] and self.pump_time is None:
+            self.pump_time = time
+        state = int(self.dut.sequencer.current.value)
+        self.states.append(state)
+        fault = int(self.dut.ref_fault.value)
+        if fault and state not in (IDLE, BIAS_WAIT, VCO_WAIT, RUN, FAIL):
+            self.restarts += 1
+        if int(self.dut.ref_lost.value):
+            self.ref_lost_seen = True
+        locked = bool(int(self.dut.regs.lock_shown.value))
+        if locked and self.lock_flag_time is None:
+            self.lock_flag_time = time
+        if self.locked and not locked:
+            self.lock_drop_time = time
+        self.locked = locked
+
+    async def _step(self):
+        await ReadOnly()
+        controls = self._read()
+        self._watch(controls)
+        if self.adjust is not None:
+            controls = self.adjust(self, dict(controls))
+        self.controls = controls
+
+        model = self.model
+        start = model.now
+        end = start + self.period
+        transitions = []
+        if controls["en_vco"] and controls["en_bias"] and not model.ring_running and self.ring_delay > 0:
+            model.set_controls(**dict(controls, en_vco=0))
+            transitions += model.advance(start + self.ring_delay, [])
+        model.set_controls(**controls)
+        transitions += model.advance(end, [end] if self.reference else [])
+
+        events = [(self._to_ps(time), 1, level) for time, level in transitions]
+        if self.reference:
+            events += [(self._to_ps(start + self.period / 2), 0, 0), (self._to_ps(end), 2, 1)]
+        events.sort()
+        now = self._to_ps(start)
+        for time, kind, level in events:
+            time = max(time, now + 1)
+            if time > now:
+                await Timer(time - now, unit="ps")
+                now = time
+            if kind == 1:
+                self.dut.div_clk.value = level
+            else:
+                self.dut.ref_clk.value = level
+        if now < self._to_ps(end):
+            await Timer(self._to_ps(end) - now, unit="ps")
+        self.steps += 1
+
+        for waiter in list(self.waiters):
+            predicate, event = waiter
+            if predicate(self):
+                event.set()
+                self.waiters.remove(waiter)
+
+    async def _run(self):
+        while not self.stopping:
+            await self._step()
+
+    def start(self):
+        self.task = cocotb.start_soon(self._run())
+
+    async def stop(self):
+        self.stopping = True
+        await self.task
+        self.dut.ref_clk.value = 0
+        self.dut.div_clk.value = 0
+
+    async def until(self, predicate, cycles):
+        """Wait until predicate(loop) holds after a step; False after the given cycles."""
+        if predicate(self):
+            return True
+        event = Event()
+        self.waiters.append((predicate, event))
+        await First(event.wait(), Timer(int(round(cycles * self.period * 1e12)), unit="ps"))
+        if (predicate, event) in self.waiters:
+            self.waiters.remove((predicate, event))
+        return event.is_set()
+
+    async def cycles(self, count):
+        await Timer(int(round(count * self.period * 1e12)), unit="ps")
+
+    def phase_record(self):
+        """Reference edge times after the pumps start, from enable, with the phase errors."""
+        if self.pump_time is None:
+            return [], []
+        record = [(t, e) for t, e in self.model.phase_errors if t > self.pump_time]
+        return [t - self.enable_time for t, _ in record], [e for _, e in record]
+
+
+# BUS
+async def bus_write(dut, address, data):
+    await RisingEdge(dut.pclk)
+    dut.psel.value, dut.penable.value, dut.pwrite.value = 1, 0, 1
+    dut.paddr.value, dut.pwdata.value = address, data
+    await RisingEdge(dut.pclk)
+    dut.penable.value = 1
+    await RisingEdge(dut.pclk)
+    dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+
+
+async def bus_read(dut, address):
+    await RisingEdge(dut.pclk)
+    dut.psel.value, dut.penable.value, dut.pwrite.value = 1, 0, 0
+    dut.paddr.value = address
+    await RisingEdge(dut.pclk)
+    dut.penable.value = 1
+    await ReadOnly()
+    value = dut.prdata.value
+    if not value.is_resolvable:
+        raise HarnessError(f"register {address:#04x} reads {value}")
+    await RisingEdge(dut.pclk)
+    dut.psel.value, dut.penable.value = 0, 0
+    return int(value)
+
+
+def idle_inputs(dut):
+    dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
+    dut.paddr.value, dut.pwdata.value = 0, 0
+    dut.ref_clk.value, dut.div_clk.value = 0, 0
+
+
+_bus_clock = {}
+
+
+async def start_bus_clock(dut):
+    if "clock" not in _bus_clock:
+        idle_inputs(dut)
+        await Timer(BUS_PHASE_NS, unit="ns")
+        _bus_clock["clock"] = Clock(dut.pclk, BUS_PERIOD_NS, unit="ns")
+        _bus_clock["clock"].start()
+
+
+async def reset(dut, loop, cycles=5):
+    dut.rst_n.value = 0
+    await loop.cycles(cycles)
+    dut.rst_n.value = 1
+    await loop.cycles(cycles)
+
+
+async def open_loop(dut, params, nsel, ring_delay=0.0, registers=()):
+    """Reset the RTL with the reference running, write the registers, and enable it."""
+    await start_bus_clock(dut)
+    loop = ClosedLoop(dut, params, nsel, ring_delay)
+    loop.start()
+    await reset(dut, loop)
+    for address, data in registers:
+        await bus_write(dut, address, data)
+    await bus_write(dut, CONTROL, 1 | nsel << 4)
+    return loop
+
+
+async def calibrate(loop, cycles=MAX_CYCLES):
+    """Run until the sequencer releases the loop or fails."""
+    await loop.until(lambda run: run.states and run.states[-1] in (RUN, FAIL), cycles)
+
+
+async def settle(loop, cycles=MAX_CYCLES):
+    """Run on after lock until the phase error has settled, within the cycle limit."""
+    def settled(run):
+        if run.lock_flag_time is None:
+            return False
+        errors = run.phase_record()[1][-SETTLED_SAMPLES:]
+        return len(errors) == SETTLED_SAMPLES and max(errors) - min(errors) <= SETTLED_SPREAD
+
+    await loop.until(lambda run: run.states and run.states[-1] == FAIL or settled(run), cycles)
+
+
+async def summary(loop):
+    dut = loop.dut
+    low_high = await bus_read(dut, COUNT_TRIM)
+    status = await bus_read(dut, STATUS)
+    result = {
+        "band": await bus_read(dut, BAND),
+        "iptrim": await bus_read(dut, TRIM),
+        "cal_fail": bool(status & STATUS_CAL_FAIL),
+        "locked": bool(status & STATUS_LOCK),
+        "count_search": await bus_read(dut, COUNT_SEARCH),
+        "count_low": low_high & 0xFFF,
+        "count_high": low_high >> 16 & 0xFFF,
+        "restarts": loop.restarts,
+        "ref_lost_seen": loop.ref_lost_seen,
+        "lock_flag_time_s": None,
+        "release_time_s": None,
+        "lock_time_s": None,
+        "lock_time_error": None,
+    }
+    if loop.lock_flag_time is not None:
+        result["lock_flag_time_s"] = loop.lock_flag_time - loop.enable_time
+    if loop.pump_time is not None:
+        result["release_time_s"] = loop.pump_time - loop.enable_time
+    times, errors = loop.phase_record()
+    result["phase_errors"] = [[t, e] for t, e in zip(times, errors)]
+    try:
+        result["lock_time_s"] = lock_time(times, errors, 0.0)
+        result["final_error_s"] = sum(errors[-SETTLED_SAMPLES:]) / SETTLED_SAMPLES
+    except HarnessError as error:
+        result["lock_time_error"] = str(error)
+    return result
+
+
+async def cold_start(dut, params, nsel, phase_s=0.0):
+    loop = await open_loop(dut, params, nsel, ring_delay=phase_s)
+    await calibrate(loop)
+    await settle(loop)
+    result = await summary(loop)
+    await loop.stop()
+    return result
+
+
+# SIMULATOR SIDE
+@cocotb.test()
+async def run_jobs(dut):
+    from picklock import logic_cases
+
+    jobs = json.loads(Path(os.environ["PICKLOCK_LOGIC_JOBS"]).read_text())
+    results = []
+    for job in jobs:
+        if job["kind"] == "cold_start":
+            result = await cold_start(dut, job["params"], job["nsel"], job["phase_s"])
+        else:
+            result = await logic_cases.run_case(dut, job)
+        results.append(result)
+    Path(os.environ["PICKLOCK_LOGIC_RESULTS"]).write_text(json.dumps(results))
+
+
+# HOST SIDE
+def simulate(jobs, work=None, test_module="picklock.logic_harness"):
+    """Run jobs in one Icarus process and return one result each."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    work = Path(work or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    if not sources:
+        raise HarnessError("no RTL under rtl/")
+    job_file = work / "logic_jobs.json"
+    result_file = work / "logic_results.json"
+    job_file.write_text(json.dumps(jobs))
+    if result_file.exists():
+        result_file.unlink()
+
+    runner = get_runner("icarus")
+    build = work / "sim_build"
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build, always=True,
+                     timescale=("1ps", "1ps"), log_file=work / "logic_build.log")
+        xml = runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=build, test_dir=work,
+                          timescale=("1ps", "1ps"), log_file=work / "logic_sim.log",
+                          extra_env={"PICKLOCK_LOGIC_JOBS": str(job_file),
+                                     "PICKLOCK_LOGIC_RESULTS": str(result_file),
+                                     "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])},
+                          seed=1)
+    except Exception as error:
+        raise HarnessError(f"Icarus did not run: {error}") from error
+    total, failed = get_results(xml)
+    if total == 0 or failed:
+        raise HarnessError(f"the simulation failed, see {work / 'logic_sim.log'}")
+    if not result_file.exists():
+        raise HarnessError(f"the simulation wrote no results, see {work / 'logic_sim.log'}")
+    results = json.loads(result_file.read_text())
+    if len(results) != len(jobs):
+        raise HarnessError(f"{len(results)} results for {len(jobs)} jobs")
+    return results
+
+
+def cold_starts(params, runs, work=None):
+    """Cold start of the RTL around the event model, one dict per (nsel, phase_s) run."""
+    parameters.validate(params)
+    jobs = [{"kind": "cold_start", "params": params, "nsel": int(nsel), "phase_s": float(phase)}
+            for nsel, phase in runs]
+    return simulate(jobs, work)
