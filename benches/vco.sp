@@ -1,4 +1,4 @@
-picklock vco bench: band sweep, tuning gains and power of the loaded ring
+picklock vco bench: band sweep at the bias taps, tuning gains and power of the loaded ring
 
 * Newton can overshoot on the kit varactor's internal well node until its cosh
 * overflows. Damping the trapezoidal rule a little (xmu below 0.5) makes that rarer.
@@ -36,15 +36,16 @@ rbb4 b4in band4 1k
 rbb5 b5in band5 1k
 
 * CONTROL VOLTAGES
-vvint vintin 0 0.9
+vvint vintin 0 {vdd/2}
 rint vintin vint 200
 cint vint 0 1p
-vvcm vcmin 0 0.9
+vvcm vcmin 0 {vdd/2}
 rprop vcmin vprop 200
 cprop vprop 0 1p
 
 * BIAS
-* The real bias block sources iai. Its icp output sinks into a diode as the pump's would.
+* The real bias block sources iai and gives the window taps and vcm that the
+* runs below use. Its icp output sinks into a diode as the pump's would.
 ren_bias vdd en_bias 1k
 xbias vdd 0 en_bias iai_out icp vcm_bias vtap_lo vtap_mid vtap_hi bias
 viai iai_out iai 0
@@ -62,49 +63,64 @@ xout vdd 0 vco clk_out outbuf
 cload clk_out 0 200f
 
 .control
-set nset = 3
-set ncount = 6
+set nset = 2
+set ncount = 4
 set period = 1e-9
 set outfile = vco_freq.txt
+
+* TAPS
 op
 let iai_ua = 1e6 * i(viai)
 echo iai_ua = $&iai_ua
+let tap = v(vtap_lo)
+set vlo = "$&tap"
+let tap = v(vtap_mid)
+set vmid = "$&tap"
+let tap = v(vtap_hi)
+set vhi = "$&tap"
+let tap = v(vcm_bias)
+set vcm = "$&tap"
 destroy all
-echo "* band vint_v vprop_v f_mhz p_mw" > $outfile
+echo "* band point vint_v vprop_v f_mhz p_mw" > $outfile
 let last = $nset + $ncount
 set last = "$&last"
 
 * JOBS
-* The bands are swept from 0 to 63 at vint 0.5 V and back from 63 to 0 at 1.3 V, so
-* each run starts near the period of the one before. Bands 0, 32 and 63 then run at
-* vint 0.9 V with vprop at 0.9, 0.8 and 1.0 V, and the fastest setting follows band 0.
+* The bands are swept from 0 to 63 at the low tap and back from 63 to 0 at the high
+* tap, so each run starts near the period of the one before. Every eighth band and
+* band 63 then run at the middle tap with vprop at vcm and 0.1 V either side of it.
 set job = 0
-while $job < 138
+while $job < 155
   let j = $job
-  let vp = 0.9
   if j < 64
     let band = j
-    let vi = 0.5
-  else
+    set vi = $vlo
+    set vp = $vcm
+    set point = lo
+  end
+  if j > 63
     let band = 127 - j
-    let vi = 1.3
+    set vi = $vhi
+    set vp = $vcm
+    set point = hi
   end
   if j > 127
-    let m = j - 128 - (j gt 131)
+    let m = j - 128
     let i = floor(m / 3)
     let g = m - 3 * i
-    let band = 32 * i - floor(i / 2)
-    let vi = 0.9
-    let vp = 0.9 + 0.1 * (3 * g * g - 5 * g) / 2
-  end
-  if j = 131
-    let band = 0
-    let vi = 1.3
-    let vp = 1.3
+    let band = 8 * i - (i gt 7)
+    let vpv = $vcm + 0.1 * (g - 1)
+    set vi = $vmid
+    set vp = "$&vpv"
+    set point = mid
+    if g = 0
+      set point = kplo
+    end
+    if g = 2
+      set point = kphi
+    end
   end
   set band = "$&band"
-  set vi = "$&vi"
-  set vp = "$&vp"
   alter vvint dc = $vi
   alter vvcm dc = $vp
 
@@ -144,7 +160,7 @@ while $job < 138
         set ok = 1
         let pw = -1e3 * vsup * iavg
         let fm = 1e-6 / pm
-        echo $band $vi $vp $&fm $&pw >> $outfile
+        echo $band $point $vi $vp $&fm $&pw >> $outfile
       end
       set period = "$&pm"
     else

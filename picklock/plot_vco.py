@@ -19,8 +19,8 @@ OUTPUT = os.path.join("doc", "plots", "vco_tuning_tt.png")
 def plot(table, output):
     bands = [row[0] for row in table]
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    ax.plot(bands, [row[2] for row in table], ".-", ms=3, lw=0.8, label="vint = 1.3 V")
-    ax.plot(bands, [row[1] for row in table], ".-", ms=3, lw=0.8, label="vint = 0.5 V")
+    ax.plot(bands, [row[2] for row in table], ".-", ms=3, lw=0.8, label="vint at the high tap")
+    ax.plot(bands, [row[1] for row in table], ".-", ms=3, lw=0.8, label="vint at the low tap")
     ax.axhspan(800, 1000, color="0.9", zorder=0, label="800 to 1000 MHz")
     ax.set_xlabel("band code")
     ax.set_ylabel("frequency (MHz)")

@@ -5,12 +5,8 @@ import sys
 RUNS_FILE = "vco_freq.txt"
 TABLE_FILE = "vco_bands.csv"
 BANDS = 64
-VINT_LOW = 0.5
-VINT_MID = 0.9
-VINT_HIGH = 1.3
-VCM = 0.9
-VPROP_LOW = 0.8
-VPROP_HIGH = 1.0
+POINTS = ("lo", "hi", "mid", "kplo", "kphi")
+GAIN_BANDS = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 
 
 class MeasurementError(Exception):
@@ -18,7 +14,7 @@ class MeasurementError(Exception):
 
 
 def read_runs(path):
-    """Return {(band, vint, vprop): (f_mhz, p_mw)} from the deck's run file."""
+    """Return {(band, point): (vint, vprop, f_mhz, p_mw)} from the deck's run file."""
     runs = {}
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -26,31 +22,53 @@ def read_runs(path):
             if not text or text.startswith("*"):
                 continue
             fields = text.split()
-            if len(fields) != 5:
+            if len(fields) != 6 or fields[1] not in POINTS:
                 raise MeasurementError(f"{path}:{number}: cannot parse {text!r}")
             try:
                 band = int(fields[0])
-                vint, vprop, f_mhz, p_mw = (float(x) for x in fields[1:])
+                vint, vprop, f_mhz, p_mw = (float(x) for x in fields[2:])
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: cannot parse {text!r}")
             if not 0 <= band < BANDS or not f_mhz > 0:
                 raise MeasurementError(f"{path}:{number}: out of range {text!r}")
-            runs[(band, round(vint, 3), round(vprop, 3))] = (f_mhz, p_mw)
+            key = (band, fields[1])
+            if key in runs:
+                raise MeasurementError(f"{path}:{number}: band {band} at {fields[1]} twice")
+            runs[key] = (vint, vprop, f_mhz, p_mw)
     if not runs:
         raise MeasurementError(f"{path}: no runs")
     return runs
 
 
-def frequency(runs, band, vint, vprop=VCM):
-    key = (band, round(vint, 3), round(vprop, 3))
-    if key not in runs:
-        raise MeasurementError(f"no run at band {band}, vint {vint} V, vprop {vprop} V")
-    return runs[key][0]
+def run(runs, band, point):
+    if (band, point) not in runs:
+        raise MeasurementError(f"no run of band {band} at {point}")
+    return runs[(band, point)]
+
+
+def frequency(runs, band, point):
+    return run(runs, band, point)[2]
+
+
+def taps(runs):
+    """Return the low, middle and high tap and vcm that the runs were made at."""
+    def single(values, name):
+        values = set(round(v, 4) for v in values)
+        if len(values) != 1:
+            raise MeasurementError(f"{name} differs between runs: {sorted(values)}")
+        return values.pop()
+
+    def column(point, index):
+        return [value[index] for (band, p), value in runs.items() if p == point]
+
+    vcm = single(column("lo", 1) + column("hi", 1) + column("mid", 1), "vcm")
+    return single(column("lo", 0), "low tap"), single(column("mid", 0), "middle tap"), \
+        single(column("hi", 0), "high tap"), vcm
 
 
 def band_table(runs):
-    """Return [(band, f at vint 0.5 V, f at vint 1.3 V)] for every band, in MHz."""
-    return [(band, frequency(runs, band, VINT_LOW), frequency(runs, band, VINT_HIGH))
+    """Return [(band, f at the low tap, f at the high tap)] for every band, in MHz."""
+    return [(band, frequency(runs, band, "lo"), frequency(runs, band, "hi"))
             for band in range(BANDS)]
 
 
@@ -79,37 +97,48 @@ def gain(f_from, f_to, v_from, v_to):
     return (f_to - f_from) / (v_to - v_from)
 
 
+def gains(runs, band, low_tap, high_tap):
+    """Return Ki over the window and Kp about vcm at the middle tap, in MHz/V."""
+    ki = gain(frequency(runs, band, "lo"), frequency(runs, band, "hi"), low_tap, high_tap)
+    below, above = run(runs, band, "kplo"), run(runs, band, "kphi")
+    kp = gain(below[2], above[2], below[1], above[1])
+    return ki, kp
+
+
 def figures(runs):
     table = band_table(runs)
+    low_tap, _, high_tap, vcm = taps(runs)
     overlap_pct, overlap_band = overlap(table)
     rows = {
-        "f_low_mhz": frequency(runs, BANDS - 1, VINT_LOW),
-        "f_high_mhz": frequency(runs, 0, VINT_HIGH),
+        "f_low_mhz": frequency(runs, BANDS - 1, "lo"),
+        "f_high_mhz": frequency(runs, 0, "hi"),
         "overlap_min_pct": overlap_pct,
         "overlap_min_band": overlap_band,
-        "bank_ratio": frequency(runs, 0, VINT_MID) / frequency(runs, BANDS - 1, VINT_MID),
+        "bank_ratio": frequency(runs, 0, "mid") / frequency(runs, BANDS - 1, "mid"),
         "tune_b0_pct": tuning_pct(table[0][1], table[0][2]),
         "tune_b63_pct": tuning_pct(table[-1][1], table[-1][2]),
+        "vtap_lo_v": low_tap,
+        "vtap_hi_v": high_tap,
+        "vcm_v": vcm,
     }
-    for band in (0, 32, BANDS - 1):
-        rows[f"ki_b{band}_mhz_per_v"] = gain(
-            frequency(runs, band, VINT_LOW), frequency(runs, band, VINT_HIGH), VINT_LOW, VINT_HIGH)
-    for band in (0, 32, BANDS - 1):
-        rows[f"kp_b{band}_mhz_per_v"] = gain(
-            frequency(runs, band, VINT_MID, VPROP_LOW), frequency(runs, band, VINT_MID, VPROP_HIGH),
-            VPROP_LOW, VPROP_HIGH)
-    rows["f_fastest_mhz"] = frequency(runs, 0, VINT_HIGH, VINT_HIGH)
-    key = (32, VINT_MID, VCM)
-    if key not in runs:
-        raise MeasurementError("no power at band 32")
-    rows["power_b32_mw"] = runs[key][1]
+    ratios = []
+    for band in GAIN_BANDS:
+        ki, kp = gains(runs, band, low_tap, high_tap)
+        if ki <= 0 or kp <= 0:
+            raise MeasurementError(f"band {band} tunes the wrong way: Ki {ki:.1f}, Kp {kp:.1f} MHz/V")
+        rows[f"ki_b{band}_mhz_per_v"] = ki
+        rows[f"kp_b{band}_mhz_per_v"] = kp
+        ratios.append(kp / ki)
+    rows["kp_over_ki_min"] = min(ratios)
+    rows["kp_over_ki_max"] = max(ratios)
+    rows["power_b32_mw"] = run(runs, 32, "mid")[3]
     return table, rows
 
 
 def write_table(path, table):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["band", "f_vint_0p5_mhz", "f_vint_1p3_mhz"])
+        writer.writerow(["band", "f_low_tap_mhz", "f_high_tap_mhz"])
         for band, f_low, f_high in table:
             writer.writerow([band, f"{f_low:.3f}", f"{f_high:.3f}"])
 
@@ -118,8 +147,11 @@ def read_table(path):
     """Return the band table of a run folder's CSV, as band_table gives it."""
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
-    table = [(int(r["band"]), float(r["f_vint_0p5_mhz"]), float(r["f_vint_1p3_mhz"]))
-             for r in rows]
+    try:
+        table = [(int(r["band"]), float(r["f_low_tap_mhz"]), float(r["f_high_tap_mhz"]))
+                 for r in rows]
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"{path}: {error}")
     if [r[0] for r in table] != list(range(BANDS)):
         raise MeasurementError(f"{path}: bands missing or out of order")
     return table

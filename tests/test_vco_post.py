@@ -33,9 +33,29 @@ def test_synthetic_run_file():
     assert rows["tune_b0_pct"] == pytest.approx(4.5, abs=1e-4)
     assert rows["bank_ratio"] == pytest.approx(0.975**-63, rel=1e-6)
     assert rows["ki_b0_mhz_per_v"] == pytest.approx(90 / 0.8, rel=1e-5)
-    assert rows["kp_b32_mhz_per_v"] == pytest.approx(100, rel=1e-5)
-    assert rows["f_fastest_mhz"] == pytest.approx(2090 * 1.05, rel=1e-6)
+    assert rows["kp_b0_mhz_per_v"] == pytest.approx(30, rel=1e-5)
+    assert rows["kp_b32_mhz_per_v"] == pytest.approx(62, rel=1e-5)
+    assert rows["kp_b63_mhz_per_v"] == pytest.approx(93, rel=1e-5)
+    assert rows["kp_over_ki_min"] == pytest.approx(30 / (90 / 0.8), rel=1e-5)
+    assert rows["vtap_hi_v"] == pytest.approx(1.3)
+    assert rows["vcm_v"] == pytest.approx(0.9)
     assert rows["power_b32_mw"] == pytest.approx(3.0)
+
+
+def test_taps_are_read_from_the_runs(tmp_path):
+    text = (CASES / "vco_freq_synthetic.txt").read_text()
+    shifted = text.replace(" lo 0.5 ", " lo 0.475 ").replace(" hi 1.3 ", " hi 1.235 ")
+    (tmp_path / "vco_freq.txt").write_text(shifted)
+    table, rows = vco_post.figures(vco_post.read_runs(tmp_path / "vco_freq.txt"))
+    assert rows["vtap_lo_v"] == pytest.approx(0.475)
+    assert rows["ki_b0_mhz_per_v"] == pytest.approx(90 / 0.76, rel=1e-5)
+
+
+def test_taps_that_differ_between_runs_fail(tmp_path):
+    text = (CASES / "vco_freq_synthetic.txt").read_text()
+    (tmp_path / "vco_freq.txt").write_text(text.replace("17 hi 1.3 ", "17 hi 1.31 "))
+    with pytest.raises(vco_post.MeasurementError):
+        vco_post.figures(vco_post.read_runs(tmp_path / "vco_freq.txt"))
 
 
 def test_uniform_overlap():
@@ -65,6 +85,18 @@ def test_gain_sign():
     assert vco_post.tuning_pct(1000, 1100) == pytest.approx(10)
 
 
+def test_proportional_gain_of_the_wrong_sign_fails(tmp_path):
+    lines = (CASES / "vco_freq_synthetic.txt").read_text().splitlines()
+    low = next(i for i, line in enumerate(lines) if line.startswith("16 kplo "))
+    high = next(i for i, line in enumerate(lines) if line.startswith("16 kphi "))
+    low_fields, high_fields = lines[low].split(), lines[high].split()
+    low_fields[4], high_fields[4] = high_fields[4], low_fields[4]
+    lines[low], lines[high] = " ".join(low_fields), " ".join(high_fields)
+    (tmp_path / "vco_freq.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(vco_post.MeasurementError):
+        vco_post.figures(vco_post.read_runs(tmp_path / "vco_freq.txt"))
+
+
 def test_missing_file(tmp_path):
     with pytest.raises(OSError):
         vco_post.read_runs(tmp_path / "vco_freq.txt")
@@ -77,7 +109,7 @@ def test_garbled_file():
 
 def test_missing_band(tmp_path):
     lines = (CASES / "vco_freq_synthetic.txt").read_text().splitlines()
-    kept = [line for line in lines if not line.startswith("17 1.3 ")]
+    kept = [line for line in lines if not line.startswith("17 hi ")]
     (tmp_path / "vco_freq.txt").write_text("\n".join(kept) + "\n")
     runs = vco_post.read_runs(tmp_path / "vco_freq.txt")
     with pytest.raises(vco_post.MeasurementError):
