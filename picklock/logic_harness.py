@@ -259,7 +259,7 @@ async def reset(dut, loop, cycles=5):
     dut.rst_n.value = 0
     await loop.cycles(cycles)
     dut.rst_n.value = 1
-    await loop.cycles(cycles)
+    await loop.cycles(2 * cycles)
 
 
 async def open_loop(dut, params, nsel, ring_delay=0.0, registers=()):
