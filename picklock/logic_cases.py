@@ -245,6 +245,8 @@ async def trim_phases(dut, job):
         wrong = (["cal_fail set"] if result["cal_fail"] else []) + window_misses(params, nsel, result)
         if wrong:
             misses.append(f"phase {phase * 1e9:.2f} ns: " + ", ".join(wrong))
+    if len(misses) > 1:
+        misses = [f"{len(misses)} of {len(job['phases'])} phases wrong, first at " + misses[0]]
     return verdict(misses, iptrim_min=min(codes), iptrim_max=max(codes))
 
 
