@@ -33,21 +33,16 @@ async def sample(dut, seen, cycles):
 async def reset_outputs(dut):
     seen = set()
 
-    # INPUTS DEFINED, CLOCKS RUNNING
-    dut.rst_n.value = 1
+    # RESET WITH INPUTS DEFINED AND CLOCKS RUNNING
+    # Reset is asserted from time zero, because activity ahead of it would hide a flop that
+    # only takes a value from its data path.
+    dut.rst_n.value = 0
     dut.psel.value, dut.penable.value, dut.pwrite.value = 0, 0, 0
     dut.paddr.value, dut.pwdata.value = 0, 0
     Clock(dut.ref_clk, 20, unit="ns").start()
     Clock(dut.pclk, 10, unit="ns").start()
     await Timer(1250, unit="ps")
     Clock(dut.div_clk, 5500, unit="ps").start()
-    await Timer(100, unit="ns")
-
-    # RESET
-    dut.rst_n.value = 0
-    await Timer(1, unit="ps")
-    await ReadOnly()
-    unknown_bits(dut, seen)
     await sample(dut, seen, 20)
     await Timer(3, unit="ns")
     dut.rst_n.value = 1
