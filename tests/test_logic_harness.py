@@ -1,0 +1,87 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from picklock import logic_bench
+from picklock.logic_harness import HarnessError, lock_time, trim_code
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 20e-9
+
+
+def record(errors, start=1e-6):
+    return [start + k * PERIOD for k in range(len(errors))], errors
+
+
+def test_lock_time_of_a_known_decay():
+    # 1 ns decaying by 0.8 a cycle onto 30 ps: 1 ns * 0.8**k falls under 50 ps at k = 14
+    times, errors = record([30e-12 + 1e-9 * 0.8 ** k for k in range(200)])
+    assert lock_time(times, errors, 0.0) == pytest.approx(1e-6 + 14 * PERIOD)
+    assert lock_time(times, errors, 0.5e-6) == pytest.approx(0.5e-6 + 14 * PERIOD)
+
+
+def test_lock_time_takes_the_last_excursion():
+    errors = [0.0] * 100 + [80e-12, -60e-12] + [0.0] * 100
+    times, errors = record(errors)
+    assert lock_time(times, errors, 0.0) == pytest.approx(1e-6 + 102 * PERIOD)
+
+
+def test_lock_time_of_either_sign():
+    lagging = record([200e-12 * 0.5 ** k for k in range(100)])
+    leading = record([-200e-12 * 0.5 ** k for k in range(100)])
+    assert lock_time(*lagging, 0.0) == lock_time(*leading, 0.0) == pytest.approx(1e-6 + 2 * PERIOD)
+
+
+def test_error_that_never_settles_fails():
+    times, errors = record([100e-12 * (-1) ** k for k in range(200)])
+    with pytest.raises(HarnessError, match="not settled"):
+        lock_time(times, errors, 0.0)
+
+    drifting = record([k * 1e-12 for k in range(200)])
+    with pytest.raises(HarnessError, match="not settled"):
+        lock_time(*drifting, 0.0)
+
+
+def test_short_or_garbled_record_fails():
+    with pytest.raises(HarnessError):
+        lock_time(*record([0.0] * 10), 0.0)
+    times, errors = record([0.0] * 100)
+    with pytest.raises(HarnessError):
+        lock_time(times[:-1], errors, 0.0)
+    errors[40] = float("nan")
+    with pytest.raises(HarnessError):
+        lock_time(times, errors, 0.0)
+    with pytest.raises(HarnessError):
+        lock_time(list(reversed(times)), [0.0] * 100, 0.0)
+
+
+def test_trim_rule_and_its_clamps():
+    assert trim_code(244, 269, 772) == 23       # 31 * 25 = 775 >= 772, 30 * 25 = 750 is not
+    assert trim_code(230, 330, 772) == 0        # D = 100 needs no added current
+    assert trim_code(250, 256, 772) == 31       # D = 6 asks for more than the top code
+    assert trim_code(269, 244, 772) == 31       # a negative difference clamps high as well
+
+
+@pytest.fixture
+def params():
+    return json.loads((CASES / "params_example.json").read_text())
+
+
+def test_unreachable_set_misses_the_target_at_every_band(params):
+    unreachable = logic_bench.unreachable(params, 2)
+    assert max(max(row) for row in unreachable["vco"]["f_tap_hz"]) == pytest.approx(0.95e9)
+
+
+def test_band_edge_set_puts_the_target_just_under_one_band(params):
+    edge, band = logic_bench.band_edge(params, 2)
+    table = edge["vco"]["f_tap_hz"]
+    assert table[band][0] == pytest.approx(1.002e9)
+    assert table[band + 1][1] == pytest.approx(0.99e9)
+    assert table[band + 1][2] > table[band][0]
+    assert all(table[b][1] > table[b + 1][1] for b in range(63))
+
+
+def test_half_reference_set_runs_band_32_at_25_mhz_times_n(params):
+    half, nsel = logic_bench.half_reference(params)
+    assert half["vco"]["f_tap_hz"][32][1] == pytest.approx(25e6 * (16, 18, 20)[nsel])

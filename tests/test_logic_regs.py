@@ -1,0 +1,56 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def generate(kind, output, regs=ROOT / "regs"):
+    return subprocess.run(["tclsh", str(regs / "generate.tcl"), kind, str(output)],
+                          capture_output=True, text=True)
+
+
+def test_committed_register_decode_is_fresh(tmp_path):
+    result = generate("sv", tmp_path / "map.sv")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "map.sv").read_text() == (ROOT / "rtl" / "ctrl_regs_map.sv").read_text()
+
+
+def test_header_and_table_follow_the_source(tmp_path):
+    assert generate("header", tmp_path / "regs.h").returncode == 0
+    header = (tmp_path / "regs.h").read_text()
+    assert "#define PICKLOCK_TRIM_K 0x1cu" in header
+    assert "#define PICKLOCK_COUNT_TRIM_HIGH_MASK 0x0fff0000u" in header
+    assert "#define PICKLOCK_TRIM_K_K_RESET 772u" in header
+
+    assert generate("table", tmp_path / "regs.md").returncode == 0
+    rows = (tmp_path / "regs.md").read_text().splitlines()
+    assert "| control | 0x00 | nsel | 5:4 | rw | 2 |" in "\n".join(rows)
+    assert len(rows) == 2 + 20
+
+
+@pytest.mark.parametrize("field, message", [
+    ('{k 12 0 rx 772 "bad access"}', "unknown access"),
+    ('{k 12 0 rw 9000 "reset too wide"}', "does not fit"),
+    ('{k 3 7 rw 0 "reversed"}', "bad bit range"),
+])
+def test_bad_field_fails(tmp_path, field, message):
+    regs = tmp_path / "regs"
+    shutil.copytree(ROOT / "regs", regs)
+    source = regs / "picklock_regs.tcl"
+    source.write_text(source.read_text() + f'\nregister extra 0x28 "Extra" {{\n    {field}\n}}\n')
+    result = generate("sv", tmp_path / "map.sv", regs)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+def test_clashing_offset_fails(tmp_path):
+    regs = tmp_path / "regs"
+    shutil.copytree(ROOT / "regs", regs)
+    source = regs / "picklock_regs.tcl"
+    source.write_text(source.read_text() + '\nregister extra 0x1c "Extra" {\n    {a 0 0 rw 0 "a"}\n}\n')
+    result = generate("sv", tmp_path / "map.sv", regs)
+    assert result.returncode != 0
+    assert "taken" in result.stderr
