@@ -1,4 +1,3 @@
-import copy
 import json
 import math
 import os
@@ -7,8 +6,8 @@ from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.utils import get_sim_time
 from cocotb.triggers import Event, First, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from picklock.model import params as parameters
 
@@ -353,7 +352,12 @@ def simulate(jobs, work=None, test_module="picklock.logic_harness"):
     """Run jobs in one Icarus process and return one result each."""
     from cocotb_tools.runner import get_results, get_runner
 
-    work = Path(work or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    if work is None and os.environ.get("SIGNOFF_DIR"):
+        work = Path(os.environ["SIGNOFF_DIR"]) / "logic"
+    if work is None:
+        (ROOT / "build" / "logic").mkdir(parents=True, exist_ok=True)
+        work = tempfile.mkdtemp(prefix="run_", dir=ROOT / "build" / "logic")
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
@@ -389,7 +393,13 @@ def simulate(jobs, work=None, test_module="picklock.logic_harness"):
 
 
 def cold_starts(params, runs, work=None):
-    """Cold start of the RTL around the event model, one dict per (nsel, phase_s) run."""
+    """Cold start of the RTL around the event model, one dict per (nsel, phase_s) run.
+
+    phase_s delays the ring's start after the reference edge that raises en_vco, which moves
+    fdiv against the reference through every count and so sets the phase at release. Times in
+    the result are from en_bias. lock_time_s is None, with lock_time_error saying why, when the
+    phase error has not settled within the run.
+    """
     parameters.validate(params)
     jobs = [{"kind": "cold_start", "params": params, "nsel": int(nsel), "phase_s": float(phase)}
             for nsel, phase in runs]

@@ -70,6 +70,7 @@ module ctrl_sequencer #(
 
   logic signed [13:0] difference;
   logic        [4:0]  trial;
+  logic        [5:0]  factor;
   logic        [17:0] product;
   logic               low_ok, high_ok, bounds_ok;
   logic        [13:0] below, span;
@@ -85,7 +86,8 @@ module ctrl_sequencer #(
   // approximation as the largest code with (7 + code) * D < TRIM_K, clamped to 0..31.
   assign difference = $signed({2'b00, count_high}) - $signed({2'b00, count_low});
   assign trial      = iptrim | (5'd16 >> timer[2:0]);
-  assign product    = (difference > 0) ? (18'd7 + 18'(trial)) * 18'(difference[11:0]) : '0;
+  assign factor     = 6'd7 + {1'b0, trial};
+  assign product    = (difference > 0) ? factor * difference[11:0] : '0;
 
   // WINDOW CHECK
   // The bounds are widened by one count at each end because each of the two counts can be one

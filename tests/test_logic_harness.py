@@ -85,3 +85,15 @@ def test_band_edge_set_puts_the_target_just_under_one_band(params):
 def test_half_reference_set_runs_band_32_at_25_mhz_times_n(params):
     half, nsel = logic_bench.half_reference(params)
     assert half["vco"]["f_tap_hz"][32][1] == pytest.approx(25e6 * (16, 18, 20)[nsel])
+
+
+def test_expected_count_and_window_check(params):
+    from picklock.logic_cases import expected_count, window_misses
+
+    # band 15 of the example runs 951.46 MHz at the low tap: 951.46 / 20 * 5.12 us = 243.6 edges
+    assert expected_count(params, 2, 15, 0) == pytest.approx(243.57, abs=0.01)
+    good = dict(band=15, moved=False, count_low=244, count_high=269, iptrim=23, trim_k=772)
+    assert window_misses(params, 2, good) == []
+    assert any("band 18 spans" in miss for miss in window_misses(params, 2, dict(good, band=18)))
+    assert any("count_high" in miss for miss in window_misses(params, 2, dict(good, count_high=265)))
+    assert any("iptrim" in miss for miss in window_misses(params, 2, dict(good, iptrim=22)))
