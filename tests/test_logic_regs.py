@@ -54,3 +54,19 @@ def test_clashing_offset_fails(tmp_path):
     result = generate("sv", tmp_path / "map.sv", regs)
     assert result.returncode != 0
     assert "taken" in result.stderr
+
+
+def test_harness_offsets_match_the_source(tmp_path):
+    from picklock import logic_harness as harness
+
+    assert generate("header", tmp_path / "regs.h").returncode == 0
+    defines = {}
+    for line in (tmp_path / "regs.h").read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "#define":
+            defines[words[1]] = int(words[2].rstrip("u"), 0)
+    for name in ("CONTROL", "STATUS", "BAND", "TRIM", "COUNT_SEARCH", "COUNT_TRIM", "TRIM_BOUNDS",
+                 "TRIM_K", "IRQ_ENABLE", "IRQ_STATUS"):
+        assert getattr(harness, name) == defines[f"PICKLOCK_{name}"], name
+    for name in ("LOCK", "CAL_FAIL", "REF_PRESENT", "REF_LOST", "BUSY"):
+        assert getattr(harness, f"STATUS_{name}") == defines[f"PICKLOCK_STATUS_{name}_MASK"], name
