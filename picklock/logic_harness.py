@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import sys
 import tempfile
 from pathlib import Path
 
@@ -368,6 +369,9 @@ def simulate(jobs, work=None, test_module="picklock.logic_harness"):
     if result_file.exists():
         result_file.unlink()
 
+    # The runner hands its own sys.path to the simulator's Python.
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     runner = get_runner("icarus")
     build = work / "sim_build"
     try:
@@ -376,12 +380,11 @@ def simulate(jobs, work=None, test_module="picklock.logic_harness"):
         xml = runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=build, test_dir=work,
                           timescale=("1ps", "1ps"), log_file=work / "logic_sim.log",
                           extra_env={"PICKLOCK_LOGIC_JOBS": str(job_file),
-                                     "PICKLOCK_LOGIC_RESULTS": str(result_file),
-                                     "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])},
+                                     "PICKLOCK_LOGIC_RESULTS": str(result_file)},
                           seed=1)
+        total, failed = get_results(xml)
     except Exception as error:
         raise HarnessError(f"Icarus did not run: {error}") from error
-    total, failed = get_results(xml)
     if total == 0 or failed:
         raise HarnessError(f"the simulation failed, see {work / 'logic_sim.log'}")
     if not result_file.exists():

@@ -74,14 +74,15 @@ def main():
     try:
         if not sources:
             raise RuntimeError("no RTL under rtl/")
+        if str(ROOT) not in sys.path:
+            sys.path.insert(0, str(ROOT))
         runner = get_runner("icarus")
         build = work / "reset_build"
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build, always=True,
                      timescale=("1ps", "1ps"), log_file=work / "reset_build.log")
         xml = runner.test(test_module="picklock.reset_test", hdl_toplevel=TOP, build_dir=build,
                           test_dir=work, timescale=("1ps", "1ps"), log_file=work / "reset_sim.log",
-                          extra_env={"PICKLOCK_RESET_RESULT": str(result),
-                                     "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])},
+                          extra_env={"PICKLOCK_RESET_RESULT": str(result)},
                           seed=1)
         total, failed = get_results(xml)
         if total == 0 or failed or not result.exists():
