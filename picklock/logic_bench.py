@@ -83,6 +83,8 @@ def jobs_for(sets):
     fdiv_period = 16 / (harness.target_hz(ff, 0))
     phases = [k * fdiv_period / TRIM_PHASES for k in range(TRIM_PHASES)]
     jobs.append(dict(case="trim_phases", name="trim_over_fdiv_phases_ff_n16", params=ff, nsel=0, phases=phases))
+    jobs.append(dict(case="trim_clamped", name="trim_clamped_at_end_codes", params=tt, nsel=2))
+    jobs.append(dict(case="trim_bounds", name="trim_difference_bounds", params=tt, nsel=2))
     jobs.append(dict(case="reset_midway", name="reset_during_calibration", params=tt, nsel=1))
     jobs.append(dict(case="registers", name="register_access", params=tt, nsel=2))
     for job in jobs:
@@ -100,10 +102,12 @@ def describe(outcome):
     return f" ({', '.join(parts)})" if parts else ""
 
 
-def main():
+def main(names=()):
     try:
         sets, notes = corner_params()
-        jobs = jobs_for(sets)
+        jobs = [job for job in jobs_for(sets) if not names or job["name"] in names]
+        if not jobs:
+            raise harness.HarnessError(f"no case named {', '.join(names)}")
         outcomes = harness.simulate(jobs)
     except (harness.HarnessError, parameters.ParameterError) as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
@@ -124,4 +128,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

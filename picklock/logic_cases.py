@@ -250,6 +250,45 @@ async def trim_phases(dut, job):
     return verdict(misses, iptrim_min=min(codes), iptrim_max=max(codes))
 
 
+async def calibrated(dut, params, nsel, registers):
+    loop = await harness.open_loop(dut, params, nsel, registers=registers)
+    await harness.calibrate(loop)
+    result = await finish(loop)
+    result["released"] = loop.states[-1] == RUN
+    await loop.stop()
+    return result
+
+
+async def trim_clamped(dut, job):
+    params, nsel = job["params"], job["nsel"]
+    misses = []
+    for trim_k, code in ((2000, 31), (100, 0)):
+        result = await calibrated(dut, params, nsel, [(TRIM_K, trim_k)])
+        if result["iptrim"] != code or result["cal_fail"] or not result["released"]:
+            misses.append(f"TRIM_K {trim_k}: iptrim {result['iptrim']}, cal_fail {int(result['cal_fail'])}, "
+                          f"released {int(result['released'])}, where code {code} and a release are expected")
+    return verdict(misses)
+
+
+async def trim_bounds(dut, job):
+    params, nsel = job["params"], job["nsel"]
+    first = await calibrated(dut, params, nsel, [])
+    difference = first["count_high"] - first["count_low"]
+    misses = []
+
+    # The bounds are widened by one count, so a difference one outside them still passes.
+    for low, high, fails in ((difference + 1, 400, False), (difference + 2, 400, True),
+                             (1, difference - 1, False), (1, difference - 2, True)):
+        result = await calibrated(dut, params, nsel, [(TRIM_BOUNDS, high << 16 | low)])
+        seen = result["count_high"] - result["count_low"]
+        if seen != difference:
+            misses.append(f"difference {seen} on the rerun, {difference} on the first run")
+        elif result["cal_fail"] != fails or result["released"] == fails:
+            misses.append(f"bounds {low} to {high} with difference {difference}: cal_fail "
+                          f"{int(result['cal_fail'])}, released {int(result['released'])}")
+    return verdict(misses, difference=difference)
+
+
 async def reset_midway(dut, job):
     params, nsel = job["params"], job["nsel"]
     loop = await harness.open_loop(dut, params, nsel)
@@ -335,6 +374,8 @@ CASES = {
     "half_reference": half_reference,
     "frequency_error": frequency_error,
     "trim_phases": trim_phases,
+    "trim_clamped": trim_clamped,
+    "trim_bounds": trim_bounds,
     "reset_midway": reset_midway,
     "registers": registers,
 }
