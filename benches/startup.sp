@@ -1,8 +1,9 @@
 picklock start-up from a cold supply
+
+.options method=trap
 .include ../spice/vco_core.spice
 .include ../spice/vco_wires.spice
 .include ../spice/picklock.spice
-.options method=trap
 
 * SUPPLY
 * The supply ramps in 200 ns, en_bias follows at 300 ns and en_vco 1 us later, as the sequencer does.
@@ -29,12 +30,18 @@ xpll vdd 0 ref_in clk_out fdiv en_bias en_vco quiet
 cclk clk_out 0 200f
 xlogic fdiv 0 0 vbench vbench fdiv_load sky130_fd_sc_hd__inv_1
 
-* Every node starts at 0 V with the supply, so the operating point is skipped.
-.tran 20p 1.7u 0 50p uic
+* STEP GRID
+* Nothing switches fast before en_vco, so the run takes 2 ns steps there. This triangle puts a
+* breakpoint every 50 ps from 1.29 us on, which holds the ring's steps to 50 ps or less.
+vgrid grid 0 pulse(0 1 1.29u 50p 50p 0 100p)
+rgrid grid 0 1meg
+
 .control
-run
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(xpll.vco) v(xpll.vint) v(xpll.vcm) v(en_vco)
+
+* Every node starts at 0 V with the supply, so the operating point is skipped.
+tran 2n 1.62u 0 2n uic
+wrdata startup.txt v(xpll.vco) v(xpll.vint) v(xpll.vcm) v(xpll.iai) v(en_bias) v(en_vco)
 .endc
 .end

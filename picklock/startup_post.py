@@ -1,10 +1,33 @@
 import os
 import sys
 
+import numpy as np
+
 from picklock import measure
 
 SETTLE_TOLERANCE = 0.005
 SETTLE_CYCLES = 5
+BIAS_TOLERANCE = 0.005  # V
+BIAS_NODES = ("vint", "vcm", "iai")
+
+
+def bias_settling(path, vdd):
+    """Time from en_bias until every bias node stays within BIAS_TOLERANCE of its value at en_vco."""
+    names = [f"v(xpll.{node})" for node in BIAS_NODES]
+    time_axis, columns = measure.read_wrdata(path, names + ["v(en_bias)", "v(en_vco)"])
+    bias_on = measure.rising_edges(time_axis, columns[-2], vdd / 2)
+    ring_on = measure.rising_edges(time_axis, columns[-1], vdd / 2)
+    if bias_on.size != 1 or ring_on.size != 1 or not bias_on[0] < ring_on[0]:
+        raise measure.MeasureError(f"en_bias rises {bias_on.size} and en_vco {ring_on.size} times, "
+                                   "once each and in that order expected")
+    before = time_axis <= ring_on[0]
+    last_outside = bias_on[0]
+    for wave in columns[:len(BIAS_NODES)]:
+        biased = np.interp(ring_on[0], time_axis, wave)
+        outside = np.nonzero(before & (np.abs(wave - biased) > BIAS_TOLERANCE))[0]
+        if outside.size:
+            last_outside = max(last_outside, time_axis[outside[-1] + 1])
+    return last_outside - bias_on[0]
 
 
 def startup_figures(path, vdd):
@@ -25,17 +48,22 @@ def startup_figures(path, vdd):
     }
 
 
+def figures(path, vdd):
+    rows = {"bias_settle_ns": bias_settling(path, vdd) * 1e9}
+    rows.update(startup_figures(path, vdd))
+    return rows
+
+
 def main():
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    figures = startup_figures(os.path.join(folder, "startup.txt"), vdd)
-    for name, value in figures.items():
+    for name, value in figures(os.path.join(folder, "startup.txt"), vdd).items():
         print(f"{name} = {value:.2f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (OSError, measure.MeasureError) as error:
         print(f"startup measurement failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -38,3 +38,36 @@ def test_a_ring_that_never_starts_fails(tmp_path):
 def test_a_garbled_record_fails():
     with pytest.raises(measure.MeasureError):
         startup_post.startup_figures("tests/cases/wrdata_garbled.txt", 1.8)
+
+
+def write_bias_record(path, bias_on=300e-9, ring_on=1300e-9, steps=None):
+    """Bias nodes that sit 20 mV off their final value until the given times (s) after t = 0."""
+    steps = steps or {"vint": 500e-9, "vcm": 400e-9, "iai": 350e-9}
+    time_axis = np.arange(0, 1.5e-6, 1e-9)
+    finals = {"vint": 0.9, "vcm": 0.9, "iai": 0.84}
+    columns = [np.where(time_axis < steps[node], finals[node] + 0.02, finals[node]) for node in finals]
+    enable_bias = np.where(time_axis > bias_on, 1.8, 0.0)
+    enable_ring = np.where(time_axis > ring_on, 1.8, 0.0)
+    header = "time v(xpll.vint) v(xpll.vcm) v(xpll.iai) v(en_bias) v(en_vco)"
+    np.savetxt(path, np.column_stack([time_axis] + columns + [enable_bias, enable_ring]), header=header,
+               comments="")
+    return path
+
+
+def test_bias_settles_with_its_slowest_node(tmp_path):
+    settle = startup_post.bias_settling(write_bias_record(tmp_path / "r.txt"), 1.8)
+    assert settle == pytest.approx(200e-9, abs=2e-9)
+    steps = {"vint": 350e-9, "vcm": 650e-9, "iai": 400e-9}
+    settle = startup_post.bias_settling(write_bias_record(tmp_path / "s.txt", steps=steps), 1.8)
+    assert settle == pytest.approx(350e-9, abs=2e-9)
+
+
+def test_bias_enables_out_of_order_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        startup_post.bias_settling(write_bias_record(tmp_path / "r.txt", bias_on=1.4e-6, ring_on=1.3e-6), 1.8)
+
+
+def test_a_record_without_bias_nodes_fails(tmp_path):
+    path = write_record(tmp_path / "r.txt", 3e-9, np.full(30, 1e-9))
+    with pytest.raises(measure.MeasureError):
+        startup_post.bias_settling(path, 1.8)
