@@ -56,8 +56,9 @@ BRINGUP_STEPS := \
 	vco_core,vco_wires
 
 bringup: $(VENV)/ready
-	step=0; for standins in $(BRINGUP_STEPS); do \
+	test -f build/lock/spec/loop/tt/cells.spice || $(MAKE) lock
+	step=0; for standins in $(BRINGUP_STEPS) none; do \
 	  step=$$((step + 1)); \
-	  PICKLOCK_STANDINS=$$standins $(SIM) loop --corner tt --out build/bringup_$$step \
+	  $(PYTHON) -m picklock.bringup build/lock/spec/loop/tt "$${standins#none}" build/bringup_$$step \
 	    | tee build/bringup_$$step.txt || exit 1; \
 	done

@@ -1,29 +1,31 @@
+import numpy as np
 import pytest
 
 from picklock import loop_bench
+from picklock.transistor_loop import LoopError
 
 
-def test_strip_subcircuits_drops_only_the_named_ones():
-    text = ".subckt pfd a b\nx1 a b inv\n.ends pfd\n.SUBCKT bias c\nr1 c 0 1k\n.ENDS\nv1 a 0 1\n"
-    kept = loop_bench.strip_subcircuits(text, ["bias"])
-    assert ".subckt pfd a b" in kept and "x1 a b inv" in kept and "v1 a 0 1" in kept
-    assert "bias" not in kept and "r1" not in kept
+def test_model_error_is_the_largest_difference_over_the_step():
+    model = [1.5e-9, 0.9e-9, 0.2e-9]
+    transistors = [1.5e-9, 0.6e-9, 0.25e-9, 0.1e-9]
+    assert loop_bench.model_error_pct(model, transistors, 1.5e-9) == pytest.approx(20.0)
+    assert loop_bench.model_error_pct(transistors, model, -1.5e-9) == pytest.approx(20.0)
 
 
-def test_printed_reads_the_named_figure():
-    output = "note: f_mhz_low = 3\n f_mhz = 1012.5\n"
-    assert loop_bench.printed(output, "f_mhz") == pytest.approx(1012.5)
+def test_model_error_needs_common_cycles():
+    with pytest.raises(LoopError):
+        loop_bench.model_error_pct([1e-9], [1e-9, 0.5e-9], 1e-9)
 
 
-@pytest.mark.parametrize("output", ["t1 = 2e-9\n", "f_mhz = nan\n", "f_mhz = fast\n"])
-def test_printed_fails_on_a_missing_or_garbled_figure(output):
-    with pytest.raises(loop_bench.BenchError):
-        loop_bench.printed(output, "f_mhz")
+def test_integral_gain_is_the_local_slope_of_the_band():
+    taps = [0.5, 0.9, 1.3]
+    # f = 900 MHz + 100 MHz/V * (v - 0.9) + 50 MHz/V^2 * (v - 0.9)^2
+    rows = [[900e6 + 100e6 * (v - 0.9) + 50e6 * (v - 0.9) ** 2 for v in taps]]
+    params = {"taps_v": taps, "vco": {"f_tap_hz": rows}}
+    assert loop_bench.integral_gain(params, 0, 0.9) == pytest.approx(100e6)
+    assert loop_bench.integral_gain(params, 0, 1.1) == pytest.approx(120e6)
 
 
-def test_trim_code_sets_the_bandwidth_from_the_proportional_gain():
-    # 2 pi 20 1.6 MHz / 80 MHz/V = 2.51 V of Ip*Rp, which is 15.7 units of 0.16 V
-    assert loop_bench.trim_code(80.0, 1.8) == 8
-    assert loop_bench.trim_code(40.0, 1.8) == 23
-    assert loop_bench.trim_code(400.0, 1.8) == 0
-    assert loop_bench.trim_code(10.0, 1.8) == 31
+def test_an_unknown_mode_is_refused():
+    assert loop_bench.main(["loop_bench", "nokit"]) == 2
+    assert loop_bench.main(["loop_bench"]) == 2

@@ -1,0 +1,301 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from picklock import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+REFERENCE_PERIOD = 20e-9
+DIVIDE_RATIO = 20
+NSEL = 2
+TARGET_HZ = 1e9
+STEP = 20e-12
+BIAS_TIME = 1.2e-6
+RING_ON = 1e-9
+PUMP_ON_AFTER = 100e-9  # the varactors' pull on vprop has decayed within 0.1% by then
+START_TOLERANCE = 1e-3
+PASSES = 3
+ERROR_LINE = re.compile(r"\berror\b|simulation interrupted|aborted|timestep too small", re.I)
+RECORDED = ["v(ref_in)", "v(fdiv)", "v(xpll.vint)", "v(xpll.vprop)", "v(vdd)", "i(vsense)"]
+
+
+class LoopError(RuntimeError):
+    """A simulation or measurement of the transistor loop that failed."""
+
+
+# NETLIST
+def strip_subcircuits(text, names):
+    kept, skipping = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            kept.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(kept) + "\n"
+
+
+def netlist_text(netlist_path, standins=()):
+    """Listed cells from the signed-off netlist, the levels above them from spice/, and any stand-ins."""
+    parts = [strip_subcircuits(Path(netlist_path).read_text(), standins)]
+    for name in standins:
+        path = ROOT / "benches" / "standin" / f"{name}.spice"
+        if not path.exists():
+            raise LoopError(f"no stand-in {path}")
+        parts.append(path.read_text())
+    for name in ("vco_core", "vco_wires", "picklock"):
+        if name not in standins:
+            parts.append((ROOT / "spice" / f"{name}.spice").read_text())
+    return "\n".join(parts)
+
+
+# NGSPICE
+def check_output(text, name):
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise LoopError(f"{name}: ngspice printed '{line.strip()}'")
+
+
+def run_ngspice(deck, name, folder="."):
+    """Run one deck on one thread; any error line on either stream fails the run."""
+    folder = Path(folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / f"{name}.sp").write_text(deck)
+    before = os.times()
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    after = os.times()
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise LoopError(f"ngspice exited with {result.returncode} on {name}.sp, see {name}.log")
+    check_output(result.stdout, name)
+    check_output(result.stderr, name)
+    cpu = after.children_user + after.children_system - before.children_user - before.children_system
+    return result.stdout, cpu
+
+
+def logic_sources(prefix, bits, value, vdd):
+    lines = []
+    for bit in range(bits):
+        level = vdd if value >> bit & 1 else 0.0
+        lines.append(f"v{prefix}{bit} {prefix}{bit}_s 0 {level}")
+        lines.append(f"r{prefix}{bit} {prefix}{bit}_s {prefix}{bit} 1k")
+    return "\n".join(lines)
+
+
+# DECKS
+def top_level(vdd, band, trim, reference_delay, pump_on, supply):
+    return f"""vsupply supply 0 {supply}
+rsupply supply supply_r 1
+lsupply supply_r supply_l 0.5n
+vsense supply_l vdd 0
+vbench vbench 0 {vdd}
+
+vref ref_s 0 pulse(0 {vdd} {reference_delay} 60p 60p {REFERENCE_PERIOD / 2 - 60e-12} {REFERENCE_PERIOD})
+xref ref_s 0 0 vbench vbench ref_in sky130_fd_sc_hd__buf_2
+ven_bias en_bias_s 0 {vdd}
+ren_bias en_bias_s en_bias 1k
+ven_vco en_vco_s 0 pwl(0 0 {RING_ON} 0 {RING_ON + 0.1e-9} {vdd})
+ren_vco en_vco_s en_vco 1k
+ven_pump en_pump_s 0 pwl(0 0 {pump_on} 0 {pump_on + 0.1e-9} {vdd})
+ren_pump en_pump_s en_pump 1k
+{logic_sources("band", 6, band, vdd)}
+{logic_sources("nsel", 2, NSEL, vdd)}
+{logic_sources("iptrim", 5, trim, vdd)}
+{logic_sources("cal_force", 1, 0, vdd)}
+{logic_sources("cal_tap", 2, 1, vdd)}
+
+xpll vdd 0 ref_in clk_out fdiv en_bias en_vco en_pump
++ band0 band1 band2 band3 band4 band5 nsel0 nsel1
++ iptrim0 iptrim1 iptrim2 iptrim3 iptrim4 cal_force0 cal_tap0 cal_tap1 picklock
+cclk clk_out 0 200f
+xlogic fdiv 0 0 vbench vbench fdiv_load sky130_fd_sc_hd__inv_1
+"""
+
+
+def bias_deck(header, vdd, band, trim, vint):
+    """Cold start with the ring held off, which gives every node's biased value without an operating point."""
+    return f"""picklock loop bias start
+.include {header}
+.include blocks.spice
+.options method=trap xmu=0.4
+{top_level(vdd, band, trim, 5e-9, 1.0, f"pwl(0 0 200n {vdd})").replace(
+        f"pwl(0 0 {RING_ON} 0 {RING_ON + 0.1e-9} {vdd})", "0")}
+.ic v(xpll.vint)={vint}
+.control
+set num_threads=1
+tran 2n {BIAS_TIME} 0 2n uic
+set filetype=ascii
+write state.raw
+.endc
+.end
+"""
+
+
+def read_state(path):
+    """Node voltages at the last time point of an ngspice ASCII raw file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise LoopError(f"cannot read {path}: {error}") from error
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise LoopError(f"{path} is not an ASCII raw file") from error
+    variables = [lines[start + k].split() for k in range(count)]
+    tokens = " ".join(lines[values_at:]).split()
+    points = len(tokens) // (count + 1)
+    if points < 1 or len(tokens) % (count + 1):
+        raise LoopError(f"{path} holds {len(tokens)} numbers, not whole points of {count}")
+    try:
+        values = [float(token) for token in tokens[-count:]]
+    except ValueError as error:
+        raise LoopError(f"{path}: cannot read the last point") from error
+    state = {}
+    for (_, name, kind), value in zip(variables, values):
+        name = name.lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if kind == "voltage" and math.isfinite(value):
+            state[name] = value
+    return state
+
+
+def initial_conditions(state, overrides=None):
+    """.ic lines for every circuit node of a state, with some nodes overridden.
+
+    Device-internal nodes (names with '#') are left to ngspice, which starts them
+    at the value their terminals give.
+    """
+    values = dict(state)
+    values.update(overrides or {})
+    entries = [f"v({name})={value:.6g}" for name, value in sorted(values.items())
+               if "#" not in name and name != "time"]
+    if not entries:
+        raise LoopError("no node voltages to start from")
+    return "\n".join(".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8))
+
+
+def loop_deck(header, vdd, band, trim, conditions, reference_delay, pump_on, stop, record):
+    return f"""picklock closed loop
+.include {header}
+.include blocks.spice
+.options method=trap xmu=0.4
+{top_level(vdd, band, trim, reference_delay, pump_on, vdd)}
+{conditions}
+.control
+set num_threads=1
+tran {STEP} {stop} 0 {STEP} uic
+set wr_singlescale
+set wr_vecnames
+wrdata {record} {" ".join(RECORDED)} v(xpll.vco)
+rusage all
+.endc
+.end
+"""
+
+
+# MEASUREMENT
+def waves(path):
+    names = RECORDED + ["v(xpll.vco)"]
+    time_axis, columns = measure.read_wrdata(path, names)
+    return time_axis, dict(zip(names, columns))
+
+
+def ring_frequency(time_axis, vco, vdd, start, stop):
+    edges = measure.rising_edges(time_axis, vco, vdd / 2)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise LoopError(f"the ring gives {edges.size} edges between {start:g} and {stop:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def start_point(divider_edges, pump_on_after):
+    """Divider edge after which the pumps are enabled, and the time to enable them.
+
+    en_pump rises 2 ns after a divider edge, which is after the PFD's reset for
+    either sign of the error and long before the next reference edge.
+    """
+    later = divider_edges[divider_edges >= pump_on_after]
+    if later.size == 0:
+        raise LoopError("no divider edge where the pumps are to start")
+    return later[0], later[0] + 2e-9
+
+
+def reference_delay(divider_edge, initial_error):
+    """First reference edge of a train that has an edge at divider_edge - initial_error."""
+    wanted = divider_edge - initial_error
+    return wanted - REFERENCE_PERIOD * math.floor((wanted - 2e-9) / REFERENCE_PERIOD)
+
+
+def timepoints(output):
+    match = re.search(r"Transient timepoints\s*=\s*(\d+)", output)
+    if not match:
+        raise LoopError("ngspice printed no count of time points")
+    return int(match.group(1))
+
+
+# WHOLE RUN
+class TransistorLoop:
+    def __init__(self, header, netlist_path, vdd, folder, standins=()):
+        self.header = Path(header).resolve()
+        self.vdd = vdd
+        self.folder = Path(folder)
+        (self.folder / "blocks.spice").write_text(netlist_text(netlist_path, standins))
+        self.cpu_s = 0.0
+
+    def run(self, deck, name):
+        output, cpu = run_ngspice(deck, name, self.folder)
+        self.cpu_s += cpu
+        return output
+
+    def biased_state(self, band, trim, vint):
+        self.run(bias_deck(self.header, self.vdd, band, trim, vint), "bias")
+        return read_state(self.folder / "state.raw")
+
+    def open_pass(self, band, trim, state, vint, name):
+        """Ring running with the pumps off: divider edges and frequency where the pumps will start."""
+        stop = PUMP_ON_AFTER + 2 * REFERENCE_PERIOD
+        conditions = initial_conditions(state, {"xpll.vint": vint})
+        self.run(loop_deck(self.header, self.vdd, band, trim, conditions, 5e-9, 1.0, stop, f"{name}.txt"), name)
+        time_axis, wave = waves(self.folder / f"{name}.txt")
+        divider = measure.rising_edges(time_axis, wave["v(fdiv)"], self.vdd / 2)
+        edge, pump_on = start_point(divider, PUMP_ON_AFTER)
+        frequency = ring_frequency(time_axis, wave["v(xpll.vco)"], self.vdd, edge - REFERENCE_PERIOD, edge)
+        return conditions, edge, pump_on, frequency
+
+    def preset(self, band, trim, vint, gain_hz_per_v):
+        """Correct the preset vint until the running ring is within START_TOLERANCE of the target."""
+        state = self.biased_state(band, trim, vint)
+        for attempt in range(PASSES):
+            conditions, edge, pump_on, frequency = self.open_pass(band, trim, state, vint, f"open{attempt}")
+            error = frequency / TARGET_HZ - 1
+            if abs(error) <= START_TOLERANCE:
+                return {"conditions": conditions, "edge": edge, "pump_on": pump_on, "vint": vint,
+                        "frequency_error": error, "passes": attempt + 1}
+            vint -= (frequency - TARGET_HZ) / gain_hz_per_v
+        raise LoopError(f"the ring still runs {100 * error:+.3f}% from 1000 MHz after {PASSES} passes")
+
+    def closed(self, band, trim, start, initial_error, cycles):
+        """Closed loop from the corrected preset with the reference initial_error ahead of the divider."""
+        delay = reference_delay(start["edge"], initial_error)
+        stop = start["pump_on"] + (cycles + 0.5) * REFERENCE_PERIOD
+        before = self.cpu_s
+        output = self.run(loop_deck(self.header, self.vdd, band, trim, start["conditions"], delay,
+                                    start["pump_on"], stop, "loop.txt"), "loop")
+        cpu = self.cpu_s - before
+        time_axis, wave = waves(self.folder / "loop.txt")
+        reference = measure.rising_edges(time_axis, wave["v(ref_in)"], self.vdd / 2)
+        divider = measure.rising_edges(time_axis, wave["v(fdiv)"], self.vdd / 2)
+        reference = reference[reference > start["pump_on"]]
+        divider = divider[divider > start["pump_on"] - REFERENCE_PERIOD / 2]
+        cycle_times, errors = measure.phase_error(reference, divider, REFERENCE_PERIOD)
+        return {"time": time_axis, "waves": wave, "cycle_times": cycle_times, "errors": errors,
+                "cpu_s": cpu, "timepoints": timepoints(output)}

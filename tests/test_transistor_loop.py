@@ -1,0 +1,109 @@
+import os
+import stat
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from picklock import transistor_loop as tl
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_strip_subcircuits_drops_only_the_named_ones():
+    text = ".subckt pfd a b\nx1 a b inv\n.ends pfd\n.SUBCKT bias c\nr1 c 0 1k\n.ENDS\nv1 a 0 1\n"
+    kept = tl.strip_subcircuits(text, ["bias"])
+    assert ".subckt pfd a b" in kept and "x1 a b inv" in kept and "v1 a 0 1" in kept
+    assert "bias" not in kept and "r1" not in kept
+
+
+def test_netlist_takes_listed_cells_from_the_signed_off_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt pfd a b\n* signed-off pfd\n.ends\n")
+    text = tl.netlist_text(netlist)
+    assert "* signed-off pfd" in text
+    assert ".subckt picklock" in text and ".subckt vco_core" in text
+    with pytest.raises(tl.LoopError):
+        tl.netlist_text(netlist, ["nokit_block"])
+
+
+@pytest.mark.parametrize("line", ["Error: -156003 out of range for cosh", "doAnalyses: TRAN:  Timestep too small",
+                                  "simulation interrupted"])
+def test_an_error_line_fails(line):
+    with pytest.raises(tl.LoopError):
+        tl.check_output(f"Circuit: picklock\n{line}\nNo. of Data Rows : 10\n", "deck")
+
+
+def test_a_clean_log_passes():
+    tl.check_output("Note: Starting dynamic gmin stepping\nNo. of Data Rows : 10\n", "deck")
+
+
+def fake_ngspice(folder, stdout, stderr, code):
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\necho '{stdout}'\necho '{stderr}' >&2\nexit {code}\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+
+
+@pytest.mark.parametrize("stdout, stderr, code", [
+    ("f = 1", "Error: 829.745 out of range for cosh", 0),
+    ("Error: no such vector vco", "", 0),
+    ("f = 1", "", 1),
+])
+def test_run_ngspice_fails_on_either_stream_or_the_exit_code(tmp_path, monkeypatch, stdout, stderr, code):
+    fake_ngspice(tmp_path, stdout, stderr, code)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(tl.LoopError):
+        tl.run_ngspice("deck\n.end\n", "probe", tmp_path)
+    assert (tmp_path / ".spiceinit").read_text() == "set num_threads=1\n"
+
+
+def test_run_ngspice_passes_a_clean_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, "f = 1", "", 0)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    output, _ = tl.run_ngspice("deck\n.end\n", "probe", tmp_path)
+    assert "f = 1" in output
+
+
+def test_state_is_the_last_point_of_the_raw_file():
+    state = tl.read_state(CASES / "state_small.raw")
+    assert state["xpll.vint"] == pytest.approx(0.91)
+    assert state["xpll.ph2"] == pytest.approx(1.8)
+    assert "vsense#branch" not in state
+
+
+def test_a_garbled_raw_file_fails(tmp_path):
+    text = (CASES / "state_small.raw").read_text().replace("Values:", "Numbers:")
+    (tmp_path / "state.raw").write_text(text)
+    with pytest.raises(tl.LoopError):
+        tl.read_state(tmp_path / "state.raw")
+    with pytest.raises(tl.LoopError):
+        tl.read_state(tmp_path / "missing.raw")
+
+
+def test_initial_conditions_skip_device_nodes_and_take_overrides():
+    state = tl.read_state(CASES / "state_small.raw")
+    text = tl.initial_conditions(state, {"xpll.vint": 0.8})
+    assert "v(xpll.vint)=0.8" in text and "v(xpll.ph2)=1.8" in text
+    assert "#" not in text
+    with pytest.raises(tl.LoopError):
+        tl.initial_conditions({})
+
+
+@pytest.mark.parametrize("error, delay", [(1.5e-9, 5.8e-9), (-1.5e-9, 8.8e-9)])
+def test_reference_delay_puts_an_edge_the_error_before_the_divider(error, delay):
+    assert tl.reference_delay(107.3e-9, error) == pytest.approx(delay)
+
+
+def test_start_point_follows_the_first_divider_edge_after_the_wait():
+    edge, pump_on = tl.start_point(np.array([81e-9, 101e-9, 121e-9]), 100e-9)
+    assert edge == pytest.approx(101e-9) and pump_on == pytest.approx(103e-9)
+    with pytest.raises(tl.LoopError):
+        tl.start_point(np.array([81e-9]), 100e-9)
+
+
+def test_ring_frequency_of_a_square_wave():
+    time_axis = np.arange(0, 40e-9, 10e-12)
+    wave = np.where(np.mod(time_axis, 1e-9) < 0.5e-9, 0.0, 1.8)
+    assert tl.ring_frequency(time_axis, wave, 1.8, 5e-9, 35e-9) == pytest.approx(1e9, rel=1e-6)
+    with pytest.raises(tl.LoopError):
+        tl.ring_frequency(time_axis, np.zeros_like(time_axis), 1.8, 5e-9, 35e-9)
