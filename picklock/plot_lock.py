@@ -20,7 +20,10 @@ def main(folder, output):
     keep = slice(None, None, max(1, time_axis.size // 4000))
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
-    upper.plot(cycles[:, 0] * 1e6, cycles[:, 1] * 1e12, ".-", markersize=3)
+    upper.plot(cycles[:, 0] * 1e6, cycles[:, 1] * 1e12, ".-", markersize=3, label="transistors")
+    if cycles.shape[1] > 2:
+        upper.plot(cycles[:, 0] * 1e6, cycles[:, 2] * 1e12, "--", linewidth=0.8, label="model")
+        upper.legend(loc="upper right")
     upper.set_ylabel("phase error (ps)")
     upper.grid(True, alpha=0.3)
     lower.plot(time_axis[keep] * 1e6, vint[keep], label="vint")
