@@ -359,6 +359,14 @@ async def registers(dut, job):
     level = await bus_read(dut, STATUS)
     if not level & STATUS_REF_PRESENT or level & STATUS_REF_LOST:
         misses.append(f"status {level:#x} once the reference is back")
+
+    # DISABLE
+    await bus_write(dut, CONTROL, nsel << 4)
+    await loop.cycles(5)
+    await ReadOnly()
+    left = [name for name in ("en_bias", "en_vco", "en_pump", "cal_force") if int(getattr(dut, name).value)]
+    if left:
+        misses.append(f"{', '.join(left)} still high after the sequence was disabled")
     await loop.stop()
     return verdict(misses)
 
