@@ -171,13 +171,15 @@ def read_state(path):
 def initial_conditions(state, overrides=None):
     """.ic lines for every circuit node of a state, with some nodes overridden.
 
-    Device-internal nodes (names with '#') are left to ngspice, which starts them
-    at the value their terminals give.
+    The kit cells' own nodes are kept, because the PFD flip-flops must start in the
+    state the bias run left them in. A stale set flip-flop there makes the PFD read
+    a 1.5 ns lag as an 18.5 ns lead. Transistor body nodes (names from "m.") are
+    left to ngspice.
     """
     values = dict(state)
     values.update(overrides or {})
     entries = [f"v({name})={value:.6g}" for name, value in sorted(values.items())
-               if "#" not in name and name != "time"]
+               if not name.startswith("m.") and name != "time"]
     if not entries:
         raise LoopError("no node voltages to start from")
     return "\n".join(".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8))

@@ -84,7 +84,7 @@ def test_initial_conditions_skip_device_nodes_and_take_overrides():
     state = tl.read_state(CASES / "state_small.raw")
     text = tl.initial_conditions(state, {"xpll.vint": 0.8})
     assert "v(xpll.vint)=0.8" in text and "v(xpll.ph2)=1.8" in text
-    assert "#" not in text
+    assert "a_27_47#" in text and "#branch" not in text
     with pytest.raises(tl.LoopError):
         tl.initial_conditions({})
 
