@@ -51,14 +51,17 @@ def band_edge(params, nsel):
 
 
 def half_reference(params):
-    """Band 32 at the middle tap exactly 25 MHz times N, with the target still in range."""
+    """Band 32, the search's first step, at exactly 25 MHz times N at the middle tap.
+
+    Only bands 32 to 63 are slowed, so the target stays in the faster half of the table.
+    """
+    table = params["vco"]["f_tap_hz"]
     for nsel in (2, 1, 0):
         target = harness.target_hz(params, nsel)
-        moved = scaled(params, 0.5 * target / params["vco"]["f_tap_hz"][32][1])
-        table = moved["vco"]["f_tap_hz"]
-        if table[0][2] > 1.05 * target and table[63][0] < 0.95 * target:
-            return moved, nsel
-    raise harness.HarnessError("no divide ratio keeps the target in range with band 32 at 25 MHz times N")
+        factor = 0.5 * target / table[32][1]
+        if table[0][2] > 1.05 * target and table[31][0] < 0.95 * target and factor <= 1:
+            return scaled(params, factor, range(32, 64)), nsel
+    raise harness.HarnessError("no divide ratio puts the target in bands 0 to 31 with band 32 at 25 MHz times N")
 
 
 def jobs_for(sets):
