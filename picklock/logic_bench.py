@@ -1,5 +1,4 @@
 import copy
-import json
 import sys
 from pathlib import Path
 

@@ -3,10 +3,10 @@ import math
 from cocotb.triggers import ReadOnly, Timer
 
 from picklock import logic_harness as harness
-from picklock.logic_harness import (BAND, CONTROL, COUNT_TRIM, IRQ_ENABLE, IRQ_STATUS, STATUS,
-                                    STATUS_BUSY, STATUS_CAL_FAIL, STATUS_LOCK, STATUS_REF_LOST,
-                                    STATUS_REF_PRESENT, TRIM, TRIM_BOUNDS, TRIM_K, FAIL, RUN,
-                                    LOW_COUNT, SEARCH_COUNT, bus_read, bus_write)
+from picklock.logic_harness import (BAND, CONTROL, IRQ_ENABLE, IRQ_STATUS, LOW_COUNT, RUN,
+                                    SEARCH_COUNT, STATUS, STATUS_BUSY, STATUS_CAL_FAIL, STATUS_LOCK,
+                                    STATUS_REF_LOST, STATUS_REF_PRESENT, TRIM, TRIM_BOUNDS, TRIM_K,
+                                    bus_read, bus_write)
 
 COLD_START_LIMIT = 30e-6
 COUNT_TOLERANCE = 2          # each count can be one off, and the tap settles within a count
