@@ -157,9 +157,9 @@ class ClosedLoop:
         if self.reference:
             events += [(self._to_ps(start + self.period / 2), 0, 0), (self._to_ps(end), 2, 1)]
         events.sort()
-        now = self._to_ps(start)
+        now = first = self._to_ps(start)
         for time, kind, level in events:
-            time = max(time, now + 1)
+            time = max(time, first + 1)
             if time > now:
                 await Timer(time - now, unit="ps")
                 now = time
