@@ -1,0 +1,94 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from picklock.model import fit
+
+CASES = Path(__file__).parent / "cases"
+FILTER_NAMES = ["g_prop", "c_prop", "c_prop_bare", "c_int"]
+
+
+def test_printed_reads_every_figure():
+    values = fit.printed((CASES / "fit_output_good.txt").read_text(), FILTER_NAMES)
+    assert values["c_int"] == pytest.approx(7.90033e-12)
+    assert values["c_prop"] > values["c_prop_bare"]
+
+
+def test_printed_refuses_a_garbled_or_missing_figure():
+    with pytest.raises(fit.FitError):
+        fit.printed((CASES / "fit_output_garbled.txt").read_text(), ["c_prop"])
+    with pytest.raises(fit.FitError):
+        fit.printed((CASES / "fit_output_garbled.txt").read_text(), ["c_int"])
+    with pytest.raises(fit.FitError):
+        fit.printed((CASES / "fit_output_good.txt").read_text(), ["c_missing"])
+    with pytest.raises(fit.FitError):
+        fit.printed("", FILTER_NAMES)
+
+
+def test_an_ngspice_error_line_fails_the_run():
+    with pytest.raises(fit.FitError):
+        fit.check_output((CASES / "fit_output_error.txt").read_text(), "fit_filter")
+    fit.check_output((CASES / "fit_output_good.txt").read_text(), "fit_filter")
+
+
+def square_wave(frequency, stop, duty=0.5, step=5e-12, delay=0.0):
+    time = np.arange(0, stop, step)
+    phase = ((time - delay) * frequency) % 1.0
+    return time, np.where((phase < duty) & (time >= delay), 1.8, 0.0)
+
+
+def test_ring_frequency_counts_periods_not_edges():
+    time, wave = square_wave(1.23e9, 10e-9)
+    assert fit.ring_frequency(time, wave, 0.9) == pytest.approx(1.23e9, rel=2e-3)
+    assert fit.ring_frequency(time[:600], wave[:600], 0.9) is None
+
+
+def test_duty_cycle_of_a_divider_output():
+    time, wave = square_wave(50e6, 90e-9, duty=0.45, delay=1e-9)
+    duty, period = fit.duty_cycle(time, wave, 0.9)
+    assert duty == pytest.approx(0.45, abs=1e-3)
+    assert period == pytest.approx(20e-9, rel=1e-3)
+    time, wave = square_wave(50e6, 90e-9, duty=0.55, delay=1e-9)
+    assert fit.duty_cycle(time, wave, 0.9)[0] == pytest.approx(0.55, abs=1e-3)
+
+
+def test_tap_tau_of_a_single_exponential_and_of_a_slow_tail():
+    time = np.arange(0, 2e-6, 0.5e-9)
+    switch, tau = 5e-9, 80e-9
+    vint = np.where(time < switch, 0.5, 1.3 - 0.8 * np.exp(-(time - switch) / tau))
+    assert fit.tap_tau(time, vint, switch) == pytest.approx(tau, rel=0.02)
+
+    falling = np.where(time < switch, 1.3, 0.5 + 0.8 * np.exp(-(time - switch) / tau))
+    assert fit.tap_tau(time, falling, switch) == pytest.approx(tau, rel=0.02)
+
+    # A fast charge share followed by a slow recovery is not allowed to look fast.
+    shared = np.where(time < switch, 0.5, 1.3 - 0.8 * (0.5 * np.exp(-(time - switch) / 5e-9)
+                                                      + 0.5 * np.exp(-(time - switch) / 200e-9)))
+    assert fit.tap_tau(time, shared, switch) > 100e-9
+
+    with pytest.raises(fit.FitError):
+        fit.tap_tau(time, np.full_like(time, 0.5), switch)
+
+
+def test_dac_table_sums_the_bits():
+    unit = 4e-6
+    measured = {code: unit * (8 + code) for code in fit.TRIM_CODES}
+    table, error = fit.dac_table(measured)
+    assert table[0] == pytest.approx(32e-6)
+    assert table[21] == pytest.approx(unit * 29)
+    assert abs(error) < 1e-12
+    measured[31] *= 1.1
+    assert fit.dac_table(measured)[1] == pytest.approx(-1 / 11, rel=1e-6)
+
+
+def test_reciprocal_fit_reproduces_a_period_linear_in_code():
+    codes = np.array(fit.MEASURED_BANDS)
+    frequencies = 1 / (0.6e-9 + 0.025e-9 * codes)
+    coefficients = fit.reciprocal_fit(codes, frequencies)
+    assert 1 / np.polyval(coefficients, 26) == pytest.approx(1 / (0.6e-9 + 0.65e-9), rel=1e-9)
+
+
+def test_unknown_part_is_refused(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.fit("header.spice", "cells.spice", 1.8, "tt", tmp_path, parts=["mixer"])
