@@ -266,6 +266,7 @@ def isf_figures(phases, sensitivities, qmax):
 # NOISE DECKS
 def frozen_deck(circuit, vdd, points, mirror_holds, bias_weights):
     """Ring held at points of its cycle, then the bias mirrors at their mean drain voltages."""
+    # Sparse rather than KLU, because KLU breaks .noise.
     lines = [f"noise along the cycle\n{circuit}", ".options sparse"]
     for node in (1, 2, 3):
         lines += [f"vh{node} h{node} 0 dc {points[0][node - 1]} ac 0",
@@ -282,11 +283,12 @@ def frozen_deck(circuit, vdd, points, mirror_holds, bias_weights):
         for node in (1, 2, 3):
             lines.append(f"alter vh{node} dc = {point[node - 1]:.6f}")
         for node in (1, 2, 3):
-            lines += [f"noise v(ph{node}) vnin {NOISE_SWEEP}", "setplot previous", f"write frozen_{index}_{node}.raw", "destroy all"]
+            lines += [f"noise v(ph{node}) vnin {NOISE_SWEEP}", "setplot previous",
+                      f"write frozen_{index}_{node}.raw", "destroy all"]
 
     # Node capacitance of ph1 at mid-rail, with its neighbours held.
     lines += [f"alter vh{node} dc = {vdd / 2:.6f}" for node in (2, 3)]
-    lines += [f"alter rh1 = 1e12", "alter iac acmag = 1", f"ac lin 1 1e9 1e9", "write node_ac.raw", "destroy all",
+    lines += ["alter rh1 = 1e12", "alter iac acmag = 1", "ac lin 1 1e9 1e9", "write node_ac.raw", "destroy all",
               "alter iac acmag = 0", f"alter rh1 = {HOLD_OHM}"]
 
     # Mirror drains held at their mean voltages over the cycle.
@@ -299,7 +301,8 @@ def frozen_deck(circuit, vdd, points, mirror_holds, bias_weights):
 
 def pump_deck(header, netlist, vdd, vcm, vint, iptrim):
     # Both pumps with their bias, the outputs held at the locked voltages through noiseless resistors.
-    # Each output is measured with up and down both on, as in the reset pulse, and both off.
+    # Each output is measured with up and down both on, as in the reset pulse, and both off. Sparse
+    # rather than KLU, because KLU breaks .noise.
     return f"""pump noise at the locked point
 .include {header}
 .include {netlist}
@@ -419,6 +422,10 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
         open_loop_gain = loop.open_loop_gain
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    header, netlist_path = (Path(name).resolve() for name in (header, netlist_path))
+    for path in (header, netlist_path):
+        if not path.is_file():
+            raise NoiseError(f"no file {path}")
     parameters.validate(params)
     carrier = DIVIDE_RATIOS[nsel] / params["ref_period_s"]
     vint = on_frequency_vint(params, nsel, band)
