@@ -8,6 +8,7 @@ import numpy as np
 
 from picklock import measure
 from picklock.model import params as parameters
+from picklock.transistor_loop import initial_conditions, read_state
 
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_PERIOD = 20e-9
@@ -21,6 +22,10 @@ AC_FREQUENCY = 10e6
 OFFSET_STEP = 60e-12      # divider shift either side of aligned for the offset
 SETTLE_BAND = 32
 SETTLE_TOLERANCE = 0.005
+SETTLE_RUN = 600e-9
+SUPPLY_RAMP = 200e-9
+BIAS_ON = 300e-9
+BIAS_WAIT = 1e-6          # en_bias to en_vco in the sequencer
 PARTS = ("vco", "pumps", "filter", "pfd", "ring", "taps", "divider")
 
 
@@ -117,7 +122,7 @@ def vco_points(band):
 def vco_deck(vdd, band, points, step, stop, record):
     lines = [
         ".options method=trap xmu=0.4",
-        ".options noopiter gminsteps=0 rshunt=1e12",
+        ".options noopiter gminsteps=0 srcsteps=100 rshunt=1e12",
         f"vsup vdd 0 {vdd}",
         f"ven enin 0 pulse(0 {vdd} 0.2n 50p 50p 1 2)",
         "xen enin 0 0 vdd vdd en_vco sky130_fd_sc_hd__buf_2",
@@ -269,9 +274,9 @@ xint vdd 0 en_pump up upb dn dnb iint cal_force {taps} vtap_lo vtap_mid vtap_hi 
 xvco vdd 0 {en_vco} {bands} vint vprop iai ph1 ph2 ph3 vco vco_core
 xwires 0 ph1 ph2 ph3 vco vint vprop vco_wires
 .nodeset v(ph1)=0 v(ph2)={vdd} v(ph3)={vdd}
-* Plain Newton and gmin stepping overshoot the varactors' inner well node until the model's cosh
-* overflows, so the operating point is found by source stepping alone.
-.options noopiter gminsteps=0 rshunt=1e12
+* Plain Newton, gmin stepping and coarse source stepping overshoot the varactors' inner node until
+* the model's cosh overflows, so the operating point is found by source stepping alone, in fine steps.
+.options noopiter gminsteps=0 srcsteps=100 rshunt=1e12
 """
 
 
@@ -456,21 +461,48 @@ def fit_pfd(simulator):
 
 
 # RING START AND TAPS
-def window_deck(vdd, band, en_vco, tap_schedule, stop, step, record, signals):
+def window_circuit(vdd, band, en_vco, tap_schedule, cold=False):
     bands = " ".join(f"band{bit}" for bit in range(6))
-    return f"""{pump_core(vdd, "en_vco", bands, vdd, "tap0 tap1")}
+    circuit = pump_core(vdd, "en_vco", bands, vdd, "tap0 tap1")
+    if cold:
+        circuit = circuit.replace(f"vsup vdd 0 {vdd}", f"vsup vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})", 1)
+        circuit = circuit.replace(f"ven_bias en_bias_s 0 {vdd}",
+                                  f"ven_bias en_bias_s 0 pwl(0 0 {BIAS_ON} 0 {BIAS_ON + 0.1e-9} {vdd})", 1)
+    return f"""{circuit}
 .options method=trap xmu=0.4
 {levels("band", 6, band, vdd)}
 {static_inputs(vdd)}
 ven_vco en_vco_s 0 {en_vco}
 ren_vco en_vco_s en_vco 1k
 xdiv2 vdd 0 vco half div2_tspc
-xdiv8910 vdd 0 half 0 {vdd} fdiv div8910_tspc
+xdiv8910 vdd 0 half 0 vdd fdiv div8910_tspc
 xout vdd 0 vco clk outbuf
 cload clk 0 200f
 {tap_schedule}
+"""
+
+
+def biased_state(simulator, name, band, taps):
+    # The cal switches make the operating point fragile (the varactor model's cosh overflows on some
+    # taps), so the window runs start from the last point of a cold start with the ring held off. The
+    # bias gets the sequencer's own wait, because it is still settling when the ring starts.
+    vdd = simulator.vdd
+    body = f"""{window_circuit(vdd, band, 0, taps, cold=True)}
 .control
-tran {step} {stop} 0 {step}
+tran 2n {BIAS_ON + BIAS_WAIT} 0 2n uic
+set filetype=ascii
+write {name}_state.raw
+.endc
+"""
+    simulator.run(f"{name}_bias", body)
+    return initial_conditions(read_state(simulator.workdir / f"{name}_state.raw"))
+
+
+def window_deck(vdd, band, en_vco, tap_schedule, conditions, stop, step, record, signals):
+    return f"""{window_circuit(vdd, band, en_vco, tap_schedule)}
+{conditions}
+.control
+tran {step} {stop} 0 {step} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {record} {signals}
@@ -483,7 +515,8 @@ def fit_ring(simulator):
     start = 2e-9
     enable = f"pwl(0 0 {start} 0 {start + 0.1e-9} {vdd})"
     taps = f"vtap0 tap0 0 {vdd}\nvtap1 tap1 0 0"
-    body = window_deck(vdd, SETTLE_BAND, enable, taps, 360e-9, "25p", "fit_ring.txt", "v(vco)")
+    conditions = biased_state(simulator, "fit_ring", SETTLE_BAND, taps)
+    body = window_deck(vdd, SETTLE_BAND, enable, taps, conditions, SETTLE_RUN, "40p", "fit_ring.txt", "v(vco)")
     simulator.run("fit_ring", body)
     time, (wave,) = simulator.wave("fit_ring.txt", ["v(vco)"])
     edges = measure.rising_edges(time, wave, vdd / 2)
@@ -492,9 +525,9 @@ def fit_ring(simulator):
     times, frequencies = measure.cycle_frequency(edges, 4)
     final = np.mean(frequencies[-40:])
     outside = np.nonzero(np.abs(frequencies / final - 1) > SETTLE_TOLERANCE)[0]
+    if outside.size and outside[-1] + 1 >= times.size - 40:
+        raise FitError(f"the ring is still {100 * (frequencies[0] / final - 1):.1f}% off at the end of the run")
     settle = times[outside[-1] + 1] - start if outside.size else times[0] - start
-    if times[-1] - start - settle < 100e-9:
-        raise FitError(f"the ring settles {settle * 1e9:.0f} ns after en_vco, too late in a 360 ns run")
     return {"settle_s": float(settle), "settle_final_hz": float(final)}
 
 
@@ -504,7 +537,9 @@ def fit_taps(simulator):
     vdd = simulator.vdd
     switch = 5e-9
     taps = f"vtap0 tap0 0 pwl(0 0 {switch} 0 {switch + 0.1e-9} 0)\nvtap1 tap1 0 pwl(0 0 {switch} 0 {switch + 0.1e-9} {vdd})"
-    body = window_deck(vdd, SETTLE_BAND, 0, taps, 2e-6, "0.5n", "fit_taps.txt", "v(vint) v(vtap_hi) v(vtap_lo)")
+    conditions = biased_state(simulator, "fit_taps", SETTLE_BAND, "vtap0 tap0 0 0\nvtap1 tap1 0 0")
+    body = window_deck(vdd, SETTLE_BAND, 0, taps, conditions, 2e-6, "0.5n", "fit_taps.txt",
+                       "v(vint) v(vtap_hi) v(vtap_lo)")
     simulator.run("fit_taps", body)
     time, (vint, high, low) = simulator.wave("fit_taps.txt", ["v(vint)", "v(vtap_hi)", "v(vtap_lo)"])
     return {"settle_tau_s": tap_tau(time, vint, switch), "step_v": float(vint[-1] - vint[0])}
