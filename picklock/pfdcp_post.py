@@ -6,13 +6,30 @@ import sys
 
 import numpy as np
 
-KP_OVER_KI = 1.0  # equal varactors on the two control lines
 RESULT_FILE = "pfdcp_charge.txt"
+STAGE_FILE = os.path.join("spice", "vco_stage_inv.spice")
 FIELDS = ("code", "vwin", "toff_ps", "q_int", "q_prop", "rp", "w_up", "w_dn", "p_supply", "period")
 
 
 class ChargeTableError(ValueError):
     """A charge table that cannot give the figures."""
+
+
+def varactor_ratio(text):
+    """Kp/Ki of a stage netlist: the proportional varactor's gate area over the integral one's."""
+    areas = {}
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        if not words or words[0] not in ("xvi", "xvp"):
+            continue
+        sizes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        try:
+            areas[words[0]] = float(sizes["w"]) * float(sizes["l"]) * float(sizes.get("vm", 1))
+        except (KeyError, ValueError) as error:
+            raise ChargeTableError(f"varactor {words[0]} has no usable size: {line.strip()!r}") from error
+    if set(areas) != {"xvi", "xvp"} or areas["xvi"] <= 0:
+        raise ChargeTableError("the stage netlist needs one xvi and one xvp varactor")
+    return areas["xvp"] / areas["xvi"]
 
 
 def parse_table(text):
@@ -95,6 +112,16 @@ def pump_currents(offsets_ps, charges):
     return float(slope(upper)), float(slope(lower))
 
 
+def mean_current(offsets_ps, charges):
+    """Mean of the up and down currents (A), from the charge slope between the outermost offsets."""
+    offsets = np.asarray(offsets_ps, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.size < 2 or np.ptp(offsets) == 0:
+        raise ChargeTableError("a current needs two offsets")
+    first, last = np.argmin(offsets), np.argmax(offsets)
+    return float((charges[last] - charges[first]) / ((offsets[last] - offsets[first]) * 1e-12))
+
+
 def mismatch_pct(up, down):
     """Up less down as a share of their mean, in %."""
     mean = 0.5 * (up + down)
@@ -124,62 +151,68 @@ def group_points(points):
     return tables
 
 
-def figures(points, gain_ratio=KP_OVER_KI):
-    """Every printed figure of the bench, from the parsed table."""
+def static_errors(points, gain_ratio=1.0):
+    """Signed static phase error (ps) at every (code, window), the proportional offset carried into vint."""
     tables = group_points(points)
     codes = sorted({code for code, _ in tables})
-    if len(codes) < 2:
-        raise ChargeTableError("the table needs trim codes 0 and 31")
-    for code in codes:
-        windows = [window for c, window in tables if c == code]
-        if len(windows) < 2:
-            raise ChargeTableError(f"code {code} has fewer than two window points")
-
-    result = {}
-    match_int, match_prop, errors, pulses = [], [], [], []
+    errors = {}
     for code in codes:
         windows = sorted(window for c, window in tables if c == code)
-        crossings = []
-        carried = []
+        if len(windows) < 2:
+            raise ChargeTableError(f"code {code} has fewer than two window points")
+        crossings, carried = [], []
         for window in windows:
             table = tables[(code, window)]
             offsets = table["toff_ps"]
-
-            # INTEGRAL PATH
             crossing = zero_crossing(offsets, table["q_int"])
             crossings.append(crossing)
-            up, down = pump_currents(offsets, table["q_int"])
-            match_int.append(mismatch_pct(up, down))
 
-            # PROPORTIONAL PATH
-            up, down = pump_currents(offsets, table["q_prop"])
-            match_prop.append(mismatch_pct(up, down))
-            charge = float(np.interp(crossing, offsets, table["q_prop"]))
-            if not offsets[0] <= crossing <= offsets[-1]:
-                charge = float(np.polyval(np.polyfit(offsets, table["q_prop"], 1), crossing))
+            # The proportional pump's net charge at the crossing shifts vprop through Rp, and the
+            # loop makes up for it by moving vint along the integral varactor.
+            charge = float(np.polyval(np.polyfit(offsets, table["q_prop"], 1), crossing))
+            if offsets[0] <= crossing <= offsets[-1]:
+                charge = float(np.interp(crossing, offsets, table["q_prop"]))
             vprop_shift = charge / np.mean(table["period"]) * np.mean(table["rp"])
             carried.append(window - gain_ratio * vprop_shift)
 
-            zero = np.argmin(np.abs(offsets))
-            pulses.extend([table["w_up"][zero], table["w_dn"][zero]])
-
-        # The proportional offset moves vint along the window, and the crossing is read again there.
-        slope = np.polyfit(windows, crossings, 1)[0] if len(windows) > 1 else 0.0
+        slope = np.polyfit(windows, crossings, 1)[0]
         for window, crossing, shifted in zip(windows, crossings, carried):
-            errors.append(crossing + slope * (shifted - window))
+            errors[(code, window)] = crossing + slope * (shifted - window)
+    return errors
 
-    result["static_phase_error_ps"] = worst_magnitude(errors)
+
+def figures(points, gain_ratio=1.0):
+    """Every printed figure of the bench, from the parsed table."""
+    tables = group_points(points)
+    if len({code for code, _ in tables}) < 2:
+        raise ChargeTableError("the table needs trim codes 0 and 31")
+    result = {"static_phase_error_ps": worst_magnitude(static_errors(points, gain_ratio).values())}
+
+    # UP AND DOWN CURRENTS
+    # Only points with offsets on both sides of zero and at zero split the two currents.
+    match_int, match_prop, pulses = [], [], []
+    for table in tables.values():
+        offsets = table["toff_ps"]
+        zero = np.argmin(np.abs(offsets))
+        pulses.extend([table["w_up"][zero], table["w_dn"][zero]])
+        if offsets[zero] != 0 or offsets[0] >= 0 or offsets[-1] <= 0:
+            continue
+        match_int.append(mismatch_pct(*pump_currents(offsets, table["q_int"])))
+        match_prop.append(mismatch_pct(*pump_currents(offsets, table["q_prop"])))
+    if not match_int:
+        raise ChargeTableError("no point has the offsets that split the up and down currents")
     result["up_dn_match_pct"] = worst_magnitude(match_int)
     result["up_dn_match_prop_pct"] = worst_magnitude(match_prop)
 
     # CURRENTS AT THE MIDDLE OF THE WINDOW
+    codes = sorted({code for code, _ in tables})
     for code in (codes[0], codes[-1]):
         windows = sorted(window for c, window in tables if c == code)
         table = tables[(code, windows[len(windows) // 2])]
-        ip = 0.5 * sum(pump_currents(table["toff_ps"], table["q_prop"]))
-        ii = 0.5 * sum(pump_currents(table["toff_ps"], table["q_int"]))
-        if ip <= 0:
-            raise ChargeTableError(f"no proportional current at code {code}")
+        ip = mean_current(table["toff_ps"], table["q_prop"])
+        ii = mean_current(table["toff_ps"], table["q_int"])
+        if ip <= 0 or ii <= 0:
+            raise ChargeTableError(f"no pump current at code {code}")
         result[f"ip_code{code}_ua"] = ip * 1e6
         result[f"ii_code{code}_ua"] = ii * 1e6
         result[f"ii_over_ip_code{code}"] = ii / ip
@@ -194,8 +227,11 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, RESULT_FILE)
     try:
+        with open(STAGE_FILE) as handle:
+            ratio = varactor_ratio(handle.read())
         with open(path) as handle:
-            result = figures(parse_table(handle.read()))
+            result = figures(parse_table(handle.read()), ratio)
+        result["kp_over_ki"] = ratio
     except (OSError, ChargeTableError) as error:
         print(f"pfdcp_post: {error}", file=sys.stderr)
         return 1

@@ -12,14 +12,12 @@ xffup refclk vdd rstb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
 xffdn divclk vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
 
 * RESET DELAY
-* A nand and four inverters hold the reset back, so that up and dn last about 400 ps and both pumps
-* reach full current on every cycle.
+* A nand and two inverters hold the reset back, so that up and dn last about 250 ps at ss, the
+* shortest at which both pumps still reach full current. A longer pulse multiplies the up/down
+* mismatch into static phase error.
 xrnand qup qdn vss vss vdd vdd rst0 sky130_fd_sc_hd__nand2_1
 xrd1 rst0 vss vss vdd vdd rst1 sky130_fd_sc_hd__inv_1
-xrd2 rst1 vss vss vdd vdd rst2 sky130_fd_sc_hd__inv_1
-xrd3 rst2 vss vss vdd vdd rst3 sky130_fd_sc_hd__inv_1
-xrd4 rst3 vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
-xcd2 vss rst2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate load, sets the delay
+xrd2 rst1 vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
 
 * UP DRIVERS
 * The complement goes through an always-on transmission gate in place of an inverter, so up and upb
@@ -29,7 +27,7 @@ xupi1p qupb qup vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=
 xupo1n up qupb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; drives both pumps' switches
 xupo1p up qupb vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 ; 2:1 for equal edges
 xuptgn qup vdd qupd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum size evens the two paths' delays
-xuptgp qup vss qupd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum size evens the two paths' delays
+xuptgp qup vss qupd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; minimum size evens the two paths' delays
 xupo2n upb qupd vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; drives both pumps' switches
 xupo2p upb qupd vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78 ; 2:1 for equal edges
 

@@ -6,36 +6,68 @@ xenip enb en_pump vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 
 * MIRRORS
 * Long devices of equal size on both sides, because up/down mismatch sets the static phase error.
-xnref iint iint vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 0.2 V overdrive at 15.6 uA
+xnref iint iint vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 8 to 39 uA
 xnoff iint enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; pulls the mirror gate down when disabled
-xndn ndn iint vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; down source, 1:1
-xnleg pbias iint vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; feeds the PMOS diode, 1:1
-xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; LVT for headroom at 1.3 V
-xpoff pbias en_pump vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the mirror off when disabled
-xpup nup pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; up source, 1:1
-xptail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; Ii for the dummy buffer
+xndn ndn iint vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; down source, 1:1
+xnleg pbias iint vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Ii/4 into the PMOS bias diode
+xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; bias of the amplifier's PMOS tail only
+xpoff pbias en_pump vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the tail off when disabled
+
+* UP SOURCE AND REPLICA
+* The amplifier below sets the gate of the up source so that a replica of the up and down sources,
+* with its switches on, balances at vint. The up current then equals the down current at the
+* output voltage anywhere in the window. The replica node also takes both pump currents while
+* they are steered off, so it serves as the dummy branch and holds the sources at vint.
+xpup nup pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; W/L 8, wider would slow the switched node
+xprep prs pctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; same as xpup
+xsurp rep vss prs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; on-state copy of the up gate
+xsurn rep vdd prs vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsdrn rep vdd nrs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; on-state copy of the down gate
+xsdrp rep vss nrs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnrep nrs iint vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as xndn
+xpcoff pctl en_pump vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the up source off when disabled
+* Miller capacitor across the replica's up source, which splits the poles of pctl (about 5 pF of gate)
+* and rep, so the loop crosses near 3 MHz.
+xcc pctl rep sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF
+xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF takes the switches' charge, which would otherwise kick pctl through xcc
+
+* REPLICA AMPLIFIER
+* Complementary inputs, because neither pair alone covers 0.47 to 1.37 V. Both halves add their
+* output currents on pctl, which rises when rep is above vint.
+xant ant iint vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; Ii/4 tail
+xana ana rep ant vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; LVT, on down to 0.6 V, 1.4 mV of offset
+xanb pctl vint ant vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xanla ana ana vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xanlb pctl ana vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xapt apt pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; Ii/4 tail
+xapa apa rep apt apt sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; on up to 1.1 V, 1.9 mV of offset
+xapb apb vint apt apt sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xapla apa apa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xaplb apb apb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xapsa pctl apa vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; sinks the rep side from pctl
+xapfb apc apb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; folds the vint side up
+xapc apc apc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xapsb pctl apc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; sources the vint side into pctl
 
 * STEERING SWITCHES
-xsuo vint upb nup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide enough to settle the source node within the pulse
-xsud dummy up nup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsdo vint dn ndn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsdd dummy dnb ndn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* DUMMY BUFFER
-* Two pairs in parallel on one output cover the whole window, the PMOS pair at the bottom and the NMOS pair at the top.
-xota1 ota1 vint tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; weak inversion for input range
-xota2 dummy dummy tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xota3 ota1 ota1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xota4 dummy ota1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xotn1 otn1 vint ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; LVT, still on at 1.3 V with the tail
-xotn2 dummy dummy ntail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xotn3 otn1 otn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xotn4 dummy otn1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xotnt ntail iint vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; Ii
-xcdum dummy vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF
+* Transmission gates, so that each source node stays within about 0.1 V of vint over the whole window
+* and settles within the pulse. The two halves of a gate see opposite edges, which cancels most of
+* their feedthrough.
+xsuop vint upb nup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; carries the top of the window
+xsuon vint up nup vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; carries the bottom of the window
+xsudp rep up nup vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsudn rep upb nup vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsdon vint dn ndn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; carries the bottom of the window
+xsdop vint dnb ndn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries the top of the window
+xsddn rep dnb ndn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsddp rep dn ndn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INTEGRATING CAPACITOR
-xci vint vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1.0 pF
+* Ci = 7.5 pF holds the loop zero at fc/4 with Ii = Ip/4 and Ki/Kp = 3.
+xci0 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6 ; 1.87 pF a unit
+xci1 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6 ; same as xci0
+xci2 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6 ; same as xci0
+xci3 vint vss sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6 ; same as xci0
 
 * TAP DECODE
 xcab cafb cal_force vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -46,7 +46,7 @@ xus4 pbias iptrim4 icpu_4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16
 xpref pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; carries Ip/2
 xpoff pbias en_pump vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the mirror off when disabled
 xpup nup pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58 ; Ip
-xpint iint pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 ; Ii = Ip/10 to the integral pump
+xpint iint pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=14.4 l=2 ad=4.18 as=4.18 pd=29.38 ps=29.38 ; Ii = Ip/4 to the integral pump, a tenth narrower for its lower drain
 xptail tail pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; Ip/8 for the dummy buffer
 
 * STEERING SWITCHES

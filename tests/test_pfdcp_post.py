@@ -6,84 +6,128 @@ from picklock import pfdcp_post as post
 
 PERIOD = 20e-9
 RP = 40e3
+WINDOWS = (0.5, 0.9, 1.3)
 
 
-def point(code, window, offset_ps, q_int, q_prop=0.0, width=400e-12):
+def point(code, window, offset_ps, q_int, q_prop=0.0, width=250e-12):
     return (
         f"point code={code} vwin={window} toff_ps={offset_ps} q_int={q_int:.6e} q_prop={q_prop:.6e} "
         f"rp={RP} w_up={width} w_dn={width} p_supply=2e-4 period={PERIOD}"
     )
 
 
-def linear_table(crossings, i_up=4e-6, i_down=4e-6, ip=32e-6):
-    """Charge against offset with a known crossing for each (code, window)."""
+def offsets_at(window):
+    return (-80, 0, 80) if window == 0.9 else (-80, 80)
+
+
+def linear_table(crossings, i_up=10e-6, i_down=10e-6, ip=32e-6):
+    """Charge against offset with a known crossing at each (code, window), as the bench sweeps it."""
     lines = []
     for (code, window), crossing in crossings.items():
-        for offset in (-100, 0, 100):
-            current = i_up if offset > 0 else i_down
+        for offset in offsets_at(window):
+            current = i_up if offset > crossing else i_down
             q_int = current * (offset - crossing) * 1e-12
-            lines.append(point(code, window, offset, q_int, ip * offset * 1e-12))
+            lines.append(point(code, window, offset, q_int, ip * (offset - crossing) * 1e-12))
     return "\n".join(lines)
 
 
 def uniform(crossing):
-    return {(code, window): crossing for code in (0, 31) for window in (0.5, 0.9, 1.3)}
+    return {(code, window): crossing for code in (0, 31) for window in WINDOWS}
 
 
 # ZERO CROSSING
 def test_crossing_between_points():
-    assert post.zero_crossing([-100, 0, 100], [-3e-16, -1e-16, 1e-16]) == pytest.approx(50.0)
+    assert post.zero_crossing([-80, 80], [-3e-16, 1e-16]) == pytest.approx(40.0)
 
 
 def test_crossing_outside_the_sweep():
-    assert post.zero_crossing([-100, 0, 100], [1e-16, 2e-16, 3e-16]) == pytest.approx(-200.0)
+    assert post.zero_crossing([-80, 80], [1e-16, 3e-16]) == pytest.approx(-160.0)
 
 
 def test_crossing_sign_follows_charge():
-    ahead = post.zero_crossing([-100, 0, 100], [-5e-16, -1e-16, 3e-16])
-    behind = post.zero_crossing([-100, 0, 100], [-3e-16, 1e-16, 5e-16])
-    assert ahead == pytest.approx(25.0)
-    assert behind == pytest.approx(-25.0)
+    ahead = post.zero_crossing([-80, 80], [-5e-16, 3e-16])
+    behind = post.zero_crossing([-80, 80], [-3e-16, 5e-16])
+    assert ahead == pytest.approx(20.0)
+    assert behind == pytest.approx(-20.0)
 
 
 # CURRENTS
 def test_up_and_down_from_slopes():
-    offsets = [-100, 0, 100]
-    charges = [-4e-6 * 100e-12, 0.0, 6e-6 * 100e-12]
+    offsets = [-80, 0, 80]
+    charges = [-4e-6 * 80e-12, 0.0, 6e-6 * 80e-12]
     up, down = post.pump_currents(offsets, charges)
     assert up == pytest.approx(6e-6)
     assert down == pytest.approx(4e-6)
     assert post.mismatch_pct(up, down) == pytest.approx(40.0)
 
 
+def test_mean_current_of_two_offsets():
+    assert post.mean_current([80, -80], [8e-16, -8e-16]) == pytest.approx(10e-6)
+    with pytest.raises(post.ChargeTableError):
+        post.mean_current([80], [8e-16])
+
+
 def test_figures_of_known_table():
-    result = post.figures(post.parse_table(linear_table(uniform(30.0), i_up=4.1e-6, i_down=4.1e-6)))
+    result = post.figures(post.parse_table(linear_table(uniform(30.0), i_up=9e-6, i_down=9e-6)))
     assert result["static_phase_error_ps"] == pytest.approx(30.0, rel=1e-3)
     assert result["ip_code0_ua"] == pytest.approx(32.0)
-    assert result["ii_code0_ua"] == pytest.approx(4.1)
-    assert result["ii_over_ip_code31"] == pytest.approx(4.1 / 32.0)
+    assert result["ii_code0_ua"] == pytest.approx(9.0)
+    assert result["ii_over_ip_code31"] == pytest.approx(9.0 / 32.0)
     assert result["iprp_code0_v"] == pytest.approx(32e-6 * RP)
-    assert result["pfd_min_pulse_ps"] == pytest.approx(400.0)
+    assert result["pfd_min_pulse_ps"] == pytest.approx(250.0)
 
 
 def test_mismatch_of_known_table():
-    result = post.figures(post.parse_table(linear_table(uniform(0.0), i_up=4.2e-6, i_down=4.0e-6)))
-    assert result["up_dn_match_pct"] == pytest.approx(100 * 0.2 / 4.1, rel=1e-3)
-    assert result["static_phase_error_ps"] == pytest.approx(0.0, abs=1e-6)
+    result = post.figures(post.parse_table(linear_table(uniform(0.0), i_up=10.5e-6, i_down=10e-6)))
+    assert result["up_dn_match_pct"] == pytest.approx(100 * 0.5 / 10.25, rel=1e-3)
+    # Two offsets alone read a crossing 80 * 0.5 / 20.5 ps early where the currents differ.
+    assert result["static_phase_error_ps"] == pytest.approx(80 * 0.5 / 20.5, rel=1e-3)
+
+
+def test_match_needs_a_zero_offset():
+    text = "\n".join(line for line in linear_table(uniform(0.0)).splitlines() if "toff_ps=0 " not in line)
+    with pytest.raises(post.ChargeTableError):
+        post.figures(post.parse_table(text))
 
 
 def test_proportional_offset_carried_into_vint():
-    # The crossing moves 100 ps per volt of vint, and the proportional pump leaves
-    # 1 fC a cycle at the crossing, so vint moves by 1e-15 / 20e-9 * 40e3 = 2 mV.
-    crossings = {(code, window): 100.0 * window for code in (0, 31) for window in (0.5, 0.9, 1.3)}
+    # The crossing moves 100 ps per volt of vint, and the proportional pump leaves 1 fC a cycle at
+    # the crossing, so vprop moves by 1e-15 / 20e-9 * 40e3 = 2 mV and vint by a third of that.
     lines = []
-    for (code, window), crossing in crossings.items():
-        for offset in (-100, 0, 100):
-            q_int = 4e-6 * (offset - crossing) * 1e-12
-            q_prop = 1e-15 + 32e-6 * (offset - crossing) * 1e-12
-            lines.append(point(code, window, offset, q_int, q_prop))
-    result = post.figures(post.parse_table("\n".join(lines)))
-    assert result["static_phase_error_ps"] == pytest.approx(130.0 - 100.0 * 2e-3, rel=1e-6)
+    for code in (0, 31):
+        for window in WINDOWS:
+            crossing = 100.0 * window
+            for offset in offsets_at(window):
+                q_int = 10e-6 * (offset - crossing) * 1e-12
+                q_prop = 1e-15 + 32e-6 * (offset - crossing) * 1e-12
+                lines.append(point(code, window, offset, q_int, q_prop))
+    points = post.parse_table("\n".join(lines))
+    assert post.figures(points, 1 / 3)["static_phase_error_ps"] == pytest.approx(130.0 - 100.0 * 2e-3 / 3, rel=1e-6)
+    assert post.figures(points, 1.0)["static_phase_error_ps"] == pytest.approx(130.0 - 100.0 * 2e-3, rel=1e-6)
+
+
+# VARACTOR RATIO
+STAGE = """
+xvi out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=15 ; integral
+xvp out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=5 ; proportional
+"""
+
+
+def test_varactor_ratio_of_stage():
+    assert post.varactor_ratio(STAGE) == pytest.approx(1 / 3)
+    assert post.varactor_ratio(STAGE.replace("vm=5", "vm=15")) == pytest.approx(1.0)
+
+
+def test_varactor_ratio_needs_both():
+    with pytest.raises(post.ChargeTableError):
+        post.varactor_ratio(STAGE.splitlines()[1])
+    with pytest.raises(post.ChargeTableError):
+        post.varactor_ratio(STAGE.replace("w=5 l=0.18 vm=5", "l=0.18 vm=5"))
+
+
+def test_varactor_ratio_of_project_stage():
+    with open(post.STAGE_FILE) as handle:
+        assert 0.2 < post.varactor_ratio(handle.read()) < 0.5
 
 
 # WORST CASE
@@ -98,6 +142,14 @@ def test_worst_crossing_over_codes(first, second):
     crossings[(31, 0.9)] = second
     result = post.figures(post.parse_table(linear_table(crossings)))
     assert result["static_phase_error_ps"] == pytest.approx(70.0, rel=1e-3)
+
+
+def test_static_errors_keep_their_sign():
+    crossings = uniform(10.0)
+    crossings[(0, 0.5)] = -40.0
+    errors = post.static_errors(post.parse_table(linear_table(crossings)))
+    assert errors[(0, 0.5)] == pytest.approx(-40.0, rel=1e-3)
+    assert errors[(31, 1.3)] == pytest.approx(10.0, rel=1e-3)
 
 
 # BAD INPUT
@@ -141,3 +193,4 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     assert post.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert math.isclose(float(printed["static_phase_error_ps"]), 12.5, rel_tol=1e-4)
+    assert math.isclose(float(printed["kp_over_ki"]), 1 / 3, rel_tol=1e-6)
