@@ -501,16 +501,23 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
     grid = np.geomspace(PLOT_BAND[0], PLOT_BAND[1], SPECTRUM_POINTS)
     omega = 2 * math.pi * grid
     ring_phase = np.zeros_like(grid)
+    mirror_white = np.zeros_like(grid)
     for node in (1, 2, 3):
-        baseband, at_carrier = [], []
+        baseband, at_carrier, mirror_at_carrier = [], [], []
         for index in range(FROZEN_POINTS):
             sweep, totals = device_noise(read_raw(workdir / f"frozen_{index}_{node}.raw"))
             own = group_noise(totals, VCO_OWN, AI_MIRRORS) / HOLD_OHM ** 2
+            mirrors = group_noise(totals, AI_MIRRORS) / HOLD_OHM ** 2
             baseband.append(loglog(sweep, own, grid))
             at_carrier.append(float(loglog(sweep, own, [1 / period])[0]))
+            mirror_at_carrier.append(float(loglog(sweep, mirrors, [1 / period])[0]))
         phase_grid = (np.arange(FROZEN_POINTS) / FROZEN_POINTS - delays[node - 1]) % 1.0
         weights = periodic(phases, sensitivities, phase_grid)
         ring_phase += ring_effective(weights, np.array(baseband), np.array(at_carrier)) / omega ** 2
+
+        # The mirrors' noise about the harmonics goes through the ISF here, and their baseband noise
+        # through the frequency sensitivity below, so neither part is counted twice.
+        mirror_white += ring_effective(weights, np.zeros((FROZEN_POINTS, 1)), np.array(mirror_at_carrier)) / omega ** 2
 
     # ACTIVE-INDUCTOR BIAS AS FREQUENCY NOISE
     sweep, totals = device_noise(read_raw(workdir / "bias_fm.raw"))
@@ -519,7 +526,7 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
         sweep, totals = device_noise(read_raw(workdir / f"mirror_{name}.raw"))
         own = group_noise(totals, re.compile(rf"^xvco\.xs1\.{device}\b")) / HOLD_OHM ** 2
         fm += 3 * gain ** 2 * loglog(sweep, own, grid)
-    bias_phase = fm / grid ** 2
+    bias_phase = fm / grid ** 2 + mirror_white
 
     # PUMPS, RP AND BIAS
     cpu += run_ngspice(pump_deck(header, netlist_path, vdd, params["vcm_v"], vint, iptrim), "pumps", workdir)
