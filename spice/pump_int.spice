@@ -84,11 +84,48 @@ ximid selmid vss vss vdd vdd selmidb sky130_fd_sc_hd__inv_1
 xihi selhi vss vss vdd vdd selhib sky130_fd_sc_hd__inv_1
 
 * CAL SWITCHES
-xclon vint sello vtap_lo vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclop vint sellob vtap_lo vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcmin vint selmid vtap_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcmip vint selmidb vtap_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xchin vint selhi vtap_hi vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xchip vint selhib vtap_hi vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* They take vint from the boost ladder below, whose taps follow the bias taps, and are sized so that
+* their resistance stays a tenth of the boosted tap's.
+xclon vint sello blo vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xclop vint sellob blo vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xcmin vint selmid bmid vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcmip vint selmidb bmid vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xchin vint selhi bhi vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xchip vint selhib bhi vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+
+* TAP BOOST
+* While cal_force is high, a second ladder with the bias ladder's ratios and a thirtieth of its
+* resistance drives the taps, so that the whole of Ci moved from one tap to another settles within
+* the sequencer's 80 ns wait. It draws about 0.6 mA, during calibration only.
+* Its units are equal 160 Ohm pieces, 5 ladder units each, so the ratios do not depend on the
+* resistors' end resistance. Gates at the three taps tie it to the bias ladder while cal_force is
+* high and cut it off while it is low, because its pieces between the taps would otherwise load the
+* bias ladder's ratios.
+xmbtp btop cafb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=8 ad=34.8 as=43.5 pd=240.64 ps=300.8 ; about 8 Ohm, a third of a percent of the ladder
+xrb0 btop bh1 vss sky130_fd_pr__res_high_po w=5.73 l=1.6 ; 160 Ohm a piece
+xrb1 bh1 bh2 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb2 bh2 bh3 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb3 bh3 bh4 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb4 bh4 bhi vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb5 bhi bm1 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb6 bm1 bm2 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb7 bm2 bm3 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb8 bm3 bmid vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb9 bmid bl1 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb10 bl1 bl2 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb11 bl2 bl3 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb12 bl3 blo vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb13 blo bb1 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb14 bb1 bb2 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb15 bb2 bb3 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb16 bb3 bb4 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xrb17 bb4 bbot vss sky130_fd_pr__res_high_po w=5.73 l=1.6
+xmbtn bbot cal_force vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 ; about 8 Ohm
+xtbhn bhi cal_force vtap_hi vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtbhp bhi cafb vtap_hi vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtbmn bmid cal_force vtap_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtbmp bmid cafb vtap_mid vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xtbln blo cal_force vtap_lo vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtblp blo cafb vtap_lo vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 .ends pump_int
