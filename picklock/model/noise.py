@@ -21,8 +21,8 @@ SPECTRUM_POINTS = 241
 STEP = 5e-12
 SETTLE_CYCLES = 15
 BASE_CYCLES = 15
-KICKS = 32
-KICK_SPACING = 5            # cycles between kicks
+KICKS = 48                  # alternately on ph1 (an inverter stage) and ph3 (the NAND stage)
+KICK_SPACING = 4            # cycles between kicks
 KICK_CHARGE = 5e-15         # about 1.5% of the node's charge swing at the bands in use
 KICK_WIDTH = 8e-12
 KICK_EDGE = 2e-12
@@ -196,13 +196,13 @@ wrdata {record} v(ph1) v(ph2) v(ph3) v(xvco.pbias) v(xvco.nbias) v(xvco.xs1.gy) 
 """
 
 
-def kick_source(times, charge):
+def kick_source(times, charge, node):
     current = charge / (KICK_WIDTH - KICK_EDGE)
     points = ["0 0"]
     for start in times:
         points += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {current:.6e}",
                    f"{start + KICK_WIDTH - KICK_EDGE:.6e} {current:.6e}", f"{start + KICK_WIDTH:.6e} 0"]
-    return "ikick 0 ph1 pwl(" + " ".join(points) + ")"
+    return f"ikick_{node} 0 {node} pwl(" + " ".join(points) + ")"
 
 
 # RING MEASUREMENTS
@@ -466,12 +466,16 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
     edges = base["edges"]
     first = edges[edges >= (SETTLE_CYCLES + 2) * expected][0]
     kick_times = first + np.arange(KICKS) * (KICK_SPACING + 1 / KICKS) * period
+    kicked = {"ph1": kick_times[0::2], "ph3": kick_times[1::2]}
     isf_stop = kick_times[-1] + 5 * period
-    cpu += run_ngspice(transient_deck(circuit, vdd, isf_stop, kick_source(kick_times, KICK_CHARGE), "ring_isf.txt"),
-                       "ring_isf", workdir)
+    sources = "\n".join(kick_source(times, KICK_CHARGE, node) for node, times in kicked.items())
+    cpu += run_ngspice(transient_deck(circuit, vdd, isf_stop, sources, "ring_isf.txt"), "ring_isf", workdir)
     isf_record = ring_record(workdir, "ring_isf")
-    isf_edges = crossings(isf_record["time"], isf_record["ph1"], vdd / 2)
-    phases, sensitivities = isf_samples(isf_edges, kick_times, KICK_CHARGE, period)
+    isf = {}
+    for node, times in kicked.items():
+        node_edges = crossings(isf_record["time"], isf_record[node], vdd / 2)
+        isf[node] = isf_samples(node_edges, times, KICK_CHARGE, period)
+    phases, sensitivities = isf["ph1"]
 
     # FROZEN POINTS
     # The ring is held at points of its own waveform rather than driven stage by stage, so every
@@ -497,6 +501,7 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
     node_capacitance = float(admittance.imag / (2 * math.pi * 1e9))
     qmax = node_capacitance * swing
     gamma_rms, gamma_dc = isf_figures(phases, sensitivities, qmax)
+    nand_gamma_rms, nand_gamma_dc = isf_figures(*isf["ph3"], qmax)
 
     grid = np.geomspace(PLOT_BAND[0], PLOT_BAND[1], SPECTRUM_POINTS)
     omega = 2 * math.pi * grid
@@ -512,7 +517,8 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
             at_carrier.append(float(loglog(sweep, own, [1 / period])[0]))
             mirror_at_carrier.append(float(loglog(sweep, mirrors, [1 / period])[0]))
         phase_grid = (np.arange(FROZEN_POINTS) / FROZEN_POINTS - delays[node - 1]) % 1.0
-        weights = periodic(phases, sensitivities, phase_grid)
+        # ph2 is an inverter stage like ph1, so it takes the ISF of ph1 shifted by its delay.
+        weights = periodic(*isf["ph3" if node == 3 else "ph1"], phase_grid)
         ring_phase += ring_effective(weights, np.array(baseband), np.array(at_carrier)) / omega ** 2
 
         # The mirrors' noise about the harmonics goes through the ISF here, and their baseband noise
@@ -570,7 +576,10 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
         "qmax_c": qmax,
         "node_capacitance_f": node_capacitance,
         "swing_v": swing,
-        "isf": {"phase_cycles": phases.tolist(), "rad_per_c": sensitivities.tolist()},
+        "nand_gamma_rms": nand_gamma_rms,
+        "nand_gamma_dc": nand_gamma_dc,
+        "isf": {node: {"phase_cycles": value[0].tolist(), "rad_per_c": value[1].tolist()}
+                for node, value in isf.items()},
         "gate_gain_hz_per_v": [float(x) for x in gate_gain],
         "mirror_gain_hz_per_a": [float(x) for x in mirror_gain],
         "vco_l_1mhz_dbc": float(np.interp(6.0, np.log10(grid), free_running)),
@@ -613,7 +622,7 @@ def main(argv=None):
     print(f"rj_rms_ps = {result['rj_rms_ps']:.3f}")
     for name, value in result["by_source"].items():
         print(f"rj_{name}_ps = {value:.3f}")
-    for name in ("gamma_rms", "gamma_dc", "vco_l_1mhz_dbc", "vco_own_l_1mhz_dbc", "ring_hz", "cpu_s"):
+    for name in ("gamma_rms", "gamma_dc", "nand_gamma_rms", "nand_gamma_dc", "vco_l_1mhz_dbc", "vco_own_l_1mhz_dbc", "ring_hz", "cpu_s"):
         print(f"{name} = {result[name]:.5g}")
     return 0
 
