@@ -455,6 +455,8 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
     period = base["period"]
     frequency = {name: 1 / item["period"] for name, item in figures.items()}
     shift = {name: frequency[name] - frequency["base"] for name in frequency}
+    # A step on nbias also moves pbias through the PMOS diode's feed, so both gate gains are solved
+    # together. The mirror current gain is shared equally by the three stages.
     gate = np.array([[figures[n]["pbias"] - base["pbias"], figures[n]["nbias"] - base["nbias"]]
                      for n in ("pbias", "nbias")])
     if abs(np.linalg.det(gate)) < 1e-12:
