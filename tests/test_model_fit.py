@@ -92,3 +92,30 @@ def test_reciprocal_fit_reproduces_a_period_linear_in_code():
 def test_unknown_part_is_refused(tmp_path):
     with pytest.raises(fit.FitError):
         fit.fit("header.spice", "cells.spice", 1.8, "tt", tmp_path, parts=["mixer"])
+
+
+def test_integrating_capacitance_from_the_change_of_slope():
+    time = np.arange(0, 300e-9, 0.2e-9)
+    start, current, capacitance, leak = 60e-9, 5e-6, 7.9e-12, -2e3
+    volts = 0.9 + leak * time + np.where(time > start, current / capacitance * (time - start), 0.0)
+    assert fit.integrating_capacitance(time, volts, start, current) == pytest.approx(capacitance, rel=1e-3)
+    with pytest.raises(fit.FitError):
+        fit.integrating_capacitance(time, 0.9 + leak * time, start, current)
+
+
+def test_filter_pole_gives_rp_and_the_capacitance_across_it():
+    time = np.arange(0, 460e-9, 0.2e-9)
+    start, current, resistance, capacitance = 60e-9, 5e-6, 40e3, 0.6e-12
+    tau = resistance * capacitance
+    rise = np.where(time > start, current * resistance * (1 - np.exp(-(time - start) / tau)), 0.0)
+    found_r, found_c = fit.filter_pole(time, 0.01 + rise, start, current)
+    assert found_r == pytest.approx(resistance, rel=1e-3)
+    assert found_c == pytest.approx(capacitance, rel=0.02)
+    with pytest.raises(fit.FitError):
+        fit.filter_pole(time, 0.01 - rise, start, current)
+
+
+def test_steps_hold_each_value_for_its_window():
+    assert fit.steps([0, 1e-7, 2e-7], [0, 1.8, 0]) == "0 0 1.000000e-07 0 1.010000e-07 1.8 2.000000e-07 1.8 2.010000e-07 0"
+    assert fit.hold("up", "up", 0, "0 0 1n 1.8", cold=True) == "vup up 0 0"
+    assert fit.hold("up", "up", 0, "0 0 1n 1.8", cold=False) == "vup up 0 pwl(0 0 1n 1.8)"

@@ -1,3 +1,4 @@
+import json
 import os
 import sys
 from pathlib import Path
@@ -115,6 +116,9 @@ def run():
     runs = [(nsel, phase) for nsel in NSELS for phase in release_phases(params)]
     results = cold_starts(params, runs, folder / "logic")
     settings = [(nsel, int(r["band"]), int(r["iptrim"])) for (nsel, _), r in zip(runs, results)]
+    kept = ("band", "iptrim", "count_search", "count_low", "count_high", "lock_time_s", "final_error_s", "restarts")
+    record = [dict(nsel=nsel, phase_s=phase, **{key: r.get(key) for key in kept}) for (nsel, phase), r in zip(runs, results)]
+    (folder / "cold_starts.json").write_text(json.dumps(record, indent=1) + "\n")
     for nsel in NSELS:
         chosen = sorted({(band, iptrim) for n, band, iptrim in settings if n == nsel})
         ratio = (16, 18, 20)[nsel]

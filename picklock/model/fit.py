@@ -18,11 +18,16 @@ CHECK_BAND = 26
 PROP_STEP = 0.1           # V either side of vcm for Kp
 TRIM_CODES = (0, 1, 2, 4, 8, 16, 31)
 RP_STEP = 0.05            # V either side of vcm for Rp
-AC_FREQUENCY = 10e6
-OFFSET_STEP = 60e-12      # divider shift either side of aligned for the offset
+PFD_WARM_CYCLES = 4
+PFD_COUNTED_CYCLES = 8
 SETTLE_BAND = 32
 SETTLE_TOLERANCE = 0.005
 SETTLE_RUN = 600e-9
+PUMP_MISMATCH = 0.25      # Ip up against down, beyond which a static current stands for neither
+CAL_RELEASE = 10e-9
+INJECT_AT = 60e-9
+INJECT_CURRENT = 5e-6
+FILTER_RUN = 460e-9
 SUPPLY_RAMP = 200e-9
 BIAS_ON = 300e-9
 BIAS_WAIT = 1e-6          # en_bias to en_vco in the sequencer
@@ -105,8 +110,46 @@ def levels(prefix, bits, value, vdd, suffix=""):
     return "\n".join(lines)
 
 
-def bands_of(codes):
-    return " ".join(f"band{bit}_{codes}" for bit in range(6))
+# STARTING POINT
+# The varactor model's cosh overflows while ngspice looks for an operating point with the cal switches
+# and pumps around it, on some taps and some versions of the pumps. Every run with the ring or the pumps
+# therefore starts from the last point of a cold start (supply ramp, en_bias, the sequencer's wait), and
+# the circuit is written twice: cold, with every bench source held at its first value, and running.
+def hold(name, node, first, schedule, cold, reference="0"):
+    if cold or schedule is None:
+        return f"v{name} {node} {reference} {first}"
+    return f"v{name} {node} {reference} pwl({schedule})"
+
+
+def steps(times, values, edge=1e-9):
+    points = [f"0 {values[0]}"]
+    for time, before, after in zip(times[1:], values, values[1:]):
+        points.append(f"{time:.6e} {before} {time + edge:.6e} {after}")
+    return " ".join(points)
+
+
+def supply(vdd, cold):
+    if not cold:
+        return f"vsup vdd 0 {vdd}\nven_bias en_bias_s 0 {vdd}\nren_bias en_bias_s en_bias 1k"
+    return (f"vsup vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})\n"
+            f"ven_bias en_bias_s 0 pwl(0 0 {BIAS_ON} 0 {BIAS_ON + 0.1e-9} {vdd})\nren_bias en_bias_s en_bias 1k")
+
+
+def from_cold(simulator, name, circuit, control):
+    """Run circuit(cold=False) with control, started from the end of circuit(cold=True)."""
+    simulator.run(f"{name}_bias", f"""{circuit(True)}
+.options method=trap xmu=0.4
+.control
+tran 2n {BIAS_ON + BIAS_WAIT} 0 2n uic
+set filetype=ascii
+write {name}_state.raw
+.endc""")
+    conditions = initial_conditions(read_state(simulator.workdir / f"{name}_state.raw"))
+    return simulator.run(name, f"{circuit(False)}\n.options method=trap xmu=0.4\n{conditions}\n{control}")
+
+
+def recorded(record, signals):
+    return f"set wr_singlescale\nset wr_vecnames\nwrdata {record} {' '.join(signals)}"
 
 
 # VCO
@@ -119,20 +162,17 @@ def vco_points(band):
     return points
 
 
-def vco_deck(vdd, band, points, step, stop, record):
+def vco_circuit(vdd, band, points, cold):
     lines = [
-        ".options method=trap xmu=0.4",
-        ".options noopiter gminsteps=0 srcsteps=100 rshunt=1e12",
-        f"vsup vdd 0 {vdd}",
-        f"ven enin 0 pulse(0 {vdd} 0.2n 50p 50p 1 2)",
+        supply(vdd, cold),
+        hold("en", "enin", 0, f"0 0 0.2n 0 0.25n {vdd}", cold),
         "xen enin 0 0 vdd vdd en_vco sky130_fd_sc_hd__buf_2",
         levels("band", 6, band, vdd),
     ]
-    names = []
     for k, (_, tap, shift) in enumerate(points):
         # Each ring has its own bias, and its controls copy that bias's tap and vcm.
         lines += [
-            f"xbias{k} vdd 0 vdd iai{k} icp{k} vcm{k} lo{k} mid{k} hi{k} bias",
+            f"xbias{k} vdd 0 en_bias iai{k} icp{k} vcm{k} lo{k} mid{k} hi{k} bias",
             f"xicp{k} icp{k} icp{k} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58",
             f"eint{k} vinta{k} 0 {tap}{k} 0 1",
             f"rint{k} vinta{k} vint{k} 200",
@@ -146,20 +186,12 @@ def vco_deck(vdd, band, points, step, stop, record):
             f"cpre{k} half{k} 0 10f",
             f"xout{k} vdd 0 vco{k} clk{k} outbuf",
             f"cload{k} clk{k} 0 200f",
-            f".nodeset v(ph1_{k})=0 v(ph2_{k})={vdd} v(ph3_{k})={vdd}",
         ]
-        names.append(f"v(vco{k})")
-    saved = names + ["v(lo0)", "v(mid0)", "v(hi0)", "v(vcm0)"]
-    lines += [
-        f".save {' '.join(saved)}",
-        ".control",
-        f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {record} {' '.join(saved)}",
-        ".endc",
-    ]
-    return "\n".join(lines), saved
+    return "\n".join(lines)
+
+
+def vco_signals(points):
+    return [f"v(vco{k})" for k in range(len(points))] + ["v(lo0)", "v(mid0)", "v(hi0)", "v(vcm0)"]
 
 
 def ring_frequency(time, wave, threshold, skip=2, least=4):
@@ -180,13 +212,15 @@ def reciprocal_fit(codes, frequencies, degree=4):
 def measure_band(simulator, band, fastest, slowest):
     """Frequencies of one band's points, run with a step and length sized from the band before."""
     points = vco_points(band)
+    signals = vco_signals(points)
     step = 1 / (50 * fastest)
     stop = 1e-9 + 8 / slowest
-    for attempt in range(3):
-        record = f"fit_vco_b{band}.txt"
-        body, saved = vco_deck(simulator.vdd, band, points, step, stop, record)
-        simulator.run(f"fit_vco_b{band}", body)
-        time, columns = simulator.wave(record, saved)
+    name = f"fit_vco_b{band}"
+    for _ in range(3):
+        control = f".save {' '.join(signals)}\n.control\ntran {step:.4e} {stop:.4e} 0 {step:.4e} uic\n"
+        control += recorded(f"{name}.txt", signals) + "\n.endc"
+        from_cold(simulator, name, lambda cold: vco_circuit(simulator.vdd, band, points, cold), control)
+        time, columns = simulator.wave(f"{name}.txt", signals)
         frequencies = [ring_frequency(time, wave, simulator.vdd / 2) for wave in columns[:len(points)]]
         if all(frequencies):
             if max(frequencies) * step > 1 / 40:
@@ -209,7 +243,6 @@ def fit_vco(simulator):
     previous = None
     for band in sorted(MEASURED_BANDS + (CHECK_BAND,)):
         if previous is not None:
-            # 1/f grows by at most about 4% a code, so the next band is no faster than this one.
             fastest = max(value for (code, _, _), value in measured.items() if code == previous)
             slowest = min(value for (code, _, _), value in measured.items() if code == previous)
             slowest *= table_slowdown(previous, band)
@@ -260,56 +293,50 @@ def integral_gain(taps, row, vint):
 
 
 # PUMPS
-def pump_core(vdd, en_vco="0", bands="0 0 0 0 0 0", cal_force=0.0, taps="0 0"):
-    return f"""vsup vdd 0 {vdd}
-ven_bias en_bias_s 0 {vdd}
-ren_bias en_bias_s en_bias 1k
+def pump_core(vdd, cold, en_vco="0", bands="0 0 0 0 0 0", cal_force=None, taps="0 0", suffix="", ring=True):
+    cal = cal_force if cal_force is not None else "vcal{0} cal_force{0} 0 0".format(suffix)
+    core = f"""xbias{suffix} vdd 0 en_bias iai{suffix} icp{suffix} vcm{suffix} vtap_lo{suffix} vtap_mid{suffix} vtap_hi{suffix} bias
+xprop{suffix} vdd 0 en_pump up upb dn dnb icp{suffix} iptrim0 iptrim1 iptrim2 iptrim3 iptrim4 cal_force{suffix} vcm{suffix} vprop{suffix} iint{suffix} pump_prop
+xint{suffix} vdd 0 en_pump up upb dn dnb iint{suffix} cal_force{suffix} {taps} vtap_lo{suffix} vtap_mid{suffix} vtap_hi{suffix} vint{suffix} pump_int
+{cal}"""
+    if suffix or not ring:
+        return core + f"\nxiai{suffix} iai{suffix} iai{suffix} 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58"
+    return f"""{supply(vdd, cold)}
 ven_pump en_pump_s 0 {vdd}
 ren_pump en_pump_s en_pump 1k
-vcal cal_force_s 0 {cal_force}
-rcal cal_force_s cal_force 1k
-xbias vdd 0 en_bias iai icp vcm vtap_lo vtap_mid vtap_hi bias
-xprop vdd 0 en_pump up upb dn dnb icp iptrim0 iptrim1 iptrim2 iptrim3 iptrim4 cal_force vcm vprop iint pump_prop
-xint vdd 0 en_pump up upb dn dnb iint cal_force {taps} vtap_lo vtap_mid vtap_hi vint pump_int
+{core}
 xvco vdd 0 {en_vco} {bands} vint vprop iai ph1 ph2 ph3 vco vco_core
-xwires 0 ph1 ph2 ph3 vco vint vprop vco_wires
-.nodeset v(ph1)=0 v(ph2)={vdd} v(ph3)={vdd}
-* Plain Newton, gmin stepping and coarse source stepping overshoot the varactors' inner node until
-* the model's cosh overflows, so the operating point is found by source stepping alone, in fine steps.
-.options noopiter gminsteps=0 srcsteps=100 rshunt=1e12
-"""
+xwires 0 ph1 ph2 ph3 vco vint vprop vco_wires"""
 
 
-def static_inputs(vdd, code=0):
-    lines = [f"viptrim{bit} iptrim{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5)]
-    lines += ["vup up 0 0", f"vupb upb 0 {vdd}", "vdn dn 0 0", f"vdnb dnb 0 {vdd}"]
-    return "\n".join(lines)
+def trim_sources(vdd, code=0):
+    return "\n".join(f"viptrim{bit} iptrim{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(5))
+
+
+def idle_pumps(vdd):
+    return f"vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}"
 
 
 def pump_dc_deck(vdd):
-    body = [
-        ".options method=trap xmu=0.4",
-        pump_core(vdd),
-        static_inputs(vdd),
-        # Both outputs are held by sources that follow vcm and the middle tap, and read the pump currents.
-        "eprop propa 0 vcm 0 1", "vshift propa propb 0", "vmprop vprop propb 0",
-        "eint inta 0 vtap_mid 0 1", "vmint vint inta 0",
-        ".control",
-    ]
+    # Static currents at operating points. The ring is left out, because its varactors make the
+    # operating point fail and add nothing at DC. Both outputs are held by sources that follow vcm and
+    # the middle tap, and read the pump currents.
+    lines = [supply(vdd, False), f"ven_pump en_pump_s 0 {vdd}", "ren_pump en_pump_s en_pump 1k",
+             pump_core(vdd, False, ring=False), trim_sources(vdd), idle_pumps(vdd),
+             "eprop propa 0 vcm 0 1", "vshift propb propa 0", "vmprop vprop propb 0",
+             "eint inta 0 vtap_mid 0 1", "vmint vint inta 0", ".control"]
     states = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}
     for code in TRIM_CODES:
         for bit in range(5):
-            body.append(f"alter viptrim{bit} dc = {vdd if code >> bit & 1 else 0}")
-        for state, (up, upb, dn, dnb) in states.items():
-            body += [f"alter vup dc = {up}", f"alter vupb dc = {upb}", f"alter vdn dc = {dn}", f"alter vdnb dc = {dnb}",
-                     "op", f"let ip = i(vmprop)", f"let ii = i(vmint)",
-                     f"echo ip_{state}_{code} = $&ip", f"echo ii_{state}_{code} = $&ii", "destroy all"]
-    body += ["alter vup dc = 0", "alter vupb dc = " + str(vdd), "alter vdn dc = 0", "alter vdnb dc = " + str(vdd)]
-    for sign, label in ((1, "plus"), (-1, "minus")):
-        body += [f"alter vshift dc = {sign * RP_STEP}", "op", "let ir = i(vmprop)",
-                 f"echo ir_{label} = $&ir", "destroy all"]
-    body.append(".endc")
-    return "\n".join(body)
+            lines.append(f"alter viptrim{bit} dc = {vdd if code >> bit & 1 else 0}")
+        for state, levels_ in states.items():
+            lines += [f"alter v{name} dc = {level}" for name, level in zip(("up", "upb", "dn", "dnb"), levels_)]
+            lines += ["op", "let ip = i(vmprop)", "let ii = i(vmint)", f"echo ip_{state}_{code} = $&ip",
+                      f"echo ii_{state}_{code} = $&ii", "destroy all"]
+    lines += [f"alter v{name} dc = {level}" for name, level in zip(("up", "upb", "dn", "dnb"), (0, vdd, 0, vdd))]
+    for label, shift in (("plus", RP_STEP), ("minus", -RP_STEP)):
+        lines += [f"alter vshift dc = {shift}", "op", "let ip = i(vmprop)", f"echo ip_rp_{label} = $&ip", "destroy all"]
+    return "\n".join(lines + [".endc"])
 
 
 def dac_table(measured):
@@ -323,14 +350,23 @@ def dac_table(measured):
 def fit_pumps(simulator):
     output = simulator.run("fit_pumps", pump_dc_deck(simulator.vdd))
     names = [f"{kind}_{state}_{code}" for code in TRIM_CODES for state in ("up", "dn") for kind in ("ip", "ii")]
-    values = printed(output, names + ["ir_plus", "ir_minus"], "fit_pumps")
+    values = printed(output, names + ["ip_rp_plus", "ip_rp_minus"], "fit_pumps")
+    # vmprop and vmint read the current that leaves the pump outputs into the holding sources.
+    # The integral pump's up source is slaved to its down source by a replica loop that is far slower
+    # than a pump pulse. Held on, that loop doubles the up current, so Ii is the down current, and the
+    # pulsed offset run catches what is left of the up/down mismatch.
     ip = {code: (values[f"ip_up_{code}"] - values[f"ip_dn_{code}"]) / 2 for code in TRIM_CODES}
-    ii = {code: (values[f"ii_up_{code}"] - values[f"ii_dn_{code}"]) / 2 for code in TRIM_CODES}
+    ii = {code: -values[f"ii_dn_{code}"] for code in TRIM_CODES}
     if min(ip.values()) <= 0 or min(ii.values()) <= 0:
         raise FitError("a pump current flows the wrong way")
+    for code in TRIM_CODES:
+        up, down = values[f"ip_up_{code}"], -values[f"ip_dn_{code}"]
+        if abs(up / down - 1) > PUMP_MISMATCH:
+            raise FitError(f"Ip at code {code}: {up * 1e6:.2f} uA up against {down * 1e6:.2f} uA down, "
+                           "too far apart for one pump current")
     ip_table, ip_error = dac_table(ip)
     ii_table, ii_error = dac_table(ii)
-    rp = 2 * RP_STEP / (values["ir_plus"] - values["ir_minus"])
+    rp = 2 * RP_STEP / (values["ip_rp_minus"] - values["ip_rp_plus"])
     if rp <= 0:
         raise FitError(f"Rp reads {rp:.3g} Ohm")
     return {
@@ -338,87 +374,87 @@ def fit_pumps(simulator):
         "ii_a": ii_table,
         "rp_ohm": rp,
         "mismatch_ip_code0": values["ip_up_0"] / -values["ip_dn_0"] - 1,
-        "mismatch_ii_code0": values["ii_up_0"] / -values["ii_dn_0"] - 1,
+        "static_ii_up_over_down_code0": values["ii_up_0"] / -values["ii_dn_0"],
         "dac_sum_error": max(abs(ip_error), abs(ii_error)),
     }
 
 
 # LOOP FILTER
-def filter_deck(vdd):
-    # vint and vprop are driven by small-signal sources on their operating points, and the currents
-    # give the admittances. A second copy without the ring tells the wells and wiring from the filter.
-    return f"""{pump_core(vdd)}
-{static_inputs(vdd)}
-eint inta 0 vtap_mid 0 1
-vacint vint inta dc 0 ac 0
-eprop propa 0 vcm 0 1
-vacprop vprop propa dc 0 ac 1
-
-xbias_b vdd 0 en_bias iai_b icp_b vcm_b lo_b mid_b hi_b bias
-xiai_b iai_b iai_b 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprop_b vdd 0 en_pump up upb dn dnb icp_b iptrim0 iptrim1 iptrim2 iptrim3 iptrim4 cal_force vcm_b vprop_b iint_b pump_prop
-xint_b vdd 0 en_pump up upb dn dnb iint_b cal_force 0 0 lo_b mid_b hi_b vint_b pump_int
-eint_b inta_b 0 mid_b 0 1
-vacint_b vint_b inta_b dc 0 ac 0
-eprop_b propa_b 0 vcm_b 0 1
-vacprop_b vprop_b propa_b dc 0 ac 1
-.control
-ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}
-let yprop = -i(vacprop)
-let yprop_bare = -i(vacprop_b)
-let gp = real(yprop)
-let cprop = imag(yprop) / (2 * pi * {AC_FREQUENCY})
-let cbare = imag(yprop_bare) / (2 * pi * {AC_FREQUENCY})
-echo g_prop = $&gp
-echo c_prop = $&cprop
-echo c_prop_bare = $&cbare
-destroy all
-alter vacprop ac = 0
-alter vacprop_b ac = 0
-alter vacint ac = 1
-ac lin 1 {AC_FREQUENCY} {AC_FREQUENCY}
-let yint = -i(vacint)
-let cint = imag(yint) / (2 * pi * {AC_FREQUENCY})
-echo c_int = $&cint
-.endc
-"""
+def filter_circuit(vdd, cold):
+    # vint is released from the middle tap and then charged by a small current, and vprop takes a
+    # current step. A second copy without the ring tells the wells and wiring from the filter.
+    release = f"0 {vdd} {CAL_RELEASE:.6e} {vdd} {CAL_RELEASE + 1e-9:.6e} 0"
+    inject = f"0 0 {INJECT_AT:.6e} 0 {INJECT_AT + 1e-9:.6e} {INJECT_CURRENT}"
+    lines = [
+        pump_core(vdd, cold, cal_force=hold("cal", "cal_force", vdd, release, cold), taps="tap0 tap1"),
+        pump_core(vdd, cold, cal_force=hold("cal_b", "cal_force_b", vdd, release, cold), taps="tap0 tap1",
+                  suffix="_b"),
+        f"vtap0 tap0 0 {vdd}", "vtap1 tap1 0 0",
+        trim_sources(vdd), idle_pumps(vdd),
+    ]
+    for node in ("vint", "vprop", "vprop_b"):
+        current = 0 if cold else f"pwl({inject})"
+        lines.append(f"iinj_{node} 0 {node} {current}")
+    return "\n".join(lines)
 
 
 def fit_filter(simulator):
-    output = simulator.run("fit_filter", filter_deck(simulator.vdd))
-    values = printed(output, ["g_prop", "c_prop", "c_prop_bare", "c_int"], "fit_filter")
-    if not 0 < values["c_prop_bare"] <= values["c_prop"] or values["c_int"] <= 0:
-        raise FitError(f"filter capacitances make no sense: {values}")
-    return {
-        "cp_f": values["c_prop_bare"],
-        "cprop_f": values["c_prop"] - values["c_prop_bare"],
-        "ci_f": values["c_int"],
-        "rp_ac_ohm": 1 / values["g_prop"],
-    }
+    signals = ["v(vint)", "v(vprop)", "v(vcm)", "v(vprop_b)", "v(vcm_b)"]
+    control = f".control\ntran 0.2n {FILTER_RUN:.6e} 0 0.2n uic\n{recorded('fit_filter.txt', signals)}\n.endc"
+    from_cold(simulator, "fit_filter", lambda cold: filter_circuit(simulator.vdd, cold), control)
+    time, (vint, vprop, vcm, vprop_bare, vcm_bare) = simulator.wave("fit_filter.txt", signals)
+    ci = integrating_capacitance(time, vint, INJECT_AT, INJECT_CURRENT)
+    rp, total = filter_pole(time, vprop - vcm, INJECT_AT, INJECT_CURRENT)
+    _, bare = filter_pole(time, vprop_bare - vcm_bare, INJECT_AT, INJECT_CURRENT)
+    if not 0 < bare <= total:
+        raise FitError(f"vprop carries {total * 1e12:.3f} pF with the ring and {bare * 1e12:.3f} pF without")
+    return {"cp_f": bare, "cprop_f": total - bare, "ci_f": ci, "rp_step_ohm": rp}
+
+
+def integrating_capacitance(time, volts, start, current):
+    """Capacitance from the change of slope when a known current starts."""
+    def slope(begin, end):
+        inside = (time >= begin) & (time <= end)
+        if np.count_nonzero(inside) < 10:
+            raise FitError("too few points to fit a slope on vint")
+        return np.polyfit(time[inside], volts[inside], 1)[0]
+
+    before = slope(start - 30e-9, start - 2e-9)
+    after = slope(start + 20e-9, start + 120e-9)
+    capacitance = current / (after - before) if after != before else math.inf
+    if not 0 < capacitance < 1e-9:
+        raise FitError(f"vint does not rise under the injected current ({after - before:.3g} V/s more)")
+    return capacitance
+
+
+def filter_pole(time, volts, start, current):
+    """Rp and the capacitance across it from a current step into Rp and C to ground."""
+    base = float(np.mean(volts[(time > start - 20e-9) & (time < start)]))
+    final = float(np.mean(volts[time > time[-1] - 30e-9])) - base
+    if final <= 0:
+        raise FitError("vprop does not rise under the injected current")
+    after = time >= start
+    shortfall = 1 - (volts[after] - base) / final
+    tau = float(np.trapezoid(shortfall, time[after]))
+    if not 0 < tau < (time[-1] - start) / 8:
+        raise FitError(f"vprop settles with {tau * 1e9:.1f} ns, too slow for the run")
+    resistance = final / current
+    return resistance, tau / resistance
 
 
 # PHASE DETECTOR AND OFFSET
-def pulse_train(name, node, vdd, edges, rise=60e-12, width=REFERENCE_PERIOD / 2):
+def pulse_train(name, node, vdd, edges, cold, rise=60e-12, width=REFERENCE_PERIOD / 2):
     points = ["0 0"]
     for edge in edges:
         points += [f"{edge:.6e} 0", f"{edge + rise:.6e} {vdd}", f"{edge + width:.6e} {vdd}", f"{edge + width + rise:.6e} 0"]
-    return f"v{name} {node} 0 pwl({' '.join(points)})"
+    return hold(name, node, 0, " ".join(points), cold)
 
 
-def pfd_deck(vdd, start, shifts):
-    reference = [start + k * REFERENCE_PERIOD for k in range(len(shifts))]
-    divider = [edge + shift for edge, shift in zip(reference, shifts)]
-    windows = []
-    for k in range(len(shifts)):
-        begin = reference[k] - 2e-9
-        windows.append(f"meas tran q{k} integ i(vhold) from={begin:.6e} to={begin + REFERENCE_PERIOD:.6e}")
-        windows.append(f"echo q_{k} = $&q{k}")
-    half = vdd / 2
-    return f"""{pump_core(vdd)}
-.options method=trap xmu=0.4
-{chr(10).join(f"viptrim{bit} iptrim{bit} 0 0" for bit in range(5))}
-{pulse_train("refs", "refs", vdd, reference)}
-{pulse_train("divs", "divs", vdd, divider)}
+def pfd_circuit(vdd, reference, divider, cold):
+    return f"""{pump_core(vdd, cold)}
+{trim_sources(vdd)}
+{pulse_train("refs", "refs", vdd, reference, cold)}
+{pulse_train("divs", "divs", vdd, divider, cold)}
 xbref refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xbdiv divs 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
 xpfd vdd 0 ref div up upb dn dnb pfd
@@ -428,100 +464,70 @@ vmprop vprop propa 0
 * That is short against the cycle, so each cycle's charge has left Ci before the next is counted.
 ehold holda 0 vtap_mid 0 1
 vhold holda holdb 0
-rhold holdb vint 100
-.control
-tran 10p {reference[-1] + REFERENCE_PERIOD - 2e-9:.6e} 0 10p
-{chr(10).join(windows)}
-meas tran delay trig v(ref) val={half} td={reference[-1] - 1e-9:.6e} rise=1 targ v(up) val={half} td={reference[-1] - 1e-9:.6e} rise=1
-meas tran width trig v(up) val={half} td={reference[-1] - 1e-9:.6e} rise=1 targ v(up) val={half} td={reference[-1] - 1e-9:.6e} fall=1
+rhold holdb vint 100"""
+
+
+def fit_pfd(simulator, integral_current):
+    # The PFD runs aligned, first to clear it and let the pumps' replica loops settle under pulses,
+    # then over a run of cycles whose mean net charge on vint gives the static offset. In lock that
+    # charge is cancelled by the integral current times the phase error.
+    vdd = simulator.vdd
+    cycles = PFD_WARM_CYCLES + PFD_COUNTED_CYCLES
+    reference = [5e-9 + k * REFERENCE_PERIOD for k in range(cycles)]
+    begin = reference[PFD_WARM_CYCLES] - 2e-9
+    end = begin + PFD_COUNTED_CYCLES * REFERENCE_PERIOD
+    half, last = vdd / 2, f"{reference[-1] - 1e-9:.6e}"
+    control = f""".control
+tran 20p {end:.6e} 0 20p uic
+meas tran charge integ i(vhold) from={begin:.6e} to={end:.6e}
+meas tran delay trig v(ref) val={half} td={last} rise=1 targ v(up) val={half} td={last} rise=1
+meas tran width trig v(up) val={half} td={last} rise=1 targ v(up) val={half} td={last} fall=1
+echo charge = $&charge
 echo pfd_delay = $&delay
 echo up_width = $&width
-.endc
-"""
-
-
-def fit_pfd(simulator):
-    # The first cycle only clears the PFD; the next two straddle the aligned point.
-    shifts = (0.0, -OFFSET_STEP, OFFSET_STEP, 0.0)
-    output = simulator.run("fit_pfd", pfd_deck(simulator.vdd, 5e-9, shifts))
-    values = printed(output, ["q_1", "q_2", "pfd_delay", "up_width"], "fit_pfd")
-    # i(vhold) counts current from the tap into vint, so a pump charging vint reads negative.
-    early, late = -values["q_1"], -values["q_2"]
-    slope = (late - early) / (2 * OFFSET_STEP)
-    if slope <= 0:
-        raise FitError(f"the integral pump's charge does not rise with the divider's lag: {early:.3g}, {late:.3g} C")
-    # Locked where the net charge is zero. A lagging divider charges vint, so the zero lies at -q/slope.
-    offset = -(early + late) / 2 / slope
+.endc"""
+    output = from_cold(simulator, "fit_pfd", lambda cold: pfd_circuit(vdd, reference, reference, cold), control)
+    values = printed(output, ["charge", "pfd_delay", "up_width"], "fit_pfd")
+    # i(vhold) counts current from the tap into vint, so charge delivered to vint reads negative.
+    fixed = -values["charge"] / PFD_COUNTED_CYCLES
     return {
-        "offset_s": offset,
+        "offset_s": -fixed / integral_current,
         "delay_s": values["pfd_delay"],
         "reset_pulse_s": values["up_width"],
-        "integral_slope_a": slope,
+        "fixed_charge_c": fixed,
     }
 
 
 # RING START AND TAPS
-def window_circuit(vdd, band, en_vco, tap_schedule, cold=False):
+def window_circuit(vdd, band, en_vco, tap_schedule, cold):
     bands = " ".join(f"band{bit}" for bit in range(6))
-    circuit = pump_core(vdd, "en_vco", bands, vdd, "tap0 tap1")
-    if cold:
-        circuit = circuit.replace(f"vsup vdd 0 {vdd}", f"vsup vdd 0 pwl(0 0 {SUPPLY_RAMP} {vdd})", 1)
-        circuit = circuit.replace(f"ven_bias en_bias_s 0 {vdd}",
-                                  f"ven_bias en_bias_s 0 pwl(0 0 {BIAS_ON} 0 {BIAS_ON + 0.1e-9} {vdd})", 1)
-    return f"""{circuit}
-.options method=trap xmu=0.4
+    return f"""{pump_core(vdd, cold, "en_vco", bands, f"vcal cal_force 0 {vdd}", "tap0 tap1")}
 {levels("band", 6, band, vdd)}
-{static_inputs(vdd)}
-ven_vco en_vco_s 0 {en_vco}
+{trim_sources(vdd)}
+{idle_pumps(vdd)}
+{hold("en_vco", "en_vco_s", 0, en_vco, cold)}
 ren_vco en_vco_s en_vco 1k
 xdiv2 vdd 0 vco half div2_tspc
 xdiv8910 vdd 0 half 0 vdd fdiv div8910_tspc
 xout vdd 0 vco clk outbuf
 cload clk 0 200f
-{tap_schedule}
-"""
-
-
-def biased_state(simulator, name, band, taps):
-    # The cal switches make the operating point fragile (the varactor model's cosh overflows on some
-    # taps), so the window runs start from the last point of a cold start with the ring held off. The
-    # bias gets the sequencer's own wait, because it is still settling when the ring starts.
-    vdd = simulator.vdd
-    body = f"""{window_circuit(vdd, band, 0, taps, cold=True)}
-.control
-tran 2n {BIAS_ON + BIAS_WAIT} 0 2n uic
-set filetype=ascii
-write {name}_state.raw
-.endc
-"""
-    simulator.run(f"{name}_bias", body)
-    return initial_conditions(read_state(simulator.workdir / f"{name}_state.raw"))
-
-
-def window_deck(vdd, band, en_vco, tap_schedule, conditions, stop, step, record, signals):
-    return f"""{window_circuit(vdd, band, en_vco, tap_schedule)}
-{conditions}
-.control
-tran {step} {stop} 0 {step} uic
-set wr_singlescale
-set wr_vecnames
-wrdata {record} {signals}
-.endc
-"""
+{tap_schedule(cold)}"""
 
 
 def fit_ring(simulator):
     vdd = simulator.vdd
     start = 2e-9
-    enable = f"pwl(0 0 {start} 0 {start + 0.1e-9} {vdd})"
-    taps = f"vtap0 tap0 0 {vdd}\nvtap1 tap1 0 0"
-    conditions = biased_state(simulator, "fit_ring", SETTLE_BAND, taps)
-    body = window_deck(vdd, SETTLE_BAND, enable, taps, conditions, SETTLE_RUN, "40p", "fit_ring.txt", "v(vco)")
-    simulator.run("fit_ring", body)
+
+    def circuit(cold):
+        return window_circuit(vdd, SETTLE_BAND, f"0 0 {start} 0 {start + 0.1e-9} {vdd}",
+                              lambda _: f"vtap0 tap0 0 {vdd}\nvtap1 tap1 0 0", cold)
+
+    control = f".control\ntran 40p {SETTLE_RUN:.6e} 0 40p uic\n{recorded('fit_ring.txt', ['v(vco)'])}\n.endc"
+    from_cold(simulator, "fit_ring", circuit, control)
     time, (wave,) = simulator.wave("fit_ring.txt", ["v(vco)"])
     edges = measure.rising_edges(time, wave, vdd / 2)
     if edges.size < 100:
-        raise FitError(f"the ring gave {edges.size} edges in 360 ns")
+        raise FitError(f"the ring gave {edges.size} edges in {SETTLE_RUN * 1e9:.0f} ns")
     times, frequencies = measure.cycle_frequency(edges, 4)
     final = np.mean(frequencies[-40:])
     outside = np.nonzero(np.abs(frequencies / final - 1) > SETTLE_TOLERANCE)[0]
@@ -536,12 +542,15 @@ def fit_taps(simulator):
     # step of the trim.
     vdd = simulator.vdd
     switch = 5e-9
-    taps = f"vtap0 tap0 0 pwl(0 0 {switch} 0 {switch + 0.1e-9} 0)\nvtap1 tap1 0 pwl(0 0 {switch} 0 {switch + 0.1e-9} {vdd})"
-    conditions = biased_state(simulator, "fit_taps", SETTLE_BAND, "vtap0 tap0 0 0\nvtap1 tap1 0 0")
-    body = window_deck(vdd, SETTLE_BAND, 0, taps, conditions, 2e-6, "0.5n", "fit_taps.txt",
-                       "v(vint) v(vtap_hi) v(vtap_lo)")
-    simulator.run("fit_taps", body)
-    time, (vint, high, low) = simulator.wave("fit_taps.txt", ["v(vint)", "v(vtap_hi)", "v(vtap_lo)"])
+
+    def taps(cold):
+        return (f"vtap0 tap0 0 0\n"
+                + hold("tap1", "tap1", 0, f"0 0 {switch} 0 {switch + 0.1e-9} {vdd}", cold))
+
+    signals = ["v(vint)", "v(vtap_hi)", "v(vtap_lo)"]
+    control = f".control\ntran 0.5n 2u 0 0.5n uic\n{recorded('fit_taps.txt', signals)}\n.endc"
+    from_cold(simulator, "fit_taps", lambda cold: window_circuit(vdd, SETTLE_BAND, "0 0", taps, cold), control)
+    time, (vint, _, _) = simulator.wave("fit_taps.txt", signals)
     return {"settle_tau_s": tap_tau(time, vint, switch), "step_v": float(vint[-1] - vint[0])}
 
 
@@ -619,19 +628,19 @@ def fit(header, netlist_path, vdd, corner, workdir, parts=None):
         ring = fit_ring(simulator)
         result.setdefault("vco", {})["settle_s"] = ring["settle_s"]
         extra["ring"] = ring
-    if "pumps" in parts:
+    if "pumps" in parts or "pfd" in parts:
         pumps = fit_pumps(simulator)
         result["pump"] = {key: pumps[key] for key in ("ip_a", "ii_a", "rp_ohm")}
-        extra["pumps"] = {key: pumps[key] for key in ("mismatch_ip_code0", "mismatch_ii_code0", "dac_sum_error")}
+        extra["pumps"] = {key: pumps[key] for key in ("mismatch_ip_code0", "static_ii_up_over_down_code0", "dac_sum_error")}
     if "filter" in parts:
         loop_filter = fit_filter(simulator)
         result.setdefault("pump", {}).update({key: loop_filter[key] for key in ("cp_f", "cprop_f", "ci_f")})
-        extra["filter"] = {"rp_ac_ohm": loop_filter["rp_ac_ohm"]}
+        extra["filter"] = {"rp_step_ohm": loop_filter["rp_step_ohm"]}
     if "pfd" in parts:
-        pfd = fit_pfd(simulator)
+        pfd = fit_pfd(simulator, pumps["ii_a"][0])
         result.setdefault("pump", {}).update(offset_s=pfd["offset_s"], reset_pulse_s=pfd["reset_pulse_s"])
         result["pfd"] = {"delay_s": pfd["delay_s"]}
-        extra["pfd"] = {"integral_slope_a": pfd["integral_slope_a"]}
+        extra["pfd"] = {"fixed_charge_c": pfd["fixed_charge_c"], "at_code": 0}
     if "taps" in parts:
         taps = fit_taps(simulator)
         result["taps"] = {"settle_tau_s": taps["settle_tau_s"]}
