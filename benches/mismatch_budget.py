@@ -27,15 +27,16 @@ TRANSISTOR = re.compile(r"^x\S*\s.*\bsky130_fd_pr__[np]fet_01v8\w*\s", re.I)
 QUIET = "mult=1e9"
 
 # DEVICE GROUPS
-# Instance names, by block or kit cell. The PFD group holds the kit cells inside the PFD, and the
-# bench group the bench's own input buffers.
+# Instance names, by block or kit cell. The PFD group holds the kit cells inside the PFD, the
+# amplifiers are the integral pump's replica amplifier and the proportional pump's dummy buffer, and
+# the bench group holds the bench's own input buffers.
 GROUPS = {
     "pfd": {"pfd": r".*", "sky130_fd_sc_hd__dfrtp_1": r".*", "sky130_fd_sc_hd__inv_1": r".*",
             "sky130_fd_sc_hd__nand2_1": r".*"},
-    "mirrors": {"pump_int": r"x(n|p)(ref|dn|up|leg|tail|cas|rep)\w*|xotnt|xamp\w*",
-                "pump_prop": r"x(n|p)(ref|int|up|tail|cas)\w*|xd[bs]\d?|xu[bs]\d?|xamp\w*"},
-    "switches": {"pump_int": r"xs[ud][od]\w*", "pump_prop": r"xs[ud][od]\w*"},
-    "dummy": {"pump_int": r"xot\w*", "pump_prop": r"xot\w*"},
+    "mirrors": {"pump_int": r"x(n|p)(ref|dn|leg|up|rep)\w*",
+                "pump_prop": r"x(n|p)(ref|int|up|tail)\w*|xd[bs]\d?|xu[bs]\d?"},
+    "switches": {"pump_int": r"xs[ud]\w*", "pump_prop": r"xs[ud][od]"},
+    "amplifiers": {"pump_int": r"xa[np]\w*", "pump_prop": r"xot\w*"},
     "bench": {"sky130_fd_sc_hd__buf_2": r".*"},
     "none": {},
 }
@@ -96,7 +97,9 @@ def bench_body(codes, bench):
     return re.sub(r"(?m)^(\s*foreach cb) .*$", rf"\1 {codes}", body)
 
 
-def run(group, seed, folder, codes, spice, bench):
+def run(group, seed, folder, codes, spice, bench, reuse=False):
+    if reuse and (folder / "run.log").exists():
+        return read(group, seed, folder, (folder / "run.log").read_text(), 0)
     folder.mkdir(parents=True, exist_ok=True)
     header = model_section("tt_mm") + [f".option seed={seed}", ".temp 27", ".param vdd=1.8"]
     deck = [f"pfdcp mismatch budget, group {group}, sample {seed}", *header, netlist(group, spice), bench_body(codes, bench)]
@@ -106,9 +109,13 @@ def run(group, seed, folder, codes, spice, bench):
                           env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
     log = done.stdout + done.stderr
     (folder / "run.log").write_text(log)
+    return read(group, seed, folder, log, done.returncode)
+
+
+def read(group, seed, folder, log, returncode):
     bad = [line for line in log.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.I) or "Timestep too small" in line]
-    if done.returncode or bad:
-        return group, seed, None, bad[:2] or [f"exit {done.returncode}"]
+    if returncode or bad:
+        return group, seed, None, bad[:2] or [f"exit {returncode}"]
     try:
         points = pfdcp_post.parse_table((folder / pfdcp_post.RESULT_FILE).read_text())
         return group, seed, pfdcp_post.static_errors(points), []
@@ -116,15 +123,21 @@ def run(group, seed, folder, codes, spice, bench):
         return group, seed, None, [str(error)]
 
 
+def sigma(values):
+    mean = sum(values) / len(values)
+    return (sum((value - mean) ** 2 for value in values) / max(len(values) - 1, 1)) ** 0.5
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", type=int, default=16)
     parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--groups", default="none,pfd,mirrors,switches,dummy,bench,all")
+    parser.add_argument("--groups", default="none,pfd,mirrors,switches,amplifiers,bench,all")
     parser.add_argument("--codes", default="0")
     parser.add_argument("--out", default="build/mismatch_budget")
     parser.add_argument("--spice", default="spice", help="folder of the block netlists")
     parser.add_argument("--bench", default="benches/pfdcp.sp")
+    parser.add_argument("--reuse", action="store_true", help="read runs already in the output folder")
     arguments = parser.parse_args()
 
     groups = arguments.groups.split(",")
@@ -132,12 +145,13 @@ def main():
     if unknown:
         raise SystemExit(f"mismatch_budget: unknown group {', '.join(unknown)}")
 
-    jobs = [(group, seed) for group in groups for seed in range(1, arguments.samples + 1)]
+    jobs = [(group, seed) for group in groups for seed in range(1, (1 if group == "none" else arguments.samples) + 1)]
     results = {group: {} for group in groups}
     failed = 0
     with concurrent.futures.ThreadPoolExecutor(arguments.jobs) as pool:
         futures = [pool.submit(run, group, seed, ROOT / arguments.out / group / f"sample_{seed}", arguments.codes,
-                               ROOT / arguments.spice, ROOT / arguments.bench) for group, seed in jobs]
+                               ROOT / arguments.spice, ROOT / arguments.bench, arguments.reuse)
+                   for group, seed in jobs]
         for future in concurrent.futures.as_completed(futures):
             group, seed, errors, problems = future.result()
             if errors is None:
@@ -146,17 +160,23 @@ def main():
                 continue
             results[group][seed] = errors
 
-    print("| Group | Worst sample (ps) | Sigma (ps) | Samples |")
-    print("|---|---|---|---|")
+    # Deviations from the sample with every group quiet, where that was run, isolate each group's part.
+    nominal = next(iter(results.get("none", {}).values()), None)
+    print("| Group | Worst sample (ps) | Sigma (ps) | Worst shift from nominal (ps) | Sigma of the shift (ps) | Samples |")
+    print("|---|---|---|---|---|---|")
     for group in groups:
-        worst = [max(abs(value) for value in errors) for errors in results[group].values()]
-        signed = [errors[max(range(len(errors)), key=lambda index: abs(errors[index]))] for errors in results[group].values()]
+        worst = [max(abs(value) for value in errors.values()) for errors in results[group].values()]
+        signed = [max(errors.values(), key=abs) for errors in results[group].values()]
         if not worst:
-            print(f"| {group} | none | none | 0 |")
+            print(f"| {group} | none | none | none | none | 0 |")
             continue
-        mean = sum(signed) / len(signed)
-        sigma = (sum((value - mean) ** 2 for value in signed) / max(len(signed) - 1, 1)) ** 0.5
-        print(f"| {group} | {max(worst):.1f} | {sigma:.1f} | {len(worst)} |")
+        shift, spread = "none", "none"
+        if nominal is not None:
+            shifts = [[errors[key] - nominal[key] for key in nominal] for errors in results[group].values()]
+            shift = f"{max(max(abs(value) for value in row) for row in shifts):.1f}"
+            pooled = [value for row in shifts for value in row]
+            spread = f"{(sum(value ** 2 for value in pooled) / len(pooled)) ** 0.5:.1f}"
+        print(f"| {group} | {max(worst):.1f} | {sigma(signed):.1f} | {shift} | {spread} | {len(worst)} |")
     return 1 if failed else 0
 
 
