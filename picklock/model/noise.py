@@ -11,8 +11,8 @@ import numpy as np
 
 from picklock.model import loop, params as parameters
 from picklock.model.events import DIVIDE_RATIOS, on_frequency_vint
+from picklock.model.fit import block_netlist
 
-ROOT = Path(__file__).resolve().parents[2]
 JITTER_BAND = (10e3, 25e6)
 PLOT_BAND = (10e3, 100e6)
 SPECTRUM_POINTS = 241
@@ -151,14 +151,12 @@ def levels(prefix, bits, value, vdd):
     return "\n".join(lines)
 
 
-def ring_circuit(header, netlist, vdd, band, vint, vprop, enable):
+def ring_circuit(header, blocks, vdd, band, vint, vprop, enable):
     # The ring runs alone with its bias, tap loads and held control voltages. Bench resistors are
     # noiseless so that only the IP's devices appear in the noise runs.
     return f"""* ring
 .include {header}
-.include {netlist}
-.include {ROOT / "spice" / "vco_core.spice"}
-.include {ROOT / "spice" / "vco_wires.spice"}
+.include {blocks}
 vdd vdd 0 {vdd}
 ven en_s 0 {enable}
 ren en_s en 1k noisy=0
@@ -434,8 +432,9 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
     cpu = 0.0
 
     # FREE-RUNNING RING AND ITS SENSITIVITIES
-    circuit = ring_circuit(header, netlist_path, vdd, band, vint, vprop,
-                           f"pwl(0 0 0.1n 0 0.2n {vdd})")
+    blocks = workdir / "blocks.spice"
+    blocks.write_text(block_netlist(netlist_path.read_text()))
+    circuit = ring_circuit(header, blocks.resolve(), vdd, band, vint, vprop, f"pwl(0 0 0.1n 0 0.2n {vdd})")
     expected = 1 / carrier
     start, stop = SETTLE_CYCLES * expected, (SETTLE_CYCLES + BASE_CYCLES) * expected
     steps = {
@@ -495,7 +494,7 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
     mirror_holds = [("hgy", "xvco.xs1.gy", float(np.mean(record["gy"][inside]))),
                     ("hsink", "xvco.xs1.sink", float(np.mean(record["sink"][inside])))]
     swing = float(np.ptp(record["ph1"][inside]))
-    cpu += run_ngspice(frozen_deck(ring_circuit(header, netlist_path, vdd, band, vint, vprop, vdd),
+    cpu += run_ngspice(frozen_deck(ring_circuit(header, blocks.resolve(), vdd, band, vint, vprop, vdd),
                                    vdd, points, mirror_holds, gate_gain), "frozen", workdir)
 
     node_ac = read_raw(workdir / "node_ac.raw")
