@@ -119,3 +119,16 @@ def test_steps_hold_each_value_for_its_window():
     assert fit.steps([0, 1e-7, 2e-7], [0, 1.8, 0]) == "0 0 1.000000e-07 0 1.010000e-07 1.8 2.000000e-07 1.8 2.010000e-07 0"
     assert fit.hold("up", "up", 0, "0 0 1n 1.8", cold=True) == "vup up 0 0"
     assert fit.hold("up", "up", 0, "0 0 1n 1.8", cold=False) == "vup up 0 pwl(0 0 1n 1.8)"
+
+
+def test_settled_charge_sees_through_a_damped_ring():
+    cycles = np.arange(20)
+    for constant in (0.6e-15, -0.4e-15):
+        charge = constant + 7e-15 * np.exp(-0.03 * cycles) * np.cos(0.6 * cycles + 2.0)
+        fixed, ringing = fit.settled_charge(charge)
+        assert fixed == pytest.approx(constant, abs=0.02e-15)
+        assert ringing == pytest.approx(7e-15, rel=0.05)
+    steady = np.full(20, 0.3e-15)
+    assert fit.settled_charge(steady)[0] == pytest.approx(0.3e-15, rel=1e-3)
+    with pytest.raises(fit.FitError):
+        fit.settled_charge(np.random.default_rng(1).normal(0, 1e-15, 20))

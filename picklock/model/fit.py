@@ -2,9 +2,11 @@ import math
 import os
 import re
 import subprocess
+import warnings
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import OptimizeWarning, curve_fit
 
 from picklock import measure
 from picklock.model import params as parameters
@@ -18,8 +20,7 @@ CHECK_BAND = 26
 PROP_STEP = 0.1           # V either side of vcm for Kp
 TRIM_CODES = (0, 1, 2, 4, 8, 16, 31)
 RP_STEP = 0.05            # V either side of vcm for Rp
-PFD_WARM_CYCLES = 4
-PFD_COUNTED_CYCLES = 8
+PFD_CYCLES = 21
 SETTLE_BAND = 32
 SETTLE_TOLERANCE = 0.005
 SETTLE_RUN = 600e-9
@@ -468,34 +469,61 @@ rhold holdb vint 100"""
 
 
 def fit_pfd(simulator, integral_current):
-    # The PFD runs aligned, first to clear it and let the pumps' replica loops settle under pulses,
-    # then over a run of cycles whose mean net charge on vint gives the static offset. In lock that
-    # charge is cancelled by the integral current times the phase error.
+    # The PFD runs aligned. Its first pulses kick the integral pump's replica loop, which then rings
+    # for many cycles, so the fixed charge a cycle is the constant of a damped cosine fitted to the
+    # charge of each cycle after the first. In lock that charge is cancelled by Ii times the error.
     vdd = simulator.vdd
-    cycles = PFD_WARM_CYCLES + PFD_COUNTED_CYCLES
-    reference = [5e-9 + k * REFERENCE_PERIOD for k in range(cycles)]
-    begin = reference[PFD_WARM_CYCLES] - 2e-9
-    end = begin + PFD_COUNTED_CYCLES * REFERENCE_PERIOD
+    reference = [5e-9 + k * REFERENCE_PERIOD for k in range(PFD_CYCLES)]
     half, last = vdd / 2, f"{reference[-1] - 1e-9:.6e}"
-    control = f""".control
-tran 20p {end:.6e} 0 20p uic
-meas tran charge integ i(vhold) from={begin:.6e} to={end:.6e}
-meas tran delay trig v(ref) val={half} td={last} rise=1 targ v(up) val={half} td={last} rise=1
-meas tran width trig v(up) val={half} td={last} rise=1 targ v(up) val={half} td={last} fall=1
-echo charge = $&charge
-echo pfd_delay = $&delay
-echo up_width = $&width
-.endc"""
-    output = from_cold(simulator, "fit_pfd", lambda cold: pfd_circuit(vdd, reference, reference, cold), control)
-    values = printed(output, ["charge", "pfd_delay", "up_width"], "fit_pfd")
+    lines = [".control", f"tran 20p {reference[-1] + REFERENCE_PERIOD - 2e-9:.6e} 0 20p uic"]
+    for k, edge in enumerate(reference):
+        lines += [f"meas tran q{k} integ i(vhold) from={edge - 2e-9:.6e} to={edge + REFERENCE_PERIOD - 2e-9:.6e}",
+                  f"echo q_{k} = $&q{k}"]
+    lines += [f"meas tran delay trig v(ref) val={half} td={last} rise=1 targ v(up) val={half} td={last} rise=1",
+              f"meas tran width trig v(up) val={half} td={last} rise=1 targ v(up) val={half} td={last} fall=1",
+              "echo pfd_delay = $&delay", "echo up_width = $&width", ".endc"]
+    output = from_cold(simulator, "fit_pfd", lambda cold: pfd_circuit(vdd, reference, reference, cold), "\n".join(lines))
+    names = [f"q_{k}" for k in range(PFD_CYCLES)]
+    values = printed(output, names + ["pfd_delay", "up_width"], "fit_pfd")
     # i(vhold) counts current from the tap into vint, so charge delivered to vint reads negative.
-    fixed = -values["charge"] / PFD_COUNTED_CYCLES
+    charge = -np.array([values[name] for name in names[1:]])
+    fixed, ringing = settled_charge(charge)
     return {
         "offset_s": -fixed / integral_current,
         "delay_s": values["pfd_delay"],
         "reset_pulse_s": values["up_width"],
         "fixed_charge_c": fixed,
+        "ringing_c": ringing,
     }
+
+
+def settled_charge(charge):
+    """Constant and first amplitude of a damped cosine fitted to a charge per cycle."""
+    cycles = np.arange(len(charge))
+    spectrum = np.abs(np.fft.rfft(charge - charge.mean()))
+    guess = 2 * np.pi * max(int(np.argmax(spectrum[1:])) + 1, 1) / len(charge)
+
+    def model(k, constant, amplitude, decay, omega, phase):
+        return constant + amplitude * np.exp(-decay * k) * np.cos(omega * k + phase)
+
+    best = None
+    for phase in np.linspace(0, 2 * np.pi, 4, endpoint=False):
+        try:
+            with warnings.catch_warnings():
+                warnings.simplefilter("ignore", OptimizeWarning)
+                found, _ = curve_fit(model, cycles, charge, maxfev=20000,
+                                     p0=[charge.mean(), np.ptp(charge) / 2, 0.05, guess, phase])
+        except RuntimeError:
+            continue
+        error = float(np.sum((model(cycles, *found) - charge) ** 2))
+        if best is None or error < best[0]:
+            best = (error, found)
+    if best is None:
+        raise FitError("no damped cosine fits the integral pump's charge per cycle")
+    error, found = best
+    if math.sqrt(error / len(charge)) > 0.08 * np.ptp(charge) + 1e-17:
+        raise FitError("the integral pump's charge per cycle is neither steady nor a damped ring")
+    return float(found[0]), float(abs(found[1]))
 
 
 # RING START AND TAPS
@@ -640,7 +668,7 @@ def fit(header, netlist_path, vdd, corner, workdir, parts=None):
         pfd = fit_pfd(simulator, pumps["ii_a"][0])
         result.setdefault("pump", {}).update(offset_s=pfd["offset_s"], reset_pulse_s=pfd["reset_pulse_s"])
         result["pfd"] = {"delay_s": pfd["delay_s"]}
-        extra["pfd"] = {"fixed_charge_c": pfd["fixed_charge_c"], "at_code": 0}
+        extra["pfd"] = {"fixed_charge_c": pfd["fixed_charge_c"], "ringing_c": pfd["ringing_c"], "at_code": 0}
     if "taps" in parts:
         taps = fit_taps(simulator)
         result["taps"] = {"settle_tau_s": taps["settle_tau_s"]}
