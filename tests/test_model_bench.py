@@ -59,3 +59,10 @@ def test_publish_notes_the_corner_and_refuses_a_broken_set(tmp_path):
     broken.write_text((CASES / "params_example.json").read_text().replace('"ci_f"', '"cx_f"'))
     assert bench.main(["publish", str(broken), str(tmp_path / "ss.json"), "ss"]) == 1
     assert bench.main(["publish", str(tmp_path / "missing.json"), str(tmp_path / "ff.json"), "ff"]) == 1
+
+
+def test_locked_state_refuses_a_partial_fit():
+    params = json.loads((CASES / "params_example.json").read_text())
+    del params["taps"]
+    with pytest.raises(bench.BenchError, match="every part of the fit"):
+        bench.locked_state(params, 2)

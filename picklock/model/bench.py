@@ -44,6 +44,10 @@ def cold_starts(params, runs, work):
 
 def locked_state(params, nsel):
     """Band, trim and vint of the loop locked after a cold start of the RTL around the event model."""
+    try:
+        parameters.validate(params)
+    except parameters.ParameterError as error:
+        raise BenchError(f"a cold start needs every part of the fit ({', '.join(fit.PARTS)}): {error}") from error
     (result,) = cold_starts(params, [(nsel, 0.0)], None)
     band, iptrim = int(result["band"]), int(result["iptrim"])
     return {"band": band, "iptrim": iptrim, "vint_v": on_frequency_vint(params, nsel, band)}
