@@ -73,6 +73,7 @@ class Simulator:
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.cpu_s = 0.0
+        self.cpu_by_run = {}
         (self.workdir / ".spiceinit").write_text("set num_threads=1\n")
         (self.workdir / "fit_blocks.spice").write_text(block_netlist(Path(netlist_path).read_text()))
 
@@ -82,7 +83,9 @@ class Simulator:
         before = os.times()
         result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=self.workdir, capture_output=True, text=True)
         after = os.times()
-        self.cpu_s += after.children_user + after.children_system - before.children_user - before.children_system
+        cpu = after.children_user + after.children_system - before.children_user - before.children_system
+        self.cpu_s += cpu
+        self.cpu_by_run[name] = cpu
         (self.workdir / f"{name}.log").write_text(result.stdout + result.stderr)
         if result.returncode != 0:
             raise FitError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
@@ -675,7 +678,7 @@ def fit(header, netlist_path, vdd, corner, workdir, parts=None):
         extra["taps"] = taps
     if "divider" in parts:
         result["divider"] = fit_divider(simulator)
-    result["fit"] = dict(extra, cpu_s=simulator.cpu_s)
+    result["fit"] = dict(extra, cpu_s=simulator.cpu_s, cpu_by_run_s=simulator.cpu_by_run)
     if set(parts) == set(PARTS):
         parameters.validate(result)
     return result
