@@ -304,7 +304,7 @@ async def reset_midway(dut, job):
     await Timer(1, unit="ps")
     dut.rst_n.value = 1
     await loop.cycles(5)
-    if await bus_read(dut, CONTROL) != 0x20:
+    if await bus_read(dut, CONTROL) != harness.NSEL_RESET << 4:
         misses.append("control register not back at its reset value")
     await bus_write(dut, CONTROL, 1 | nsel << 4)
     await harness.calibrate(loop)
@@ -322,8 +322,9 @@ async def registers(dut, job):
     misses = []
 
     # RESET VALUES
-    for address, value in ((TRIM_K, 772), (TRIM_BOUNDS, 160 << 16 | 4), (IRQ_ENABLE, 0), (IRQ_STATUS, 0),
-                           (CONTROL, 1 | nsel << 4), (0x3C, 0)):
+    for address, value in ((TRIM_K, harness.TRIM_K_RESET),
+                           (TRIM_BOUNDS, harness.TRIM_MAX_RESET << 16 | harness.TRIM_MIN_RESET),
+                           (IRQ_ENABLE, 0), (IRQ_STATUS, 0), (CONTROL, 1 | nsel << 4), (0x3C, 0)):
         read = await bus_read(dut, address)
         if read != value:
             misses.append(f"{address:#04x} reads {read:#x} after reset, not {value:#x}")
@@ -338,7 +339,7 @@ async def registers(dut, job):
         expected = before if expected is None else expected
         if read != expected:
             misses.append(f"{address:#04x} reads {read:#x} after writing {written:#x}, not {expected:#x}")
-    await bus_write(dut, TRIM_K, 772)
+    await bus_write(dut, TRIM_K, harness.TRIM_K_RESET)
 
     # STICKY INTERRUPT
     loop.reference = False

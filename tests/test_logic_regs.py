@@ -23,7 +23,7 @@ def test_header_and_table_follow_the_source(tmp_path):
     header = (tmp_path / "regs.h").read_text()
     assert "#define PICKLOCK_TRIM_K 0x1cu" in header
     assert "#define PICKLOCK_COUNT_TRIM_HIGH_MASK 0x0fff0000u" in header
-    assert "#define PICKLOCK_TRIM_K_K_RESET 772u" in header
+    assert "#define PICKLOCK_CONTROL_NSEL_MASK 0x00000030u" in header
 
     assert generate("table", tmp_path / "regs.md").returncode == 0
     rows = (tmp_path / "regs.md").read_text().splitlines()
@@ -70,3 +70,7 @@ def test_harness_offsets_match_the_source(tmp_path):
         assert getattr(harness, name) == defines[f"PICKLOCK_{name}"], name
     for name in ("LOCK", "CAL_FAIL", "REF_PRESENT", "REF_LOST", "BUSY"):
         assert getattr(harness, f"STATUS_{name}") == defines[f"PICKLOCK_STATUS_{name}_MASK"], name
+    assert harness.TRIM_K_RESET == defines["PICKLOCK_TRIM_K_K_RESET"]
+    assert harness.TRIM_MIN_RESET == defines["PICKLOCK_TRIM_BOUNDS_MIN_RESET"]
+    assert harness.TRIM_MAX_RESET == defines["PICKLOCK_TRIM_BOUNDS_MAX_RESET"]
+    assert harness.NSEL_RESET == defines["PICKLOCK_CONTROL_NSEL_RESET"]
