@@ -10,7 +10,7 @@ SIM := signoff sim $(CONFIG)
 # signoff's command benches call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff pending lock vco divshort biascheck pfdcp bringup
+.PHONY: test unit signoff pending lock vco divider startup taps divshort biascheck pfdcp bringup params crossings
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
@@ -40,8 +40,32 @@ vco: $(VENV)/ready
 	$(SIM) vco --corner tt --out build/vco
 	$(PYTHON) -m picklock.plot_vco build/vco/spec/vco/tt doc/plots/vco_tuning_tt.png
 
-pfdcp divshort biascheck: $(VENV)/ready
+pfdcp divider startup taps divshort biascheck: $(VENV)/ready
 	for corner in tt ss ff; do $(SIM) $@ --corner $$corner --out build/$@_$$corner || exit 1; done
+
+# MODEL PARAMETER SETS
+# The logic bench closes around these fits, one a corner.
+params: $(VENV)/ready
+	for corner in tt ss ff; do \
+	  $(SIM) model --corner $$corner --out build/params_$$corner || exit 1; \
+	  $(PYTHON) -m picklock.model.bench publish build/params_$$corner/spec/model/$$corner/params.json \
+	    picklock/model/params/$$corner.json $$corner || exit 1; \
+	done
+
+# CROSSINGS
+# Each block's shortest bench once at the combinations beyond the sign-off corners.
+CROSSINGS := ss_cold ff_hot_low ss_low_passives ff_high_passives
+CROSSING_BENCHES := vco divider pfdcp startup taps
+
+crossings: $(VENV)/ready
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner \
+	      > build/crossings_$${bench}_$$corner.txt 2>&1 || echo "$$bench at $$corner failed"; \
+	  done; \
+	done
+	grep -H . build/crossings_*.txt | grep -E "=|failed|FAIL" > build/crossings.txt
+	cat build/crossings.txt
 
 # LOOP BRING-UP
 # Each step swaps one more block from its behavioural stand-in to transistors.
