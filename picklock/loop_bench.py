@@ -5,11 +5,12 @@ from pathlib import Path
 import numpy as np
 
 from picklock import measure
-from picklock.transistor_loop import NSEL, LoopError, TransistorLoop
+from picklock.transistor_loop import NSEL, TARGET_HZ, LoopError, TransistorLoop
 
-INITIAL_ERROR = 1.5e-9  # the reference leads, so the divider lags and the first pulses are up pulses
+# The divider lags after the step, so the first pulses are up pulses and the integral pump's
+# replica-controlled up source does the work.
+INITIAL_ERROR = 1.5e-9
 SETTLED_CYCLES = 10
-FIT_PARTS = ("vco", "pumps", "filter", "pfd")
 
 
 def environment(name):
@@ -42,7 +43,7 @@ def loop_mode():
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     folder = Path(environment("SIGNOFF_DIR"))
 
-    params = fit.fit(header, netlist, vdd, corner, folder / "fit", parts=FIT_PARTS)
+    params = fit.fit(header, netlist, vdd, corner, folder / "fit")
     state = bench.locked_state(params, nsel=NSEL)
     band, trim, vint = int(state["band"]), int(state["iptrim"]), float(state["vint_v"])
     print(f"preset_band = {band}")
@@ -64,10 +65,17 @@ def loop_mode():
     window = run["cycle_times"][-SETTLED_CYCLES], run["cycle_times"][-1]
     wave = run["waves"]
     power = measure.window_power(run["time"], wave["v(vdd)"], wave["i(vsense)"], *window)
-    model = events.phase_step_response(params, NSEL, band, trim, vint, errors[0], errors.size)
+    # The model starts with the ring's own frequency offset at the step, carried on vint.
+    offset = run["step_frequency_error"]
+    model_vint = vint + offset * TARGET_HZ / integral_gain(params, band, vint)
+    model = events.phase_step_response(params, NSEL, band, trim, model_vint, errors[0], errors.size)
     np.savetxt(folder / "phase_error.txt", np.column_stack([run["cycle_times"], errors, model[:errors.size]]),
                header="time transistors model")
 
+    print(f"step_frequency_error_pct = {100 * offset:.4f}")
+    print(f"model_start_vint_v = {model_vint:.4f}")
+    print(f"step_vint_v = {run['at_step']['vint']:.4f}")
+    print(f"step_vprop_less_vcm_mv = {1e3 * (run['at_step']['vprop'] - run['at_step']['vcm']):.2f}")
     print(f"initial_error_ps = {abs(errors[0]) * 1e12:.1f}")
     print(f"initial_error_signed_ps = {errors[0] * 1e12:.1f}")
     print(f"locked_error_ps = {deviation * 1e12:.2f}")

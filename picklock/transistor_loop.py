@@ -14,13 +14,16 @@ DIVIDE_RATIO = 20
 NSEL = 2
 TARGET_HZ = 1e9
 STEP = 20e-12
-BIAS_TIME = 1.2e-6
+BIAS_TIME = 4e-6
+PUMP_ENABLE = 0.4e-6
+CAL_RELEASE = 3.5e-6
 RING_ON = 1e-9
-PUMP_ON_AFTER = 100e-9  # the varactors' pull on vprop has decayed within 0.1% by then
+STEP_AFTER = 100e-9  # the varactors' pull on vprop has decayed within 0.1% by then
+REFERENCE_EDGE = 60e-12
 START_TOLERANCE = 1e-3
 PASSES = 3
 ERROR_LINE = re.compile(r"\berror\b|simulation interrupted|aborted|timestep too small", re.I)
-RECORDED = ["v(ref_in)", "v(fdiv)", "v(xpll.vint)", "v(xpll.vprop)", "v(vdd)", "i(vsense)"]
+RECORDED = ["v(ref_in)", "v(fdiv)", "v(xpll.vint)", "v(xpll.vprop)", "v(xpll.vcm)", "v(vdd)", "i(vsense)"]
 
 
 class LoopError(RuntimeError):
@@ -89,25 +92,40 @@ def logic_sources(prefix, bits, value, vdd):
 
 
 # DECKS
-def top_level(vdd, band, trim, reference_delay, pump_on, supply):
+def step_on(time, vdd):
+    return f"pwl(0 0 {time:.6e} 0 {time + 0.1e-9:.6e} {vdd})"
+
+
+def reference_wave(edges, vdd):
+    """PWL of a reference whose rising edges are centred on the given times, each high half a period."""
+    points = ["0 0"]
+    for edge in edges:
+        rise, fall = edge - REFERENCE_EDGE / 2, edge + REFERENCE_PERIOD / 2 - REFERENCE_EDGE / 2
+        points += [f"{rise:.6e} 0", f"{rise + REFERENCE_EDGE:.6e} {vdd}", f"{fall:.6e} {vdd}",
+                   f"{fall + REFERENCE_EDGE:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def top_level(vdd, band, trim, reference, ring, pumps, supply, cal_force="0"):
     return f"""vsupply supply 0 {supply}
 rsupply supply supply_r 1
 lsupply supply_r supply_l 0.5n
 vsense supply_l vdd 0
 vbench vbench 0 {vdd}
 
-vref ref_s 0 pulse(0 {vdd} {reference_delay} 60p 60p {REFERENCE_PERIOD / 2 - 60e-12} {REFERENCE_PERIOD})
+vref ref_s 0 {reference}
 xref ref_s 0 0 vbench vbench ref_in sky130_fd_sc_hd__buf_2
 ven_bias en_bias_s 0 {vdd}
 ren_bias en_bias_s en_bias 1k
-ven_vco en_vco_s 0 pwl(0 0 {RING_ON} 0 {RING_ON + 0.1e-9} {vdd})
+ven_vco en_vco_s 0 {ring}
 ren_vco en_vco_s en_vco 1k
-ven_pump en_pump_s 0 pwl(0 0 {pump_on} 0 {pump_on + 0.1e-9} {vdd})
+ven_pump en_pump_s 0 {pumps}
 ren_pump en_pump_s en_pump 1k
 {logic_sources("band", 6, band, vdd)}
 {logic_sources("nsel", 2, NSEL, vdd)}
 {logic_sources("iptrim", 5, trim, vdd)}
-{logic_sources("cal_force", 1, 0, vdd)}
+vcal_force0 cal_force0_s 0 {cal_force}
+rcal_force0 cal_force0_s cal_force0 1k
 {logic_sources("cal_tap", 2, 1, vdd)}
 
 xpll vdd 0 ref_in clk_out fdiv en_bias en_vco en_pump
@@ -118,18 +136,31 @@ xlogic fdiv 0 0 vbench vbench fdiv_load sky130_fd_sc_hd__inv_1
 """
 
 
-def bias_deck(header, vdd, band, trim, vint):
-    """Cold start with the ring held off, which gives every node's biased value without an operating point."""
+def bias_deck(header, vdd, band, trim, clear_down=False):
+    """Cold start with the ring off and the reference still, which gives every node's biased value.
+
+    The pumps are enabled here and not in the loop run, because the integral pump's replica loop
+    slews its up source gate for about 2 us after en_pump. Enabled later, the down source runs alone
+    for the first cycles and pulls vint the wrong way. cal_force holds vint at the middle tap
+    meanwhile, as during calibration, because a vint set by .ic drifts during the supply ramp and
+    can make the varactor model overflow at the first step. It is released well before the end, or
+    its switches would still be on when the loop run starts and pull vint to the tap. With both PFD
+    inputs still, no pulse reaches the pumps. A PFD that powers up with its down flip-flop set is
+    cleared by one reference edge (clear_down), which sets the up flip-flop and so resets both.
+    """
+    reference = "0"
+    if clear_down:
+        edge = CAL_RELEASE - 0.3e-6
+        reference = f"pwl(0 0 {edge:.6e} 0 {edge + REFERENCE_EDGE:.6e} {vdd})"
     return f"""picklock loop bias start
 .include {header}
 .include blocks.spice
 .options method=trap xmu=0.4
-{top_level(vdd, band, trim, 5e-9, 1.0, f"pwl(0 0 200n {vdd})").replace(
-        f"pwl(0 0 {RING_ON} 0 {RING_ON + 0.1e-9} {vdd})", "0")}
-.ic v(xpll.vint)={vint}
+{top_level(vdd, band, trim, reference, "0", step_on(PUMP_ENABLE, vdd), f"pwl(0 0 200n {vdd})",
+           f"pwl(0 {vdd} {CAL_RELEASE:.6e} {vdd} {CAL_RELEASE + 0.1e-9:.6e} 0)")}
 .control
 set num_threads=1
-tran 2n {BIAS_TIME} 0 2n uic
+tran 2n {BIAS_TIME} {BIAS_TIME - 20e-9:.6e} 2n uic
 set filetype=ascii
 write state.raw
 .endc
@@ -185,12 +216,12 @@ def initial_conditions(state, overrides=None):
     return "\n".join(".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8))
 
 
-def loop_deck(header, vdd, band, trim, conditions, reference_delay, pump_on, stop, record):
+def loop_deck(header, vdd, band, trim, conditions, reference, pumps, stop, record):
     return f"""picklock closed loop
 .include {header}
 .include blocks.spice
 .options method=trap xmu=0.4
-{top_level(vdd, band, trim, reference_delay, pump_on, vdd)}
+{top_level(vdd, band, trim, reference, step_on(RING_ON, vdd), pumps, vdd)}
 {conditions}
 .control
 set num_threads=1
@@ -219,22 +250,26 @@ def ring_frequency(time_axis, vco, vdd, start, stop):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def start_point(divider_edges, pump_on_after):
-    """Divider edge after which the pumps are enabled, and the time to enable them.
+def pfd_state(state, vdd):
+    """Which PFD outputs the bias run left high."""
+    high = []
+    for name in ("up", "dn"):
+        if f"xpll.{name}" not in state:
+            raise LoopError(f"the bias state holds no xpll.{name}")
+        if state[f"xpll.{name}"] > vdd / 2:
+            high.append(name)
+    return high
 
-    en_pump rises 2 ns after a divider edge, which is after the PFD's reset for
-    either sign of the error and long before the next reference edge.
-    """
-    later = divider_edges[divider_edges >= pump_on_after]
+
+def step_edges(divider_edges, step_after, initial_error):
+    """Reference edges on the divider edges up to the step, then a period train initial_error ahead."""
+    later = divider_edges[divider_edges >= step_after]
     if later.size == 0:
-        raise LoopError("no divider edge where the pumps are to start")
-    return later[0], later[0] + 2e-9
-
-
-def reference_delay(divider_edge, initial_error):
-    """First reference edge of a train that has an edge at divider_edge - initial_error."""
-    wanted = divider_edge - initial_error
-    return wanted - REFERENCE_PERIOD * math.floor((wanted - 2e-9) / REFERENCE_PERIOD)
+        raise LoopError("no divider edge where the step is to start")
+    before = divider_edges[divider_edges < later[0]]
+    if before.size > 1 and np.min(np.diff(before)) < 0.6 * REFERENCE_PERIOD:
+        raise LoopError("the divider gives edges closer than 0.6 of a reference period before the step")
+    return before, later[0] - initial_error
 
 
 def timepoints(output):
@@ -258,46 +293,73 @@ class TransistorLoop:
         self.cpu_s += cpu
         return output
 
-    def biased_state(self, band, trim, vint):
-        self.run(bias_deck(self.header, self.vdd, band, trim, vint), "bias")
-        return read_state(self.folder / "state.raw")
+    def biased_state(self, band, trim):
+        self.run(bias_deck(self.header, self.vdd, band, trim), "bias")
+        state = read_state(self.folder / "state.raw")
+        if pfd_state(state, self.vdd) == ["dn"]:
+            self.run(bias_deck(self.header, self.vdd, band, trim, clear_down=True), "bias")
+            state = read_state(self.folder / "state.raw")
+        high = pfd_state(state, self.vdd)
+        if high:
+            raise LoopError(f"the PFD leaves the bias run with {' and '.join(high)} high, so a pump is left on")
+        return state
 
     def open_pass(self, band, trim, state, vint, name):
-        """Ring running with the pumps off: divider edges and frequency where the pumps will start."""
-        stop = PUMP_ON_AFTER + 2 * REFERENCE_PERIOD
+        """Ring running with the pumps off: divider edges, the reference buffer's delay and the frequency."""
+        stop = STEP_AFTER + 2 * REFERENCE_PERIOD
+        delay = 5e-9
+        reference = (f"pulse(0 {self.vdd} {delay} {REFERENCE_EDGE} {REFERENCE_EDGE} "
+                     f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE} {REFERENCE_PERIOD})")
         conditions = initial_conditions(state, {"xpll.vint": vint})
-        self.run(loop_deck(self.header, self.vdd, band, trim, conditions, 5e-9, 1.0, stop, f"{name}.txt"), name)
+        self.run(loop_deck(self.header, self.vdd, band, trim, conditions, reference, "0", stop, f"{name}.txt"), name)
         time_axis, wave = waves(self.folder / f"{name}.txt")
         divider = measure.rising_edges(time_axis, wave["v(fdiv)"], self.vdd / 2)
-        edge, pump_on = start_point(divider, PUMP_ON_AFTER)
+        references = measure.rising_edges(time_axis, wave["v(ref_in)"], self.vdd / 2)
+        if references.size == 0:
+            raise LoopError(f"{name}: the reference buffer gives no edge")
+        _, edge = step_edges(divider, STEP_AFTER, 0.0)
         frequency = ring_frequency(time_axis, wave["v(xpll.vco)"], self.vdd, edge - REFERENCE_PERIOD, edge)
-        return conditions, edge, pump_on, frequency
+        return {"conditions": conditions, "divider": divider, "buffer_delay": references[0] - (delay + REFERENCE_EDGE / 2),
+                "vint": vint, "frequency_error": frequency / TARGET_HZ - 1}
 
     def preset(self, band, trim, vint, gain_hz_per_v):
         """Correct the preset vint until the running ring is within START_TOLERANCE of the target."""
-        state = self.biased_state(band, trim, vint)
+        state = self.biased_state(band, trim)
         for attempt in range(PASSES):
-            conditions, edge, pump_on, frequency = self.open_pass(band, trim, state, vint, f"open{attempt}")
-            error = frequency / TARGET_HZ - 1
-            if abs(error) <= START_TOLERANCE:
-                return {"conditions": conditions, "edge": edge, "pump_on": pump_on, "vint": vint,
-                        "frequency_error": error, "passes": attempt + 1}
-            vint -= (frequency - TARGET_HZ) / gain_hz_per_v
-        raise LoopError(f"the ring still runs {100 * error:+.3f}% from 1000 MHz after {PASSES} passes")
+            start = self.open_pass(band, trim, state, vint, f"open{attempt}")
+            start["passes"] = attempt + 1
+            if abs(start["frequency_error"]) <= START_TOLERANCE:
+                return start
+            vint -= start["frequency_error"] * TARGET_HZ / gain_hz_per_v
+        raise LoopError(f"the ring still runs {100 * start['frequency_error']:+.3f}% from 1000 MHz "
+                        f"after {PASSES} passes")
 
     def closed(self, band, trim, start, initial_error, cycles):
-        """Closed loop from the corrected preset with the reference initial_error ahead of the divider."""
-        delay = reference_delay(start["edge"], initial_error)
-        stop = start["pump_on"] + (cycles + 0.5) * REFERENCE_PERIOD
-        before = self.cpu_s
-        output = self.run(loop_deck(self.header, self.vdd, band, trim, start["conditions"], delay,
-                                    start["pump_on"], stop, "loop.txt"), "loop")
-        cpu = self.cpu_s - before
+        """Pumps on and the reference on the divider's edges while the ring settles, then a phase step.
+
+        Until the step the PFD gives only its reset pulses. The step moves the reference initial_error
+        ahead of the divider (positive: the divider lags), and the run lasts cycles periods after it.
+        The ring is not quite on frequency at the step, because the open passes run with the pumps
+        off and there the ring's start lifts vint by about 15 mV more than with the pumps on (tt).
+        The offset is measured over the two divider periods before the step.
+        """
+        before, step = step_edges(start["divider"], STEP_AFTER, initial_error)
+        edges = np.concatenate([before, step + REFERENCE_PERIOD * np.arange(cycles + 1)])
+        reference = reference_wave(edges - start["buffer_delay"], self.vdd)
+        stop = step + (cycles + 0.5) * REFERENCE_PERIOD
+        before_cpu = self.cpu_s
+        output = self.run(loop_deck(self.header, self.vdd, band, trim, start["conditions"], reference,
+                                    str(self.vdd), stop, "loop.txt"), "loop")
+        cpu = self.cpu_s - before_cpu
         time_axis, wave = waves(self.folder / "loop.txt")
-        reference = measure.rising_edges(time_axis, wave["v(ref_in)"], self.vdd / 2)
+        references = measure.rising_edges(time_axis, wave["v(ref_in)"], self.vdd / 2)
         divider = measure.rising_edges(time_axis, wave["v(fdiv)"], self.vdd / 2)
-        reference = reference[reference > start["pump_on"]]
-        divider = divider[divider > start["pump_on"] - REFERENCE_PERIOD / 2]
-        cycle_times, errors = measure.phase_error(reference, divider, REFERENCE_PERIOD)
-        return {"time": time_axis, "waves": wave, "cycle_times": cycle_times, "errors": errors,
-                "cpu_s": cpu, "timepoints": timepoints(output)}
+        references = references[references > step - REFERENCE_PERIOD / 2]
+        cycle_times, errors = measure.phase_error(references, divider, REFERENCE_PERIOD)
+        at = int(np.searchsorted(divider, step - REFERENCE_PERIOD / 2))
+        if at < 2:
+            raise LoopError("fewer than two divider edges before the step")
+        frequency_error = 2 * REFERENCE_PERIOD / (divider[at] - divider[at - 2]) - 1
+        at_step = {name: float(np.interp(step, time_axis, wave[f"v(xpll.{name})"])) for name in ("vint", "vprop", "vcm")}
+        return {"time": time_axis, "waves": wave, "cycle_times": cycle_times, "errors": errors, "step": step,
+                "at_step": at_step, "step_frequency_error": frequency_error, "cpu_s": cpu, "timepoints": timepoints(output)}

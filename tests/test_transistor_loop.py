@@ -89,21 +89,46 @@ def test_initial_conditions_skip_device_nodes_and_take_overrides():
         tl.initial_conditions({})
 
 
-@pytest.mark.parametrize("error, delay", [(1.5e-9, 5.8e-9), (-1.5e-9, 8.8e-9)])
-def test_reference_delay_puts_an_edge_the_error_before_the_divider(error, delay):
-    assert tl.reference_delay(107.3e-9, error) == pytest.approx(delay)
+@pytest.mark.parametrize("error", [1.5e-9, -1.5e-9])
+def test_step_follows_the_divider_then_jumps_by_the_error(error):
+    divider = np.array([10.2e-9, 30.4e-9, 50.5e-9, 70.5e-9, 90.5e-9, 110.5e-9, 130.5e-9])
+    before, step = tl.step_edges(divider, 100e-9, error)
+    assert before == pytest.approx(divider[:5])
+    assert step == pytest.approx(110.5e-9 - error)
 
 
-def test_start_point_follows_the_first_divider_edge_after_the_wait():
-    edge, pump_on = tl.start_point(np.array([81e-9, 101e-9, 121e-9]), 100e-9)
-    assert edge == pytest.approx(101e-9) and pump_on == pytest.approx(103e-9)
+def test_step_needs_a_divider_edge_after_the_wait_and_a_steady_divider():
     with pytest.raises(tl.LoopError):
-        tl.start_point(np.array([81e-9]), 100e-9)
-
-
-def test_ring_frequency_of_a_square_wave():
-    time_axis = np.arange(0, 40e-9, 10e-12)
-    wave = np.where(np.mod(time_axis, 1e-9) < 0.5e-9, 0.0, 1.8)
-    assert tl.ring_frequency(time_axis, wave, 1.8, 5e-9, 35e-9) == pytest.approx(1e9, rel=1e-6)
+        tl.step_edges(np.array([81e-9]), 100e-9, 1.5e-9)
     with pytest.raises(tl.LoopError):
-        tl.ring_frequency(time_axis, np.zeros_like(time_axis), 1.8, 5e-9, 35e-9)
+        tl.step_edges(np.array([10e-9, 15e-9, 35e-9, 105e-9]), 100e-9, 1.5e-9)
+
+
+def test_reference_wave_centres_its_rising_edges_on_the_times():
+    edges = [10e-9, 30.3e-9, 50.3e-9]
+    text = tl.reference_wave(edges, 1.8)
+    values = [float(word) for word in text[len("pwl("):-1].split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    assert np.all(np.diff(times) > 0)
+    time_axis = np.arange(0, 70e-9, 1e-12)
+    wave = np.interp(time_axis, times, levels)
+    from picklock import measure
+    assert measure.rising_edges(time_axis, wave, 0.9) == pytest.approx(edges, abs=2e-12)
+    falling = measure.rising_edges(time_axis, 1.8 - wave, 0.9)
+    assert falling == pytest.approx(np.array(edges) + 10e-9, abs=2e-12)
+
+
+def test_pfd_state_names_the_outputs_left_high():
+    assert tl.pfd_state({"xpll.up": 0.0, "xpll.dn": 0.01}, 1.8) == []
+    assert tl.pfd_state({"xpll.up": 0.0, "xpll.dn": 1.79}, 1.8) == ["dn"]
+    assert tl.pfd_state({"xpll.up": 1.8, "xpll.dn": 0.0}, 1.8) == ["up"]
+    with pytest.raises(tl.LoopError):
+        tl.pfd_state({"xpll.up": 0.0}, 1.8)
+
+
+def test_the_bias_deck_clears_a_down_flip_flop_with_one_reference_edge():
+    plain = tl.bias_deck("header.spice", 1.8, 13, 0)
+    cleared = tl.bias_deck("header.spice", 1.8, 13, 0, clear_down=True)
+    assert "vref ref_s 0 0\n" in plain
+    wave = cleared.split("vref ref_s 0 ")[1].split("\n")[0]
+    assert wave.startswith("pwl(") and len(wave[4:-1].split()) == 6
