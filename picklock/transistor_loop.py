@@ -140,7 +140,7 @@ def bias_deck(header, vdd, band, trim, clear_down=False):
     """Cold start with the ring off and the reference still, which gives every node's biased value.
 
     The pumps are enabled here and not in the loop run, because the integral pump's replica loop
-    slews its up source gate for about 2 us after en_pump. Enabled later, the down source runs alone
+    slews its up source gate for about 0.4 us after en_pump. Enabled later, the down source runs alone
     for the first cycles and pulls vint the wrong way. cal_force holds vint at the middle tap
     meanwhile, as during calibration, because a vint set by .ic drifts during the supply ramp and
     can make the varactor model overflow at the first step. It is released well before the end, or
