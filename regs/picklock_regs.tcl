@@ -38,7 +38,7 @@ register trim_bounds 0x18 "Bounds of the trim difference" {
 }
 
 register trim_k 0x1c "Trim constant" {
-    {k  12  0 rw 772 "TRIM_K of the trim rule"}
+    {k  12  0 rw 624 "TRIM_K of the trim rule, centres fc on 1.6 MHz over the corners"}
 }
 
 register irq_enable 0x20 "Interrupt enables" {

@@ -54,7 +54,7 @@ module ctrl_regs_map (
       control_nsel <= 2'd2;
       trim_bounds_min <= 12'd4;
       trim_bounds_max <= 12'd160;
-      trim_k_k <= 13'd772;
+      trim_k_k <= 13'd624;
       irq_enable_lock_lost <= 1'd0;
       irq_enable_ref_lost <= 1'd0;
       irq_status_lock_lost <= 1'd0;
