@@ -10,7 +10,7 @@ SIM := signoff sim $(CONFIG)
 # signoff's command benches call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff pending lock vco divider startup taps divshort biascheck pfdcp bringup params crossings
+.PHONY: test unit signoff pending lock vco divider startup taps divshort biascheck pfdcp bringup params crossings regs logic
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
@@ -42,6 +42,14 @@ vco: $(VENV)/ready
 
 pfdcp divider startup taps divshort biascheck: $(VENV)/ready
 	for corner in tt ss ff; do $(SIM) $@ --corner $$corner --out build/$@_$$corner || exit 1; done
+
+# LOGIC
+regs:
+	tclsh regs/generate.tcl sv rtl/ctrl_regs_map.sv
+
+logic: $(VENV)/ready
+	$(SIM) logic --out build/logic_bench
+	$(SIM) reset --out build/reset_test
 
 # MODEL PARAMETER SETS
 # The logic bench closes around these fits, one a corner.
