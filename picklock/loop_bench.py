@@ -26,6 +26,11 @@ def integral_gain(params, band, vint):
     return 2 * c2 * vint + c1
 
 
+def model_start_vint(params, band, vint, frequency_error):
+    """vint at which the model's ring runs frequency_error (a fraction) off the target, as the transistors do."""
+    return vint + frequency_error * TARGET_HZ / integral_gain(params, band, vint)
+
+
 def model_error_pct(model, transistors, initial_error):
     count = min(len(model), len(transistors))
     if count < 2:
@@ -70,7 +75,7 @@ def loop_mode():
     power = measure.window_power(run["time"], wave["v(vdd)"], wave["i(vsense)"], *window)
     # The model starts with the ring's own frequency offset at the step, carried on vint.
     offset = run["step_frequency_error"]
-    model_vint = vint + offset * TARGET_HZ / integral_gain(params, band, vint)
+    model_vint = model_start_vint(params, band, vint, offset)
     model = events.phase_step_response(params, NSEL, band, trim, model_vint, errors[0], errors.size)
     np.savetxt(folder / "phase_error.txt", np.column_stack([run["cycle_times"], errors, model[:errors.size]]),
                header="time transistors model")

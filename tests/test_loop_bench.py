@@ -26,6 +26,15 @@ def test_integral_gain_is_the_local_slope_of_the_band():
     assert loop_bench.integral_gain(params, 0, 1.1) == pytest.approx(120e6)
 
 
+def test_model_start_carries_the_frequency_offset_on_vint():
+    taps = [0.5, 0.9, 1.3]
+    rows = [[1e9 + 100e6 * (v - 0.9) for v in taps]]
+    params = {"taps_v": taps, "vco": {"f_tap_hz": rows}}
+    assert loop_bench.model_start_vint(params, 0, 0.9, -0.004) == pytest.approx(0.86)
+    assert loop_bench.model_start_vint(params, 0, 0.9, 0.002) == pytest.approx(0.92)
+    assert loop_bench.model_start_vint(params, 0, 0.9, 0.0) == pytest.approx(0.9)
+
+
 def test_an_unknown_mode_is_refused():
     assert loop_bench.main(["loop_bench", "nokit"]) == 2
     assert loop_bench.main(["loop_bench"]) == 2
