@@ -16,7 +16,8 @@ from picklock import measure
 
 def main(folder, output):
     cycles = np.loadtxt(f"{folder}/phase_error.txt", ndmin=2)
-    time_axis, (vint, vprop) = measure.read_wrdata(f"{folder}/loop.txt", ["v(xpll.vint)", "v(xpll.vprop)"])
+    time_axis, (vint, vprop, vcm) = measure.read_wrdata(f"{folder}/loop.txt",
+                                                        ["v(xpll.vint)", "v(xpll.vprop)", "v(xpll.vcm)"])
     keep = slice(None, None, max(1, time_axis.size // 4000))
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4), dpi=100)
@@ -28,6 +29,7 @@ def main(folder, output):
     upper.grid(True, alpha=0.3)
     lower.plot(time_axis[keep] * 1e6, vint[keep], label="vint")
     lower.plot(time_axis[keep] * 1e6, vprop[keep], label="vprop", linewidth=0.6)
+    lower.plot(time_axis[keep] * 1e6, vcm[keep], "--", label="vcm", linewidth=0.8)
     lower.set_xlabel("time (us)")
     lower.set_ylabel("control (V)")
     lower.legend(loc="upper right")
