@@ -32,9 +32,10 @@ pending:
 	@cat signoff/pending
 
 # DESIGN RUNS
+# The plot is drawn even when a row is missed, and the target still fails then.
 lock: $(VENV)/ready
-	$(SIM) loop --corner tt --out build/lock
-	$(PYTHON) -m picklock.plot_lock build/lock/spec/loop/tt doc/plots/lock_tt.png
+	status=0; $(SIM) loop --corner tt --out build/lock || status=$$?; \
+	$(PYTHON) -m picklock.plot_lock build/lock/spec/loop/tt doc/plots/lock_tt.png; exit $$status
 
 vco: $(VENV)/ready
 	$(SIM) vco --corner tt --out build/vco
