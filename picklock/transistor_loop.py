@@ -136,7 +136,7 @@ xlogic fdiv 0 0 vbench vbench fdiv_load sky130_fd_sc_hd__inv_1
 """
 
 
-def bias_deck(header, vdd, band, trim, clear_down=False):
+def bias_deck(header, vdd, band, trim, pumps=True, clear_down=False):
     """Cold start with the ring off and the reference still, which gives every node's biased value.
 
     The pumps are enabled here and not in the loop run, because the integral pump's replica loop
@@ -147,6 +147,10 @@ def bias_deck(header, vdd, band, trim, clear_down=False):
     its switches would still be on when the loop run starts and pull vint to the tap. With both PFD
     inputs still, no pulse reaches the pumps. A PFD that powers up with its down flip-flop set is
     cleared by one reference edge (clear_down), which sets the up flip-flop and so resets both.
+
+    The open passes start from a second state with the pumps never enabled (pumps=False). Turning
+    them off at the start of a pass releases the replica amplifier's input charge onto vint and
+    lifts it by about 15 mV at tt, which the loop run never sees.
     """
     reference = "0"
     if clear_down:
@@ -156,13 +160,13 @@ def bias_deck(header, vdd, band, trim, clear_down=False):
 .include {header}
 .include blocks.spice
 .options method=trap xmu=0.4
-{top_level(vdd, band, trim, reference, "0", step_on(PUMP_ENABLE, vdd), f"pwl(0 0 200n {vdd})",
+{top_level(vdd, band, trim, reference, "0", step_on(PUMP_ENABLE, vdd) if pumps else "0", f"pwl(0 0 200n {vdd})",
            f"pwl(0 {vdd} {CAL_RELEASE:.6e} {vdd} {CAL_RELEASE + 0.1e-9:.6e} 0)")}
 .control
 set num_threads=1
 tran 2n {BIAS_TIME} {BIAS_TIME - 20e-9:.6e} 2n uic
 set filetype=ascii
-write state.raw
+write {"state" if pumps else "state_off"}.raw
 .endc
 .end
 """
@@ -293,12 +297,16 @@ class TransistorLoop:
         self.cpu_s += cpu
         return output
 
-    def biased_state(self, band, trim):
-        self.run(bias_deck(self.header, self.vdd, band, trim), "bias")
-        state = read_state(self.folder / "state.raw")
+    def biased_state(self, band, trim, pumps=True):
+        name = "bias" if pumps else "bias_off"
+        path = self.folder / ("state.raw" if pumps else "state_off.raw")
+        self.run(bias_deck(self.header, self.vdd, band, trim, pumps), name)
+        state = read_state(path)
+        if not pumps:
+            return state
         if pfd_state(state, self.vdd) == ["dn"]:
-            self.run(bias_deck(self.header, self.vdd, band, trim, clear_down=True), "bias")
-            state = read_state(self.folder / "state.raw")
+            self.run(bias_deck(self.header, self.vdd, band, trim, pumps, clear_down=True), name)
+            state = read_state(path)
         high = pfd_state(state, self.vdd)
         if high:
             raise LoopError(f"the PFD leaves the bias run with {' and '.join(high)} high, so a pump is left on")
@@ -324,11 +332,12 @@ class TransistorLoop:
 
     def preset(self, band, trim, vint, gain_hz_per_v):
         """Correct the preset vint until the running ring is within START_TOLERANCE of the target."""
-        state = self.biased_state(band, trim)
+        state = self.biased_state(band, trim, pumps=False)
         for attempt in range(PASSES):
             start = self.open_pass(band, trim, state, vint, f"open{attempt}")
             start["passes"] = attempt + 1
             if abs(start["frequency_error"]) <= START_TOLERANCE:
+                start["conditions"] = initial_conditions(self.biased_state(band, trim), {"xpll.vint": vint})
                 return start
             vint -= start["frequency_error"] * TARGET_HZ / gain_hz_per_v
         raise LoopError(f"the ring still runs {100 * start['frequency_error']:+.3f}% from 1000 MHz "
@@ -339,9 +348,7 @@ class TransistorLoop:
 
         Until the step the PFD gives only its reset pulses. The step moves the reference initial_error
         ahead of the divider (positive: the divider lags), and the run lasts cycles periods after it.
-        The ring is not quite on frequency at the step, because the open passes run with the pumps
-        off and there the ring's start lifts vint by about 15 mV more than with the pumps on (tt).
-        The offset is measured over the two divider periods before the step.
+        The ring's frequency offset at the step is measured over the two divider periods before it.
         """
         before, step = step_edges(start["divider"], STEP_AFTER, initial_error)
         edges = np.concatenate([before, step + REFERENCE_PERIOD * np.arange(cycles + 1)])

@@ -132,3 +132,10 @@ def test_the_bias_deck_clears_a_down_flip_flop_with_one_reference_edge():
     assert "vref ref_s 0 0\n" in plain
     wave = cleared.split("vref ref_s 0 ")[1].split("\n")[0]
     assert wave.startswith("pwl(") and len(wave[4:-1].split()) == 6
+
+
+def test_the_open_passes_start_from_a_state_with_the_pumps_never_enabled():
+    enabled = tl.bias_deck("header.spice", 1.8, 13, 0)
+    never = tl.bias_deck("header.spice", 1.8, 13, 0, pumps=False)
+    assert "ven_pump en_pump_s 0 pwl(" in enabled and "write state.raw" in enabled
+    assert "ven_pump en_pump_s 0 0\n" in never and "write state_off.raw" in never
