@@ -367,6 +367,8 @@ class TransistorLoop:
         if at < 2:
             raise LoopError("fewer than two divider edges before the step")
         frequency_error = 2 * REFERENCE_PERIOD / (divider[at] - divider[at - 2]) - 1
-        at_step = {name: float(np.interp(step, time_axis, wave[f"v(xpll.{name})"])) for name in ("vint", "vprop", "vcm")}
+        # Sampled before both edges of the first pair, so that no pulse of the step is in the values.
+        before = step - abs(initial_error) - 1e-9
+        at_step = {name: float(np.interp(before, time_axis, wave[f"v(xpll.{name})"])) for name in ("vint", "vprop", "vcm")}
         return {"time": time_axis, "waves": wave, "cycle_times": cycle_times, "errors": errors, "step": step,
                 "at_step": at_step, "step_frequency_error": frequency_error, "cpu_s": cpu, "timepoints": timepoints(output)}
