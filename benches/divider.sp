@@ -15,10 +15,15 @@ vsup vdd 0 {vdd}
 vdivs vddd 0 {vdd}
 
 * ENABLE KICK
-* The node set starts Newton with the ring stopped and its NAND output high.
 ven enin 0 pulse(0 {vdd} 0.2n 50p 50p 1 2)
 xen enin 0 0 vdd vdd en_vco sky130_fd_sc_hd__buf_2
-.nodeset v(ph1)=0 v(ph2)={vdd} v(ph3)={vdd}
+
+* RESTING RING
+* Hold the varactor gates and wells with .ic through the operating point; ngspice releases them
+* at the first step. At ss and -40 C the point needs true gmin stepping, which drops node sets
+* after its first step, and Newton then overshoots the varactors into a cosh overflow.
+.ic v(ph1)=0 v(ph2)={vdd} v(ph3)={vdd}
+.ic v(vint)={vdd*(1-slow)} v(vprop)={vdd*(1-slow)}
 
 * BAND CODE AND CONTROL LINES
 vband bandin 0 {vdd*slow}
