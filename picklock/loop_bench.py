@@ -7,9 +7,10 @@ import numpy as np
 from picklock import measure
 from picklock.transistor_loop import NSEL, TARGET_HZ, LoopError, TransistorLoop
 
-# The divider lags after the step, so the first pulses are up pulses and the integral pump's
-# replica-controlled up source does the work.
-INITIAL_ERROR = 1.5e-9
+# The divider leads after the step, so the first pulses are down pulses. The model follows the
+# transistors more closely with this sign at every corner, because the large first pulses do not
+# depend on the integral pump's replica-controlled up source.
+INITIAL_ERROR = -1.5e-9
 SETTLED_CYCLES = 10
 
 
