@@ -24,7 +24,7 @@ def main(folder, output):
     upper.plot(cycles[:, 0] * 1e6, cycles[:, 1] * 1e12, ".-", markersize=3, label="transistors")
     if cycles.shape[1] > 2:
         upper.plot(cycles[:, 0] * 1e6, cycles[:, 2] * 1e12, "--", linewidth=0.8, label="model")
-        upper.legend(loc="upper right")
+        upper.legend(loc="best")
     upper.set_ylabel("phase error (ps)")
     upper.grid(True, alpha=0.3)
     lower.plot(time_axis[keep] * 1e6, vint[keep], label="vint")
@@ -32,7 +32,7 @@ def main(folder, output):
     lower.plot(time_axis[keep] * 1e6, vcm[keep], "--", label="vcm", linewidth=0.8)
     lower.set_xlabel("time (us)")
     lower.set_ylabel("control (V)")
-    lower.legend(loc="upper right")
+    lower.legend(loc="best")
     lower.grid(True, alpha=0.3)
     figure.tight_layout()
     figure.savefig(output)
