@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before any circuit was designed, by readers who had only the requirements and the plan.
 Each finding below was worked by hand from a concrete case and fixed in the plan before design started.
 A second reading of the plan and the specification added the cases S1 to S4.
+The review of the first transistor loop added V1 to V10, each a failing case seen in that design, and a reading of the changed plan added P1 to P3.
 The last column names the run that covers each finding, or says plainly that none does yet.
 
 .. list-table::
@@ -29,32 +30,32 @@ The last column names the run that covers each finding, or says plainly that non
      - A 64-cycle count resolves 1.6%, so the search can end one band and 1.6% off target, leaving vint near 0.25 V at ff with N = 16 and no flag raised.
      - serious
      - The two 256-cycle trim counts check the window, the band moves one code when they do not bracket the target by two counts, and cal_fail comes from that second count.
-     - Not run yet: the logic and the model are not built.
+     - Model bench cold starts at N = 16, 18 and 20 and eight release phases at tt, ss and ff, and the logic bench case target_at_band_edge, where the band moves one code and lock comes at 27.6 us.
    * - R4
      - With Ki of 80 MHz/V and Ip*Rp topping out at 4.1 V, fc reaches only 1.13 MHz at ff near band 63 with N = 16.
      - serious
      - Rp of about 40 kOhm and Iu*Rp of about 0.16 V, so Ip*Rp spans 1.3 to 6.2 V.
-     - pfdcp bench (iprp_code0_v, iprp_code31_v). The bandwidth rows wait for the model.
+     - pfdcp bench (iprp_code0_v, iprp_code31_v) and the model's bandwidth rows at every corner, with trims between codes 8 and 16.
    * - R5
      - With Ii fixed, the loop zero moves 4.9:1 over the trim and the margin falls to 39 degrees at the lowest code.
      - serious
-     - Ii is mirrored from the trimmed DAC (Ii = Ip/10), so the zero does not move with the trim.
-     - pfdcp bench (ii_over_ip_code0, ii_over_ip_code31). The margin row waits for the model.
+     - Ii is mirrored from the trimmed DAC (Ii = Ip/4 since the rework of the pumps), so the zero does not move with the trim.
+     - pfdcp bench (ii_over_ip_code0, ii_over_ip_code31) and the model's phase-margin row at every corner.
    * - R6
      - A Gray counter clocked on the rising edge of fdiv changes one clock-to-Q after the reference samples it in lock, so windows read 63 to 65.
      - serious
      - The counter and the reference-loss detector run on the falling edge of fdiv, whose duty cycle is held to 40 to 60%.
-     - divshort bench (duty of fdiv). The logic is not built yet.
+     - divider bench (fdiv duty at the fastest and slowest settings, N = 16, 18 and 20) and the logic bench case fdiv_aligned_with_reference.
    * - R7
      - A 0.5 us pause of the reference inside a count corrupts the band or the trim with no flag.
      - serious
      - A reference detector that fires during a count restarts calibration, and cal_fail also covers a clipped trim and a trim difference outside its bounds.
-     - Not run yet: the logic is not built.
+     - Logic bench cases reference_pause_in_search and reference_pause_in_trim. A pause shorter than 16 divider cycles and 16 bus cycles is seen by neither detector, and no case covers one.
    * - R8
      - Lock windows end in the reference domain, so with no reference the lock flag stays set.
      - minor
      - Lock clears when either reference detector fires, and the C code reads reference-present first and bounds every wait.
-     - Not run yet: the logic and the C code are not built.
+     - Logic bench cases reference_removed_in_lock and reference_absent_at_start. The C code is not built yet.
    * - R9
      - Band 0 at ff reaches about 2.75 GHz, above a divider designed for 2.6 GHz.
      - minor
@@ -64,29 +65,120 @@ The last column names the run that covers each finding, or says plainly that non
      - The Rp*Cp spread at ss, the varactor wells on vprop and the PFD's sampling delay cut the margin to 45.9 degrees at 2.5 MHz.
      - minor
      - The model includes the wells and the sampling delay, and the trim keeps fc at ss under 1.8 MHz.
-     - Not run yet: the model is not built.
+     - The model's phase-margin row, which counts the wells, the PFD delay and a half-period sampling delay. The smallest margin is 56.7 degrees, at ss.
    * - R11
      - The active-inductor bias modulates the ring directly, and a small mirror alone would give about 9 ps rms.
      - minor
      - The bias reaches the active inductors through an RC-filtered mirror with large devices.
-     - vco_core netlist. The jitter estimate by source waits for the model.
+     - The random-jitter estimate by source in the model bench. The ring turned out about ten times less sensitive to its active-inductor currents than assumed, and the bias noise that reaches it comes mostly from the beta multiplier and the filter resistor.
    * - S1
      - At a slow die with N = 20, the search's first step runs fdiv near 25 MHz, the same rate as a reference/2 toggle, so a detector sampling that toggle on fdiv sees a constant level and restarts calibration for ever.
      - serious
      - The detector watches a reference/4 toggle, which still changes within 16 divider cycles at the fastest fdiv, and a logic case sweeps the VCO through 25 MHz times N.
-     - Not run yet: the logic is not built. Listed in the pending list.
+     - Logic bench case vco_at_25_mhz_times_n_in_search.
    * - S2
      - A loop held 1% off frequency at a control rail reads windows of 63 or 64, so lock is never dropped although the loop slips a cycle every hundred reference cycles.
      - serious
      - The count error is accumulated across windows from the moment lock is declared, and lock drops when the total reaches two edges. A logic case holds a steady 0.5% error.
-     - Not run yet: the logic is not built. Listed in the pending list.
+     - Logic bench case frequency_error_after_lock, in which lock drops 6.4 us after the error starts.
    * - S3
      - With 28 MHz/V at N = 16, two 256-cycle counts can read a difference of 6 where the true one is 7.2, the trim then asks for more than the top code, and cal_fail is set on a good part about one start in six.
      - serious
      - iptrim is clamped at its end code, and cal_fail comes only from the difference bounds, widened by one count at each end. The logic case runs over many starting phases of fdiv.
-     - Not run yet: the logic is not built. Listed in the pending list.
+     - Logic bench cases trim_over_fdiv_phases_ff_n16 (16 phases, iptrim 19 to 21 on the parameter set of that run), trim_clamped_at_end_codes and trim_difference_bounds.
    * - S4
      - No bench starts the bias or the ring from cold, so a bias that is slow or stuck after en_bias passes every row.
      - serious
      - The startup bench ramps the supply from 0 V, raises en_bias and, 1 us later, en_vco on the whole IP. The ring's frequency settles within 0.5% in 170 to 200 ns (tt, ss, ff), mostly while the middle tap recovers from the varactors' charge, so the sequencer must wait 16 reference cycles (320 ns) before its first count.
-     - startup bench rows startup_ring_starts and startup_settles at tt, ss and ff, and the biascheck bench. Feeding the settling into the cold-start model waits for the model.
+     - startup bench rows startup_ring_starts and startup_settles at tt, ss and ff, and the biascheck bench. The model's fit measures the ring's settling at each corner, and the sequencer waits 16 cycles plus the counter's 2-cycle synchroniser before its first count.
+
+Review of the first transistor loop
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - pfdcp read 115.4 ps at ff and 157.5 ps at the worst of 16 mismatch samples, from a fixed 0.43 fC a cycle over Ii = 3.2 uA at code 0.
+     - serious
+     - Ii = Ip/4 into 7.5 pF, the up source matched to the down source at the output voltage by a replica branch and amplifier, transmission-gate steering switches, and a 250 ps reset pulse at tt.
+     - pfdcp rows static_phase_error at tt, ss and ff and static_phase_error_mismatch (16 samples, every one giving a figure).
+   * - V2
+     - Every closed-loop run logged a cosh overflow of the varactor model in its operating point, and five mismatch samples of pfdcp gave no figure.
+     - serious
+     - The loop decks and the model's fits start from a cold bias run with .ic and uic and compute no operating point. The pfdcp bench starts from node sets at mid-rail and loads both control nodes with the stages' own varactors. The loop script fails on an error line on either stream.
+     - loop bench at every corner, the pfdcp mismatch run, and tests/test_transistor_loop.py.
+   * - V3
+     - With equal varactors the trim clamped at code 0 at every corner.
+     - serious
+     - The proportional varactor is a third of the integral one (5 fingers against 15), so Kp/Ki is 0.39 to 0.51 over the bands in use, and TRIM_K is 624.
+     - vco bench gains per band, and the model bench's trims (codes 8 to 16) at tt, ss and ff.
+   * - V4
+     - The varactors' pull when the ring started and a stale PFD state made the lock run a frequency step with a 3.35 ns first pulse.
+     - serious
+     - The reference runs from the start, every kit-cell node is set from the bias run, the preset is corrected by open passes to within 0.1%, and the loop is closed by a reference phase step. The run's length comes from the fitted model.
+     - loop bench (start_frequency_error_pct, initial_error_ps, loop_cycles) at every corner.
+   * - V5
+     - CI took 222 CPU-minutes and 44 to 49 minutes of wall time, with the loops started last.
+     - serious
+     - One thread a run, the loop's length from the model, the pfdcp bench cut to two offsets a point and one measured cycle, the startup bench on a coarse grid until en_vco, and the loop-level rows first in the locked limits.
+     - The CI run's CPU table in the README.
+   * - V6
+     - make test and make lock stopped on a fresh clone, because only .ci/run made the Python environment.
+     - minor
+     - Every Makefile target that runs Python depends on the environment, made from requirements.txt.
+     - make test from .ci/run on a clean clone.
+   * - V7
+     - The signed-off loop script could swap blocks for behavioural stand-ins through an environment variable.
+     - minor
+     - The stand-ins are reached only from picklock/bringup.py, which the bring-up target calls.
+     - Reading picklock/loop_bench.py, which imports no stand-in.
+   * - V8
+     - No bench drove the dividers from the real VCO.
+     - serious
+     - The divider bench drives them from the loaded ring at its fastest and slowest settings, N = 16, 18 and 20.
+     - divider_counts at every corner, and the planted fault on the mode bit.
+   * - V9
+     - The vco bench held the control voltages at 0.5, 0.9 and 1.3 V at every corner, so at ss it read the fast end 65 mV above the real tap.
+     - serious
+     - The vco bench measures at the bias block's own taps and vcm. The taps are driven by a switched ladder while cal_force is high.
+     - vco rows at every corner, and the taps bench.
+   * - V10
+     - Decks written by the project's scripts ran on two threads, a quarter or more of the loop's CPU.
+     - minor
+     - Every such deck sets one thread through a .spiceinit in its folder.
+     - tests/test_transistor_loop.py, and one thread seen per loop run.
+
+Review of the plan after the first transistor loop
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Loop and spur runs of fixed length were either unsettled or too costly.
+     - serious
+     - The loop run's length is the model's count of cycles to 2% of the step, a fifth more, at most 90.
+     - loop bench (loop_cycles at every corner). The spur bench is not built yet.
+   * - P2
+     - A smaller Ii alone did not bring the mismatch run under 100 ps.
+     - serious
+     - The random term was budgeted by device group (benches/mismatch_budget.py). The switches and the PFD dominated. The switches became transmission gates, and the PFD still dominates the reworked pump.
+     - pfdcp static_phase_error_mismatch (16 samples).
+   * - P3
+     - A larger Ci and supply-scaled taps left vint short after the 4-cycle wait and erased the window check's margin.
+     - serious
+     - A switched tap ladder in pump_int while cal_force is high, and the model carries the tap settling.
+     - taps bench at tt, ss and ff, the model's cold starts, and the logic bench case target_at_band_edge.

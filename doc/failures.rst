@@ -75,6 +75,11 @@ Duty cycle near its limit at N = 18
 Divider input capacitance
    The first div2_tspc loaded the VCO's tap with 6.1 fF. Smaller clocked devices brought it to 4.05 fF, and it still counts at 4.4 GHz at ss and 125 C.
 
+Divider bench voided at ss and -40 C
+   At this crossing the operating point converged only through true gmin stepping, and the node set on the ring held only for its first step.
+   Newton then drove a varactor's gate and well about 150 V apart, and its cosh overflowed.
+   The bench now holds the varactor gates and wells with .ic through the operating point, and ngspice releases them at the first step.
+
 PFD and pumps
 -------------
 
@@ -110,8 +115,40 @@ Static phase error at ff, three attempts
    3. Ii = Ip/5 into Ci = 2 pF, which keeps Ii/Ci and so the loop's zero, gave 55.6 ps at ff and 45.6 ps at ss (signoff sim), but 129.2 ps at the worst of 16 mismatch samples at tt.
       Its bench, with the VCO's own varactors on both control nodes, also stopped on cosh overflows of the varactor model during the operating point, so nominal tt and eight samples gave no figure.
 
-   The design keeps the first cut, which the closed loop was verified with at every corner, and both rows stay open.
-   The next step is larger mirror areas in both pumps together with the Ii = Ip/5 change, and a bench operating point that the varactor model survives.
+   The first cut was kept at the time, and both rows stayed open.
+   The rework below met both rows. Ii = Ip/4 into 7.5 pF, an up source matched to the down source at the output voltage by a replica branch and amplifier, transmission-gate steering switches and a 250 ps reset pulse give 31.1, 48.2 and 66.2 ps at tt, ss and ff, and 58.8 ps at the worst of 16 samples, with every sample giving a figure (pfdcp, signoff sim).
+   The plan's 50 ps target is still missed at ff, at code 0 and the low tap, where a fixed +0.55 fC a cycle remains.
+   Three attempts on the up gate's NMOS half gave 71 ps (w=2), 66 ps (w=1, kept) and 52 ps (w=0.5, which raised the PFD's share of the mismatch run).
+
+Reset pulse shortened to 250 ps with single switches
+   The error rose to 41 to 61 ps at the ends of the window, from a DC up deficit of 11% at the ss high tap and a 30 to 54 mV offset of the dummy buffer.
+   The up source is now set by a replica branch and amplifier (currents within 0.1% in DC), and the steering switches are transmission gates.
+
+Wider single steering switches
+   Switches of w=6 read 110 ps at ss and 0.5 V, from the buffer's offset times the switched node's charge. They were reverted.
+
+Replica node used as the dummy branch
+   Switch charge kicked the amplifier's control node through the Miller capacitance. The node got 1 pF, and the up source was halved in width so that its source node recovers faster.
+
+Standard PMOS in the up gate
+   The standard-threshold half was barely on in the middle of the window and gave 35 ps rms in the mismatch run. It is now an LVT device.
+
+Mismatch run dominated by the PFD
+   With each device group varied alone (benches/mismatch_budget.py, tt, code 0), the first cut's worst sample came from the PFD and its drivers (147 ps) and the steering switches (82 ps), not from the mirrors (21 ps).
+   The switches were fixed by the transmission gates (24 ps). The PFD still dominates the reworked pump (69 ps alone, 20.8 ps sigma) and has not been resized.
+
+Calibration taps too slow with the larger Ci
+   A 7.5 pF Ci switched from the low tap onto the high tap's 1.8 pF of decoupling left vint 0.44 V short after the 80 ns wait.
+   pump_int now switches in a 2.9 kOhm ladder of its own while cal_force is high, so vint settles within 1 mV in 70, 54 and 41 ns at ss, tt and ff (taps bench). The first version of that ladder pulled the bias taps by 360 mV when off, and its gates now sit on the taps.
+
+Integral pump's replica loop rings after the first pulses
+   The model's pump fit sees about 7 fC a cycle of ringing with a period of about 10.5 reference cycles and a slow decay, so the fixed charge is taken from a damped-cosine fit over 20 cycles.
+   With the pumps idle at tt, trim 10 and vint at 0.65 to 0.9 V, the loop sustains a 7.6 MHz oscillation (0.11 V pp on its control node, 0.28 V pp on the replica node), seen on the pump of 269be5f with a 0.2 ns step and with gear integration. Its control node also takes about 0.4 us to settle after en_pump.
+   The loop locks through it at every corner. The amplifier's compensation has not been revisited, and the oscillation has not been checked on the current pump.
+
+Static phase error at ff, 1.71 V and 125 C
+   At this crossing the pfdcp bench reads 1308 ps, against 100 ps. The integral node takes a standing 7 fC a cycle (about 0.35 uA) at every offset, trim code and window point.
+   Standard-threshold PMOS halves in the up steering gate left it at 1288 ps, so the leak is elsewhere. The cause is not found yet, and the crossing stands in the pending list.
 
 Bias pulled by the calibration switch in the pump bench
    With cal_force high through the operating point, the held vint tied vtap_lo to the bench's hold voltage and pulled the whole ladder, so icp read 29.8 uA and drifted.
@@ -125,5 +162,26 @@ Behavioural oscillator that did not run
    The integrator is now 1 mS into 1 pF, which counts cycles directly.
 
 Varactor overflow left in the loop bench's operating point
-   Each closed-loop run logs one "out of range for cosh" from the varactor model while ngspice searches the operating point, then recovers and runs.
-   The line goes to ngspice's error stream, which the loop bench does not read, so the bench does not refuse it. This is still open.
+   Each closed-loop run logged one "out of range for cosh" from the varactor model while ngspice searched the operating point, then recovered and ran.
+   The line went to ngspice's error stream, which the loop bench did not read. Gmin stepping overshoots at the NAND stage's proportional varactor, and extra node sets, noopiter, rshunt and .optran did not help.
+   The loop decks now skip the operating point. A cold bias run from 0 V (uic, 2 ns step) gives every node's value, and the loop decks start from them with .ic and uic. The loop script fails on any error line on either stream.
+   The model's fits start the same way, because the cal switches and varactors overflow there too.
+
+Stale PFD state at the start of the loop
+   The first down pulse lasted 3.35 ns where 1.35 ns was meant, so the run was a frequency step, not a phase step.
+   The kit flip-flops' own nodes were left out of the start state, so the down flip-flop came up set and the PFD read the 1.5 ns lag as an 18.5 ns lead. Every kit cell node is now set from the bias run.
+
+Loop error growing after en_pump
+   With the PFD state fixed, the error still grew from 1.33 to 1.47 ns over the first four cycles.
+   The integral pump's up source was off in the bias run, so the first up pulses found its replica loop unsettled. The bias run now enables the pumps, the loop is closed by a reference phase step after the ring has settled, and the open passes start from a bias state whose pumps were never enabled, so that turning them off does not lift vint.
+
+Model against the transistor loop at tt, three attempts
+   The loop bench's model_error_pct reads 21.86% at tt against the specification's 20% (9.74% at ss and 10.96% at ff), with a 1.5 ns phase step.
+   After the step the transistor loop undershoots further than the model (-585 ps against -156 ps with the divider lagging), and vint ends 14 mV below its value at the step.
+
+   1. Open passes with the pumps switched off from an enabled state, the model started with the ring's measured frequency offset: 22.08, 14.91 and 14.28% at tt, ss and ff.
+   2. Open passes from a state whose pumps were never enabled, the divider lagging after the step: 30.97, 14.61 and 18.62%.
+   3. The same with the divider leading after the step, which the design keeps: 21.86, 9.74 and 10.96%.
+
+   The cause is not found. The integral pump's replica-loop oscillation, which modulates the up current, and the fitted static offset (+81 ps at tt against a locked mean of -33 ps) are the first suspects. The row stays in the pending list.
+
