@@ -148,7 +148,10 @@ Integral pump's replica loop rings after the first pulses
 
 Static phase error at ff, 1.71 V and 125 C
    At this crossing the pfdcp bench reads 1308 ps, against 100 ps. The integral node takes a standing 7 fC a cycle (about 0.35 uA) at every offset, trim code and window point.
-   Standard-threshold PMOS halves in the up steering gate left it at 1288 ps, so the leak is elsewhere. The cause is not found yet, and the crossing stands in the pending list.
+   Standard-threshold PMOS halves in the up steering gate left it at 1288 ps, so the leak was elsewhere.
+   The switched tap ladder floated while cal_force was low. Its off 240 um top switch leaked 0.6 uA into it, the ladder rose to 1.6 V, and the PMOS halves of the three off cal switches passed about 0.35 uA into vint (a DC operating point of pump_int alone).
+   A small NMOS now holds the ladder at VSS while cal_force is low, and the top switch is an HVT device (21 nA off at ff and 125 C), widened from 240 to 300 um to keep its 8 Ohm, because a standard one would leak 20 uA with the whole supply across it.
+   The crossing then reads 61.8 ps, and tt, ss, ff and the worst of 16 samples read 31.1, 30.4, 66.2 and 58.9 ps (pfdcp, signoff sim). With cal_force low the bias taps now sit 1.5 to 2.4 mV lower and vcm 2.3 mV lower, because the floating ladder had been lifting them through the off tap gates.
 
 Bias pulled by the calibration switch in the pump bench
    With cal_force high through the operating point, the held vint tied vtap_lo to the bench's hold voltage and pulled the whole ladder, so icp read 29.8 uA and drifted.

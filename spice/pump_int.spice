@@ -102,7 +102,7 @@ xchip vint selhib bhi vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd
 * resistors' end resistance. Gates at the three taps tie it to the bias ladder while cal_force is
 * high and cut it off while it is low, because its pieces between the taps would otherwise load the
 * bias ladder's ratios.
-xmbtp btop cafb vdd vdd sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=8 ad=34.8 as=43.5 pd=240.64 ps=300.8 ; about 8 Ohm, a third of a percent of the ladder
+xmbtp btop cafb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=300 l=0.15 nf=10 ad=43.5 as=52.2 pd=300.8 ps=360.96 ; about 8 Ohm, HVT: 21 nA off at ff, 125 C
 xrb0 btop bh1 vss sky130_fd_pr__res_high_po w=5.73 l=1.6 ; 160 Ohm a piece
 xrb1 bh1 bh2 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
 xrb2 bh2 bh3 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
@@ -122,6 +122,9 @@ xrb15 bb2 bb3 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
 xrb16 bb3 bb4 vss sky130_fd_pr__res_high_po w=5.73 l=1.6
 xrb17 bb4 bbot vss sky130_fd_pr__res_high_po w=5.73 l=1.6
 xmbtn bbot cal_force vss vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 ; about 8 Ohm
+* While cal_force is low, xmbtp's off leakage would float the ladder near VDD, and the off cal
+* switches' PMOS halves would pass it into vint (0.35 uA at ff, 125 C with a standard xmbtp).
+xmbtk bbot cafb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the ladder at VSS
 xtbhn bhi cal_force vtap_hi vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtbhp bhi cafb vtap_hi vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xtbmn bmid cal_force vtap_mid vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
