@@ -179,12 +179,14 @@ Loop error growing after en_pump
    The integral pump's up source was off in the bias run, so the first up pulses found its replica loop unsettled. The bias run now enables the pumps, the loop is closed by a reference phase step after the ring has settled, and the open passes start from a bias state whose pumps were never enabled, so that turning them off does not lift vint.
 
 Model against the transistor loop at tt, three attempts
-   The loop bench's model_error_pct reads 21.86% at tt against the specification's 20% (9.74% at ss and 10.96% at ff), with a 1.5 ns phase step.
+   The loop bench's model_error_pct read 21.86% at tt against the specification's 20% (9.74% at ss and 10.96% at ff), with a 1.5 ns phase step.
    After the step the transistor loop undershoots further than the model (-585 ps against -156 ps with the divider lagging), and vint ends 14 mV below its value at the step.
 
    1. Open passes with the pumps switched off from an enabled state, the model started with the ring's measured frequency offset: 22.08, 14.91 and 14.28% at tt, ss and ff.
    2. Open passes from a state whose pumps were never enabled, the divider lagging after the step: 30.97, 14.61 and 18.62%.
    3. The same with the divider leading after the step, which the design keeps: 21.86, 9.74 and 10.96%.
+
+   After the calibration ladder was held at VSS (see the pumps above), the CI run reads 22.41, 9.66 and 8.71%.
 
    The cause is not found. The integral pump's replica-loop oscillation, which modulates the up current, and the fitted static offset (+81 ps at tt against a locked mean of -33 ps) are the first suspects. The row stays in the pending list.
 
