@@ -97,3 +97,11 @@ bringup: $(VENV)/ready
 	  $(PYTHON) -m picklock.bringup build/lock/spec/loop/tt "$${standins#none}" build/bringup_$$step \
 	    | tee build/bringup_$$step.txt || exit 1; \
 	done
+
+# SPUR STEP STUDY
+# The tt spur run's window again at 20, 10 and 5 ps, from the start that the run saved.
+.PHONY: spursteps
+spursteps: $(VENV)/ready
+	test -f build/spur_run/spec/spur/tt/spur_start.json || \
+	  $(SIM) spur --corner tt --out build/spur_run || test -f build/spur_run/spec/spur/tt/spur_start.json
+	$(PYTHON) -m picklock.spur_steps build/spur_run/spec/spur/tt build/spursteps | tee build/spursteps.txt
