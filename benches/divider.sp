@@ -1,7 +1,6 @@
 picklock divider bench: the divider chain driven by the loaded ring at its fastest and slowest settings
 
 .options method=trap xmu=0.4
-.include ../spice/vco_core.spice
 .include ../spice/vco_wires.spice
 
 * RUN SETTINGS

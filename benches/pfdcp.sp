@@ -59,15 +59,13 @@ vhold hold 0 {vwin*vdd/1.8}
 vvcm vcm 0 {vdd/2}
 
 * VCO CONTROL LOADS
-* The three stages of the ring, each with its own two varactors. Every other terminal of a stage is
+* The VCO core, with its three stages' varactors. Every other terminal of the core is
 * held at the ring nodes' mean, so only the varactors conduct. In lock the ring runs exactly N cycles a
 * reference period, so the charge that its swing moves through the varactors sums to zero over the
 * measured cycle, and a driven ring would add only time steps. The integral varactors return their
 * charge as vint settles back, which leaves the proportional varactors' charge in vring.
 vring ring 0 {vdd/2}
-xs1 ring ring ring ring ring ring ring ring ring ring vint vprop ring ring vco_stage_inv
-xs2 ring ring ring ring ring ring ring ring ring ring vint vprop ring ring vco_stage_inv
-xs3 ring ring ring ring ring ring ring ring ring ring ring vint vprop ring ring vco_stage_nand
+xcore ring ring ring ring ring ring ring ring ring vint vprop ring ring ring ring ring vco_core
 xwires 0 ring ring ring ring vint vprop vco_wires
 
 * RP REPLICA

@@ -37,9 +37,7 @@ xdiai iai iai 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.5
 xdicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vring ring 0 {vdd/2}
 vvprop vprop 0 {vdd/2}
-xs1 ring ring ring ring ring ring ring ring ring ring vint vprop ring ring vco_stage_inv
-xs2 ring ring ring ring ring ring ring ring ring ring vint vprop ring ring vco_stage_inv
-xs3 ring ring ring ring ring ring ring ring ring ring ring vint vprop ring ring vco_stage_nand
+xcore ring ring ring ring ring ring ring ring ring vint vprop ring ring ring ring ring vco_core
 xwires 0 ring ring ring ring vint vprop vco_wires
 
 .control

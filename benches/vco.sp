@@ -4,7 +4,6 @@ picklock vco bench: band sweep at the bias taps, tuning gains and power of the l
 * overflows. Damping the trapezoidal rule a little (xmu below 0.5) makes that rarer.
 .options method=trap xmu=0.4
 .csparam vsup={vdd}
-.include ../spice/vco_core.spice
 .include ../spice/vco_wires.spice
 
 * SUPPLIES

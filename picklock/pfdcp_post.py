@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 RESULT_FILE = "pfdcp_charge.txt"
-STAGE_FILE = os.path.join("spice", "vco_stage_inv.spice")
+STAGE_FILE = os.path.join("spice", "vco_core.spice")
 FIELDS = ("code", "vwin", "toff_ps", "q_int", "q_prop", "rp", "w_up", "w_dn", "p_supply", "period")
 
 

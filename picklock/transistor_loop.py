@@ -52,7 +52,7 @@ def netlist_text(netlist_path, standins=()):
         if not path.exists():
             raise LoopError(f"no stand-in {path}")
         parts.append(path.read_text())
-    for name in ("vco_core", "vco_wires", "picklock"):
+    for name in ("vco_wires", "picklock"):
         if name not in standins:
             parts.append((ROOT / "spice" / f"{name}.spice").read_text())
     return "\n".join(parts)
@@ -220,7 +220,7 @@ def initial_conditions(state, overrides=None):
     return "\n".join(".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8))
 
 
-def loop_deck(header, vdd, band, trim, conditions, reference, pumps, stop, record):
+def loop_deck(header, vdd, band, trim, conditions, reference, pumps, stop, record, time_step=STEP, extra=()):
     return f"""picklock closed loop
 .include {header}
 .include blocks.spice
@@ -229,10 +229,10 @@ def loop_deck(header, vdd, band, trim, conditions, reference, pumps, stop, recor
 {conditions}
 .control
 set num_threads=1
-tran {STEP} {stop} 0 {STEP} uic
+tran {time_step} {stop} 0 {time_step} uic
 set wr_singlescale
 set wr_vecnames
-wrdata {record} {" ".join(RECORDED)} v(xpll.vco)
+wrdata {record} {" ".join(RECORDED)} v(xpll.vco) {" ".join(extra)}
 rusage all
 .endc
 .end
@@ -240,8 +240,8 @@ rusage all
 
 
 # MEASUREMENT
-def waves(path):
-    names = RECORDED + ["v(xpll.vco)"]
+def waves(path, extra=()):
+    names = RECORDED + ["v(xpll.vco)"] + list(extra)
     time_axis, columns = measure.read_wrdata(path, names)
     return time_axis, dict(zip(names, columns))
 
@@ -343,7 +343,7 @@ class TransistorLoop:
         raise LoopError(f"the ring still runs {100 * start['frequency_error']:+.3f}% from 1000 MHz "
                         f"after {PASSES} passes")
 
-    def closed(self, band, trim, start, initial_error, cycles):
+    def closed(self, band, trim, start, initial_error, cycles, time_step=STEP, extra=(), name="loop"):
         """Pumps on and the reference on the divider's edges while the ring settles, then a phase step.
 
         Until the step the PFD gives only its reset pulses. The step moves the reference initial_error
@@ -356,9 +356,9 @@ class TransistorLoop:
         stop = step + (cycles + 0.5) * REFERENCE_PERIOD
         before_cpu = self.cpu_s
         output = self.run(loop_deck(self.header, self.vdd, band, trim, start["conditions"], reference,
-                                    str(self.vdd), stop, "loop.txt"), "loop")
+                                    str(self.vdd), stop, f"{name}.txt", time_step, extra), name)
         cpu = self.cpu_s - before_cpu
-        time_axis, wave = waves(self.folder / "loop.txt")
+        time_axis, wave = waves(self.folder / f"{name}.txt", extra)
         references = measure.rising_edges(time_axis, wave["v(ref_in)"], self.vdd / 2)
         divider = measure.rising_edges(time_axis, wave["v(fdiv)"], self.vdd / 2)
         references = references[references > step - REFERENCE_PERIOD / 2]

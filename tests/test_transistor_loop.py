@@ -19,10 +19,11 @@ def test_strip_subcircuits_drops_only_the_named_ones():
 
 def test_netlist_takes_listed_cells_from_the_signed_off_netlist(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt pfd a b\n* signed-off pfd\n.ends\n")
+    netlist.write_text(".subckt pfd a b\n* signed-off pfd\n.ends\n.subckt vco_core a b\n* drawn core\n.ends\n")
     text = tl.netlist_text(netlist)
     assert "* signed-off pfd" in text
-    assert ".subckt picklock" in text and ".subckt vco_core" in text
+    assert ".subckt picklock" in text
+    assert text.lower().count(".subckt vco_core") == 1 and "* drawn core" in text
     with pytest.raises(tl.LoopError):
         tl.netlist_text(netlist, ["nokit_block"])
 

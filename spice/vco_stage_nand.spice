@@ -1,91 +1,0 @@
-.subckt vco_stage_nand vdd vss in en out sw0 sw1 sw2 sw3 sw4 sw5 vint vprop pbias nbias
-
-* DRIVER
-xmpa out in vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; same pull-up as the inverter stages
-xmpb out en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; only holds the node high while stopped
-xmna out in mid vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; twice the inverter NMOS for the two-high stack
-xmnb mid en vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; twice the inverter NMOS for the two-high stack
-
-* BAND SWITCHES
-xms0 bot0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um a unit, plate RC well under an edge and a small off-state junction
-xms1 bot1 sw1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 units
-xms2 bot2 sw2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 4 units
-xms3 bot3 sw3 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 8 units
-xms4 bot4 sw4 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 16 units
-xms5 bot5 sw5 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 32 units
-
-* BAND UNITS
-xc0_0 out bot0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; the generator's 2 um minimum, about 9.2 fF
-xc1_0 out bot1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; bit 1, 2 units
-xc1_1 out bot1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc2_0 out bot2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; bit 2, 4 units
-xc2_1 out bot2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc2_2 out bot2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc2_3 out bot2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc3_0 out bot3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; bit 3, 8 units
-xc3_1 out bot3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc3_2 out bot3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc3_3 out bot3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc3_4 out bot3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc3_5 out bot3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc3_6 out bot3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc3_7 out bot3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_0 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; bit 4, 16 units
-xc4_1 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_2 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_3 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_4 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_5 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_6 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_7 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_8 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_9 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_10 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_11 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_12 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_13 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_14 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc4_15 out bot4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_0 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; bit 5, 32 units
-xc5_1 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_2 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_3 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_4 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_5 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_6 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_7 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_8 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_9 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_10 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_11 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_12 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_13 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_14 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_15 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_16 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_17 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_18 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_19 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_20 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_21 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_22 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_23 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_24 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_25 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_26 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_27 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_28 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_29 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_30 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xc5_31 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-
-* VARACTORS
-xvi out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=15 ; 15 short fingers in parallel: 10% tuning at band 0, 3% at band 63, low well resistance
-xvp out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=5 ; a third of the integral varactor, so the pump trim lands mid-range
-
-* ACTIVE INDUCTOR
-xmg1 gy out vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; gm1, sinks i1 once the node is past mid-rail
-xmg2 sink gy out vdd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18 ; gm2, returns the gy swing to the node, capped at i2
-xmi1 gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 ; i1 = 150 uA, 7.5 times the core's PMOS diode
-xmi2 sink nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; i2 = 150 uA, 7.5 times the iai diode
-.ends
