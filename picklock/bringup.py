@@ -13,7 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from picklock import measure
-from picklock.transistor_loop import LoopError, TARGET_HZ, TransistorLoop, logic_sources
+from picklock.model.noise import ring_circuit
+from picklock.transistor_loop import LoopError, TARGET_HZ, TransistorLoop
 
 VDD = 1.8
 CYCLES = 80
@@ -25,27 +26,10 @@ WINDOW = (0.5, 1.3)
 
 
 def ring_deck(header, band, vint):
+    circuit = ring_circuit(header, "blocks.spice", VDD, band, vint, VDD / 2, f"pwl(0 0 1n 0 1.1n {VDD})")
     return f"""bring-up ring point
-.include {header}
-.include blocks.spice
+{circuit}
 .options method=trap xmu=0.4
-vdd vdd 0 {VDD}
-ven en_s 0 pwl(0 0 1n 0 1.1n {VDD})
-ren en_s en 1k
-{logic_sources("band", 6, band, VDD)}
-vint vint_s 0 {vint}
-rint vint_s vint 1k
-vprop vprop_s 0 {VDD / 2}
-rprop vprop_s vprop 1k
-venb enb_s 0 {VDD}
-renb enb_s enb 1k
-xbias vdd 0 enb iai icp vcm lo mid hi bias
-xload_icp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvco vdd 0 en band0 band1 band2 band3 band4 band5 vint vprop iai ph1 ph2 ph3 vco vco_core
-xwires 0 ph1 ph2 ph3 vco vint vprop vco_wires
-xdiv2 vdd 0 vco half div2_tspc
-xout vdd 0 vco clk outbuf
-cload clk 0 200f
 .nodeset v(ph1)=0 v(ph2)={VDD} v(ph3)={VDD}
 .control
 set num_threads=1

@@ -7,6 +7,7 @@ import pytest
 from picklock.model import noise
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 PERIOD = 1e-9
 CHARGE = 5e-15
 
@@ -108,10 +109,11 @@ def test_device_noise_from_a_rawfile():
     assert list(frequency) == [1e3, 1e6]
     assert sorted(totals) == ["xprop.xrp.rbody", "xvco.xs1.xmn.msky130_fd_pr__nfet_01v8"]
     assert np.allclose(sum(totals.values()), vectors["onoise_spectrum"])
-    own = noise.group_noise(totals, noise.VCO_OWN, noise.AI_MIRRORS)
+    names = noise.core_names((ROOT / "spice" / "vco_core.spice").read_text())
+    own = noise.group_noise(totals, names["own"])
     assert np.allclose(own, [3e-20, 2e-21])
     with pytest.raises(noise.NoiseError):
-        noise.group_noise(totals, noise.AI_MIRRORS)
+        noise.group_noise(totals, names["mirrors"])
 
 
 @pytest.mark.parametrize("name", ["noise_garbled.raw", "noise_short.raw", "missing.raw"])
@@ -121,10 +123,76 @@ def test_bad_rawfile_fails(name):
 
 
 def test_bad_wrdata_fails():
+    names = {"gy": "xvco.xs1.gy", "sink": "xvco.xs1.sink"}
     with pytest.raises(noise.NoiseError):
-        noise.read_columns(CASES / "noise_wrdata_garbled.txt", 3)
+        noise.ring_record(CASES, "noise_wrdata_garbled", names)
     with pytest.raises(noise.NoiseError):
-        noise.read_columns(CASES / "missing.txt", 3)
+        noise.ring_record(CASES, "missing", names)
+
+
+# CORE NETS AND DEVICES
+HIERARCHICAL = """.subckt vco_core vdd vss ph1 ph2 ph3 iai
+xs1 vdd vss ph3 ph1 pbias nbias stage
+xs2 vdd vss ph1 ph2 pbias nbias stage
+xs3 vdd vss ph2 ph3 pbias nbias stage
+xmdn iai iai vss vss sky130_fd_pr__nfet_01v8 w=4 l=2
+xmcp vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8
+.ends
+.subckt stage vdd vss in out pbias nbias
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
+xmi1 gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1
+xmi2 sink nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=2
+.ends
+"""
+
+# The flat form of an extraction: renumbered devices, fingers apart, a mirror written source first,
+# continuation lines and a substrate of its own name.
+FLAT = """.subckt vco_core vdd vss ph1 ph2 ph3 iai
+X0 ph1 ph3 vss VSUBS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
+X1 ph2 ph1 vss VSUBS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
+X2 ph3 ph2 vss VSUBS sky130_fd_pr__nfet_01v8 w=6.5 l=0.15
+X3 xs1_gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=22.5 l=1
+X4 vdd pbias xs1_gy vdd
++ sky130_fd_pr__pfet_01v8 w=22.5 l=1
+X5 xs2_gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1
+X6 xs3_gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1
+X7 xs1_sink nbias vss VSUBS sky130_fd_pr__nfet_01v8 w=30 l=2
+X8 xs2_sink nbias vss VSUBS sky130_fd_pr__nfet_01v8 w=30 l=2
+X9 xs3_sink nbias vss VSUBS sky130_fd_pr__nfet_01v8 w=30 l=2
+X10 iai iai vss VSUBS sky130_fd_pr__nfet_01v8 w=4 l=2
+C0 ph1 vss 12.5f
+.ends
+"""
+
+
+def test_core_names_of_the_schematic():
+    names = noise.core_names(HIERARCHICAL)
+    assert names["gy"] == "xvco.xs1.gy" and names["sink_nets"][2] == "xvco.xs3.sink"
+    assert names["mirror_i1"].search("xvco.xs1.xmi1.msky130_fd_pr__pfet_01v8")
+    assert not names["mirror_i1"].search("xvco.xs2.xmi1.msky130_fd_pr__pfet_01v8")
+    assert names["mirror_i2"].search("xvco.xs1.xmi2.msky130_fd_pr__nfet_01v8")
+    assert names["own"].search("xvco.xs3.xmn.msky130_fd_pr__nfet_01v8")
+    for path in ("xvco.xs1.xmi1.m", "xvco.xmdn.m", "xvco.xmcp.m"):
+        assert not names["own"].search(path)
+
+
+def test_core_names_of_a_flat_extraction():
+    names = noise.core_names(FLAT)
+    assert names["gy"] == "xvco.xs1_gy" and names["gy_nets"] == ["xvco.xs1_gy", "xvco.xs2_gy", "xvco.xs3_gy"]
+    assert names["mirror_i1"].search("xvco.x3.msky130_fd_pr__pfet_01v8")
+    assert names["mirror_i1"].search("xvco.x4.msky130_fd_pr__pfet_01v8")
+    assert not names["mirror_i1"].search("xvco.x5.msky130_fd_pr__pfet_01v8")
+    assert names["mirror_i2"].search("xvco.x7.msky130_fd_pr__nfet_01v8")
+    assert names["own"].search("xvco.x0.msky130_fd_pr__nfet_01v8")
+    assert not names["own"].search("xvco.x10.msky130_fd_pr__nfet_01v8")
+    assert not names["own"].search("xvco.x3.msky130_fd_pr__pfet_01v8")
+
+
+def test_core_names_fail_without_a_mirror():
+    with pytest.raises(noise.NoiseError):
+        noise.core_names(FLAT.replace("X7 xs1_sink", "X7 xs1_other"))
+    with pytest.raises(noise.NoiseError):
+        noise.core_names(".subckt nokit_core a b\n.ends\n")
 
 
 def test_error_line_fails():

@@ -10,7 +10,7 @@ from scipy.optimize import OptimizeWarning, curve_fit
 
 from picklock import measure
 from picklock.model import params as parameters
-from picklock.transistor_loop import initial_conditions, read_state
+from picklock.transistor_loop import initial_conditions, netlist_text, read_state
 
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_PERIOD = 20e-9
@@ -75,7 +75,7 @@ class Simulator:
         self.cpu_s = 0.0
         self.cpu_by_run = {}
         (self.workdir / ".spiceinit").write_text("set num_threads=1\n")
-        (self.workdir / "fit_blocks.spice").write_text(block_netlist(Path(netlist_path).read_text()))
+        (self.workdir / "fit_blocks.spice").write_text(netlist_text(netlist_path))
 
     def run(self, name, body):
         deck = f"{name}\n.include {self.header}\n.include fit_blocks.spice\n{body}\n.end\n"
@@ -96,21 +96,14 @@ class Simulator:
         return measure.read_wrdata(self.workdir / name, names)
 
 
-def block_netlist(netlist):
-    # Levels above the listed cells come from the project's own files, unless the netlist holds them.
-    parts = [netlist]
-    for name in ("vco_core", "vco_wires"):
-        if not re.search(rf"^\s*\.subckt\s+{name}\s", netlist, re.I | re.M):
-            parts.append((ROOT / "spice" / f"{name}.spice").read_text())
-    return "\n".join(parts)
-
-
-def levels(prefix, bits, value, vdd, suffix=""):
+def levels(prefix, bits, value, vdd, suffix="", noiseless=False):
+    """A bit vector as held sources, each through 1 kOhm."""
+    quiet = " noisy=0" if noiseless else ""
     lines = []
     for bit in range(bits):
         level = vdd if value >> bit & 1 else 0.0
         lines.append(f"v{prefix}{bit}{suffix} {prefix}{bit}{suffix}_s 0 {level}")
-        lines.append(f"r{prefix}{bit}{suffix} {prefix}{bit}{suffix}_s {prefix}{bit}{suffix} 1k")
+        lines.append(f"r{prefix}{bit}{suffix} {prefix}{bit}{suffix}_s {prefix}{bit}{suffix} 1k{quiet}")
     return "\n".join(lines)
 
 

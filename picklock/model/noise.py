@@ -9,9 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
+from picklock import measure
 from picklock.model import loop, params as parameters
 from picklock.model.events import DIVIDE_RATIOS, on_frequency_vint
-from picklock.model.fit import block_netlist
+from picklock.model.fit import levels
+from picklock.transistor_loop import netlist_text
 
 JITTER_BAND = (10e3, 25e6)
 PLOT_BAND = (10e3, 100e6)
@@ -35,9 +37,9 @@ NOISE_SWEEP = "dec 3 1e3 4e9 1"  # the summary count makes ngspice keep each dev
 BASEBAND_SWEEP = "dec 3 1e3 2e8 1"
 ERROR_LINE = re.compile(r"\berror\b|simulation interrupted|aborted|timestep too small|singular matrix", re.I)
 
-# Device groups, by instance path in the flattened noise vectors.
-AI_MIRRORS = re.compile(r"^xvco\.xs\d\.(xmi1|xmi2)\b")
-VCO_OWN = re.compile(r"^xvco\.(xs\d|xmt[np]|xmb[np]\d)\.")
+RING_SIGNALS = ("ph1", "ph2", "ph3", "pbias", "nbias", "gy", "sink")
+BIAS_NETS = {"vdd", "vss", "iai", "nbias", "pbias", "pdio"}
+MIRROR_NET = re.compile(r"^xs(\d)[._](gy|sink)$")
 SOURCES = ("vco", "ai_bias", "pumps", "rp", "bias")
 
 
@@ -68,21 +70,6 @@ def run_ngspice(deck, name, workdir):
         raise NoiseError(f"ngspice exited with {result.returncode} on {name}, see {name}.log")
     check_output(result.stdout + result.stderr, name)
     return after.children_user + after.children_system - before.children_user - before.children_system
-
-
-def read_columns(path, columns):
-    """Rows of a wrdata file written with one scale and vector names."""
-    try:
-        with open(path) as handle:
-            names = handle.readline().split()
-            data = np.loadtxt(handle, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise NoiseError(f"cannot read {path}: {error}") from error
-    if len(names) != columns or data.shape[1] != columns or len(data) < 2:
-        raise NoiseError(f"{path} does not hold {columns} columns of data")
-    if not np.all(np.isfinite(data)):
-        raise NoiseError(f"{path} holds a value that is not finite")
-    return names, data
 
 
 def read_raw(path):
@@ -141,16 +128,93 @@ def group_noise(totals, pattern, exclude=None):
     return np.sum(chosen, axis=0)
 
 
+# CORE NETS AND DEVICES
+# The core may be its hierarchical schematic or the flat extraction of its layout, which keeps the
+# schematic's net names with the stage's dot turned into an underscore and renumbers the devices.
+# Nets and device groups are therefore found by connection.
+def subcircuits(text):
+    """Ports and instance lines of every subcircuit of a netlist, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    found, current = {}, None
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current is not None:
+            found[current][1].append(words)
+    return found
+
+
+def flatten(found, name, nets=None, prefix=""):
+    """Devices below a subcircuit as (instance path, nets, model), nets named from its top."""
+    ports, lines = found[name]
+    mapping = dict(zip(ports, nets or ports))
+    devices = []
+    for words in lines:
+        if not words[0].lower().startswith("x"):
+            continue
+        terminals = [word.lower() for word in words[1:] if "=" not in word]
+        model, terminals = terminals[-1], terminals[:-1]
+        local = [mapping.get(net, prefix + net) for net in terminals]
+        path = prefix + words[0].lower()
+        if model in found:
+            devices += flatten(found, model, local, path + ".")
+        else:
+            devices.append((path, local, model))
+    return devices
+
+
+def core_names(text):
+    """Probe nodes and noise groups of vco_core, as the netlist at hand holds it."""
+    found = subcircuits(text)
+    if "vco_core" not in found:
+        raise NoiseError("the netlist holds no vco_core")
+    devices = flatten(found, "vco_core")
+    nets = {net for _, terminals, _ in devices for net in terminals}
+    mirrors, bias, by_stage = [], [], {}
+    for path, terminals, model in devices:
+        # The body is left out, because an extraction may name the substrate apart.
+        if all(net in BIAS_NETS for net in (terminals[:-1] if len(terminals) > 2 else terminals)):
+            bias.append(path)
+            continue
+        if len(terminals) != 4 or terminals[1] not in ("pbias", "nbias"):
+            continue
+        match = MIRROR_NET.match(terminals[0]) or MIRROR_NET.match(terminals[2])
+        if match:
+            mirrors.append(path)
+            by_stage.setdefault((int(match[1]), match[2]), []).append(path)
+    stage_nets = {}
+    for stage in (1, 2, 3):
+        for kind in ("gy", "sink"):
+            named = [net for net in nets if MIRROR_NET.match(net) and MIRROR_NET.match(net).groups() == (str(stage), kind)]
+            if len(named) != 1 or (stage, kind) not in by_stage:
+                raise NoiseError(f"vco_core has no single {kind} net with its mirror in stage {stage}")
+            stage_nets[(stage, kind)] = "xvco." + named[0]
+
+    def group(paths):
+        return re.compile(r"^xvco\.(" + "|".join(re.escape(path) for path in paths) + r")\.")
+
+    return {
+        "gy": stage_nets[(1, "gy")], "sink": stage_nets[(1, "sink")],
+        "gy_nets": [stage_nets[(stage, "gy")] for stage in (1, 2, 3)],
+        "sink_nets": [stage_nets[(stage, "sink")] for stage in (1, 2, 3)],
+        "mirrors": group(mirrors),
+        "own": group([path for path, _, _ in devices if path not in mirrors and path not in bias]),
+        "mirror_i1": group(by_stage[(1, "gy")]),
+        "mirror_i2": group(by_stage[(1, "sink")]),
+    }
+
+
 # RING DECKS
-def levels(prefix, bits, value, vdd):
-    lines = []
-    for bit in range(bits):
-        level = vdd if value >> bit & 1 else 0.0
-        lines.append(f"v{prefix}{bit} {prefix}{bit}_s 0 {level}")
-        lines.append(f"r{prefix}{bit} {prefix}{bit}_s {prefix}{bit} 1k noisy=0")
-    return "\n".join(lines)
-
-
 def ring_circuit(header, blocks, vdd, band, vint, vprop, enable):
     # The ring runs alone with its bias, tap loads and held control voltages. Bench resistors are
     # noiseless so that only the IP's devices appear in the noise runs.
@@ -162,7 +226,7 @@ ven en_s 0 {enable}
 ren en_s en 1k noisy=0
 venb enb_s 0 {vdd}
 renb enb_s enb 1k noisy=0
-{levels("band", 6, band, vdd)}
+{levels("band", 6, band, vdd, noiseless=True)}
 vint vint_s 0 {vint}
 rint vint_s vint 1k noisy=0
 vprop vprop_s 0 {vprop}
@@ -177,7 +241,7 @@ cload clk 0 200f
 """
 
 
-def transient_deck(circuit, vdd, stop, extra, record):
+def transient_deck(circuit, vdd, stop, extra, record, names):
     return f"""ring transient
 {circuit}
 {extra}
@@ -188,7 +252,7 @@ def transient_deck(circuit, vdd, stop, extra, record):
 run
 set wr_singlescale
 set wr_vecnames
-wrdata {record} v(ph1) v(ph2) v(ph3) v(xvco.pbias) v(xvco.nbias) v(xvco.xs1.gy) v(xvco.xs1.sink)
+wrdata {record} v(ph1) v(ph2) v(ph3) v(xvco.pbias) v(xvco.nbias) v({names["gy"]}) v({names["sink"]})
 .endc
 .end
 """
@@ -310,7 +374,7 @@ venb enb_s 0 {vdd}
 renb enb_s en_bias 1k noisy=0
 venp enp_s 0 {vdd}
 renp enp_s en_pump 1k noisy=0
-{levels("iptrim", 5, iptrim, vdd)}
+{levels("iptrim", 5, iptrim, vdd, noiseless=True)}
 vcal cal_s 0 0
 rcal cal_s cal_force 1k noisy=0
 vtap0 tap0 0 0
@@ -400,10 +464,13 @@ def ring_effective(sensitivity, psd_baseband, psd_carrier):
 
 
 # ESTIMATE
-def ring_record(workdir, name):
-    names, data = read_columns(Path(workdir) / f"{name}.txt", 8)
-    return {"time": data[:, 0], "ph1": data[:, 1], "ph2": data[:, 2], "ph3": data[:, 3],
-            "pbias": data[:, 4], "nbias": data[:, 5], "gy": data[:, 6], "sink": data[:, 7]}
+def ring_record(workdir, name, names):
+    probes = ["v(ph1)", "v(ph2)", "v(ph3)", "v(xvco.pbias)", "v(xvco.nbias)", f"v({names['gy']})", f"v({names['sink']})"]
+    try:
+        time, waves = measure.read_wrdata(Path(workdir) / f"{name}.txt", probes)
+    except measure.MeasureError as error:
+        raise NoiseError(str(error)) from error
+    return {"time": time, **dict(zip(RING_SIGNALS, waves))}
 
 
 def window_figures(record, vdd, start, stop):
@@ -433,7 +500,8 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
 
     # FREE-RUNNING RING AND ITS SENSITIVITIES
     blocks = workdir / "blocks.spice"
-    blocks.write_text(block_netlist(netlist_path.read_text()))
+    blocks.write_text(netlist_text(netlist_path))
+    names = core_names(blocks.read_text())
     circuit = ring_circuit(header, blocks.resolve(), vdd, band, vint, vprop, f"pwl(0 0 0.1n 0 0.2n {vdd})")
     expected = 1 / carrier
     start, stop = SETTLE_CYCLES * expected, (SETTLE_CYCLES + BASE_CYCLES) * expected
@@ -441,14 +509,14 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
         "base": "",
         "pbias": f"ibias_p 0 xvco.pbias {BIAS_STEP_CURRENT}",
         "nbias": f"ibias_n 0 xvco.nbias {BIAS_STEP_CURRENT}",
-        "i1": "\n".join(f"imirror1_{k} vdd xvco.xs{k}.gy {MIRROR_STEP_CURRENT}" for k in (1, 2, 3)),
-        "i2": "\n".join(f"imirror2_{k} xvco.xs{k}.sink 0 {MIRROR_STEP_CURRENT}" for k in (1, 2, 3)),
+        "i1": "\n".join(f"imirror1_{k} vdd {net} {MIRROR_STEP_CURRENT}" for k, net in enumerate(names["gy_nets"], 1)),
+        "i2": "\n".join(f"imirror2_{k} {net} 0 {MIRROR_STEP_CURRENT}" for k, net in enumerate(names["sink_nets"], 1)),
     }
     figures, records = {}, {}
     for name, extra in steps.items():
-        cpu += run_ngspice(transient_deck(circuit, vdd, stop + 2 * expected, extra, f"ring_{name}.txt"),
+        cpu += run_ngspice(transient_deck(circuit, vdd, stop + 2 * expected, extra, f"ring_{name}.txt", names),
                            f"ring_{name}", workdir)
-        records[name] = ring_record(workdir, f"ring_{name}")
+        records[name] = ring_record(workdir, f"ring_{name}", names)
         figures[name] = window_figures(records[name], vdd, start, stop)
     base = figures["base"]
     period = base["period"]
@@ -470,8 +538,8 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
     kicked = {"ph1": kick_times[0::2], "ph3": kick_times[1::2]}
     isf_stop = kick_times[-1] + 5 * period
     sources = "\n".join(kick_source(times, KICK_CHARGE, node) for node, times in kicked.items())
-    cpu += run_ngspice(transient_deck(circuit, vdd, isf_stop, sources, "ring_isf.txt"), "ring_isf", workdir)
-    isf_record = ring_record(workdir, "ring_isf")
+    cpu += run_ngspice(transient_deck(circuit, vdd, isf_stop, sources, "ring_isf.txt", names), "ring_isf", workdir)
+    isf_record = ring_record(workdir, "ring_isf", names)
     isf = {}
     for node, times in kicked.items():
         node_edges = crossings(isf_record["time"], isf_record[node], vdd / 2)
@@ -491,8 +559,8 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
         node_edges = crossings(record["time"], record[f"ph{node}"], vdd / 2)
         delays.append(float(((node_edges[node_edges >= cycle_start][0] - cycle_start) / period) % 1.0))
     inside = (record["time"] >= start) & (record["time"] <= stop)
-    mirror_holds = [("hgy", "xvco.xs1.gy", float(np.mean(record["gy"][inside]))),
-                    ("hsink", "xvco.xs1.sink", float(np.mean(record["sink"][inside])))]
+    mirror_holds = [("hgy", names["gy"], float(np.mean(record["gy"][inside]))),
+                    ("hsink", names["sink"], float(np.mean(record["sink"][inside])))]
     swing = float(np.ptp(record["ph1"][inside]))
     cpu += run_ngspice(frozen_deck(ring_circuit(header, blocks.resolve(), vdd, band, vint, vprop, vdd),
                                    vdd, points, mirror_holds, gate_gain), "frozen", workdir)
@@ -512,8 +580,8 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
         baseband, at_carrier, mirror_at_carrier = [], [], []
         for index in range(FROZEN_POINTS):
             sweep, totals = device_noise(read_raw(workdir / f"frozen_{index}_{node}.raw"))
-            own = group_noise(totals, VCO_OWN, AI_MIRRORS) / HOLD_OHM ** 2
-            mirrors = group_noise(totals, AI_MIRRORS) / HOLD_OHM ** 2
+            own = group_noise(totals, names["own"]) / HOLD_OHM ** 2
+            mirrors = group_noise(totals, names["mirrors"]) / HOLD_OHM ** 2
             baseband.append(loglog(sweep, own, grid))
             at_carrier.append(float(loglog(sweep, own, [1 / period])[0]))
             mirror_at_carrier.append(float(loglog(sweep, mirrors, [1 / period])[0]))
@@ -529,9 +597,9 @@ def estimate(header, netlist_path, vdd, params, nsel, band, iptrim, workdir, ope
     # ACTIVE-INDUCTOR BIAS AS FREQUENCY NOISE
     sweep, totals = device_noise(read_raw(workdir / "bias_fm.raw"))
     fm = loglog(sweep, np.sum(list(totals.values()), axis=0), grid)
-    for (name, node, _), gain, device in zip(mirror_holds, mirror_gain, ("xmi1", "xmi2")):
+    for (name, node, _), gain, group in zip(mirror_holds, mirror_gain, (names["mirror_i1"], names["mirror_i2"])):
         sweep, totals = device_noise(read_raw(workdir / f"mirror_{name}.raw"))
-        own = group_noise(totals, re.compile(rf"^xvco\.xs1\.{device}\b")) / HOLD_OHM ** 2
+        own = group_noise(totals, group) / HOLD_OHM ** 2
         fm += 3 * gain ** 2 * loglog(sweep, own, grid)
     bias_phase = fm / grid ** 2 + mirror_white
 
