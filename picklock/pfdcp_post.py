@@ -2,12 +2,16 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
 
+from picklock import netlist
+
 RESULT_FILE = "pfdcp_charge.txt"
-STAGE_FILE = os.path.join("spice", "vco_core.spice")
+NETLIST_FILE = "cells.spice"
+VARACTOR = re.compile(r"^sky130_fd_pr__cap_var\w*$")
 FIELDS = ("code", "vwin", "toff_ps", "q_int", "q_prop", "rp", "w_up", "w_dn", "p_supply", "period")
 
 
@@ -16,20 +20,28 @@ class ChargeTableError(ValueError):
 
 
 def varactor_ratio(text):
-    """Kp/Ki of a stage netlist: the proportional varactor's gate area over the integral one's."""
-    areas = {}
-    for line in text.splitlines():
-        words = line.split(";")[0].split()
-        if not words or words[0] not in ("xvi", "xvp"):
-            continue
-        sizes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
-        try:
-            areas[words[0]] = float(sizes["w"]) * float(sizes["l"]) * float(sizes.get("vm", 1))
-        except (KeyError, ValueError) as error:
-            raise ChargeTableError(f"varactor {words[0]} has no usable size: {line.strip()!r}") from error
-    if set(areas) != {"xvi", "xvp"} or areas["xvi"] <= 0:
-        raise ChargeTableError("the stage netlist needs one xvi and one xvp varactor")
-    return areas["xvp"] / areas["xvi"]
+    """Kp/Ki of the core: gate area of the varactors whose wells are on vprop over those on vint.
+
+    Every varactor of vco_core counts, whether drawn as one device with vm, as fingers or as
+    separate devices, and whether the core is its schematic or its extraction.
+    """
+    areas = {"vint": 0.0, "vprop": 0.0}
+    try:
+        devices = netlist.flatten(netlist.subcircuits(text), "vco_core")
+        for path, terminals, model, sizes in devices:
+            if not VARACTOR.match(model):
+                continue
+            if len(terminals) != 3 or terminals[1] not in areas:
+                raise ChargeTableError(f"varactor {path} has its well on neither vint nor vprop")
+            scale = netlist.number(sizes.get("vm", "1")) * netlist.number(sizes.get("m", "1"))
+            areas[terminals[1]] += netlist.number(sizes["w"]) * netlist.number(sizes["l"]) * scale
+    except KeyError as error:
+        raise ChargeTableError(f"a varactor of vco_core has no {error.args[0]}") from error
+    except netlist.NetlistError as error:
+        raise ChargeTableError(str(error)) from error
+    if areas["vint"] <= 0 or areas["vprop"] <= 0:
+        raise ChargeTableError("vco_core needs varactors on both vint and vprop")
+    return areas["vprop"] / areas["vint"]
 
 
 def parse_table(text):
@@ -227,7 +239,7 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, RESULT_FILE)
     try:
-        with open(STAGE_FILE) as handle:
+        with open(os.path.join(folder, NETLIST_FILE)) as handle:
             ratio = varactor_ratio(handle.read())
         with open(path) as handle:
             result = figures(parse_table(handle.read()), ratio)

@@ -1,9 +1,11 @@
 import math
+import os
 
 import pytest
 
 from picklock import pfdcp_post as post
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 20e-9
 RP = 40e3
 WINDOWS = (0.5, 0.9, 1.3)
@@ -107,27 +109,53 @@ def test_proportional_offset_carried_into_vint():
 
 
 # VARACTOR RATIO
-STAGE = """
+STAGE = """.subckt vco_core vdd vss vint vprop
+xs1 vdd vss ph1 vint vprop stage
+xs2 vdd vss ph2 vint vprop stage
+.ends
+.subckt stage vdd vss out vint vprop
 xvi out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=15 ; integral
 xvp out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=5 ; proportional
+.ends
+"""
+
+# An extraction's form: flat, fingers as separate devices, sizes in scaled units and m.
+FLAT = """.subckt vco_core vdd vss vint vprop
+X0 ph1 vint VSUBS sky130_fd_pr__cap_var_lvt w=5000000u l=180000u m=15
+X1 ph1 vprop VSUBS sky130_fd_pr__cap_var_lvt w=5000000u l=180000u
+X2 ph1 vprop VSUBS sky130_fd_pr__cap_var_lvt
++ w=5000000u l=180000u
+X3 ph1 vprop VSUBS sky130_fd_pr__cap_var_lvt w=5000000u l=180000u m=2
+X4 ph1 ph2 vss vss sky130_fd_pr__nfet_01v8 w=1000000u l=150000u
+.ends
 """
 
 
 def test_varactor_ratio_of_stage():
     assert post.varactor_ratio(STAGE) == pytest.approx(1 / 3)
-    assert post.varactor_ratio(STAGE.replace("vm=5", "vm=15")) == pytest.approx(1.0)
+    assert post.varactor_ratio(STAGE.replace("vm=5 ", "vm=15 ")) == pytest.approx(1.0)
+    swapped = STAGE.replace("xvi out vint", "xvi out wells").replace("xvp out vprop", "xvp out vint")
+    assert post.varactor_ratio(swapped.replace("xvi out wells", "xvi out vprop")) == pytest.approx(3.0)
+
+
+def test_varactor_ratio_of_an_extraction():
+    assert post.varactor_ratio(FLAT) == pytest.approx(4 / 15)
 
 
 def test_varactor_ratio_needs_both():
     with pytest.raises(post.ChargeTableError):
-        post.varactor_ratio(STAGE.splitlines()[1])
+        post.varactor_ratio(STAGE.replace("xvp out vprop", "xvp out vint"))
     with pytest.raises(post.ChargeTableError):
         post.varactor_ratio(STAGE.replace("w=5 l=0.18 vm=5", "l=0.18 vm=5"))
+    with pytest.raises(post.ChargeTableError):
+        post.varactor_ratio(STAGE.replace("vm=5 ", "vm=five "))
+    with pytest.raises(post.ChargeTableError):
+        post.varactor_ratio(STAGE.replace("vco_core", "nokit_core"))
 
 
-def test_varactor_ratio_of_project_stage():
-    with open(post.STAGE_FILE) as handle:
-        assert 0.2 < post.varactor_ratio(handle.read()) < 0.5
+def test_varactor_ratio_of_project_core():
+    with open(os.path.join(ROOT, "spice", "vco_core.spice")) as handle:
+        assert post.varactor_ratio(handle.read()) == pytest.approx(1 / 3)
 
 
 # WORST CASE
@@ -189,8 +217,15 @@ def test_missing_file_fails(tmp_path, monkeypatch, capsys):
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     (tmp_path / post.RESULT_FILE).write_text(linear_table(uniform(-12.5)))
+    (tmp_path / post.NETLIST_FILE).write_text(STAGE)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert math.isclose(float(printed["static_phase_error_ps"]), 12.5, rel_tol=1e-4)
     assert math.isclose(float(printed["kp_over_ki"]), 1 / 3, rel_tol=1e-6)
+
+
+def test_main_fails_without_the_netlist(tmp_path, monkeypatch):
+    (tmp_path / post.RESULT_FILE).write_text(linear_table(uniform(-12.5)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() == 1

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from picklock import measure
+from picklock import measure, netlist
 from picklock.model import loop, params as parameters
 from picklock.model.events import DIVIDE_RATIOS, on_frequency_vint
 from picklock.model.fit import levels
@@ -132,56 +132,15 @@ def group_noise(totals, pattern, exclude=None):
 # The core may be its hierarchical schematic or the flat extraction of its layout, which keeps the
 # schematic's net names with the stage's dot turned into an underscore and renumbers the devices.
 # Nets and device groups are therefore found by connection.
-def subcircuits(text):
-    """Ports and instance lines of every subcircuit of a netlist, continuation lines joined."""
-    joined = []
-    for line in text.splitlines():
-        line = line.split(";")[0].rstrip()
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line.strip())
-    found, current = {}, None
-    for line in joined:
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            current = words[1].lower()
-            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
-        elif words[0].lower().startswith(".ends"):
-            current = None
-        elif current is not None:
-            found[current][1].append(words)
-    return found
-
-
-def flatten(found, name, nets=None, prefix=""):
-    """Devices below a subcircuit as (instance path, nets, model), nets named from its top."""
-    ports, lines = found[name]
-    mapping = dict(zip(ports, nets or ports))
-    devices = []
-    for words in lines:
-        if not words[0].lower().startswith("x"):
-            continue
-        terminals = [word.lower() for word in words[1:] if "=" not in word]
-        model, terminals = terminals[-1], terminals[:-1]
-        local = [mapping.get(net, prefix + net) for net in terminals]
-        path = prefix + words[0].lower()
-        if model in found:
-            devices += flatten(found, model, local, path + ".")
-        else:
-            devices.append((path, local, model))
-    return devices
-
-
 def core_names(text):
     """Probe nodes and noise groups of vco_core, as the netlist at hand holds it."""
-    found = subcircuits(text)
-    if "vco_core" not in found:
-        raise NoiseError("the netlist holds no vco_core")
-    devices = flatten(found, "vco_core")
-    nets = {net for _, terminals, _ in devices for net in terminals}
+    try:
+        devices = netlist.flatten(netlist.subcircuits(text), "vco_core")
+    except netlist.NetlistError as error:
+        raise NoiseError(str(error)) from error
+    nets = {net for _, terminals, _, _ in devices for net in terminals}
     mirrors, bias, by_stage = [], [], {}
-    for path, terminals, model in devices:
+    for path, terminals, _, _ in devices:
         # The body is left out, because an extraction may name the substrate apart.
         if all(net in BIAS_NETS for net in (terminals[:-1] if len(terminals) > 2 else terminals)):
             bias.append(path)
@@ -208,7 +167,7 @@ def core_names(text):
         "gy_nets": [stage_nets[(stage, "gy")] for stage in (1, 2, 3)],
         "sink_nets": [stage_nets[(stage, "sink")] for stage in (1, 2, 3)],
         "mirrors": group(mirrors),
-        "own": group([path for path, _, _ in devices if path not in mirrors and path not in bias]),
+        "own": group([path for path, _, _, _ in devices if path not in mirrors and path not in bias]),
         "mirror_i1": group(by_stage[(1, "gy")]),
         "mirror_i2": group(by_stage[(1, "sink")]),
     }

@@ -1,0 +1,62 @@
+"""Reads subcircuits and their devices from a SPICE netlist, schematic or extracted."""
+
+import re
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.I)
+
+
+class NetlistError(ValueError):
+    """A netlist that does not hold what is asked of it."""
+
+
+def number(text):
+    """Value of a SPICE number such as 0.18, 5e-6 or 650000u."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(match[1]) * SCALES.get((match[2] or "").lower(), 1.0)
+
+
+def subcircuits(text):
+    """Ports and instance lines (as words) of every subcircuit, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    found, current = {}, None
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            current = words[1].lower()
+            found[current] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current is not None:
+            found[current][1].append(words)
+    return found
+
+
+def flatten(found, name, nets=None, prefix=""):
+    """Instances below a subcircuit as (path, nets, model, parameters), nets named from its top."""
+    if name not in found:
+        raise NetlistError(f"the netlist holds no {name}")
+    ports, lines = found[name]
+    mapping = dict(zip(ports, nets or ports))
+    devices = []
+    for words in lines:
+        if not words[0].lower().startswith("x"):
+            continue
+        terminals = [word.lower() for word in words[1:] if "=" not in word]
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        model, terminals = terminals[-1], terminals[:-1]
+        local = [mapping.get(net, prefix + net) for net in terminals]
+        path = prefix + words[0].lower()
+        if model in found:
+            devices += flatten(found, model, local, path + ".")
+        else:
+            devices.append((path, local, model, parameters))
+    return devices
