@@ -130,3 +130,92 @@ def test_edges_that_are_not_numbers_fail():
         spur.tie_peak_to_peak(edges)
     with pytest.raises(MeasureError):
         spur.spur_dbc(edges[:5], 1 / REFERENCE)
+
+
+# SPUR MODE
+def synthetic_run(errors, spur_level=-40.0):
+    """A closed run whose clock carries a known tone, with the divider's phase errors given."""
+    step = 100e-9
+    edges = step - 2e-9 + modulated_edges(30 * RATIO, spur_dbc=spur_level, start=0.0)
+    time_axis = np.arange(0, edges[-1] + PERIOD, 5e-12)
+    corners_t, corners_v = [0.0], [0.0]
+    for up in edges:
+        corners_t += [up - RISE / 2, up + RISE / 2, up + PERIOD / 2 - RISE / 2, up + PERIOD / 2 + RISE / 2]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    waves = {
+        "v(clk_out)": np.interp(time_axis, corners_t, corners_v),
+        "v(xpll.vprop)": 0.9 + 0.004 * np.sin(2 * np.pi * time_axis / REFERENCE),
+        "v(xpll.vcm)": np.full(time_axis.size, 0.9),
+        "v(vdd)": 1.8 - 0.001 * np.cos(2 * np.pi * time_axis / PERIOD),
+    }
+    return {"time": time_axis, "waves": waves, "errors": np.asarray(errors), "step": step,
+            "step_frequency_error": -2.5e-5, "cpu_s": 12.0, "timepoints": time_axis.size}
+
+
+def test_the_spur_mode_reads_the_window_and_the_start():
+    from picklock import loop_bench
+
+    errors = np.concatenate([[50e-12, 30e-12, 20e-12, 12e-12, 8e-12], np.full(20, -10e-12), [-10e-12]])
+    figures = loop_bench.spur_figures(synthetic_run(errors), VDD)
+    assert figures["ref_spur_dbc"] == pytest.approx(-40.0, abs=0.5)
+    assert figures["tie_pp_ps"] == pytest.approx(2 * 2e-2 / (2 * np.pi) * PERIOD * 1e12, abs=0.5)
+    assert figures["start_phase_error_ps"] == pytest.approx(60.0)
+    assert figures["first_pair_error_ps"] == pytest.approx(50.0)
+    assert figures["locked_mean_error_ps"] == pytest.approx(-10.0)
+    assert figures["start_frequency_error_ppm"] == pytest.approx(-25.0)
+    assert figures["vprop_ripple_mv"] == pytest.approx(8.0, abs=0.1)
+    assert figures["vdd_ripple_mv"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_the_spur_mode_refuses_a_run_short_of_its_cycles():
+    from picklock import loop_bench
+    from picklock.transistor_loop import LoopError
+
+    with pytest.raises(LoopError):
+        loop_bench.spur_figures(synthetic_run(np.zeros(24)), VDD)
+
+
+def test_the_spur_start_survives_its_file(tmp_path):
+    from picklock import loop_bench
+    from picklock.transistor_loop import LoopError
+
+    start = {"conditions": ".ic v(a)=1", "divider": np.array([1e-9, 21e-9]), "buffer_delay": 1.2e-10,
+             "vint": 0.81, "frequency_error": 3e-4, "passes": 1}
+    loop_bench.save_start(tmp_path / "start.json", 17, 8, 4.7e-11, 1.8, start)
+    record = loop_bench.load_start(tmp_path / "start.json")
+    assert (record["band"], record["iptrim"], record["offset_s"]) == (17, 8, 4.7e-11)
+    assert record["start"]["divider"] == pytest.approx([1e-9, 21e-9])
+    assert record["start"]["conditions"] == ".ic v(a)=1"
+    (tmp_path / "bad.json").write_text('{"band": 17, "start": {"vint": 0.8}}')
+    with pytest.raises(LoopError):
+        loop_bench.load_start(tmp_path / "bad.json")
+    with pytest.raises(LoopError):
+        loop_bench.load_start(tmp_path / "missing.json")
+
+
+# STEP STUDY
+@pytest.mark.parametrize("coarse, expected", [((0.5, 0.8), 20e-12), ((1.5, 0.2), 10e-12), ((0.2, 1.4), 10e-12)])
+def test_the_coarsest_agreeing_step_is_chosen(coarse, expected):
+    from picklock import spur_steps
+
+    tie_off, spur_off = coarse
+    results = {5e-12: {"tie_pp_ps": 6.0, "ref_spur_dbc": -50.0},
+               10e-12: {"tie_pp_ps": 6.3, "ref_spur_dbc": -50.4},
+               20e-12: {"tie_pp_ps": 6.0 + tie_off, "ref_spur_dbc": -50.0 - spur_off}}
+    assert spur_steps.chosen_step(results) == expected
+
+
+def test_no_agreeing_step_leaves_the_finest():
+    from picklock import spur_steps
+
+    results = {5e-12: {"tie_pp_ps": 6.0, "ref_spur_dbc": -50.0},
+               10e-12: {"tie_pp_ps": 8.0, "ref_spur_dbc": -50.0},
+               20e-12: {"tie_pp_ps": 6.0, "ref_spur_dbc": -47.0}}
+    assert spur_steps.chosen_step(results) == 5e-12
+
+
+def test_the_step_study_needs_a_spur_run(tmp_path):
+    from picklock import spur_steps
+
+    assert spur_steps.main(["spur_steps", str(tmp_path), str(tmp_path / "out")]) == 1
+    assert spur_steps.main(["spur_steps"]) == 2
