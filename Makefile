@@ -105,3 +105,16 @@ spursteps: $(VENV)/ready
 	test -f build/spur_run/spec/spur/tt/spur_start.json || \
 	  $(SIM) spur --corner tt --out build/spur_run || test -f build/spur_run/spec/spur/tt/spur_start.json
 	$(PYTHON) -m picklock.spur_steps build/spur_run/spec/spur/tt build/spursteps | tee build/spursteps.txt
+
+# LAYOUT
+.PHONY: layout layout_plot
+# Magic exits 0 after a script error, so its log is read for one.
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/vco_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl > build/layout/magic.log 2>&1
+	! grep -A3 "Error parsing" build/layout/magic.log
+	test -s build/layout/vco_core.gds
+
+layout_plot: layout
+	$$PYTHON_EXE picklock/plot_layout.py build/layout/vco_core.gds doc/plots/vco_core_layout.png

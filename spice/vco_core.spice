@@ -116,8 +116,29 @@ xc5_30 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc5_31 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * VARACTORS
-xvi out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=15 ; 15 short fingers in parallel: 10% tuning at band 0, 3% at band 63, low well resistance
-xvp out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=5 ; a third of the integral varactor, so the pump trim lands mid-range
+* 15 short fingers in parallel: 10% tuning at band 0, 3% at band 63, low well resistance.
+* One instance a finger, as drawn, in place of vm=15.
+xvi0 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi1 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi2 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi3 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi4 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi5 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi6 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi7 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi8 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi9 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi10 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi11 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi12 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi13 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi14 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+* A third of the integral varactor, so the pump trim lands mid-range.
+xvp0 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvp1 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvp2 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvp3 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvp4 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 
 * ACTIVE INDUCTOR
 xmg1 gy out vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; gm1, sinks i1 once the node is past mid-rail
@@ -208,8 +229,29 @@ xc5_30 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc5_31 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * VARACTORS
-xvi out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=15 ; 15 short fingers in parallel: 10% tuning at band 0, 3% at band 63, low well resistance
-xvp out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=5 ; a third of the integral varactor, so the pump trim lands mid-range
+* 15 short fingers in parallel: 10% tuning at band 0, 3% at band 63, low well resistance.
+* One instance a finger, as drawn, in place of vm=15.
+xvi0 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi1 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi2 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi3 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi4 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi5 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi6 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi7 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi8 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi9 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi10 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi11 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi12 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi13 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi14 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+* A third of the integral varactor, so the pump trim lands mid-range.
+xvp0 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvp1 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvp2 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvp3 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvp4 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 
 * ACTIVE INDUCTOR
 xmg1 gy out vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; gm1, sinks i1 once the node is past mid-rail
