@@ -64,19 +64,20 @@ params: $(VENV)/ready
 	done
 
 # CROSSINGS
-# Each block's shortest bench once at the combinations beyond the sign-off corners.
+# Each block's shortest bench once at the combinations beyond the sign-off corners, without
+# mismatch samples.
 CROSSINGS := ss_cold ff_hot_low ss_low_passives ff_high_passives
 CROSSING_BENCHES := vco divider pfdcp startup taps
 
 crossings: $(VENV)/ready
-	for corner in $(CROSSINGS); do \
+	failed=0; for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner \
-	      > build/crossings_$${bench}_$$corner.txt 2>&1 || echo "$$bench at $$corner failed"; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$${bench}_$$corner \
+	      > build/crossings_$${bench}_$$corner.txt 2>&1 || { echo "$$bench at $$corner failed"; failed=1; }; \
 	  done; \
-	done
-	grep -H . build/crossings_*.txt | grep -E "=|failed|FAIL" > build/crossings.txt
-	cat build/crossings.txt
+	done; \
+	grep -H . build/crossings_*.txt | grep -E "=|failed|FAIL" > build/crossings.txt; \
+	cat build/crossings.txt; exit $$failed
 
 # LOOP BRING-UP
 # Each step swaps one more block from its behavioural stand-in to transistors.
