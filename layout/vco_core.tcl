@@ -41,8 +41,14 @@ set cuts {}
 
 proc via {level x y} {
     global cuts
+    set x [grid $x]
+    set y [grid $y]
     switch $level {
-        1 { square metal1 $x $y 0.32; square metal2 $x $y 0.32; lappend cuts [list via1 $x $y 0.32] }
+        1 {
+            rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+            lappend cuts [list via1 $x $y 0.26]
+        }
         2 { square metal2 $x $y 0.4; square metal3 $x $y 0.4; lappend cuts [list via2 $x $y 0.4] }
         3 { square metal3 $x $y 0.4; square metal4 $x $y 0.4; lappend cuts [list via3 $x $y 0.4] }
     }
@@ -74,6 +80,12 @@ proc cellshapes {def} {
             if {[regexp {^string FIXED_BBOX (.*)$} $line -> frame]} { dict set found FRAME $frame }
         }
         close $file
+        if {![dict exists $found FRAME]} {
+            # No fixed frame: the cell is placed by its bounding box.
+            set all {}
+            dict for {layer rects} $found { if {$layer ne "checkpaint"} { lappend all {*}$rects } }
+            dict set found FRAME [lrange [extent $all] 0 1]
+        }
         set shapes($def) $found
     }
     return $shapes($def)
@@ -145,9 +157,10 @@ proc mos {name type w l nf x y rail {align_right ""}} {
     set first [lindex $stripes 0]
     set height [expr {[lindex $first 3] - [lindex $first 1]}]
     set middle [centre_y $first]
-    if {$height >= 0.9} {
-        set y_drain [expr {$middle + $height / 4.0}]
-        set y_source [expr {$middle - $height / 4.0}]
+    if {$height >= 0.78} {
+        set offset [expr {max($height / 4.0, 0.235)}]
+        set y_drain [expr {$middle + $offset}]
+        set y_source [expr {$middle - $offset}]
     } else {
         if {$nf > 1} { error "$name: fingers too short for two bars" }
         set y_drain $middle
@@ -171,8 +184,8 @@ proc mos {name type w l nf x y rail {align_right ""}} {
     }
     set source_x [expr {$ring_left - 0.65}]
     set drain_x [expr {$ring_right + 1.25}]
-    hwire metal2 [expr {$source_x - 0.16}] [expr {$source_right + 0.16}] $y_source 0.32
-    hwire metal2 [expr {$drain_left - 0.16}] [expr {$drain_x + 0.16}] $y_drain 0.32
+    hwire metal2 [expr {$source_x - 0.16}] [expr {$source_right + 0.13}] $y_source 0.32
+    hwire metal2 [expr {$drain_left - 0.13}] [expr {$drain_x + 0.16}] $y_drain 0.32
 
     # GATE
     set gate_x [expr {$ring_right + 0.4}]
@@ -203,23 +216,38 @@ proc mos {name type w l nf x y rail {align_right ""}} {
 
 # VARACTOR
 # Gates (the stage node) on a metal 1 bar along the top pads, brought out to the
-# right; the wells on a metal 2 bar out to the left.
-proc varactor {name nf x y rail} {
-    set shape [place $name sky130_fd_pr__cap_var_lvt $x $y [list w 5 l 0.18 nf $nf viagb 100]]
-    set ring [extent [dict get $shape psubdiffcont]]
-    lassign $ring ring_left ring_bottom ring_right ring_top
+# right; the wells on a metal 2 bar out to the left. The generator's guard ring is
+# left out and one n-well is drawn over all fingers, because the kit's Magic rules
+# want 0.15 um of well around the gate poly (varac.5), which the generated wells
+# and ring leave no room for.
+proc varactor {name nf x y} {
+    set shape [place $name sky130_fd_pr__cap_var_lvt $x $y [list w 5 l 0.18 nf $nf guard 0]]
+    lassign [extent [dict get $shape nwell]] ring_left ring_bottom ring_right ring_top
+    lassign [extent [dict get $shape poly]] px1 py1 px2 py2
+    rect nwell $ring_left [expr {$py1 - 0.2}] $ring_right [expr {$py2 + 0.2}]
     set fingers [lsort -real -index 0 [dict get $shape varactor]]
     set middle [centre_y [lindex $fingers 0]]
+
+    # One cut a finger, on its left well contact.
+    set contacts [lsort -real -index 0 [dict get $shape nsubdiffcont]]
+    set last 0
     foreach finger $fingers {
-        via 1 [centre_x $finger] $middle
+        foreach contact $contacts {
+            if {[centre_x $contact] < [centre_x $finger]} { set left [centre_x $contact] }
+        }
+        via 1 $left $middle
+        set last $left
     }
     set well_x [expr {$ring_left - 0.65}]
-    hwire metal2 [expr {$well_x - 0.16}] [expr {[centre_x [lindex $fingers end]] + 0.16}] $middle 0.32
+    hwire metal2 [expr {$well_x - 0.16}] [expr {$last + 0.13}] $middle 0.32
 
     set pads {}
+    set lower {}
     foreach pad [dict get $shape polycont] {
-        if {[centre_y $pad] > $middle} { lappend pads $pad }
+        if {[centre_y $pad] > $middle} { lappend pads $pad } else { lappend lower $pad }
     }
+    lassign [extent $lower] px1 py1 px2 py2
+    rect metal1 [expr {$px1 - 0.06}] [expr {$py1 - 0.03}] [expr {$px2 + 0.06}] [expr {$py2 + 0.03}]
     lassign [extent $pads] px1 py1 px2 py2
     set gate_x [expr {$ring_right + 0.4}]
     rect metal1 [expr {$px1 - 0.06}] [expr {$py1 - 0.03}] [expr {$gate_x + 0.15}] [expr {$py2 + 0.03}]
@@ -229,7 +257,6 @@ proc varactor {name nf x y rail} {
     vwire metal2 $gate_x $pad_y $gate_y 0.32
     via 2 $gate_x $gate_y
 
-    rect metal1 [expr {$ring_left + 0.2}] $rail [expr {$ring_right - 0.2}] [expr {$ring_bottom + 0.1}]
     return [dict create w [list $well_x $middle] g [list $gate_x $gate_y] top [expr {$gate_y + 0.2}] \
         right [expr {$ring_right + 1.0}]]
 }
@@ -295,9 +322,8 @@ proc tie {point rail} {
 }
 
 proc jog {x1 x2 y} {
-    via 2 $x1 $y
     hwire metal2 $x1 $x2 $y 0.3
-    via 2 $x2 $y
+    via 2 $x1 $y
 }
 
 proc channel {name base nets} {
@@ -411,8 +437,8 @@ set high $row_y
 set vrow {}
 for {set s 0} {$s < 3} {incr s} {
     set x0 [expr {$s * $pitch}]
-    set vi [varactor s${s}_xvi 15 [expr {$x0 + $start_x}] $row_y $rail_b]
-    set vp [varactor s${s}_xvp 5 [expr {[dict get $vi right] + $gap}] $row_y $rail_b]
+    set vi [varactor s${s}_xvi 15 [expr {$x0 + $start_x}] $row_y]
+    set vp [varactor s${s}_xvp 5 [expr {[dict get $vi right] + $gap}] $row_y]
     dict set vrow $s [dict create vi $vi vp $vp]
     set high [expr {max($high, [dict get $vi top])}]
 }
@@ -534,7 +560,7 @@ for {set s 0} {$s < 3} {incr s} {
 }
 
 # BANKS
-set bank_bottom [expr {$c3_top + 1.6}]
+set bank_bottom [expr {$c3_top + 2.4}]
 set bank_top -1e9
 for {set s 0} {$s < 3} {incr s} {
     set placed {}
@@ -562,18 +588,18 @@ for {set s 0} {$s < 3} {incr s} {
         set strip_right -1e9
         foreach strip [dict get $b strips] {
             lassign $strip sx1 sx2
-            rect metal4 [expr {$sx1 - 0.1}] [expr {$bottom - 1.4}] [expr {$sx2 + 0.1}] $bottom
+            rect metal4 [expr {$sx1 - 0.1}] [expr {$bottom - 2.2}] [expr {$sx2 + 0.1}] $bottom
             set strip_right [expr {max($strip_right, $sx2 + 0.1)}]
         }
         set bar_left [expr {[lindex $columns 0] - 1.86}]
-        rect metal4 $bar_left [expr {$bottom - 1.4}] $strip_right [expr {$bottom - 0.6}]
+        rect metal4 $bar_left [expr {$bottom - 2.2}] $strip_right [expr {$bottom - 1.4}]
 
         # Switch drain up to the bit's bar.
         lassign [dict get $prow $s xms$bit d] dx dy
         if {$dx < $bar_left + 0.2 || $dx > $strip_right - 0.2} { error "stage $s bit $bit switch misses its bar: $dx $bar_left $strip_right $columns" }
         via 2 $dx $dy
-        vwire metal3 $dx $dy [expr {$bottom - 1.0}] 0.3
-        via 3 $dx [expr {$bottom - 1.0}]
+        vwire metal3 $dx $dy [expr {$bottom - 1.8}] 0.3
+        via 3 $dx [expr {$bottom - 1.8}]
     }
     rect metal4 [expr {$x_out - 0.2}] $top_bar $right [expr {$top_bar + 0.8}]
 }
@@ -644,7 +670,8 @@ lassign [dict get $n d] iai_x dy
 via 2 $iai_x $dy
 vwire metal3 $iai_x $dy $core_top 0.3
 lassign [dict get $n g] gx gy
-jog $gx $iai_x $gy
+jog $iai_x $gx $gy
+vwire metal3 $gx $gy [expr {$gy + 0.8}] 0.3
 dict set columns_top iai $iai_x
 
 set p [dict get $endp dp]
