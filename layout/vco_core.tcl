@@ -246,8 +246,12 @@ proc varactor {name nf x y} {
     foreach pad [dict get $shape polycont] {
         if {[centre_y $pad] > $middle} { lappend pads $pad } else { lappend lower $pad }
     }
-    lassign [extent $lower] px1 py1 px2 py2
-    rect metal1 [expr {$px1 - 0.06}] [expr {$py1 - 0.03}] [expr {$px2 + 0.06}] [expr {$py2 + 0.03}]
+    # The lower pads stay apart, each stretched away from the wells for its area,
+    # so that no bar couples the stage node to vint along the fingers.
+    foreach pad $lower {
+        lassign $pad px1 py1 px2 py2
+        rect metal1 [expr {$px1 - 0.06}] [expr {$py1 - 0.25}] [expr {$px2 + 0.06}] [expr {$py2 + 0.03}]
+    }
     lassign [extent $pads] px1 py1 px2 py2
     set gate_x [expr {$ring_right + 0.4}]
     rect metal1 [expr {$px1 - 0.06}] [expr {$py1 - 0.03}] [expr {$gate_x + 0.15}] [expr {$py2 + 0.03}]
@@ -393,7 +397,10 @@ foreach {name w l nf} {tn 2 0.15 1 dn 2 2 2 ln 2 2 2 cn 5 5 1} {
 set end_n_right $cursor
 
 # C1
-set c1_nets {nbias ph1 ph2 ph3 gy sink mid en pdio}
+# Ring nodes cross between stages on the upper channel only; on the lower one each
+# stage keeps its own short pieces. Static nets sit between the ring nodes' tracks to
+# keep the phases from coupling.
+set c1_nets {ph1 nbias ph2 pdio ph3 en gy mid sink}
 set c1_top [channel c1 [expr {$high + 0.2}] $c1_nets]
 
 for {set s 0} {$s < 3} {incr s} {
@@ -401,19 +408,19 @@ for {set s 0} {$s < 3} {incr s} {
     set out [lindex $stage_out $s]
     set n [dict get $nrow $s]
     if {$s < 2} {
-        riser [dict get $n xmn d] c1 $out
-        riser [dict get $n xmn g] c1 $in
+        riser [dict get $n xmn d] c1 $out:$s
+        riser [dict get $n xmn g] c1 $in:$s
         tie [dict get $n xmn s] $rail_a_top
     } else {
-        riser [dict get $n xmna d] c1 $out
-        riser [dict get $n xmna g] c1 $in
+        riser [dict get $n xmna d] c1 $out:$s
+        riser [dict get $n xmna g] c1 $in:$s
         riser [dict get $n xmna s] c1 mid:$s
         riser [dict get $n xmnb d] c1 mid:$s
         riser [dict get $n xmnb g] c1 en
         tie [dict get $n xmnb s] $rail_a_top
     }
     riser [dict get $n xmg1 d] c1 gy:$s
-    riser [dict get $n xmg1 g] c1 $out
+    riser [dict get $n xmg1 g] c1 $out:$s
     tie [dict get $n xmg1 s] $rail_a_top
     riser [dict get $n xmi2 d] c1 sink:$s
     riser [dict get $n xmi2 g] c1 nbias
@@ -528,7 +535,7 @@ foreach {name w l nf} {dp 3 1 2 cp 8 8 1} {
 set end_right $cursor
 
 # C3
-set c3_nets {pbias sw0 sw1 sw2 sw3 sw4 sw5 ph1 ph2 ph3 gy sink en pdio}
+set c3_nets {sw0 ph1 sw1 sw2 ph2 sw3 sw4 ph3 sw5 pbias gy en sink pdio}
 set c3_top [channel c3 [expr {$high + 0.2}] $c3_nets]
 
 for {set s 0} {$s < 3} {incr s} {
@@ -617,7 +624,7 @@ for {set s 0} {$s < 3} {incr s} {
         via 2 $x $y1
         via 2 $x $y2
         vwire metal3 $x $y1 $y2 0.3
-        want c1 $net $x
+        if {[string match ph* $net]} { want c1 $net:$s $x } else { want c1 $net $x }
         want c3 $net $x
         if {$role eq "ph_out"} {
             via 2 $x $track_y(c2,out)
@@ -653,9 +660,7 @@ set n [dict get $endn tn]
 set p [dict get $endp tp]
 lassign [dict get $n g] gx gy
 vwire metal3 $gx $gy $track_y(c3,ph2) 0.3
-via 2 $gx $track_y(c1,ph2)
 via 2 $gx $track_y(c3,ph2)
-want c1 ph2 $gx
 want c3 ph2 $gx
 lassign [dict get $n d] dx dy
 via 2 $dx $dy
@@ -726,7 +731,7 @@ foreach key [array names taps] {
 # PORTS
 tag vss metal1 [expr {$core_left + 0.3}] [expr {$rail_a + 0.3}]
 tag vdd metal1 [expr {$core_left + 0.3}] [expr {$rail_p + 0.3}]
-foreach {name channel net} {ph1 c1 ph1 ph2 c1 ph2 ph3 c1 ph3 en_vco c1 en vint c2 vint vprop c2 vprop} {
+foreach {name channel net} {ph1 c3 ph1 ph2 c3 ph2 ph3 c3 ph3 en_vco c1 en vint c2 vint vprop c2 vprop} {
     set xs [lsort -real $taps($channel,$net)]
     tag $name metal2 [lindex $xs 0] $track_y($channel,$net)
 }
