@@ -52,11 +52,22 @@ def test_noise_blocks_append_no_listed_cell(tmp_path):
     check_cells_once((tmp_path / "noise" / "blocks.spice").read_text())
 
 
-@pytest.mark.parametrize("deck", sorted((ROOT / "benches").glob("*.sp")), ids=lambda path: path.name)
-def test_deck_benches_take_listed_cells_from_signoff(deck):
+def configured_decks():
+    """Every deck bench of every configuration, with the cells that configuration lists."""
+    decks = []
+    for config in sorted((ROOT / "signoff").glob("*.toml")):
+        settings = tomllib.loads(config.read_text())
+        cells = settings.get("library", {}).get("cells", [])
+        decks += [(ROOT / bench["deck"], cells) for bench in settings.get("bench", []) if "deck" in bench]
+    return decks
+
+
+@pytest.mark.parametrize("deck, cells", configured_decks(), ids=lambda item: getattr(item, "name", ""))
+def test_deck_benches_take_listed_cells_from_signoff(deck, cells):
+    assert cells
     for line in deck.read_text().splitlines():
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".include":
-            assert Path(words[1].strip("'\"")).stem not in LISTED, line
+            assert Path(words[1].strip("'\"")).stem not in cells, line
         if len(words) > 1 and words[0].lower() == ".subckt":
-            assert words[1] not in LISTED, line
+            assert words[1] not in cells, line
