@@ -39,8 +39,8 @@ xmcp vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 
 .subckt vco_stage_inv vdd vss in out sw0 sw1 sw2 sw3 sw4 sw5 vint vprop pbias nbias
 
 * DRIVER
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; twice the NMOS for matched edges
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 ; band 0 at ss above 1.27 GHz, band 63 at ff below 0.7 GHz
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=17.28 l=0.15 ad=5.0112 as=5.0112 pd=35.14 ps=35.14 ; twice the NMOS for matched edges
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=8.64 l=0.15 ad=2.5056 as=2.5056 pd=17.86 ps=17.86 ; 1.33 times the first cut, which centres the drawn core's range
 
 * BAND SWITCHES
 xms0 bot0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um a unit, plate RC well under an edge and a small off-state junction
@@ -141,19 +141,19 @@ xvp3 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvp4 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 
 * ACTIVE INDUCTOR
-xmg1 gy out vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; gm1, sinks i1 once the node is past mid-rail
-xmg2 sink gy out vdd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18 ; gm2, returns the gy swing to the node, capped at i2
-xmi1 gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 ; i1 = 150 uA, 7.5 times the core's PMOS diode
-xmi2 sink nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; i2 = 150 uA, 7.5 times the iai diode
+xmg1 gy out vss vss sky130_fd_pr__nfet_01v8 w=4.52 l=0.15 ad=1.3108 as=1.3108 pd=9.62 ps=9.62 ; gm1, sinks i1 once the node is past mid-rail
+xmg2 sink gy out vdd sky130_fd_pr__pfet_01v8 w=9.04 l=0.15 ad=2.6216 as=2.6216 pd=18.66 ps=18.66 ; gm2, returns the gy swing to the node, capped at i2
+xmi1 gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; i1 = 200 uA, 10 times the core's PMOS diode
+xmi2 sink nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; i2 = 200 uA, 10 times the iai diode
 .ends
 
 .subckt vco_stage_nand vdd vss in en out sw0 sw1 sw2 sw3 sw4 sw5 vint vprop pbias nbias
 
 * DRIVER
-xmpa out in vdd vdd sky130_fd_pr__pfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; same pull-up as the inverter stages
+xmpa out in vdd vdd sky130_fd_pr__pfet_01v8 w=17.28 l=0.15 ad=5.0112 as=5.0112 pd=35.14 ps=35.14 ; same pull-up as the inverter stages
 xmpb out en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; only holds the node high while stopped
-xmna out in mid vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; twice the inverter NMOS for the two-high stack
-xmnb mid en vss vss sky130_fd_pr__nfet_01v8 w=13 l=0.15 ad=3.77 as=3.77 pd=26.58 ps=26.58 ; twice the inverter NMOS for the two-high stack
+xmna out in mid vss sky130_fd_pr__nfet_01v8 w=17.28 l=0.15 ad=5.0112 as=5.0112 pd=35.14 ps=35.14 ; twice the inverter NMOS for the two-high stack
+xmnb mid en vss vss sky130_fd_pr__nfet_01v8 w=17.28 l=0.15 ad=5.0112 as=5.0112 pd=35.14 ps=35.14 ; twice the inverter NMOS for the two-high stack
 
 * BAND SWITCHES
 xms0 bot0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um a unit, plate RC well under an edge and a small off-state junction
@@ -254,8 +254,8 @@ xvp3 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvp4 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 
 * ACTIVE INDUCTOR
-xmg1 gy out vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.15 ad=0.986 as=0.986 pd=7.38 ps=7.38 ; gm1, sinks i1 once the node is past mid-rail
-xmg2 sink gy out vdd sky130_fd_pr__pfet_01v8 w=6.8 l=0.15 ad=1.972 as=1.972 pd=14.18 ps=14.18 ; gm2, returns the gy swing to the node, capped at i2
-xmi1 gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 ; i1 = 150 uA, 7.5 times the core's PMOS diode
-xmi2 sink nbias vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; i2 = 150 uA, 7.5 times the iai diode
+xmg1 gy out vss vss sky130_fd_pr__nfet_01v8 w=4.52 l=0.15 ad=1.3108 as=1.3108 pd=9.62 ps=9.62 ; gm1, sinks i1 once the node is past mid-rail
+xmg2 sink gy out vdd sky130_fd_pr__pfet_01v8 w=9.04 l=0.15 ad=2.6216 as=2.6216 pd=18.66 ps=18.66 ; gm2, returns the gy swing to the node, capped at i2
+xmi1 gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; i1 = 200 uA, 10 times the core's PMOS diode
+xmi2 sink nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; i2 = 200 uA, 10 times the iai diode
 .ends
