@@ -82,14 +82,14 @@ crossings: $(VENV)/ready
 # LOOP BRING-UP
 # Each step swaps one more block from its behavioural stand-in to transistors.
 BRINGUP_STEPS := \
-	vco_core,vco_wires,div2_tspc,div8910_tspc,pfd,pump_prop,pump_int,bias,outbuf \
-	vco_core,vco_wires,div2_tspc,div8910_tspc,pfd,pump_prop,pump_int,outbuf \
-	vco_core,vco_wires,div2_tspc,div8910_tspc,pump_prop,pump_int,outbuf \
-	vco_core,vco_wires,div2_tspc,div8910_tspc,pump_int,outbuf \
-	vco_core,vco_wires,div2_tspc,div8910_tspc,outbuf \
-	vco_core,vco_wires,div2_tspc,div8910_tspc \
-	vco_core,vco_wires,div2_tspc \
-	vco_core,vco_wires
+	vco_core,div2_tspc,div8910_tspc,pfd,pump_prop,pump_int,bias,outbuf \
+	vco_core,div2_tspc,div8910_tspc,pfd,pump_prop,pump_int,outbuf \
+	vco_core,div2_tspc,div8910_tspc,pump_prop,pump_int,outbuf \
+	vco_core,div2_tspc,div8910_tspc,pump_int,outbuf \
+	vco_core,div2_tspc,div8910_tspc,outbuf \
+	vco_core,div2_tspc,div8910_tspc \
+	vco_core,div2_tspc \
+	vco_core
 
 bringup: $(VENV)/ready
 	test -f build/lock/spec/loop/tt/cells.spice || $(MAKE) lock
@@ -117,5 +117,6 @@ layout:
 	! grep -A3 "Error parsing" build/layout/magic.log
 	test -s build/layout/vco_core.gds
 
-layout_plot: layout
-	$$PYTHON_EXE picklock/plot_layout.py build/layout/vco_core.gds doc/plots/vco_core_layout.png
+layout_plot: layout $(VENV)/ready
+	$$PYTHON_EXE picklock/plot_layout.py render build/layout/vco_core.gds build/layout/vco_core_raw.png
+	$(PYTHON) picklock/plot_layout.py figure build/layout/vco_core_raw.png doc/plots/vco_core_layout.png
