@@ -1,7 +1,7 @@
 picklock divider bench: the divider chain driven by the loaded ring at its fastest and slowest settings
 
 .options method=trap xmu=0.4
-.include ../spice/vco_wires.spice
+.include ../spice/picklock.spice
 
 * RUN SETTINGS
 * slow = 0 is band 0 with both control lines at VDD, slow = 1 is band 63 with both at 0 V.
@@ -45,7 +45,7 @@ xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * RING
 xvco vdd 0 en_vco band0 band1 band2 band3 band4 band5 vint vprop iai ph1 ph2 ph3 vco vco_core
-xwires 0 ph1 ph2 ph3 vco vint vprop vco_wires
+xruns 0 vco vint vprop vco_runs
 
 * DIVIDE RATIO
 * N = 16 until t18, then 18 until t20, then 20, each for five to seven output periods.

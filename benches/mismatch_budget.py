@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 CELL_LIBRARY = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 MODEL_LIBRARY = PDK / "libs.tech/combined/sky130.lib.spice"
-BLOCKS = ("pfd", "pump_int", "pump_prop", "vco_core", "vco_wires")
+BLOCKS = ("pfd", "pump_int", "pump_prop", "vco_core", "picklock")
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__dfrtp_1",
              "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__nor3_1")
 TRANSISTOR = re.compile(r"^x\S*\s.*\bsky130_fd_pr__[np]fet_01v8\w*\s", re.I)

@@ -1,5 +1,5 @@
 pfdcp: PFD and charge pumps, net charge per reference cycle against input offset
-.include ../spice/vco_wires.spice
+.include ../spice/picklock.spice
 .options method=trap noinit
 * The operating point skips the plain Newton pass and starts from gmin stepping, with both control
 * nodes set at mid-rail. A plain first pass from 0 V throws the varactors' inner nodes hundreds of
@@ -66,7 +66,7 @@ vvcm vcm 0 {vdd/2}
 * charge as vint settles back, which leaves the proportional varactors' charge in vring.
 vring ring 0 {vdd/2}
 xcore ring ring ring ring ring ring ring ring ring vint vprop ring ring ring ring ring vco_core
-xwires 0 ring ring ring ring vint vprop vco_wires
+xruns 0 ring vint vprop vco_runs
 
 * RP REPLICA
 * Same geometry as Rp in pump_prop, measured with 0.1 V across it at vcm.

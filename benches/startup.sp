@@ -1,7 +1,6 @@
 picklock start-up from a cold supply
 
 .options method=trap
-.include ../spice/vco_wires.spice
 .include ../spice/picklock.spice
 
 * SUPPLY

@@ -1,5 +1,5 @@
 taps: window tap settling with the whole of Ci switched from one tap to another
-.include ../spice/vco_wires.spice
+.include ../spice/picklock.spice
 .options method=trap noinit
 .options noopiter
 .nodeset v(vint)={vdd*25/90}
@@ -38,7 +38,7 @@ xdicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16
 vring ring 0 {vdd/2}
 vvprop vprop 0 {vdd/2}
 xcore ring ring ring ring ring ring ring ring ring vint vprop ring ring ring ring ring vco_core
-xwires 0 ring ring ring ring vint vprop vco_wires
+xruns 0 ring vint vprop vco_runs
 
 .control
 tran 50p 600n 0 200p

@@ -4,7 +4,7 @@ picklock vco bench: band sweep at the bias taps, tuning gains and power of the l
 * overflows. Damping the trapezoidal rule a little (xmu below 0.5) makes that rarer.
 .options method=trap xmu=0.4
 .csparam vsup={vdd}
-.include ../spice/vco_wires.spice
+.include ../spice/picklock.spice
 
 * SUPPLIES
 * vcore feeds vco_core alone, so its current gives the block's power.
@@ -52,7 +52,7 @@ xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DEVICE UNDER TEST
 xdut vddc 0 en_vco band0 band1 band2 band3 band4 band5 vint vprop iai ph1 ph2 ph3 vco vco_core
-xwires 0 ph1 ph2 ph3 vco vint vprop vco_wires
+xruns 0 vco vint vprop vco_runs
 
 * LOAD
 * The divider's own output sees the prescaler's three clock pins.

@@ -52,9 +52,8 @@ def netlist_text(netlist_path, standins=()):
         if not path.exists():
             raise LoopError(f"no stand-in {path}")
         parts.append(path.read_text())
-    for name in ("vco_wires", "picklock"):
-        if name not in standins:
-            parts.append((ROOT / "spice" / f"{name}.spice").read_text())
+    if "picklock" not in standins:
+        parts.append((ROOT / "spice" / "picklock.spice").read_text())
     return "\n".join(parts)
 
 

@@ -14,7 +14,7 @@ xint vdd vss en_pump up upb dn dnb iint cal_force cal_tap0 cal_tap1
 
 * OSCILLATOR
 xvco vdd vss en_vco band0 band1 band2 band3 band4 band5 vint vprop iai ph1 ph2 ph3 vco vco_core
-xwires vss ph1 ph2 ph3 vco vint vprop vco_wires
+xruns vss vco vint vprop vco_runs
 
 * DIVIDERS AND OUTPUT
 xdiv2 vdd vss vco half div2_tspc
@@ -23,3 +23,24 @@ xout vdd vss vco clk_out outbuf
 
 xdecap vdd vss decap
 .ends picklock
+
+.subckt vco_runs vss vco vint vprop
+
+* FLOORPLAN
+* vco_core is 313 um wide and 85 um high. The pumps and the bias sit beyond its left edge, where
+* vint has its port. The divider and the output buffer sit above its right end, where the vco
+* port leaves the top edge at x = 257 um beside the band bits. The extraction carries every
+* wire inside the core, so only the runs between the blocks are loaded here.
+
+* TAP
+* About 40 um of metal 3 from the vco port up to the divider's first stage and across to the
+* buffer, with the via stacks at both inputs.
+cvco vco vss 5f
+
+* CONTROL LINES
+* vint: about 30 um of metal 3 at 0.08 fF/um from the integral pump to the port at the left edge.
+* vprop: its port lies 49 um inside the left edge, so the run from the proportional pump is
+* about 80 um of metal 3, much of it over the core's first stage.
+cvint vint vss 3f
+cvprop vprop vss 8f
+.ends vco_runs

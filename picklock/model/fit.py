@@ -178,7 +178,7 @@ def vco_circuit(vdd, band, points, cold):
             f"rprop{k} vpropb{k} vprop{k} 200",
             f"xvco{k} vdd 0 en_vco {' '.join(f'band{bit}' for bit in range(6))} vint{k} vprop{k} iai{k} "
             f"ph1_{k} ph2_{k} ph3_{k} vco{k} vco_core",
-            f"xwires{k} 0 ph1_{k} ph2_{k} ph3_{k} vco{k} vint{k} vprop{k} vco_wires",
+            f"xruns{k} 0 vco{k} vint{k} vprop{k} vco_runs",
             f"xdiv{k} vdd 0 vco{k} half{k} div2_tspc",
             f"cpre{k} half{k} 0 10f",
             f"xout{k} vdd 0 vco{k} clk{k} outbuf",
@@ -303,7 +303,7 @@ ven_pump en_pump_s 0 {vdd}
 ren_pump en_pump_s en_pump 1k
 {core}
 xvco vdd 0 {en_vco} {bands} vint vprop iai ph1 ph2 ph3 vco vco_core
-xwires 0 ph1 ph2 ph3 vco vint vprop vco_wires"""
+xruns 0 vco vint vprop vco_runs"""
 
 
 def trim_sources(vdd, code=0):
