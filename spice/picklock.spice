@@ -27,9 +27,9 @@ xdecap vdd vss decap
 .subckt vco_runs vss vco vint vprop
 
 * FLOORPLAN
-* vco_core is 313 um wide and 85 um high. The pumps and the bias sit beyond its left edge, where
+* vco_core is 325 um wide and 90 um high. The pumps and the bias sit beyond its left edge, where
 * vint has its port. The divider and the output buffer sit above its right end, where the vco
-* port leaves the top edge at x = 257 um beside the band bits. The extraction carries every
+* port leaves the top edge at x = 269 um beside the band bits. The extraction carries every
 * wire inside the core, so only the runs between the blocks are loaded here.
 
 * TAP
@@ -39,8 +39,8 @@ cvco vco vss 5f
 
 * CONTROL LINES
 * vint: about 30 um of metal 3 at 0.08 fF/um from the integral pump to the port at the left edge.
-* vprop: its port lies 49 um inside the left edge, so the run from the proportional pump is
-* about 80 um of metal 3, much of it over the core's first stage.
+* vprop: its port lies 57 um inside the left edge, so the run from the proportional pump is
+* about 90 um of metal 3, much of it over the core's first stage.
 cvint vint vss 3f
 cvprop vprop vss 8f
 .ends vco_runs
