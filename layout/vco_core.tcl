@@ -346,7 +346,7 @@ proc rail {name y x1 x2} {
 }
 
 # FLOORPLAN
-set pitch 74.0              ;# stage pitch
+set pitch 78.0              ;# stage pitch
 set end_x [expr {3 * $pitch}]
 set core_left -2.0
 set stage_in {ph3 ph1 ph2}
@@ -367,11 +367,11 @@ for {set s 0} {$s < 3} {incr s} {
     set x0 [expr {$s * $pitch}]
     set cursor [expr {$x0 + $start_x}]
     if {$s < 2} {
-        set devices [list xmn nfet_01v8 4.32 0.15 2]
+        set devices [list xmn nfet_01v8 4.48 0.15 2]
     } else {
-        set devices [list xmna nfet_01v8 4.32 0.15 4 xmnb nfet_01v8 4.32 0.15 4]
+        set devices [list xmna nfet_01v8 4.48 0.15 4 xmnb nfet_01v8 4.48 0.15 4]
     }
-    lappend devices xmg1 nfet_01v8 2.26 0.15 2 xmi2 nfet_01v8 8 2 5
+    lappend devices xmg1 nfet_01v8 2.34 0.15 2 xmi2 nfet_01v8 8.32 2 5
     foreach {name type w l nf} $devices {
         set d [mos s${s}_$name $type $w $l $nf $cursor $row_y $rail_a]
         dict set nrow $s $name $d
@@ -444,8 +444,8 @@ set high $row_y
 set vrow {}
 for {set s 0} {$s < 3} {incr s} {
     set x0 [expr {$s * $pitch}]
-    set vi [varactor s${s}_xvi 15 [expr {$x0 + $start_x}] $row_y]
-    set vp [varactor s${s}_xvp 5 [expr {[dict get $vi right] + $gap}] $row_y]
+    set vi [varactor s${s}_xvi 18 [expr {$x0 + $start_x}] $row_y]
+    set vp [varactor s${s}_xvp 6 [expr {[dict get $vi right] + $gap}] $row_y]
     dict set vrow $s [dict create vi $vi vp $vp]
     set high [expr {max($high, [dict get $vi top])}]
 }
@@ -490,9 +490,9 @@ for {set s 0} {$s < 3} {incr s} {
     set cursor [expr {$x0 + $start_x}]
     # Each switch's drain riser must land on its bit's bar, so the switches are spread
     # under the bank and the other devices fill the room between them.
-    set devices {xms5 pfet_01v8 4 0.15 8 xmi1 pfet_01v8 10 1 6 xms4 pfet_01v8 4 0.15 4
+    set devices {xms5 pfet_01v8 4 0.15 8 xmi1 pfet_01v8 10.4 1 6 xms4 pfet_01v8 4 0.15 4
         xms3 pfet_01v8 4 0.15 2 xms2 pfet_01v8 4 0.15 1 xms1 pfet_01v8 2 0.15 1 xms0 pfet_01v8 1 0.15 1
-        xmp pfet_01v8 4.32 0.15 4 xmg2 pfet_01v8 4.52 0.15 2}
+        xmp pfet_01v8 4.48 0.15 4 xmg2 pfet_01v8 4.68 0.15 2}
     if {$s == 2} { lappend devices xmpb pfet_01v8 2 0.15 2 }
     foreach {name type w l nf} $devices {
         set x $cursor

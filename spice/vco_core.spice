@@ -39,8 +39,8 @@ xmcp vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 
 .subckt vco_stage_inv vdd vss in out sw0 sw1 sw2 sw3 sw4 sw5 vint vprop pbias nbias
 
 * DRIVER
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=17.28 l=0.15 ad=5.0112 as=5.0112 pd=35.14 ps=35.14 ; twice the NMOS for matched edges
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w=8.64 l=0.15 ad=2.5056 as=2.5056 pd=17.86 ps=17.86 ; 1.33 times the first cut, which centres the drawn core's range
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=17.92 l=0.15 ad=5.1968 as=5.1968 pd=36.42 ps=36.42 ; twice the NMOS for matched edges
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=8.96 l=0.15 ad=2.5984 as=2.5984 pd=18.5 ps=18.5 ; 1.38 times the first cut, which centres the drawn core's range
 
 * BAND SWITCHES
 xms0 bot0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um a unit, plate RC well under an edge and a small off-state junction
@@ -116,8 +116,8 @@ xc5_30 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc5_31 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * VARACTORS
-* 15 short fingers in parallel: 10% tuning at band 0, 3% at band 63, low well resistance.
-* One instance a finger, as drawn, in place of vm=15.
+* 18 short fingers in parallel, one instance a finger as drawn: the drawn core's
+* wiring dilutes the tuning, and 18 keep the bands overlapping by 2% at ss.
 xvi0 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvi1 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvi2 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
@@ -133,27 +133,31 @@ xvi11 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvi12 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvi13 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvi14 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi15 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi16 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi17 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 * A third of the integral varactor, so the pump trim lands mid-range.
 xvp0 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvp1 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvp2 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvp3 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvp4 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvp5 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 
 * ACTIVE INDUCTOR
-xmg1 gy out vss vss sky130_fd_pr__nfet_01v8 w=4.52 l=0.15 ad=1.3108 as=1.3108 pd=9.62 ps=9.62 ; gm1, sinks i1 once the node is past mid-rail
-xmg2 sink gy out vdd sky130_fd_pr__pfet_01v8 w=9.04 l=0.15 ad=2.6216 as=2.6216 pd=18.66 ps=18.66 ; gm2, returns the gy swing to the node, capped at i2
-xmi1 gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; i1 = 200 uA, 10 times the core's PMOS diode
-xmi2 sink nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; i2 = 200 uA, 10 times the iai diode
+xmg1 gy out vss vss sky130_fd_pr__nfet_01v8 w=4.68 l=0.15 ad=1.3572 as=1.3572 pd=9.94 ps=9.94 ; gm1, sinks i1 once the node is past mid-rail
+xmg2 sink gy out vdd sky130_fd_pr__pfet_01v8 w=9.36 l=0.15 ad=2.7144 as=2.7144 pd=19.3 ps=19.3 ; gm2, returns the gy swing to the node, capped at i2
+xmi1 gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=62.4 l=1 ad=18.096 as=18.096 pd=125.38 ps=125.38 ; i1 = 208 uA, 10.4 times the core's PMOS diode
+xmi2 sink nbias vss vss sky130_fd_pr__nfet_01v8 w=41.6 l=2 ad=12.064 as=12.064 pd=83.78 ps=83.78 ; i2 = 208 uA, 10.4 times the iai diode
 .ends
 
 .subckt vco_stage_nand vdd vss in en out sw0 sw1 sw2 sw3 sw4 sw5 vint vprop pbias nbias
 
 * DRIVER
-xmpa out in vdd vdd sky130_fd_pr__pfet_01v8 w=17.28 l=0.15 ad=5.0112 as=5.0112 pd=35.14 ps=35.14 ; same pull-up as the inverter stages
+xmpa out in vdd vdd sky130_fd_pr__pfet_01v8 w=17.92 l=0.15 ad=5.1968 as=5.1968 pd=36.42 ps=36.42 ; same pull-up as the inverter stages
 xmpb out en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; only holds the node high while stopped
-xmna out in mid vss sky130_fd_pr__nfet_01v8 w=17.28 l=0.15 ad=5.0112 as=5.0112 pd=35.14 ps=35.14 ; twice the inverter NMOS for the two-high stack
-xmnb mid en vss vss sky130_fd_pr__nfet_01v8 w=17.28 l=0.15 ad=5.0112 as=5.0112 pd=35.14 ps=35.14 ; twice the inverter NMOS for the two-high stack
+xmna out in mid vss sky130_fd_pr__nfet_01v8 w=17.92 l=0.15 ad=5.1968 as=5.1968 pd=36.42 ps=36.42 ; twice the inverter NMOS for the two-high stack
+xmnb mid en vss vss sky130_fd_pr__nfet_01v8 w=17.92 l=0.15 ad=5.1968 as=5.1968 pd=36.42 ps=36.42 ; twice the inverter NMOS for the two-high stack
 
 * BAND SWITCHES
 xms0 bot0 sw0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 1 um a unit, plate RC well under an edge and a small off-state junction
@@ -229,8 +233,8 @@ xc5_30 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc5_31 out bot5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * VARACTORS
-* 15 short fingers in parallel: 10% tuning at band 0, 3% at band 63, low well resistance.
-* One instance a finger, as drawn, in place of vm=15.
+* 18 short fingers in parallel, one instance a finger as drawn: the drawn core's
+* wiring dilutes the tuning, and 18 keep the bands overlapping by 2% at ss.
 xvi0 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvi1 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvi2 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
@@ -246,16 +250,20 @@ xvi11 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvi12 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvi13 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvi14 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi15 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi16 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvi17 out vint vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 * A third of the integral varactor, so the pump trim lands mid-range.
 xvp0 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvp1 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvp2 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvp3 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 xvp4 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
+xvp5 out vprop vss sky130_fd_pr__cap_var_lvt w=5 l=0.18
 
 * ACTIVE INDUCTOR
-xmg1 gy out vss vss sky130_fd_pr__nfet_01v8 w=4.52 l=0.15 ad=1.3108 as=1.3108 pd=9.62 ps=9.62 ; gm1, sinks i1 once the node is past mid-rail
-xmg2 sink gy out vdd sky130_fd_pr__pfet_01v8 w=9.04 l=0.15 ad=2.6216 as=2.6216 pd=18.66 ps=18.66 ; gm2, returns the gy swing to the node, capped at i2
-xmi1 gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; i1 = 200 uA, 10 times the core's PMOS diode
-xmi2 sink nbias vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; i2 = 200 uA, 10 times the iai diode
+xmg1 gy out vss vss sky130_fd_pr__nfet_01v8 w=4.68 l=0.15 ad=1.3572 as=1.3572 pd=9.94 ps=9.94 ; gm1, sinks i1 once the node is past mid-rail
+xmg2 sink gy out vdd sky130_fd_pr__pfet_01v8 w=9.36 l=0.15 ad=2.7144 as=2.7144 pd=19.3 ps=19.3 ; gm2, returns the gy swing to the node, capped at i2
+xmi1 gy pbias vdd vdd sky130_fd_pr__pfet_01v8 w=62.4 l=1 ad=18.096 as=18.096 pd=125.38 ps=125.38 ; i1 = 208 uA, 10.4 times the core's PMOS diode
+xmi2 sink nbias vss vss sky130_fd_pr__nfet_01v8 w=41.6 l=2 ad=12.064 as=12.064 pd=83.78 ps=83.78 ; i2 = 208 uA, 10.4 times the iai diode
 .ends
