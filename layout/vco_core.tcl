@@ -1,7 +1,3 @@
-# Layout of vco_core: three ring stages side by side under their MIM banks, with the
-# band drivers, the tap inverter and the active-inductor bias at the right end.
-# Run from the project root; it writes build/layout/vco_core.gds.
-
 set gds_out [file normalize build/layout/vco_core.gds]
 file mkdir build/layout/cells
 cd build/layout/cells
