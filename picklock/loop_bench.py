@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from picklock import measure, spur
-from picklock.transistor_loop import DIVIDE_RATIO, NSEL, REFERENCE_PERIOD, TARGET_HZ, LoopError, TransistorLoop
+from picklock.transistor_loop import (DIVIDE_RATIO, NSEL, REFERENCE_PERIOD, TARGET_HZ, LoopError, TransistorLoop,
+                                      fitted_frequency)
 
 # The divider leads after the step, so the first pulses are down pulses. The model follows the
 # transistors more closely with this sign at every corner, because the large first pulses do not
@@ -19,6 +20,9 @@ SPUR_SETTLE = 5
 SPUR_CYCLES = 20
 SPUR_STEP = 20e-12
 SPUR_VECTORS = ("v(clk_out)",)
+SPUR_START_TOLERANCE = 20e-6  # 0.4 ps a cycle of drift, a small part of the TIE limit
+SPUR_LEAST_RUNS = 4  # 400 ns of ring settling at least
+SPUR_MOST_RUNS = 10
 
 
 def environment(name):
@@ -118,12 +122,13 @@ def load_start(path):
     try:
         record = json.loads(Path(path).read_text())
         start = record["start"]
-        start["divider"] = np.asarray(start["divider"], dtype=float)
         record["band"], record["iptrim"] = int(record["band"]), int(record["iptrim"])
         record["offset_s"], record["vdd_v"] = float(record["offset_s"]), float(record["vdd_v"])
-        start["buffer_delay"], start["vint"] = float(start["buffer_delay"]), float(start["vint"])
-        if not isinstance(start["conditions"], str) or start["divider"].ndim != 1:
-            raise ValueError("conditions or divider edges of the wrong kind")
+        start["buffer_delay"], start["offset"] = float(start["buffer_delay"]), float(start["offset"])
+        start["supply_current"] = float(start["supply_current"])
+        start["values"] = {str(name): float(value) for name, value in start["values"].items()}
+        if "xpll.vint" not in start["values"]:
+            raise ValueError("the snapshot holds no vint")
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise LoopError(f"cannot read the spur run's start from {path}: {error}") from error
     return record
@@ -138,26 +143,34 @@ def spur_figures(run, vdd):
     edges = measure.rising_edges(run["time"], run["waves"]["v(clk_out)"], vdd / 2)
     clock = spur.clock_figures(edges, window_start, SPUR_CYCLES, DIVIDE_RATIO, REFERENCE_PERIOD)
     window = errors[SPUR_SETTLE:SPUR_SETTLE + SPUR_CYCLES]
+    wave = run["waves"]
     locked = float(window.mean())
     inside = (run["time"] >= clock["first_edge_s"]) & (run["time"] <= clock["last_edge_s"])
-    wave = run["waves"]
     return {
         "ref_spur_dbc": clock["spur_dbc"],
         "tie_pp_ps": clock["tie_pp_s"] * 1e12,
         "start_phase_error_ps": (errors[0] - locked) * 1e12,
-        "start_frequency_error_ppm": run["step_frequency_error"] * 1e6,
+        "start_frequency_error_ppm": 1e6 * (fitted_frequency(run["time"], wave["v(xpll.vco)"], vdd,
+                                                             run["step"], run["step"] + 2 * REFERENCE_PERIOD)
+                                            / TARGET_HZ - 1),
         "first_pair_error_ps": errors[0] * 1e12,
         "locked_mean_error_ps": locked * 1e12,
         "window_drift_ps": (window[-1] - window[0]) * 1e12,
         "vprop_ripple_mv": float(np.ptp(wave["v(xpll.vprop)"][inside] - wave["v(xpll.vcm)"][inside])) * 1e3,
         "vdd_ripple_mv": float(np.ptp(wave["v(vdd)"][inside])) * 1e3,
+        "restart_kick_vint_mv": 1e3 * run["kick"]["xpll.vint"],
+        "restart_kick_vprop_mv": 1e3 * run["kick"]["xpll.vprop"],
+        "restart_left_vint_mv": 1e3 * run["landed"]["xpll.vint"],
+        "restart_left_vprop_mv": 1e3 * run["landed"]["xpll.vprop"],
         "spur_run_cpu_s": run["cpu_s"],
         "spur_timepoints": run["timepoints"],
     }
 
 
-def spur_run(transistors, band, trim, start, offset, time_step, name="spur"):
-    run = transistors.closed(band, trim, start, offset, SPUR_SETTLE + SPUR_CYCLES, time_step, SPUR_VECTORS, name)
+def spur_run(transistors, band, trim, start, time_step, name="spur"):
+    run = transistors.continued(band, trim, start, SPUR_SETTLE + SPUR_CYCLES, time_step, SPUR_VECTORS, name)
+    np.savetxt(transistors.folder / f"{name}_phase_error.txt", np.column_stack([run["cycle_times"], run["errors"]]),
+               header="time divider_less_reference")
     return spur_figures(run, transistors.vdd)
 
 
@@ -185,12 +198,20 @@ def spur_mode():
     print(f"model_offset_ps = {offset * 1e12:.2f}")
 
     transistors = TransistorLoop(header, netlist, vdd, folder)
-    start = transistors.preset(band, trim, vint, integral_gain(params, band, vint))
-    save_start(folder / "spur_start.json", band, trim, offset, vdd, start)
+    gain = integral_gain(params, band, vint)
+    start = transistors.preset(band, trim, vint, gain)
     print(f"preset_vint_v = {start['vint']:.4f}")
     print(f"preset_passes = {start['passes']}")
+    print(f"preset_frequency_error_ppm = {1e6 * start['frequency_error']:.1f}")
+    start = transistors.settle(band, trim, start, offset, gain, SPUR_START_TOLERANCE, SPUR_LEAST_RUNS, SPUR_MOST_RUNS)
+    save_start(folder / "spur_start.json", band, trim, offset, vdd, start)
+    for count, run in enumerate(start["history"]):
+        print(f"settle{count}_frequency_error_ppm = {1e6 * run['frequency_error']:.1f}")
+    print(f"settle_runs = {start['segments']}")
+    print(f"settle_cpu_s = {sum(run['cpu_s'] for run in start['history']):.0f}")
+    print(f"start_vint_v = {start['vint']:.4f}")
 
-    figures = spur_run(transistors, band, trim, start, offset, SPUR_STEP)
+    figures = spur_run(transistors, band, trim, start, SPUR_STEP)
     after = os.times()
     cpu = after.user + after.system + after.children_user + after.children_system
     cpu -= before.user + before.system + before.children_user + before.children_system
@@ -203,6 +224,8 @@ def spur_mode():
     print(f"window_drift_ps = {figures['window_drift_ps']:.2f}")
     print(f"vprop_ripple_mv = {figures['vprop_ripple_mv']:.2f}")
     print(f"vdd_ripple_mv = {figures['vdd_ripple_mv']:.2f}")
+    for name in ("restart_kick_vint_mv", "restart_kick_vprop_mv", "restart_left_vint_mv", "restart_left_vprop_mv"):
+        print(f"{name} = {figures[name]:.2f}")
     print(f"spur_step_ps = {SPUR_STEP * 1e12:.0f}")
     print(f"spur_cycles = {SPUR_CYCLES}")
     print(f"spur_timepoints = {figures['spur_timepoints']}")

@@ -17,8 +17,7 @@ def rerun(run_folder, output, record, time_step):
     folder = output / f"step_{time_step * 1e12:.0f}ps"
     folder.mkdir(parents=True, exist_ok=True)
     transistors = TransistorLoop(run_folder / "header.spice", run_folder / "cells.spice", record["vdd_v"], folder)
-    return loop_bench.spur_run(transistors, record["band"], record["iptrim"], record["start"], record["offset_s"],
-                               time_step)
+    return loop_bench.spur_run(transistors, record["band"], record["iptrim"], record["start"], time_step)
 
 
 def chosen_step(results):

@@ -142,14 +142,22 @@ def synthetic_run(errors, spur_level=-40.0):
     for up in edges:
         corners_t += [up - RISE / 2, up + RISE / 2, up + PERIOD / 2 - RISE / 2, up + PERIOD / 2 + RISE / 2]
         corners_v += [0.0, VDD, VDD, 0.0]
+    ring = modulated_edges(30 * RATIO, offset_ppm=25.0, start=1e-9)
+    ring_t, ring_v = [0.0], [0.0]
+    for up in ring:
+        ring_t += [up - RISE / 2, up + RISE / 2, up + PERIOD / 2 - RISE / 2, up + PERIOD / 2 + RISE / 2]
+        ring_v += [0.0, VDD, VDD, 0.0]
     waves = {
         "v(clk_out)": np.interp(time_axis, corners_t, corners_v),
+        "v(xpll.vco)": np.interp(time_axis, ring_t, ring_v),
         "v(xpll.vprop)": 0.9 + 0.004 * np.sin(2 * np.pi * time_axis / REFERENCE),
         "v(xpll.vcm)": np.full(time_axis.size, 0.9),
         "v(vdd)": 1.8 - 0.001 * np.cos(2 * np.pi * time_axis / PERIOD),
     }
-    return {"time": time_axis, "waves": waves, "errors": np.asarray(errors), "step": step,
-            "step_frequency_error": -2.5e-5, "cpu_s": 12.0, "timepoints": time_axis.size}
+    kick = {"xpll.vint": 7e-3, "xpll.vprop": 12e-3}
+    landed = {"xpll.vint": 1e-4, "xpll.vprop": -2e-4}
+    return {"time": time_axis, "waves": waves, "errors": np.asarray(errors), "step": step, "kick": kick,
+            "landed": landed, "cpu_s": 12.0, "timepoints": time_axis.size}
 
 
 def test_the_spur_mode_reads_the_window_and_the_start():
@@ -162,7 +170,7 @@ def test_the_spur_mode_reads_the_window_and_the_start():
     assert figures["start_phase_error_ps"] == pytest.approx(60.0)
     assert figures["first_pair_error_ps"] == pytest.approx(50.0)
     assert figures["locked_mean_error_ps"] == pytest.approx(-10.0)
-    assert figures["start_frequency_error_ppm"] == pytest.approx(-25.0)
+    assert figures["start_frequency_error_ppm"] == pytest.approx(-25.0, abs=2.0)
     assert figures["vprop_ripple_mv"] == pytest.approx(8.0, abs=0.1)
     assert figures["vdd_ripple_mv"] == pytest.approx(2.0, abs=0.05)
 
@@ -179,13 +187,13 @@ def test_the_spur_start_survives_its_file(tmp_path):
     from picklock import loop_bench
     from picklock.transistor_loop import LoopError
 
-    start = {"conditions": ".ic v(a)=1", "divider": np.array([1e-9, 21e-9]), "buffer_delay": 1.2e-10,
-             "vint": 0.81, "frequency_error": 3e-4, "passes": 1}
+    start = {"values": {"xpll.vint": 0.736, "xpll.vprop": 0.88}, "supply_current": 4.5e-3, "offset": 4.7e-11,
+             "buffer_delay": 1.2e-10, "vint": 0.736, "frequency_error": 3e-6, "segments": 4}
     loop_bench.save_start(tmp_path / "start.json", 17, 8, 4.7e-11, 1.8, start)
     record = loop_bench.load_start(tmp_path / "start.json")
     assert (record["band"], record["iptrim"], record["offset_s"]) == (17, 8, 4.7e-11)
-    assert record["start"]["divider"] == pytest.approx([1e-9, 21e-9])
-    assert record["start"]["conditions"] == ".ic v(a)=1"
+    assert record["start"]["values"]["xpll.vint"] == pytest.approx(0.736)
+    assert record["start"]["supply_current"] == pytest.approx(4.5e-3)
     (tmp_path / "bad.json").write_text('{"band": 17, "start": {"vint": 0.8}}')
     with pytest.raises(LoopError):
         loop_bench.load_start(tmp_path / "bad.json")
@@ -219,3 +227,32 @@ def test_the_step_study_needs_a_spur_run(tmp_path):
 
     assert spur_steps.main(["spur_steps", str(tmp_path), str(tmp_path / "out")]) == 1
     assert spur_steps.main(["spur_steps"]) == 2
+
+
+def test_the_fitted_ring_frequency_reads_a_slow_ring():
+    from picklock.transistor_loop import LoopError, fitted_frequency
+
+    edges = modulated_edges(60, offset_ppm=40.0)
+    time_axis = np.arange(0, edges[-1] + PERIOD, 5e-12)
+    corners_t = np.ravel([[up - RISE / 2, up + RISE / 2, up + PERIOD / 2 - RISE / 2, up + PERIOD / 2 + RISE / 2]
+                          for up in edges])
+    wave = np.interp(time_axis, corners_t, np.tile([0.0, VDD, VDD, 0.0], edges.size))
+    frequency = fitted_frequency(time_axis, wave, VDD, edges[5], edges[45])
+    assert 1e6 * (frequency * PERIOD - 1) == pytest.approx(-40.0, abs=1.0)
+    with pytest.raises(LoopError):
+        fitted_frequency(time_axis, wave, VDD, edges[5], edges[10])
+
+
+def test_a_snapshot_is_read_from_the_printed_values():
+    from picklock.transistor_loop import LoopError, read_snapshot, snapshot_lines
+
+    lines = snapshot_lines(["xpll.vint", "xpll.x1.a_27_47#"]).splitlines()
+    assert lines[1] == "print i(vsense)[last]" and lines[-1] == "print v(xpll.x1.a_27_47#)[last]"
+    output = "Circuit: x\ni(vsense)[last] = 4.51000e-03\nv(xpll.vint)[last] = 7.36200e-01\nv(xpll.x1.a_27_47#)[last] = 1.8\n"
+    values, current = read_snapshot(output, ["xpll.vint", "xpll.x1.a_27_47#"])
+    assert current == pytest.approx(4.51e-3)
+    assert values == {"xpll.vint": pytest.approx(0.7362), "xpll.x1.a_27_47#": pytest.approx(1.8)}
+    with pytest.raises(LoopError):
+        read_snapshot(output, ["xpll.vint", "xpll.vprop"])
+    with pytest.raises(LoopError):
+        read_snapshot(output.replace("4.51000e-03", "nan"), ["xpll.vint"])
