@@ -4,6 +4,7 @@ Usage: python3 -m picklock.plot_vco RUN_FOLDER [OUTPUT]
 """
 
 import os
+import re
 import sys
 
 import matplotlib
@@ -16,7 +17,17 @@ from picklock.vco_post import TABLE_FILE, read_table
 OUTPUT = os.path.join("doc", "plots", "vco_tuning_tt.png")
 
 
-def plot(table, output):
+def source(folder):
+    """What the run simulated of the core: its schematic holds the stage subcircuits, its extraction none."""
+    with open(os.path.join(folder, "cells.spice")) as handle:
+        text = handle.read()
+    if not re.search(r"^\.subckt\s+vco_core\b", text, re.I | re.M):
+        raise ValueError(f"{folder}: the run's netlist holds no vco_core")
+    staged = re.search(r"^\.subckt\s+vco_stage_inv\b", text, re.I | re.M)
+    return "schematic" if staged else "extracted core"
+
+
+def plot(table, output, label="extracted core"):
     bands = [row[0] for row in table]
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     ax.plot(bands, [row[2] for row in table], ".-", ms=3, lw=0.8, label="vint at the high tap")
@@ -27,7 +38,7 @@ def plot(table, output):
     ax.set_xlim(0, 63)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=8)
-    ax.set_title("VCO tuning, loaded schematic, tt", fontsize=10)
+    ax.set_title(f"VCO tuning, {label}, tt", fontsize=10)
     fig.tight_layout()
     fig.savefig(output)
     plt.close(fig)
@@ -38,7 +49,12 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     output = argv[2] if len(argv) == 3 else OUTPUT
-    plot(read_table(os.path.join(argv[1], TABLE_FILE)), output)
+    try:
+        label = source(argv[1])
+    except (OSError, ValueError) as error:
+        print(f"plot_vco: {error}", file=sys.stderr)
+        return 1
+    plot(read_table(os.path.join(argv[1], TABLE_FILE)), output, label)
     return 0
 
 
