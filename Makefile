@@ -19,13 +19,16 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # CI
-test: unit signoff pending
+# The drawn core is built from its script first, because both configurations simulate its extraction.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test: unit extracted signoff pending
 
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
 signoff: $(VENV)/ready
-	signoff run $(CONFIG) -j $(CORES)
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(CORES) || status=1; done; exit $$status
 
 pending:
 	@echo "signoff/pending:"
@@ -108,7 +111,7 @@ spursteps: $(VENV)/ready
 	$(PYTHON) -m picklock.spur_steps build/spur_run/spec/spur/tt build/spursteps | tee build/spursteps.txt
 
 # LAYOUT
-.PHONY: layout layout_plot
+.PHONY: layout layout_plot extracted
 # Magic exits 0 after a script error, so its log is read for one.
 layout:
 	mkdir -p build/layout
@@ -116,6 +119,11 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vco_core.tcl > build/layout/magic.log 2>&1
 	! grep -A3 "Error parsing" build/layout/magic.log
 	test -s build/layout/vco_core.gds
+
+# Magic's netlist is written with the configuration's own extraction taken away, then merged.
+extracted: layout $(VENV)/ready
+	signoff extract signoff/vco_core.toml vco_core -D own_extraction=
+	$(PYTHON) -m picklock.extraction build/extracted/vco_core.spice build/extracted/vco_core_merged.spice vco_core
 
 layout_plot: layout $(VENV)/ready
 	$$PYTHON_EXE picklock/plot_layout.py render build/layout/vco_core.gds build/layout/vco_core_raw.png
