@@ -26,9 +26,12 @@ xsdrn rep vdd nrs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xsdrp rep vss nrs vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnrep nrs iint vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; same as xndn
 xpcoff pctl en_pump vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the up source off when disabled
-* Miller capacitor across the replica's up source, which splits the poles of pctl (about 5 pF of gate)
-* and rep, so the loop crosses near 3 MHz.
-xcc pctl rep sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF
+* Miller capacitor across the replica's up source, with a series resistor. The amplifier's own mirror
+* poles sit near 20 MHz, so the loop must cross well below them. With 0.5 pF and no resistor it crossed
+* at 5 to 20 MHz with no phase margin and oscillated near 7.5 MHz with the pumps idle. The resistor's
+* zero (about 5 MHz) cancels the rep pole and removes the right-half-plane zero of the larger capacitor.
+xcc pctl ccz sky130_fd_pr__cap_mim_m3_1 w=39 l=39 ; 3.1 pF, crossing 0.9 to 15 MHz over corners, codes and window
+xrz ccz rep vss sky130_fd_pr__res_high_po w=1 l=30 ; 10 kOhm, at least 69 deg of margin; 15 kOhm puts a pole too near the crossing
 xcrep rep vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 ; 1 pF takes the switches' charge, which would otherwise kick pctl through xcc
 
 * REPLICA AMPLIFIER
