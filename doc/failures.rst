@@ -190,3 +190,26 @@ Model against the transistor loop at tt, three attempts
 
    The cause is not found. The integral pump's replica-loop oscillation, which modulates the up current, and the fitted static offset (+81 ps at tt against a locked mean of -33 ps) are the first suspects. The row stays in the pending list.
 
+
+Drawn core
+----------
+
+Band 0 lost to the drawn core's wiring
+   The first drawing ran band 0 at ss at 861 MHz extracted, 0.46 of the bare schematic, because each ring node carried 140 to 160 fF of wiring against the 26 fF estimated.
+   The ring nodes now cross between stages on one channel, the drive is 1.38 times the first cut and the varactors have 18 and 6 fingers. Band 0 at ss reads 1163 MHz and the smallest overlap 2.14% (vco_core and vco benches, extracted).
+
+Extracted core five times slower to simulate
+   Magic writes every varactor finger as its own instance, and the kit's varactor is a nonlinear charge expression. The vco bench took 815 s at tt against 142 s on the schematic.
+   The simulated netlist is now Magic's extraction with equal parallel fingers merged into m (picklock/extraction.py), which gives the same ring period to seven digits in a third of the CPU.
+
+Static phase error at ff on the drawn core
+   The pfdcp bench fails at ff with a cosh overflow of the varactor model in its operating point, because the core's inner nets float with every port on the ring node.
+   Holding vint and vprop with .ic in place of the node set ran, but read 4654 ps, so it was not kept. Open.
+
+Spur bench start
+   1. The first start was 547 ppm off after the open passes, and TIE read 86.9 ps at tt. Settling runs now continue from one another's last point.
+   2. Each restart kicked vint by about 8 mV and vprop by 12 mV through the varactor's charge model. The kick is measured and undone, which gave 19.5 ps at tt on the circuits before the drawn core.
+   On the drawn core the settling runs leave the ring +39.9 ppm (tt) and +91.6 ppm (ff) off, so those corners give no figure. ss reads -67.24 dBc and 5.81 ps.
+
+Integral pump's replica loop without margin
+   The replica loop had -17 to +30 degrees of margin and oscillated at 7.5 MHz, because the amplifier's mirror poles near 20 MHz sat at its crossing. A 3.1 pF Miller capacitor with 10 kOhm in series now gives at least 69 degrees. The loop bench's model agreement at tt then read 13.62% on the drawn core.
