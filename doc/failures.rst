@@ -204,7 +204,8 @@ Extracted core five times slower to simulate
 
 Static phase error at ff on the drawn core
    The pfdcp bench fails at ff with a cosh overflow of the varactor model in its operating point, because the core's inner nets float with every port on the ring node.
-   Holding vint and vprop with .ic in place of the node set ran, but read 4654 ps, so it was not kept. Open.
+   Holding vint and vprop with .ic in place of the node set ran, but read 4654 ps, so it was not kept.
+   With the extraction's parallel fingers merged into m the operating point converges with the node set as before, and ff reads 66.3 ps (signoff sim pfdcp at ff with no mismatch samples, extracted, 22 December), the same as the schematic's 66.2 ps.
 
 Spur bench start
    1. The first start was 547 ppm off after the open passes, and TIE read 86.9 ps at tt. Settling runs now continue from one another's last point.
