@@ -103,12 +103,14 @@ bringup: $(VENV)/ready
 	done
 
 # SPUR STEP STUDY
-# The tt spur run's window again at 20, 10 and 5 ps, from the start that the run saved.
+# One corner's spur window again at 20, 10 and 5 ps, from the start that its spur run saved:
 .PHONY: spursteps
+# ff, because the tt start does not settle within the bench's tolerance (doc/failures.rst).
+SPUR_CORNER := ff
 spursteps: $(VENV)/ready
-	test -f build/spur_run/spec/spur/tt/spur_start.json || \
-	  $(SIM) spur --corner tt --out build/spur_run || test -f build/spur_run/spec/spur/tt/spur_start.json
-	$(PYTHON) -m picklock.spur_steps build/spur_run/spec/spur/tt build/spursteps | tee build/spursteps.txt
+	test -f build/spur_run/spec/spur/$(SPUR_CORNER)/spur_start.json || \
+	  $(SIM) spur --corner $(SPUR_CORNER) --out build/spur_run || test -f build/spur_run/spec/spur/$(SPUR_CORNER)/spur_start.json
+	$(PYTHON) -m picklock.spur_steps build/spur_run/spec/spur/$(SPUR_CORNER) build/spursteps | tee build/spursteps.txt
 
 # LAYOUT
 .PHONY: layout layout_plot extracted

@@ -210,7 +210,10 @@ Static phase error at ff on the drawn core
 Spur bench start
    1. The first start was 547 ppm off after the open passes, and TIE read 86.9 ps at tt. Settling runs now continue from one another's last point.
    2. Each restart kicked vint by about 8 mV and vprop by 12 mV through the varactor's charge model. The kick is measured and undone, which gave 19.5 ps at tt on the circuits before the drawn core.
-   On the drawn core the settling runs leave the ring +39.9 ppm (tt) and +91.6 ppm (ff) off, so those corners give no figure. ss reads -67.24 dBc and 5.81 ps.
+   On the drawn core the settling runs leave the ring +39.9 ppm (tt) and +91.6 ppm (ff) off after 10 runs, so those corners give no figure. ss reads -67.24 dBc and 5.81 ps.
+   3. Sixteen runs in place of ten: the error fell by about 0.7 a run at first and then stalled, +27.9 ppm at tt and about +70 ppm at ff. Each resumed run placed the reference at the fitted offset, which threw away the phase error that the loop's integral path needs.
+   4. Each resumed run now places the reference where the run before would carry on. ff settles in 7 runs (-18.5 ppm) and reads -52.04 dBc and 11.75 ps, with a locked mean error of -51.4 ps. At tt every restart still adds about -6 ps of phase through the remaining kick, the error walks past -110 ps and the ring swings by 100 to 170 ppm, so tt gives no figure. Open: a single run long enough for the loop to settle by itself, with no restart, would remove the kick at about 300 s of CPU a corner.
+   (signoff sim spur at tt and ff, extracted, 22 December; the tuning of the settling is the bench's own, the limits are untouched.)
 
 Integral pump's replica loop without margin
    The replica loop had -17 to +30 degrees of margin and oscillated at 7.5 MHz, because the amplifier's mirror poles near 20 MHz sat at its crossing. A 3.1 pF Miller capacitor with 10 kOhm in series now gives at least 69 degrees. The loop bench's model agreement at tt then read 13.62% on the drawn core.

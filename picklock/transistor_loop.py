@@ -447,8 +447,10 @@ class TransistorLoop:
 
         The first run starts the ring as the loop run does. The ring's frequency then climbs by about 0.4%
         over 400 ns as vprop recovers and the filtered mirror gates of the active inductors settle, so that
-        start is not near lock. Between runs vint is corrected by the measured frequency error and the
-        reference is placed offset ahead of the divider's next edge (positive: the divider lags).
+        start is not near lock. Between runs vint is corrected by the measured frequency error, and the
+        reference is placed where the phase error of the run before would carry on, its last error plus
+        its last step, so that the loop's own integral path keeps what it has seen. The first resumed
+        run places it offset ahead of the divider's next edge (positive: the divider lags).
         """
         self.buffer_delay = start["buffer_delay"]
         names = sorted(name for name in start["state"] if not name.startswith("m."))
@@ -459,18 +461,19 @@ class TransistorLoop:
         for count in range(most):
             name = f"settle{count}"
             if count:
-                resumed = self.resume(band, trim, targets, current, offset, name)
+                resumed = self.resume(band, trim, targets, current, placed, name)
                 conditions, running = resumed["conditions"], dict(resumed["running"], names=names)
                 edges = resumed["first_edge"] + REFERENCE_PERIOD * np.arange(SEGMENT_CYCLES)
             run = self.segment(band, trim, conditions, running, edges, name)
             values, current = read_snapshot(run["output"], names)
             error = run["frequency_error"]
+            placed = offset if count == 0 else float(2 * run["errors"][-1] - run["errors"][-2])
             targets = dict(values)
             targets["xpll.vint"] = values["xpll.vint"] - error * TARGET_HZ / gain_hz_per_v
             history.append({"frequency_error": error, "vint": values["xpll.vint"], "errors": run["errors"].tolist(),
                             "cpu_s": run["cpu_s"]})
             if count + 1 >= least and abs(error) <= tolerance:
-                return {"values": targets, "supply_current": current, "offset": offset, "vint": targets["xpll.vint"],
+                return {"values": targets, "supply_current": current, "offset": placed, "vint": targets["xpll.vint"],
                         "frequency_error": error, "segments": count + 1, "history": history,
                         "buffer_delay": self.buffer_delay}
         raise LoopError(f"the ring still runs {1e6 * error:+.1f} ppm from 1000 MHz after {most} settling runs")

@@ -102,22 +102,22 @@ The model and pfdcp benches are a little over their lines of the plan's table, i
 
 ### Crossings
 
-`make crossings` runs each block's shortest bench once, outside CI, at the combinations that the specification's ranges allow beyond the three sign-off corners (benches/crossings.toml). The figures below are from signoff sim at each crossing, schematic.
+`make crossings` runs each block's shortest bench once, outside CI, at the combinations that the specification's ranges allow beyond the three sign-off corners (benches/crossings.toml). The figures below are from signoff sim at each crossing with no mismatch samples, on the drawn core's extraction (commit f377b55 with the committed extraction, run on 22 December).
 
 | Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, low passives | ff, high passives |
 |---|---|---|---|---|
-| Lowest / highest frequency (MHz) | 275.8 / 1473 | 490.9 / 1894 | 429.3 / 1586 | 474.0 / 2361 |
-| Smallest band overlap (%) | 2.16 | 8.37 | 4.00 | 5.29 |
+| Lowest / highest frequency (MHz) | 316.4 / 1057 | 567.6 / 1480 | 465.7 / 1157 | 566.3 / 1794 |
+| Smallest band overlap (%) | 1.69 | 8.67 | 3.19 | 5.42 |
 | Divider miscounts | 0 | 0 | 0 | 0 |
-| Static phase error (ps) | 79.2 | 61.8 | 27.9 | 67.6 |
-| Ring start / settled after en_vco (ns) | 1.06 / 51.6 | 0.69 / 72.5 | 0.72 / 7.9 | 0.64 / 8.0 |
-| vint settled within 1 mV of the high tap (ns) | 91.9 | 41.6 | 45.4 | 63.4 |
+| Static phase error (ps) | 73.2 | 62.1 | 29.1 | 67.3 |
+| Ring start / settled after en_vco (ns) | 1.18 / 37.8 | 0.72 / 84.5 | 0.83 / 8.4 | 0.68 / 7.5 |
+| vint settled within 1 mV of the high tap (ns) | 93.5 | 42.4 | 46.3 | 64.3 |
 
-Two failures were found there and mended, and both cases are in doc/failures.rst:
+Every row of the specification holds at every crossing. At ss and -40 C two figures are thin: the smallest overlap, 1.69% against the specification's 1.5%, is under the plan's 2% target, and band 0 reaches 1057 MHz at the high tap, above the 1020 MHz that the window check's two-count margin needs at the sign-off corners. The tap settles within 1 mV in 93.5 ns there, after the sequencer's 80 ns wait, which moves a 256-cycle count by a small part of an edge against the window check's margin of two.
+
+Two failures were found at the crossings on the schematic and mended, and both cases are in doc/failures.rst:
 - The divider bench was voided at ss and -40 C by a cosh overflow of the varactor model in its operating point. The bench now holds the varactor gates and wells through the operating point.
-- The static phase error at ff, 1.71 V and 125 C read 1308 ps, from the floating calibration ladder leaking into vint. The ladder is now held at VSS while cal_force is low, and the crossing reads 61.8 ps.
-
-At ss and -40 C the tap settles within 1 mV in 91.9 ns, after the 80 ns wait. It is 2.7 mV short at 80 ns, which moves a 256-cycle count by about 0.14 of an edge against the window check's margin of two. The frequency, divider (except at ss and -40 C), start-up and tap figures at the crossings ran before the ladder's fix, and the static phase errors after it. The fix changes nothing while cal_force is high, so the tap settling holds, and it was not rerun for the others.
+- The static phase error at ff, 1.71 V and 125 C read 1308 ps, from the floating calibration ladder leaking into vint. The ladder is now held at VSS while cal_force is low.
 
 ## Calibration and start-up
 
