@@ -19,8 +19,8 @@ The last column names the run that covers each finding, or says plainly that non
    * - R1
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a band 0 aimed at 1.25 GHz on the bare schematic at ss can land below 1000 MHz.
      - serious
-     - The schematic carries junction areas and wire loads estimated from a floorplan (vco_wires), and the range is budgeted at 0.8 of that loaded schematic.
-     - vco bench at tt, ss and ff on the loaded schematic. The extracted core is not drawn yet.
+     - The schematic carries junction areas and wire loads estimated from a floorplan, and the range is budgeted at 0.8 of that loaded schematic. The core is now drawn (layout/vco_core.tcl), and its extraction ran at 0.54 to 0.57 of the bare schematic at band 0 and 0.79 to 0.82 at band 63. The first drawing lost band 0 at ss; the channel between stages was redrawn and the drive raised 1.38 times (doc/failures.rst, Drawn core).
+     - vco_core bench (band 0 at the high tap, at least 1020 MHz) and the vco bench at tt, ss and ff, both on the extraction; every loop-level bench simulates the extraction.
    * - R2
      - A 2:1 bank cannot reach both 1.25 GHz at ss and 0.70 GHz at ff, and a 3.3:1 bank with the first varactor leaves band 63 with 1.3% overlap.
      - serious
@@ -170,8 +170,8 @@ Review of the plan after the first transistor loop
    * - P1
      - Loop and spur runs of fixed length were either unsettled or too costly.
      - serious
-     - The loop run's length is the model's count of cycles to 2% of the step, a fifth more, at most 90.
-     - loop bench (loop_cycles at every corner). The spur bench is not built yet.
+     - The loop run's length is the model's count of cycles to 2% of the step, a fifth more, at most 90. The spur run starts at the locked state that the fitted model predicts, settles in short runs continued from one another, and measures 20 locked cycles at 20 ps.
+     - loop bench (loop_cycles at every corner) and spur bench at every corner. The spur start does not settle at tt, so tt gives no spur figure (signoff/pending).
    * - P2
      - A smaller Ii alone did not bring the mismatch run under 100 ps.
      - serious

@@ -215,5 +215,8 @@ Spur bench start
    4. Each resumed run now places the reference where the run before would carry on. ff settles in 7 runs (-18.5 ppm) and reads -52.04 dBc and 11.75 ps, with a locked mean error of -51.4 ps. At tt every restart still adds about -6 ps of phase through the remaining kick, the error walks past -110 ps and the ring swings by 100 to 170 ppm, so tt gives no figure. Open: a single run long enough for the loop to settle by itself, with no restart, would remove the kick at about 300 s of CPU a corner.
    (signoff sim spur at tt and ff, extracted, 22 December; the tuning of the settling is the bench's own, the limits are untouched.)
 
+Spur step study
+   make spursteps reran the ff spur window from its settled start at 20, 10 and 5 ps (extracted, 22 December): TIE 11.75, 126.3 and 229.5 ps, spur -52.04, -46.36 and -40.87 dBc. From the same start the ring runs about 0.47% slower at 10 and 5 ps than at 20 ps (the phase error moves by 94 and 147 ps in the first cycle), so the finer runs measure a relock, not a locked window, and no step agreed with the 5 ps run. The study would need the start settled at each step. Open: the bench still runs at 20 ps, and its figures are not confirmed by a finer step.
+
 Integral pump's replica loop without margin
    The replica loop had -17 to +30 degrees of margin and oscillated at 7.5 MHz, because the amplifier's mirror poles near 20 MHz sat at its crossing. A 3.1 pF Miller capacitor with 10 kOhm in series now gives at least 69 degrees. The loop bench's model agreement at tt then read 13.62% on the drawn core.

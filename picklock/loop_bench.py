@@ -15,7 +15,8 @@ from picklock.transistor_loop import (DIVIDE_RATIO, NSEL, REFERENCE_PERIOD, TARG
 INITIAL_ERROR = -1.5e-9
 SETTLED_CYCLES = 10
 
-# Spur run: cycles before the window, the window, and the step that make spursteps chose.
+# Spur run: cycles before the window, the window, and the step. make spursteps did not confirm
+# 20 ps at ff, because the finer runs started from a 20 ps state relock (doc/failures.rst).
 SPUR_SETTLE = 5
 SPUR_CYCLES = 20
 SPUR_STEP = 20e-12

@@ -215,9 +215,9 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 ## Open items
 
 signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. In short:
-- The model's agreement with the transistor loop misses 20% at tt (22.41% in the CI run, 21.86% before the last change to the calibration ladder), after three recorded attempts. It is met at ss and ff.
-- The spur bench, the logic's flow, the C bring-up code and the drawn VCO core are not built yet, so their rows (reference spur, deterministic jitter, bring-up, flow) and the layout fault stand open.
+- The spur bench gives no figure at tt, because its settling runs do not bring the ring within 20 ppm of 1000 MHz there; the reference spur and deterministic jitter rows stay open after three recorded attempts (doc/failures.rst, Drawn core). ff reads -52.04 dBc and 11.75 ps (signoff sim, extracted).
+- The logic's flow and the C bring-up code are not built yet, so the flow and bring-up rows stand open.
+- Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16). That item is a tool row; the kit's KLayout deck reads the core clean and stands in.
 - The divshort and biascheck benches carry no row, so `signoff run` leaves them out.
-- The static phase error meets the specification's 100 ps everywhere but misses the plan's 50 ps target at ff (66.2 ps) and in the mismatch run (58.9 ps). The PFD and its drivers dominate the mismatch budget and have not been resized.
-- The integral pump's replica loop rings after the first pulses and was seen to oscillate at 7.6 MHz with the pumps idle on an earlier version. The loop locks through it at every corner.
-- The pfdcp bench takes Kp/Ki as 1/3 from the varactor sizes, while the vco bench measures 0.39 to 0.51.
+- The static phase error meets the specification's 100 ps everywhere but misses the plan's 50 ps target at ff (66.3 ps, extracted) and in the mismatch run. The PFD and its drivers dominate the mismatch budget and have not been resized.
+- The pfdcp bench takes Kp/Ki from the simulated netlist's varactor sizes (1/3), while the vco bench measures 0.39 to 0.51.
