@@ -17,88 +17,100 @@ picklock is an integer-N clock generator for a system on chip on SKY130. It mult
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 0936c33 with an empty HOME (`signoff run signoff/picklock.toml -j 8`, 8 cores), which simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/picklock/spec. Transistor figures come from the schematic (transistors with junction areas and estimated wire loads). Model figures come from the phase-domain model fitted at the same corner in the same bench. None comes from an extracted layout yet. Limits are the specification's unless marked project, which are the project's own rows.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit aef5cc1 with an empty HOME (`signoff run` on signoff/picklock.toml and signoff/vco_core.toml, `-j 8`, 8 cores), which simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency, band 63 at the low tap (MHz) | at most 800 | 416.4 | 301.5 | 641.1 | schematic, vco |
-| Highest frequency, band 0 at the high tap (MHz) | at least 1000 | 1900 | 1605 | 2452 | schematic, vco |
-| Smallest overlap of adjacent bands (%) | at least 1.5 | 4.77 | 2.49 | 7.68 | schematic, vco |
-| Low tap / high tap / vcm (V) | | 0.501 / 1.298 / 0.896 | 0.476 / 1.233 / 0.851 | 0.525 / 1.363 / 0.940 | schematic, vco |
-| Bank ratio, f(band 0)/f(band 63) | | 4.09 | 4.97 | 3.29 | schematic, vco |
-| Integral tuning at band 0 / band 63 (%) | | 22.3 / 6.3 | 15.6 / 3.9 | 28.3 / 9.5 | schematic, vco |
-| Kp/Ki over nine bands | | 0.40 to 0.47 | 0.39 to 0.51 | 0.40 to 0.44 | schematic, vco |
-| VCO core power at band 32 (mW) | | 3.91 | 3.06 | 5.40 | schematic, vco |
-| Divider miscounts, fastest and slowest VCO setting, N = 16, 18, 20 | 0 | 0 | 0 | 0 | schematic, divider |
-| Fastest / slowest VCO setting (MHz) | | 1976 / 390 | 1665 / 288 | 2570 / 585 | schematic, divider |
-| fdiv duty, least / greatest (%) | 40 to 60, a design target | 44.6 / 51.2 | 44.6 / 51.0 | 44.8 / 51.7 | schematic, divider |
-| Static phase error (ps) | at most 100 | 31.1 | 30.4 | 66.2 | schematic, pfdcp |
-| Static phase error, worst of 16 mismatch samples (ps) | at most 100 | 58.9 | | | schematic, pfdcp |
-| Integral pump up/down mismatch (%) | | 3.5 | 4.7 | 3.8 | schematic, pfdcp |
-| Ip at codes 0 / 31 (uA) | | 34.6 / 153.7 | 34.5 / 152.8 | 35.2 / 151.2 | schematic, pfdcp |
-| Ip*Rp at codes 0 / 31 (V) | | 1.39 / 6.15 | 1.65 / 7.30 | 1.18 / 5.07 | schematic, pfdcp |
-| Ii/Ip at codes 0 / 31 | | 0.239 / 0.253 | 0.239 / 0.250 | 0.234 / 0.264 | schematic, pfdcp |
-| PFD reset pulse (ps) | | 249 | 350 | 185 | schematic, pfdcp |
-| Initial phase error of the transistor loop (ps) | at least 1000 | 1576 | 1609 | 1458 | schematic, loop |
-| Locked phase error, largest deviation over the last 10 cycles (ps) | at most 50 | 8.49 | 7.84 | 8.19 | schematic, loop |
-| Locked mean phase error (ps) | | -34.5 | 34.0 | -26.0 | schematic, loop |
-| Model against transistors, largest difference a cycle (% of the step) | at most 20 | **22.41, unmet** | 9.66 | 8.71 | model and schematic, loop |
-| Power locked at 1000 MHz (mW) | at most 14 at tt | 5.74 | 4.82 | 7.30 | schematic, loop |
-| Band / trim code of the loop run | | 17 / 8 | 11 / 13 | 34 / 10 | model, loop |
-| Loop run length from the model (reference cycles) | at most 90 | 69 | 78 | 63 | model, loop |
-| Bandwidth after trim, least / greatest over N (MHz) | 1.0 to 2.5 | 1.54 / 1.65 | 1.49 / 1.60 | 1.53 / 1.68 | model, model |
-| Phase margin after trim, least over N (deg) | at least 50 | 56.6 | 54.4 | 58.3 | model, model |
-| Trim codes chosen by the logic, N = 16 / 18 / 20 | | 12-13 / 10-12 / 8-10 | 16 / 14-15 / 13-14 | 14-16 / 12-13 / 10-11 | model with the RTL, model |
-| Lock from cold start, worst of N and 8 phases (us) | at most 30 | 22.58 | 22.76 | 22.16 | model with the RTL, model |
-| Random jitter, 10 kHz to 25 MHz, an estimate (ps rms) | at most 12 at ss (stretch 9) | 7.86 | 4.22 | 5.65 | model estimate, model |
-| Ring start after en_vco, from a cold supply (ns) | at most 20 (project) | 0.74 | 0.95 | 0.52 | schematic, startup |
-| Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 83.4 | 122.1 | 13.9 | schematic, startup |
+| Lowest frequency, band 63 at the low tap (MHz) | at most 800 | 471.8 | 347.4 | 731.5 | extracted, vco |
+| Highest frequency, band 0 at the high tap (MHz) | at least 1000 | 1399.6 | 1163.3 | 1875.2 | extracted, vco |
+| Band 0 at the high window tap, the core alone with its real next stages (MHz) | at least 1020 | 1399.0 | 1163.2 | 1874.5 | extracted, vco_core |
+| Smallest overlap of adjacent bands (%) | at least 1.5 | 4.65 | 2.14 | 7.39 | extracted, vco |
+| Extracted / bare schematic, band 0 at the high tap | | 0.561 | 0.551 | 0.586 | extracted and schematic, vco |
+| Extracted / bare schematic, band 63 at the low tap | | 0.818 | 0.820 | 0.834 | extracted and schematic, vco |
+| vcm (V) | | 0.896 | 0.851 | 0.940 | extracted, vco |
+| Bank ratio, f(band 0)/f(band 63) | | 2.71 | 3.16 | 2.27 | extracted, vco |
+| Integral tuning at band 0 / band 63 (%) | | 14.9 / 6.5 | 10.5 / 4.1 | 18.5 / 9.4 | extracted, vco |
+| Kp/Ki over nine bands | | 0.39 to 0.44 | 0.39 to 0.47 | 0.39 to 0.42 | extracted, vco |
+| VCO core power at band 32 (mW) | | 5.51 | 4.25 | 7.62 | extracted, vco |
+| Divider miscounts, fastest and slowest VCO setting, N = 16, 18, 20 | 0 | 0 | 0 | 0 | extracted, divider |
+| Fastest / slowest VCO setting (MHz) | | 1434 / 441 | 1189 / 331 | 1932 / 664 | extracted, divider |
+| fdiv duty, least / greatest (%) | 40 to 60, a design target | 44.7 / 50.9 | 44.6 / 50.7 | 44.8 / 51.3 | extracted, divider |
+| Static phase error (ps) | at most 100 | 25.5 | 28.6 | 66.3 | extracted, pfdcp |
+| Static phase error, worst of 16 mismatch samples (ps) | at most 100 | 56.4 | | | extracted, pfdcp |
+| Integral pump up/down mismatch (%) | | 4.2 | 5.0 | 5.1 | extracted, pfdcp |
+| Ip at codes 0 / 31 (uA) | | 34.8 / 154.9 | 34.7 / 153.9 | 35.3 / 152.8 | extracted, pfdcp |
+| Ip*Rp at codes 0 / 31 (V) | | 1.39 / 6.20 | 1.66 / 7.36 | 1.18 / 5.12 | extracted, pfdcp |
+| Ii/Ip at codes 0 / 31 | | 0.255 / 0.268 | 0.253 / 0.266 | 0.252 / 0.275 | extracted, pfdcp |
+| PFD reset pulse (ps) | | 249 | 350 | 185 | extracted, pfdcp |
+| Initial phase error of the transistor loop (ps) | at least 1000 | 1437 | 1481 | 1385 | extracted, loop |
+| Locked phase error, largest deviation over the last 10 cycles (ps) | at most 50 | 2.74 | 2.36 | 5.09 | extracted, loop |
+| Locked mean phase error (ps) | | -38.1 | 31.6 | -56.0 | extracted, loop |
+| Model against transistors, largest difference a cycle (% of the step) | at most 20 | 13.62 | 9.61 | 13.33 | model and extracted, loop |
+| Power locked at 1000 MHz (mW) | at most 14 at tt | 7.35 | 6.11 | 9.51 | extracted, loop |
+| Band / trim code of the loop run | | 14 / 13 | 5 / 17 | 37 / 15 | model, loop |
+| Loop run length from the model (reference cycles) | at most 90 | 72 | 80 | 59 | model, loop |
+| Reference spur at 1000 MHz (dBc) | at most -32 (stretch -35) | no figure | no figure | -52.04 | extracted, spur |
+| Peak-to-peak TIE over 20 locked cycles (ps) | at most 20 | no figure | no figure | 11.75 | extracted, spur |
+| Bandwidth after trim, least / greatest over N (MHz) | 1.0 to 2.5 | 1.56 / 1.69 | 1.47 / 1.71 | 1.57 / 1.74 | model, model |
+| Phase margin after trim, least over N (deg) | at least 50 | 54.9 | 52.4 | 55.9 | model, model |
+| Trim codes chosen by the logic, N = 16 / 18 / 20 | | 16-17 / 13-15 / 13-14 | 21-24 / 18-20 / 17-20 | 17-20 / 16-17 / 13-15 | model with the RTL, model |
+| Lock from cold start, worst of N and 8 phases (us) | at most 30 | 22.74 | 23.20 | 22.02 | model with the RTL, model |
+| Random jitter, 10 kHz to 25 MHz, an estimate (ps rms) | at most 12 at ss (stretch 9) | 4.87 | 2.98 | 4.75 | model estimate, model |
+| Ring start after en_vco, from a cold supply (ns) | at most 20 (project) | 0.82 | 1.02 | 0.58 | extracted, startup |
+| Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 45.4 | 120.5 | 7.2 | extracted, startup |
 | Logic bench cases / failures | at least 12 / 0 | 23 / 0 | | | RTL with the model, logic |
 | Unknown logic outputs after reset | 0 | 0 | | | RTL, reset |
+| Drawn core area (um2) | | 29 398 | | | layout, vco_core |
+
+The spur bench gives no figure at tt and ss, because its settling runs do not bring the ring within 20 ppm of 1000 MHz there (signoff/pending, doc/failures.rst). The ff start settled with a locked mean error of -51.4 ps, and `make spursteps` did not confirm its 20 ps step. The bare schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner with the extraction keys taken out of a copy of the configuration, 22 December). The core passes LVS and its row; its DRC is open on Magic's licon.16 markers of the kit's varactor generator, a tool row in signoff/pending.
 
 The random-jitter row binds at ss only. Its breakdown by source, from the same runs, is below (ps rms). The divider and PFD are not in the estimate.
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| Ring devices, through the impulse sensitivity function | 4.13 | 3.79 | 3.68 |
-| Active-inductor bias currents | 6.58 | 1.33 | 4.21 |
-| Pumps | 0.96 | 1.11 | 0.72 |
-| Rp | 0.32 | 0.33 | 0.23 |
-| Bias (vcm, pump reference) | 0.53 | 0.55 | 0.37 |
-| Total | 7.86 | 4.22 | 5.65 |
-
-At tt the active-inductor bias exceeds its 4 ps share of the plan's budget. Most of it comes from the beta multiplier and the filter resistor of the mirror gates, whose corner near 1.6 MHz lies inside the loop band.
+| Ring devices, through the impulse sensitivity function | 3.02 | 2.62 | 3.04 |
+| Active-inductor bias currents | 3.69 | 0.84 | 3.57 |
+| Pumps | 0.84 | 1.01 | 0.65 |
+| Rp | 0.26 | 0.28 | 0.19 |
+| Bias (vcm, pump reference) | 0.42 | 0.47 | 0.30 |
+| Total | 4.87 | 2.98 | 4.75 |
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The plot shows a tt loop run (`signoff sim signoff/picklock.toml loop --corner tt`, schematic, on the circuits before the calibration ladder's last change, which reads 21.86% against the model): the phase error (fdiv less ref_in, one point a reference cycle) of the transistors beside the event model's response from the same start, and the control voltages. The ring is brought within 0.1% of 1000 MHz by open passes, the pumps run from the bias state, and the loop is closed by a 1.5 ns phase step of the reference once the ring has settled, with the divider leading.
+The lock plot shows a tt loop run on the schematic before the core was drawn (`signoff sim signoff/picklock.toml loop --corner tt`, which then read 21.86% against the model): the phase error (fdiv less ref_in, one point a reference cycle) of the transistors beside the event model's response from the same start, and the control voltages. The ring is brought within 0.1% of 1000 MHz by open passes, the pumps run from the bias state, and the loop is closed by a 1.5 ns phase step of the reference once the ring has settled, with the divider leading. It has not been redrawn from the extraction.
 
 ![Phase noise at ss, an estimate](doc/plots/phase_noise_ss.png)
 
-The phase noise plot is the model bench's estimate at ss (`signoff sim signoff/picklock.toml model --corner ss`, on the circuits before commit 5c9d354 changed the pumps, 3.63 ps rms then), by source. The CI run reads 4.22 ps at ss.
+The phase noise plot is the model bench's estimate at ss on the schematic before commit 5c9d354 changed the pumps (3.63 ps rms then), by source. The CI run on the extracted core reads 2.98 ps at ss.
 
 ![VCO tuning at tt](doc/plots/vco_tuning_tt.png)
 
-The tuning curves come from `make vco` at tt on the current circuits (schematic).
+The tuning curves come from `make vco` at tt on the drawn core's extraction.
 
-The taps bench (`make taps`, signoff sim at each corner, schematic, not a CI bench) shows vint settling within 1 mV of the high tap in 54.2, 69.7 and 40.6 ns at tt, ss and ff when the whole of Ci is switched from the low tap, inside the sequencer's 80 ns wait.
+![Drawn VCO core](doc/plots/vco_core_layout.png)
+
+The drawn core (`make layout_plot`, KLayout from the GDS that layout/vco_core.tcl builds): three stages side by side, the band banks as MIM arrays over their stages, 29 398 um2.
+
+The taps bench (`make taps`, signoff sim at each corner, schematic, not a CI bench) showed vint settling within 1 mV of the high tap in 54.2, 69.7 and 40.6 ns at tt, ss and ff when the whole of Ci is switched from the low tap, inside the sequencer's 80 ns wait, before the core was drawn.
 
 ### CPU and wall time
 
-The final CI run (`.ci/run` on a clean clone of 0936c33, 8 cores) took 30.6 minutes of wall time and 134.7 CPU-minutes (user and system time of the whole run). The spec check took 826 s of wall time and the three faults 993 s. The CPU of each bench below was read from /proc once a second for every process in its run folders, so runs shorter than a second (the reset test) are missing and the sum (129.9) is a little short of the total.
+The CI run (`.ci/run` on a clean clone of aef5cc1, 8 cores) took 46.4 minutes of wall time and 208.2 CPU-minutes (user and system time of the whole run, /usr/bin/time), over the plan's 200. The CPU of each bench below was read from /proc once a second for every process in its run folders, so runs shorter than a second are missing and the sum (201.3) is short of the total. The spur bench then ran 16 settling runs at tt and ss, which settled neither; it now stops after 10, which saves about 9 CPU-minutes. That commit's CI run is not recorded in this table.
 
 | Bench | CPU-minutes, three corners | Plan's budget |
 |---|---|---|
-| loop (fit, cold start, open passes, 63 to 78 cycles at 20 ps) | 37.5 | 55 |
-| model (fit, jitter estimate, 24 cold starts with the RTL) | 22.6 | 20 |
-| pfdcp, three corners and 16 mismatch samples | 21.3 | 20 |
-| vco and divider | 12.0 | 15 |
-| startup | 4.7 | 8 |
-| logic and reset | 1.7 | 20 with the flow |
-| faults: bandwidth_low, divider_counts, logic_bench | 23.5, 4.4, 2.1 | 30 |
-| Total | 129.9 | 200 |
+| loop (fit, cold start, open passes, 59 to 80 cycles at 20 ps) | 47.0 | 55 |
+| spur (settling runs and a 25-cycle window at 20 ps) | 34.9 | 25 |
+| model (fit, jitter estimate, cold starts with the RTL) | 31.3 | 20 |
+| pfdcp, three corners and 16 mismatch samples | 26.8 | 20 |
+| vco and divider | 15.8 | 15 |
+| startup | 5.5 | 8 |
+| logic and reset | 1.5 | 20 with the flow |
+| faults: circuit with the model, circuit, logic | 30.2, 5.8, 2.0 | 30 |
+| vco_core: DRC, LVS, extraction, row, layout fault | 0.4 | 7 |
+| Total | 201.3 | 200 |
 
-The model and pfdcp benches are a little over their lines of the plan's table, inside the total. The wall time is over the 30 minutes aimed at by 0.6 minutes.
+The spur, model, pfdcp and fault lines are over their lines of the plan's table, and the loop line under. Each fit of the blocks costs about 7 CPU-minutes a corner (fit_cpu_s in the model bench), and the model and loop benches and the circuit-with-model fault each fit again.
 
 ### Crossings
 
@@ -193,12 +205,12 @@ Two commands on a fresh machine with the tools below. Both make the Python envir
 
 ```
 make lock    # the closed loop on transistors at tt: prints its figures and writes doc/plots/lock_tt.png
-make test    # what CI runs: unit tests, then signoff run on signoff/picklock.toml, then the pending list
+make test    # what CI runs: unit tests, the drawn core and its extraction, signoff run on every configuration in signoff/, then the pending list
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog and the sky130A PDK under $PDK_ROOT. signoff judges every figure against the locked limits in signoff/picklock.limits.toml, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog, Magic, Netgen, KLayout and the sky130A PDK under $PDK_ROOT. signoff judges every figure against the locked limits in signoff/picklock.limits.toml (the core's own row is in signoff/vco_core.toml), and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
-Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `make taps` run one bench at tt, ss and ff. `make params` refits the model at each corner and rewrites the logic bench's parameter sets. `make logic` runs the logic bench and the reset test, `make regs` regenerates the register decode, `make crossings` runs the crossings and `make bringup` the loop bring-up.
+Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `make taps` run one bench at tt, ss and ff. `make params` refits the model at each corner and rewrites the logic bench's parameter sets. `make logic` runs the logic bench and the reset test, `make regs` regenerates the register decode, `make crossings` runs the crossings and `make bringup` the loop bring-up. `make layout` draws the VCO core into build/layout, `make extracted` extracts it and merges its parallel fingers into build/extracted (the netlist every bench simulates), `make layout_plot` redraws doc/plots/vco_core_layout.png, and `make spursteps` reruns one corner's spur window at 20, 10 and 5 ps.
 
 | Folder | Contents |
 |---|---|
@@ -206,6 +218,7 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 | benches/ | ngspice benches, the crossing corners, and benches/standin/ with the behavioural stand-ins used to bring the loop up |
 | rtl/ | the control logic, one SystemVerilog module a file |
 | regs/ | the register source and its generator |
+| layout/ | the Magic script that draws the VCO core |
 | picklock/ | measurement code, the loop script with its transistor loop, the logic bench and reset test, and the plot scripts |
 | picklock/model/ | the phase-domain model: fit, linear loop, event model, jitter estimate, and the fitted parameter sets of each corner |
 | tests/ | unit tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
@@ -215,7 +228,7 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 ## Open items
 
 signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. In short:
-- The spur bench gives no figure at tt, because its settling runs do not bring the ring within 20 ppm of 1000 MHz there; the reference spur and deterministic jitter rows stay open after three recorded attempts (doc/failures.rst, Drawn core). ff reads -52.04 dBc and 11.75 ps (signoff sim, extracted).
+- The spur bench gives no figure at tt and ss, because its settling runs do not bring the ring within 20 ppm of 1000 MHz there; the reference spur and deterministic jitter rows stay open after three recorded attempts (doc/failures.rst, Drawn core). ff reads -52.04 dBc and 11.75 ps (signoff sim, extracted).
 - The logic's flow and the C bring-up code are not built yet, so the flow and bring-up rows stand open.
 - Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16). That item is a tool row; the kit's KLayout deck reads the core clean and stands in.
 - The divshort and biascheck benches carry no row, so `signoff run` leaves them out.
