@@ -19,7 +19,7 @@ The last column names the run that covers each finding, or says plainly that non
    * - R1
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a band 0 aimed at 1.25 GHz on the bare schematic at ss can land below 1000 MHz.
      - serious
-     - The schematic carries junction areas and wire loads estimated from a floorplan, and the range is budgeted at 0.8 of that loaded schematic. The core is now drawn (layout/vco_core.tcl), and its extraction ran at 0.54 to 0.57 of the bare schematic at band 0 and 0.79 to 0.82 at band 63. The first drawing lost band 0 at ss; the channel between stages was redrawn and the drive raised 1.38 times (doc/failures.rst, Drawn core).
+     - The schematic carries junction areas and wire loads estimated from a floorplan, and the range is budgeted at 0.8 of that loaded schematic. The core is now drawn (layout/vco_core.tcl), and its extraction runs at 0.55 to 0.59 of the bare schematic at band 0 and 0.82 to 0.83 at band 63 (vco bench at tt, ss and ff on each, 22 December; README, Results). The first drawing lost band 0 at ss; the channel between stages was redrawn and the drive raised 1.38 times (doc/failures.rst, Drawn core).
      - vco_core bench (band 0 at the high tap, at least 1020 MHz) and the vco bench at tt, ss and ff, both on the extraction; every loop-level bench simulates the extraction.
    * - R2
      - A 2:1 bank cannot reach both 1.25 GHz at ss and 0.70 GHz at ff, and a 3.3:1 bank with the first varactor leaves band 63 with 1.3% overlap.

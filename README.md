@@ -17,7 +17,7 @@ picklock is an integer-N clock generator for a system on chip on SKY130. It mult
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit aef5cc1 with an empty HOME (`signoff run` on signoff/picklock.toml and signoff/vco_core.toml, `-j 8`, 8 cores), which simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit aef5cc1 with an empty HOME; the final run on 7efadf0 read the same value for every row (`signoff run` on signoff/picklock.toml and signoff/vco_core.toml, `-j 8`, 8 cores), which simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -95,22 +95,22 @@ The taps bench (`make taps`, signoff sim at each corner, schematic, not a CI ben
 
 ### CPU and wall time
 
-The CI run (`.ci/run` on a clean clone of aef5cc1, 8 cores) took 46.4 minutes of wall time and 208.2 CPU-minutes (user and system time of the whole run, /usr/bin/time), over the plan's 200. The CPU of each bench below was read from /proc once a second for every process in its run folders, so runs shorter than a second are missing and the sum (201.3) is short of the total. The spur bench then ran 16 settling runs at tt and ss, which settled neither; it now stops after 10, which saves about 9 CPU-minutes. That commit's CI run is not recorded in this table.
+The final CI run (`.ci/run` on a clean clone of 7efadf0, 8 cores, nothing else running) took 47.9 minutes of wall time and 211.8 CPU-minutes (user and system time of the whole run, /usr/bin/time), over the plan's 200 by 6%. It is a miss of the plan's budget, open for the next issue. The CPU of each bench below was read from /proc once a second for every process in its run folders, so runs shorter than a second are missing and the sum (204.9) is short of the total. The run before it, on aef5cc1 with 16 spur settling runs in place of 10, took 208.2 CPU-minutes; the spur bench fell by 8.4 CPU-minutes between them, and every other bench rose by 2 to 18% from one run to the other.
 
 | Bench | CPU-minutes, three corners | Plan's budget |
 |---|---|---|
-| loop (fit, cold start, open passes, 59 to 80 cycles at 20 ps) | 47.0 | 55 |
-| spur (settling runs and a 25-cycle window at 20 ps) | 34.9 | 25 |
-| model (fit, jitter estimate, cold starts with the RTL) | 31.3 | 20 |
-| pfdcp, three corners and 16 mismatch samples | 26.8 | 20 |
-| vco and divider | 15.8 | 15 |
-| startup | 5.5 | 8 |
-| logic and reset | 1.5 | 20 with the flow |
-| faults: circuit with the model, circuit, logic | 30.2, 5.8, 2.0 | 30 |
-| vco_core: DRC, LVS, extraction, row, layout fault | 0.4 | 7 |
-| Total | 201.3 | 200 |
+| loop (fit, cold start, open passes, 59 to 80 cycles at 20 ps) | 48.7 | 55 |
+| spur (settling runs and a 25-cycle window at 20 ps) | 26.5 | 25 |
+| model (fit, jitter estimate, cold starts with the RTL) | 32.0 | 20 |
+| pfdcp, three corners and 16 mismatch samples | 29.0 | 20 |
+| vco and divider | 17.0 | 15 |
+| startup | 5.3 | 8 |
+| logic and reset | 1.6 | 20 with the flow |
+| faults: circuit with the model, circuit, logic | 35.6, 6.3, 2.3 | 30 |
+| vco_core: DRC, LVS, extraction, row, layout fault | under 1 | 7 |
+| Total | 204.9 | 200 |
 
-The spur, model, pfdcp and fault lines are over their lines of the plan's table, and the loop line under. Each fit of the blocks costs about 7 CPU-minutes a corner (fit_cpu_s in the model bench), and the model and loop benches and the circuit-with-model fault each fit again.
+The spur, model, pfdcp, vco and fault lines are over their lines of the plan's table, and the loop and startup lines under. Each fit of the blocks costs about 7 CPU-minutes a corner (fit_cpu_s in the model bench), and the model and loop benches and the circuit-with-model fault each fit again.
 
 ### Crossings
 
