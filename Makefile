@@ -56,7 +56,9 @@ logic: $(VENV)/ready
 	$(SIM) reset --out build/reset_test
 
 # MODEL PARAMETER SETS
-# The logic bench closes around these fits, one a corner.
+# The logic bench closes around these fits, one a corner, and the loop and spur benches start
+# from them; each set records the digest of the netlist it was fitted on, and those two benches
+# fail on a set fitted on another netlist, so a changed block needs make params again.
 # signoff sim exits non-zero while the model bench's bring-up rows print nothing, so the
 # fit is judged by publish, which fails on a missing or incomplete parameter set.
 params: $(VENV)/ready

@@ -1,3 +1,4 @@
+import hashlib
 import math
 import os
 import re
@@ -57,6 +58,16 @@ def netlist_text(netlist_path, standins=()):
     if "picklock" not in standins:
         parts.append((ROOT / "spice" / "picklock.spice").read_text())
     return "\n".join(parts)
+
+
+def netlist_digest(netlist_path):
+    """SHA-256 of the netlist that a fit simulates, without comments, blank lines or the lines' indent.
+
+    A parameter set records it, so that a bench reading a committed set can tell whether the set
+    was fitted on the circuit in front of it."""
+    lines = (line.strip() for line in netlist_text(netlist_path).splitlines())
+    kept = [line for line in lines if line and not line.startswith("*")]
+    return hashlib.sha256("\n".join(kept).encode()).hexdigest()
 
 
 # NGSPICE

@@ -1,8 +1,10 @@
+import json
+
 import numpy as np
 import pytest
 
 from picklock import loop_bench
-from picklock.transistor_loop import LoopError
+from picklock.transistor_loop import LoopError, netlist_digest
 
 
 def test_model_error_is_the_largest_difference_over_the_step():
@@ -38,3 +40,50 @@ def test_model_start_carries_the_frequency_offset_on_vint():
 def test_an_unknown_mode_is_refused():
     assert loop_bench.main(["loop_bench", "nokit"]) == 2
     assert loop_bench.main(["loop_bench"]) == 2
+
+
+def _published(tmp_path, monkeypatch, corner, netlist_text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    params = json.loads((loop_bench.PARAMS / "tt.json").read_text())
+    params["corner"] = corner
+    params["netlist_sha256"] = netlist_digest(netlist)
+    folder = tmp_path / "params"
+    folder.mkdir()
+    (folder / f"{corner}.json").write_text(json.dumps(params))
+    monkeypatch.setattr(loop_bench, "PARAMS", folder)
+    return netlist
+
+
+def test_a_set_fitted_on_this_netlist_is_read(tmp_path, monkeypatch):
+    netlist = _published(tmp_path, monkeypatch, "tt", ".subckt a x y\nr1 x y 1k\n.ends\n")
+    assert loop_bench.committed_params("tt", netlist)["corner"] == "tt"
+
+
+def test_comments_and_indent_leave_the_digest_alone(tmp_path, monkeypatch):
+    netlist = _published(tmp_path, monkeypatch, "tt", ".subckt a x y\nr1 x y 1k\n.ends\n")
+    netlist.write_text("* extracted 22 December\n.subckt a x y\n  r1 x y 1k\n\n.ends\n")
+    assert loop_bench.committed_params("tt", netlist)["corner"] == "tt"
+
+
+def test_a_set_fitted_on_another_netlist_fails(tmp_path, monkeypatch):
+    netlist = _published(tmp_path, monkeypatch, "tt", ".subckt a x y\nr1 x y 1k\n.ends\n")
+    netlist.write_text(".subckt a x y\nr1 x y 2k\n.ends\n")
+    with pytest.raises(LoopError, match="another netlist"):
+        loop_bench.committed_params("tt", netlist)
+
+
+def test_a_set_of_another_corner_fails(tmp_path, monkeypatch):
+    netlist = _published(tmp_path, monkeypatch, "ss", ".subckt a x y\nr1 x y 1k\n.ends\n")
+    (loop_bench.PARAMS / "ss.json").rename(loop_bench.PARAMS / "ff.json")
+    with pytest.raises(LoopError, match="not ff"):
+        loop_bench.committed_params("ff", netlist)
+
+
+def test_a_set_without_a_digest_fails(tmp_path, monkeypatch):
+    netlist = _published(tmp_path, monkeypatch, "tt", ".subckt a x y\nr1 x y 1k\n.ends\n")
+    params = json.loads((loop_bench.PARAMS / "tt.json").read_text())
+    del params["netlist_sha256"]
+    (loop_bench.PARAMS / "tt.json").write_text(json.dumps(params))
+    with pytest.raises(LoopError, match="another netlist"):
+        loop_bench.committed_params("tt", netlist)

@@ -10,7 +10,7 @@ from scipy.optimize import OptimizeWarning, curve_fit
 
 from picklock import measure
 from picklock.model import params as parameters
-from picklock.transistor_loop import initial_conditions, netlist_text, read_state
+from picklock.transistor_loop import initial_conditions, netlist_digest, netlist_text, read_state
 
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_PERIOD = 20e-9
@@ -641,7 +641,8 @@ def fit(header, netlist_path, vdd, corner, workdir, parts=None):
     if unknown:
         raise FitError(f"no fit for {', '.join(sorted(unknown))}")
     simulator = Simulator(header, netlist_path, vdd, workdir)
-    result = {"corner": corner, "vdd_v": vdd, "ref_period_s": REFERENCE_PERIOD}
+    result = {"corner": corner, "vdd_v": vdd, "ref_period_s": REFERENCE_PERIOD,
+              "netlist_sha256": netlist_digest(netlist_path)}
     extra = {}
     if "vco" in parts:
         vco = fit_vco(simulator)
