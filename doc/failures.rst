@@ -213,6 +213,7 @@ Spur bench start
    On the drawn core the settling runs leave the ring +39.9 ppm (tt) and +91.6 ppm (ff) off after 10 runs, so those corners give no figure. ss reads -67.24 dBc and 5.81 ps.
    3. Sixteen runs in place of ten: the error fell by about 0.7 a run at first and then stalled, +27.9 ppm at tt after 16 runs and +71.0 ppm at ff after 12. Each resumed run placed the reference at the fitted offset, which threw away the phase error that the loop's integral path needs.
    4. Each resumed run now places the reference where the run before would carry on. ff settles in 7 runs (-18.5 ppm) and reads -52.04 dBc and 11.75 ps, with a locked mean error of -51.4 ps. At tt every restart still adds about -6 ps of phase through the remaining kick, the error walks past -110 ps and the ring swings by 100 to 170 ppm, so tt gives no figure. In the CI run on commit aef5cc1 ss no longer settles either (-36.8 ppm after 16 runs, where the offset-placed runs had settled it in 4), and tt ends at -163.3 ppm. The runs are cut back to 10, because 16 settled neither, and that CI run took 208 CPU-minutes against the plan's 200; 10 saves about 9. Open: a single run long enough for the loop to settle by itself, with no restart, would remove the kick at about 300 s of CPU a corner.
+   In the CI run on commit 7efadf0, 10 runs left tt at -169.6 ppm and ss at -34.0 ppm, and the whole run took 211.8 CPU-minutes. The runs are cut to 8, one more than ff needs, which saves about 5 CPU-minutes at tt and ss.
    (signoff sim spur at tt and ff, extracted, 22 December; the tuning of the settling is the bench's own, the limits are untouched.)
 
 Spur step study

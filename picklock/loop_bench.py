@@ -24,7 +24,7 @@ SPUR_VECTORS = ("v(clk_out)",)
 SPUR_START_TOLERANCE = 20e-6  # 0.4 ps a cycle of drift, a small part of the TIE limit
 SPUR_LEAST_RUNS = 4  # 400 ns of ring settling at least
 PARAMS = Path(__file__).resolve().parent / "model" / "params"
-SPUR_MOST_RUNS = 10  # 16 settled neither tt nor ss, at 9 CPU-minutes more (doc/failures.rst)
+SPUR_MOST_RUNS = 8  # ff settles in 7; 10 and 16 settled neither tt nor ss (doc/failures.rst)
 
 
 def environment(name):
