@@ -17,7 +17,9 @@ def rerun(run_folder, output, record, time_step):
     folder = output / f"step_{time_step * 1e12:.0f}ps"
     folder.mkdir(parents=True, exist_ok=True)
     transistors = TransistorLoop(run_folder / "header.spice", run_folder / "cells.spice", record["vdd_v"], folder)
-    return loop_bench.spur_run(transistors, record["band"], record["iptrim"], record["start"], time_step)
+    _, figures = loop_bench.spur_run(transistors, record["band"], record["iptrim"], record["vint_v"],
+                                     record["gain_hz_per_v"], record["offset_s"], time_step)
+    return figures
 
 
 def chosen_step(results):

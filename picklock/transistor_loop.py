@@ -23,7 +23,6 @@ STEP_AFTER = 100e-9  # the varactors' pull on vprop has decayed within 0.1% by t
 REFERENCE_EDGE = 60e-12
 START_TOLERANCE = 1e-3
 PASSES = 3
-SEGMENT_CYCLES = 5
 CONTROLS = ("xpll.vint", "xpll.vprop")
 ERROR_LINE = re.compile(r"\berror\b|simulation interrupted|aborted|timestep too small", re.I)
 RECORDED = ["v(ref_in)", "v(fdiv)", "v(xpll.vint)", "v(xpll.vprop)", "v(xpll.vcm)", "v(vdd)", "i(vsense)"]
@@ -118,11 +117,10 @@ def reference_wave(edges, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def top_level(vdd, band, trim, reference, ring, pumps, supply, cal_force="0", supply_current=None):
-    current = "" if supply_current is None else f" ic={supply_current:.6e}"
+def top_level(vdd, band, trim, reference, ring, pumps, supply, cal_force="0"):
     return f"""vsupply supply 0 {supply}
 rsupply supply supply_r 1
-lsupply supply_r supply_l 0.5n{current}
+lsupply supply_r supply_l 0.5n
 vsense supply_l vdd 0
 vbench vbench 0 {vdd}
 
@@ -233,18 +231,12 @@ def initial_conditions(state, overrides=None):
     return "\n".join(".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8))
 
 
-def loop_deck(header, vdd, band, trim, conditions, reference, pumps, stop, record, time_step=STEP, extra=(),
-              running=None):
-    """running: the supply current of a snapshot to continue from, with the ring on from the start (None to
-    start the ring), and the node names to print at the end."""
-    current = None if running is None else running["supply_current"]
-    ring = step_on(RING_ON, vdd) if current is None else str(vdd)
-    snapshot = "" if running is None else snapshot_lines(running["names"])
+def loop_deck(header, vdd, band, trim, conditions, reference, pumps, stop, record, time_step=STEP, extra=()):
     return f"""picklock closed loop
 .include {header}
 .include blocks.spice
 .options method=trap xmu=0.4
-{top_level(vdd, band, trim, reference, ring, pumps, vdd, supply_current=current)}
+{top_level(vdd, band, trim, reference, step_on(RING_ON, vdd), pumps, vdd)}
 {conditions}
 .control
 set num_threads=1
@@ -252,45 +244,10 @@ tran {time_step} {stop} 0 {time_step} uic
 set wr_singlescale
 set wr_vecnames
 wrdata {record} {" ".join(RECORDED)} v(xpll.vco) {" ".join(extra)}
-{snapshot}rusage all
+rusage all
 .endc
 .end
 """
-
-
-# SNAPSHOTS
-def snapshot_lines(names):
-    """Control lines that print every named node and the supply current at the last time point."""
-    lines = ["let last = length(time) - 1", "print i(vsense)[last]"]
-    lines += [f"print v({name})[last]" for name in names]
-    return "\n".join(lines) + "\n"
-
-
-SNAPSHOT_LINE = re.compile(r"^(v|i)\((\S+)\)\[last\]\s*=\s*(\S+)\s*$")
-
-
-def read_snapshot(output, names):
-    """Node voltages and the supply current printed by snapshot_lines."""
-    values, current = {}, None
-    for line in output.splitlines():
-        match = SNAPSHOT_LINE.match(line.strip())
-        if not match:
-            continue
-        kind, name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError as error:
-            raise LoopError(f"snapshot value of {name} is '{text}'") from error
-        if not math.isfinite(value):
-            raise LoopError(f"snapshot value of {name} is not finite")
-        if kind == "i" and name == "vsense":
-            current = value
-        elif kind == "v":
-            values[name] = value
-    missing = [name for name in names if name not in values]
-    if current is None or missing:
-        raise LoopError(f"the snapshot lacks {'the supply current' if current is None else ', '.join(missing[:5])}")
-    return values, current
 
 
 # MEASUREMENT
@@ -406,98 +363,6 @@ class TransistorLoop:
             vint -= start["frequency_error"] * TARGET_HZ / gain_hz_per_v
         raise LoopError(f"the ring still runs {100 * start['frequency_error']:+.3f}% from 1000 MHz "
                         f"after {PASSES} passes")
-
-    def segment(self, band, trim, conditions, running, edges, name, time_step=STEP, extra=()):
-        """One closed run from a snapshot (or from the bias state, running["supply_current"] None), ending
-        between two reference edges with the reference low and the PFD idle."""
-        stop = edges[-1] + 0.75 * REFERENCE_PERIOD
-        reference = reference_wave(edges - self.buffer_delay, self.vdd)
-        deck = loop_deck(self.header, self.vdd, band, trim, conditions, reference, str(self.vdd), stop, f"{name}.txt",
-                         time_step, extra, running)
-        before = self.cpu_s
-        output = self.run(deck, name)
-        time_axis, wave = waves(self.folder / f"{name}.txt", extra)
-        references = measure.rising_edges(time_axis, wave["v(ref_in)"], self.vdd / 2)
-        divider = measure.rising_edges(time_axis, wave["v(fdiv)"], self.vdd / 2)
-        cycle_times, errors = measure.phase_error(references, divider, REFERENCE_PERIOD)
-        if errors.size < edges.size or np.max(np.abs(errors)) > REFERENCE_PERIOD / 4:
-            raise LoopError(f"{name}: {errors.size} of {edges.size} cycles paired, or an error beyond a quarter period")
-        frequency = fitted_frequency(time_axis, wave["v(xpll.vco)"], self.vdd, stop - 2 * REFERENCE_PERIOD, stop)
-        return {"time": time_axis, "waves": wave, "output": output, "stop": stop, "divider": divider,
-                "cycle_times": cycle_times, "errors": errors, "frequency_error": frequency / TARGET_HZ - 1,
-                "cpu_s": self.cpu_s - before, "timepoints": timepoints(output)}
-
-    def resume(self, band, trim, values, current, offset, name, time_step=STEP):
-        """Initial conditions and the first reference edge that continue a snapshot on its own frequency.
-
-        A run started from node voltages with uic sees the kit varactors' charge restart, which lifts
-        vint by several mV and vprop by more within a ring period. A first probe measures that kick on
-        both nodes one ring period in, and the snapshot's values less the kick are used instead. A second
-        probe from those finds the divider's first edge, and the reference is placed offset ahead of it.
-        """
-        running = {"supply_current": current, "names": []}
-        period = 1 / TARGET_HZ
-        self.run(loop_deck(self.header, self.vdd, band, trim, initial_conditions(values), "0", str(self.vdd),
-                           2 * period, f"{name}_kick.txt", time_step, (), running), f"{name}_kick")
-        time_axis, wave = waves(self.folder / f"{name}_kick.txt")
-        kick = {node: float(np.interp(period, time_axis, wave[f"v({node})"])) - values[node] for node in CONTROLS}
-        conditions = initial_conditions(values, {node: values[node] - kick[node] for node in CONTROLS})
-        self.run(loop_deck(self.header, self.vdd, band, trim, conditions, "0", str(self.vdd), 0.6 * REFERENCE_PERIOD,
-                           f"{name}_edge.txt", time_step, (), running), f"{name}_edge")
-        time_axis, wave = waves(self.folder / f"{name}_edge.txt")
-        divider = measure.rising_edges(time_axis, wave["v(fdiv)"], self.vdd / 2)
-        divider = divider[divider > 2e-9]
-        if divider.size == 0:
-            raise LoopError(f"{name}: no divider edge within 0.6 of a reference period of the snapshot")
-        landed = {node: float(np.interp(period, time_axis, wave[f"v({node})"])) - values[node] for node in CONTROLS}
-        return {"conditions": conditions, "first_edge": float(divider[0] - offset), "kick": kick, "landed": landed,
-                "running": running}
-
-    def settle(self, band, trim, start, offset, gain_hz_per_v, tolerance, least, most):
-        """Closed runs of SEGMENT_CYCLES each, each continued from the last point of the one before.
-
-        The first run starts the ring as the loop run does. The ring's frequency then climbs by about 0.4%
-        over 400 ns as vprop recovers and the filtered mirror gates of the active inductors settle, so that
-        start is not near lock. Between runs vint is corrected by the measured frequency error, and the
-        reference is placed where the phase error of the run before would carry on, its last error plus
-        its last step, so that the loop's own integral path keeps what it has seen. The first resumed
-        run places it offset ahead of the divider's next edge (positive: the divider lags).
-        """
-        self.buffer_delay = start["buffer_delay"]
-        names = sorted(name for name in start["state"] if not name.startswith("m."))
-        early = start["divider"][start["divider"] < STEP_AFTER] - offset
-        edges = np.concatenate([early, early[-1] + REFERENCE_PERIOD * np.arange(1, SEGMENT_CYCLES + 1)])
-        conditions, running = start["conditions"], {"supply_current": None, "names": names}
-        history = []
-        for count in range(most):
-            name = f"settle{count}"
-            if count:
-                resumed = self.resume(band, trim, targets, current, placed, name)
-                conditions, running = resumed["conditions"], dict(resumed["running"], names=names)
-                edges = resumed["first_edge"] + REFERENCE_PERIOD * np.arange(SEGMENT_CYCLES)
-            run = self.segment(band, trim, conditions, running, edges, name)
-            values, current = read_snapshot(run["output"], names)
-            error = run["frequency_error"]
-            placed = offset if count == 0 else float(2 * run["errors"][-1] - run["errors"][-2])
-            targets = dict(values)
-            targets["xpll.vint"] = values["xpll.vint"] - error * TARGET_HZ / gain_hz_per_v
-            history.append({"frequency_error": error, "vint": values["xpll.vint"], "errors": run["errors"].tolist(),
-                            "cpu_s": run["cpu_s"]})
-            if count + 1 >= least and abs(error) <= tolerance:
-                return {"values": targets, "supply_current": current, "offset": placed, "vint": targets["xpll.vint"],
-                        "frequency_error": error, "segments": count + 1, "history": history,
-                        "buffer_delay": self.buffer_delay}
-        raise LoopError(f"the ring still runs {1e6 * error:+.1f} ppm from 1000 MHz after {most} settling runs")
-
-    def continued(self, band, trim, start, cycles, time_step=STEP, extra=(), name="spur"):
-        """cycles reference periods continued from a settled snapshot."""
-        self.buffer_delay = start["buffer_delay"]
-        before = self.cpu_s
-        resumed = self.resume(band, trim, start["values"], start["supply_current"], start["offset"], name, time_step)
-        edges = resumed["first_edge"] + REFERENCE_PERIOD * np.arange(cycles + 1)
-        run = self.segment(band, trim, resumed["conditions"], resumed["running"], edges, name, time_step, extra)
-        run.update(step=float(edges[0]), kick=resumed["kick"], landed=resumed["landed"], cpu_s=self.cpu_s - before)
-        return run
 
     def closed(self, band, trim, start, initial_error, cycles, time_step=STEP, extra=(), name="loop"):
         """Pumps on and the reference on the divider's edges while the ring settles, then a phase step.

@@ -136,13 +136,16 @@ def test_edges_that_are_not_numbers_fail():
 def synthetic_run(errors, spur_level=-40.0):
     """A closed run whose clock carries a known tone, with the divider's phase errors given."""
     step = 100e-9
-    edges = step - 2e-9 + modulated_edges(30 * RATIO, spur_dbc=spur_level, start=0.0)
+    from picklock.loop_bench import SPUR_CYCLES, SPUR_SETTLE
+
+    cycles = SPUR_SETTLE + SPUR_CYCLES + 5
+    edges = step - 2e-9 + modulated_edges(cycles * RATIO, spur_dbc=spur_level, start=0.0)
     time_axis = np.arange(0, edges[-1] + PERIOD, 5e-12)
     corners_t, corners_v = [0.0], [0.0]
     for up in edges:
         corners_t += [up - RISE / 2, up + RISE / 2, up + PERIOD / 2 - RISE / 2, up + PERIOD / 2 + RISE / 2]
         corners_v += [0.0, VDD, VDD, 0.0]
-    ring = modulated_edges(30 * RATIO, offset_ppm=25.0, start=1e-9)
+    ring = modulated_edges(cycles * RATIO, offset_ppm=25.0, start=1e-9)
     ring_t, ring_v = [0.0], [0.0]
     for up in ring:
         ring_t += [up - RISE / 2, up + RISE / 2, up + PERIOD / 2 - RISE / 2, up + PERIOD / 2 + RISE / 2]
@@ -154,16 +157,15 @@ def synthetic_run(errors, spur_level=-40.0):
         "v(xpll.vcm)": np.full(time_axis.size, 0.9),
         "v(vdd)": 1.8 - 0.001 * np.cos(2 * np.pi * time_axis / PERIOD),
     }
-    kick = {"xpll.vint": 7e-3, "xpll.vprop": 12e-3}
-    landed = {"xpll.vint": 1e-4, "xpll.vprop": -2e-4}
-    return {"time": time_axis, "waves": waves, "errors": np.asarray(errors), "step": step, "kick": kick,
-            "landed": landed, "cpu_s": 12.0, "timepoints": time_axis.size}
+    return {"time": time_axis, "waves": waves, "errors": np.asarray(errors), "step": step, "cpu_s": 12.0,
+            "timepoints": time_axis.size}
 
 
 def test_the_spur_mode_reads_the_window_and_the_start():
     from picklock import loop_bench
 
-    errors = np.concatenate([[50e-12, 30e-12, 20e-12, 12e-12, 8e-12], np.full(20, -10e-12), [-10e-12]])
+    settle = loop_bench.SPUR_SETTLE - 5
+    errors = np.concatenate([[50e-12, 30e-12, 20e-12, 12e-12, 8e-12], np.full(settle + 21, -10e-12)])
     figures = loop_bench.spur_figures(synthetic_run(errors), VDD)
     assert figures["ref_spur_dbc"] == pytest.approx(-40.0, abs=0.5)
     assert figures["tie_pp_ps"] == pytest.approx(2 * 2e-2 / (2 * np.pi) * PERIOD * 1e12, abs=0.5)
@@ -180,21 +182,18 @@ def test_the_spur_mode_refuses_a_run_short_of_its_cycles():
     from picklock.transistor_loop import LoopError
 
     with pytest.raises(LoopError):
-        loop_bench.spur_figures(synthetic_run(np.zeros(24)), VDD)
+        loop_bench.spur_figures(synthetic_run(np.zeros(loop_bench.SPUR_SETTLE + loop_bench.SPUR_CYCLES - 1)), VDD)
 
 
-def test_the_spur_start_survives_its_file(tmp_path):
+def test_the_spur_preset_survives_its_file(tmp_path):
     from picklock import loop_bench
     from picklock.transistor_loop import LoopError
 
-    start = {"values": {"xpll.vint": 0.736, "xpll.vprop": 0.88}, "supply_current": 4.5e-3, "offset": 4.7e-11,
-             "buffer_delay": 1.2e-10, "vint": 0.736, "frequency_error": 3e-6, "segments": 4}
-    loop_bench.save_start(tmp_path / "start.json", 17, 8, 4.7e-11, 1.8, start)
+    loop_bench.save_start(tmp_path / "start.json", 17, 8, 0.736, 2.1e9, 4.7e-11, 1.8)
     record = loop_bench.load_start(tmp_path / "start.json")
     assert (record["band"], record["iptrim"], record["offset_s"]) == (17, 8, 4.7e-11)
-    assert record["start"]["values"]["xpll.vint"] == pytest.approx(0.736)
-    assert record["start"]["supply_current"] == pytest.approx(4.5e-3)
-    (tmp_path / "bad.json").write_text('{"band": 17, "start": {"vint": 0.8}}')
+    assert (record["vint_v"], record["gain_hz_per_v"], record["vdd_v"]) == (0.736, 2.1e9, 1.8)
+    (tmp_path / "bad.json").write_text('{"band": 17, "iptrim": 8, "vint_v": "high"}')
     with pytest.raises(LoopError):
         loop_bench.load_start(tmp_path / "bad.json")
     with pytest.raises(LoopError):
@@ -241,18 +240,3 @@ def test_the_fitted_ring_frequency_reads_a_slow_ring():
     assert 1e6 * (frequency * PERIOD - 1) == pytest.approx(-40.0, abs=1.0)
     with pytest.raises(LoopError):
         fitted_frequency(time_axis, wave, VDD, edges[5], edges[10])
-
-
-def test_a_snapshot_is_read_from_the_printed_values():
-    from picklock.transistor_loop import LoopError, read_snapshot, snapshot_lines
-
-    lines = snapshot_lines(["xpll.vint", "xpll.x1.a_27_47#"]).splitlines()
-    assert lines[1] == "print i(vsense)[last]" and lines[-1] == "print v(xpll.x1.a_27_47#)[last]"
-    output = "Circuit: x\ni(vsense)[last] = 4.51000e-03\nv(xpll.vint)[last] = 7.36200e-01\nv(xpll.x1.a_27_47#)[last] = 1.8\n"
-    values, current = read_snapshot(output, ["xpll.vint", "xpll.x1.a_27_47#"])
-    assert current == pytest.approx(4.51e-3)
-    assert values == {"xpll.vint": pytest.approx(0.7362), "xpll.x1.a_27_47#": pytest.approx(1.8)}
-    with pytest.raises(LoopError):
-        read_snapshot(output, ["xpll.vint", "xpll.vprop"])
-    with pytest.raises(LoopError):
-        read_snapshot(output.replace("4.51000e-03", "nan"), ["xpll.vint"])
