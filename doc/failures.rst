@@ -215,8 +215,8 @@ Spur bench start
    4. Each resumed run now places the reference where the run before would carry on. ff settles in 7 runs (-18.5 ppm) and reads -52.04 dBc and 11.75 ps, with a locked mean error of -51.4 ps. At tt every restart still adds about -6 ps of phase through the remaining kick, the error walks past -110 ps and the ring swings by 100 to 170 ppm, so tt gives no figure. In the CI run on commit aef5cc1 ss no longer settles either (-36.8 ppm after 16 runs, where the offset-placed runs had settled it in 4), and tt ends at -163.3 ppm. The runs are cut back to 10, because 16 settled neither, and that CI run took 208 CPU-minutes against the plan's 200; 10 saves about 9. Open: a single run long enough for the loop to settle by itself, with no restart, would remove the kick at about 300 s of CPU a corner.
    In the CI run on commit 7efadf0, 10 runs left tt at -169.6 ppm and ss at -34.0 ppm, and the whole run took 211.8 CPU-minutes. The runs are cut to 8, one more than ff needs, which saves about 5 CPU-minutes at tt and ss.
    (signoff sim spur at tt and ff, extracted, 22 December; the tuning of the settling is the bench's own, the limits are untouched.)
-   5. The restarts are gone. The bench now runs the open passes as the loop bench does, closes the loop with the reference at the fitted static offset ahead of the divider, and lets it run 40 reference cycles before the 20-cycle window, all in one run. The 40 cycles cover the ring's 400 ns climb and four loop time constants. tt reads -53.83 dBc and 9.00 ps (window drift 35.2 ps, 567 s of CPU), ss -65.21 dBc and 6.30 ps (481 s). The kick of a restart is no longer there to undo, so the snapshot and settling code went with it.
-   (signoff sim spur at tt and ss, extracted, 22 December.)
+   5. The restarts are gone. The bench now runs the open passes as the loop bench does, closes the loop with the reference at the fitted static offset ahead of the divider, and lets it run 40 reference cycles before the 20-cycle window, all in one run. The 40 cycles cover the ring's 400 ns climb and four loop time constants. tt reads -53.83 dBc and 9.00 ps (window drift 35.2 ps, 567 s of CPU), ss -65.21 dBc and 6.30 ps (481 s), ff -50.96 dBc and 11.96 ps (628 s). Both rows are met at every corner, at 28 CPU-minutes for the three corners against the plan's 25. The kick of a restart is no longer there to undo, so the snapshot and settling code went with it.
+   (signoff sim spur at tt, ss and ff, extracted, 22 December.)
 
 Spur step study
    make spursteps reran the ff spur window from its settled start at 20, 10 and 5 ps (extracted, 22 December): TIE 11.75, 126.3 and 229.5 ps, spur -52.04, -46.36 and -40.87 dBc. From the same start the ring runs about 0.47% slower at 10 and 5 ps than at 20 ps (the phase error moves by 94 and 147 ps in the first cycle), so the finer runs measure a relock, not a locked window, and no step agreed with the 5 ps run. The study would need the start settled at each step. Open: the bench still runs at 20 ps, and its figures are not confirmed by a finer step.
