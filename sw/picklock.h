@@ -4,7 +4,7 @@
 #include <stdint.h>
 
 /* Bounds of the waits, in status reads */
-#define PICKLOCK_REFERENCE_POLLS 64u  /* reference-present shows within 60 ns of a running reference */
+#define PICKLOCK_REFERENCE_POLLS 64u  /* reference-present shows within 100 ns of a running reference */
 #define PICKLOCK_IDLE_POLLS 64u       /* the sequencer leaves any state within three reference cycles */
 
 /*

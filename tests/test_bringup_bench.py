@@ -74,3 +74,10 @@ def test_driver_fails_without_a_build(tmp_path, monkeypatch, capsys):
     assert host.main(["run", str(params), str(tmp_path / "run")]) == 1
     assert "make verilator" in capsys.readouterr().err
     assert host.main(["sideways"]) == 2
+
+
+def test_simulated_cases_are_the_judged_ones():
+    from picklock.model import bringup_cases
+
+    names = [name for name, _ in bringup_cases.CASES]
+    assert sorted(names) == sorted(host.LOCK_CASES + host.OWN_CASES + (host.REFERENCE_ABSENT,))

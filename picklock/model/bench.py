@@ -139,6 +139,11 @@ def run():
         print(f"{name} = {value:.3f}")
     print(f"lock_time_us = {lock_time * 1e6:.3f}")
 
+    # C BRING-UP ON VERILATOR
+    from picklock.model import bringup_bench
+
+    bringup_bench.run(params, folder / "bringup")
+
     # RANDOM JITTER ESTIMATE
     from picklock.model import noise
 
