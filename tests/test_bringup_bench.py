@@ -37,7 +37,7 @@ def test_a_missing_case_fails():
 
 def test_describe_names_a_miss():
     line = host.describe(result("lock_n16", ok=False, report_us=25.76, polls=858))
-    assert line == "bringup case lock_n16: MISS returned timed out (report_us 25.760, polls 858)"
+    assert line == "bringup case lock_n16: MISS returned timed out (report_us 25.76, polls 858)"
 
 
 def test_missing_or_stale_builds_fail(tmp_path):

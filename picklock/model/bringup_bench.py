@@ -211,10 +211,10 @@ def figures(results):
 
 
 def describe(result):
-    shown = {key: value for key, value in result.items() if key not in ("name", "ok", "reason")}
-    parts = [f"{key} {value:.3f}" if isinstance(value, float) else f"{key} {value}" for key, value in shown.items()]
+    from picklock import logic_bench
+
     verdict = "pass" if result["ok"] else f"MISS {result['reason']}"
-    return f"bringup case {result['name']}: {verdict}" + (f" ({', '.join(parts)})" if parts else "")
+    return f"bringup case {result['name']}: {verdict}{logic_bench.describe(result)}"
 
 
 def run(params, folder):

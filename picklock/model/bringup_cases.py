@@ -89,10 +89,11 @@ async def held(loop, board, ratio, misses):
 async def lock(dut, library, params, ratio):
     misses = []
     loop, board, elapsed = await locked(dut, library, params, ratio, misses)
+    polls = len(board.registers.reads)
     if not misses:
         await held(loop, board, ratio, misses)
     await loop.stop()
-    return verdict(misses, report_us=elapsed, polls=len(board.registers.reads))
+    return verdict(misses, report_us=elapsed, polls=polls)
 
 
 async def reference_absent(dut, library, params):
