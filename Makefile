@@ -22,12 +22,12 @@ $(VENV)/ready: requirements.txt
 # The drawn core is built from its script first, because both configurations simulate its extraction.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: unit extracted signoff pending
+test: unit extracted sw verilator signoff pending
 
 unit: $(VENV)/ready
 	$(PYTHON) -m pytest -q
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready sw verilator
 	status=0; for config in $(CONFIGS); do signoff run $$config -j $(CORES) || status=1; done; exit $$status
 
 pending:
@@ -50,18 +50,42 @@ pfdcp divider startup taps divshort biascheck: $(VENV)/ready
 # LOGIC
 regs:
 	tclsh regs/generate.tcl sv rtl/ctrl_regs_map.sv
+	tclsh regs/generate.tcl header sw/picklock_regs.h
+	tclsh regs/generate.tcl rst doc/registers.rst
 
 logic: $(VENV)/ready
 	$(SIM) logic --out build/logic_bench
 	$(SIM) reset --out build/reset_test
 
+# The logic through the stock OpenROAD flow; its output stays under build/flow.
+.PHONY: flow
+flow: $(VENV)/ready
+	$(SIM) flow --out build/flow
+
+# C BRING-UP
+# The model bench runs the C code on a Verilator build of the logic at three corners and again
+# under a fault, so the library and that build are made once here, before signoff runs.
+.PHONY: sw verilator
+SW_FLAGS := -std=c99 -O2 -Wall -Wextra -Werror -fPIC -shared
+
+sw: build/sw/libpicklock.so
+
+build/sw/libpicklock.so: sw/picklock.c sw/picklock.h sw/picklock_regs.h
+	mkdir -p build/sw
+	gcc $(SW_FLAGS) -o $@ sw/picklock.c
+
+verilator: build/verilator/rtl.sha256
+
+build/verilator/rtl.sha256: $(wildcard rtl/*.sv) $(VENV)/ready
+	$(PYTHON) -m picklock.model.bringup_bench build build/verilator
+
 # MODEL PARAMETER SETS
 # The logic bench closes around these fits, one a corner, and the loop and spur benches start
 # from them; each set records the digest of the netlist it was fitted on, and those two benches
 # fail on a set fitted on another netlist, so a changed block needs make params again.
-# signoff sim exits non-zero while the model bench's bring-up rows print nothing, so the
-# fit is judged by publish, which fails on a missing or incomplete parameter set.
-params: $(VENV)/ready
+# signoff sim exits non-zero when any model row fails, so the fit is judged by publish, which
+# fails on a missing or incomplete parameter set.
+params: $(VENV)/ready sw verilator
 	for corner in tt ss ff; do \
 	  $(SIM) model --corner $$corner --out build/params_$$corner > build/params_$$corner.txt || true; \
 	  $(PYTHON) -m picklock.model.bench publish build/params_$$corner/spec/model/$$corner/params.json \
@@ -105,10 +129,9 @@ bringup: $(VENV)/ready
 	done
 
 # SPUR STEP STUDY
-# One corner's spur window again at 20, 10 and 5 ps, from the start that its spur run saved:
+# One corner's spur run again at 20, 10 and 5 ps, each from the preset that its spur run saved.
 .PHONY: spursteps
-# ff, because the tt start does not settle within the bench's tolerance (doc/failures.rst).
-SPUR_CORNER := ff
+SPUR_CORNER := tt
 spursteps: $(VENV)/ready
 	test -f build/spur_run/spec/spur/$(SPUR_CORNER)/spur_start.json || \
 	  $(SIM) spur --corner $(SPUR_CORNER) --out build/spur_run || test -f build/spur_run/spec/spur/$(SPUR_CORNER)/spur_start.json
