@@ -1,0 +1,62 @@
+# ORFS keeps only the running stage's hook variable, so this one file serves both hooks.
+if {[info exists ::env(POST_CTS_TCL)]} {
+  # REPAIR AGAINST THE TREE
+  set ::clock_tree_built 1
+  source $::env(PICKLOCK_SDC)
+  set_propagated_clock [all_clocks]
+  estimate_parasitics -placement
+  repair_timing_helper
+  detailed_placement
+  check_placement -verbose
+  estimate_parasitics -placement
+  return
+}
+
+# CORNER REPORT
+set report $::env(REPORTS_DIR)/6_corners.rpt
+close [open $report w]
+
+proc section {report title body} {
+  set file [open $report a]
+  puts $file "\n==========================================================================="
+  puts $file $title
+  puts $file "---------------------------------------------------------------------------"
+  close $file
+  sta::redirect_file_append_begin $report
+  uplevel 1 $body
+  sta::redirect_file_end
+}
+
+foreach scene {slow fast} {
+  section $report "$scene setup" { report_checks -path_delay max -scenes $scene -format slack_only -digits 3 }
+  section $report "$scene hold" { report_checks -path_delay min -scenes $scene -format slack_only -digits 3 }
+}
+section $report clocks { report_clock_properties }
+
+# DERATE AS TIMED
+# The derates are read back from ref_clk paths, which start at time zero. Each worst arrival is
+# timed with the derates and again without them, with pessimism removal off so that both
+# searches end on the same path, and the derates are then set back from the ratios.
+proc ref_arrival {side scene} {
+  set path [lindex [find_timing_paths -from [get_clocks ref_clk] -to [get_clocks ref_clk] \
+    -path_delay $side -scenes $scene -sort_by_slack] 0]
+  return [list [$path data_arrival_time] [get_full_name [$path pin]]]
+}
+
+set crpr $::sta_crpr_enabled
+set ::sta_crpr_enabled 0
+lassign [ref_arrival max slow] late_derated late_pin
+lassign [ref_arrival min fast] early_derated early_pin
+unset_timing_derate
+lassign [ref_arrival max slow] late_plain
+lassign [ref_arrival min fast] early_plain
+set late [expr {$late_derated / $late_plain}]
+set early [expr {$early_derated / $early_plain}]
+set_timing_derate -late $late
+set_timing_derate -early $early
+set ::sta_crpr_enabled $crpr
+
+section $report derate {
+  puts [format "late slow %.4f %s" $late $late_pin]
+  puts [format "early fast %.4f %s" $early $early_pin]
+}
