@@ -220,6 +220,7 @@ Spur bench start
 
 Spur step study
    make spursteps reran the ff spur window from its settled start at 20, 10 and 5 ps (extracted, 22 December): TIE 11.75, 126.3 and 229.5 ps, spur -52.04, -46.36 and -40.87 dBc. From the same start the ring runs about 0.47% slower at 10 and 5 ps than at 20 ps (the phase error moves by 94 and 147 ps in the first cycle), so the finer runs measure a relock, not a locked window, and no step agreed with the 5 ps run. The study would need the start settled at each step. Open: the bench still runs at 20 ps, and its figures are not confirmed by a finer step.
+   With the single closed run, make spursteps ran the whole tt spur run at each step from its preset (extracted, 22 December, commit 3ed0e59): TIE 9.00, 5.85 and 5.96 ps and spur -53.83, -52.59 and -55.19 dBc at 20, 10 and 5 ps, at 503, 904 and 1578 s of CPU. The 10 ps run agrees with the 5 ps run on TIE but not on the spur (2.6 dB), and the 20 ps run on neither (3.0 ps, 1.4 dB), so the study chose 5 ps. The bench stays at 20 ps, because three corners at 5 ps would take about 85 CPU-minutes against the plan's 25 for the spur line. At tt the 20 ps figures are the worse ones on TIE and 1.4 dB better on the spur, and both rows hold by more than 11 ps and 18 dB at every step. Open: the step is not confirmed.
 
 Integral pump's replica loop without margin
    The replica loop had -17 to +30 degrees of margin and oscillated at 7.5 MHz, because the amplifier's mirror poles near 20 MHz sat at its crossing. A 3.1 pF Miller capacitor with 10 kOhm in series now gives at least 69 degrees. The loop bench's model agreement at tt then read 13.62% on the drawn core.
