@@ -17,8 +17,12 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 export ABC_AREA = 1
 
 # FLOORPLAN AND PLACEMENT
-export CORE_UTILIZATION = 45
-export PLACE_DENSITY = 0.65
+# A free site on each side of every cell eases pin access on met1, which takes about a third
+# off the flow's CPU time, most of it in the router.
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY = 0.60
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # REPAIR
 # Timing is repaired once the tree is built, from the SDC sourced again so that the port budgets
