@@ -66,3 +66,44 @@ def test_locked_state_refuses_a_partial_fit():
     del params["taps"]
     with pytest.raises(bench.BenchError, match="every part of the fit"):
         bench.locked_state(params, 2)
+
+
+# COMMITTED SET
+def _committed_pair():
+    fresh = json.loads((bench.COMMITTED / "tt.json").read_text())
+    return fresh, json.loads(json.dumps(fresh))
+
+
+def test_the_same_fit_reads_no_difference():
+    fresh, committed = _committed_pair()
+    committed["note"] = "another note"
+    committed["fit"]["cpu_s"] = 1.0
+    assert bench.fit_difference(fresh, committed) == 0.0
+
+
+def test_a_moved_value_is_read_in_either_order():
+    fresh, committed = _committed_pair()
+    committed["pump"]["rp_ohm"] *= 1.001
+    assert bench.fit_difference(fresh, committed) == pytest.approx(0.001 / 1.001, rel=1e-6)
+    assert bench.fit_difference(committed, fresh) == pytest.approx(0.001 / 1.001, rel=1e-6)
+    committed["vco"]["f_tap_hz"][63][0] *= 0.99
+    assert bench.fit_difference(fresh, committed) == pytest.approx(0.01, rel=1e-6)
+
+
+def test_a_set_missing_a_value_fails():
+    fresh, committed = _committed_pair()
+    del committed["pfd"]["delay_s"]
+    with pytest.raises(bench.BenchError):
+        bench.fit_difference(fresh, committed)
+
+
+def test_a_changed_fit_of_the_same_netlist_fails(tmp_path, monkeypatch):
+    fresh, committed = _committed_pair()
+    (tmp_path / "tt.json").write_text(json.dumps(committed))
+    monkeypatch.setattr(bench, "COMMITTED", tmp_path)
+    assert bench.check_committed(fresh, "tt") == 0.0
+    fresh["pump"]["ci_f"] *= 1.01
+    with pytest.raises(bench.BenchError, match="make params"):
+        bench.check_committed(fresh, "tt")
+    fresh["netlist_sha256"] = "0" * 64
+    assert bench.check_committed(fresh, "tt") is None
