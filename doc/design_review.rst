@@ -1,8 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by readers who had only the requirements and the plan.
-Each finding below was worked by hand from a concrete case and fixed in the plan before design started.
+The plan was reviewed before any circuit was designed, from the requirements and the plan alone.
+Each finding below was worked from a concrete case and fixed in the plan before design started.
 A second reading of the plan and the specification added the cases S1 to S4.
 The review of the first transistor loop added V1 to V10, each a failing case seen in that design, and a reading of the changed plan added P1 to P3.
 The last column names the run that covers each finding, or says plainly that none does yet.
@@ -55,7 +55,7 @@ The last column names the run that covers each finding, or says plainly that non
      - Lock windows end in the reference domain, so with no reference the lock flag stays set.
      - minor
      - Lock clears when either reference detector fires, and the C code reads reference-present first and bounds every wait.
-     - Logic bench cases reference_removed_in_lock and reference_absent_at_start. The C code is not built yet.
+     - Logic bench cases reference_removed_in_lock and reference_absent_at_start, and the model bench's C bring-up cases on Verilator at tt, ss and ff (no reference at start, reference lost in lock).
    * - R9
      - Band 0 at ff reaches about 2.75 GHz, above a divider designed for 2.6 GHz.
      - minor
@@ -170,8 +170,8 @@ Review of the plan after the first transistor loop
    * - P1
      - Loop and spur runs of fixed length were either unsettled or too costly.
      - serious
-     - The loop run's length is the model's count of cycles to 2% of the step, a fifth more, at most 90. The spur run starts at the locked state that the fitted model predicts, settles in short runs continued from one another, and measures 20 locked cycles at 20 ps.
-     - loop bench (loop_cycles at every corner) and spur bench at every corner. The spur start does not settle at tt, so tt gives no spur figure (signoff/pending).
+     - The loop run's length is the model's count of cycles to 2% of the step, a fifth more, at most 90. The spur run starts at the band, trim and vint of the locked state that the fitted model predicts, with the reference at the fitted static offset, and measures 20 locked cycles at 20 ps after 40 cycles of settling in the same run. Settling in short restarted runs failed at tt and ss (doc/failures.rst, Spur bench start).
+     - loop bench (loop_cycles at every corner) and spur bench at every corner. The step study at tt chose 5 ps, which the budget cannot carry at three corners, so the 20 ps step is not confirmed (doc/failures.rst, Spur step study).
    * - P2
      - A smaller Ii alone did not bring the mismatch run under 100 ps.
      - serious
@@ -182,3 +182,17 @@ Review of the plan after the first transistor loop
      - serious
      - A switched tap ladder in pump_int while cal_force is high, and the model carries the tap settling.
      - taps bench at tt, ss and ff, the model's cold starts, and the logic bench case target_at_band_edge.
+
+What was run
+------------
+
+The covering runs above are the benches of the CI run on commit cbfe2d9 (README, Results), at tt, ss and ff, with the VCO core extracted from its drawing and every other block as its schematic.
+The following were not rerun for that commit:
+
+- The crossings, last run by ``make crossings`` on commit f377b55.
+- The taps bench, which carries no row and was last run before the core was drawn (``make taps``).
+- The loop bring-up with stand-ins (``make bringup``), whose steps 8 and 9 were never run on the reworked pumps.
+- The spur step study, run at tt only, which did not confirm the 20 ps step.
+- The lock and phase-noise plots, drawn on the schematic before the core was drawn.
+
+No block other than the VCO core is drawn, so no other block has an extracted figure.

@@ -1,0 +1,615 @@
+picklock clock generator
+========================
+
+picklock multiplies a 50 MHz reference by N = 16, 18 or 20 to give an 800, 900 or 1000 MHz clock on SKY130, at 1.8 V ±5% from -40 to 125 °C.
+It is a dual-path charge-pump PLL.
+The oscillator is a three-stage ring of two inverter stages and a NAND stage, whose second input is the start-up enable.
+Every stage node carries a 6-bit MIM band bank, an integral and a proportional MOS varactor, and a gyrator-C active inductor, which adds inductive peaking so that the ring reaches its band with less drive.
+The integral path charges Ci through its own pump, and the proportional path drives Rp in parallel with Cp from a trimmed pump, so the loop zero does not move with the trim.
+A small controller (picklock_ctrl) starts the blocks, searches the band, trims the proportional gain from the measured VCO gain, and watches lock and the reference.
+The C bring-up code in sw/ drives the controller through its registers.
+
+.. code-block:: text
+
+    ref_in --> pfd --> pump_int  --vint--> vco_core (3 stages, bank, varactors, --> outbuf --> clk_out
+                 ^     pump_prop --vprop->  active inductors)
+                 |                                  |
+    fdiv <-- div8910_tspc <-- div2_tspc <-----------+
+    bias: beta multiplier, pump reference, vcm and window taps, active-inductor current
+    picklock_ctrl: sequencer, band search, gain trim, lock and reference-loss detect, registers
+
+Pins
+----
+
+The analog macro:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - vdd, vss
+     - supply
+     - 1.8 V ±5%
+   * - ref_in
+     - input
+     - 50 MHz reference
+   * - clk_out
+     - output
+     - 800 to 1000 MHz clock, rated into 200 fF
+   * - fdiv
+     - output
+     - divider output to the controller, f_vco/N
+   * - en_bias, en_vco, en_pump
+     - input
+     - start-up enables, raised in that order by the sequencer
+   * - band[5:0]
+     - input
+     - band code, 0 is the fastest band
+   * - nsel[1:0]
+     - input
+     - divide ratio (0 for N = 16, 1 for 18, 2 for 20)
+   * - iptrim[4:0]
+     - input
+     - proportional pump current, Ip = Iu × (8 + code), with Iu·Rp about 0.16 V at 1.8 V
+   * - cal_force
+     - input
+     - holds vint at the tap chosen by cal_tap and vprop at vcm while the controller counts
+   * - cal_tap[1:0]
+     - input
+     - 0, 1 and 2 select 25/90, 45/90 and 65/90 of VDD (0.5, 0.9 and 1.3 V at 1.8 V)
+
+The controller has three clocks.
+ref_clk is the reference (20 ns), div_clk is fdiv (timed at 5.5 ns, the fastest VCO setting at N = 16), and pclk is the bus clock (10 ns).
+The register block is in the pclk domain, so status can be read with no reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - ref_clk, div_clk, pclk
+     - input
+     - reference, fdiv and bus clocks
+   * - rst_n
+     - input
+     - asynchronous reset, released synchronously in each domain
+   * - psel, penable, pwrite, paddr[5:0], pwdata[31:0]
+     - input
+     - APB-style register bus
+   * - prdata[31:0], pready
+     - output
+     - read data and ready
+   * - en_bias, en_vco, en_pump, band[5:0], nsel[1:0], iptrim[4:0], cal_force, cal_tap[1:0]
+     - output
+     - to the analog macro pins of the same names
+   * - irq
+     - output
+     - interrupt, from irq_status and irq_enable
+
+Operation
+---------
+
+Writing enable with nsel starts the sequence.
+The sequencer raises en_bias, waits 1 us, raises en_vco and waits 16 reference cycles.
+It then searches the band in six binary steps with vint held at the middle tap, each counting fdiv edges over 64 reference cycles.
+Two 256-cycle counts at the low and the high tap give the VCO gain, and the proportional code is the smallest with (8 + code)·(high - low) >= TRIM_K, clamped at 0 and 31.
+The same counts check that the target lies inside the band's window, and the band moves one code when it does not.
+vint is then left at the tap nearest the lock voltage, cal_force is released and en_pump rises.
+
+Lock is declared after four 64-cycle windows with exactly 64 fdiv edges.
+It is dropped after a window that is off by two or more, when the count error summed since lock reaches two edges, or when either reference detector fires.
+The status register shows lock only while the reference is present.
+cal_fail is set when the second count still misses the window, or when the trim difference lies outside trim_bounds.
+A reference detector that fires during a count restarts calibration.
+
+Programming
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - nsel
+     - N
+     - clk_out with a 50 MHz reference
+   * - 0
+     - 16
+     - 800 MHz
+   * - 1
+     - 18
+     - 900 MHz
+   * - 2
+     - 20
+     - 1000 MHz
+
+The C library (sw/picklock.h, built by ``make sw`` into build/sw/libpicklock.so) reaches the registers through two callbacks that the caller supplies, so the same code runs on a SoC bus and in the testbench.
+
+.. code-block:: c
+
+    struct picklock_bus bus = { soc_read, soc_write, NULL };
+    enum picklock_status status = picklock_start(&bus, 20, PICKLOCK_LOCK_POLLS);
+    if (status != PICKLOCK_LOCKED)
+        report(picklock_status_name(status));
+    /* later, from a timer or the interrupt */
+    status = picklock_check(&bus);
+
+picklock_start reads ref_present first, at most 64 times, and returns PICKLOCK_NO_REFERENCE without writing anything when the reference is absent.
+It writes nsel with enable low, waits for the sequencer to be idle, sets enable and polls for lock at most lock_polls times.
+It returns PICKLOCK_LOCKED, PICKLOCK_CAL_FAILED, PICKLOCK_TIMED_OUT or PICKLOCK_BAD_ARGUMENT, and clears enable again after any failure once it has been set.
+Every wait is bounded by a count of register reads, so the code never hangs.
+A lock takes up to about 35 us from enable, and the default of 4096 polls covers at least 80 us with a 100 MHz bus clock.
+picklock_check reports PICKLOCK_LOCK_LOST or PICKLOCK_NO_REFERENCE for a loss seen since the last call, and clears it.
+
+Registers
+---------
+
+The register source is regs/picklock_regs.tcl.
+regs/generate.tcl writes the controller's address decode (rtl/ctrl_regs_map.sv), the C header (sw/picklock_regs.h) and the table below (``make regs``).
+
+.. include:: registers.rst
+
+Electrical characteristics
+--------------------------
+
+Limits are the specification's unless marked project.
+The source column says whether a figure comes from the extracted VCO core with every other block as its schematic (extracted), from a bench without the core (schematic), from the phase-domain model fitted at the same corner on the extracted core (model), or from the RTL, and it names the bench.
+Every figure comes from the CI run named under Runs below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 22
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source, bench
+   * - Lowest frequency, band 63 at the low tap (MHz)
+     - at most 800
+     - 471.8
+     - 347.4
+     - 731.5
+     - extracted, vco
+   * - Highest frequency, band 0 at the high tap (MHz)
+     - at least 1000
+     - 1399.6
+     - 1163.3
+     - 1875.2
+     - extracted, vco
+   * - Band 0 at the high window tap, the core alone with its real next stages (MHz)
+     - at least 1020
+     - 1399.0
+     - 1163.2
+     - 1874.5
+     - extracted, vco_core
+   * - Smallest overlap of adjacent bands (%)
+     - at least 1.5
+     - 4.65
+     - 2.14
+     - 7.39
+     - extracted, vco
+   * - Extracted / bare schematic, band 0 at the high tap
+     -  
+     - 0.561
+     - 0.551
+     - 0.586
+     - extracted and schematic, vco
+   * - Extracted / bare schematic, band 63 at the low tap
+     -  
+     - 0.818
+     - 0.820
+     - 0.834
+     - extracted and schematic, vco
+   * - vcm (V)
+     -  
+     - 0.896
+     - 0.851
+     - 0.940
+     - extracted, vco
+   * - Bank ratio, f(band 0)/f(band 63)
+     -  
+     - 2.71
+     - 3.16
+     - 2.27
+     - extracted, vco
+   * - Integral tuning at band 0 / band 63 (%)
+     -  
+     - 14.9 / 6.5
+     - 10.5 / 4.1
+     - 18.5 / 9.4
+     - extracted, vco
+   * - Kp/Ki over nine bands
+     -  
+     - 0.39 to 0.44
+     - 0.39 to 0.47
+     - 0.39 to 0.42
+     - extracted, vco
+   * - VCO core power at band 32 (mW)
+     -  
+     - 5.51
+     - 4.25
+     - 7.62
+     - extracted, vco
+   * - Divider miscounts, fastest and slowest VCO setting, N = 16, 18, 20
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, divider
+   * - Fastest / slowest VCO setting (MHz)
+     -  
+     - 1434 / 441
+     - 1189 / 331
+     - 1932 / 664
+     - extracted, divider
+   * - fdiv duty, least / greatest (%)
+     - 40 to 60, a design target
+     - 44.7 / 50.9
+     - 44.6 / 50.7
+     - 44.8 / 51.3
+     - extracted, divider
+   * - Static phase error (ps)
+     - at most 100
+     - 25.5
+     - 28.6
+     - 66.3
+     - extracted, pfdcp
+   * - Static phase error, worst of 16 mismatch samples (ps)
+     - at most 100
+     - 56.4
+     -  
+     -  
+     - extracted, pfdcp
+   * - Integral pump up/down mismatch (%)
+     -  
+     - 4.2
+     - 5.0
+     - 5.1
+     - extracted, pfdcp
+   * - Ip at codes 0 / 31 (uA)
+     -  
+     - 34.8 / 154.9
+     - 34.7 / 153.9
+     - 35.3 / 152.8
+     - extracted, pfdcp
+   * - Ip*Rp at codes 0 / 31 (V)
+     -  
+     - 1.39 / 6.20
+     - 1.66 / 7.36
+     - 1.18 / 5.12
+     - extracted, pfdcp
+   * - Ii/Ip at codes 0 / 31
+     -  
+     - 0.255 / 0.268
+     - 0.253 / 0.266
+     - 0.252 / 0.275
+     - extracted, pfdcp
+   * - PFD reset pulse (ps)
+     -  
+     - 249
+     - 350
+     - 185
+     - extracted, pfdcp
+   * - Initial phase error of the transistor loop (ps)
+     - at least 1000
+     - 1437
+     - 1481
+     - 1385
+     - extracted, loop
+   * - Locked phase error, largest deviation over the last 10 cycles (ps)
+     - at most 50
+     - 2.74
+     - 2.36
+     - 5.09
+     - extracted, loop
+   * - Locked mean phase error (ps)
+     -  
+     - -38.1
+     - 31.6
+     - -56.0
+     - extracted, loop
+   * - Model against transistors, largest difference a cycle (% of the step)
+     - at most 20
+     - 13.62
+     - 9.61
+     - 13.33
+     - model and extracted, loop
+   * - Power locked at 1000 MHz (mW)
+     - at most 14 at tt
+     - 7.35
+     - 6.11
+     - 9.51
+     - extracted, loop
+   * - Band / trim code of the loop run
+     -  
+     - 14 / 13
+     - 5 / 17
+     - 37 / 15
+     - model, loop
+   * - Loop run length from the model (reference cycles)
+     - at most 90
+     - 72
+     - 80
+     - 59
+     - model, loop
+   * - Reference spur at 1000 MHz (dBc)
+     - at most -32 (stretch -35)
+     - -53.83
+     - -65.21
+     - -50.96
+     - extracted, spur
+   * - Peak-to-peak TIE over 20 locked cycles (ps)
+     - at most 20
+     - 9.00
+     - 6.30
+     - 11.96
+     - extracted, spur
+   * - Spur run's locked mean phase error / window drift (ps)
+     -  
+     - -68.7 / 35.2
+     - 20.8 / 9.4
+     - -60.8 / 39.4
+     - extracted, spur
+   * - Bandwidth after trim, least / greatest over N (MHz)
+     - 1.0 to 2.5
+     - 1.56 / 1.69
+     - 1.47 / 1.71
+     - 1.57 / 1.74
+     - model, model
+   * - Phase margin after trim, least over N (deg)
+     - at least 50
+     - 54.9
+     - 52.4
+     - 55.9
+     - model, model
+   * - Trim codes chosen by the logic, N = 16 / 18 / 20
+     -  
+     - 16-17 / 13-15 / 13-14
+     - 21-24 / 18-20 / 17-20
+     - 17-20 / 16-17 / 13-15
+     - model with the RTL, model
+   * - Lock from cold start, worst of N and 8 phases (us)
+     - at most 30
+     - 22.74
+     - 23.20
+     - 22.02
+     - model with the RTL, model
+   * - Random jitter, 10 kHz to 25 MHz, an estimate (ps rms)
+     - at most 12 at ss (stretch 9)
+     - 4.85
+     - 2.93
+     - 4.72
+     - model estimate, model
+   * - C bring-up runs at N = 16, 18, 20 that did not report lock
+     - 0
+     - 0
+     - 0
+     - 0
+     - C on the RTL in Verilator with the model, model
+   * - C bring-up's report of an absent reference (us)
+     - at most 100
+     - 1.91
+     - 1.91
+     - 1.91
+     - C on the RTL in Verilator with the model, model
+   * - C bring-up's own cases failed (reference lost in lock, failing calibration, N changed after lock, of 7)
+     -  
+     - 0
+     - 0
+     - 0
+     - C on the RTL in Verilator with the model, model
+   * - Fresh fit against the committed parameter set, largest relative difference
+     - at most 1e-6, or the bench fails (project)
+     - 0
+     - 0
+     - 0
+     - model, model
+   * - Ring start after en_vco, from a cold supply (ns)
+     - at most 20 (project)
+     - 0.82
+     - 1.02
+     - 0.58
+     - extracted, startup
+   * - Ring settled within 0.5% after en_vco (ns)
+     - at most 320 (project)
+     - 45.4
+     - 120.5
+     - 7.2
+     - extracted, startup
+   * - Logic bench cases / failures
+     - at least 12 / 0
+     - 23 / 0
+     -  
+     -  
+     - RTL with the model, logic
+   * - Unknown logic outputs after reset
+     - 0
+     - 0
+     -  
+     -  
+     - RTL, reset
+   * - Drawn core area (um2)
+     -  
+     - 29 398
+     -  
+     -  
+     - layout, vco_core
+   * - Logic: route violations
+     - 0
+     - 0
+     -  
+     -  
+     - stock OpenROAD flow, flow
+   * - Logic: worst setup / hold slack at the slow corner (ns)
+     - at least 0
+     - 0.136 / 0.267
+     -  
+     -  
+     - stock OpenROAD flow, flow
+   * - Logic: worst setup / hold slack at the fast corner (ns)
+     - at least 0
+     - 2.60 / 0.085
+     -  
+     -  
+     - stock OpenROAD flow, flow
+   * - Logic: derate, early and late (%)
+     - at least 5
+     - 5
+     -  
+     -  
+     - stock OpenROAD flow, flow
+   * - Logic: ref_clk / div_clk / pclk period timed (ns)
+     - at most 20 / 6.0 / 10
+     - 20 / 5.5 / 10
+     -  
+     -  
+     - stock OpenROAD flow, flow
+   * - Logic: standard-cell area (um2) / cells / flip-flops
+     -  
+     - 22 872 / 2 254 / 378
+     -  
+     -  
+     - stock OpenROAD flow, flow
+   * - Logic: power at the slow / fast Liberty corner (mW)
+     -  
+     - 2.29 / 3.36
+     -  
+     -  
+     - stock OpenROAD flow, flow
+
+Random jitter
+-------------
+
+The random-jitter figure is the model bench's estimate from 10 kHz to 25 MHz.
+The ring devices are taken through the impulse sensitivity function of the extracted ring, and the other sources through the loop's transfer to the output.
+The divider and the PFD are not in the estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - tt
+     - ss
+     - ff
+   * - Ring devices, through the impulse sensitivity function
+     - 2.99
+     - 2.56
+     - 3.00
+   * - Active-inductor bias currents
+     - 3.69
+     - 0.84
+     - 3.57
+   * - Pumps
+     - 0.84
+     - 1.01
+     - 0.65
+   * - Rp
+     - 0.26
+     - 0.28
+     - 0.19
+   * - Bias (vcm, pump reference)
+     - 0.42
+     - 0.47
+     - 0.30
+   * - Total, ps rms (limit at most 12 at ss, stretch 9)
+     - 4.85
+     - 2.93
+     - 4.72
+
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench once at the combinations that the specification's ranges allow beyond the three sign-off corners, with no mismatch samples, on the drawn core's extraction (signoff sim on commit f377b55, 22 December).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 1.71 V, -40 °C
+     - ff, 1.71 V, 125 °C
+     - ss, low passives
+     - ff, high passives
+   * - Lowest / highest frequency (MHz)
+     - 316.4 / 1057
+     - 567.6 / 1480
+     - 465.7 / 1157
+     - 566.3 / 1794
+   * - Smallest band overlap (%)
+     - 1.69
+     - 8.67
+     - 3.19
+     - 5.42
+   * - Divider miscounts
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Static phase error (ps)
+     - 73.2
+     - 62.1
+     - 29.1
+     - 67.3
+   * - Ring start / settled after en_vco (ns)
+     - 1.18 / 37.8
+     - 0.72 / 84.5
+     - 0.83 / 8.4
+     - 0.68 / 7.5
+   * - vint settled within 1 mV of the high tap (ns)
+     - 93.5
+     - 42.4
+     - 46.3
+     - 64.3
+
+Every row of the specification holds at every crossing.
+At ss and -40 °C the smallest overlap, 1.69%, is under the plan's 2% target, and band 0 reaches 1057 MHz at the high tap.
+The tap settles within 1 mV in 93.5 ns there, after the sequencer's 80 ns wait, which moves a 256-cycle count by a small part of an edge.
+
+Area and power
+--------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Power
+   * - VCO core, drawn
+     - 29 398 um2
+     - 5.51 / 4.25 / 7.62 mW at band 32 at tt / ss / ff (vco bench, extracted)
+   * - Analog blocks, locked at 1000 MHz
+     -  
+     - 7.35 / 6.11 / 9.51 mW at tt / ss / ff, at most 14 mW at tt (loop bench, extracted)
+   * - picklock_ctrl
+     - 22 872 um2 of standard cells on a 223.9 um square die, 2 254 cells of which 378 are flip-flops
+     - 2.29 mW at the slow and 3.36 mW at the fast Liberty corner (flow bench, the timer's default activity)
+
+Plots
+-----
+
+.. figure:: plots/vco_tuning_tt.png
+
+   Tuning curves at tt, every band at the three window taps (``make vco``, extracted).
+
+.. figure:: plots/lock_tt.png
+
+   Lock transient of the transistor loop at tt after a 1.5 ns phase step, beside the event model from the same start (``make lock`` on the schematic, before the core was drawn; it has not been redrawn from the extraction).
+
+.. figure:: plots/phase_noise_ss.png
+
+   Phase noise at ss by source, the model bench's estimate (on the schematic, before the pumps were reworked; 3.63 ps rms then, 2.93 ps on the extracted core).
+
+.. figure:: plots/vco_core_layout.png
+
+   The drawn VCO core (``make layout_plot``), three stages side by side with the band banks as MIM arrays over them.
+
+Runs
+----
+
+The electrical table, the jitter table and the logic's area and power come from the run of ``.ci/run`` on a clean clone of commit cbfe2d9, held to two cores (``signoff run -j 2``). Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run.
+The extracted/bare-schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner, 22 December).
+The crossings come from ``make crossings`` on commit f377b55, and the tuning curves from ``make vco`` on the extraction.
+The lock and phase-noise plots were drawn on the schematic before the core was drawn, and say so.
+The spur bench runs at 20 ps, which the step study at tt did not confirm (TIE 9.00, 5.85 and 5.96 ps and spur -53.83, -52.59 and -55.19 dBc at 20, 10 and 5 ps).

@@ -15,9 +15,11 @@ picklock is an integer-N clock generator for a system on chip on SKY130. It mult
   picklock_ctrl (SystemVerilog): sequencer, band search, gain trim, lock and reference-loss detect, registers
 ```
 
+The datasheet, doc/datasheet.rst, gives the pins, the operation and programming, the C bring-up code, the registers, the electrical characteristics at tt, ss and ff, the crossings, the random jitter by source, and the area and power.
+
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit aef5cc1 with an empty HOME; the final run on 7efadf0 read the same value for every row (`signoff run` on signoff/picklock.toml and signoff/vco_core.toml, `-j 8`, 8 cores), which simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit cbfe2d9 with an empty HOME, held to two cores (`taskset -c 0,1`, so `signoff run -j 2`), which simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. An earlier run of the same commit on eight cores read the same value for every row. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -49,31 +51,34 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit ae
 | Power locked at 1000 MHz (mW) | at most 14 at tt | 7.35 | 6.11 | 9.51 | extracted, loop |
 | Band / trim code of the loop run | | 14 / 13 | 5 / 17 | 37 / 15 | model, loop |
 | Loop run length from the model (reference cycles) | at most 90 | 72 | 80 | 59 | model, loop |
-| Reference spur at 1000 MHz (dBc) | at most -32 (stretch -35) | no figure | no figure | -52.04 | extracted, spur |
-| Peak-to-peak TIE over 20 locked cycles (ps) | at most 20 | no figure | no figure | 11.75 | extracted, spur |
+| Reference spur at 1000 MHz (dBc) | at most -32 (stretch -35) | -53.83 | -65.21 | -50.96 | extracted, spur |
+| Peak-to-peak TIE over 20 locked cycles (ps) | at most 20 | 9.00 | 6.30 | 11.96 | extracted, spur |
+| Spur run's locked mean phase error / window drift (ps) | | -68.7 / 35.2 | 20.8 / 9.4 | -60.8 / 39.4 | extracted, spur |
 | Bandwidth after trim, least / greatest over N (MHz) | 1.0 to 2.5 | 1.56 / 1.69 | 1.47 / 1.71 | 1.57 / 1.74 | model, model |
 | Phase margin after trim, least over N (deg) | at least 50 | 54.9 | 52.4 | 55.9 | model, model |
 | Trim codes chosen by the logic, N = 16 / 18 / 20 | | 16-17 / 13-15 / 13-14 | 21-24 / 18-20 / 17-20 | 17-20 / 16-17 / 13-15 | model with the RTL, model |
 | Lock from cold start, worst of N and 8 phases (us) | at most 30 | 22.74 | 23.20 | 22.02 | model with the RTL, model |
-| Random jitter, 10 kHz to 25 MHz, an estimate (ps rms) | at most 12 at ss (stretch 9) | 4.87 | 2.98 | 4.75 | model estimate, model |
+| Random jitter, 10 kHz to 25 MHz, an estimate (ps rms) | at most 12 at ss (stretch 9) | 4.85 | 2.93 | 4.72 | model estimate, model |
+| C bring-up runs at N = 16, 18, 20 that did not report lock | 0 | 0 | 0 | 0 | C on the RTL in Verilator with the model, model |
+| C bring-up's report of an absent reference (us) | at most 100 | 1.91 | 1.91 | 1.91 | C on the RTL in Verilator with the model, model |
+| C bring-up's own cases failed (reference lost in lock, failing calibration, N changed after lock, of 7) | | 0 | 0 | 0 | C on the RTL in Verilator with the model, model |
+| Fresh fit against the committed parameter set, largest relative difference | at most 1e-6, or the bench fails (project) | 0 | 0 | 0 | model, model |
 | Ring start after en_vco, from a cold supply (ns) | at most 20 (project) | 0.82 | 1.02 | 0.58 | extracted, startup |
 | Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 45.4 | 120.5 | 7.2 | extracted, startup |
 | Logic bench cases / failures | at least 12 / 0 | 23 / 0 | | | RTL with the model, logic |
 | Unknown logic outputs after reset | 0 | 0 | | | RTL, reset |
 | Drawn core area (um2) | | 29 398 | | | layout, vco_core |
+| Logic: route violations | 0 | 0 | | | stock OpenROAD flow, flow |
+| Logic: worst setup / hold slack at the slow corner (ns) | at least 0 | 0.136 / 0.267 | | | stock OpenROAD flow, flow |
+| Logic: worst setup / hold slack at the fast corner (ns) | at least 0 | 2.60 / 0.085 | | | stock OpenROAD flow, flow |
+| Logic: derate, early and late (%) | at least 5 | 5 | | | stock OpenROAD flow, flow |
+| Logic: ref_clk / div_clk / pclk period timed (ns) | at most 20 / 6.0 / 10 | 20 / 5.5 / 10 | | | stock OpenROAD flow, flow |
+| Logic: standard-cell area (um2) / cells / flip-flops | | 22 872 / 2 254 / 378 | | | stock OpenROAD flow, flow |
+| Logic: power at the slow / fast Liberty corner (mW) | | 2.29 / 3.36 | | | stock OpenROAD flow, flow |
 
-The spur bench gives no figure at tt and ss, because its settling runs do not bring the ring within 20 ppm of 1000 MHz there (signoff/pending, doc/failures.rst). The ff start settled with a locked mean error of -51.4 ps, and `make spursteps` did not confirm its 20 ps step. The bare schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner with the extraction keys taken out of a copy of the configuration, 22 December). The core passes LVS and its row; its DRC is open on Magic's licon.16 markers of the kit's varactor generator, a tool row in signoff/pending.
+The spur bench runs the transistor loop once from the open passes' preset, with the reference at the fitted static offset, and measures 20 locked cycles after 40 cycles of settling (doc/failures.rst, Spur bench start). Its 20 ps step is not confirmed by the step study (Open items). The bare schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner with the extraction keys taken out of a copy of the configuration, 22 December). The core passes LVS and its row; its DRC is open on Magic's licon.16 markers of the kit's varactor generator, a tool row in signoff/pending. The flow figures are the flow bench's, from the stock flow at the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty; its power assumes the timer's default activity (0.1 toggles a 5.5 ns cycle on every input, div_clk at 182 MHz), and the logic's die is 223.9 um square at 40% utilisation. The logic's power is not in the analog power row.
 
-The random-jitter row binds at ss only. Its breakdown by source, from the same runs, is below (ps rms). The divider and PFD are not in the estimate.
-
-| Source | tt | ss | ff |
-|---|---|---|---|
-| Ring devices, through the impulse sensitivity function | 3.02 | 2.62 | 3.04 |
-| Active-inductor bias currents | 3.69 | 0.84 | 3.57 |
-| Pumps | 0.84 | 1.01 | 0.65 |
-| Rp | 0.26 | 0.28 | 0.19 |
-| Bias (vcm, pump reference) | 0.42 | 0.47 | 0.30 |
-| Total | 4.87 | 2.98 | 4.75 |
+The random-jitter row binds at ss only. Its breakdown by source is in the datasheet.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
@@ -81,7 +86,7 @@ The lock plot shows a tt loop run on the schematic before the core was drawn (`s
 
 ![Phase noise at ss, an estimate](doc/plots/phase_noise_ss.png)
 
-The phase noise plot is the model bench's estimate at ss on the schematic before commit 5c9d354 changed the pumps (3.63 ps rms then), by source. The CI run on the extracted core reads 2.98 ps at ss.
+The phase noise plot is the model bench's estimate at ss on the schematic before commit 5c9d354 changed the pumps (3.63 ps rms then), by source. The CI run on the extracted core reads 2.93 ps at ss.
 
 ![VCO tuning at tt](doc/plots/vco_tuning_tt.png)
 
@@ -112,54 +117,6 @@ The final CI run (`.ci/run` on a clean clone of 7efadf0, 8 cores, nothing else r
 
 The spur, model, pfdcp, vco and fault lines are over their lines of the plan's table, and the loop and startup lines under. Each fit of the blocks costs about 7 CPU-minutes a corner (fit_cpu_s in the model bench), and the model and loop benches and the circuit-with-model fault each fit again.
 
-### Crossings
-
-`make crossings` runs each block's shortest bench once, outside CI, at the combinations that the specification's ranges allow beyond the three sign-off corners (benches/crossings.toml). The figures below are from signoff sim at each crossing with no mismatch samples, on the drawn core's extraction (commit f377b55 with the committed extraction, run on 22 December).
-
-| Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | ss, low passives | ff, high passives |
-|---|---|---|---|---|
-| Lowest / highest frequency (MHz) | 316.4 / 1057 | 567.6 / 1480 | 465.7 / 1157 | 566.3 / 1794 |
-| Smallest band overlap (%) | 1.69 | 8.67 | 3.19 | 5.42 |
-| Divider miscounts | 0 | 0 | 0 | 0 |
-| Static phase error (ps) | 73.2 | 62.1 | 29.1 | 67.3 |
-| Ring start / settled after en_vco (ns) | 1.18 / 37.8 | 0.72 / 84.5 | 0.83 / 8.4 | 0.68 / 7.5 |
-| vint settled within 1 mV of the high tap (ns) | 93.5 | 42.4 | 46.3 | 64.3 |
-
-Every row of the specification holds at every crossing. At ss and -40 C two figures are thin: the smallest overlap, 1.69% against the specification's 1.5%, is under the plan's 2% target, and band 0 reaches 1057 MHz at the high tap, above the 1020 MHz that the window check's two-count margin needs at the sign-off corners. The tap settles within 1 mV in 93.5 ns there, after the sequencer's 80 ns wait, which moves a 256-cycle count by a small part of an edge against the window check's margin of two.
-
-Two failures were found at the crossings on the schematic and mended, and both cases are in doc/failures.rst:
-- The divider bench was voided at ss and -40 C by a cosh overflow of the varactor model in its operating point. The bench now holds the varactor gates and wells through the operating point.
-- The static phase error at ff, 1.71 V and 125 C read 1308 ps, from the floating calibration ladder leaking into vint. The ladder is now held at VSS while cal_force is low.
-
-## Calibration and start-up
-
-The sequencer in picklock_ctrl raises en_bias, waits 1 us, raises en_vco and waits 16 reference cycles. It then searches the band in six binary steps with vint held at the middle tap, each counting fdiv edges over 64 reference cycles, and counts 256 cycles at the low and the high tap. The proportional code is the smallest with (8 + code)*(high - low) >= TRIM_K, clamped at 0 and 31. The same counts check that the target lies inside the band's window, and the band moves one code when it does not. vint is then left at the tap nearest the lock voltage, cal_force is released and en_pump rises. Lock is declared after four 64-cycle windows with exactly 64 edges, and dropped on a window off by two, on a summed error of two edges since lock, or when either reference detector fires.
-
-The registers are on an APB-style bus in the pclk domain. The table below is written by `tclsh regs/generate.tcl table` from the register source regs/picklock_regs.tcl, which also generates the RTL's decode (rtl/ctrl_regs_map.sv).
-
-| Register | Offset | Field | Bits | Access | Reset | Meaning |
-|---|---|---|---|---|---|---|
-| control | 0x00 | enable | 0 | rw | 0 | 1 runs the start-up sequence; 0 returns to idle with every analog block off |
-| control | 0x00 | nsel | 5:4 | rw | 2 | Divide ratio: 0 for N = 16, 1 for 18, 2 for 20; taken while idle |
-| status | 0x04 | lock | 0 | ro | 0 | Loop locked, shown only while the reference is present |
-| status | 0x04 | cal_fail | 1 | ro | 0 | Calibration failed: window check or trim difference out of bounds |
-| status | 0x04 | ref_present | 2 | ro | 0 | Reference toggling, seen in the bus clock |
-| status | 0x04 | ref_lost | 3 | ro | 0 | No reference edge in 16 divider cycles |
-| status | 0x04 | busy | 4 | ro | 0 | Calibration in progress |
-| status | 0x04 | state | 11:8 | ro | 0 | Sequencer state |
-| band | 0x08 | band | 5:0 | ro | 32 | Band code, 0 is the fastest band |
-| trim | 0x0c | iptrim | 4:0 | ro | 0 | Smallest code with (8 + code) * (high - low) >= TRIM_K, clamped to 0..31 |
-| count_search | 0x10 | count | 11:0 | ro | 0 | fdiv edges in the last 64-cycle search window, target 64 |
-| count_trim | 0x14 | low | 11:0 | ro | 0 | fdiv edges in 256 reference cycles at the low tap |
-| count_trim | 0x14 | high | 27:16 | ro | 0 | fdiv edges in 256 reference cycles at the high tap |
-| trim_bounds | 0x18 | min | 11:0 | rw | 4 | Least high - low trim difference of a good part |
-| trim_bounds | 0x18 | max | 27:16 | rw | 160 | Greatest high - low trim difference of a good part |
-| trim_k | 0x1c | k | 12:0 | rw | 624 | TRIM_K of the trim rule, centres fc on 1.6 MHz over the corners |
-| irq_enable | 0x20 | lock_lost | 0 | rw | 0 | Interrupt on loss of lock |
-| irq_enable | 0x20 | ref_lost | 1 | rw | 0 | Interrupt on loss of the reference |
-| irq_status | 0x24 | lock_lost | 0 | w1c | 0 | Lock was lost |
-| irq_status | 0x24 | ref_lost | 1 | w1c | 0 | The reference was lost or is absent while enabled |
-
 ## Loop bring-up
 
 The loop was first closed with behavioural stand-ins of every block (benches/standin/) and then brought to transistors one block at a time, with the loop closed after each swap (`make bringup`, picklock/bringup.py, tt, divider lagging after the step). The first loop ran all nine steps. On the reworked pumps the run below reached step 7, and steps 8 and 9 were not run. Step 9 is the whole transistor loop of the results table.
@@ -176,29 +133,6 @@ The loop was first closed with behavioural stand-ins of every block (benches/sta
 
 The behavioural oscillator stands in until step 9, so the preset band and trim differ from the last step's.
 
-## Pins
-
-| Pin | Direction | Use |
-|---|---|---|
-| vdd, vss | supply | 1.8 V ±5% |
-| ref_in | input | 50 MHz reference |
-| clk_out | output | 800 to 1000 MHz clock, rated into 200 fF |
-| fdiv | output | divider output to the control logic, f_vco/N |
-| en_bias, en_vco, en_pump | input | start-up enables, raised in that order by the sequencer |
-| band[5:0] | input | band code, 0 is the fastest band |
-| nsel[1:0] | input | divide ratio, see below |
-| iptrim[4:0] | input | proportional pump current, Ip = Iu × (8 + code), Iu·Rp about 0.16 V at 1.8 V |
-| cal_force | input | holds vint at the tap chosen by cal_tap and vprop at vcm while calibration counts |
-| cal_tap[1:0] | input | 0: 25/90, 1: 45/90, 2: 65/90 of VDD (0.5, 0.9 and 1.3 V at 1.8 V) |
-
-## Programming
-
-| nsel[1:0] | N | clk_out with a 50 MHz reference |
-|---|---|---|
-| 0 | 16 | 800 MHz |
-| 1 | 18 | 900 MHz |
-| 2 | 20 | 1000 MHz |
-
 ## Using the repository
 
 Two commands on a fresh machine with the tools below. Both make the Python environment in build/venv from requirements.txt first.
@@ -208,9 +142,9 @@ make lock    # the closed loop on transistors at tt: prints its figures and writ
 make test    # what CI runs: unit tests, the drawn core and its extraction, signoff run on every configuration in signoff/, then the pending list
 ```
 
-The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog, Magic, Netgen, KLayout and the sky130A PDK under $PDK_ROOT. signoff judges every figure against the locked limits in signoff/picklock.limits.toml (the core's own row is in signoff/vco_core.toml), and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
+The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog, Verilator, gcc, Magic, Netgen, KLayout, OpenROAD and Yosys with the stock OpenROAD flow in $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. signoff judges every figure against the locked limits in signoff/picklock.limits.toml (the core's own row is in signoff/vco_core.toml), and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
-Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `make taps` run one bench at tt, ss and ff. `make params` refits the model at each corner and rewrites the logic bench's parameter sets. `make logic` runs the logic bench and the reset test, `make regs` regenerates the register decode, `make crossings` runs the crossings and `make bringup` the loop bring-up. `make layout` draws the VCO core into build/layout, `make extracted` extracts it and merges its parallel fingers into build/extracted (the netlist every bench simulates), `make layout_plot` redraws doc/plots/vco_core_layout.png, and `make spursteps` reruns one corner's spur window at 20, 10 and 5 ps.
+Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `make taps` run one bench at tt, ss and ff. `make params` refits the model at each corner and rewrites the parameter sets that the logic, loop and spur benches read; the loop and spur benches fail on a set fitted on another netlist, and the model bench fails when its fresh fit of the same netlist differs from the committed set. `make logic` runs the logic bench and the reset test, `make flow` takes the logic through the stock flow, `make sw` builds the C bring-up library and `make verilator` the logic's Verilator model, `make regs` regenerates the register decode, the C header and the datasheet's register table, `make crossings` runs the crossings and `make bringup` the loop bring-up. `make layout` draws the VCO core into build/layout, `make extracted` extracts it and merges its parallel fingers into build/extracted (the netlist every bench simulates), `make layout_plot` redraws doc/plots/vco_core_layout.png, and `make spursteps` reruns one corner's spur run at 20, 10 and 5 ps.
 
 | Folder | Contents |
 |---|---|
@@ -218,19 +152,21 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 | benches/ | ngspice benches, the crossing corners, and benches/standin/ with the behavioural stand-ins used to bring the loop up |
 | rtl/ | the control logic, one SystemVerilog module a file |
 | regs/ | the register source and its generator |
+| sw/ | the C bring-up library and the generated register header |
+| flow/ | the logic's configuration, constraints and hook script for the stock OpenROAD flow |
 | layout/ | the Magic script that draws the VCO core |
-| picklock/ | measurement code, the loop script with its transistor loop, the logic bench and reset test, and the plot scripts |
-| picklock/model/ | the phase-domain model: fit, linear loop, event model, jitter estimate, and the fitted parameter sets of each corner |
+| picklock/ | measurement code, the loop script with its transistor loop, the logic bench and reset test, the flow bench, and the plot scripts |
+| picklock/model/ | the phase-domain model: fit, linear loop, event model, jitter estimate, the C bring-up bench, and the fitted parameter sets of each corner |
 | tests/ | unit tests, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | the design review, the design failures and the plots |
+| doc/ | the datasheet with its register table, the design review, the design failures and the plots |
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. In short:
-- The spur bench gives no figure at tt and ss, because its settling runs do not bring the ring within 20 ppm of 1000 MHz there; the reference spur and deterministic jitter rows stay open after three recorded attempts (doc/failures.rst, Drawn core). ff reads -52.04 dBc and 11.75 ps (signoff sim, extracted).
-- The logic's flow and the C bring-up code are not built yet, so the flow and bring-up rows stand open.
-- Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16). That item is a tool row; the kit's KLayout deck reads the core clean and stands in.
+signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It now holds one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
+- The spur bench runs at 20 ps. The step study at tt (`make spursteps`) chose 5 ps, because the 10 and 20 ps runs differ from it by 2.6 and 1.4 dB on the spur, and three corners at 5 ps would take about 85 CPU-minutes (doc/failures.rst, Spur step study).
 - The divshort and biascheck benches carry no row, so `signoff run` leaves them out.
 - The static phase error meets the specification's 100 ps everywhere but misses the plan's 50 ps target at ff (66.3 ps, extracted) and in the mismatch run. The PFD and its drivers dominate the mismatch budget and have not been resized.
 - The pfdcp bench takes Kp/Ki from the simulated netlist's varactor sizes (1/3), while the vco bench measures 0.39 to 0.51.
+- The lock and phase-noise plots were drawn on the schematic before the core was drawn, and the crossings were last run on commit f377b55.
+- The flow times the logic with the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty, the nearest views to the specification's corners, and gives the logic's power at those two corners only.
