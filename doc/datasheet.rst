@@ -5,7 +5,7 @@ picklock multiplies a 50 MHz reference by N = 16, 18 or 20 to give an 800, 900 o
 It is a dual-path charge-pump PLL.
 The oscillator is a three-stage ring of two inverter stages and a NAND stage, whose second input is the start-up enable.
 Every stage node carries a 6-bit MIM band bank, an integral and a proportional MOS varactor, and a gyrator-C active inductor, which adds inductive peaking so that the ring reaches its band with less drive.
-The integral path charges Ci through its own pump, and the proportional path drives Rp in parallel with Cp from a trimmed pump, so the loop zero does not move with the trim.
+The proportional pump drives Rp in parallel with Cp from a trimmed current DAC, and the integral pump charges Ci with a quarter of that current, mirrored from the same DAC, so the loop zero does not move with the trim.
 A small controller (picklock_ctrl) starts the blocks, searches the band, trims the proportional gain from the measured VCO gain, and watches lock and the reference.
 The C bring-up code in sw/ drives the controller through its registers.
 
@@ -155,7 +155,7 @@ Electrical characteristics
 
 Limits are the specification's unless marked project.
 The source column says whether a figure comes from the extracted VCO core with every other block as its schematic (extracted), from a bench without the core (schematic), from the phase-domain model fitted at the same corner on the extracted core (model), or from the RTL, and it names the bench.
-Every figure comes from the CI run named under Runs below.
+Every figure comes from the CI run named under Runs below, except where that section says otherwise.
 
 .. list-table::
    :header-rows: 1
