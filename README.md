@@ -100,22 +100,22 @@ The taps bench (`make taps`, signoff sim at each corner, schematic, not a CI ben
 
 ### CPU and wall time
 
-The final CI run (`.ci/run` on a clean clone of 7efadf0, 8 cores, nothing else running) took 47.9 minutes of wall time and 211.8 CPU-minutes (user and system time of the whole run, /usr/bin/time), over the plan's 200 by 6%. It is a miss of the plan's budget, open for the next issue. The CPU of each bench below was read from /proc once a second for every process in its run folders, so runs shorter than a second are missing and the sum (204.9) is short of the total. The run before it, on aef5cc1 with 16 spur settling runs in place of 10, took 208.2 CPU-minutes; the spur bench fell by 8.4 CPU-minutes between them, and every other bench rose by 2 to 18% from one run to the other.
+The run of `.ci/run` on commit cbfe2d9, held to two cores as on the smallest CI machine, exited with 0 after 130.4 minutes of wall time and took 225.1 CPU-minutes (user and system time of the whole run, /usr/bin/time). Both are over the budget: the plan allows 200 CPU-minutes, and a two-core CI machine allows 120 minutes. The miss is in signoff/pending. The CPU of each bench below was read from /proc once a second for every process in its run folders, so runs shorter than a second are missing, and the flow, which runs in the stock flow's own folder, is taken from its own figure (flow_cpu_s).
 
 | Bench | CPU-minutes, three corners | Plan's budget |
 |---|---|---|
-| loop (fit, cold start, open passes, 59 to 80 cycles at 20 ps) | 48.7 | 55 |
-| spur (settling runs and a 25-cycle window at 20 ps) | 26.5 | 25 |
-| model (fit, jitter estimate, cold starts with the RTL) | 32.0 | 20 |
-| pfdcp, three corners and 16 mismatch samples | 29.0 | 20 |
-| vco and divider | 17.0 | 15 |
-| startup | 5.3 | 8 |
-| logic and reset | 1.6 | 20 with the flow |
-| faults: circuit with the model, circuit, logic | 35.6, 6.3, 2.3 | 30 |
+| loop (open passes, 59 to 80 cycles at 20 ps, no fit) | 30.2 | 55 |
+| spur (open passes, one closed run of 60 cycles at 20 ps) | 31.5 | 25 |
+| model (fit, cold starts with the RTL, C bring-up on Verilator, jitter estimate) | 41.4 | 20 |
+| pfdcp, three corners and 16 mismatch samples | 31.8 | 20 |
+| vco and divider | 18.0 | 15 |
+| startup | 7.6 | 8 |
+| logic, reset and flow | 9.0 | 20 |
+| faults: circuit with the model, circuit, logic | 39.9, 6.8, 2.7 | 30 |
 | vco_core: DRC, LVS, extraction, row, layout fault | under 1 | 7 |
-| Total | 204.9 | 200 |
+| Sum of the lines | 219.6 | 200 |
 
-The spur, model, pfdcp, vco and fault lines are over their lines of the plan's table, and the loop and startup lines under. Each fit of the blocks costs about 7 CPU-minutes a corner (fit_cpu_s in the model bench), and the model and loop benches and the circuit-with-model fault each fit again.
+CPU time on this machine moves with its load. The same commit on eight cores (`signoff run -j 8`, stopped during the faults) read 39.6 CPU-minutes for the loop bench, 36.2 for the spur bench and 45.7 for the model bench, and the model bench's fit at tt took 356 s of CPU on a light load, 602 s in this run and 668 s on eight cores. The loop and spur benches no longer fit the blocks; they read the committed parameter set, which the model bench's fresh fit must reproduce. The spur bench's single closed run costs more than the restarted runs it replaced, which gave no figure at tt and ss.
 
 ## Loop bring-up
 
@@ -163,7 +163,7 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It now holds one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
+signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the CI run's CPU budget, over the plan's 200 CPU-minutes (CPU and wall time above), and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
 - The spur bench runs at 20 ps. The step study at tt (`make spursteps`) chose 5 ps, because the 10 and 20 ps runs differ from it by 2.6 and 1.4 dB on the spur, and three corners at 5 ps would take about 85 CPU-minutes (doc/failures.rst, Spur step study).
 - The divshort and biascheck benches carry no row, so `signoff run` leaves them out.
 - The static phase error meets the specification's 100 ps everywhere but misses the plan's 50 ps target at ff (66.3 ps, extracted) and in the mismatch run. The PFD and its drivers dominate the mismatch budget and have not been resized.
