@@ -10,7 +10,7 @@ SIM := signoff sim $(CONFIG)
 # signoff's command benches call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff cpu pending lock vco divider startup taps divshort biascheck pfdcp bringup params crossings regs logic
+.PHONY: test unit signoff cpu pending lock noise vco divider startup taps divshort biascheck pfdcp bringup params crossings regs logic
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
@@ -40,16 +40,32 @@ cpu: $(VENV)/ready
 
 # DESIGN RUNS
 # The plot is drawn even when a row is missed, and the target still fails then.
+# The digest of the blocks and the extraction that the run simulated is kept for make bringup.
 lock: extracted
-	status=0; $(SIM) loop --corner tt --out build/lock || status=$$?; \
-	$(PYTHON) -m picklock.plot_lock build/lock/spec/loop/tt doc/plots/lock_tt.png; exit $$status
+	rm -f build/lock.sha256
+	digest=$$($(NETLIST_DIGEST)); status=0; $(SIM) loop --corner tt --out build/lock || status=$$?; \
+	  test -s build/lock/spec/loop/tt/cells.spice && echo "$$digest" > build/lock.sha256; \
+	  $(PYTHON) -m picklock.plot_lock build/lock/spec/loop/tt doc/plots/lock_tt.png; exit $$status
+
+# The model bench at ss, whose jitter estimate binds the random-jitter row.
+noise: extracted sw verilator
+	status=0; $(SIM) model --corner ss --out build/noise || status=$$?; \
+	$(PYTHON) -m picklock.plot_noise build/noise/spec/model/ss doc/plots/phase_noise_ss.png; exit $$status
 
 vco: extracted
 	$(SIM) vco --corner tt --out build/vco
 	$(PYTHON) -m picklock.plot_vco build/vco/spec/vco/tt doc/plots/vco_tuning_tt.png
 
-pfdcp divider startup taps divshort biascheck: extracted
+pfdcp divider startup divshort biascheck: extracted
 	for corner in tt ss ff; do $(SIM) $@ --corner $$corner --out build/$@_$$corner || exit 1; done
+
+# One run a corner, so that make -j 2 taps runs two at once.
+TAPS_RUNS := $(addprefix taps_,tt ss ff)
+.PHONY: $(TAPS_RUNS)
+taps: $(TAPS_RUNS)
+
+$(TAPS_RUNS): taps_%: extracted
+	$(SIM) taps --corner $* --out build/taps_$* -j 1
 
 # LOGIC
 regs:
@@ -99,39 +115,46 @@ params: extracted sw verilator
 
 # CROSSINGS
 # Each block's shortest bench once at the combinations beyond the sign-off corners, without
-# mismatch samples.
+# mismatch samples, one run a target (make -j 2 crossings). A run that fails notes it at the end
+# of its log, and the summary lists every figure and fails on any such note, so the other runs go on.
 CROSSINGS := ss_cold ff_hot_low ss_low_passives ff_high_passives
 CROSSING_BENCHES := vco divider pfdcp startup taps
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing/$(bench)/$(corner)))
+.PHONY: $(CROSSING_RUNS)
 
-crossings: extracted
-	failed=0; for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 --out build/crossings/$${bench}_$$corner \
-	      > build/crossings_$${bench}_$$corner.txt 2>&1 || { echo "$$bench at $$corner failed"; failed=1; }; \
-	  done; \
-	done; \
-	grep -H . build/crossings_*.txt | grep -E "=|failed|FAIL" > build/crossings.txt; \
-	cat build/crossings.txt; exit $$failed
+crossings: $(CROSSING_RUNS)
+	grep -H . $(foreach run,$(CROSSING_RUNS),build/crossings/$(subst /,_,$(run:crossing/%=%)).txt) \
+	  | grep -E "=|FAIL|crossing run failed" | tee build/crossings.txt
+	! grep -q "crossing run failed" build/crossings.txt
+
+$(CROSSING_RUNS): crossing/%: extracted
+	mkdir -p build/crossings
+	bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); log=build/crossings/$${bench}_$$corner.txt; \
+	signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$${bench}_$$corner \
+	  > $$log 2>&1 || echo "crossing run failed: $$bench at $$corner" | tee -a $$log
 
 # LOOP BRING-UP
-# Each step swaps one more block from its behavioural stand-in to transistors.
-BRINGUP_STEPS := \
-	vco_core,div2_tspc,div8910_tspc,pfd,pump_prop,pump_int,bias,outbuf \
-	vco_core,div2_tspc,div8910_tspc,pfd,pump_prop,pump_int,outbuf \
-	vco_core,div2_tspc,div8910_tspc,pump_prop,pump_int,outbuf \
-	vco_core,div2_tspc,div8910_tspc,pump_int,outbuf \
-	vco_core,div2_tspc,div8910_tspc,outbuf \
-	vco_core,div2_tspc,div8910_tspc \
-	vco_core,div2_tspc \
-	vco_core
+# Step 1 closes the loop on behavioural stand-ins of every block and each later step brings one
+# more block to transistors, so step 9 is the whole transistor loop. The steps are independent
+# (make -j 2 bringup). They take the corner's header and listed cells from the tt loop run of
+# make lock, which is run again when the blocks or the extraction differ from that run's. A step
+# that fails leaves its reason in its record and the summary fails on it, so the other steps still
+# run and the table shows every step.
+BRINGUP_SOURCE := build/lock/spec/loop/tt
+BRINGUP_STEPS := $(addprefix bringup_,1 2 3 4 5 6 7 8 9)
+NETLIST_DIGEST := cat spice/*.spice build/extracted/vco_core_merged.spice | sha256sum
+.PHONY: bringup bringup_source $(BRINGUP_STEPS)
 
-bringup: extracted
-	test -f build/lock/spec/loop/tt/cells.spice || $(MAKE) lock
-	step=0; for standins in $(BRINGUP_STEPS) none; do \
-	  step=$$((step + 1)); \
-	  $(PYTHON) -m picklock.bringup build/lock/spec/loop/tt "$${standins#none}" build/bringup_$$step \
-	    | tee build/bringup_$$step.txt || exit 1; \
-	done
+bringup: $(BRINGUP_STEPS)
+	$(PYTHON) -m picklock.bringup summary $(addprefix build/bringup/step_,1 2 3 4 5 6 7 8 9) | tee build/bringup/summary.txt
+
+$(BRINGUP_STEPS): bringup_%: bringup_source
+	$(PYTHON) -m picklock.bringup $(BRINGUP_SOURCE) $* build/bringup/step_$* > build/bringup/step_$*.txt || true
+
+bringup_source: extracted
+	mkdir -p build/bringup
+	test -s $(BRINGUP_SOURCE)/cells.spice && test "$$(cat build/lock.sha256 2>/dev/null)" = "$$($(NETLIST_DIGEST))" || \
+	  $(MAKE) -o extracted lock || test -s $(BRINGUP_SOURCE)/cells.spice
 
 # SPUR STEP STUDY
 # The loop run's window again at 5 ps from the preset that the loop bench saved at one corner,

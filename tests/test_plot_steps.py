@@ -4,7 +4,7 @@ import sys
 import pytest
 
 
-@pytest.mark.parametrize("module", ["picklock.plot_lock", "picklock.plot_vco"])
+@pytest.mark.parametrize("module", ["picklock.plot_lock", "picklock.plot_noise", "picklock.plot_vco"])
 def test_plot_without_a_run_fails_in_one_line(tmp_path, module):
     output = tmp_path / "plot.png"
     result = subprocess.run([sys.executable, "-m", module, str(tmp_path / "no_run"), str(output)],
