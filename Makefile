@@ -41,6 +41,8 @@ cpu: $(VENV)/ready
 # DESIGN RUNS
 # The plot is drawn even when a row is missed, and the target still fails then.
 # The digest of the blocks and the extraction that the run simulated is kept for make bringup.
+NETLIST_DIGEST := cat spice/*.spice build/extracted/vco_core_merged.spice | sha256sum
+
 lock: extracted
 	rm -f build/lock.sha256
 	digest=$$($(NETLIST_DIGEST)); status=0; $(SIM) loop --corner tt --out build/lock || status=$$?; \
@@ -142,7 +144,6 @@ $(CROSSING_RUNS): crossing/%: extracted
 # run and the table shows every step.
 BRINGUP_SOURCE := build/lock/spec/loop/tt
 BRINGUP_STEPS := $(addprefix bringup_,1 2 3 4 5 6 7 8 9)
-NETLIST_DIGEST := cat spice/*.spice build/extracted/vco_core_merged.spice | sha256sum
 .PHONY: bringup bringup_source $(BRINGUP_STEPS)
 
 bringup: $(BRINGUP_STEPS)
