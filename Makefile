@@ -113,6 +113,19 @@ crossings: extracted
 	grep -H . build/crossings_*.txt | grep -E "=|failed|FAIL" > build/crossings.txt; \
 	cat build/crossings.txt; exit $$failed
 
+# CROSSING MARGINS
+# The bandwidth bench once at each crossing, then the model's bandwidth and margin after trim in one
+# table. signoff sim exits non-zero when a row fails at a crossing, so each run is judged by the
+# figures in its log, and the table fails on a missing figure or one beyond the specification's limits.
+.PHONY: margins
+margins: extracted
+	for corner in $(CROSSINGS); do \
+	  rm -rf build/margins/$$corner; \
+	  signoff sim benches/crossings.toml bandwidth --corner $$corner --samples 0 --out build/margins/$$corner \
+	    > build/margins_$$corner.txt 2>&1 || echo "bandwidth at $$corner exited non-zero"; \
+	done
+	$(PYTHON) -m picklock.margin_table build/margins $(CROSSINGS) | tee build/margins.txt
+
 # LOOP BRING-UP
 # Each step swaps one more block from its behavioural stand-in to transistors.
 BRINGUP_STEPS := \
