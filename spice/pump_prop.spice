@@ -65,7 +65,7 @@ xcdum dummy vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF holds the dummy th
 
 * LOOP FILTER
 xrp vprop vcm vss sky130_fd_pr__res_high_po w=1 l=122 ; about 40 kOhm
-xcp vprop vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.51 pF, 25 ns with the wells of the cut proportional varactors (about 90 fF)
+xcp vprop vcm sky130_fd_pr__cap_mim_m3_1 w=12 l=12 ; 0.30 pF, with the wells (0.2 pF) the pole sits near 3.7 fc at ss
 
 * CAL SWITCH
 xcsn vprop cal_force vcm vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
