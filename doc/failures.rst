@@ -157,6 +157,29 @@ Bias pulled by the calibration switch in the pump bench
    With cal_force high through the operating point, the held vint tied vtap_lo to the bench's hold voltage and pulled the whole ladder, so icp read 29.8 uA and drifted.
    The bias block was not at fault. A pump bench must hold cal_force low through the operating point.
 
+Thin phase margin at ss
+   The bandwidth bench read 52.51 degrees at ss after trim (commit c334de0, extracted core), against the plan's 60 and the specification's 50.
+   At ss the fit gives Rp = 47.8 kOhm and 0.62 pF of Cp beside 0.18 pF of varactor wells on vprop, so the Rp*Cp pole sat at 4.2 MHz, only 2.5 times the 1.67 MHz crossing, and cost 21.7 degrees.
+   The zero was already at fc/5.6 and gave 80 degrees, and the half-period sampling and the PFD's delay took 6.3, so the pole was the term to move.
+   Cp had been sized for about 90 fF of wells, half of what the fit finds, and the MIM's spread at ss lifts Cp by another 12%.
+
+   Cp was cut from 0.51 to 0.30 pF, which puts the pole at 6.3 MHz at ss, 7.7 MHz at tt and 9.7 MHz at ff.
+   The bandwidth bench then reads 60.28, 58.95 and 59.60 degrees at tt, ss and ff, with 1.52 to 1.70 MHz after trim, and the four crossings read as in the table below (commit 820ac3c, extracted core).
+   The loop bench's figures move as the smaller Cp lets more of each cycle's charge through to the ring. The spur reads -55.87, -60.78 and -49.98 dBc at tt, ss and ff against -57.86, -63.42 and -53.29 dBc in the CI run on commit 2b79412, and the TIE 9.43, 3.88 and 14.54 ps against 6.93, 3.63 and 10.02 ps, so ff keeps 5.5 ps of the specification's 20 (signoff sim loop at tt, ss and ff, commit 820ac3c, extracted core).
+   Lock, model agreement (14.32, 9.70 and 12.97%), power, static phase error (pfdcp without mismatch samples, 26.33, 29.16 and 64.71 ps) and the model's random jitter at ss (2.82 ps) stay inside their limits.
+   make margins runs the bandwidth bench at the crossings and gives (commit 820ac3c, extracted core):
+
+   ================  ======================  ===================
+   Crossing          Bandwidth (MHz)         Least margin (deg)
+   ================  ======================  ===================
+   ss_cold           1.435 to 1.575          58.32
+   ff_hot_low        1.523 to 1.633          61.09
+   ss_low_passives   1.507 to 1.657          57.73
+   ff_high_passives  1.524 to 1.617          59.24
+   ================  ======================  ===================
+
+   With the fault's halved DAC mirror applied to the same commit in a scratch copy, the bench reads 0.825 MHz at tt, so the bandwidth row still fails under it.
+
 Loop bring-up
 -------------
 
