@@ -135,6 +135,19 @@ $(CROSSING_RUNS): crossing/%: extracted
 	signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 -j 1 --out build/crossings/$${bench}_$$corner \
 	  > $$log 2>&1 || echo "crossing run failed: $$bench at $$corner" | tee -a $$log
 
+# CROSSING MARGINS
+# The bandwidth bench once at each crossing, then the model's bandwidth and margin after trim in one
+# table. signoff sim exits non-zero when a row fails at a crossing, so each run is judged by the
+# figures in its log, and the table fails on a missing figure or one beyond the specification's limits.
+.PHONY: margins
+margins: extracted
+	for corner in $(CROSSINGS); do \
+	  rm -rf build/margins/$$corner; \
+	  signoff sim benches/crossings.toml bandwidth --corner $$corner --samples 0 --out build/margins/$$corner \
+	    > build/margins_$$corner.txt 2>&1 || echo "bandwidth at $$corner exited non-zero"; \
+	done
+	$(PYTHON) -m picklock.margin_table build/margins $(CROSSINGS) | tee build/margins.txt
+
 # LOOP BRING-UP
 # Step 1 closes the loop on behavioural stand-ins of every block and each later step brings one
 # more block to transistors, so step 9 is the whole transistor loop. The steps are independent
