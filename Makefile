@@ -136,17 +136,16 @@ $(CROSSING_RUNS): crossing/%: extracted
 	  > $$log 2>&1 || echo "crossing run failed: $$bench at $$corner" | tee -a $$log
 
 # CROSSING MARGINS
-# The bandwidth bench once at each crossing, then the model's bandwidth and margin after trim in one
-# table. signoff sim exits non-zero when a row fails at a crossing, so each run is judged by the
-# figures in its log, and the table fails on a missing figure or one beyond the specification's limits.
+# The bandwidth bench once at each crossing, so the model's bandwidth and margin after trim are
+# read beyond the sign-off corners. Every crossing runs before the target fails on one that did not pass.
 .PHONY: margins
 margins: extracted
-	for corner in $(CROSSINGS); do \
-	  rm -rf build/margins/$$corner; \
+	failed=0; for corner in $(CROSSINGS); do \
 	  signoff sim benches/crossings.toml bandwidth --corner $$corner --samples 0 --out build/margins/$$corner \
-	    > build/margins_$$corner.txt 2>&1 || echo "bandwidth at $$corner exited non-zero"; \
-	done
-	$(PYTHON) -m picklock.margin_table build/margins $(CROSSINGS) | tee build/margins.txt
+	    > build/margins_$$corner.txt 2>&1 || { echo "bandwidth at $$corner failed"; failed=1; }; \
+	done; \
+	grep -h "^row " $(foreach corner,$(CROSSINGS),build/margins_$(corner).txt) | tee build/margins.txt; \
+	exit $$failed
 
 # LOOP BRING-UP
 # Step 1 closes the loop on behavioural stand-ins of every block and each later step brings one
