@@ -27,12 +27,16 @@ TRANSISTOR = re.compile(r"^x\S*\s.*\bsky130_fd_pr__[np]fet_01v8\w*\s", re.I)
 QUIET = "mult=1e9"
 
 # DEVICE GROUPS
-# Instance names, by block or kit cell. The PFD group holds the kit cells inside the PFD, the
+# Instance names, by block or kit cell. The PFD group holds the kit cells inside the PFD, split
+# below into its inverters (input buffers and reset delay), flip-flops and pump drivers. The
 # amplifiers are the integral pump's replica amplifier and the proportional pump's dummy buffer, and
 # the bench group holds the bench's own input buffers.
 GROUPS = {
     "pfd": {"pfd": r".*", "sky130_fd_sc_hd__dfrtp_1": r".*", "sky130_fd_sc_hd__inv_1": r".*",
             "sky130_fd_sc_hd__nand2_1": r".*"},
+    "pfd_inverters": {"sky130_fd_sc_hd__inv_1": r".*"},
+    "pfd_flops": {"sky130_fd_sc_hd__dfrtp_1": r".*"},
+    "pfd_drivers": {"pfd": r".*"},
     "mirrors": {"pump_int": r"x(n|p)(ref|dn|leg|up|rep)\w*",
                 "pump_prop": r"x(n|p)(ref|int|up|tail)\w*|xd[bs]\d?|xu[bs]\d?"},
     "switches": {"pump_int": r"xs[ud]\w*", "pump_prop": r"xs[ud][od]"},

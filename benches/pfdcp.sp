@@ -109,12 +109,14 @@ foreach cb 0 31
     meas tran irep avg i(vra) from=3n to=23n
     meas tran wup trig v(up) val=$&half td=3n rise=1 targ v(up) val=$&half td=3n fall=1
     meas tran wdn trig v(dn) val=$&half td=3n rise=1 targ v(dn) val=$&half td=3n fall=1
+    meas tran skew trig v(dn) val=$&half td=3n rise=1 targ v(up) val=$&half td=3n rise=1
+    meas tran skewb trig v(dnb) val=$&half td=3n fall=1 targ v(upb) val=$&half td=3n fall=1
     meas tran ivdd avg i(vsup) from=3n to=23n
     let qprop = qcm + qring
     let rrep = -0.1/irep
     let pwr = -ivdd*v(vdd)[0]
     let period = 20e-9
-    echo "point code=$cb vwin=$&vw toff_ps=$&to q_int=$&qint q_prop=$&qprop rp=$&rrep w_up=$&wup w_dn=$&wdn p_supply=$&pwr period=$&period" >> pfdcp_charge.txt
+    echo "point code=$cb vwin=$&vw toff_ps=$&to q_int=$&qint q_prop=$&qprop rp=$&rrep w_up=$&wup w_dn=$&wdn skew=$&skew skew_b=$&skewb p_supply=$&pwr period=$&period" >> pfdcp_charge.txt
     destroy all
     let index = index + 1
   end

@@ -12,7 +12,8 @@ from picklock import netlist
 RESULT_FILE = "pfdcp_charge.txt"
 NETLIST_FILE = "cells.spice"
 VARACTOR = re.compile(r"^sky130_fd_pr__cap_var\w*$")
-FIELDS = ("code", "vwin", "toff_ps", "q_int", "q_prop", "rp", "w_up", "w_dn", "p_supply", "period")
+FIELDS = ("code", "vwin", "toff_ps", "q_int", "q_prop", "rp", "w_up", "w_dn", "skew", "skew_b", "p_supply",
+          "period")
 
 
 class ChargeTableError(ValueError):
@@ -150,6 +151,14 @@ def worst_magnitude(values):
     return max(abs(value) for value in values)
 
 
+def worst_signed(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise ChargeTableError("nothing to take the worst of")
+    return max(values, key=abs)
+
+
 def group_points(points):
     """Points grouped by (code, window voltage), each as sorted arrays."""
     groups = {}
@@ -202,7 +211,7 @@ def figures(points, gain_ratio=1.0):
 
     # UP AND DOWN CURRENTS
     # Only points with offsets on both sides of zero and at zero split the two currents.
-    match_int, match_prop, pulses = [], [], []
+    match_int, match_prop, pulses, skews, skews_bar = [], [], [], [], []
     for table in tables.values():
         offsets = table["toff_ps"]
         zero = np.argmin(np.abs(offsets))
@@ -211,10 +220,17 @@ def figures(points, gain_ratio=1.0):
             continue
         match_int.append(mismatch_pct(*pump_currents(offsets, table["q_int"])))
         match_prop.append(mismatch_pct(*pump_currents(offsets, table["q_prop"])))
+        skews.append(table["skew"][zero])
+        skews_bar.append(table["skew_b"][zero])
     if not match_int:
         raise ChargeTableError("no point has the offsets that split the up and down currents")
     result["up_dn_match_pct"] = worst_magnitude(match_int)
     result["up_dn_match_prop_pct"] = worst_magnitude(match_prop)
+
+    # SKEW AT THE PUMP SWITCHES
+    # With the inputs together, the time by which up rises after dn, and upb falls after dnb.
+    result["up_dn_skew_ps"] = worst_signed(skews) * 1e12
+    result["upb_dnb_skew_ps"] = worst_signed(skews_bar) * 1e12
 
     # CURRENTS AT THE MIDDLE OF THE WINDOW
     codes = sorted({code for code, _ in tables})

@@ -11,10 +11,10 @@ RP = 40e3
 WINDOWS = (0.5, 0.9, 1.3)
 
 
-def point(code, window, offset_ps, q_int, q_prop=0.0, width=250e-12):
+def point(code, window, offset_ps, q_int, q_prop=0.0, width=250e-12, skew=0.0, skew_bar=0.0):
     return (
         f"point code={code} vwin={window} toff_ps={offset_ps} q_int={q_int:.6e} q_prop={q_prop:.6e} "
-        f"rp={RP} w_up={width} w_dn={width} p_supply=2e-4 period={PERIOD}"
+        f"rp={RP} w_up={width} w_dn={width} skew={skew:.6e} skew_b={skew_bar:.6e} p_supply=2e-4 period={PERIOD}"
     )
 
 
@@ -178,6 +178,56 @@ def test_static_errors_keep_their_sign():
     errors = post.static_errors(post.parse_table(linear_table(crossings)))
     assert errors[(0, 0.5)] == pytest.approx(-40.0, rel=1e-3)
     assert errors[(31, 1.3)] == pytest.approx(10.0, rel=1e-3)
+
+
+# SKEW AT THE SWITCHES
+def skew_table(skews, far=0.0):
+    """A linear table whose zero-offset points carry the given (skew, skew_bar) in s, by code."""
+    lines = []
+    for code in (0, 31):
+        for window in WINDOWS:
+            for offset in offsets_at(window):
+                skew, skew_bar = skews[code] if offset == 0 else (far, far)
+                lines.append(point(code, window, offset, 10e-6 * offset * 1e-12, 32e-6 * offset * 1e-12,
+                                   skew=skew, skew_bar=skew_bar))
+    return post.parse_table("\n".join(lines))
+
+
+def test_skew_known_answer():
+    result = post.figures(skew_table({0: (3e-12, -5e-12), 31: (3e-12, -5e-12)}))
+    assert result["up_dn_skew_ps"] == pytest.approx(3.0)
+    assert result["upb_dnb_skew_ps"] == pytest.approx(-5.0)
+
+
+def test_skew_sign_follows_the_later_edge():
+    early = post.figures(skew_table({0: (-4e-12, 2e-12), 31: (-4e-12, 2e-12)}))
+    late = post.figures(skew_table({0: (4e-12, -2e-12), 31: (4e-12, -2e-12)}))
+    assert early["up_dn_skew_ps"] == pytest.approx(-4.0)
+    assert late["up_dn_skew_ps"] == pytest.approx(4.0)
+    assert early["upb_dnb_skew_ps"] == pytest.approx(2.0)
+    assert late["upb_dnb_skew_ps"] == pytest.approx(-2.0)
+
+
+@pytest.mark.parametrize("first, second", [(1e-12, -6e-12), (-6e-12, 1e-12)])
+def test_skew_worst_over_codes(first, second):
+    result = post.figures(skew_table({0: (first, second), 31: (second, first)}))
+    assert result["up_dn_skew_ps"] == pytest.approx(-6.0)
+    assert result["upb_dnb_skew_ps"] == pytest.approx(-6.0)
+
+
+def test_skew_only_at_zero_offset():
+    result = post.figures(skew_table({0: (1e-12, 1e-12), 31: (1e-12, 1e-12)}, far=80e-12))
+    assert result["up_dn_skew_ps"] == pytest.approx(1.0)
+
+
+def test_skew_missing_or_garbled_fails():
+    line = point(0, 0.9, 0, 1e-16, skew=2e-12)
+    with pytest.raises(post.ChargeTableError):
+        post.parse_table(line.replace(" skew_b=", " skewb="))
+    with pytest.raises(post.ChargeTableError):
+        post.parse_table(line.replace("skew=2.000000e-12", "skew=2.0e-12ps"))
+    with pytest.raises(post.ChargeTableError):
+        post.parse_table(line.replace("skew=2.000000e-12", "skew=inf"))
 
 
 # BAD INPUT
