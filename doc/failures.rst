@@ -141,8 +141,9 @@ Mismatch spread of the static phase error, three attempts
    The 16-sample mismatch run of the pfdcp bench reads 17.2 to 58.0 ps at tt, 11.8 ps rms about a mean of 36.1 ps, against an aim of 8 ps rms.
    With each part of the PFD varied alone (benches/mismatch_budget.py, tt, code 0, 8 samples) the drivers' own transistors shift the error by 18.8 ps rms, the flip-flops by 8.2 ps and the inverters by 1.4 ps.
    Nearly all of the drivers' share is at the bottom of the window (vint at 0.5 V), and the two transmission gates alone move that point from -43 to +36 ps.
-   The same point moves by up to 200 ps when the drivers are resized, while the skews at vdd/2 move by 10 to 20 ps.
-   We read this as the integral pump's NMOS steering halves, which at 0.5 V switch near the top of the gate swing, so the charge follows the time between the edges of up and upb. This reading has not been checked on its own.
+   That point follows the time between up and upb. With the mismatch quieted, 1 fF on the up driver's first stage delays up by 8 ps and moves the point by -13 ps and the middle of the window by 0.1 ps. 1 fF after the up gate delays upb by 13 ps and moves the point by +17 ps and the middle by 7 ps.
+   In the mismatch run the skew of up against dn spreads by 8.5 ps rms and that of upb against dnb by 13.5 ps rms.
+   Resizing the drivers also changes their edges, and it moved the point by up to 200 ps, more than its skews explain.
 
    1. First stages and gates twice as wide and output stages four times as wide gave 104.5 ps at tt, over the specification's 100 ps, at code 0 and 0.5 V. The drivers alone shifted the error by 10.9 ps rms (budget, 8 samples).
    2. Both gates at 1.5/0.5 um (NMOS) and 4/0.5 um (PMOS) with first stages twice as wide brought the skews within 5 ps at tt, but gave 186.8 ps of static error at code 0 and 0.5 V. It got no mismatch run.
@@ -150,7 +151,7 @@ Mismatch spread of the static phase error, three attempts
 
    Equal 0.42 um gates, which make the two drivers alike, read 25.3, 58.9 and 59.3 ps at tt, ss and ff, and 14.3 ps rms over 15 samples with one cosh overflow.
    The drivers are kept as they were, and the spread is open. The next step is on the pump side or in a complement that does not follow its own path, for example with cross-coupled inverters between up and upb.
-   (signoff sim pfdcp on the extracted core, and mismatch_budget.py on the schematic core, working trees of 5923983, 23 December.)
+   (signoff sim pfdcp on the extracted core, and mismatch_budget.py on the schematic core with its none group for the two delays, working trees of 5923983, 23 December. The kept drivers' figures are those of b075721.)
 
 Calibration taps too slow with the larger Ci
    A 7.5 pF Ci switched from the low tap onto the high tap's 1.8 pF of decoupling left vint 0.44 V short after the 80 ns wait.
