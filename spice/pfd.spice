@@ -22,10 +22,10 @@ xrd2 rst1 vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
 * UP DRIVERS
 * The complement goes through an always-on transmission gate in place of an inverter, so up and upb
 * switch together.
-* The up gate's PMOS is wider than the down gate's. At tt up then rises 14 ps after dn and upb falls
-* 17 ps before dnb. Equal 0.42 um gates bring both skews within 6 ps at every corner, but they double
-* the static phase error at ss (59 against 29 ps) and widen its mismatch spread (14.3 against 11.8 ps
-* rms).
+* The up gate's PMOS is wider than the down gate's, which at tt puts up's rise 14 ps after dn's and
+* upb's fall 17 ps before dnb's. Equal 0.42 um gates hold both skews to about 6 ps at every corner,
+* but double the static phase error at ss (59 against 29 ps) and widen its mismatch spread (14.3
+* against 11.8 ps rms).
 xupi1n qupb qup vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88 ; first stage
 xupi1p qupb qup vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; 2:1 for equal edges
 xupo1n up qupb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18 ; drives both pumps' switches
