@@ -145,6 +145,20 @@ spursteps: extracted
 	  $(SIM) loop --corner $(SPUR_CORNER) --out build/loop_$(SPUR_CORNER) || test -f $(SPUR_RUN)/loop_window.json
 	$(PYTHON) -m picklock.spur_steps $(SPUR_RUN) build/spursteps | tee build/spursteps.txt
 
+# MODEL AT N = 16 AND 18
+# The loop bench's comparison of the model with the transistors at tt, at the two ratios that the
+# signoff loop run leaves out, each in its own run folder. signoff sim exits non-zero when a row
+# fails, so each run is judged by the model error that it prints.
+.PHONY: modelcheck
+MODELCHECK_RATIOS := 16 18
+modelcheck: extracted
+	status=0; for ratio in $(MODELCHECK_RATIOS); do \
+	  rm -rf build/modelcheck_n$$ratio; \
+	  PICKLOCK_LOOP_N=$$ratio $(SIM) loop --corner tt --out build/modelcheck_n$$ratio > build/modelcheck_n$$ratio.txt 2>&1 || true; \
+	  figure=$$(grep -h "^model_error_pct = " build/modelcheck_n$$ratio/spec/loop/tt/command.log | tail -1); \
+	  if [ -n "$$figure" ]; then echo "N = $$ratio: $$figure"; else echo "N = $$ratio: no model error, see build/modelcheck_n$$ratio.txt"; status=1; fi; \
+	done; exit $$status
+
 # LAYOUT
 .PHONY: layout layout_plot extracted
 # Magic exits 0 after a script error, so its log is read for one.

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -6,8 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from picklock import measure, spur
+from picklock.model import events
 from picklock.netlist import netlist_digest
-from picklock.transistor_loop import DIVIDE_RATIO, NSEL, REFERENCE_PERIOD, STEP, TARGET_HZ, LoopError, TransistorLoop
+from picklock.transistor_loop import (DIVIDE_RATIOS, NSEL, REFERENCE_PERIOD, RING_ON, STEP, LoopError, TransistorLoop,
+                                      target_hz)
 
 # The divider leads after the step, so the first pulses are down pulses. The model follows the
 # transistors more closely with this sign at every corner, because the large first pulses do not
@@ -29,15 +32,30 @@ def environment(name):
     return value
 
 
+def loop_nsel():
+    """nsel of the loop run: N = 20 unless PICKLOCK_LOOP_N asks for 16 or 18."""
+    value = os.environ.get("PICKLOCK_LOOP_N", "").strip()
+    if not value:
+        return NSEL
+    try:
+        return DIVIDE_RATIOS.index(int(value))
+    except ValueError:
+        raise LoopError(f"PICKLOCK_LOOP_N = {value!r} is none of {', '.join(map(str, DIVIDE_RATIOS))}") from None
+
+
 def integral_gain(params, band, vint):
     """Local slope of the fitted f(vint) of one band, in Hz/V."""
     c2, c1, _ = np.polyfit(params["taps_v"], params["vco"]["f_tap_hz"][band], 2)
     return 2 * c2 * vint + c1
 
 
-def model_start_vint(params, band, vint, frequency_error):
-    """vint at which the model's ring runs frequency_error (a fraction) off the target, as the transistors do."""
-    return vint + frequency_error * TARGET_HZ / integral_gain(params, band, vint)
+def model_start_vint(params, band, vint, frequency_error, target, ring_age=math.inf):
+    """vint at which the model's ring runs frequency_error (a fraction) off the target, as the transistors do.
+
+    vint is the model's locked vint, where its settled ring runs on the target. A ring measured
+    ring_age after en_vco still lacks its creep, so the settled ring must run that much faster."""
+    settled_error = (1 + frequency_error) / events.start_share(params, band, ring_age) - 1
+    return vint + settled_error * target / integral_gain(params, band, vint)
 
 
 def committed_params(corner, netlist):
@@ -82,14 +100,14 @@ def model_count_pairs(run, cycles):
     return count, stop
 
 
-def window_figures(run, cycles, vdd):
+def window_figures(run, cycles, vdd, divide_ratio=DIVIDE_RATIOS[NSEL]):
     """Reference spur, TIE and phase error over the WINDOW_CYCLES periods from the model's count on."""
     errors = np.asarray(run["errors"])
     if errors.size < cycles + WINDOW_CYCLES:
         raise LoopError(f"only {errors.size} of {cycles + WINDOW_CYCLES} reference cycles were paired")
     window_start = run["step"] + cycles * REFERENCE_PERIOD
     edges = measure.rising_edges(run["time"], run["waves"]["v(clk_out)"], vdd / 2)
-    clock = spur.clock_figures(edges, window_start, WINDOW_CYCLES, DIVIDE_RATIO, REFERENCE_PERIOD)
+    clock = spur.clock_figures(edges, window_start, WINDOW_CYCLES, divide_ratio, REFERENCE_PERIOD)
     window = errors[cycles:cycles + WINDOW_CYCLES]
     return {
         "ref_spur_dbc": clock["spur_dbc"],
@@ -127,7 +145,7 @@ def closed_run(transistors, record, time_step=STEP, name="loop"):
 
 
 def loop_mode():
-    from picklock.model import bench, events, loop
+    from picklock.model import bench, loop
 
     before = measure.cpu_seconds()
     header = environment("SIGNOFF_HEADER")
@@ -137,15 +155,18 @@ def loop_mode():
     folder = Path(environment("SIGNOFF_DIR"))
 
     params = committed_params(corner, netlist)
-    state = bench.locked_state(params, nsel=NSEL)
+    nsel = loop_nsel()
+    target = target_hz(nsel)
+    print(f"divide_ratio = {DIVIDE_RATIOS[nsel]}")
+    state = bench.locked_state(params, nsel=nsel)
     band, trim, vint = int(state["band"]), int(state["iptrim"]), float(state["vint_v"])
     print(f"preset_band = {band}")
     print(f"iptrim_code = {trim}")
     print(f"model_vint_v = {vint:.4f}")
 
-    cycles = loop.settle_cycles(params, NSEL, band, trim, INITIAL_ERROR)
+    cycles = loop.settle_cycles(params, nsel, band, trim, INITIAL_ERROR)
     save_start(folder / "loop_start.json", band, trim, vint, integral_gain(params, band, vint), cycles, vdd)
-    transistors = TransistorLoop(header, netlist, vdd, folder)
+    transistors = TransistorLoop(header, netlist, vdd, folder, nsel=nsel)
     start, run = closed_run(transistors, load_start(folder / "loop_start.json"))
     print(f"preset_vint_v = {start['vint']:.4f}")
     print(f"preset_passes = {start['passes']}")
@@ -159,11 +180,13 @@ def loop_mode():
     window = run["cycle_times"][count - SETTLED_CYCLES], run["cycle_times"][count - 1]
     wave = run["waves"]
     power = measure.window_power(run["time"], wave["v(vdd)"], wave["i(vsense)"], *window)
-    # The model starts with the ring's own frequency offset at the step, carried on vint.
+    # The model starts with the ring's own frequency offset at the step, carried on vint, and with the
+    # ring's own time since en_vco, so that it goes on creeping as the transistors' ring does.
     offset = run["step_frequency_error"]
-    model_vint = model_start_vint(params, band, vint, offset)
-    model = events.phase_step_response(params, NSEL, band, trim, model_vint, errors[0], errors.size)
-    spur_window = window_figures(run, cycles, vdd)
+    model_vint = model_start_vint(params, band, vint, offset, target, run["step_frequency_time"] - RING_ON)
+    model = events.phase_step_response(params, nsel, band, trim, model_vint, errors[0], errors.size,
+                                       run["step"] - RING_ON)
+    spur_window = window_figures(run, cycles, vdd, DIVIDE_RATIOS[nsel])
     padded = np.full(run["errors"].size, np.nan)
     padded[:count] = model[:count]
     np.savetxt(folder / "phase_error.txt", np.column_stack([run["cycle_times"], run["errors"], padded]),

@@ -13,6 +13,7 @@ REFERENCE_PERIOD = 20e-9
 DIVIDE_RATIO = 20
 NSEL = 2
 TARGET_HZ = 1e9
+DIVIDE_RATIOS = (16, 18, 20)
 STEP = 20e-12
 BIAS_TIME = 4e-6
 PUMP_ENABLE = 0.4e-6
@@ -70,7 +71,13 @@ def reference_wave(edges, vdd):
     return "pwl(" + " ".join(points) + ")"
 
 
-def top_level(vdd, band, trim, reference, ring, pumps, supply, cal_force="0"):
+def target_hz(nsel):
+    if nsel not in (0, 1, 2):
+        raise LoopError(f"nsel {nsel} selects no divide ratio")
+    return DIVIDE_RATIOS[nsel] / REFERENCE_PERIOD
+
+
+def top_level(vdd, band, trim, reference, ring, pumps, supply, cal_force="0", nsel=NSEL):
     return f"""vsupply supply 0 {supply}
 rsupply supply supply_r 1
 lsupply supply_r supply_l 0.5n
@@ -86,7 +93,7 @@ ren_vco en_vco_s en_vco 1k
 ven_pump en_pump_s 0 {pumps}
 ren_pump en_pump_s en_pump 1k
 {levels("band", 6, band, vdd)}
-{levels("nsel", 2, NSEL, vdd)}
+{levels("nsel", 2, nsel, vdd)}
 {levels("iptrim", 5, trim, vdd)}
 vcal_force0 cal_force0_s 0 {cal_force}
 rcal_force0 cal_force0_s cal_force0 1k
@@ -100,7 +107,7 @@ xlogic fdiv 0 0 vbench vbench fdiv_load sky130_fd_sc_hd__inv_1
 """
 
 
-def bias_deck(header, vdd, band, trim, pumps=True, clear_down=False):
+def bias_deck(header, vdd, band, trim, pumps=True, clear_down=False, nsel=NSEL):
     """Cold start with the ring off and the reference still, which gives every node's biased value.
 
     The pumps are enabled here and not in the loop run, because the integral pump's replica loop
@@ -125,7 +132,7 @@ def bias_deck(header, vdd, band, trim, pumps=True, clear_down=False):
 .include blocks.spice
 .options method=trap xmu=0.4
 {top_level(vdd, band, trim, reference, "0", step_on(PUMP_ENABLE, vdd) if pumps else "0", f"pwl(0 0 200n {vdd})",
-           f"pwl(0 {vdd} {CAL_RELEASE:.6e} {vdd} {CAL_RELEASE + 0.1e-9:.6e} 0)")}
+           f"pwl(0 {vdd} {CAL_RELEASE:.6e} {vdd} {CAL_RELEASE + 0.1e-9:.6e} 0)", nsel)}
 .control
 set num_threads=1
 tran 2n {BIAS_TIME} {BIAS_TIME - 20e-9:.6e} 2n uic
@@ -184,12 +191,13 @@ def initial_conditions(state, overrides=None):
     return "\n".join(".ic " + " ".join(entries[k:k + 8]) for k in range(0, len(entries), 8))
 
 
-def loop_deck(header, vdd, band, trim, conditions, reference, pumps, stop, record, time_step=STEP, extra=()):
+def loop_deck(header, vdd, band, trim, conditions, reference, pumps, stop, record, time_step=STEP, extra=(),
+              nsel=NSEL):
     return f"""picklock closed loop
 .include {header}
 .include blocks.spice
 .options method=trap xmu=0.4
-{top_level(vdd, band, trim, reference, step_on(RING_ON, vdd), pumps, vdd)}
+{top_level(vdd, band, trim, reference, step_on(RING_ON, vdd), pumps, vdd, nsel=nsel)}
 {conditions}
 .control
 set num_threads=1
@@ -249,9 +257,11 @@ def timepoints(output):
 
 # WHOLE RUN
 class TransistorLoop:
-    def __init__(self, header, netlist_path, vdd, folder, standins=()):
+    def __init__(self, header, netlist_path, vdd, folder, standins=(), nsel=NSEL):
         self.header = Path(header).resolve()
         self.vdd = vdd
+        self.nsel = nsel
+        self.target_hz = target_hz(nsel)
         self.folder = Path(folder)
         (self.folder / "blocks.spice").write_text(netlist_text(netlist_path, standins))
         self.cpu_s = 0.0
@@ -264,12 +274,12 @@ class TransistorLoop:
     def biased_state(self, band, trim, pumps=True):
         name = "bias" if pumps else "bias_off"
         path = self.folder / ("state.raw" if pumps else "state_off.raw")
-        self.run(bias_deck(self.header, self.vdd, band, trim, pumps), name)
+        self.run(bias_deck(self.header, self.vdd, band, trim, pumps, nsel=self.nsel), name)
         state = read_state(path)
         if not pumps:
             return state
         if pfd_state(state, self.vdd) == ["dn"]:
-            self.run(bias_deck(self.header, self.vdd, band, trim, pumps, clear_down=True), name)
+            self.run(bias_deck(self.header, self.vdd, band, trim, pumps, clear_down=True, nsel=self.nsel), name)
             state = read_state(path)
         high = pfd_state(state, self.vdd)
         if high:
@@ -283,7 +293,8 @@ class TransistorLoop:
         reference = (f"pulse(0 {self.vdd} {delay} {REFERENCE_EDGE} {REFERENCE_EDGE} "
                      f"{REFERENCE_PERIOD / 2 - REFERENCE_EDGE} {REFERENCE_PERIOD})")
         conditions = initial_conditions(state, {"xpll.vint": vint})
-        self.run(loop_deck(self.header, self.vdd, band, trim, conditions, reference, "0", stop, f"{name}.txt"), name)
+        self.run(loop_deck(self.header, self.vdd, band, trim, conditions, reference, "0", stop, f"{name}.txt",
+                           nsel=self.nsel), name)
         time_axis, wave = waves(self.folder / f"{name}.txt")
         divider = measure.rising_edges(time_axis, wave["v(fdiv)"], self.vdd / 2)
         references = measure.rising_edges(time_axis, wave["v(ref_in)"], self.vdd / 2)
@@ -292,7 +303,7 @@ class TransistorLoop:
         _, edge = step_edges(divider, STEP_AFTER, 0.0)
         frequency = ring_frequency(time_axis, wave["v(xpll.vco)"], self.vdd, edge - REFERENCE_PERIOD, edge)
         return {"conditions": conditions, "divider": divider, "buffer_delay": references[0] - (delay + REFERENCE_EDGE / 2),
-                "vint": vint, "frequency_error": frequency / TARGET_HZ - 1}
+                "vint": vint, "frequency_error": frequency / self.target_hz - 1}
 
     def preset(self, band, trim, vint, gain_hz_per_v):
         """Correct the preset vint until the running ring is within START_TOLERANCE of the target."""
@@ -304,8 +315,8 @@ class TransistorLoop:
                 start["state"] = self.biased_state(band, trim)
                 start["conditions"] = initial_conditions(start["state"], {"xpll.vint": vint})
                 return start
-            vint -= start["frequency_error"] * TARGET_HZ / gain_hz_per_v
-        raise LoopError(f"the ring still runs {100 * start['frequency_error']:+.3f}% from 1000 MHz "
+            vint -= start["frequency_error"] * self.target_hz / gain_hz_per_v
+        raise LoopError(f"the ring still runs {100 * start['frequency_error']:+.3f}% from {self.target_hz / 1e6:.0f} MHz "
                         f"after {PASSES} passes")
 
     def closed(self, band, trim, start, initial_error, cycles, time_step=STEP, extra=(), name="loop"):
@@ -321,7 +332,7 @@ class TransistorLoop:
         stop = step + (cycles + 0.5) * REFERENCE_PERIOD
         before_cpu = self.cpu_s
         output = self.run(loop_deck(self.header, self.vdd, band, trim, start["conditions"], reference,
-                                    str(self.vdd), stop, f"{name}.txt", time_step, extra), name)
+                                    str(self.vdd), stop, f"{name}.txt", time_step, extra, self.nsel), name)
         cpu = self.cpu_s - before_cpu
         time_axis, wave = waves(self.folder / f"{name}.txt", extra)
         references = measure.rising_edges(time_axis, wave["v(ref_in)"], self.vdd / 2)
@@ -336,4 +347,5 @@ class TransistorLoop:
         before = step - abs(initial_error) - 1e-9
         at_step = {name: float(np.interp(before, time_axis, wave[f"v(xpll.{name})"])) for name in ("vint", "vprop", "vcm")}
         return {"time": time_axis, "waves": wave, "cycle_times": cycle_times, "errors": errors, "step": step,
-                "at_step": at_step, "step_frequency_error": frequency_error, "cpu_s": cpu, "timepoints": timepoints(output)}
+                "at_step": at_step, "step_frequency_error": frequency_error,
+                "step_frequency_time": float(divider[at] + divider[at - 2]) / 2, "cpu_s": cpu, "timepoints": timepoints(output)}

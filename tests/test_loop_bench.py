@@ -30,13 +30,44 @@ def test_integral_gain_is_the_local_slope_of_the_band():
     assert loop_bench.integral_gain(params, 0, 1.1) == pytest.approx(120e6)
 
 
-def test_model_start_carries_the_frequency_offset_on_vint():
+def _linear_band(creep=0.0):
     taps = [0.5, 0.9, 1.3]
     rows = [[1e9 + 100e6 * (v - 0.9) for v in taps]]
-    params = {"taps_v": taps, "vco": {"f_tap_hz": rows}}
-    assert loop_bench.model_start_vint(params, 0, 0.9, -0.004) == pytest.approx(0.86)
-    assert loop_bench.model_start_vint(params, 0, 0.9, 0.002) == pytest.approx(0.92)
-    assert loop_bench.model_start_vint(params, 0, 0.9, 0.0) == pytest.approx(0.9)
+    return {"taps_v": taps, "vco": {"f_tap_hz": rows, "settle_s": 1e-9, "creep": [creep], "creep_tau_s": [300e-9]}}
+
+
+def test_model_start_carries_the_frequency_offset_on_vint():
+    params = _linear_band()
+    assert loop_bench.model_start_vint(params, 0, 0.9, -0.004, 1e9) == pytest.approx(0.86)
+    assert loop_bench.model_start_vint(params, 0, 0.9, 0.002, 1e9) == pytest.approx(0.92)
+    assert loop_bench.model_start_vint(params, 0, 0.9, 0.0, 1e9) == pytest.approx(0.9)
+    assert loop_bench.model_start_vint(params, 0, 0.9, -0.004, 0.8e9) == pytest.approx(0.868)
+
+
+@pytest.mark.parametrize("creep", [0.004, -0.004])
+def test_model_start_adds_the_creep_still_to_come(creep):
+    # A ring measured 300 ns after en_vco still lacks creep / e of its final frequency.
+    params = _linear_band(creep)
+    share = 1 - creep / np.e
+    expected = 0.9 + ((1 - 0.002) / share - 1) * 1e9 / 100e6
+    assert loop_bench.model_start_vint(params, 0, 0.9, -0.002, 1e9, 300e-9) == pytest.approx(expected, rel=1e-9)
+    assert loop_bench.model_start_vint(params, 0, 0.9, -0.002, 1e9, np.inf) == pytest.approx(0.88)
+
+
+@pytest.mark.parametrize("value, nsel", [(None, 2), ("", 2), ("20", 2), ("18", 1), ("16", 0), (" 16 ", 0)])
+def test_the_loop_ratio_comes_from_the_environment(monkeypatch, value, nsel):
+    if value is None:
+        monkeypatch.delenv("PICKLOCK_LOOP_N", raising=False)
+    else:
+        monkeypatch.setenv("PICKLOCK_LOOP_N", value)
+    assert loop_bench.loop_nsel() == nsel
+
+
+@pytest.mark.parametrize("value", ["17", "32", "twenty", "2.0"])
+def test_a_ratio_the_divider_lacks_fails(monkeypatch, value):
+    monkeypatch.setenv("PICKLOCK_LOOP_N", value)
+    with pytest.raises(LoopError):
+        loop_bench.loop_nsel()
 
 
 def test_an_unknown_mode_is_refused():

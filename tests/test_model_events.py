@@ -92,3 +92,32 @@ def test_rejects_edges_outside_the_step_and_bad_controls(params):
     del broken["pump"]["ci_f"]
     with pytest.raises(ValueError):
         events.EventModel(broken, 2)
+
+
+def test_start_share_takes_the_fast_start_and_the_creep(params):
+    params["vco"]["settle_s"] = 1e-9
+    params["vco"]["creep"][7], params["vco"]["creep_tau_s"][7] = 0.005, 300e-9
+    assert events.start_share(params, 7, 300e-9) == pytest.approx(1 - 0.005 / np.e, rel=1e-9)
+    assert events.start_share(params, 7, 600e-9) == pytest.approx(1 - 0.005 / np.e ** 2, rel=1e-9)
+    assert events.start_share(params, 7, np.inf) == 1.0
+    params["vco"]["creep"][7] = -0.005
+    assert events.start_share(params, 7, 300e-9) == pytest.approx(1 + 0.005 / np.e, rel=1e-9)
+
+
+@pytest.mark.parametrize("creep, sign", [(0.004, -1), (-0.004, 1)])
+def test_a_young_ring_creeping_moves_the_divider(params, creep, sign):
+    params["vco"]["settle_s"] = 20e-9
+    params["vco"]["creep"] = [creep] * 64
+    params["vco"]["creep_tau_s"] = [300e-9] * 64
+    vint = events.on_frequency_vint(params, 2, 15)
+    settled = events.phase_step_response(params, 2, 15, 10, vint, 1e-9, 60)
+    # The young ring starts on frequency too, so only its creep after the step tells the two apart.
+    c2, c1, _ = np.polyfit(params["taps_v"], params["vco"]["f_tap_hz"][15], 2)
+    share = events.start_share(params, 15, 100e-9)
+    start = vint + (1 / share - 1) * 1e9 / (2 * c2 * vint + c1)
+    young = events.phase_step_response(params, 2, 15, 10, start, 1e-9, 60, ring_age_s=100e-9)
+    assert young[0] == pytest.approx(settled[0], abs=0.1e-12)
+    # A ring that speeds up as it creeps brings the divider edge earlier, one that slows down later.
+    assert np.min(sign * (young[5:40] - settled[5:40])) > 5e-12
+    aged = events.phase_step_response(params, 2, 15, 10, vint, 1e-9, 60, ring_age_s=20e-6)
+    assert np.max(np.abs(aged - settled)) < 0.1e-12

@@ -211,3 +211,30 @@ def test_ring_settling_refuses_a_run_too_short_or_still_moving():
         fit.ring_settling(ring_edges(10e-9, 300e-9, creep=1e6), 2e-9)
     with pytest.raises(fit.FitError):
         fit.ring_settling(ring_edges(10e-9, 600e-9)[::-1], 2e-9)
+
+
+def creeping_edges(creep, tau, stop, start=2e-9, frequency=1e9):
+    """Rising edges of a ring with a 3 ns start, then a slow creep of creep with tau."""
+    edges, time = [], start
+    while time < stop:
+        edges.append(time)
+        age = time - start
+        time += 1 / (frequency * (1 - np.exp(-age / 3e-9 - 2)) * (1 - creep * np.exp(-age / tau)))
+    return np.array(edges)
+
+
+@pytest.mark.parametrize("creep, tau", [(0.005, 300e-9), (0.0075, 250e-9), (-0.004, 400e-9)])
+def test_ring_creep_reads_the_slow_part_of_the_start(creep, tau):
+    found, found_tau, final = fit.ring_creep(creeping_edges(creep, tau, 600e-9), 2e-9)
+    assert found == pytest.approx(creep, rel=0.03)
+    assert found_tau == pytest.approx(tau, rel=0.05)
+    assert final == pytest.approx(1e9, rel=1e-4)
+
+
+def test_ring_creep_refuses_a_short_run_or_garbled_edges():
+    with pytest.raises(fit.FitError):
+        fit.ring_creep(creeping_edges(0.005, 300e-9, 60e-9), 2e-9)
+    with pytest.raises(fit.FitError):
+        fit.ring_creep(creeping_edges(0.005, 300e-9, 600e-9)[::-1], 2e-9)
+    with pytest.raises(fit.FitError):
+        fit.ring_creep(np.array([]), 2e-9)

@@ -1,4 +1,5 @@
 import os
+import re
 import stat
 from pathlib import Path
 
@@ -122,3 +123,16 @@ def test_the_open_passes_start_from_a_state_with_the_pumps_never_enabled():
     never = tl.bias_deck("header.spice", 1.8, 13, 0, pumps=False)
     assert "ven_pump en_pump_s 0 pwl(" in enabled and "write state.raw" in enabled
     assert "ven_pump en_pump_s 0 0\n" in never and "write state_off.raw" in never
+
+
+def test_the_decks_set_the_divide_ratio():
+    assert tl.target_hz(0) == pytest.approx(0.8e9)
+    assert tl.target_hz(1) == pytest.approx(0.9e9)
+    assert tl.target_hz(2) == pytest.approx(1.0e9)
+    with pytest.raises(tl.LoopError):
+        tl.target_hz(3)
+    # nsel 1 sets nsel0 high and nsel1 low
+    for deck in (tl.bias_deck("header.spice", 1.8, 13, 0, nsel=1),
+                 tl.loop_deck("header.spice", 1.8, 13, 0, "", "0", "0", 1e-6, "loop.txt", nsel=1)):
+        assert re.search(r"^vnsel0\S* \S+ 0 1\.8", deck, re.M)
+        assert re.search(r"^vnsel1\S* \S+ 0 0\.0$", deck, re.M)

@@ -249,7 +249,7 @@ def partial_fit(header, netlist, vdd, corner, workdir):
         "corner": corner, "vdd_v": vdd, "ref_period_s": REFERENCE_PERIOD,
         "netlist_sha256": netlist_digest(netlist),
         "taps_v": rings.taps[:3], "vcm_v": rings.taps[3],
-        "vco": {"settle_s": SETTLED_AT_ONCE},
+        "vco": {"settle_s": SETTLED_AT_ONCE, "creep": [0.0] * 64, "creep_tau_s": [SETTLED_AT_ONCE] * 64},
         "pump": {"ip_a": pumps["ip_a"], "ii_a": pumps["ii_a"], "rp_ohm": pumps["rp_ohm"],
                  "cp_f": loop_filter["cp_f"], "cprop_f": loop_filter["cprop_f"], "ci_f": loop_filter["ci_f"],
                  "offset_s": 0.0, "reset_pulse_s": reset_pulse},

@@ -68,6 +68,23 @@ def _moment(k, lam, s):
     return out
 
 
+# RING START
+# The ring starts in two parts: the fast start itself, and a slow creep of a few tenths of a percent
+# that lasts through the first microsecond and that a loop closed soon after en_vco has to follow.
+def start_parts(params, band, age):
+    """Shares of the final frequency that a ring of one band started age ago still lacks, each with its
+    time constant."""
+    vco = params["vco"]
+    fast, slow = vco["settle_s"] / math.log(200.0), vco["creep_tau_s"][band]
+    parts = [(math.exp(-age / fast), fast), (vco["creep"][band] * math.exp(-age / slow), slow)]
+    return [(left, tau) for left, tau in parts if abs(left) > SETTLED]
+
+
+def start_share(params, band, age):
+    """Frequency of a ring of one band started age ago as a share of its final frequency."""
+    return math.prod(1 - left for left, _ in start_parts(params, band, age))
+
+
 # EVENT MODEL
 class EventModel:
     def __init__(self, params, nsel):
@@ -78,7 +95,6 @@ class EventModel:
         self.taps = list(params["taps_v"])
         self.quadratic = np.array([np.polyfit(self.taps, row, 2) for row in params["vco"]["f_tap_hz"]])
         self.kp = np.array(params["vco"]["kp_hz_per_v"])
-        self.ring_tau = params["vco"]["settle_s"] / math.log(200.0)
         self.ip = np.array(pump["ip_a"])
         self.ii = np.array(pump["ii_a"])
         self.ci = pump["ci_f"]
@@ -177,9 +193,8 @@ class EventModel:
             return None
         c2, c1, c0 = self.quadratic[self.band]
         frequency = Terms.constant(c0) + vint.scaled(c1) + (vint * vint).scaled(c2) + vprop.scaled(self.kp[self.band])
-        left = math.exp(-(self.now - self.ring_on_time) / self.ring_tau)
-        if left > SETTLED:
-            frequency = frequency * Terms([1.0, -left], [0, 0], [0.0, 1 / self.ring_tau])
+        for left, tau in start_parts(self.params, self.band, self.now - self.ring_on_time):
+            frequency = frequency * Terms([1.0, -left], [0, 0], [0.0, 1 / tau])
         return frequency
 
     def _crossing(self, frequency, cycles, length):
@@ -292,7 +307,7 @@ class EventModel:
             return 0.0
         c2, c1, c0 = self.quadratic[self.band]
         static = c0 + c1 * self.vint + c2 * self.vint ** 2 + self.kp[self.band] * (self.vprop - self.vcm)
-        return static * (1 - math.exp(-(self.now - self.ring_on_time) / self.ring_tau))
+        return static * start_share(self.params, self.band, self.now - self.ring_on_time)
 
 
 # LOCKED-LOOP PHASE STEP
@@ -305,20 +320,24 @@ def on_frequency_vint(params, nsel, band):
     return min(roots, key=lambda root: abs(root - params["taps_v"][1]))
 
 
-def phase_step_response(params, nsel, band, iptrim, vint_v, initial_error_s, cycles):
-    """Per-cycle phase error (s) of the locked loop started on frequency with a phase error."""
+def phase_step_response(params, nsel, band, iptrim, vint_v, initial_error_s, cycles, ring_age_s=math.inf):
+    """Per-cycle phase error (s) of the locked loop started on frequency with a phase error.
+
+    ring_age_s is the time from en_vco to the first reference edge, so that a ring still creeping
+    after its start goes on creeping through the response."""
     if vint_v is None:
         vint_v = on_frequency_vint(params, nsel, band)
+    period = params["ref_period_s"]
+    first_reference = period / 2 + max(0.0, -initial_error_s)
     model = EventModel(params, nsel)
     model.set_controls(1, 1, 1, band, nsel, iptrim, 0, 1)
-    model.ring_on_time = -math.inf
+    model.ring_on_time = first_reference - ring_age_s
     model.vint = vint_v
-    period = params["ref_period_s"]
 
-    # Put the first divider edge at the wanted distance from the first reference edge.
-    first_reference = period / 2 + max(0.0, -initial_error_s)
-    frequency = model.frequency_hz()
-    model.next_rise = frequency * (first_reference + initial_error_s)
+    # Put the first divider edge at the wanted distance from the first reference edge, counting the
+    # cycles of a ring that may still be creeping.
+    vint, vprop = model._node_functions()
+    model.next_rise = model._frequency_function(vint, vprop).integral(first_reference + initial_error_s)
     model.next_fall = math.inf
 
     edges = [first_reference + k * period for k in range(cycles)]

@@ -26,6 +26,8 @@ SETTLE_BAND = 32
 SETTLE_TOLERANCE = 0.005
 SETTLE_RUN = 600e-9
 SETTLE_WINDOW = 40        # cycles averaged for the final frequency
+CREEP_FROM = 30e-9        # past the fast start, after which only the creep is left
+CREEP_BANDS = (0, 12, 32)  # where the loop locks at the three ratios and corners
 PUMP_MISMATCH = 0.25      # Ip up against down, beyond which a static current stands for neither
 CAL_RELEASE = 10e-9
 INJECT_AT = 60e-9
@@ -615,25 +617,76 @@ def ring_settling(edges, start):
     return float(settle), float(final)
 
 
-def fit_ring(simulator):
-    # After its first 10 ns the ring creeps by about 0.6% more, with a time constant near 260 ns at tt,
-    # so settle_s grows with SETTLE_RUN (the first 400 ns of the tt run read 20 ns, all 600 ns read 62 ns).
-    # The run is therefore kept at the length that the parameter sets were fitted with.
+def ring_creep(edges, start):
+    """Share of its final frequency that the ring still lacks at start by its slow creep, the creep's
+    time constant and the final frequency, from an exponential fitted past the fast start."""
+    try:
+        times, frequencies = measure.cycle_frequency(edges, 4)
+    except measure.MeasureError as error:
+        raise FitError(f"the ring's edges: {error}") from error
+    late = times >= start + CREEP_FROM
+    if np.count_nonzero(late) < 2 * SETTLE_WINDOW:
+        raise FitError(f"the ring gave {np.count_nonzero(late)} cycles past its fast start, too few to fit its creep")
+    age, frequency = times[late] - start, frequencies[late]
+
+    def model(age, final, creep, tau):
+        return final * (1 - creep * np.exp(-age / tau))
+
+    final = float(np.mean(frequency[-SETTLE_WINDOW:]))
+    span = float(age[-1])
+    try:
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", OptimizeWarning)
+            found, _ = curve_fit(model, age, frequency, p0=[final, 1 - frequency[0] / final, span / 3],
+                                 bounds=([0.5 * final, -0.2, 1e-9], [2 * final, 0.2, 20 * span]), maxfev=20000)
+    except (RuntimeError, ValueError) as error:
+        raise FitError(f"no exponential fits the ring's creep: {error}") from error
+    final, creep, tau = (float(value) for value in found)
+    if not all(math.isfinite(value) for value in found):
+        raise FitError("the ring's creep fit is not finite")
+    return creep, tau, final
+
+
+def ring_start(simulator, band, name):
+    """Edges of one band's ring started 2 ns into a run of SETTLE_RUN, with vint on the middle tap."""
     vdd = simulator.vdd
     start = 2e-9
 
     def circuit(cold):
-        return window_circuit(vdd, SETTLE_BAND, f"0 0 {start} 0 {start + 0.1e-9} {vdd}",
+        return window_circuit(vdd, band, f"0 0 {start} 0 {start + 0.1e-9} {vdd}",
                               lambda _: f"vtap0 tap0 0 {vdd}\nvtap1 tap1 0 0", cold)
 
-    control = f".control\ntran 40p {SETTLE_RUN:.6e} 0 40p uic\n{recorded('fit_ring.txt', ['v(vco)'])}\n.endc"
-    from_cold(simulator, "fit_ring", circuit, control)
-    time, (wave,) = simulator.wave("fit_ring.txt", ["v(vco)"])
+    control = f".control\ntran 40p {SETTLE_RUN:.6e} 0 40p uic\n{recorded(f'{name}.txt', ['v(vco)'])}\n.endc"
+    from_cold(simulator, name, circuit, control)
+    time, (wave,) = simulator.wave(f"{name}.txt", ["v(vco)"])
     edges = measure.rising_edges(time, wave, vdd / 2)
     if edges.size < 100:
-        raise FitError(f"the ring gave {edges.size} edges in {SETTLE_RUN * 1e9:.0f} ns")
-    settle, final = ring_settling(edges, start)
-    return {"settle_s": settle, "settle_final_hz": final}
+        raise FitError(f"band {band}: the ring gave {edges.size} edges in {SETTLE_RUN * 1e9:.0f} ns")
+    return edges, start
+
+
+def fit_ring(simulator):
+    # After its first 10 ns the ring creeps by about 0.6% more, with a time constant near 260 ns at tt,
+    # so settle_s grows with SETTLE_RUN (the first 400 ns of the tt run read 20 ns, all 600 ns read 62 ns).
+    # The run is therefore kept at the length that the parameter sets were fitted with.
+    # The creep itself is fitted too, because the loop bench closes the loop about 0.1 us after en_vco
+    # and the loop follows it for a microsecond. It differs by band (0.75% at band 32 and 0.50% at band
+    # 14 at tt), so it is run at a few bands and interpolated between them; slower bands take band 32's.
+    runs = {SETTLE_BAND: ring_start(simulator, SETTLE_BAND, "fit_ring")}
+    settle, final = ring_settling(*runs[SETTLE_BAND])
+    creeps = {}
+    for band in CREEP_BANDS:
+        if band not in runs:
+            runs[band] = ring_start(simulator, band, f"fit_ring_b{band}")
+        creeps[band] = ring_creep(*runs[band])[:2]
+    all_codes = np.arange(64)
+    return {
+        "settle_s": settle,
+        "settle_final_hz": final,
+        "creep": np.interp(all_codes, CREEP_BANDS, [creeps[band][0] for band in CREEP_BANDS]).tolist(),
+        "creep_tau_s": np.interp(all_codes, CREEP_BANDS, [creeps[band][1] for band in CREEP_BANDS]).tolist(),
+        "creep_at": {str(band): {"creep": value[0], "tau_s": value[1]} for band, value in creeps.items()},
+    }
 
 
 def fit_taps(simulator):
@@ -726,8 +779,8 @@ def fit(header, netlist_path, vdd, corner, workdir, parts=None):
         extra["vco"] = {key: vco[key] for key in ("measured", "band_fit_residual", "band_check_error", "kp_over_ki")}
     if "ring" in parts:
         ring = fit_ring(simulator)
-        result.setdefault("vco", {})["settle_s"] = ring["settle_s"]
-        extra["ring"] = ring
+        result.setdefault("vco", {}).update({key: ring[key] for key in ("settle_s", "creep", "creep_tau_s")})
+        extra["ring"] = {key: ring[key] for key in ("settle_s", "settle_final_hz", "creep_at")}
     if "pumps" in parts or "pfd" in parts:
         pumps = fit_pumps(simulator)
         result["pump"] = {key: pumps[key] for key in ("ip_a", "ii_a", "rp_ohm")}

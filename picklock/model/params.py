@@ -12,6 +12,8 @@ SCHEMA = {
         "f_tap_hz": list,     # 64 bands, each [f at low tap, middle tap, high tap], vprop at vcm
         "kp_hz_per_v": list,  # 64 bands, proportional gain at the middle tap
         "settle_s": float,    # ring within 0.5% of its final frequency after en_vco
+        "creep": list,        # 64 bands, slow part of the start as a share of the final frequency at en_vco
+        "creep_tau_s": list,  # 64 bands
     },
     "pump": {
         "ip_a": list,         # 32 trim codes
@@ -64,6 +66,12 @@ def validate(params):
         raise ParameterError("vco.f_tap_hz needs 64 rows of three frequencies")
     if len(vco["kp_hz_per_v"]) != 64:
         raise ParameterError("vco.kp_hz_per_v needs 64 values")
+    if len(vco["creep"]) != 64 or len(vco["creep_tau_s"]) != 64:
+        raise ParameterError("vco.creep and vco.creep_tau_s need 64 values")
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in vco["creep"]):
+        raise ParameterError("a band's creep is not a finite number")
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in vco["creep_tau_s"]):
+        raise ParameterError("a band's creep time constant is not a positive number")
     if len(pump["ip_a"]) != 32 or len(pump["ii_a"]) != 32:
         raise ParameterError("pump.ip_a and pump.ii_a need 32 values")
     numbers = [f for row in vco["f_tap_hz"] for f in row] + pump["ip_a"] + pump["ii_a"]

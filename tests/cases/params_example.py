@@ -26,6 +26,8 @@ def example():
             "f_tap_hz": frequencies,
             "kp_hz_per_v": [(row[2] - row[0]) / (taps[2] - taps[0]) / 3 for row in frequencies],
             "settle_s": 190e-9,
+            "creep": [0.005] * 64,
+            "creep_tau_s": [300e-9] * 64,
         },
         "pump": {
             "ip_a": [4e-6 * (8 + code) for code in range(32)],
