@@ -238,3 +238,14 @@ def test_ring_creep_refuses_a_short_run_or_garbled_edges():
         fit.ring_creep(creeping_edges(0.005, 300e-9, 600e-9)[::-1], 2e-9)
     with pytest.raises(fit.FitError):
         fit.ring_creep(np.array([]), 2e-9)
+
+
+def test_ring_settling_divides_out_the_creep():
+    edges = creeping_edges(0.008, 300e-9, 600e-9)
+    plain, _ = fit.ring_settling(edges, 2e-9)
+    apart, final = fit.ring_settling(edges, 2e-9, 0.008, 300e-9)
+    # Read against the last cycles, which still lack 0.8% / e^2, the creep leaves the 0.5% band after
+    # 81 ns; the start alone is within 0.5% in about 10 ns.
+    assert plain == pytest.approx(300e-9 * np.log(0.008 / (0.005 + 0.008 * np.exp(-2))), abs=5e-9)
+    assert apart < 15e-9
+    assert final == pytest.approx(1e9, rel=1e-4)

@@ -599,13 +599,14 @@ cload clk 0 200f
 {tap_schedule(cold)}"""
 
 
-def ring_settling(edges, start):
-    """Time from start until the ring's frequency stays within SETTLE_TOLERANCE of the mean over its
-    last SETTLE_WINDOW cycles, and that mean."""
+def ring_settling(edges, start, creep=0.0, creep_tau=math.inf):
+    """Time from start until the ring's frequency, its creep divided out, stays within SETTLE_TOLERANCE
+    of the mean over its last SETTLE_WINDOW cycles, and that mean."""
     try:
         times, frequencies = measure.cycle_frequency(edges, 4)
     except measure.MeasureError as error:
         raise FitError(f"the ring's edges: {error}") from error
+    frequencies = frequencies / (1 - creep * np.exp(-(times - start) / creep_tau))
     if times.size < 2 * SETTLE_WINDOW:
         raise FitError(f"the ring gave {edges.size} edges, too few to see it settle")
     final = np.mean(frequencies[-SETTLE_WINDOW:])
@@ -666,19 +667,20 @@ def ring_start(simulator, band, name):
 
 
 def fit_ring(simulator):
-    # After its first 10 ns the ring creeps by about 0.6% more, with a time constant near 260 ns at tt,
-    # so settle_s grows with SETTLE_RUN (the first 400 ns of the tt run read 20 ns, all 600 ns read 62 ns).
-    # The run is therefore kept at the length that the parameter sets were fitted with.
-    # The creep itself is fitted too, because the loop bench closes the loop about 0.1 us after en_vco
-    # and the loop follows it for a microsecond. It differs by band (0.75% at band 32 and 0.50% at band
-    # 14 at tt), so it is run at a few bands and interpolated between them; slower bands take band 32's.
+    # After its first 10 ns the ring creeps by about 0.6% more, with a time constant near 260 ns at tt.
+    # The creep is fitted on its own, because the loop bench closes the loop about 0.1 us after en_vco
+    # and the loop follows it for a microsecond, and settle_s is read with the creep divided out. Read
+    # with it, settle_s grew with the run (62 ns at tt and 98 ns at ss), and the model's fast start
+    # still lacked 0.75% of the frequency at the loop bench's step at ss. The creep differs by band
+    # (0.75% at band 32 and 0.50% at band 14 at tt), so it is run at a few bands and interpolated
+    # between them; slower bands take band 32's.
     runs = {SETTLE_BAND: ring_start(simulator, SETTLE_BAND, "fit_ring")}
-    settle, final = ring_settling(*runs[SETTLE_BAND])
     creeps = {}
     for band in CREEP_BANDS:
         if band not in runs:
             runs[band] = ring_start(simulator, band, f"fit_ring_b{band}")
         creeps[band] = ring_creep(*runs[band])[:2]
+    settle, final = ring_settling(*runs[SETTLE_BAND], *creeps[SETTLE_BAND])
     all_codes = np.arange(64)
     return {
         "settle_s": settle,

@@ -11,7 +11,7 @@ SCHEMA = {
     "vco": {
         "f_tap_hz": list,     # 64 bands, each [f at low tap, middle tap, high tap], vprop at vcm
         "kp_hz_per_v": list,  # 64 bands, proportional gain at the middle tap
-        "settle_s": float,    # ring within 0.5% of its final frequency after en_vco
+        "settle_s": float,    # ring within 0.5% of its final frequency after en_vco, its creep apart
         "creep": list,        # 64 bands, slow part of the start as a share of the final frequency at en_vco
         "creep_tau_s": list,  # 64 bands
     },
