@@ -190,6 +190,25 @@ Model against the transistor loop at tt, three attempts
 
    The cause is not found. The integral pump's replica-loop oscillation, which modulates the up current, and the fitted static offset (+81 ps at tt against a locked mean of -33 ps) are the first suspects. The row stays in the pending list.
 
+Model's slow tail after the phase step
+   On commit 2b79412 the loop bench's model_error_pct read 13.67, 9.59 and 13.31% at tt, ss and ff. At tt the transistors peaked at +260 ps after the 1.5 ns step and stayed near -38 ps from 0.8 us, while the model peaked at +360 ps and still read +100 ps at 1.0 us.
+   The integral path's constants were not the cause. Measured on the tt loop run's waveforms and on small runs built from the fit's circuits, they differ from the parameter set by about 10% or less:
+
+   - Ci with the ring running at band 14 reads 8.11 to 8.15 pF from 0.78 to 1.0 V, against 8.21 pF fitted with the ring off.
+   - vint moves 2.53 uV a cycle for each picosecond of phase error in the loop run, against the 2.29 uV of Ii/Ci at trim 13.
+   - Ki at the locked vint (0.76 to 0.79 V) reads 194 MHz/V on eleven points of band 14 and 202 MHz/V between the loop run's two open passes, against 176 MHz/V from the quadratic through the three taps, which misses the varactor's flat lower half.
+
+   The tail came from the ring. After en_vco it creeps by a few tenths of a percent with a time constant of 0.3 to 0.7 us at tt, and the loop bench closes the loop 0.11 us after en_vco. In the tt run the ring's frequency less the model's f(vint, vprop) rose from 2.6 to 6.2 MHz over the first microsecond and then held. The loop follows the creep on vint, which pulls the phase down after the overshoot, while the model's ring was taken as settled.
+   The fit now reads the creep (its share of the final frequency at en_vco and its time constant) from 600 ns ring runs at bands 0, 12 and 32, and interpolates between them. The event model multiplies the ring's frequency by the creep still to come, and the loop bench starts the model with the ring's own age at the step and a start vint that allows for the creep. The settling time of the ring's fast start is read with the creep divided out.
+
+   1. The creep in the model, the settling time read as before: 4.81, 46.3 and 4.81% at tt, ss and ff (commit 024209d). At ss the 98 ns settling time gave the model's fast start a time constant of 18.6 ns, which still lacked 0.75% of the frequency at the step.
+   2. The settling time read with the creep divided out (6.3, 8.1 and 5.2 ns at tt, ss and ff, where 62, 98 and 5.2 ns had been read): 3.27, 3.97 and 4.81% (parameter sets of commit b192b49). The model's cold start at ss now trims to code 20 where it chose 17.
+
+   (signoff sim loop at each corner, extracted, 23 December; the model from the committed parameter sets of make params.)
+   At tt with N = 16 and 18 (make modelcheck, the same parameter sets) the model reads 5.13 and 2.51%.
+   The fitted static offset is unchanged. With the PFD aligned and vint held, the integral pump's fixed charge a cycle settles at +278 aC at trim 13 and 0.758 V (-14.8 ps), +225 aC at trim 0 and 0.758 V (-30 ps) and -165 aC at trim 13 on the middle tap (+8.8 ps), against the +14.6 aC (-1.95 ps) that the fit reads at trim 0 on the middle tap (41- and 61-cycle runs at tt). It moves with vint and the code more than one offset scaled by Ii can follow, and with the creep in the model a -15 ps offset put the tt figure up, from 4.65 to 4.98% in the model recomputed on the tt run with band 14's creep.
+   Open: the offset as a function of vint and code, and Ki from more than three points of vint. A quartic through the taps and their midpoints comes within 2% of the eleven-point slope, and the tt figure of the first attempt, recomputed with Ki 10% higher, falls from 4.49 to 3.51%. At ss the ring also slows by about 0.15% over the 2 us after its creep, which the 600 ns runs do not see, and the loop follows it with vint rising and a positive phase error. The two added ring runs cost about 90 s to the fit's CPU at tt (398 to 487 s).
+
 
 Drawn core
 ----------
