@@ -253,39 +253,51 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - extracted, divider
    * - Static phase error (ps)
      - at most 100
-     - 26.1
-     - 28.5
-     - 64.2
+     - 26.3
+     - 29.2
+     - 64.7
      - extracted, pfdcp
    * - Static phase error, worst of 16 mismatch samples (ps)
      - at most 100
-     - 58.0
+     - 58.1
+     -  
+     -  
+     - extracted, pfdcp
+   * - Static phase error over the 16 mismatch samples, least / mean / spread (ps, ps rms)
+     - spread at most 8, a design review aim
+     - 18.0 / 36.3 / 11.6
      -  
      -  
      - extracted, pfdcp
    * - Integral pump up/down mismatch (%)
      -  
      - 4.3
-     - 5.8
-     - 3.5
+     - 5.4
+     - 3.7
+     - extracted, pfdcp
+   * - Skew at the pump switches, up after dn / upb after dnb, inputs together (ps)
+     -  
+     - 14.2 / -16.7
+     - 23.3 / -31.9
+     - 9.1 / -5.9
      - extracted, pfdcp
    * - Ip at codes 0 / 31 (uA)
      -  
-     - 35.3 / 156.1
-     - 34.9 / 155.9
-     - 35.6 / 153.4
+     - 34.8 / 150.7
+     - 34.1 / 149.8
+     - 35.0 / 148.1
      - extracted, pfdcp
    * - Ip*Rp at codes 0 / 31 (V)
      -  
-     - 1.41 / 6.24
-     - 1.67 / 7.45
-     - 1.19 / 5.14
+     - 1.39 / 6.03
+     - 1.63 / 7.16
+     - 1.17 / 4.96
      - extracted, pfdcp
    * - Ii/Ip at codes 0 / 31
      -  
-     - 0.251 / 0.266
-     - 0.253 / 0.265
-     - 0.250 / 0.273
+     - 0.256 / 0.276
+     - 0.260 / 0.276
+     - 0.254 / 0.282
      - extracted, pfdcp
    * - PFD reset pulse (ps)
      -  
@@ -295,75 +307,75 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - extracted, pfdcp
    * - Initial phase error of the transistor loop (ps)
      - at least 1000
-     - 1436
-     - 1481
-     - 1386
+     - 1492
+     - 1491
+     - 1423
      - extracted, loop
    * - Locked phase error, largest deviation over the last 10 cycles (ps)
      - at most 50
-     - 3.70
-     - 2.43
-     - 12.04
+     - 2.00
+     - 1.91
+     - 10.53
      - extracted, loop
    * - Locked mean phase error (ps)
      -  
-     - -37.3
-     - 32.0
-     - -53.9
+     - -41.6
+     - 28.9
+     - -45.4
      - extracted, loop
    * - Model against transistors, largest difference a cycle (% of the step)
      - at most 20
-     - 13.67
-     - 9.59
-     - 13.31
+     - 2.95
+     - 4.36
+     - 4.78
      - model and extracted, loop
    * - Power locked at 1000 MHz (mW)
      - at most 14 at tt
      - 7.35
-     - 6.11
-     - 9.50
+     - 6.15
+     - 9.53
      - extracted, loop
    * - Band / trim code of the loop run
      -  
      - 14 / 13
-     - 5 / 17
-     - 37 / 15
+     - 5 / 20
+     - 38 / 15
      - model, loop
    * - Loop run length from the model (reference cycles)
      - at most 90
-     - 72
-     - 80
-     - 59
+     - 74
+     - 77
+     - 64
      - model, loop
    * - Reference spur at 1000 MHz, 20 cycles past the model's count (dBc)
      - at most -32 (stretch -35)
-     - -57.86
-     - -63.42
-     - -53.29
+     - -55.87
+     - -63.24
+     - -51.18
      - extracted, loop
    * - Peak-to-peak TIE over the same 20 cycles (ps)
      - at most 20
-     - 6.93
-     - 3.63
-     - 10.02
+     - 9.43
+     - 4.45
+     - 8.45
      - extracted, loop
    * - Window's mean phase error / drift (ps)
      -  
-     - -28.5 / 6.3
-     - 27.9 / -3.6
-     - -36.0 / 9.0
+     - -30.1 / 13.5
+     - 24.9 / -3.0
+     - -30.0 / 7.1
      - extracted, loop
    * - Bandwidth after trim, least / greatest over N (MHz)
      - 1.0 to 2.5
-     - 1.53 / 1.62
-     - 1.50 / 1.67
-     - 1.55 / 1.65
+     - 1.53 / 1.63
+     - 1.52 / 1.70
+     - 1.54 / 1.64
      - model, bandwidth
    * - Phase margin after trim, least over N (deg)
      - at least 50
-     - 55.4
-     - 52.5
-     - 56.1
+     - 60.3
+     - 59.0
+     - 59.6
      - model, bandwidth
    * - Trim codes chosen by the logic, N = 16 / 18 / 20
      -  
@@ -373,15 +385,15 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - model with the RTL, bandwidth
    * - Lock from cold start, worst of N and 8 phases (us)
      - at most 30
-     - 22.72
-     - 23.20
-     - 22.02
+     - 22.76
+     - 23.14
+     - 22.00
      - model with the RTL, model
    * - Random jitter, 10 kHz to 25 MHz, an estimate (ps rms)
      - at most 12 at ss (stretch 9)
-     - 4.85
-     - 2.93
      - 4.73
+     - 2.63
+     - 4.83
      - model estimate, model
    * - C bring-up runs at N = 16, 18, 20 that did not report lock
      - 0
@@ -415,9 +427,9 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - extracted, startup
    * - Ring settled within 0.5% after en_vco (ns)
      - at most 320 (project)
-     - 114.8
-     - 163.8
-     - 6.3
+     - 109.3
+     - 131.3
+     - 6.2
      - extracted, startup
    * - Logic bench cases / failures
      - at least 12 / 0
@@ -495,34 +507,34 @@ The divider and the PFD are not in the estimate.
      - ss
      - ff
    * - Ring devices, through the impulse sensitivity function
-     - 2.99
-     - 2.56
-     - 3.01
+     - 2.89
+     - 2.28
+     - 3.02
    * - Active-inductor bias currents
+     - 3.62
+     - 0.74
      - 3.69
-     - 0.84
-     - 3.57
    * - Pumps
      - 0.84
-     - 1.01
-     - 0.65
+     - 0.98
+     - 0.64
    * - Rp
      - 0.26
-     - 0.28
-     - 0.19
+     - 0.26
+     - 0.18
    * - Bias (vcm, pump reference)
+     - 0.41
      - 0.42
-     - 0.47
-     - 0.30
+     - 0.29
    * - Total, ps rms (limit at most 12 at ss, stretch 9)
-     - 4.85
-     - 2.93
      - 4.73
+     - 2.63
+     - 4.83
 
 Crossings
 ---------
 
-``make crossings`` runs each block's shortest bench once at the combinations that the specification's ranges allow beyond the three sign-off corners, with no mismatch samples, on the drawn core's extraction (signoff sim on commit f377b55, 22 December).
+``make crossings`` runs each block's shortest bench once at the combinations that the specification's ranges allow beyond the three sign-off corners, with no mismatch samples, on the drawn core's extraction, and ``make margins`` runs the bandwidth bench there (signoff sim on commit 5ef2cc0, whose circuits are those of the final commit).
 
 .. list-table::
    :header-rows: 1
@@ -548,22 +560,32 @@ Crossings
      - 0
      - 0
    * - Static phase error (ps)
-     - 73.2
-     - 62.1
-     - 29.1
-     - 67.3
+     - 73.0
+     - 62.7
+     - 30.4
+     - 65.2
    * - Ring start / settled after en_vco (ns)
-     - 1.18 / 37.8
-     - 0.72 / 84.5
+     - 1.18 / 48.0
+     - 0.72 / 53.4
      - 0.83 / 8.4
-     - 0.68 / 7.5
+     - 0.68 / 7.6
    * - vint settled within 1 mV of the high tap (ns)
      - 93.5
      - 42.4
      - 46.3
      - 64.3
+   * - Bandwidth after trim, least / greatest over N (MHz)
+     - 1.44 / 1.58
+     - 1.52 / 1.63
+     - 1.51 / 1.66
+     - 1.52 / 1.62
+   * - Phase margin after trim, least over N (deg)
+     - 58.3
+     - 61.1
+     - 57.7
+     - 59.2
 
-Every row of the specification holds at every crossing.
+Every row of the specification holds at every crossing. ``make crossings`` still exits non-zero, because the divider bench prints no figure for the fractional divider's row, which is not built yet and stands in signoff/pending.
 At ss and -40 °C the smallest overlap, 1.69%, is under the plan's 2% target, and band 0 reaches 1057 MHz at the high tap.
 The tap settles within 1 mV in 93.5 ns there, after the sequencer's 80 ns wait, which moves a 256-cycle count by a small part of an edge.
 
@@ -581,7 +603,7 @@ Area and power
      - 5.51 / 4.25 / 7.62 mW at band 32 at tt / ss / ff (vco bench, extracted)
    * - Analog blocks, locked at 1000 MHz
      -  
-     - 7.35 / 6.11 / 9.51 mW at tt / ss / ff, at most 14 mW at tt (loop bench, extracted)
+     - 7.35 / 6.15 / 9.53 mW at tt / ss / ff, at most 14 mW at tt (loop bench, extracted)
    * - picklock_ctrl
      - 22 872 um2 of standard cells on a 223.9 um square die, 2 254 cells of which 378 are flip-flops
      - 2.29 mW at the slow and 3.36 mW at the fast Liberty corner (flow bench, the timer's default activity)
@@ -595,11 +617,11 @@ Plots
 
 .. figure:: plots/lock_tt.png
 
-   Lock transient of the transistor loop at tt after a 1.5 ns phase step, beside the event model from the same start (``make lock`` on the schematic, before the core was drawn; it has not been redrawn from the extraction).
+   Lock transient of the transistor loop at tt after a 1.5 ns phase step, beside the event model from the same start (``make lock`` on commit a1d4c27, extracted).
 
 .. figure:: plots/phase_noise_ss.png
 
-   Phase noise at ss by source, the model bench's estimate (on the schematic, before the pumps were reworked; 3.63 ps rms then, 2.93 ps on the extracted core).
+   Phase noise at ss by source, the model bench's estimate (``make noise`` on commit a1d4c27, extracted, 2.63 ps rms).
 
 .. figure:: plots/vco_core_layout.png
 
@@ -608,8 +630,7 @@ Plots
 Runs
 ----
 
-The electrical table and the jitter table come from the runs of ``.ci/run`` on a clean clone of commit 2b79412, on eight cores (``signoff run -j 8``) and held to two (``taskset -c 0,1``), which printed the same value for every figure but the CPU times. Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in those runs. The logic's area and power come from the flow bench of the same runs (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
-The extracted/bare-schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner, 22 December).
-The crossings come from ``make crossings`` on commit f377b55, and the tuning curves from ``make vco`` on the extraction.
-The lock and phase-noise plots were drawn on the schematic before the core was drawn, and say so.
-The spur and TIE come from the loop run's 20 reference cycles past the model's count, at the run's 20 ps step, which the step study at tt did not confirm (TIE 7.32, 5.94 and 3.61 ps and spur -57.67, -56.14 and -58.78 dBc at 20, 10 and 5 ps, from one preset on the parameter sets before their last refit).
+The electrical table and the jitter table come from the run of ``.ci/run`` on a clean clone of commit 0b757ea on eight cores (``signoff run -j 8``). Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
+The extracted/bare-schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner, 22 December), and the tuning curves from ``make vco`` on the extraction; the VCO core has not changed since.
+The crossings come from ``make crossings`` and ``make margins`` on commit 5ef2cc0, which has the circuits of 0b757ea and older parameter sets that neither target reads. The lock and phase-noise plots come from ``make lock`` and ``make noise`` on commit a1d4c27, whose circuits, model and parameter sets are those of 0b757ea.
+The spur and TIE come from the loop run's 20 reference cycles past the model's count, at the run's 20 ps step, which the step study at tt did not confirm (TIE 7.32, 5.94 and 3.61 ps and spur -57.67, -56.14 and -58.78 dBc at 20, 10 and 5 ps, from one preset on the parameter sets before the smaller Cp). The step study was not rerun.

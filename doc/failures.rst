@@ -227,7 +227,7 @@ Model against the transistor loop at tt, three attempts
 
    After the calibration ladder was held at VSS (see the pumps above), the CI run reads 22.41, 9.66 and 8.71%.
 
-   The cause is not found. The integral pump's replica-loop oscillation, which modulates the up current, and the fitted static offset (+81 ps at tt against a locked mean of -33 ps) are the first suspects. The row stays in the pending list.
+   The cause is not found. The integral pump's replica-loop oscillation, which modulates the up current, and the fitted static offset (+81 ps at tt against a locked mean of -33 ps) are the first suspects. The row stayed in the pending list until the replica loop got its margin (Integral pump's replica loop without margin), and the tail that remained is the next entry.
 
 Model's slow tail after the phase step
    On commit 2b79412 the loop bench's model_error_pct read 13.67, 9.59 and 13.31% at tt, ss and ff. At tt the transistors peaked at +260 ps after the 1.5 ns step and stayed near -38 ps from 0.8 us, while the model peaked at +360 ps and still read +100 ps at 1.0 us.
@@ -245,6 +245,7 @@ Model's slow tail after the phase step
 
    (signoff sim loop at each corner, extracted, 23 December; the model from the committed parameter sets of make params.)
    At tt with N = 16 and 18 (make modelcheck, the same parameter sets) the model reads 5.13 and 2.51%.
+   With the 0.30 pF Cp of the thin-margin fix and the sets refitted on it (commit a1d4c27), make lock reads 2.95% at N = 20 and make modelcheck 6.41 and 4.78% at N = 16 and 18.
    The fitted static offset is unchanged. With the PFD aligned and vint held, the integral pump's fixed charge a cycle settles at +278 aC at trim 13 and 0.758 V (-14.8 ps), +225 aC at trim 0 and 0.758 V (-30 ps) and -165 aC at trim 13 on the middle tap (+8.8 ps), against the +14.6 aC (-1.95 ps) that the fit reads at trim 0 on the middle tap (41- and 61-cycle runs at tt). It moves with vint and the code more than one offset scaled by Ii can follow, and with the creep in the model a -15 ps offset put the tt figure up, from 4.65 to 4.98% in the model recomputed on the tt run with band 14's creep.
    Open: the offset as a function of vint and code, and Ki from more than three points of vint. A quartic through the taps and their midpoints comes within 2% of the eleven-point slope, and the tt figure of the first attempt, recomputed with Ki 10% higher, falls from 4.49 to 3.51%. At ss the ring also slows by about 0.15% over the 2 us after its creep, which the 600 ns runs do not see, and the loop follows it with vint rising and a positive phase error. The two added ring runs cost about 90 s to the fit's CPU at tt (398 to 487 s).
 

@@ -19,7 +19,7 @@ The datasheet, doc/datasheet.rst, gives the pins, the operation and programming,
 
 ## Results
 
-Every figure below comes from the runs of `.ci/run` on a clean clone of commit 2b79412 with an empty HOME, on eight cores (`signoff run -j 8`) and held to two (`taskset -c 0,1`), which printed the same value for every figure (CPU and wall time below). `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit 0b757ea with an empty HOME on eight cores (`signoff run -j 8`, CPU and wall time below), unless a paragraph below names another run. Commit 0b757ea holds the final circuits, model and parameter sets; later commits change documents only. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -37,34 +37,36 @@ Every figure below comes from the runs of `.ci/run` on a clean clone of commit 2
 | Divider miscounts, fastest and slowest VCO setting, N = 16, 18, 20 | 0 | 0 | 0 | 0 | extracted, divider |
 | Fastest / slowest VCO setting (MHz) | | 1434 / 441 | 1189 / 331 | 1932 / 664 | extracted, divider |
 | fdiv duty, least / greatest (%) | 40 to 60, a design target | 44.7 / 50.9 | 44.6 / 50.7 | 44.8 / 51.3 | extracted, divider |
-| Static phase error (ps) | at most 100 | 26.1 | 28.5 | 64.2 | extracted, pfdcp |
-| Static phase error, worst of 16 mismatch samples (ps) | at most 100 | 58.0 | | | extracted, pfdcp |
-| Integral pump up/down mismatch (%) | | 4.3 | 5.8 | 3.5 | extracted, pfdcp |
-| Ip at codes 0 / 31 (uA) | | 35.3 / 156.1 | 34.9 / 155.9 | 35.6 / 153.4 | extracted, pfdcp |
-| Ip*Rp at codes 0 / 31 (V) | | 1.41 / 6.24 | 1.67 / 7.45 | 1.19 / 5.14 | extracted, pfdcp |
-| Ii/Ip at codes 0 / 31 | | 0.251 / 0.266 | 0.253 / 0.265 | 0.250 / 0.273 | extracted, pfdcp |
+| Static phase error (ps) | at most 100 | 26.3 | 29.2 | 64.7 | extracted, pfdcp |
+| Static phase error, worst of 16 mismatch samples (ps) | at most 100 | 58.1 | | | extracted, pfdcp |
+| Static phase error over the 16 mismatch samples, least / mean / spread (ps, ps rms) | spread at most 8, a design review aim | 18.0 / 36.3 / 11.6 | | | extracted, pfdcp |
+| Integral pump up/down mismatch (%) | | 4.3 | 5.4 | 3.7 | extracted, pfdcp |
+| Skew at the pump switches, up after dn / upb after dnb, inputs together (ps) | | 14.2 / -16.7 | 23.3 / -31.9 | 9.1 / -5.9 | extracted, pfdcp |
+| Ip at codes 0 / 31 (uA) | | 34.8 / 150.7 | 34.1 / 149.8 | 35.0 / 148.1 | extracted, pfdcp |
+| Ip*Rp at codes 0 / 31 (V) | | 1.39 / 6.03 | 1.63 / 7.16 | 1.17 / 4.96 | extracted, pfdcp |
+| Ii/Ip at codes 0 / 31 | | 0.256 / 0.276 | 0.260 / 0.276 | 0.254 / 0.282 | extracted, pfdcp |
 | PFD reset pulse (ps) | | 248 | 350 | 184 | extracted, pfdcp |
-| Initial phase error of the transistor loop (ps) | at least 1000 | 1436 | 1481 | 1386 | extracted, loop |
-| Locked phase error, largest deviation over the last 10 cycles (ps) | at most 50 | 3.70 | 2.43 | 12.04 | extracted, loop |
-| Locked mean phase error (ps) | | -37.3 | 32.0 | -53.9 | extracted, loop |
-| Model against transistors, largest difference a cycle (% of the step) | at most 20 | 13.67 | 9.59 | 13.31 | model and extracted, loop |
-| Power locked at 1000 MHz (mW) | at most 14 at tt | 7.35 | 6.11 | 9.50 | extracted, loop |
-| Band / trim code of the loop run | | 14 / 13 | 5 / 17 | 37 / 15 | model, loop |
-| Loop run length from the model (reference cycles) | at most 90 | 72 | 80 | 59 | model, loop |
-| Reference spur at 1000 MHz, 20 cycles past the model's count (dBc) | at most -32 (stretch -35) | -57.86 | -63.42 | -53.29 | extracted, loop |
-| Peak-to-peak TIE over the same 20 cycles (ps) | at most 20 | 6.93 | 3.63 | 10.02 | extracted, loop |
-| Window's mean phase error / drift (ps) | | -28.5 / 6.3 | 27.9 / -3.6 | -36.0 / 9.0 | extracted, loop |
-| Bandwidth after trim, least / greatest over N (MHz) | 1.0 to 2.5 | 1.53 / 1.62 | 1.50 / 1.67 | 1.55 / 1.65 | model, bandwidth |
-| Phase margin after trim, least over N (deg) | at least 50 | 55.4 | 52.5 | 56.1 | model, bandwidth |
+| Initial phase error of the transistor loop (ps) | at least 1000 | 1492 | 1491 | 1423 | extracted, loop |
+| Locked phase error, largest deviation over the last 10 cycles (ps) | at most 50 | 2.00 | 1.91 | 10.53 | extracted, loop |
+| Locked mean phase error (ps) | | -41.6 | 28.9 | -45.4 | extracted, loop |
+| Model against transistors, largest difference a cycle (% of the step) | at most 20 | 2.95 | 4.36 | 4.78 | model and extracted, loop |
+| Power locked at 1000 MHz (mW) | at most 14 at tt | 7.35 | 6.15 | 9.53 | extracted, loop |
+| Band / trim code of the loop run | | 14 / 13 | 5 / 20 | 38 / 15 | model, loop |
+| Loop run length from the model (reference cycles) | at most 90 | 74 | 77 | 64 | model, loop |
+| Reference spur at 1000 MHz, 20 cycles past the model's count (dBc) | at most -32 (stretch -35) | -55.87 | -63.24 | -51.18 | extracted, loop |
+| Peak-to-peak TIE over the same 20 cycles (ps) | at most 20 | 9.43 | 4.45 | 8.45 | extracted, loop |
+| Window's mean phase error / drift (ps) | | -30.1 / 13.5 | 24.9 / -3.0 | -30.0 / 7.1 | extracted, loop |
+| Bandwidth after trim, least / greatest over N (MHz) | 1.0 to 2.5 | 1.53 / 1.63 | 1.52 / 1.70 | 1.54 / 1.64 | model, bandwidth |
+| Phase margin after trim, least over N (deg) | at least 50 | 60.3 | 59.0 | 59.6 | model, bandwidth |
 | Trim codes chosen by the logic, N = 16 / 18 / 20 | | 16-17 / 13-15 / 13 | 21-24 / 18-20 / 16-17 | 18 / 16 / 14-15 | model with the RTL, bandwidth |
-| Lock from cold start, worst of N and 8 phases (us) | at most 30 | 22.72 | 23.20 | 22.02 | model with the RTL, model |
-| Random jitter, 10 kHz to 25 MHz, an estimate (ps rms) | at most 12 at ss (stretch 9) | 4.85 | 2.93 | 4.73 | model estimate, model |
+| Lock from cold start, worst of N and 8 phases (us) | at most 30 | 22.76 | 23.14 | 22.00 | model with the RTL, model |
+| Random jitter, 10 kHz to 25 MHz, an estimate (ps rms) | at most 12 at ss (stretch 9) | 4.73 | 2.63 | 4.83 | model estimate, model |
 | C bring-up runs at N = 16, 18, 20 that did not report lock | 0 | 0 | 0 | 0 | C on the RTL in Verilator with the model, model |
 | C bring-up's report of an absent reference (us) | at most 100 | 1.91 | 1.91 | 1.91 | C on the RTL in Verilator with the model, model |
 | C bring-up's own cases failed (reference lost in lock, failing calibration, N changed after lock, of 7) | | 0 | 0 | 0 | C on the RTL in Verilator with the model, model |
 | Fresh fit against the committed parameter set, largest difference as a share of its tolerance | at most 1, or the bench fails (project) | 0 | 0 | 0 | model, model |
 | Ring start after en_vco, from a cold supply (ns) | at most 20 (project) | 0.82 | 1.02 | 0.58 | extracted, startup |
-| Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 114.8 | 163.8 | 6.3 | extracted, startup |
+| Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 109.3 | 131.3 | 6.2 | extracted, startup |
 | Logic bench cases / failures | at least 12 / 0 | 23 / 0 | | | RTL with the model, logic |
 | Unknown logic outputs after reset | 0 | 0 | | | RTL, reset |
 | Drawn core area (um2) | | 29 398 | | | layout, vco_core |
@@ -76,17 +78,17 @@ Every figure below comes from the runs of `.ci/run` on a clean clone of commit 2
 | Logic: standard-cell area (um2) / cells / flip-flops | | 22 872 / 2 254 / 378 | | | stock OpenROAD flow, flow |
 | Logic: power at the slow / fast Liberty corner (mW) | | 2.29 / 3.36 | | | stock OpenROAD flow, flow |
 
-The loop run goes on 20 reference cycles past the model's count, and the spur and TIE are measured over those cycles at the run's 20 ps step, which the step study does not confirm (Open items). The loop's other figures stay on the model's count. Bandwidth and margin come from the bandwidth bench, which fits fresh at the corner only what they need and runs the RTL's search and trim on that fit. Its one-ring decks read Kp 2 to 5% below the model bench's five-ring decks, so its bandwidths run up to 4% below the model bench's (1.47 to 1.74 MHz, at least 52.4 degrees, in the same run). The bare schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner with the extraction keys taken out of a copy of the configuration, 22 December). The core passes LVS and its row; its DRC is open on Magic's licon.16 markers of the kit's varactor generator, a tool row in signoff/pending. The flow figures are the flow bench's, from the stock flow at the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty; its power assumes the timer's default activity (0.1 toggles a 5.5 ns cycle on every input, div_clk at 182 MHz), and the logic's die is 223.9 um square at 40% utilisation. The logic's power is not in the analog power row.
+The loop run goes on 20 reference cycles past the model's count, and the spur and TIE are measured over those cycles at the run's 20 ps step, which the step study does not confirm (Open items). The loop's other figures stay on the model's count. Bandwidth and margin come from the bandwidth bench, which fits fresh at the corner only what they need and runs the RTL's search and trim on that fit. Its one-ring decks read Kp 2 to 5% below the model bench's five-ring decks, so its bandwidths run up to 4% below the model bench's (1.53 to 1.74 MHz, at least 58.8 degrees, in the same run). The bare schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner with the extraction keys taken out of a copy of the configuration, 22 December). The core passes LVS and its row; its DRC is open on Magic's licon.16 markers of the kit's varactor generator, a tool row in signoff/pending. The flow figures are the flow bench's, from the stock flow at the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty; its power assumes the timer's default activity (0.1 toggles a 5.5 ns cycle on every input, div_clk at 182 MHz), and the logic's die is 223.9 um square at 40% utilisation. The logic's power is not in the analog power row.
 
 The random-jitter row binds at ss only. Its breakdown by source is in the datasheet.
 
 ![Lock transient at tt](doc/plots/lock_tt.png)
 
-The lock plot shows a tt loop run on the schematic before the core was drawn (`signoff sim signoff/picklock.toml loop --corner tt`, which then read 21.86% against the model): the phase error (fdiv less ref_in, one point a reference cycle) of the transistors beside the event model's response from the same start, and the control voltages. The ring is brought within 0.1% of 1000 MHz by open passes, the pumps run from the bias state, and the loop is closed by a 1.5 ns phase step of the reference once the ring has settled, with the divider leading. It has not been redrawn from the extraction.
+The lock plot comes from `make lock` on commit a1d4c27, the loop bench at tt on the extracted core: the phase error (fdiv less ref_in, one point a reference cycle) of the transistors beside the event model's response from the same start, and the control voltages. The ring is brought within 0.1% of 1000 MHz by open passes, the pumps run from the bias state, and the loop is closed by a 1.5 ns phase step of the reference once the ring has settled, with the divider leading. That run read 2.95% against the model.
 
 ![Phase noise at ss, an estimate](doc/plots/phase_noise_ss.png)
 
-The phase noise plot is the model bench's estimate at ss on the schematic before commit 5c9d354 changed the pumps (3.63 ps rms then), by source. The CI run on the extracted core reads 2.93 ps at ss.
+The phase noise plot comes from `make noise` on commit a1d4c27, the model bench's estimate at ss on the extracted core, by source (2.63 ps rms).
 
 ![VCO tuning at tt](doc/plots/vco_tuning_tt.png)
 
@@ -96,45 +98,45 @@ The tuning curves come from `make vco` at tt on the drawn core's extraction.
 
 The drawn core (`make layout_plot`, KLayout from the GDS that layout/vco_core.tcl builds): three stages side by side, the band banks as MIM arrays over their stages, 29 398 um2.
 
-The taps bench (`make taps`, signoff sim at each corner, schematic, not a CI bench) showed vint settling within 1 mV of the high tap in 54.2, 69.7 and 40.6 ns at tt, ss and ff when the whole of Ci is switched from the low tap, inside the sequencer's 80 ns wait, before the core was drawn.
+The taps bench (`make -j 2 taps`, signoff sim at each corner on commit 5ef2cc0, schematic, not a CI bench) showed vint settling within 1 mV of the high tap in 55.2, 70.8 and 41.5 ns at tt, ss and ff when the whole of Ci is switched from the low tap, inside the sequencer's 80 ns wait. Commit 5ef2cc0 has the circuits of the final commit and differs from it only in the model's parameter sets.
 
 ### CPU and wall time
 
-`.ci/run` ran twice on a clean clone of commit 2b79412 with an empty HOME, with nothing else running: held to two cores (`taskset -c 0,1`, so `signoff run -j 2`) it exited with 0 after 66 min 15 s of wall time and 124.5 CPU-minutes, and on all eight cores after 26 min 36 s and 137.0 CPU-minutes (user and system time of the whole run, /usr/bin/time). The plan's budget is 90 and 45 minutes. signoff's spec check took 3190 and 905 s and its faults check 720 and 636 s. The two runs printed the same value for every figure but the CPU times. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu` at the end of each run; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
+`.ci/run` ran on a clean clone of commit 0b757ea with an empty HOME and nothing else running. On all eight cores it exited with 0 after 29 min 38 s of wall time and 150.3 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 1201 s and its faults check at 518 s, and 3 of 3 faults caught. The same commit held to two cores (`taskset -c 0,1`, so `signoff run -j 2`) was started after it and had not finished when this section was written, so its time is not given. The plan's budget is 90 and 45 minutes. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu` at the end of the run; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
 
-| Bench | CPU-minutes, three corners, two cores | eight cores | Plan's aim |
-|---|---|---|---|
-| loop (59 to 80 cycles and the 20-cycle window at 20 ps, no fit) | 28.2 | 29.3 | the model's count and 20 cycles |
-| model (fit, cold starts with the RTL, C bring-up on Verilator, jitter estimate) | 26.0 | 27.8 | |
-| bandwidth (the fit that bandwidth and margin need, the RTL's search and trim) | 11.8 | 12.1 | |
-| pfdcp, three corners and 16 mismatch samples | 9.8 | 10.3 | shorter runs |
-| vco and divider | 15.0 | 16.2 | |
-| startup | 6.1 | 6.9 | no long run at the tail |
-| logic, reset and flow | 6.8 | 6.7 | |
-| fault on the bandwidth row (the bandwidth bench again) | 11.9 | 16.1 | at most 5 minutes a corner on one core |
-| faults on the divider and on the logic | 5.3, 1.9 | 7.0, 2.4 | |
-| Sum of the lines | 122.8 | 134.8 | |
-| Whole .ci/run | 124.5 CPU-min, 66.3 min wall | 137.0 CPU-min, 26.6 min wall | 90 and 45 min wall |
+| Bench | CPU-minutes, three corners, eight cores | Plan's aim |
+|---|---|---|
+| loop (64 to 77 cycles and the 20-cycle window at 20 ps, no fit) | 32.4 | the model's count and 20 cycles |
+| model (fit with the ring's creep, cold starts with the RTL, C bring-up on Verilator, jitter estimate) | 41.1 | |
+| bandwidth (the fit that bandwidth and margin need, the RTL's search and trim) | 13.1 | |
+| pfdcp, three corners and 16 mismatch samples | 10.8 | shorter runs |
+| vco and divider | 16.5 | |
+| startup | 5.8 | no long run at the tail |
+| logic, reset and flow | 7.2 | |
+| fault on the bandwidth row (the bandwidth bench again) | 12.9 | at most 5 minutes a corner on one core |
+| faults on the divider and on the logic | 5.9, 2.2 | |
+| Sum of the lines | 147.9 | |
+| Whole .ci/run | 150.3 CPU-min, 29.6 min wall | 45 min wall on eight cores, 90 on two |
 
-The last code commit, 2325e18, changes only how the loop bench and the C bring-up count their own CPU and where the fit keeps its shared cold starts. `.ci/run` on a clean clone of it with an empty HOME on eight cores exited with 0 after 23 min 26 s and 125.5 CPU-minutes (spec 855 s, faults 500 s, 3 of 3 faults caught), with the same value for every figure but the CPU times. The two-core run was not repeated on 2325e18; its figure above is that of 2b79412.
-
-The fault on the bandwidth row took 212, 238 and 263 s of CPU at ss, tt and ff in the two-core run (bandwidth_cpu_s). The loop, model and bandwidth runs start first, and the startup run at ff, which ran alone for about 10 minutes at the end of the spec check before, took 144 s. CPU time on one machine moves with how many runs share it: each bench took 2 to 13% more CPU on eight cores than on two, and the fault on the bandwidth row 35% more.
+The model bench grew from 27.8 to 41.1 CPU-minutes since commit 2b79412, because its fit now runs the ring at three bands for 600 ns each to read the creep after en_vco, and its fit took 567, 511 and 694 s at tt, ss and ff. The fault on the bandwidth row took 266, 242 and 269 s of CPU at tt, ss and ff (bandwidth_cpu_s). CPU time on one machine moves with how many runs share it, by 2 to 35% between the two-core and eight-core runs of commit 2b79412.
 
 ## Loop bring-up
 
-The loop was first closed with behavioural stand-ins of every block (benches/standin/) and then brought to transistors one block at a time, with the loop closed after each swap (`make bringup`, picklock/bringup.py, tt, divider lagging after the step). The first loop ran all nine steps. On the reworked pumps the run below reached step 7, and steps 8 and 9 were not run. Step 9 is the whole transistor loop of the results table.
+The loop was first closed with behavioural stand-ins of every block (benches/standin/) and then brought to transistors one block at a time, with the loop closed after each swap (`make -j 4 bringup`, picklock/bringup.py, tt, divider lagging after the step). Each step runs in its own folder from the corner's header of the tt loop run of `make lock`. The table is from commit a1d4c27, where every step locked.
 
 | Step | Block brought to transistors | initial_error_ps | locked_error_ps | locked mean (ps) |
 |---|---|---|---|---|
-| 1 | none, every block a stand-in | 1519.7 | 8.51 | -5.8 |
-| 2 | bias | 1505.0 | 8.95 | -3.8 |
-| 3 | pfd | 1498.3 | 5.99 | -4.7 |
-| 4 | pump_prop | 1338.0 | 3.41 | 2.4 |
-| 5 | pump_int | 1325.6 | 13.39 | -102.9 |
-| 6 | outbuf | 1324.4 | 9.85 | -100.8 |
-| 7 | div8910_tspc | 1269.8 | 9.92 | -128.0 |
+| 1 | none, every block a stand-in | 1500.2 | 8.52 | -10.86 |
+| 2 | bias | 1500.6 | 9.16 | -12.67 |
+| 3 | pfd | 1507.7 | 4.21 | -5.09 |
+| 4 | pump_prop | 1364.8 | 2.60 | 3.88 |
+| 5 | pump_int | 1394.8 | 7.80 | -62.08 |
+| 6 | outbuf | 1389.0 | 9.47 | -60.89 |
+| 7 | div8910_tspc | 1337.2 | 6.98 | -83.18 |
+| 8 | div2_tspc | 1416.3 | 3.18 | -65.67 |
+| 9 | vco_core | 1468.4 | 5.45 | -38.76 |
 
-The behavioural oscillator stands in until step 9, so the preset band and trim differ from the last step's.
+Step 9 is the whole transistor loop, but it chooses its own band and trim (band 15 and trim code 11) where the loop bench takes the calibration logic's (band 14 and code 13 at tt), so its figures differ from the loop bench's.
 
 ## Using the repository
 
@@ -147,7 +149,7 @@ make test    # what CI runs: unit tests, the drawn core and its extraction, sign
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice 45, Icarus Verilog, Verilator, gcc, Magic, Netgen, KLayout, OpenROAD and Yosys with the stock OpenROAD flow in $FLOW_HOME, and the sky130A PDK under $PDK_ROOT. signoff judges every figure against the locked limits in signoff/picklock.limits.toml (the core's own row is in signoff/vco_core.toml), and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, signoff/pending, which CI prints.
 
-Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `make taps` run one bench at tt, ss and ff. `make params` refits the model at each corner and rewrites the parameter sets that the logic and loop benches read; the loop bench fails on a set fitted on another netlist, and the model bench fails when its fresh fit of the same netlist differs from the committed set by more than a value's tolerance. `make logic` runs the logic bench and the reset test, `make flow` takes the logic through the stock flow, `make sw` builds the C bring-up library and `make verilator` the logic's Verilator model, `make regs` regenerates the register decode, the C header, the Python register module (picklock/regs.py) and the datasheet's register table, `make crossings` runs the crossings and `make bringup` the loop bring-up. `make layout` draws the VCO core into build/layout, `make extracted` extracts it and merges its parallel fingers into build/extracted (the netlist every bench simulates), `make layout_plot` redraws doc/plots/vco_core_layout.png, and `make spursteps` reruns the tt loop run at 5 ps against the bench's own 20 ps window.
+Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `make taps` run one bench at tt, ss and ff. `make params` refits the model at each corner and rewrites the parameter sets that the logic and loop benches read; the loop bench fails on a set fitted on another netlist, and the model bench fails when its fresh fit of the same netlist differs from the committed set by more than a value's tolerance. `make logic` runs the logic bench and the reset test, `make flow` takes the logic through the stock flow, `make sw` builds the C bring-up library and `make verilator` the logic's Verilator model, `make regs` regenerates the register decode, the C header, the Python register module (picklock/regs.py) and the datasheet's register table, `make crossings` runs the crossings, `make margins` the bandwidth bench at the crossings, `make bringup` the loop bring-up, `make noise` the model bench at ss with its phase-noise plot, and `make modelcheck` the loop bench at tt with N = 16 and 18, for the model's agreement at the ratios that CI does not run. The crossings, bring-up and taps targets run one simulation a target, so `make -j` runs them side by side. `make layout` draws the VCO core into build/layout, `make extracted` extracts it and merges its parallel fingers into build/extracted (the netlist every bench simulates), `make layout_plot` redraws doc/plots/vco_core_layout.png, and `make spursteps` reruns the tt loop run at 5 ps against the bench's own 20 ps window.
 
 | Folder | Contents |
 |---|---|
@@ -166,13 +168,14 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the seven rows of the fractional-N mode, which is not built yet, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
-- The loop run's spur window runs at 20 ps. The step study at tt (`make spursteps`) chose 5 ps again, because the 20 ps window differs from it by 3.7 ps on the TIE and 1.1 dB on the spur (a 10 ps run agreed on neither), and a 5 ps loop run costs about three times the CPU (doc/failures.rst, Spur step study). At 20 ps both rows keep more than 9 ps and 21 dB of margin at every corner.
+signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the seven rows of the fractional-N mode, which is not built yet, the mismatch spread of the static phase error, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
+- The 16-sample mismatch run spreads the static phase error by 11.6 ps rms against the design review's aim of 8 ps. Three resizings of the PFD drivers did not lower it, because the low end of the window follows the timing between up and upb (doc/failures.rst, Mismatch spread of the static phase error).
+- The event model ends near its fitted static offset (-1.95 ps at tt) rather than the transistors' locked mean (-41.6 ps), because the integral pump's fixed charge a cycle moves with vint and the trim code more than one offset scaled by Ii can follow. Ki is read from a quadratic through the three taps, about 10% below the slope at the locked vint.
+- The loop run's spur window runs at 20 ps. The step study at tt (`make spursteps`, on the parameter sets before the smaller Cp) chose 5 ps again, because the 20 ps window differs from it by 3.7 ps on the TIE and 1.1 dB on the spur, and a 5 ps loop run costs about three times the CPU (doc/failures.rst, Spur step study). At 20 ps the TIE keeps more than 10 ps and the spur more than 19 dB of margin at every corner.
 - The loop bench requires the committed parameter set to have been fitted on its netlist, by the netlist's text digest. A host whose Magic wrote the core's extraction differently would fail the loop bench until `make params` is run there.
-- The fit's ring settling (settle_s, 62 ns at tt) is read from a 600 ns run, while the ring still creeps by about 0.6% with a time constant near 260 ns, so the figure depends on the run's length. The startup bench, which now runs until the frequency holds, reads 114.8 ns at tt. The cold-start model uses the fit's figure.
-- At ff the transistor loop's phase error still drifts from about -68 to -45 ps over the last 10 cycles of the model's count (locked_error_ps 12.04, 5.09 on the parameter sets before their last refit) and settles near -35 ps in the window.
-- The divshort, biascheck and taps benches carry no row, so `signoff run` leaves them out.
-- The static phase error meets the specification's 100 ps everywhere but misses the plan's 50 ps target at ff (64.2 ps, extracted) and in the mismatch run (58.0 ps). The PFD and its drivers dominate the mismatch budget and have not been resized.
+- The fit reads the ring's creep after en_vco from 600 ns runs. At ss the ring slows by a further 0.15% over the next 2 us, which those runs do not see.
+- At ff the transistor loop's phase error still drifts over the last 10 cycles of the model's count (locked_error_ps 10.53).
+- The divshort, biascheck and taps benches carry no row, so `signoff run` leaves them out. `make crossings` exits non-zero while the divider bench prints no figure for the fractional divider's row.
+- The static phase error meets the specification's 100 ps everywhere but misses the plan's 50 ps target at ff (64.7 ps, extracted) and in the mismatch run (58.1 ps).
 - The pfdcp bench takes Kp/Ki from the simulated netlist's varactor sizes (1/3), while the vco bench measures 0.39 to 0.47.
-- The lock and phase-noise plots were drawn on the schematic before the core was drawn, and the crossings were last run on commit f377b55.
 - The flow times the logic with the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty, the nearest views to the specification's corners, and gives the logic's power at those two corners only.
