@@ -241,12 +241,12 @@ A reading of the design's figures against the plan found margins thinner than th
      - After the loop bench's 1.5 ns step at tt the transistors peaked at +260 ps and held near -38 ps from 0.8 us, while the event model peaked at +360 ps and still read +100 ps at 1.0 us (model agreement 13.67, 9.59 and 13.31% at tt, ss and ff).
      - serious
      - The integral path's constants were within about 10% of the circuit's (Ci with the ring running, Ii/Ci from the run's own vint, Ki at the locked vint). The tail came from the ring, which creeps by a few tenths of a percent with a time constant of 0.3 to 0.7 us after en_vco while the loop closes 0.11 us after it. The fit now reads that creep at bands 0, 12 and 32, the event model follows it from the ring's own age at the step, and the ring's fast settling is read with the creep divided out. Model agreement reads 2.95, 4.36 and 4.78% at tt, ss and ff, and 6.41 and 4.78% at N = 16 and 18 at tt (make modelcheck), inside the 7% aim. The fitted static offset (-1.95 ps at tt) was not carried further, because the pump's fixed charge a cycle moves with vint and the code (-14.8 ps at code 13 and the locked vint, +8.8 ps on the middle tap) more than one offset scaled by Ii can follow, so the model still ends near its own offset rather than the transistors' (doc/failures.rst, Model's slow tail after the phase step).
-     - loop bench at tt, ss and ff in the CI runs below, make modelcheck on commit a1d4c27, and tests/test_model_fit.py.
+     - loop bench at tt, ss and ff in the CI run below, make modelcheck on commit a1d4c27, and tests/test_model_fit.py.
    * - V14
      - The margin after trim read 52.5 degrees at ss against the plan's 60. The 16-sample mismatch run of pfdcp spread the static phase error by 11.7 ps rms about 36 ps, so a four-sigma part sits near 83 ps.
      - serious
-     - At ss the Rp*Cp pole sat 2.5 times above the crossing, because Cp had been sized for half the varactor wells that the fit finds on vprop. Cp was cut from 0.51 to 0.30 pF, and the margin reads 60.3, 59.0 and 59.6 degrees at tt, ss and ff and 57.7 to 61.1 degrees at the four crossings (make margins). The spur reads -55.9, -63.2 and -51.2 dBc and the TIE 9.4, 4.5 and 8.5 ps at tt, ss and ff, inside the specification's -32 dBc and 20 ps. The mismatch spread is not met. Three resizings of the PFD drivers gave 104.5 ps nominal, 186.8 ps nominal and 12.7 ps rms, because the low end of the window follows the timing between up and upb more than any one device's mismatch. The drivers keep their sizes and the spread stands in signoff/pending at 11.6 ps rms.
-     - bandwidth bench at tt, ss and ff and the pfdcp mismatch run in the CI runs below, make margins on commit 5ef2cc0, and doc/failures.rst (Thin phase margin at ss, Mismatch spread of the static phase error).
+     - At ss the Rp*Cp pole sat 2.5 times above the crossing, because Cp had been sized for half the varactor wells that the fit finds on vprop. Cp was cut from 0.51 to 0.30 pF, and the margin reads 60.3, 59.0 and 59.6 degrees at tt, ss and ff and 57.7 to 61.1 degrees at the four crossings (make margins). The spur reads -55.9, -63.2 and -51.2 dBc and the TIE 9.4, 4.5 and 8.5 ps at tt, ss and ff, inside the specification's -32 dBc and 20 ps. The mismatch spread is not met. Three resizings of the PFD drivers gave 104.5 ps nominal, 186.8 ps nominal and 12.7 ps rms. The low end of the window follows the timing between up and upb, and a resizing moves that timing more than it lowers any one device's mismatch. The drivers keep their sizes and the spread stands in signoff/pending at 11.6 ps rms.
+     - bandwidth bench at tt, ss and ff and the pfdcp mismatch run in the CI run below, make margins on commit 5ef2cc0, and doc/failures.rst (Thin phase margin at ss, Mismatch spread of the static phase error).
    * - V15
      - The lock and phase-noise plots were drawn on the schematic before the core was drawn, the crossings last ran on f377b55, and make bringup never reached steps 8 and 9 on the reworked pumps.
      - minor
@@ -256,7 +256,7 @@ A reading of the design's figures against the plan found margins thinner than th
      - The up path's always-on transmission gate had a 1 um PMOS and the down path's a 0.42 um one, both commented as evening the two paths' delays.
      - minor
      - The pfdcp bench prints the skew of up against dn and of upb against dnb at the pump switches. At tt up rises 14.2 ps after dn and upb falls 16.7 ps before dnb. Equal 0.42 um gates hold both skews to about 6 ps at every corner but read 58.9 ps of static phase error at ss against 29 ps and widen the mismatch spread to 14.3 ps rms, so the wider up gate stays and its comment now gives that reason.
-     - pfdcp bench at tt, ss and ff in the CI runs below (up_dn_skew_ps, upb_dnb_skew_ps), and tests/test_pfdcp_post.py.
+     - pfdcp bench at tt, ss and ff in the CI run below (up_dn_skew_ps, upb_dnb_skew_ps), and tests/test_pfdcp_post.py.
 
 What was run
 ------------
