@@ -102,7 +102,7 @@ The taps bench (`make -j 2 taps`, signoff sim at each corner on commit 5ef2cc0, 
 
 ### CPU and wall time
 
-`.ci/run` ran on a clean clone of commit 0b757ea with an empty HOME and nothing else running. On all eight cores it exited with 0 after 29 min 38 s of wall time and 150.3 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 1201 s and its faults check at 518 s, and 3 of 3 faults caught. The same commit held to two cores (`taskset -c 0,1`, so `signoff run -j 2`) was started after it and had not finished when this section was written, so its time is not given. The plan's budget is 90 and 45 minutes. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu` at the end of the run; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
+`.ci/run` ran on a clean clone of commit 0b757ea with an empty HOME and nothing else running. On all eight cores it exited with 0 after 29 min 38 s of wall time and 150.3 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 1201 s and its faults check at 518 s, and 3 of 3 faults caught. The same commit held to two cores (`taskset -c 0,1`, so `signoff run -j 2`) was started after it. Its spec check passed the same 34 of 41 items in 3892 s, but the whole run had not finished when this section was written, so neither its wall time nor its verdict is given. The plan's budget is 90 and 45 minutes. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu` at the end of the run; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
 
 | Bench | CPU-minutes, three corners, eight cores | Plan's aim |
 |---|---|---|
