@@ -10,10 +10,9 @@ from picklock import measure
 from picklock.netlist import levels, netlist_text
 
 REFERENCE_PERIOD = 20e-9
-DIVIDE_RATIO = 20
-NSEL = 2
-TARGET_HZ = 1e9
 DIVIDE_RATIOS = (16, 18, 20)
+NSEL = 2
+TARGET_HZ = DIVIDE_RATIOS[NSEL] / REFERENCE_PERIOD
 STEP = 20e-12
 BIAS_TIME = 4e-6
 PUMP_ENABLE = 0.4e-6
