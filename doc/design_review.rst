@@ -261,7 +261,7 @@ A reading of the design's figures against the plan found margins thinner than th
 What was run
 ------------
 
-The covering runs of V13, V14 and V16 are the benches of the run of ``.ci/run`` on a clean clone of commit 0b757ea with an empty HOME on eight cores (README, Results and CPU and wall time), at tt, ss and ff, with the VCO core extracted from its drawing and every other block as its schematic. It exited with 0 and SIGNOFF OPEN on the pending rows only.
+The covering runs of V13, V14 and V16 are the benches of the run of ``.ci/run`` on a clean clone of commit 0b757ea with an empty HOME on eight cores (README, Results and CPU and wall time), at tt, ss and ff, with the VCO core extracted from its drawing and every other block as its schematic. It exited with 0 and SIGNOFF OPEN on the pending rows only. The same commit held to two cores exited the same way after 81 min 19 s, with the same value for every figure.
 The design runs of V13 to V15 (make lock, make noise, make modelcheck and make -j 4 bringup) ran on commit a1d4c27, whose circuits, model and parameter sets are those of 0b757ea, and make crossings, make margins and make -j 2 taps on commit 5ef2cc0, which has the same circuits and older parameter sets that those targets do not read.
 The rows V11, V12 and V17 to V19 were covered by the two runs of ``.ci/run`` on commit 2b79412 and ``make lock`` on a fresh clone of it. The spur step study was not rerun since the parameter sets before the smaller Cp, and it did not confirm the 20 ps step.
 
