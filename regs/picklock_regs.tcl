@@ -50,3 +50,10 @@ register irq_status 0x24 "Interrupt status, write 1 to clear" {
     {lock_lost  0  0 w1c 0 "Lock was lost"}
     {ref_lost   1  1 w1c 0 "The reference was lost or is absent while enabled"}
 }
+
+register fraction 0x28 "Fractional-N setting, one write for the whole ratio" {
+    {frac_en   0  0 rw 0 "1 selects the fractional divider and the modulator; a change while running starts calibration again"}
+    {dither    1  1 rw 1 "1 adds the modulator's one-LSB dither"}
+    {nint      5  4 rw 2 "Integer part less 16, so N_int = 16 + nint (16 to 19)"}
+    {f        31 16 rw 0 "Fractional part F of N = N_int + F/65536"}
+}

@@ -29,7 +29,11 @@ module ctrl_regs_map (
   input  logic [0:0] irq_status_lock_lost_set,
   output logic [0:0] irq_status_lock_lost,
   input  logic [0:0] irq_status_ref_lost_set,
-  output logic [0:0] irq_status_ref_lost
+  output logic [0:0] irq_status_ref_lost,
+  output logic [0:0] fraction_frac_en,
+  output logic [0:0] fraction_dither,
+  output logic [1:0] fraction_nint,
+  output logic [15:0] fraction_f
 );
 
   // OFFSETS
@@ -43,6 +47,7 @@ module ctrl_regs_map (
   localparam logic [5:0] TRIM_K = 6'h1c;
   localparam logic [5:0] IRQ_ENABLE = 6'h20;
   localparam logic [5:0] IRQ_STATUS = 6'h24;
+  localparam logic [5:0] FRACTION = 6'h28;
 
   logic write;
   assign write = psel && penable && pwrite;
@@ -59,6 +64,10 @@ module ctrl_regs_map (
       irq_enable_ref_lost <= 1'd0;
       irq_status_lock_lost <= 1'd0;
       irq_status_ref_lost <= 1'd0;
+      fraction_frac_en <= 1'd0;
+      fraction_dither <= 1'd1;
+      fraction_nint <= 2'd2;
+      fraction_f <= 16'd0;
     end else begin
       if (write && paddr == CONTROL) control_enable <= pwdata[0];
       if (write && paddr == CONTROL) control_nsel <= pwdata[5:4];
@@ -71,6 +80,10 @@ module ctrl_regs_map (
       else irq_status_lock_lost <= irq_status_lock_lost | irq_status_lock_lost_set;
       if (write && paddr == IRQ_STATUS) irq_status_ref_lost <= irq_status_ref_lost_set | (irq_status_ref_lost & ~pwdata[1]);
       else irq_status_ref_lost <= irq_status_ref_lost | irq_status_ref_lost_set;
+      if (write && paddr == FRACTION) fraction_frac_en <= pwdata[0];
+      if (write && paddr == FRACTION) fraction_dither <= pwdata[1];
+      if (write && paddr == FRACTION) fraction_nint <= pwdata[5:4];
+      if (write && paddr == FRACTION) fraction_f <= pwdata[31:16];
     end
 
   // READS
@@ -117,6 +130,12 @@ module ctrl_regs_map (
         IRQ_STATUS: begin
           prdata[0] = irq_status_lock_lost;
           prdata[1] = irq_status_ref_lost;
+        end
+        FRACTION: begin
+          prdata[0] = fraction_frac_en;
+          prdata[1] = fraction_dither;
+          prdata[5:4] = fraction_nint;
+          prdata[31:16] = fraction_f;
         end
         default: ;
       endcase
