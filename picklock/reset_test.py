@@ -12,7 +12,7 @@ from picklock import measure
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "picklock_ctrl"
 OUTPUTS = ("prdata", "pready", "en_bias", "en_vco", "en_pump", "band", "nsel", "iptrim",
-           "cal_force", "cal_tap", "irq")
+           "cal_force", "cal_tap", "frac_en", "modulus", "irq")
 REGISTERS = range(0, 64, 4)
 
 

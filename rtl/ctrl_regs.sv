@@ -19,6 +19,7 @@ module ctrl_regs (
   output logic [12:0] trim_k,
   output logic [11:0] trim_min,
   output logic [11:0] trim_max,
+  output logic [19:0] fraction,      // {frac_en, dither, nint, f}, synchronised, quasi-static
 
   // from the reference and divider domains
   input  logic        lock,
@@ -41,6 +42,9 @@ module ctrl_regs (
   logic [4:0]  iptrim_sync;
   logic [11:0] count_search_sync, count_low_sync, count_high_sync;
   logic        lock_shown, lock_shown_last;
+  logic        frac_en, dither;
+  logic [1:0]  nint;
+  logic [15:0] f;
   logic        irq_enable_lock_lost, irq_enable_ref_lost;
   logic        irq_status_lock_lost, irq_status_ref_lost;
   logic        lock_lost_set, ref_lost_set;
@@ -49,6 +53,10 @@ module ctrl_regs (
 
   // INTO THE REFERENCE DOMAIN
   ctrl_sync enable_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(control_enable), .q(enable));
+
+  ctrl_sync #(.WIDTH(20), .RESET({1'b0, 1'b1, 2'd2, 16'd0})) fraction_sync (
+    .clk(ref_clk), .rst_n(ref_rst_n), .d({frac_en, dither, nint, f}), .q(fraction)
+  );
 
   // INTO THE BUS DOMAIN
   // Band, trim and counts are held for many reference cycles between changes, so a plain
@@ -103,7 +111,11 @@ module ctrl_regs (
     .irq_status_lock_lost_set(lock_lost_set),
     .irq_status_lock_lost(irq_status_lock_lost),
     .irq_status_ref_lost_set(ref_lost_set),
-    .irq_status_ref_lost(irq_status_ref_lost)
+    .irq_status_ref_lost(irq_status_ref_lost),
+    .fraction_frac_en(frac_en),
+    .fraction_dither(dither),
+    .fraction_nint(nint),
+    .fraction_f(f)
   );
 
 endmodule

@@ -11,6 +11,7 @@ module ctrl_sequencer #(
   input  logic [11:0]      trim_max,
   input  logic [WIDTH-1:0] count,
   input  logic             ref_fault,
+  input  logic [19:0]      fraction_in,  // {frac_en, dither, nint, f}, synchronised
 
   output logic             en_bias,
   output logic             en_vco,
@@ -20,6 +21,7 @@ module ctrl_sequencer #(
   output logic [4:0]       iptrim,
   output logic             cal_force,
   output logic [1:0]       cal_tap,
+  output logic [19:0]      fraction,     // as fraction_in, once steady
 
   output logic             run,
   output logic             busy,
@@ -76,10 +78,31 @@ module ctrl_sequencer #(
   logic        [13:0] below, span;
   logic        [1:0]  nearest;
 
+  logic [19:0] fraction_last;
+  logic        fraction_steady, fraction_moved, restart;
+
   assign window  = count - start;
   assign state   = current;
   assign run     = (current == RUN);
   assign busy    = (current != IDLE) && (current != RUN) && (current != FAIL);
+
+  // FRACTIONAL SETTING
+  // The setting is taken after two equal samples, so a word caught mid-write is never used.
+  // Only frac_en counts while it is low, because the other fields then reach nothing.
+  assign fraction_steady = (fraction_in == fraction_last);
+  assign fraction_moved  = fraction_steady && (fraction_in[19] || fraction[19])
+                        && (fraction_in != fraction);
+  assign restart         = fraction_moved && current != IDLE && current != BIAS_WAIT
+                        && current != VCO_WAIT;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      fraction_last <= {1'b0, 1'b1, 2'd2, 16'd0};
+      fraction      <= {1'b0, 1'b1, 2'd2, 16'd0};
+    end else begin
+      fraction_last <= fraction_in;
+      if (fraction_steady) fraction <= fraction_in;
+    end
 
   // TRIM RULE
   // iptrim is the smallest code with (8 + code) * D >= TRIM_K, found by successive
@@ -135,6 +158,22 @@ module ctrl_sequencer #(
       cal_force <= 1'b0;
       cal_tap   <= TAP_MIDDLE;
       nsel      <= nsel_in;
+      k_held    <= trim_k;
+      min_held  <= trim_min;
+      max_held  <= trim_max;
+    end else if (restart) begin
+      // RECALIBRATE FOR A NEW RATIO
+      // The trim constant and bounds are taken again, because each mode has its own.
+      current   <= SEARCH_WAIT;
+      timer     <= '0;
+      bit_index <= 3'd5;
+      band      <= 6'd32;
+      iptrim    <= '0;
+      moved     <= 1'b0;
+      en_pump   <= 1'b0;
+      cal_force <= 1'b1;
+      cal_tap   <= TAP_MIDDLE;
+      cal_fail  <= 1'b0;
       k_held    <= trim_k;
       min_held  <= trim_min;
       max_held  <= trim_max;

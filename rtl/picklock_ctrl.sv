@@ -21,6 +21,8 @@ module picklock_ctrl (
   output logic [4:0]  iptrim,
   output logic        cal_force,
   output logic [1:0]  cal_tap,
+  output logic        frac_en,
+  output logic [4:0]  modulus,
   output logic        irq
 );
 
@@ -35,6 +37,7 @@ module picklock_ctrl (
   logic        run, busy, cal_fail, lock;
   logic [3:0]  state;
   logic [11:0] count_search, count_low, count_high;
+  logic [19:0] fraction_reg, fraction;
 
   // RESETS
   ctrl_reset_sync ref_reset  (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
@@ -68,11 +71,20 @@ module picklock_ctrl (
   ctrl_sequencer sequencer (
     .clk(ref_clk), .rst_n(ref_rst_n),
     .enable(enable), .nsel_in(nsel_reg), .trim_k(trim_k), .trim_min(trim_min), .trim_max(trim_max),
-    .count(count), .ref_fault(ref_fault),
+    .count(count), .ref_fault(ref_fault), .fraction_in(fraction_reg),
     .en_bias(en_bias), .en_vco(en_vco), .en_pump(en_pump), .band(band), .nsel(nsel),
-    .iptrim(iptrim), .cal_force(cal_force), .cal_tap(cal_tap),
+    .iptrim(iptrim), .cal_force(cal_force), .cal_tap(cal_tap), .fraction(fraction),
     .run(run), .busy(busy), .cal_fail(cal_fail), .state(state),
     .count_search(count_search), .count_low(count_low), .count_high(count_high)
+  );
+
+  assign frac_en = fraction[19];
+
+  // MODULATOR
+  ctrl_dsm dsm (
+    .div_clk(div_clk), .div_rst_n(div_rst_n),
+    .frac_en(fraction[19]), .dither(fraction[18]), .nint(fraction[17:16]), .f(fraction[15:0]),
+    .modulus(modulus)
   );
 
   // LOCK
@@ -87,6 +99,7 @@ module picklock_ctrl (
     .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
     .prdata(prdata), .pready(pready), .irq(irq),
     .enable(enable), .nsel(nsel_reg), .trim_k(trim_k), .trim_min(trim_min), .trim_max(trim_max),
+    .fraction(fraction_reg),
     .lock(lock), .cal_fail(cal_fail), .busy(busy), .state(state), .band(band), .iptrim(iptrim),
     .count_search(count_search), .count_low(count_low), .count_high(count_high),
     .ref_lost(ref_lost), .ref_present(ref_present)
