@@ -19,12 +19,16 @@ module ctrl_dsm #(
   logic [1:0]  nint_on;
   logic [15:0] f_on;
 
-  logic [22:0] lfsr;
-  logic        dither_bit;
-  logic [15:0] residue1, residue2, residue3;
-  logic [16:0] sum1, sum2, sum3;
-  logic [2:0]  carry1_history, carry2_history, carry3_history;
-  logic [3:0]  step;           // signed, -3 to +4
+  logic [22:0]          lfsr;
+  logic                 dither_bit;
+  logic [2:0]           primed;
+  logic [3:0]           slice_on;            // slices that add F
+  logic [2:0][15:0]     residue, residue_next, addend;   // stage, bit
+  logic [2:0][2:0]      carry, carry_next;               // stage, slice
+  logic [2:0][3:0]      carry_in;
+  logic [2:0]           carry_out;
+  logic [2:0]           carry1_history, carry2_history, carry3_history;
+  logic [3:0]           step;                // signed, -3 to +4
 
   // SETTINGS INTO DIV_CLK
   // The settings pass a two-flop synchroniser and are taken only after two equal samples, so a
@@ -48,12 +52,39 @@ module ctrl_dsm #(
   assign {frac_on, dither_on, nint_on, f_on} = settings;
 
   // ACCUMULATORS
-  // Each stage adds the previous stage's registered residue, so stage k runs k - 1 cycles
-  // behind the first and the carries are realigned below.
+  // A 16-bit ripple add does not fit the divider period at the slow corner, so each accumulator
+  // is cut into four 4-bit slices with a registered carry between them. Slice j then runs j cycles
+  // behind slice 0, and stage k reads stage k - 1 through its registered residue, so every slice
+  // meets the operands of its own step. Only F needs holding back, one slice more each cycle
+  // after a start.
   assign dither_bit = dither_on && lfsr[22];
-  assign sum1 = {1'b0, residue1} + {1'b0, f_on} + 17'(dither_bit);
-  assign sum2 = {1'b0, residue2} + {1'b0, residue1};
-  assign sum3 = {1'b0, residue3} + {1'b0, residue2};
+
+  assign slice_on = {primed, 1'b1};
+
+  for (genvar j = 0; j < 4; j++) begin : g_addend
+    assign addend[0][4*j +: 4] = slice_on[j] ? f_on[4*j +: 4] : 4'd0;
+  end
+  assign addend[1] = residue[0];
+  assign addend[2] = residue[1];
+
+  assign carry_in[0] = {carry[0], dither_bit};
+  assign carry_in[1] = {carry[1], 1'b0};
+  assign carry_in[2] = {carry[2], 1'b0};
+
+  for (genvar s = 0; s < 3; s++) begin : g_stage
+    for (genvar j = 0; j < 4; j++) begin : g_slice
+      logic [4:0] partial;
+
+      assign partial = {1'b0, residue[s][4*j +: 4]} + {1'b0, addend[s][4*j +: 4]} + 5'(carry_in[s][j]);
+      assign residue_next[s][4*j +: 4] = partial[3:0];
+
+      if (j < 3) begin : g_inner
+        assign carry_next[s][j] = partial[4];
+      end else begin : g_top
+        assign carry_out[s] = partial[4];
+      end
+    end
+  end
 
   // NOISE CANCELLATION
   // carry1_history[2] is c1[n], carry2_history[1] is c2[n] and carry3_history[0] is c3[n].
@@ -64,30 +95,30 @@ module ctrl_dsm #(
   always_ff @(negedge div_clk or negedge div_rst_n)
     if (!div_rst_n) begin
       lfsr           <= SEED;
-      residue1       <= '0;
-      residue2       <= '0;
-      residue3       <= '0;
+      primed         <= '0;
+      residue        <= '0;
+      carry          <= '0;
       carry1_history <= '0;
       carry2_history <= '0;
       carry3_history <= '0;
       modulus        <= 5'd16 + {3'b000, SETTINGS_RESET[17:16]};
     end else if (changed || !frac_on) begin
       lfsr           <= SEED;
-      residue1       <= '0;
-      residue2       <= '0;
-      residue3       <= '0;
+      primed         <= '0;
+      residue        <= '0;
+      carry          <= '0;
       carry1_history <= '0;
       carry2_history <= '0;
       carry3_history <= '0;
       modulus        <= 5'd16 + {3'b000, nint_on};
     end else begin
       lfsr           <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
-      residue1       <= sum1[15:0];
-      residue2       <= sum2[15:0];
-      residue3       <= sum3[15:0];
-      carry1_history <= {carry1_history[1:0], sum1[16]};
-      carry2_history <= {carry2_history[1:0], sum2[16]};
-      carry3_history <= {carry3_history[1:0], sum3[16]};
+      primed         <= {primed[1:0], 1'b1};
+      residue        <= residue_next;
+      carry          <= carry_next;
+      carry1_history <= {carry1_history[1:0], carry_out[0]};
+      carry2_history <= {carry2_history[1:0], carry_out[1]};
+      carry3_history <= {carry3_history[1:0], carry_out[2]};
       modulus        <= 5'd16 + {3'b000, nint_on} + {step[3], step};
     end
 
