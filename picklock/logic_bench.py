@@ -2,6 +2,7 @@ import copy
 import sys
 from pathlib import Path
 
+from picklock import dsm_cases
 from picklock import logic_harness as harness
 from picklock import measure
 from picklock.model import params as parameters
@@ -110,9 +111,12 @@ def main(names=()):
     try:
         sets, notes = corner_params()
         jobs = [job for job in jobs_for(sets) if not names or job["name"] in names]
-        if not jobs:
+        outcomes = harness.simulate(jobs) if jobs else []
+        if not names or any(name.startswith("dsm_") for name in names):
+            outcomes += [outcome for outcome in dsm_cases.run(sets["tt"])
+                         if not names or outcome["name"] in names]
+        if not outcomes:
             raise harness.HarnessError(f"no case named {', '.join(names)}")
-        outcomes = harness.simulate(jobs)
     except (harness.HarnessError, parameters.ParameterError) as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 1

@@ -329,7 +329,7 @@ async def cold_start(dut, params, nsel, phase_s=0.0):
 
 
 # HOST SIDE
-def simulate(jobs, work=None, test_module="picklock.logic_cases"):
+def simulate(jobs, work=None, test_module="picklock.logic_cases", top=TOP):
     """Run jobs in one Icarus process and return one result each."""
     from cocotb_tools.runner import get_results, get_runner
 
@@ -355,9 +355,9 @@ def simulate(jobs, work=None, test_module="picklock.logic_cases"):
     runner = get_runner("icarus")
     build = work / "sim_build"
     try:
-        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build, always=True,
+        runner.build(sources=sources, hdl_toplevel=top, build_dir=build, always=True,
                      timescale=("1ps", "1ps"), log_file=work / "logic_build.log")
-        xml = runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=build, test_dir=work,
+        xml = runner.test(test_module=test_module, hdl_toplevel=top, build_dir=build, test_dir=work,
                           timescale=("1ps", "1ps"), log_file=work / "logic_sim.log",
                           extra_env={"PICKLOCK_LOGIC_JOBS": str(job_file),
                                      "PICKLOCK_LOGIC_RESULTS": str(result_file)},
