@@ -52,7 +52,7 @@ register irq_status 0x24 "Interrupt status, write 1 to clear" {
 }
 
 register fraction 0x28 "Fractional-N setting, one write for the whole ratio" {
-    {frac_en   0  0 rw 0 "1 selects the fractional divider and the modulator; a change while running starts calibration again"}
+    {frac_en   0  0 rw 0 "1 selects the fractional divider and the modulator; a change of it, or of another field while it is set, starts calibration again while enabled"}
     {dither    1  1 rw 1 "1 adds the modulator's one-LSB dither"}
     {nint      5  4 rw 2 "Integer part less 16, so N_int = 16 + nint (16 to 19)"}
     {f        31 16 rw 0 "Fractional part F of N = N_int + F/65536"}
