@@ -142,6 +142,13 @@ Every wait is bounded by a count of register reads, so the code never hangs.
 A lock takes up to about 35 us from enable, and the default of 4096 polls covers at least 80 us with a 100 MHz bus clock.
 picklock_check reports PICKLOCK_LOCK_LOST or PICKLOCK_NO_REFERENCE for a loss seen since the last call, and clears it.
 
+picklock_set_frequency(&bus, hz, &hz_set) takes any frequency from 800 to 1000 MHz.
+It rounds N = hz / 50 MHz to the nearest 1/65536, and a fraction that rounds up to 65536 becomes the next N_int.
+N = 16, 18 or 20 exactly is set on the integer divider through nsel, with the fraction register back at its reset value, and the sequencer takes it at the next picklock_start.
+Every other N is set in fractional mode with the dither on, by one write of the fraction register, so a running loop calibrates again once.
+hz_set receives the frequency of the ratio written, to the nearest hertz (915 MHz gives F = 19661 and 915000153 Hz).
+A frequency outside the range returns PICKLOCK_BAD_ARGUMENT with no register read or written, and 0 is returned otherwise.
+
 Registers
 ---------
 

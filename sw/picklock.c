@@ -10,6 +10,14 @@
 
 #define IRQ_EVENTS (PICKLOCK_IRQ_STATUS_LOCK_LOST_MASK | PICKLOCK_IRQ_STATUS_REF_LOST_MASK)
 
+/* Ratio in steps of 1/65536 */
+#define FRACTION_BITS 16u
+#define FRACTION_ONE (1u << FRACTION_BITS)
+#define NINT_LOWEST 16u
+
+#define FRACTION_AT_RESET ((PICKLOCK_FRACTION_DITHER_RESET << PICKLOCK_FRACTION_DITHER_SHIFT) \
+                           | (PICKLOCK_FRACTION_NINT_RESET << PICKLOCK_FRACTION_NINT_SHIFT))
+
 static int usable(const struct picklock_bus *bus)
 {
     return bus != NULL && bus->read != NULL && bus->write != NULL;
@@ -117,6 +125,39 @@ void picklock_stop(const struct picklock_bus *bus)
         return;
     control = bus->read(bus->context, PICKLOCK_CONTROL);
     bus->write(bus->context, PICKLOCK_CONTROL, control & ~PICKLOCK_CONTROL_ENABLE_MASK);
+}
+
+int picklock_set_frequency(const struct picklock_bus *bus, uint64_t hz, uint64_t *hz_set)
+{
+    uint64_t steps;
+    uint32_t integer_part, fraction, control;
+    int code;
+
+    if (!usable(bus) || hz_set == NULL || hz < PICKLOCK_MIN_HZ || hz > PICKLOCK_MAX_HZ)
+        return PICKLOCK_BAD_ARGUMENT;
+
+    /* NEAREST STEP */
+    /* A fraction that rounds up to 65536 lands on the next N_int by itself, with F = 0. */
+    steps = (hz * FRACTION_ONE + PICKLOCK_REFERENCE_HZ / 2) / PICKLOCK_REFERENCE_HZ;
+    integer_part = (uint32_t)(steps >> FRACTION_BITS);
+    fraction = (uint32_t)(steps & (FRACTION_ONE - 1));
+    *hz_set = (steps * PICKLOCK_REFERENCE_HZ + FRACTION_ONE / 2) >> FRACTION_BITS;
+
+    /* INTEGER DIVIDER */
+    code = fraction == 0 ? ratio_code(integer_part) : -1;
+    if (code >= 0) {
+        control = bus->read(bus->context, PICKLOCK_CONTROL) & ~PICKLOCK_CONTROL_NSEL_MASK;
+        bus->write(bus->context, PICKLOCK_CONTROL, control | (uint32_t)code << PICKLOCK_CONTROL_NSEL_SHIFT);
+        bus->write(bus->context, PICKLOCK_FRACTION, FRACTION_AT_RESET);
+        return 0;
+    }
+
+    /* FRACTIONAL DIVIDER */
+    bus->write(bus->context, PICKLOCK_FRACTION,
+               PICKLOCK_FRACTION_FRAC_EN_MASK | PICKLOCK_FRACTION_DITHER_MASK
+               | (integer_part - NINT_LOWEST) << PICKLOCK_FRACTION_NINT_SHIFT
+               | fraction << PICKLOCK_FRACTION_F_SHIFT);
+    return 0;
 }
 
 const char *picklock_status_name(enum picklock_status status)

@@ -13,6 +13,11 @@
  */
 #define PICKLOCK_LOCK_POLLS 4096u
 
+/* Output frequency */
+#define PICKLOCK_REFERENCE_HZ 50000000u
+#define PICKLOCK_MIN_HZ 800000000u
+#define PICKLOCK_MAX_HZ 1000000000u
+
 struct picklock_bus {
     uint32_t (*read)(void *context, uint32_t offset);
     void (*write)(void *context, uint32_t offset, uint32_t value);
@@ -31,6 +36,16 @@ enum picklock_status {
 enum picklock_status picklock_start(const struct picklock_bus *bus, unsigned ratio, uint32_t lock_polls);
 enum picklock_status picklock_check(const struct picklock_bus *bus);
 void picklock_stop(const struct picklock_bus *bus);
+
+/*
+ * Writes the ratio for hz from 800 to 1000 MHz, rounded to the nearest 1/65536 step of the
+ * reference, and stores the frequency that ratio gives, to the nearest hertz, in *hz_set.
+ * N = 16, 18 or 20 exactly is set on the integer divider through nsel, with the fraction register
+ * back at its reset value, and is taken by the sequencer at the next picklock_start. Every other
+ * N is set in fractional mode by one write of the fraction register, so a running loop starts
+ * calibration again once. Returns 0, or PICKLOCK_BAD_ARGUMENT with no register read or written.
+ */
+int picklock_set_frequency(const struct picklock_bus *bus, uint64_t hz, uint64_t *hz_set);
 const char *picklock_status_name(enum picklock_status status);
 
 #endif

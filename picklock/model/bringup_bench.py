@@ -103,6 +103,8 @@ class Library:
         self.code.picklock_check.restype = ctypes.c_int
         self.code.picklock_stop.argtypes = [pointer]
         self.code.picklock_stop.restype = None
+        self.code.picklock_set_frequency.argtypes = [pointer, ctypes.c_uint64, ctypes.POINTER(ctypes.c_uint64)]
+        self.code.picklock_set_frequency.restype = ctypes.c_int
 
     def start(self, registers, ratio, lock_polls=LOCK_POLLS):
         status = self.code.picklock_start(ctypes.byref(registers.bus), ratio, lock_polls)
@@ -117,6 +119,13 @@ class Library:
     def stop(self, registers):
         self.code.picklock_stop(ctypes.byref(registers.bus))
         registers.raise_error()
+
+    def set_frequency(self, registers, hz):
+        """Status and the frequency set, which is None unless the status is 0."""
+        frequency = ctypes.c_uint64(0)
+        status = self.code.picklock_set_frequency(ctypes.byref(registers.bus), hz, ctypes.byref(frequency))
+        registers.raise_error()
+        return status, frequency.value if status == 0 else None
 
 
 # VERILATOR BUILD
