@@ -121,3 +121,94 @@ def test_a_young_ring_creeping_moves_the_divider(params, creep, sign):
     assert np.min(sign * (young[5:40] - settled[5:40])) > 5e-12
     aged = events.phase_step_response(params, 2, 15, 10, vint, 1e-9, 60, ring_age_s=20e-6)
     assert np.max(np.abs(aged - settled)) < 0.1e-12
+
+
+# FRACTIONAL DIVIDER
+def test_quantization_term_of_a_known_sequence():
+    term = events.quantization_term([18, 19, 18, 17], 18.25, PERIOD)
+    vco_period = PERIOD / 18.25
+    assert term == pytest.approx(np.array([-0.25, 0.5, 0.25, -1.0]) * vco_period, rel=1e-12)
+
+
+def test_a_longer_modulus_delays_the_divider_edge():
+    assert events.quantization_term([19], 18, PERIOD)[0] == pytest.approx(PERIOD / 18, rel=1e-12)
+    assert events.quantization_term([17], 18, PERIOD)[0] == pytest.approx(-PERIOD / 18, rel=1e-12)
+
+
+def test_a_sequence_at_its_mean_ratio_comes_back_to_zero():
+    term = events.quantization_term([18, 19] * 3, 18.5, PERIOD)
+    assert term == pytest.approx([-PERIOD / 37, 0, -PERIOD / 37, 0, -PERIOD / 37, 0], abs=1e-24)
+
+
+@pytest.mark.parametrize("moduli, ratio, period", [([], 18.3, PERIOD), ([18, "x"], 18.3, PERIOD),
+                                                   ([18, None], 18.3, PERIOD), ([18, 18.5], 18.3, PERIOD),
+                                                   ([18, float("nan")], 18.3, PERIOD), ([18, 32], 18.3, PERIOD),
+                                                   ([11, 18], 18.3, PERIOD), ([[18, 19]], 18.3, PERIOD),
+                                                   ([18, 19], float("nan"), PERIOD), ([18, 19], 0.0, PERIOD),
+                                                   ([18, 19], 18.3, 0.0), ([18, 19], 18.3, -PERIOD)])
+def test_quantization_term_refuses_a_garbled_input(moduli, ratio, period):
+    with pytest.raises(ValueError):
+        events.quantization_term(moduli, ratio, period)
+
+
+def fractional_run(model, moduli, cycles):
+    """Steps the model a reference period at a time, setting the next modulus after every fall."""
+    sequence = iter(moduli)
+    model.set_modulus(next(sequence))
+    transitions = []
+    for step in range(cycles):
+        end = (step + 1) * PERIOD
+        edges = [end - PERIOD / 2]
+        while True:
+            part = model.advance(end, edges, pause_after_fall=True)
+            edges = []
+            transitions += part
+            if not part or part[-1][1] == 1 or model.now >= end:
+                break
+            model.set_modulus(next(sequence))
+    return transitions
+
+
+def test_the_modulus_set_after_a_fall_sets_the_next_period(params):
+    model = events.EventModel(params, 2)
+    model.set_controls(1, 1, 0, 9, 2, 0, 1, 2)
+    moduli = [17, 19, 12, 31] * 200
+    transitions = fractional_run(model, moduli, 400)
+    frequency = params["vco"]["f_tap_hz"][9][2]
+    late = [(time, length) for time, length in model.periods if time > 4e-6]
+    for (time, length), (following, _) in zip(late, late[1:]):
+        assert (following - time) * frequency == pytest.approx(length, rel=2e-4)
+    first = model.periods.index(late[0])
+    assert [length for _, length in late[:8]] == moduli[first:first + 8]
+
+    rises = [time for time, level in transitions if level == 1]
+    falls = [time for time, level in transitions if level == 0]
+    assert len(rises) == len(model.periods) and rises == [time for time, _ in model.periods]
+    high = [fall - rise for rise, fall in zip(rises, falls) if rise > 4e-6]
+    lengths = [length for _, length in late][:len(high)]
+    assert np.array(high) * frequency == pytest.approx(np.array(lengths) * events.FRACTIONAL_DUTY, rel=2e-4)
+
+
+def test_pausing_leaves_the_integer_divider_unchanged(params):
+    plain = events.EventModel(params, 1)
+    paused = events.EventModel(params, 1)
+    for model in (plain, paused):
+        model.set_controls(1, 1, 1, 15, 1, 10, 0, 1)
+    expected = run(plain, 300)
+    transitions = []
+    for step in range(300):
+        end = (step + 1) * PERIOD
+        edges = [end - PERIOD / 2]
+        while paused.now < end:
+            transitions += paused.advance(end, edges, pause_after_fall=True)
+            edges = []
+    assert transitions == expected
+    assert paused.phase_errors == plain.phase_errors
+    assert {length for _, length in paused.periods} == {18}
+
+
+@pytest.mark.parametrize("modulus", [11, 32, 18.5, True, "18"])
+def test_set_modulus_refuses_a_value_outside_the_divider(params, modulus):
+    model = events.EventModel(params, 2)
+    with pytest.raises((ValueError, TypeError)):
+        model.set_modulus(modulus)

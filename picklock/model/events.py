@@ -5,7 +5,11 @@ import numpy as np
 from picklock.model import params as parameters
 
 DIVIDE_RATIOS = (16, 18, 20)
+MODULI = range(12, 32)   # fractional divider
 SETTLED = 1e-12  # start transient left, below which the ring counts as settled
+
+# The fractional divider's duty is not fitted yet, so its fdiv is taken as square at every modulus.
+FRACTIONAL_DUTY = 0.5
 
 
 # TIME FUNCTIONS
@@ -120,6 +124,7 @@ class EventModel:
         self.cal_force = 0
         self.cal_tap = 1
         self.nsel = nsel
+        self.modulus = None         # fractional divider's next period, None on the integer divider
         self.ring_on_time = None
 
         # divider, counted in VCO cycles
@@ -127,6 +132,7 @@ class EventModel:
         self.fdiv = 0
         self.next_rise = self.divide_ratio * (1 - self.duty)
         self.next_fall = math.inf
+        self.periods = []           # (rising edge time, its period in VCO cycles)
 
         # PFD
         self.pending_ref = []
@@ -144,6 +150,13 @@ class EventModel:
     @property
     def duty(self):
         return self.params["divider"]["duty"][self.nsel]
+
+    def set_modulus(self, modulus):
+        """Length of the fractional divider's period that starts at the next rising edge, or None
+        for the integer divider."""
+        if modulus is not None and (isinstance(modulus, bool) or int(modulus) != modulus or modulus not in MODULI):
+            raise ValueError(f"modulus {modulus} is outside {MODULI.start} to {MODULI.stop - 1}")
+        self.modulus = None if modulus is None else int(modulus)
 
     # CONTROLS
     def set_controls(self, en_bias, en_vco, en_pump, band, nsel, iptrim, cal_force, cal_tap):
@@ -251,7 +264,9 @@ class EventModel:
             self.vint = max(self.vint - self.ii[self.iptrim] * self.offset / self.ci, 0.0)
 
     # STEPPING
-    def advance(self, t_end, reference_edges):
+    def advance(self, t_end, reference_edges, pause_after_fall=False):
+        """Run to t_end and return the fdiv transitions. With pause_after_fall it returns early just
+        after a falling edge, so that the next modulus can be set before the next rising edge."""
         if t_end < self.now:
             raise ValueError(f"advance to {t_end} s is before the model time {self.now} s")
         for edge in reference_edges:
@@ -282,13 +297,21 @@ class EventModel:
                 self.vco_cycles = target
                 if target == self.next_rise:
                     self.fdiv = 1
-                    self.next_fall = target + self.divide_ratio * self.duty
-                    self.next_rise = target + self.divide_ratio
+                    if self.modulus is None:
+                        length = self.divide_ratio
+                        self.next_fall = target + length * self.duty
+                    else:
+                        length = self.modulus
+                        self.next_fall = target + length * FRACTIONAL_DUTY
+                    self.next_rise = target + length
+                    self.periods.append((self.now, length))
                     self.pending_div.append(self.now + self.pfd_delay)
                 else:
                     self.fdiv = 0
                     self.next_fall = math.inf
                 transitions.append((self.now, self.fdiv))
+                if pause_after_fall and not self.fdiv:
+                    break
                 continue
 
             self._move_to(max(time, self.now), vint, vprop, frequency)
@@ -308,6 +331,28 @@ class EventModel:
         c2, c1, c0 = self.quadratic[self.band]
         static = c0 + c1 * self.vint + c2 * self.vint ** 2 + self.kp[self.band] * (self.vprop - self.vcm)
         return static * start_share(self.params, self.band, self.now - self.ring_on_time)
+
+
+# QUANTIZATION
+def quantization_term(moduli, ratio, ref_period_s):
+    """Displacement (s) of the divider edge that ends each period of a modulus sequence, against
+    edges every ratio VCO cycles from the sequence's first edge, with the VCO at ratio times the
+    reference. A longer modulus delays the edge, so the term has the sign of the phase error."""
+    try:
+        lengths = np.asarray(moduli, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"the modulus sequence is not a list of numbers: {error}") from error
+    if lengths.ndim != 1 or len(lengths) == 0:
+        raise ValueError("the modulus sequence is empty or not a list of numbers")
+    if not np.all(np.isfinite(lengths)) or np.any(lengths != np.round(lengths)):
+        raise ValueError("the modulus sequence holds a value that is not a whole number")
+    if np.any(lengths < MODULI.start) or np.any(lengths > MODULI.stop - 1):
+        raise ValueError(f"the modulus sequence leaves {MODULI.start} to {MODULI.stop - 1}")
+    if not (math.isfinite(ratio) and MODULI.start <= ratio <= MODULI.stop - 1):
+        raise ValueError(f"ratio {ratio} is outside the fractional divider's range")
+    if not (math.isfinite(ref_period_s) and ref_period_s > 0):
+        raise ValueError(f"reference period {ref_period_s} s is not a positive time")
+    return np.cumsum(lengths - ratio) * ref_period_s / ratio
 
 
 # LOCKED-LOOP PHASE STEP
