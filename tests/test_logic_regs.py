@@ -28,7 +28,7 @@ def test_header_and_table_follow_the_source(tmp_path):
     assert generate("table", tmp_path / "regs.md").returncode == 0
     rows = (tmp_path / "regs.md").read_text().splitlines()
     assert "| control | 0x00 | nsel | 5:4 | rw | 2 |" in "\n".join(rows)
-    assert len(rows) == 2 + 20
+    assert len(rows) == 2 + 24
 
 
 @pytest.mark.parametrize("field, message", [

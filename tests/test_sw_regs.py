@@ -21,7 +21,7 @@ def test_committed_output_is_what_the_generator_writes(tmp_path, kind, committed
 def test_datasheet_table_has_a_row_a_field():
     lines = (ROOT / "doc" / "registers.rst").read_text().splitlines()
     rows = [line for line in lines if line.startswith("   * - ")]
-    assert len(rows) == 1 + 20
+    assert len(rows) == 1 + 24
     at = lines.index("   * - trim_k")
     assert lines[at:at + 7] == ["   * - trim_k", "     - 0x1c", "     - k", "     - 12:0", "     - rw", "     - 624",
                                 "     - TRIM_K of the trim rule, centres fc on 1.6 MHz over the corners"]
