@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 STAND_IN = ROOT / "tests" / "cases" / "params_example.json"
 TRIM_PHASES = 16
+FRACTIONAL = dict(nint=18, fraction=19661, dither=True)     # 915 MHz
 
 
 def corner_params():
@@ -70,6 +71,8 @@ def jobs_for(sets):
     for corner in CORNERS:
         for nsel, ratio in enumerate((16, 18, 20)):
             jobs.append(dict(case="cold_start", name=f"cold_start_{corner}_n{ratio}", params=sets[corner], nsel=nsel))
+        jobs.append(dict(case="cold_start", name=f"cold_start_{corner}_frac915", params=sets[corner], nsel=1,
+                         **FRACTIONAL))
     jobs.append(dict(case="cannot_succeed", name="band_search_cannot_succeed", params=unreachable(tt, 2), nsel=2))
     edge, band = band_edge(tt, 2)
     jobs.append(dict(case="band_edge", name=f"target_at_band_edge_{band}", params=edge, nsel=2))

@@ -8,7 +8,7 @@ from cocotb.triggers import ReadOnly, Timer
 
 from picklock import logic_harness as harness
 from picklock.logic_harness import LOW_COUNT, RUN, SEARCH_COUNT, bus_read, bus_write
-from picklock.regs import (BAND, CONTROL, CONTROL_NSEL_RESET, IRQ_ENABLE, IRQ_STATUS, STATUS, STATUS_BUSY_MASK,
+from picklock.regs import (BAND, CONTROL, CONTROL_NSEL_RESET, FRACTION, IRQ_ENABLE, IRQ_STATUS, STATUS, STATUS_BUSY_MASK,
                            STATUS_CAL_FAIL_MASK, STATUS_LOCK_MASK, STATUS_REF_LOST_MASK, STATUS_REF_PRESENT_MASK, TRIM,
                            TRIM_BOUNDS, TRIM_BOUNDS_MAX_RESET, TRIM_BOUNDS_MIN_RESET, TRIM_K, TRIM_K_K_RESET)
 
@@ -20,21 +20,22 @@ PAUSE_CYCLES = 25            # 0.5 us
 
 
 # CHECKS
-def expected_count(params, nsel, band, tap, cycles=256):
+def expected_count(params, nsel, band, tap, cycles=256, ratio=None):
     frequency = params["vco"]["f_tap_hz"][band][tap]
-    return frequency / (16, 18, 20)[nsel] * cycles * params["ref_period_s"]
+    return frequency / (ratio or (16, 18, 20)[nsel]) * cycles * params["ref_period_s"]
 
 
-def window_misses(params, nsel, result):
+def window_misses(params, nsel, result, ratio=None):
     """Reasons why the calibration result is wrong for this parameter set, or an empty list."""
     misses = []
-    band, target = result["band"], harness.target_hz(params, nsel)
+    band = result["band"]
+    target = ratio / params["ref_period_s"] if ratio else harness.target_hz(params, nsel)
     low, high = params["vco"]["f_tap_hz"][band][0], params["vco"]["f_tap_hz"][band][2]
     if not low < target < high:
         misses.append(f"band {band} spans {low / 1e6:.1f} to {high / 1e6:.1f} MHz, not {target / 1e6:.0f}")
     if not result["moved"]:
         for name, tap in (("count_low", 0), ("count_high", 2)):
-            expected = expected_count(params, nsel, band, tap)
+            expected = expected_count(params, nsel, band, tap, ratio=ratio)
             if abs(result[name] - expected) > COUNT_TOLERANCE:
                 misses.append(f"{name} {result[name]} where the VCO gives {expected:.1f}")
         code = harness.trim_code(result["count_low"], result["count_high"], result["trim_k"])
@@ -71,12 +72,16 @@ def verdict(misses, **figures):
 # CASES
 async def cold_start(dut, job):
     params, nsel = job["params"], job["nsel"]
-    loop = await harness.open_loop(dut, params, nsel, job.get("phase_s", 0.0))
+    ratio, registers = None, []
+    if "fraction" in job:
+        ratio = job["nint"] + job["fraction"] / 65536
+        registers = [(FRACTION, harness.fraction_word(job["nint"], job["fraction"], job["dither"]))]
+    loop = await harness.open_loop(dut, params, nsel, job.get("phase_s", 0.0), registers, ratio)
     await harness.calibrate(loop)
     await harness.settle(loop)
     result = await finish(loop)
     await loop.stop()
-    misses = locked_misses(result) + window_misses(params, nsel, result)
+    misses = locked_misses(result) + window_misses(params, nsel, result, ratio)
     return verdict(misses, lock_time_us=_us(result["lock_time_s"]), band=result["band"],
                    iptrim=result["iptrim"], moved=result["moved"])
 

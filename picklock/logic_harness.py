@@ -1,3 +1,4 @@
+import bisect
 import json
 import math
 import os
@@ -11,7 +12,10 @@ from cocotb.triggers import Event, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
 from picklock.model import params as parameters
-from picklock.regs import BAND, CONTROL, COUNT_SEARCH, COUNT_TRIM, STATUS, STATUS_CAL_FAIL_MASK, STATUS_LOCK_MASK, TRIM
+from picklock.model.events import quantization_term
+from picklock.regs import (BAND, CONTROL, COUNT_SEARCH, COUNT_TRIM, FRACTION_DITHER_SHIFT,
+                           FRACTION_FRAC_EN_MASK, FRACTION_F_SHIFT, FRACTION_NINT_SHIFT, STATUS, STATUS_CAL_FAIL_MASK,
+                           STATUS_LOCK_MASK, TRIM)
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "picklock_ctrl"
@@ -21,6 +25,7 @@ LOCK_TOLERANCE = 50e-12
 SETTLED_SAMPLES = 50        # one microsecond of reference cycles
 SETTLED_SPREAD = 10e-12
 MAX_CYCLES = 2500           # 50 us from enable
+EDGE_MATCH = 1e-13          # a phase error's divider edge against the logged rising edge
 
 # Sequencer states, as in ctrl_sequencer
 IDLE, BIAS_WAIT, VCO_WAIT, SEARCH_WAIT, SEARCH_COUNT = 0, 1, 2, 3, 4
@@ -55,6 +60,42 @@ def lock_time(times, errors, start, tolerance=LOCK_TOLERANCE, settled=SETTLED_SA
     return times[first_inside] - start
 
 
+def less_quantization(record, periods, ratio, ref_period):
+    """Phase errors less the quantization term of the divider edge that each one compares.
+
+    record holds (reference edge, phase error) pairs and periods the divider's (rising edge,
+    modulus) log. The term is counted from the log's first edge, so it carries a constant, which
+    a lock time taken against the final value does not see.
+    """
+    if not periods:
+        raise HarnessError("no divider period was logged")
+    rises = [time for time, _ in periods]
+    if any(b <= a for a, b in zip(rises, rises[1:])):
+        raise HarnessError("the divider's rising edges do not increase")
+    try:
+        term = [0.0] + list(quantization_term([length for _, length in periods], ratio, ref_period))
+    except ValueError as error:
+        raise HarnessError(f"no quantization term: {error}") from error
+
+    corrected = []
+    for reference, error in record:
+        rise = reference + error
+        at = bisect.bisect_left(rises, rise)
+        nearest = min((i for i in (at - 1, at) if 0 <= i < len(rises)), key=lambda i: abs(rises[i] - rise))
+        if abs(rises[nearest] - rise) > EDGE_MATCH:
+            raise HarnessError(f"no logged divider edge for the phase error at {reference * 1e6:.3f} us")
+        corrected.append(error - term[nearest])
+    return corrected
+
+
+def fraction_word(nint, fraction, dither=True):
+    """Fraction register value for N = nint + fraction / 65536 in fractional mode."""
+    if not 16 <= nint <= 19 or not 0 <= fraction < 65536:
+        raise HarnessError(f"N = {nint} + {fraction}/65536 is outside the fractional range")
+    return (FRACTION_FRAC_EN_MASK | int(dither) << FRACTION_DITHER_SHIFT | (nint - 16) << FRACTION_NINT_SHIFT
+            | fraction << FRACTION_F_SHIFT)
+
+
 def trim_code(low, high, trim_k):
     """iptrim of the RTL's rule, for checking: smallest code with (8 + code) * D >= TRIM_K."""
     difference = high - low
@@ -70,9 +111,13 @@ def target_hz(params, nsel):
 
 # CLOSED LOOP
 class ClosedLoop:
-    """The RTL closed around the event model, stepped once a reference period."""
+    """The RTL closed around the event model, stepped once a reference period.
 
-    def __init__(self, dut, params, nsel, ring_delay=0.0):
+    With a fractional ratio the model takes the RTL's modulus before every divider rising edge,
+    and the phase record is the phase error less the quantization term at that ratio.
+    """
+
+    def __init__(self, dut, params, nsel, ring_delay=0.0, ratio=None):
         from picklock.model.events import EventModel
 
         self.dut = dut
@@ -80,6 +125,7 @@ class ClosedLoop:
         self.period = params["ref_period_s"]
         self.model = EventModel(params, nsel)
         self.ring_delay = ring_delay
+        self.ratio = ratio
         self.origin_ps = int(round(get_sim_time("ps")))
         self.reference = True       # scenarios pause the reference through this flag
         self.adjust = None          # callable(loop, controls) -> controls seen by the model
@@ -104,7 +150,7 @@ class ClosedLoop:
 
     def _read(self):
         values = {}
-        for name in CONTROLS:
+        for name in CONTROLS + (("frac_en", "modulus") if self.ratio is not None else ()):
             value = getattr(self.dut, name).value
             if not value.is_resolvable:
                 raise HarnessError(f"{name} is {value} at {self.model.now * 1e6:.3f} us")
@@ -131,9 +177,15 @@ class ClosedLoop:
             self.lock_drop_time = time
         self.locked = locked
 
+    def _take_modulus(self, values):
+        self.model.set_modulus(values["modulus"] if values["frac_en"] else None)
+
     async def _step(self):
         await ReadOnly()
         controls = self._read()
+        if self.ratio is not None:
+            self._take_modulus(controls)
+            controls = {name: controls[name] for name in CONTROLS}
         self._watch(controls)
         if self.adjust is not None:
             controls = self.adjust(self, dict(controls))
@@ -147,22 +199,13 @@ class ClosedLoop:
             model.set_controls(**dict(controls, en_vco=0))
             transitions += model.advance(start + self.ring_delay, [])
         model.set_controls(**controls)
-        transitions += model.advance(end, [end] if self.reference else [])
-
-        events = [(self._to_ps(time), 1, level) for time, level in transitions]
-        if self.reference:
-            events += [(self._to_ps(start + self.period / 2), 0, 0), (self._to_ps(end), 2, 1)]
-        events.sort()
+        references = [(self._to_ps(start + self.period / 2), 0, 0), (self._to_ps(end), 2, 1)] if self.reference else []
         now = first = self._to_ps(start)
-        for time, kind, level in events:
-            time = max(time, first + 1)
-            if time > now:
-                await Timer(time - now, unit="ps")
-                now = time
-            if kind == 1:
-                self.dut.div_clk.value = level
-            else:
-                self.dut.ref_clk.value = level
+        if self.ratio is None:
+            transitions += model.advance(end, [end] if self.reference else [])
+            now = await self._play(transitions, references, now, first + 1)
+        else:
+            now = await self._fractional_period(transitions, references, end, now, first + 1)
         if now < self._to_ps(end):
             await Timer(self._to_ps(end) - now, unit="ps")
         self.steps += 1
@@ -172,6 +215,38 @@ class ClosedLoop:
             if predicate(self):
                 event.set()
                 self.waiters.remove(waiter)
+
+    async def _play(self, transitions, references, now, earliest):
+        events = sorted([(self._to_ps(time), 1, level) for time, level in transitions] + references)
+        for time, kind, level in events:
+            time = max(time, earliest)
+            if time > now:
+                await Timer(time - now, unit="ps")
+                now = time
+            if kind == 1:
+                self.dut.div_clk.value = level
+            else:
+                self.dut.ref_clk.value = level
+        return now
+
+    async def _fractional_period(self, transitions, references, end, now, earliest):
+        # The model stops after each fdiv fall, which is played into the RTL before the modulus of
+        # the next period is read back, because the modulator steps on that edge.
+        model = self.model
+        edges = [end] if self.reference else []
+        while True:
+            transitions += model.advance(end, edges, pause_after_fall=True)
+            edges = []
+            if model.now >= end:
+                return await self._play(transitions, references, now, earliest)
+            reached = self._to_ps(model.now)
+            due = [event for event in references if event[0] <= reached]
+            references = [event for event in references if event[0] > reached]
+            now = await self._play(transitions, due, now, earliest)
+            transitions = []
+            await ReadOnly()
+            self._take_modulus(self._read())
+            earliest = now + 1
 
     async def _run(self):
         while not self.stopping:
@@ -201,11 +276,15 @@ class ClosedLoop:
         await Timer(int(round(count * self.period * 1e12)), unit="ps")
 
     def phase_record(self):
-        """Reference edge times after the pumps start, from enable, with the phase errors."""
+        """Reference edge times after the pumps start, from enable, with the phase errors, less
+        the quantization term on a fractional ratio."""
         if self.pump_time is None:
             return [], []
         record = [(t, e) for t, e in self.model.phase_errors if t > self.pump_time]
-        return [t - self.enable_time for t, _ in record], [e for _, e in record]
+        errors = [e for _, e in record]
+        if self.ratio is not None:
+            errors = less_quantization(record, self.model.periods, self.ratio, self.period)
+        return [t - self.enable_time for t, _ in record], errors
 
 
 # BUS
@@ -258,10 +337,10 @@ async def reset(dut, loop, cycles=5):
     await loop.cycles(2 * cycles)
 
 
-async def open_loop(dut, params, nsel, ring_delay=0.0, registers=()):
+async def open_loop(dut, params, nsel, ring_delay=0.0, registers=(), ratio=None):
     """Reset the RTL with the reference running, write the registers, and enable it."""
     await start_bus_clock(dut)
-    loop = ClosedLoop(dut, params, nsel, ring_delay)
+    loop = ClosedLoop(dut, params, nsel, ring_delay, ratio)
     loop.start()
     await reset(dut, loop)
     for address, data in registers:
