@@ -74,7 +74,7 @@ async def cold_start(dut, job):
     params, nsel = job["params"], job["nsel"]
     ratio, registers = None, []
     if "fraction" in job:
-        ratio = job["nint"] + job["fraction"] / 65536
+        ratio = harness.modulator_ratio(job["nint"], job["fraction"], job["dither"])
         registers = [(FRACTION, harness.fraction_word(job["nint"], job["fraction"], job["dither"]))]
     loop = await harness.open_loop(dut, params, nsel, job.get("phase_s", 0.0), registers, ratio)
     await harness.calibrate(loop)
@@ -82,8 +82,13 @@ async def cold_start(dut, job):
     result = await finish(loop)
     await loop.stop()
     misses = locked_misses(result) + window_misses(params, nsel, result, ratio)
-    return verdict(misses, lock_time_us=_us(result["lock_time_s"]), band=result["band"],
-                   iptrim=result["iptrim"], moved=result["moved"])
+    figures = dict(lock_time_us=_us(result["lock_time_s"]), band=result["band"], iptrim=result["iptrim"],
+                   moved=result["moved"])
+    if ratio is not None:
+        tail = loop.phase_record()[1][-harness.SETTLED_SAMPLES:]
+        figures.update(lock_flag_us=_us(result["lock_flag_time_s"]),
+                       tail_spread_ps=(max(tail) - min(tail)) * 1e12 if tail else None)
+    return verdict(misses, **figures)
 
 
 async def band_edge(dut, job):

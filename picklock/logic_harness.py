@@ -96,6 +96,12 @@ def fraction_word(nint, fraction, dither=True):
             | fraction << FRACTION_F_SHIFT)
 
 
+def modulator_ratio(nint, fraction, dither=True):
+    """Mean divide ratio of the modulator. Its dither adds one LSB to F half the time, so the mean
+    sits half an LSB above F, and a term taken against F alone would drift by 8 fs a cycle."""
+    return nint + (fraction + 0.5 * bool(dither)) / 65536
+
+
 def trim_code(low, high, trim_k):
     """iptrim of the RTL's rule, for checking: smallest code with (8 + code) * D >= TRIM_K."""
     difference = high - low

@@ -97,3 +97,53 @@ def test_expected_count_and_window_check(params):
     assert any("band 18 spans" in miss for miss in window_misses(params, 2, dict(good, band=18)))
     assert any("count_high" in miss for miss in window_misses(params, 2, dict(good, count_high=265)))
     assert any("iptrim" in miss for miss in window_misses(params, 2, dict(good, iptrim=22)))
+
+
+# FRACTIONAL MODE
+def test_less_quantization_takes_each_edge_its_own_term():
+    from picklock.logic_harness import less_quantization
+
+    vco = PERIOD / 18.5
+    periods = [(1e-6, 18), (1e-6 + 18 * vco, 19), (1e-6 + 37 * vco, 18), (1e-6 + 55 * vco, 19)]
+    record = [(rise - 40e-12, 40e-12) for rise, _ in periods]
+    corrected = less_quantization(record, periods, 18.5, PERIOD)
+    assert corrected == pytest.approx([40e-12, 40e-12 + 0.5 * vco, 40e-12, 40e-12 + 0.5 * vco], abs=1e-18)
+    assert less_quantization(record[1:2], periods, 18.5, PERIOD) == pytest.approx([40e-12 + 0.5 * vco], abs=1e-18)
+
+
+def test_an_edge_late_by_its_long_modulus_alone_reads_zero():
+    from picklock.logic_harness import less_quantization
+
+    vco = PERIOD / 18.25
+    lengths = [19, 19, 18, 17]
+    rises = [2e-6 + sum(lengths[:k]) * vco for k in range(4)]
+    references = [2e-6 + k * PERIOD for k in range(4)]
+    record = [(reference, rise - reference) for reference, rise in zip(references, rises)]
+    assert 0 < record[1][1] < record[2][1]
+    assert less_quantization(record, list(zip(rises, lengths)), 18.25, PERIOD) == pytest.approx([0.0] * 4, abs=1e-18)
+
+
+def test_less_quantization_fails_on_a_missing_edge_or_a_garbled_log():
+    from picklock.logic_harness import less_quantization
+
+    periods = [(1e-6, 18), (1.02e-6, 19)]
+    with pytest.raises(HarnessError, match="no logged divider edge"):
+        less_quantization([(1.01e-6, 0.0)], periods, 18.5, PERIOD)
+    with pytest.raises(HarnessError):
+        less_quantization([(1e-6, 0.0)], [], 18.5, PERIOD)
+    with pytest.raises(HarnessError):
+        less_quantization([(1e-6, 0.0)], [(1e-6, 18), (1e-6, 19)], 18.5, PERIOD)
+    with pytest.raises(HarnessError):
+        less_quantization([(1e-6, 0.0)], [(1e-6, 18), (1.02e-6, 40)], 18.5, PERIOD)
+
+
+def test_fraction_word_and_modulator_ratio():
+    from picklock.logic_harness import fraction_word, modulator_ratio
+
+    assert fraction_word(18, 19661) == 0x4CCD0023
+    assert fraction_word(16, 0, dither=False) == 0x1
+    assert modulator_ratio(18, 19661) == 18 + 19661.5 / 65536
+    assert modulator_ratio(18, 19661, dither=False) == 18 + 19661 / 65536
+    for nint, fraction in ((15, 0), (20, 0), (18, 65536), (18, -1)):
+        with pytest.raises(HarnessError):
+            fraction_word(nint, fraction)
