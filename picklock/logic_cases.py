@@ -85,9 +85,7 @@ async def cold_start(dut, job):
     figures = dict(lock_time_us=_us(result["lock_time_s"]), band=result["band"], iptrim=result["iptrim"],
                    moved=result["moved"])
     if ratio is not None:
-        tail = loop.phase_record()[1][-harness.SETTLED_SAMPLES:]
-        figures.update(lock_flag_us=_us(result["lock_flag_time_s"]),
-                       tail_spread_ps=(max(tail) - min(tail)) * 1e12 if tail else None)
+        figures["lock_flag_us"] = _us(result["lock_flag_time_s"])
     return verdict(misses, **figures)
 
 
