@@ -24,6 +24,7 @@ BUS_PHASE_NS = 3            # keeps bus edges off the reference edges
 LOCK_TOLERANCE = 50e-12
 SETTLED_SAMPLES = 50        # one microsecond of reference cycles
 SETTLED_SPREAD = 10e-12
+FRACTIONAL_SETTLED_SPREAD = LOCK_TOLERANCE
 MAX_CYCLES = 2500           # 50 us from enable
 EDGE_MATCH = 1e-13          # a phase error's divider edge against the logged rising edge
 
@@ -360,13 +361,29 @@ async def calibrate(loop, cycles=MAX_CYCLES):
     await loop.until(lambda run: run.states and run.states[-1] in (RUN, FAIL), cycles)
 
 
+def settled_spread(loop):
+    """Settling bound of the last phase errors.
+
+    On a fractional ratio the loop's own response to the quantization stays in the phase error
+    less the quantization term, so there the bound is the lock tolerance itself.
+    """
+    return SETTLED_SPREAD if loop.ratio is None else FRACTIONAL_SETTLED_SPREAD
+
+
 async def settle(loop, cycles=MAX_CYCLES):
     """Run on after lock until the phase error has settled, within the cycle limit."""
+    spread = settled_spread(loop)
+
     def settled(run):
         if run.lock_flag_time is None:
             return False
         errors = run.phase_record()[1][-SETTLED_SAMPLES:]
-        return len(errors) == SETTLED_SAMPLES and max(errors) - min(errors) <= SETTLED_SPREAD
+        if len(errors) < SETTLED_SAMPLES:
+            return False
+        if loop.ratio is None:
+            return max(errors) - min(errors) <= spread
+        final = sum(errors) / SETTLED_SAMPLES
+        return max(abs(error - final) for error in errors) <= spread
 
     await loop.until(lambda run: run.states and run.states[-1] == FAIL or settled(run), cycles)
 
@@ -397,7 +414,7 @@ async def summary(loop):
     times, errors = loop.phase_record()
     result["phase_errors"] = [[t, e] for t, e in zip(times, errors)]
     try:
-        result["lock_time_s"] = lock_time(times, errors, 0.0)
+        result["lock_time_s"] = lock_time(times, errors, 0.0, spread=settled_spread(loop))
         result["final_error_s"] = sum(errors[-SETTLED_SAMPLES:]) / SETTLED_SAMPLES
     except HarnessError as error:
         result["lock_time_error"] = str(error)

@@ -163,7 +163,8 @@ module ctrl_sequencer #(
       max_held  <= trim_max;
     end else if (restart) begin
       // RECALIBRATE FOR A NEW RATIO
-      // The trim constant and bounds are taken again, because each mode has its own.
+      // nsel, the trim constant and the bounds are taken again, because a change back to
+      // integer mode carries its ratio and each mode has its own constant.
       current   <= SEARCH_WAIT;
       timer     <= '0;
       bit_index <= 3'd5;
@@ -174,6 +175,7 @@ module ctrl_sequencer #(
       cal_force <= 1'b1;
       cal_tap   <= TAP_MIDDLE;
       cal_fail  <= 1'b0;
+      nsel      <= nsel_in;
       k_held    <= trim_k;
       min_held  <= trim_min;
       max_held  <= trim_max;

@@ -41,9 +41,12 @@ void picklock_stop(const struct picklock_bus *bus);
  * Writes the ratio for hz from 800 to 1000 MHz, rounded to the nearest 1/65536 step of the
  * reference, and stores the frequency that ratio gives, to the nearest hertz, in *hz_set.
  * N = 16, 18 or 20 exactly is set on the integer divider through nsel, with the fraction register
- * back at its reset value, and is taken by the sequencer at the next picklock_start. Every other
- * N is set in fractional mode by one write of the fraction register, so a running loop starts
- * calibration again once. Returns 0, or PICKLOCK_BAD_ARGUMENT with no register read or written.
+ * back at its reset value. Every other N is set in fractional mode by one write of the fraction
+ * register. A running loop that leaves or enters fractional mode, or changes its fraction, starts
+ * calibration again once and takes nsel with it; a change between integer ratios alone is taken
+ * at the next picklock_start. picklock_start's ratio sets only the integer divider, so from idle
+ * in fractional mode any of 16, 18 or 20 starts the sequence. Returns 0, or
+ * PICKLOCK_BAD_ARGUMENT with no register read or written.
  */
 int picklock_set_frequency(const struct picklock_bus *bus, uint64_t hz, uint64_t *hz_set);
 const char *picklock_status_name(enum picklock_status status);
