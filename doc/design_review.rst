@@ -258,6 +258,46 @@ A reading of the design's figures against the plan found margins thinner than th
      - The pfdcp bench prints the skew of up against dn and of upb against dnb at the pump switches. At tt up rises 14.2 ps after dn and upb falls 16.7 ps before dnb. Equal 0.42 um gates hold both skews to about 6 ps at every corner but read 58.9 ps of static phase error at ss against 29 ps and widen the mismatch spread to 14.3 ps rms, so the wider up gate stays and its comment now gives that reason.
      - pfdcp bench at tt, ss and ff in the CI run below (up_dn_skew_ps, upb_dnb_skew_ps), and tests/test_pfdcp_post.py.
 
+Review of the fractional-N plan
+-------------------------------
+
+The fractional-N mode was read once more against the specification and the integer design's measured figures, with worked cases in the linear and event models and the jitter estimate replayed with a scaled loop. We build the mode in two parts. The first, now built, holds the fractional divider, the modulator with its registers and the C call. The second holds the scaled loop, the pump matching, the model's fractional figures and the fractional transistor loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Scaled for the modulator's noise alone (Ip/2.7, Ii = Ip/11, Cp x2.7, fc 0.61 MHz), the loop carries about 13 ps rms at tt against 12, because the ring's and the active-inductor bias's flicker grow as the bandwidth falls.
+     - serious
+     - The scaling is chosen from the whole estimate at every corner (about Ip/1.8, Ii = Ip/7.2 and Cp x2), and the active-inductor bias mirrors get less flicker.
+     - Not yet. The scaled loop and the fractional jitter estimate belong to the second part. The logic bench's fractional cold starts on the unscaled loop show why the scaling is needed (RUN_Q1).
+   * - Q2
+     - The plan replaced the integer divider that the specification names with a chain of 2/3 cells in integer mode too, which reopened every measured integer row.
+     - serious
+     - The integer divider stays. div_mmd stands beside it, fed from the vco tap by its own buffer, which is gated off in integer mode, and a kit mux picks fdiv by frac_en. The buffer's load is counted in the range rows.
+     - RUN_Q2
+   * - Q3
+     - A bleed current that keeps the PFD on one side of zero needs 2.6 to 3.4 ns of offset, not 500 ps, and puts the reference spur near -40 dBc.
+     - serious
+     - Matching comes first, with pump_prop's up source under replica control as in pump_int. The bleed is a fallback only.
+     - Not yet. The pump matching belongs to the second part.
+   * - Q4
+     - The new benches had no CPU budget on a run that was already over.
+     - serious
+     - The budget is wall time on two and eight cores. The fractional model figures get a mode of their own that no fault reruns, the event-model runs are 2^14 cycles, and the fractional transistor run is 50 to 70 cycles at tt.
+     - RUN_Q4
+   * - Q5
+     - 50 MHz times (18 + 19661/65536) is 915.000 MHz, not the 918 MHz the plan gave.
+     - serious
+     - The target is 915 MHz everywhere.
+     - RUN_Q5
+
 What was run
 ------------
 
