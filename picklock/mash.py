@@ -2,7 +2,7 @@ WIDTH = 16
 MODULUS = 1 << WIDTH
 LFSR_BITS = 23
 LFSR_TAP = 18
-SEED = 0x5AC3E1               # as ctrl_dsm
+SEED = 0x1AC3E1               # as ctrl_dsm
 LATENCY = 6                   # running cycles of ctrl_dsm before y[0] is on its modulus
 Y_MIN, Y_MAX = -3, 4
 

@@ -1,6 +1,6 @@
 // MASH 1-1-1 modulator of the fractional divider's modulus, on the falling edge of fdiv.
 module ctrl_dsm #(
-  parameter logic [22:0] SEED = 23'h5AC3E1
+  parameter logic [22:0] SEED = 23'h1AC3E1     // top bit clear, so the dither flop resets low
 ) (
   input  logic        div_clk,
   input  logic        div_rst_n,
@@ -13,14 +13,14 @@ module ctrl_dsm #(
 
   localparam logic [19:0] SETTINGS_RESET = {1'b0, 1'b1, 2'd2, 16'd0};
 
-  logic [19:0] sampled, sampled_last, settings;
+  logic [19:0] sampled, sampled_last, settings, settings_next;
   logic        steady, changed;
   logic        frac_on, dither_on;
   logic [1:0]  nint_on;
   logic [15:0] f_on;
 
   logic [22:0]          lfsr;
-  logic                 dither_bit;
+  logic                 dither_bit;          // dither_on && lfsr[22], registered
   logic [2:0]           primed;
   logic [3:0]           slice_on;            // slices that add F
   logic [2:0][15:0]     residue, residue_next, addend;   // stage, bit
@@ -37,8 +37,9 @@ module ctrl_dsm #(
     .clk(div_clk), .rst_n(div_rst_n), .d({frac_en, dither, nint, f}), .q(sampled)
   );
 
-  assign steady  = (sampled == sampled_last);
-  assign changed = steady && (sampled != settings);
+  assign steady        = (sampled == sampled_last);
+  assign changed       = steady && (sampled != settings);
+  assign settings_next = steady ? sampled : settings;
 
   always_ff @(negedge div_clk or negedge div_rst_n)
     if (!div_rst_n) begin
@@ -46,7 +47,7 @@ module ctrl_dsm #(
       settings     <= SETTINGS_RESET;
     end else begin
       sampled_last <= sampled;
-      if (steady) settings <= sampled;
+      settings     <= settings_next;
     end
 
   assign {frac_on, dither_on, nint_on, f_on} = settings;
@@ -57,8 +58,6 @@ module ctrl_dsm #(
   // behind slice 0, and stage k reads stage k - 1 through its registered residue, so every slice
   // meets the operands of its own step. Only F needs holding back, one slice more each cycle
   // after a start.
-  assign dither_bit = dither_on && lfsr[22];
-
   assign slice_on = {primed, 1'b1};
 
   for (genvar j = 0; j < 4; j++) begin : g_addend
@@ -92,9 +91,12 @@ module ctrl_dsm #(
               + 4'(carry2_history[1]) - 4'(carry2_history[2])
               + 4'(carry3_history[0]) - {2'b00, carry3_history[1], 1'b0} + 4'(carry3_history[2]);
 
+  // The dither bit is registered ahead of its cycle, because the first slice's carry chain
+  // starts from it and has no time for the gate behind the LFSR.
   always_ff @(negedge div_clk or negedge div_rst_n)
     if (!div_rst_n) begin
       lfsr           <= SEED;
+      dither_bit     <= SETTINGS_RESET[18] && SEED[22];
       primed         <= '0;
       residue        <= '0;
       carry          <= '0;
@@ -104,6 +106,7 @@ module ctrl_dsm #(
       modulus        <= 5'd16 + {3'b000, SETTINGS_RESET[17:16]};
     end else if (changed || !frac_on) begin
       lfsr           <= SEED;
+      dither_bit     <= settings_next[18] && SEED[22];
       primed         <= '0;
       residue        <= '0;
       carry          <= '0;
@@ -113,6 +116,7 @@ module ctrl_dsm #(
       modulus        <= 5'd16 + {3'b000, nint_on};
     end else begin
       lfsr           <= {lfsr[21:0], lfsr[22] ^ lfsr[17]};
+      dither_bit     <= dither_on && lfsr[21];
       primed         <= {primed[1:0], 1'b1};
       residue        <= residue_next;
       carry          <= carry_next;
