@@ -306,3 +306,15 @@ pfdcp bench step at ff
 Startup run too short for a final frequency
    The startup bench ran 320 ns after en_vco and took the last five cycles as the final frequency. At 320 ns the ring still rose by 0.03 to 0.09% in 40 ns at every corner, while iai recovered from the 2 mV dip of the ring's start, so settle_ns followed the run's length. Cut to 150 ns, the same run would have read 9.2 ns at tt in place of 45.4 ns.
    The run now goes on in 20 ns pieces until, at three stops in a row, the mean frequency of the last 40 ns is within 0.025% of the 40 ns before, and startup_post fails a record that does not hold. tt, ss and ff read 114.8, 163.8 and 6.25 ns, ending 540, 640 and 380 ns after en_vco (signoff sim startup, extracted, 23 December). The sequencer's 320 ns wait still covers ss, by 156 ns.
+
+Logic
+-----
+
+Modulator's accumulators over the divider period
+   In the stock flow the first accumulator of ctrl_dsm, one 16-bit ripple add of its residue, F and the dither bit, took 7.6 ns at the slow Liberty corner against the 5.5 ns divider period, a setup slack of -3.98 ns (signoff sim flow, 23 December).
+   Each accumulator now adds in four 4-bit slices with a registered carry between them. Slice j runs j cycles behind slice 0 and every stage reads the one before through its registered residue, so the slices stay aligned and the output is the same MASH 1-1-1 sequence three cycles later. F is held back from the upper slices for their first cycles after a start.
+   That left 0.031 ns, on the path from the LFSR's top bit through the dither gate into the first slice. The dither bit is now registered a cycle ahead, and the seed's top bit is clear so that this flop resets low. The divider clock's worst setup slack at the slow corner is 0.126 ns, on the modulus outputs (signoff sim flow, 23 December).
+
+Modulus against a quarter of the timed divider period
+   The divider latches the modulus a quarter of its cycle after the falling edge of fdiv at the earliest. Timed as a quarter of the 5.5 ns divider period from the falling edge at the port, the modulus outputs missed by 1.51 ns at the slow corner, of which 1.35 ns is the logic's clock tree and 1.11 ns the output register's clock-to-output time.
+   The budget is now a quarter of the shortest fdiv cycle in fractional mode, the fastest VCO setting (1932 MHz at ff) over the smallest modulus, 13, counted from the slow corner's mean clock arrival at the registers. The divider's latch must therefore come at least the logic's clock-tree delay after that quarter cycle.

@@ -29,10 +29,22 @@ set_output_delay {*}$bus_outside -max [expr {0.3 * $bus_period}] $bus_outputs
 set_output_delay {*}$bus_outside -min 0.0 $bus_outputs
 
 # ANALOG CONTROLS
-set analog_outputs [get_ports {en_bias en_vco en_pump band[*] nsel[*] iptrim[*] cal_force cal_tap[*]}]
+set analog_outputs [get_ports {en_bias en_vco en_pump band[*] nsel[*] iptrim[*] cal_force cal_tap[*] frac_en}]
 set ref_outside [at_mean_arrival ref_clk]
 set_output_delay {*}$ref_outside -max [expr {0.2 * $ref_period}] $analog_outputs
 set_output_delay {*}$ref_outside -min 0.0 $analog_outputs
+
+# MODULUS
+# The divider latches the modulus a quarter of its cycle after the falling edge of fdiv at the
+# earliest. The shortest cycle in fractional mode is the fastest VCO setting (1932 MHz at ff)
+# over the smallest modulus, 13. Every div_clk register is inverted, so at_mean_arrival has no
+# reference pin and the budget starts at the slow corner's mean arrival at the registers. The
+# divider's latch must allow for the logic's clock tree on top of the quarter cycle.
+set frac_period [expr {13 / 1.932}]
+set modulus_outputs [get_ports {modulus[*]}]
+set modulus_budget [expr {$frac_period / 4 + [mean_clock_arrival div_clk slow]}]
+set_output_delay -clock div_clk -clock_fall -max [expr {$div_period - $modulus_budget}] $modulus_outputs
+set_output_delay -clock div_clk -clock_fall -min 0.0 $modulus_outputs
 
 # CROSSINGS
 # The three clocks have no phase relation. Every crossing ends in a synchroniser or on a bus
