@@ -105,6 +105,14 @@ The status register shows lock only while the reference is present.
 cal_fail is set when the second count still misses the window, or when the trim difference lies outside trim_bounds.
 A reference detector that fires during a count restarts calibration.
 
+In fractional mode (frac_en set in the fraction register) the controller drives frac_en and the modulus of the fractional divider, mod[4:0] = N_int + y.
+The modulator ctrl_dsm is a MASH 1-1-1 of three 16-bit accumulators on the falling edge of fdiv, with y from -3 to +4 and a mean of F/65536.
+The dither adds one LSB a cycle from a 23-bit LFSR (x^23 + x^18 + 1, fixed seed 0x1AC3E1) to the first accumulator.
+The modulator starts from a cleared state at every change of the setting, and y reaches the modulus six fdiv cycles later.
+With frac_en low the modulus stays at 16 + nint.
+A change of frac_en, or of any other field while frac_en is set, sends a calibrating or running sequencer back to the band search with the pumps off, and TRIM_K and trim_bounds are read again.
+The lock flag drops with it, so an enabled lock-lost interrupt fires.
+
 Programming
 -----------
 

@@ -8,8 +8,9 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 from picklock import logic_harness as harness
 from picklock import mash
-from picklock.logic_harness import FAIL, RUN, SEARCH_WAIT, bus_write
-from picklock.regs import FRACTION, FRACTION_DITHER_SHIFT, FRACTION_F_SHIFT, FRACTION_NINT_SHIFT
+from picklock.logic_harness import FAIL, RUN, SEARCH_WAIT, bus_read, bus_write
+from picklock.regs import (FRACTION, FRACTION_DITHER_SHIFT, FRACTION_F_SHIFT, FRACTION_NINT_SHIFT, IRQ_ENABLE,
+                           IRQ_STATUS)
 
 ROOT = Path(__file__).resolve().parent.parent
 DIV_PERIOD_NS = 10
@@ -193,10 +194,11 @@ async def recalibrated(loop, label, mark):
 
 async def mode_change(dut, job):
     params, nsel, nint = job["params"], job["nsel"], job["nint"]
-    loop = await harness.open_loop(dut, params, nsel)
+    loop = await harness.open_loop(dut, params, nsel, registers=[(IRQ_ENABLE, 1)])
     watch = ModulusWatch(dut)
     await harness.calibrate(loop)
-    misses = [] if loop.states[-1] == RUN else ["the integer-mode calibration did not release the loop"]
+    await loop.until(lambda run: run.lock_flag_time is not None, harness.MAX_CYCLES)
+    misses = [] if loop.lock_flag_time is not None else ["no lock in integer mode"]
     restarts = 0
 
     # INTEGER TO FRACTIONAL, THEN A NEW F
@@ -206,6 +208,8 @@ async def mode_change(dut, job):
         wrong = await recalibrated(loop, label, mark)
         restarts += not wrong
         misses += wrong
+        if label == "frac_en set" and not await bus_read(dut, IRQ_STATUS) & 1:
+            misses.append(f"{label}: no lock-lost interrupt")
         await ReadOnly()
         if not int(dut.frac_en.value):
             misses.append(f"{label}: frac_en low")
