@@ -1,18 +1,24 @@
 # picklock
 
-picklock is an integer-N clock generator for a system on chip on SKY130. It multiplies a 50 MHz reference by N = 16, 18 or 20 to give an 800, 900 or 1000 MHz clock, at 1.8 V ±5% from -40 to 125 °C. The loop is a dual-path charge-pump PLL. Its oscillator is a three-stage ring (two CMOS inverter stages and a NAND stage whose second input is the start-up enable) in which every stage node carries a 6-bit MIM band bank, an integral and a proportional MOS varactor, and a gyrator-C active inductor. The active inductor resonates with the node capacitance and adds inductive peaking, so the ring reaches its band at a given bank capacitance with less drive. A small controller in the reference domain starts the blocks, searches the band, trims the proportional gain from the measured VCO gain and watches lock and the reference.
+picklock is an integer-N clock generator for a system on chip on SKY130. It multiplies a 50 MHz reference by N = 16, 18 or 20 to give an 800, 900 or 1000 MHz clock, at 1.8 V ±5% from -40 to 125 °C. The loop is a dual-path charge-pump PLL. Its oscillator is a three-stage ring (two CMOS inverter stages and a NAND stage whose second input is the start-up enable) in which every stage node carries a 6-bit MIM band bank, an integral and a proportional MOS varactor, and a gyrator-C active inductor. The active inductor resonates with the node capacitance and adds inductive peaking, so the ring reaches its band at a given bank capacitance with less drive. A small controller in the reference domain starts the blocks, searches the band, trims the proportional gain from the measured VCO gain and watches lock and the reference. A fractional-N mode on the same VCO is being added beside the integer divider. Its multi-modulus divider, the MASH modulator in the controller and the C call that sets a frequency are built, while the loop's scaling for it, its noise and spurs and its transistor loop are not yet (signoff/pending).
 
 ```
  ref_in ──►┌─────┐ up/dn ┌────────────┐ vint ┌───────────────────────────┐ vco ┌────────┐
-           │ pfd │──────►│ pump_int   │─────►│ vco_core                  │────►│ outbuf │──► clk_out
-       ┌──►└─────┘──────►│ pump_prop  │─────►│ inv ─ inv ─ nand(en) ring │     └────────┘
-       │                 │ + Rp‖Cp    │ vprop│ bank[5:0], 2 varactors,   │
-       │                 └────────────┘      │ active inductor per stage │
-       │   ┌──────────────┐  ┌──────────┐    └────────────┬──────────────┘
- fdiv ─┴───│ div8910_tspc │◄─│div2_tspc │◄────────────────┘
-           └──────────────┘  └──────────┘
+           │ pfd │──────►│ pump_int   │─────►│ vco_core                  │──┬─►│ outbuf │──► clk_out
+       ┌──►└─────┘──────►│ pump_prop  │─────►│ inv ─ inv ─ nand(en) ring │  │  └────────┘
+       │                 │ + Rp‖Cp    │ vprop│ bank[5:0], 2 varactors,   │  │
+       │                 └────────────┘      │ active inductor per stage │  │
+       │                                     └───────────────────────────┘  │
+       │        ┌──────────────┐  ┌───────────┐                             │
+       │   ┌────│ div8910_tspc │◄─│ div2_tspc │◄────────────────────────────┤  integer
+ fdiv ─┴─[mux]  └──────────────┘  └───────────┘                             │
+           ▲ └──┌──────────────────────────────────────┐  ┌────────────┐   │
+   frac_en │    │ div_mmd: 4 x div23_tspc, 12 to 31    │◄─│ mmd_buffer │◄──┘  fractional,
+           │    └──────────────────▲───────────────────┘  └────────────┘      held still in integer mode
+           │                       │ modulus[4:0]
+  picklock_ctrl (SystemVerilog): sequencer, band search, gain trim, lock and reference-loss detect,
+  registers, and ctrl_dsm, the MASH 1-1-1 modulator clocked by fdiv
   bias: beta multiplier, V/R reference for the pumps, vcm and window taps, active-inductor current
-  picklock_ctrl (SystemVerilog): sequencer, band search, gain trim, lock and reference-loss detect, registers
 ```
 
 The datasheet, doc/datasheet.rst, gives the pins, the operation and programming, the C bring-up code, the registers, the electrical characteristics at tt, ss and ff, the crossings, the random jitter by source, and the area and power.
