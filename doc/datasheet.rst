@@ -110,7 +110,7 @@ The modulator ctrl_dsm is a MASH 1-1-1 of three 16-bit accumulators on the falli
 The dither adds one LSB a cycle from a 23-bit LFSR (x^23 + x^18 + 1, fixed seed 0x1AC3E1) to the first accumulator.
 The modulator starts from a cleared state at every change of the setting, and y reaches the modulus six fdiv cycles later.
 With frac_en low the modulus stays at 16 + nint.
-A change of frac_en, or of any other field while frac_en is set, sends a calibrating or running sequencer back to the band search with the pumps off, and TRIM_K and trim_bounds are read again.
+A change of frac_en, or of any other field while frac_en is set, sends a calibrating or running sequencer back to the band search with the pumps off, and nsel, TRIM_K and trim_bounds are read again.
 The lock flag drops with it, so an enabled lock-lost interrupt fires.
 
 Programming
@@ -152,8 +152,10 @@ picklock_check reports PICKLOCK_LOCK_LOST or PICKLOCK_NO_REFERENCE for a loss se
 
 picklock_set_frequency(&bus, hz, &hz_set) takes any frequency from 800 to 1000 MHz.
 It rounds N = hz / 50 MHz to the nearest 1/65536, and a fraction that rounds up to 65536 becomes the next N_int.
-N = 16, 18 or 20 exactly is set on the integer divider through nsel, with the fraction register back at its reset value, and the sequencer takes it at the next picklock_start.
-Every other N is set in fractional mode with the dither on, by one write of the fraction register, so a running loop calibrates again once.
+N = 16, 18 or 20 exactly is set on the integer divider through nsel, with the fraction register back at its reset value.
+Every other N is set in fractional mode with the dither on, by one write of the fraction register.
+A running loop that enters or leaves fractional mode, or changes its fraction, calibrates again once and takes nsel with it, while a change between integer ratios alone is taken at the next picklock_start.
+picklock_start's ratio sets only the integer divider, so from idle in fractional mode any of 16, 18 or 20 starts the sequence.
 hz_set receives the frequency of the ratio written, to the nearest hertz (915 MHz gives F = 19661 and 915000153 Hz).
 A frequency outside the range returns PICKLOCK_BAD_ARGUMENT with no register read or written, and 0 is returned otherwise.
 
