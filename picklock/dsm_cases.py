@@ -9,7 +9,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 from picklock import logic_harness as harness
 from picklock import mash
 from picklock.logic_harness import FAIL, RUN, SEARCH_WAIT, bus_read, bus_write
-from picklock.regs import (FRACTION, FRACTION_DITHER_SHIFT, FRACTION_F_SHIFT, FRACTION_NINT_SHIFT, IRQ_ENABLE,
+from picklock.regs import (CONTROL, CONTROL_ENABLE_MASK, CONTROL_NSEL_SHIFT, FRACTION, FRACTION_DITHER_SHIFT, FRACTION_F_SHIFT, FRACTION_NINT_SHIFT, IRQ_ENABLE,
                            IRQ_STATUS)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -216,14 +216,19 @@ async def mode_change(dut, job):
         await loop.until(lambda run: len(watch.segment(sample)) >= FOLLOW_CYCLES, 2 * FOLLOW_CYCLES)
         misses += follow_misses(label, watch.segment(sample), f, nint)
 
-    # BACK TO INTEGER
+    # BACK TO INTEGER AT ANOTHER RATIO
+    # The restart takes the nsel written just before, as picklock_set_frequency writes them.
+    other = (nsel + 1) % 3
     mark, sample = len(loop.states), watch.mark()
+    await bus_write(dut, CONTROL, CONTROL_ENABLE_MASK | other << CONTROL_NSEL_SHIFT)
     await bus_write(dut, FRACTION, fraction_word(False, job["f_next"], nint))
     misses += await recalibrated(loop, "frac_en cleared", mark)
     await loop.cycles(STILL_CYCLES)
     await ReadOnly()
     if int(dut.frac_en.value):
         misses.append("frac_en cleared: frac_en still high")
+    if int(dut.nsel.value) != other:
+        misses.append(f"frac_en cleared: nsel {int(dut.nsel.value)}, {other} expected")
     tail = [modulus for modulus, _ in watch.samples[-STILL_CYCLES:]]
     if any(modulus != 16 + nint for modulus in tail):
         misses.append(f"frac_en cleared: modulus {sorted(set(tail), key=str)}, {16 + nint} expected")
