@@ -80,6 +80,20 @@ Divider bench voided at ss and -40 C
    Newton then drove a varactor's gate and well about 150 V apart, and its cosh overflowed.
    The bench now holds the varactor gates and wells with .ic through the operating point, and ngspice releases them at the first step.
 
+Fractional divider's clocked nodes floating in integer mode
+   With its clock gated low, each div23_tspc leaves fo and the node behind modout driven by no device, because their clocked pull-downs are off and their pull-ups wait on the precharged node.
+   In a copy of the tt divider deck (fastest setting, integer run only, ngspice outside signoff, 23 December) the idle chain needed source stepping for its operating point and raised the run's CPU from 155 s without the chain to more than 660 s. A hold device on each of the two nodes brought it to 447 s.
+   Open: the cells get a hold input from frac_en. The chain is not yet in the top.
+
+Fractional divider's cost in the integer runs
+   Even held still, the chain's kit gates (the modulus latch and the half-cycle timer, about 30 standard cells) made the divider bench's integer run at tt 4.5 times as long, and the whole bench ran past signoff's 30 minutes at ss and ff.
+   Open: fewer transistors in the latch and the timer, or the divider bench as a command bench with the integer and fractional paths in decks of their own. The loop benches would carry the same chain.
+
+First period of modulus 20 counted 32
+   In the divider bench with the chain driven by the extracted ring at its fastest setting, the first period of modulus 20 after the start, following four periods of 12 and 13, lasted 32 ring periods at tt, ss and ff. Every other period counted right, the steps 15 to 22 and 16 to 23 included.
+   The last cell has not run since the start when the modulus first reaches 16, so its state is the likely cause, which is not yet confirmed. The chain's own bench from an ideal clock counts every modulus from 12 to 31 and the steps at 2.9 and 0.33 GHz at tt, ss and ff, with fdiv_frac's duty from 41.3 to 53.9%.
+   Open: the last cell is cleared while the extension holds it out.
+
 PFD and pumps
 -------------
 

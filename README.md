@@ -1,6 +1,6 @@
 # picklock
 
-picklock is an integer-N clock generator for a system on chip on SKY130. It multiplies a 50 MHz reference by N = 16, 18 or 20 to give an 800, 900 or 1000 MHz clock, at 1.8 V ±5% from -40 to 125 °C. The loop is a dual-path charge-pump PLL. Its oscillator is a three-stage ring (two CMOS inverter stages and a NAND stage whose second input is the start-up enable) in which every stage node carries a 6-bit MIM band bank, an integral and a proportional MOS varactor, and a gyrator-C active inductor. The active inductor resonates with the node capacitance and adds inductive peaking, so the ring reaches its band at a given bank capacitance with less drive. A small controller in the reference domain starts the blocks, searches the band, trims the proportional gain from the measured VCO gain and watches lock and the reference. A fractional-N mode on the same VCO is being added beside the integer divider. Its multi-modulus divider, the MASH modulator in the controller and the C call that sets a frequency are built, while the loop's scaling for it, its noise and spurs and its transistor loop are not yet (signoff/pending).
+picklock is an integer-N clock generator for a system on chip on SKY130. It multiplies a 50 MHz reference by N = 16, 18 or 20 to give an 800, 900 or 1000 MHz clock, at 1.8 V ±5% from -40 to 125 °C. The loop is a dual-path charge-pump PLL. Its oscillator is a three-stage ring (two CMOS inverter stages and a NAND stage whose second input is the start-up enable) in which every stage node carries a 6-bit MIM band bank, an integral and a proportional MOS varactor, and a gyrator-C active inductor. The active inductor resonates with the node capacitance and adds inductive peaking, so the ring reaches its band at a given bank capacitance with less drive. A small controller in the reference domain starts the blocks, searches the band, trims the proportional gain from the measured VCO gain and watches lock and the reference. A fractional-N mode on the same VCO is being added beside the integer divider. The MASH modulator in the controller, its register and the C call that sets a frequency are built and tested. The cells of the multi-modulus divider are designed and counted right on their own bench, but are not yet in the top, and the loop's scaling for the mode, its noise and spurs and its transistor loop are not built yet (signoff/pending).
 
 ```
  ref_in ──►┌─────┐ up/dn ┌────────────┐ vint ┌───────────────────────────┐ vco ┌────────┐
@@ -13,8 +13,8 @@ picklock is an integer-N clock generator for a system on chip on SKY130. It mult
        │   ┌────│ div8910_tspc │◄─│ div2_tspc │◄────────────────────────────┤  integer
  fdiv ─┴─[mux]  └──────────────┘  └───────────┘                             │
            ▲ └──┌──────────────────────────────────────┐  ┌────────────┐   │
-   frac_en │    │ div_mmd: 4 x div23_tspc, 12 to 31    │◄─│ mmd_buffer │◄──┘  fractional,
-           │    └──────────────────▲───────────────────┘  └────────────┘      held still in integer mode
+   frac_en │    │ div_mmd: 4 x div23_tspc, 12 to 31    │◄─│ mmd_buffer │◄──┘  fractional, held still in
+           │    └──────────────────▲───────────────────┘  └────────────┘      integer mode (not yet in the top)
            │                       │ modulus[4:0]
   picklock_ctrl (SystemVerilog): sequencer, band search, gain trim, lock and reference-loss detect,
   registers, and ctrl_dsm, the MASH 1-1-1 modulator clocked by fdiv
