@@ -10,7 +10,7 @@ SIM := signoff sim $(CONFIG)
 # signoff's command benches call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test unit signoff cpu pending lock noise vco divider startup taps divshort biascheck pfdcp bringup params crossings regs logic
+.PHONY: test unit signoff cpu pending lock noise vco divider startup taps divshort biascheck pfdcp mmd bringup params crossings regs logic
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
@@ -60,6 +60,10 @@ vco: extracted
 
 pfdcp divider startup divshort biascheck: extracted
 	for corner in tt ss ff; do $(SIM) $@ --corner $$corner --out build/$@_$$corner || exit 1; done
+
+# The fractional divider's bench has a configuration of its own, so that CI does not run it.
+mmd:
+	for corner in tt ss ff; do signoff sim benches/mmd.toml mmd --corner $$corner --out build/mmd_$$corner || exit 1; done
 
 # One run a corner, so that make -j 2 taps runs two at once.
 TAPS_RUNS := $(addprefix taps_,tt ss ff)
