@@ -72,7 +72,7 @@ let last = 31
 
 * COUNTING
 * Every fdiv_frac period from the third entry of the table on must last the modulus that was
-* presented before its rising edge. A missing edge fails its measure and voids the run.
+* presented before its rising edge. A missing edge stops the run with an error.
 * The operating point is skipped, because the ideal counter's rounding stalls it.
 * ss, the only corner at 1.71 V, is run at 1.5 GHz, above its fastest VCO setting of 1.19 GHz.
 tran 1p 2p 0 1p uic

@@ -75,6 +75,11 @@ Duty cycle near its limit at N = 18
 Divider input capacitance
    The first div2_tspc loaded the VCO's tap with 6.1 fF. Smaller clocked devices brought it to 4.05 fF, and it still counts at 4.4 GHz at ss and 125 C.
 
+Fractional divider lost a cycle at ff
+   In the mmd bench at ff and 0.33 GHz a cycle of 16 after one of 22 came out as 32 input periods with a 75% duty, one fdiv_frac period missing.
+   The half-cycle timer's kit flip-flops on the rise of out1 took end2 and the clear from out2, which the 2/3 cells change within a gate delay of that rise, so at ff a flip-flop caught the new value and the set pulse lost its token.
+   The token is now taken from start and the clear is retimed on the fall of out1, so these flip-flops sample only signals that change on the other edge. The same bench then counted all 60 periods at tt and ff, with a duty of 41.3 to 53.9% (signoff sim benches/mmd.toml mmd, schematic, 23 December).
+
 Divider bench voided at ss and -40 C
    At this crossing the operating point converged only through true gmin stepping, and the node set on the ring held only for its first step.
    Newton then drove a varactor's gate and well about 150 V apart, and its cosh overflowed.

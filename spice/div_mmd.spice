@@ -13,13 +13,15 @@ xcell3 vdd vss clock3 vdd p3 out3 end3 div23_tspc
 * With p4 low the third cell sees modin high every cycle, which gives 8 to 15, and the last
 * cell's clock is held low. The clock is gated while out2 is low, so the last cell stops and
 * restarts in the state it has at the load point, and the first long cycle counts right.
+* The stopped cell keeps that state on its dynamic nodes, which the bench checks over four
+* short cycles in a row at 0.33 GHz.
 xgate out2 p4 vss vss vdd vdd clock3 sky130_fd_sc_hd__and2_1
 xextend end3 p4 vss vss vdd vdd modin2 sky130_fd_sc_hd__or2b_1
 
 * MODULUS LATCH
-* The bits are loaded on the rise of end2, three input periods before the end of the cycle and
-* two before fdiv_frac rises. The logic changes mod[4:0] after fdiv_frac falls, 40 to 60% of a
-* cycle earlier. The first cell reads its bit about four input periods after the load.
+* The bits are loaded on the rise of end2, two input periods before fdiv_frac rises, and set
+* the length of the period that starts there. The logic changes mod[4:0] after fdiv_frac falls,
+* 40 to 60% of a cycle earlier. The first cell reads its bit four input periods after the load.
 xload end2 vss vss vdd vdd load sky130_fd_sc_hd__clkbuf_1
 xlatch0 load mod0 vss vss vdd vdd p0 sky130_fd_sc_hd__dfxtp_1
 xlatch1 load mod1 vss vss vdd vdd p1 sky130_fd_sc_hd__dfxtp_1
@@ -31,9 +33,13 @@ xlatch4 load mod4 vss vss vdd vdd p4 sky130_fd_sc_hd__dfxtp_1
 * A token taken from end2 steps along on each edge of out1, two input periods apiece once the
 * swallows are done, and the first step that lies near half the modulus resets fdiv_frac.
 * It is cleared at the end of the cycle, because a short cycle ends before the token does.
+* Flip-flops on the rise of out1 take only signals that change on its fall. end2 and out2
+* change within a gate delay of that rise, inside the kit flip-flop's hold time at ff, so the
+* token is taken from start and the clear is retimed on the fall.
 xinvert out1 vss vss vdd vdd out1b sky130_fd_sc_hd__clkinv_1
-xclear out2 modin2 vss vss vdd vdd clear sky130_fd_sc_hd__and2_1
-xstep0 out1 end2 vss vss vdd vdd step0 sky130_fd_sc_hd__dfxtp_1
+xend out2 modin2 vss vss vdd vdd ending sky130_fd_sc_hd__and2_1
+xclear out1b ending vss vss vdd vdd clear sky130_fd_sc_hd__dfxtp_1
+xstep0 out1 start vss vss vdd vdd step0 sky130_fd_sc_hd__dfxtp_1
 xkeep1 clear step0 vss vss vdd vdd next1 sky130_fd_sc_hd__and2b_1
 xstep1 out1 next1 vss vss vdd vdd step1 sky130_fd_sc_hd__dfxtp_1
 xkeep2 clear step1 vss vss vdd vdd next2 sky130_fd_sc_hd__and2b_1
@@ -46,8 +52,9 @@ xhalf2 out1b step2 vss vss vdd vdd half2 sky130_fd_sc_hd__dfxtp_1
 xstart out1b end2 vss vss vdd vdd start sky130_fd_sc_hd__dfxtp_1
 
 * RESET SELECT
-* Steps from the first rise of out1 after the load, two input periods each: 2 - p1 for 12 to 15,
-* and 3 + 2*p3 + p2 - p1 for 16 to 31. The duty is then 43 to 54% before the gate delays.
+* The reset comes 2*j input periods after the second rise of out1 in the cycle, with
+* j = 2 - p1 for 12 to 15 and j = 3 + 2*p3 + p2 - p1 for 16 to 31. The duty is then 43 to 54%
+* before the gate delays.
 xshort step1 half0 step1 half0 p1 vss vss vss vdd vdd short sky130_fd_sc_hd__mux4_1
 xlow half1 step1 step2 half1 p1 p2 vss vss vdd vdd low sky130_fd_sc_hd__mux4_1
 xhigh half2 step2 step3 half2 p1 p2 vss vss vdd vdd high sky130_fd_sc_hd__mux4_1
