@@ -96,7 +96,7 @@ Fractional divider's cost in the integer runs
 
 First period of modulus 20 counted 32
    In the divider bench with the chain driven by the extracted ring at its fastest setting, the first period of modulus 20 after the start, following four periods of 12 and 13, lasted 32 ring periods at tt, ss and ff. Every other period counted right, the steps 15 to 22 and 16 to 23 included.
-   The last cell has not run since the start when the modulus first reaches 16, so its state is the likely cause, which is not yet confirmed. The chain's own bench from an ideal clock counts every modulus from 12 to 31 and the steps at 2.9 and 0.33 GHz at tt, ss and ff, with fdiv_frac's duty from 41.3 to 53.9%.
+   The last cell has not run since the start when the modulus first reaches 16, so its state is the likely cause, which is not yet confirmed. The chain's own bench from an ideal clock counts every modulus from 12 to 31 and the steps at 2.9 GHz (1.5 GHz at ss) and 0.33 GHz at tt, ss and ff (signoff sim benches/mmd.toml mmd, schematic), with fdiv_frac's duty from 41.3 to 53.9%.
    Open: the last cell is cleared while the extension holds it out.
 
 PFD and pumps
