@@ -276,12 +276,12 @@ The fractional-N mode was read once more against the specification and the integ
      - Scaled for the modulator's noise alone (Ip/2.7, Ii = Ip/11, Cp x2.7, fc 0.61 MHz), the loop carries about 13 ps rms at tt against 12, because the ring's and the active-inductor bias's flicker grow as the bandwidth falls.
      - serious
      - The scaling is chosen from the whole estimate at every corner (about Ip/1.8, Ii = Ip/7.2 and Cp x2), and the active-inductor bias mirrors get less flicker.
-     - Not yet. The scaled loop and the fractional jitter estimate belong to the second part. The logic bench's fractional cold starts on the unscaled loop show why the scaling is needed (RUN_Q1).
+     - Not yet. The scaled loop and the fractional jitter estimate belong to the second part. The logic bench's three fractional cold starts at 915 MHz on the unscaled loop show why it is needed. Their phase error less the quantization term spreads over 137 to 220 ps in the last 50 cycles, and they stand as listed misses of that bench.
    * - Q2
      - The plan replaced the integer divider that the specification names with a chain of 2/3 cells in integer mode too, which reopened every measured integer row.
      - serious
      - The integer divider stays. div_mmd stands beside it, fed from the vco tap by its own buffer, which is gated off in integer mode, and a kit mux picks fdiv by frac_en. The buffer's load is counted in the range rows.
-     - RUN_Q2
+     - In part. The chain's cells count every modulus from 12 to 31 and the modulator's largest steps on their own bench (signoff sim benches/mmd.toml mmd at tt, ss and ff, schematic). The chain is not yet in the top (Design failures, Dividers and output buffer), so the divider bench's fractional path and the vco rows with the buffer's load are still to run.
    * - Q3
      - A bleed current that keeps the PFD on one side of zero needs 2.6 to 3.4 ns of offset, not 500 ps, and puts the reference spur near -40 dBc.
      - serious
@@ -291,12 +291,12 @@ The fractional-N mode was read once more against the specification and the integ
      - The new benches had no CPU budget on a run that was already over.
      - serious
      - The budget is wall time on two and eight cores. The fractional model figures get a mode of their own that no fault reruns, the event-model runs are 2^14 cycles, and the fractional transistor run is 50 to 70 cycles at tt.
-     - RUN_Q4
+     - The README's CPU table, from the CI runs that add the modulator's cases and the fractional cold starts to the logic bench. The fractional benches of the second part are not built yet.
    * - Q5
      - 50 MHz times (18 + 19661/65536) is 915.000 MHz, not the 918 MHz the plan gave.
      - serious
      - The target is 915 MHz everywhere.
-     - RUN_Q5
+     - The C library's unit tests (915 MHz gives F = 19661 and 915000153 Hz) and the logic bench's fractional cold starts at N = 18 + 19661/65536. The frequency row of the fractional transistor loop is not built yet.
 
 What was run
 ------------
