@@ -85,6 +85,9 @@ The register block is in the pclk domain, so status can be read with no referenc
    * - en_bias, en_vco, en_pump, band[5:0], nsel[1:0], iptrim[4:0], cal_force, cal_tap[1:0]
      - output
      - to the analog macro pins of the same names
+   * - frac_en, modulus[4:0]
+     - output
+     - fractional mode and the fractional divider's modulus, N_int + y, 12 to 31 (the macro takes them once the divider is in the top)
    * - irq
      - output
      - interrupt, from irq_status and irq_enable
@@ -106,7 +109,7 @@ cal_fail is set when the second count still misses the window, or when the trim 
 A reference detector that fires during a count restarts calibration.
 
 In fractional mode (frac_en set in the fraction register) the controller drives frac_en and the modulus of the fractional divider, mod[4:0] = N_int + y.
-The modulator ctrl_dsm is a MASH 1-1-1 of three 16-bit accumulators on the falling edge of fdiv, with y from -3 to +4 and a mean of F/65536.
+The modulator ctrl_dsm is a MASH 1-1-1 of three 16-bit accumulators on the falling edge of fdiv, with y from -3 to +4. With the dither off, y sums to exactly 2F over the first 2^17 cycles from a start (a single 65536-cycle window reads F ± 1 from its end terms), and the dither raises the mean by half an LSB (0.42 ppm at 915 MHz).
 The dither adds one LSB a cycle from a 23-bit LFSR (x^23 + x^18 + 1, fixed seed 0x1AC3E1) to the first accumulator.
 The modulator starts from a cleared state at every change of the setting, and y reaches the modulus six fdiv cycles later.
 With frac_en low the modulus stays at 16 + nint.
@@ -166,6 +169,37 @@ The register source is regs/picklock_regs.tcl.
 regs/generate.tcl writes the controller's address decode (rtl/ctrl_regs_map.sv), the C header (sw/picklock_regs.h), the Python register map that the logic benches use (picklock/regs.py) and the table below (``make regs``).
 
 .. include:: registers.rst
+
+Fractional-N mode
+-----------------
+
+The fractional-N mode synthesises N = N_int + F/65536, with N_int from 16 to 19 and F from 0 to 65535, so any frequency from 800 to 1000 MHz in 763 Hz steps.
+The integer divider and every integer figure below are unchanged, because the fractional divider stands beside the integer one and is held still in integer mode.
+The mode is built in two parts, and the first is not yet complete.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - State
+     - Run
+   * - fraction register, ctrl_dsm and the restart on a new setting
+     - built
+     - logic bench, RTL: the modulator's sequence equal bit for bit to a reference MASH 1-1-1, its range, its sum over 2^17 cycles, F = 0, and mode changes while running
+   * - picklock_set_frequency
+     - built
+     - C unit tests at 800, 900, 915 and 1000 MHz, at the carries and on input out of range
+   * - div23_tspc, mmd_buffer and div_mmd
+     - designed, not yet in the top
+     - the chain's own bench from an ideal clock (signoff sim benches/mmd.toml mmd, schematic, outside CI): every modulus from 12 to 31 and the steps counted at 2.9 GHz (1.5 GHz at ss) and 0.33 GHz, fdiv_frac duty 41.3 to 53.9%, 0.29 to 0.34 mW at 1 GHz, 2.3 to 2.6 fF on the vco tap
+   * - cold start at 915 MHz
+     - runs, does not lock
+     - logic bench with the event model, RTL: listed misses on the unscaled loop
+   * - loop scaling, pump matching, fractional model figures and transistor loop
+     - not built
+     - 
+
+The chain is kept out of the top for three reasons that are open in the design failures: its TSPC nodes float while its clock is gated, its kit gates make the integer runs several times longer even when held still, and in the divider bench driven by the extracted ring it counted the first period of modulus 20 after the start as 32.
 
 Electrical characteristics
 --------------------------
