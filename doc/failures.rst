@@ -334,6 +334,10 @@ Modulator's accumulators over the divider period
    Each accumulator now adds in four 4-bit slices with a registered carry between them. Slice j runs j cycles behind slice 0 and every stage reads the one before through its registered residue, so the slices stay aligned and the output is the same MASH 1-1-1 sequence three cycles later. F is held back from the upper slices for their first cycles after a start.
    That left 0.031 ns, on the path from the LFSR's top bit through the dither gate into the first slice. The dither bit is now registered a cycle ahead, and the seed's top bit is clear so that this flop resets low. The divider clock's worst setup slack at the slow corner is 0.126 ns, on the modulus outputs (signoff sim flow, 23 December).
 
+Logic bench stopped by a second ReadOnly
+   In the CI run of commit 187a5b3 on eight cores the fault on the band search did not count as caught, because the logic bench stopped with an error instead of reporting failures. A fractional cold start had ended a reference period at the pause where the modulus was read, with no edge left to play, so the next period awaited cocotb's ReadOnly phase while still in it.
+   The closed loop now enters ReadOnly only once a simulated instant. With the band-search fault applied to a copy, the bench reports 22 failures of 36 cases, and without it 0 failures and the same three listed misses (python -m picklock.logic_bench, 24 December).
+
 Modulus against a quarter of the timed divider period
    The divider latches the modulus a quarter of its cycle after the falling edge of fdiv at the earliest. Timed as a quarter of the 5.5 ns divider period from the falling edge at the port, the modulus outputs missed by 1.51 ns at the slow corner, of which 1.35 ns is the logic's clock tree and 1.11 ns the output register's clock-to-output time.
    The budget is now a quarter of the shortest fdiv cycle in fractional mode, the fastest VCO setting (1932 MHz at ff) over the smallest modulus, 13, counted from the slow corner's mean clock arrival at the registers. The divider's latch must therefore come at least the logic's clock-tree delay after that quarter cycle.

@@ -134,6 +134,7 @@ class ClosedLoop:
         self.ring_delay = ring_delay
         self.ratio = ratio
         self.origin_ps = int(round(get_sim_time("ps")))
+        self.read_only_ps = None    # time of the last ReadOnly phase entered by the loop
         self.reference = True       # scenarios pause the reference through this flag
         self.adjust = None          # callable(loop, controls) -> controls seen by the model
         self.stopping = False
@@ -187,8 +188,16 @@ class ClosedLoop:
     def _take_modulus(self, values):
         self.model.set_modulus(values["modulus"] if values["frac_en"] else None)
 
+    async def _read_only(self):
+        # A fractional period can end at the pause where the modulus was read, with nothing left
+        # to play, and awaiting ReadOnly again in that phase is illegal in cocotb.
+        now = get_sim_time("ps")
+        if now != self.read_only_ps:
+            await ReadOnly()
+            self.read_only_ps = now
+
     async def _step(self):
-        await ReadOnly()
+        await self._read_only()
         controls = self._read()
         if self.ratio is not None:
             self._take_modulus(controls)
@@ -251,7 +260,7 @@ class ClosedLoop:
             references = [event for event in references if event[0] > reached]
             now = await self._play(transitions, due, now, earliest)
             transitions = []
-            await ReadOnly()
+            await self._read_only()
             self._take_modulus(self._read())
             earliest = now + 1
 
