@@ -482,12 +482,18 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - 131.3
      - 6.2
      - extracted, startup
-   * - Logic bench cases / failures
+   * - Logic bench cases / failures / listed misses
      - at least 12 / 0
-     - 23 / 0
+     - 36 / 0 / 3
      -  
      -  
      - RTL with the model, logic
+   * - Fractional cold starts at 915 MHz on the unscaled loop, spread of the last 50 phase errors less the quantization term (ps)
+     -  
+     - 180.9
+     - 136.5
+     - 220.2
+     - RTL with the model, logic (listed misses)
    * - Unknown logic outputs after reset
      - 0
      - 0
@@ -508,13 +514,13 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - stock OpenROAD flow, flow
    * - Logic: worst setup / hold slack at the slow corner (ns)
      - at least 0
-     - 0.136 / 0.267
+     - 0.155 / 0.265
      -  
      -  
      - stock OpenROAD flow, flow
    * - Logic: worst setup / hold slack at the fast corner (ns)
      - at least 0
-     - 2.60 / 0.085
+     - 1.842 / 0.085
      -  
      -  
      - stock OpenROAD flow, flow
@@ -532,13 +538,13 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - stock OpenROAD flow, flow
    * - Logic: standard-cell area (um2) / cells / flip-flops
      -  
-     - 22 872 / 2 254 / 378
+     - 35 892 / 4 321 / 656
      -  
      -  
      - stock OpenROAD flow, flow
    * - Logic: power at the slow / fast Liberty corner (mW)
      -  
-     - 2.29 / 3.36
+     - 5.54 / 8.11
      -  
      -  
      - stock OpenROAD flow, flow
@@ -656,8 +662,8 @@ Area and power
      -  
      - 7.35 / 6.15 / 9.53 mW at tt / ss / ff, at most 14 mW at tt (loop bench, extracted)
    * - picklock_ctrl
-     - 22 872 um2 of standard cells on a 223.9 um square die, 2 254 cells of which 378 are flip-flops
-     - 2.29 mW at the slow and 3.36 mW at the fast Liberty corner (flow bench, the timer's default activity)
+     - 35 892 um2 of standard cells on a 278.9 um square die, 4 321 cells of which 656 are flip-flops
+     - 5.54 mW at the slow and 8.11 mW at the fast Liberty corner (flow bench, the timer's default activity)
 
 Plots
 -----

@@ -73,18 +73,19 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit 0b
 | Fresh fit against the committed parameter set, largest difference as a share of its tolerance | at most 1, or the bench fails (project) | 0 | 0 | 0 | model, model |
 | Ring start after en_vco, from a cold supply (ns) | at most 20 (project) | 0.82 | 1.02 | 0.58 | extracted, startup |
 | Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 109.3 | 131.3 | 6.2 | extracted, startup |
-| Logic bench cases / failures | at least 12 / 0 | 23 / 0 | | | RTL with the model, logic |
+| Logic bench cases / failures / listed misses | at least 12 / 0 | 36 / 0 / 3 | | | RTL with the model, logic |
+| Fractional cold starts at 915 MHz on the unscaled loop, spread of the last 50 phase errors less the quantization term (ps) | | 180.9 | 136.5 | 220.2 | RTL with the model, logic (listed misses) |
 | Unknown logic outputs after reset | 0 | 0 | | | RTL, reset |
 | Drawn core area (um2) | | 29 398 | | | layout, vco_core |
 | Logic: route violations | 0 | 0 | | | stock OpenROAD flow, flow |
-| Logic: worst setup / hold slack at the slow corner (ns) | at least 0 | 0.136 / 0.267 | | | stock OpenROAD flow, flow |
-| Logic: worst setup / hold slack at the fast corner (ns) | at least 0 | 2.60 / 0.085 | | | stock OpenROAD flow, flow |
+| Logic: worst setup / hold slack at the slow corner (ns) | at least 0 | 0.155 / 0.265 | | | stock OpenROAD flow, flow |
+| Logic: worst setup / hold slack at the fast corner (ns) | at least 0 | 1.842 / 0.085 | | | stock OpenROAD flow, flow |
 | Logic: derate, early and late (%) | at least 5 | 5 | | | stock OpenROAD flow, flow |
 | Logic: ref_clk / div_clk / pclk period timed (ns) | at most 20 / 6.0 / 10 | 20 / 5.5 / 10 | | | stock OpenROAD flow, flow |
-| Logic: standard-cell area (um2) / cells / flip-flops | | 22 872 / 2 254 / 378 | | | stock OpenROAD flow, flow |
-| Logic: power at the slow / fast Liberty corner (mW) | | 2.29 / 3.36 | | | stock OpenROAD flow, flow |
+| Logic: standard-cell area (um2) / cells / flip-flops | | 35 892 / 4 321 / 656 | | | stock OpenROAD flow, flow |
+| Logic: power at the slow / fast Liberty corner (mW) | | 5.54 / 8.11 | | | stock OpenROAD flow, flow |
 
-The loop run goes on 20 reference cycles past the model's count, and the spur and TIE are measured over those cycles at the run's 20 ps step, which the step study does not confirm (Open items). The loop's other figures stay on the model's count. Bandwidth and margin come from the bandwidth bench, which fits fresh at the corner only what they need and runs the RTL's search and trim on that fit. Its one-ring decks read Kp 2 to 5% below the model bench's five-ring decks, so its bandwidths run up to 4% below the model bench's (1.53 to 1.74 MHz, at least 58.8 degrees, in the same run). The bare schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner with the extraction keys taken out of a copy of the configuration, 22 December). The core passes LVS and its row; its DRC is open on Magic's licon.16 markers of the kit's varactor generator, a tool row in signoff/pending. The flow figures are the flow bench's, from the stock flow at the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty; its power assumes the timer's default activity (0.1 toggles a 5.5 ns cycle on every input, div_clk at 182 MHz), and the logic's die is 223.9 um square at 40% utilisation. The logic's power is not in the analog power row.
+The loop run goes on 20 reference cycles past the model's count, and the spur and TIE are measured over those cycles at the run's 20 ps step, which the step study does not confirm (Open items). The loop's other figures stay on the model's count. Bandwidth and margin come from the bandwidth bench, which fits fresh at the corner only what they need and runs the RTL's search and trim on that fit. Its one-ring decks read Kp 2 to 5% below the model bench's five-ring decks, so its bandwidths run up to 4% below the model bench's (1.53 to 1.74 MHz, at least 58.8 degrees, in the same run). The bare schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner with the extraction keys taken out of a copy of the configuration, 22 December). The core passes LVS and its row; its DRC is open on Magic's licon.16 markers of the kit's varactor generator, a tool row in signoff/pending. The flow figures are the flow bench's, from the stock flow at the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty; its power assumes the timer's default activity (0.1 toggles a 5.5 ns cycle on every input, div_clk at 182 MHz), and the logic's die is 278.9 um square at 40% utilisation. The modulator's three pipelined accumulators and their synchronisers took the logic from 378 to 656 flip-flops and its power from 2.29 to 5.54 mW at the slow corner. The logic's power is not in the analog power row.
 
 The random-jitter row binds at ss only. Its breakdown by source is in the datasheet.
 
