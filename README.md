@@ -175,7 +175,9 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the seven rows of the fractional-N mode, which is not built yet, the mismatch spread of the static phase error, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
+signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the seven rows of the fractional-N mode, whose divider is not yet in the top and whose loop is not yet scaled, the mismatch spread of the static phase error, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
+- The fractional divider's cells (div23_tspc, mmd_buffer, div_mmd) count every modulus on their own bench, which stays outside CI at 8 to 12 CPU-minutes a corner (`make mmd`). They are kept out of the top because their TSPC nodes float while the clock is gated, because the chain's kit gates made the divider bench's integer runs 4.5 times as long even when held still, and because the chain miscounted the first period of modulus 20 after a start when driven by the extracted ring (doc/failures.rst, Dividers and output buffer).
+- The logic bench's three fractional cold starts at 915 MHz are listed misses: on the loop that is not yet scaled for fractional mode, the phase error less the quantization term spreads over 137 to 220 ps in the last 50 cycles.
 - The 16-sample mismatch run spreads the static phase error by 11.6 ps rms against the design review's aim of 8 ps. Three resizings of the PFD drivers did not lower it, because the low end of the window follows the timing between up and upb (doc/failures.rst, Mismatch spread of the static phase error).
 - The event model ends near its fitted static offset (-1.95 ps at tt) rather than the transistors' locked mean (-41.6 ps), because the integral pump's fixed charge a cycle moves with vint and the trim code more than one offset scaled by Ii can follow. Ki is read from a quadratic through the three taps, about 10% below the slope at the locked vint.
 - The loop run's spur window runs at 20 ps. The step study at tt (`make spursteps`, on the parameter sets before the smaller Cp) chose 5 ps again, because the 20 ps window differs from it by 3.7 ps on the TIE and 1.1 dB on the spur, and a 5 ps loop run costs about three times the CPU (doc/failures.rst, Spur step study). At 20 ps the TIE keeps more than 10 ps and the spur more than 19 dB of margin at every corner.
