@@ -25,7 +25,7 @@ The datasheet, doc/datasheet.rst, gives the pins, the operation and programming,
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit 0b757ea with an empty HOME on eight cores (`signoff run -j 8`, CPU and wall time below), unless a paragraph below names another run. Commit 0b757ea holds the final circuits, model and parameter sets. Later commits change documents, except 5230967, which derives the transistor loop's 1 GHz target from its divide ratios in place of a second literal (the same value exactly) and was checked by the unit tests only. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
+Every figure below comes from the run of `.ci/run` on a clean clone of commit f4c03c6 with an empty HOME on two cores (`signoff run -j 2`, CPU and wall time below), unless a paragraph below names another run. The eight-core run of commit 187a5b3 and the earlier runs of commit 0b757ea gave the same value for every integer figure, because the circuits, the model and the parameter sets have not changed since 0b757ea. Later commits than f4c03c6 change documents only. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -109,23 +109,23 @@ The taps bench (`make -j 2 taps`, signoff sim at each corner on commit 5ef2cc0, 
 
 ### CPU and wall time
 
-`.ci/run` ran on a clean clone of commit 0b757ea with an empty HOME and nothing else running. On all eight cores it exited with 0 after 29 min 38 s of wall time and 150.3 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 1201 s and its faults check at 518 s, and 3 of 3 faults caught. Held to two cores (`taskset -c 0,1`, so `signoff run -j 2`) the same commit exited with 0 after 81 min 19 s and 154.3 CPU-minutes, with the spec check at 3892 s and the faults check at 916 s, 3 of 3 faults caught, and the same value for every figure but the CPU times. The plan's budget is 90 and 45 minutes. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu` at the end of each run; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
+`.ci/run` ran on a clean clone of commit f4c03c6 with an empty HOME and nothing else running, held to two cores (`taskset -c 0,1`, so `signoff run -j 2`). It exited with 0 after 78 min 39 s of wall time and 154.6 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 3759 s and its faults check at 880 s, and 4 of 4 faults caught. The eight-core run below is of commit 187a5b3, one commit earlier, which differs only in the logic harness's fix for a second ReadOnly (doc/failures.rst, Logic bench stopped by a second ReadOnly). It took 33 min 18 s and 173.8 CPU-minutes, with the spec check at 1344 s and the faults check at 575 s, and exited with 2, because under the band-search fault the logic bench stopped instead of reporting its failures, so that fault was not counted as caught. Every figure was the same in both runs. The plan's budget is 90 and 45 minutes. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu`; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
 
 | Bench | CPU-minutes, three corners, two cores | eight cores | Plan's aim |
 |---|---|---|---|
-| loop (64 to 77 cycles and the 20-cycle window at 20 ps, no fit) | 30.5 | 32.4 | the model's count and 20 cycles |
-| model (fit with the ring's creep, cold starts with the RTL, C bring-up on Verilator, jitter estimate) | 39.7 | 41.1 | |
-| bandwidth (the fit that bandwidth and margin need, the RTL's search and trim) | 12.6 | 13.1 | |
-| pfdcp, three corners and 16 mismatch samples | 11.3 | 10.8 | shorter runs |
-| vco and divider | 18.6 | 16.5 | |
-| startup | 6.9 | 5.8 | no long run at the tail |
-| logic, reset and flow | 8.2 | 7.2 | |
-| fault on the bandwidth row (the bandwidth bench again) | 15.1 | 12.9 | at most 5 minutes a corner on one core |
-| faults on the divider and on the logic | 6.8, 2.4 | 5.9, 2.2 | |
-| Sum of the lines | 152.1 | 147.9 | |
-| Whole .ci/run | 154.3 CPU-min, 81.3 min wall | 150.3 CPU-min, 29.6 min wall | 90 and 45 min wall |
+| loop (64 to 77 cycles and the 20-cycle window at 20 ps, no fit) | 30.9 | 38.2 | the model's count and 20 cycles |
+| model (fit with the ring's creep, cold starts with the RTL, C bring-up on Verilator, jitter estimate) | 37.6 | 46.3 | |
+| bandwidth (the fit that bandwidth and margin need, the RTL's search and trim) | 12.5 | 15.9 | |
+| pfdcp, three corners and 16 mismatch samples | 10.7 | 12.2 | shorter runs |
+| vco and divider | 16.2 | 18.0 | |
+| startup | 5.7 | 6.4 | no long run at the tail |
+| logic (36 cases), reset and flow | 10.9 | 11.1 | |
+| fault on the bandwidth row (the bandwidth bench again) | 14.5 | 13.9 | at most 5 minutes a corner on one core |
+| faults on the divider, the band search and the modulator | 6.2, 3.3, 3.8 | 5.8, none printed, 3.1 | |
+| Sum of the lines | 152.4 | 170.8 | |
+| Whole .ci/run | 154.6 CPU-min, 78.6 min wall | 173.8 CPU-min, 33.3 min wall | 90 and 45 min wall |
 
-The model bench grew from 27.8 to 41.1 CPU-minutes since commit 2b79412, because its fit now runs the ring at three bands for 600 ns each to read the creep after en_vco, and its fit took 567, 511 and 694 s at tt, ss and ff. The fault on the bandwidth row took 283, 271 and 352 s of CPU at tt, ss and ff in the two-core run and 266, 242 and 269 s on eight (bandwidth_cpu_s), so its ff run is over the aim of 5 minutes a corner, and the whole faults check took 916 s on two cores. CPU time on one machine moves with how many runs share it, by 2 to 35% between the two-core and eight-core runs of commit 2b79412.
+Most benches took 11 to 27% more CPU on eight cores than on two, because CPU time on this machine moves with how many runs share it. The fractional part's logic cases, the larger logic in the flow and the modulator's fault add about 6.5 CPU-minutes.
 
 ## Loop bring-up
 
