@@ -687,7 +687,8 @@ Plots
 Runs
 ----
 
-The electrical table and the jitter table come from the run of ``.ci/run`` on a clean clone of commit 0b757ea on eight cores (``signoff run -j 8``). Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
+The electrical table and the jitter table come from the run of ``.ci/run`` on a clean clone of commit f4c03c6 on two cores (``signoff run -j 2``), which gave the same value for every figure as the eight-core run of commit 187a5b3 and, for every integer figure, as the earlier run of commit 0b757ea. Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
+The fractional divider's own figures come from ``make mmd`` (signoff sim benches/mmd.toml mmd at tt, ss and ff, schematic, 23 December), which is not a CI bench.
 The extracted/bare-schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner, 22 December), and the tuning curves from ``make vco`` on the extraction; the VCO core has not changed since.
 The crossings come from ``make crossings`` and ``make margins`` on commit 5ef2cc0, which has the circuits of 0b757ea and older parameter sets that neither target reads. The lock and phase-noise plots come from ``make lock`` and ``make noise`` on commit a1d4c27, whose circuits, model and parameter sets are those of 0b757ea.
 The spur and TIE come from the loop run's 20 reference cycles past the model's count, at the run's 20 ps step, which the step study at tt did not confirm (TIE 7.32, 5.94 and 3.61 ps and spur -57.67, -56.14 and -58.78 dBc at 20, 10 and 5 ps, from one preset on the parameter sets before the smaller Cp). The step study was not rerun.

@@ -305,4 +305,6 @@ The covering runs of V13, V14 and V16 are the benches of the run of ``.ci/run`` 
 The design runs of V13 to V15 (make lock, make noise, make modelcheck and make -j 4 bringup) ran on commit a1d4c27, whose circuits, model and parameter sets are those of 0b757ea, and make crossings, make margins and make -j 2 taps on commit 5ef2cc0, which has the same circuits and older parameter sets that those targets do not read.
 The rows V11, V12 and V17 to V19 were covered by the two runs of ``.ci/run`` on commit 2b79412 and ``make lock`` on a fresh clone of it. The spur step study was not rerun since the parameter sets before the smaller Cp, and it did not confirm the 20 ps step.
 
+The covering runs of Q1, Q4 and Q5 are the logic bench and the C unit tests in the two-core run of ``.ci/run`` on a clean clone of commit f4c03c6 (exit 0, 78 min 39 s) and the eight-core run of commit 187a5b3, and that of Q2 is ``make mmd`` at tt, ss and ff. Q3 has no covering run yet.
+
 No block other than the VCO core is drawn, so no other block has an extracted figure.
