@@ -109,7 +109,7 @@ The taps bench (`make -j 2 taps`, signoff sim at each corner on commit 5ef2cc0, 
 
 ### CPU and wall time
 
-`.ci/run` ran on a clean clone of commit f4c03c6 with an empty HOME and nothing else running, held to two cores (`taskset -c 0,1`, so `signoff run -j 2`). It exited with 0 after 78 min 39 s of wall time and 154.6 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 3759 s and its faults check at 880 s, and 4 of 4 faults caught. The eight-core run below is of commit 187a5b3, one commit earlier, which differs only in the logic harness's fix for a second ReadOnly (doc/failures.rst, Logic bench stopped by a second ReadOnly). It took 33 min 18 s and 173.8 CPU-minutes, with the spec check at 1344 s and the faults check at 575 s, and exited with 2, because under the band-search fault the logic bench stopped instead of reporting its failures, so that fault was not counted as caught. Every figure was the same in both runs. The plan's budget is 90 and 45 minutes. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu`; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
+`.ci/run` ran on a clean clone of commit f4c03c6 with an empty HOME and nothing else running, held to two cores (`taskset -c 0,1`, so `signoff run -j 2`). It exited with 0 after 78 min 39 s of wall time and 154.6 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 3759 s and its faults check at 880 s, and 4 of 4 faults caught. On all eight cores the same code (commit f423623, which adds documents only) exited with 0 after 29 min 7 s and 156.4 CPU-minutes, with the spec check at 1171 s and the faults check at 504 s, and 4 of 4 faults caught. The eight-core column below is of an earlier run of commit 187a5b3, which differs only in the logic harness's fix for a second ReadOnly (doc/failures.rst, Logic bench stopped by a second ReadOnly). That run took 33 min 18 s and 173.8 CPU-minutes and exited with 2, because under the band-search fault the logic bench stopped instead of reporting its failures. Every figure was the same in all three runs. The plan's budget is 90 and 45 minutes. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu`; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
 
 | Bench | CPU-minutes, three corners, two cores | eight cores | Plan's aim |
 |---|---|---|---|
