@@ -35,14 +35,14 @@ set_output_delay {*}$ref_outside -max [expr {0.2 * $ref_period}] $analog_outputs
 set_output_delay {*}$ref_outside -min 0.0 $analog_outputs
 
 # MODULUS
-# The divider latches the modulus a quarter of its cycle after the falling edge of fdiv at the
-# earliest. The shortest cycle in fractional mode is the fastest VCO setting (1932 MHz at ff)
-# over the smallest modulus, 13. Every div_clk register is inverted, so at_mean_arrival has no
-# reference pin and the budget starts at the slow corner's mean arrival at the registers. The
-# divider's latch must allow for the logic's clock tree on top of the quarter cycle.
-set frac_period [expr {13 / 1.932}]
+# The divider latches the modulus at its load point, at least 8 input periods after the fall of
+# fdiv, which is shortest at the fastest VCO setting (1932 MHz at ff). Every div_clk register is
+# inverted, so at_mean_arrival has no reference pin and the budget starts at the slow corner's
+# mean clock arrival at the registers.
+set vco_period [expr {1 / 1.932}]
+set latch_path 0.5 ;# divider's clkbuf and kit dfxtp setup
 set modulus_outputs [get_ports {modulus[*]}]
-set modulus_budget [expr {$frac_period / 4 + [mean_clock_arrival div_clk slow]}]
+set modulus_budget [expr {8 * $vco_period - $latch_path + [mean_clock_arrival div_clk slow]}]
 set_output_delay -clock div_clk -clock_fall -max [expr {$div_period - $modulus_budget}] $modulus_outputs
 set_output_delay -clock div_clk -clock_fall -min 0.0 $modulus_outputs
 

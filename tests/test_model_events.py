@@ -151,6 +151,26 @@ def test_quantization_term_refuses_a_garbled_input(moduli, ratio, period):
         events.quantization_term(moduli, ratio, period)
 
 
+# Moduli 18 and 20 differ only in p1 and p2, so a swapped weight moves both.
+@pytest.mark.parametrize("modulus, cycles", [(12, 4), (13, 5), (15, 7), (16, 4), (18, 6), (20, 8),
+                                             (23, 11), (24, 4), (31, 11)])
+def test_fractional_high_time_follows_the_last_active_cell(modulus, cycles):
+    assert events.fractional_high_cycles(modulus) == cycles
+    assert events.fractional_high_cycles(np.int64(modulus)) == cycles
+
+
+def test_fractional_fall_leaves_the_modulus_8_cycles_at_least():
+    gaps = {modulus: modulus - events.fractional_high_cycles(modulus) for modulus in events.MODULI}
+    assert min(gaps.values()) == 8
+    assert [gaps[modulus] for modulus in (12, 15, 16, 23, 24, 31)] == [8, 8, 12, 12, 20, 20]
+
+
+@pytest.mark.parametrize("modulus", [11, 32, 0, -20, 18.0, 18.5, True, "18", None])
+def test_fractional_high_time_refuses_a_modulus_outside_the_divider(modulus):
+    with pytest.raises(ValueError):
+        events.fractional_high_cycles(modulus)
+
+
 def fractional_run(model, moduli, cycles):
     """Steps the model a reference period at a time, setting the next modulus after every fall."""
     sequence = iter(moduli)
@@ -186,7 +206,8 @@ def test_the_modulus_set_after_a_fall_sets_the_next_period(params):
     assert len(rises) == len(model.periods) and rises == [time for time, _ in model.periods]
     high = [fall - rise for rise, fall in zip(rises, falls) if rise > 4e-6]
     lengths = [length for _, length in late][:len(high)]
-    assert np.array(high) * frequency == pytest.approx(np.array(lengths) * events.FRACTIONAL_DUTY, rel=2e-4)
+    expected = [{17: 5, 19: 7, 12: 4, 31: 11}[length] for length in lengths]
+    assert np.array(high) * frequency == pytest.approx(np.array(expected), rel=2e-4)
 
 
 def test_pausing_leaves_the_integer_divider_unchanged(params):

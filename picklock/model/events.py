@@ -8,8 +8,15 @@ DIVIDE_RATIOS = (16, 18, 20)
 MODULI = range(12, 32)   # fractional divider
 SETTLED = 1e-12  # start transient left, below which the ring counts as settled
 
-# The fractional divider's duty is not fitted yet, so its fdiv is taken as square at every modulus.
-FRACTIONAL_DUTY = 0.5
+
+# FRACTIONAL DIVIDER
+def fractional_high_cycles(modulus):
+    """VCO cycles from the fractional divider's rise at the load point to its fall."""
+    if isinstance(modulus, bool) or not isinstance(modulus, (int, np.integer)) or modulus not in MODULI:
+        raise ValueError(f"modulus {modulus!r} is outside {MODULI.start} to {MODULI.stop - 1}")
+    p0, p1, p2 = modulus & 1, modulus >> 1 & 1, modulus >> 2 & 1
+    # fdiv falls with the last active 2/3 cell's modout, end3 from 16 up and end2 below
+    return 4 + 4 * p2 + 2 * p1 + p0 if modulus >= 16 else 4 + 2 * p1 + p0
 
 
 # TIME FUNCTIONS
@@ -302,7 +309,7 @@ class EventModel:
                         self.next_fall = target + length * self.duty
                     else:
                         length = self.modulus
-                        self.next_fall = target + length * FRACTIONAL_DUTY
+                        self.next_fall = target + fractional_high_cycles(length)
                     self.next_rise = target + length
                     self.periods.append((self.now, length))
                     self.pending_div.append(self.now + self.pfd_delay)
