@@ -55,8 +55,13 @@ rnsel0 nsel0in nsel0 1k
 rnsel1 nsel1in nsel1 1k
 
 * DIVIDERS AND LOADS
+* As in picklock in integer mode: frac_en low gates the fractional divider's buffer off, which
+* stays on the tap as its load, and the mux passes the integer divider to fdiv. The held chain
+* behind the buffer is left out, as in the loop decks; the fracdiv bench runs it.
 xdiv2 vddd 0 vco half div2_tspc
-xdiv8910 vddd 0 half nsel0 nsel1 fdiv div8910_tspc
+xdiv8910 vddd 0 half nsel0 nsel1 fdiv_int div8910_tspc
+xmmd_buffer vddd 0 vco 0 mmd_clock mmd_buffer
+xselect fdiv_int 0 0 0 0 vdd vdd fdiv sky130_fd_sc_hd__mux2_2
 xout vdd 0 vco clk_out outbuf
 cload clk_out 0 200f
 xlogic fdiv 0 0 vdd vdd fdiv_load sky130_fd_sc_hd__inv_1

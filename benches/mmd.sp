@@ -16,7 +16,8 @@ vsense clk vco 0
 venable frac_en 0 {vdd}
 
 * DIVIDER AND LOADS
-xdut vmmd 0 vco frac_en mod0 mod1 mod2 mod3 mod4 fdiv_frac div_mmd
+xbuffer vmmd 0 vco frac_en clock mmd_buffer
+xdut vmmd 0 clock frac_en mod0 mod1 mod2 mod3 mod4 fdiv_frac div_mmd
 xmux 0 fdiv_frac vdd 0 0 vdd vdd fdiv sky130_fd_sc_hd__mux2_1
 xlogic fdiv 0 0 vdd vdd fdiv_load sky130_fd_sc_hd__inv_1
 
@@ -75,6 +76,8 @@ let last = 31
 * presented before its rising edge. A missing edge stops the run with an error.
 * The operating point is skipped, because the ideal counter's rounding stalls it.
 * ss, the only corner at 1.71 V, is run at 1.5 GHz, above its fastest VCO setting of 1.19 GHz.
+* At tt, 2.9 GHz is twice the fastest VCO setting (1.43 GHz); there the moduli with p0 high and
+* p1 low count one long, an open miss of the design aim (Design failures).
 tran 1p 2p 0 1p uic
 set fast = 2.9e9
 if v(vdd)[0] < 1.75

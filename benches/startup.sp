@@ -1,6 +1,7 @@
 picklock start-up from a cold supply
 
 .options method=trap
+.include ../spice/div_mmd.spice
 .include ../spice/picklock.spice
 
 * SUPPLY
@@ -24,7 +25,8 @@ rhigh vbench busy 1k
 * Band 32 with vint held at the middle tap, as at the first step of the band search.
 xpll vdd 0 ref_in clk_out fdiv en_bias en_vco quiet
 + quiet quiet quiet quiet quiet busy quiet busy
-+ quiet quiet quiet busy quiet busy busy quiet picklock
++ quiet quiet quiet busy quiet busy busy quiet
++ quiet quiet quiet quiet quiet quiet picklock
 cclk clk_out 0 200f
 xlogic fdiv 0 0 vbench vbench fdiv_load sky130_fd_sc_hd__inv_1
 

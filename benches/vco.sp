@@ -57,6 +57,7 @@ xruns 0 vco vint vprop vco_runs
 * LOAD
 * The divider's own output sees the prescaler's three clock pins.
 xdiv2 vdd 0 vco half_rate div2_tspc
+xmmd_buffer vdd 0 vco 0 mmd_clock mmd_buffer
 cpre half_rate 0 10f
 xout vdd 0 vco clk_out outbuf
 cload clk_out 0 200f

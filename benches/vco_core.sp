@@ -7,6 +7,7 @@ picklock vco_core bench: band 0 at the high tap and band 63 at the low tap of th
 .include ../spice/bias.spice
 .include ../spice/div2_tspc.spice
 .include ../spice/outbuf.spice
+.include ../spice/mmd_buffer.spice
 
 * SUPPLIES
 * vcore feeds vco_core alone, so its current gives the block's power.
@@ -55,10 +56,12 @@ xicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdut vddc 0 en_vco band0 band1 band2 band3 band4 band5 vint vprop iai ph1 ph2 ph3 vco vco_core
 
 * LOAD
-* The divider's first stage and the output buffer, with the estimated run from the
-* tap to them. The divider's own output sees the prescaler's three clock pins.
-ctap vco 0 5f
+* The first stages of both dividers and the output buffer, with the estimated run from the
+* tap to them. The divider's own output sees the prescaler's three clock pins, and the
+* fractional divider's buffer is held off as in integer mode.
+ctap vco 0 6f
 xdiv2 vdd 0 vco half_rate div2_tspc
+xmmd_buffer vdd 0 vco 0 mmd_clock mmd_buffer
 cpre half_rate 0 10f
 xout vdd 0 vco clk_out outbuf
 cload clk_out 0 200f

@@ -88,6 +88,8 @@ def netlist_text(netlist_path, standins=()):
             raise NetlistError(f"no stand-in {path}")
         parts.append(path.read_text())
     if "picklock" not in standins:
+        if "div_mmd" not in standins:
+            parts.append((ROOT / "spice" / "div_mmd.spice").read_text())
         parts.append((ROOT / "spice" / "picklock.spice").read_text())
     return "\n".join(parts)
 
@@ -96,8 +98,9 @@ def netlist_digest(netlist_path):
     """SHA-256 of the netlist that a fit simulates, without comments, blank lines or the lines' indent.
 
     A parameter set records it, so that a bench reading a committed set can tell whether the set
-    was fitted on the circuit in front of it."""
-    lines = (line.strip() for line in netlist_text(netlist_path).splitlines())
+    was fitted on the circuit in front of it. The loop decks leave the fractional divider's held
+    chain out (picklock/transistor_loop.py), so the digest is taken without it too."""
+    lines = (line.strip() for line in netlist_text(netlist_path, ("div_mmd",)).splitlines())
     kept = [line for line in lines if line and not line.startswith("*")]
     return hashlib.sha256("\n".join(kept).encode()).hexdigest()
 

@@ -97,10 +97,14 @@ ren_pump en_pump_s en_pump 1k
 vcal_force0 cal_force0_s 0 {cal_force}
 rcal_force0 cal_force0_s cal_force0 1k
 {levels("cal_tap", 2, 1, vdd)}
+vfrac_en frac_en_s 0 0
+rfrac_en frac_en_s frac_en 1k
+{levels("mod", 5, 0, vdd)}
 
 xpll vdd 0 ref_in clk_out fdiv en_bias en_vco en_pump
 + band0 band1 band2 band3 band4 band5 nsel0 nsel1
-+ iptrim0 iptrim1 iptrim2 iptrim3 iptrim4 cal_force0 cal_tap0 cal_tap1 picklock
++ iptrim0 iptrim1 iptrim2 iptrim3 iptrim4 cal_force0 cal_tap0 cal_tap1
++ frac_en mod0 mod1 mod2 mod3 mod4 picklock
 cclk clk_out 0 200f
 xlogic fdiv 0 0 vbench vbench fdiv_load sky130_fd_sc_hd__inv_1
 """
@@ -257,6 +261,11 @@ def timepoints(output):
 # WHOLE RUN
 class TransistorLoop:
     def __init__(self, header, netlist_path, vdd, folder, standins=(), nsel=NSEL):
+        """Integer mode: frac_en is held low, and the fractional divider's idle chain is left out
+        behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice). Held,
+        the chain only leaks (fracdiv prints its idle current), but its devices more than doubled
+        the CPU of a loop-level run (108.5 s against 50.7 s for 150 ns of the top at tt)."""
+        standins = tuple(standins) + ("div_mmd",)
         self.header = Path(header).resolve()
         self.vdd = vdd
         self.nsel = nsel

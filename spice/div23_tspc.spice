@@ -1,4 +1,4 @@
-.subckt div23_tspc vdd vss clk modin p fo modout
+.subckt div23_tspc vdd vss clk modin p hold fo modout
 
 * TOGGLE INPUT LATCH
 * fo' = NOT(fo OR (modout AND p)). The swallow term is folded into this latch as in the
@@ -43,4 +43,12 @@ xm24 b6 clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 * MODOUT DRIVER
 xm25 modout mb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ drives the toggle latch and the previous cell
 xm26 modout mb vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98  $ twice the nmos for equal edges
+
+* STOPPED STATE
+* With the clock held low, fo and mb are driven by no device. hold pulls both low, so a stopped cell
+* sits statically at fo low and modout high, and every other node of the cell is then driven
+* through its open input latch or its precharge device. The chain holds every cell in integer mode
+* and the last one while the extension leaves it out (div_mmd).
+xm27 fo hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, off whenever the cell runs
+xm28 mb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, off whenever the cell runs
 .ends

@@ -1,6 +1,7 @@
 .subckt picklock vdd vss ref_in clk_out fdiv en_bias en_vco en_pump
 + band0 band1 band2 band3 band4 band5 nsel0 nsel1
 + iptrim0 iptrim1 iptrim2 iptrim3 iptrim4 cal_force cal_tap0 cal_tap1
++ frac_en mod0 mod1 mod2 mod3 mod4
 
 * BIAS
 xbias vdd vss en_bias iai icp vcm vtap_lo vtap_mid vtap_hi bias
@@ -18,7 +19,10 @@ xruns vss vco vint vprop vco_runs
 
 * DIVIDERS AND OUTPUT
 xdiv2 vdd vss vco half div2_tspc
-xdiv8910 vdd vss half nsel0 nsel1 fdiv div8910_tspc
+xdiv8910 vdd vss half nsel0 nsel1 fdiv_int div8910_tspc
+xmmd_buffer vdd vss vco frac_en mmd_clock mmd_buffer
+xmmd vdd vss mmd_clock frac_en mod0 mod1 mod2 mod3 mod4 fdiv_frac div_mmd
+xselect fdiv_int fdiv_frac frac_en vss vss vdd vdd fdiv sky130_fd_sc_hd__mux2_2
 xout vdd vss vco clk_out outbuf
 
 xdecap vdd vss decap
@@ -33,9 +37,9 @@ xdecap vdd vss decap
 * wire inside the core, so only the runs between the blocks are loaded here.
 
 * TAP
-* About 40 um of metal 3 from the vco port up to the divider's first stage and across to the
-* buffer, with the via stacks at both inputs.
-cvco vco vss 5f
+* About 50 um of metal 3 from the vco port up to the first stages of both dividers and across to
+* the output buffer, with the via stacks at the three inputs.
+cvco vco vss 6f
 
 * CONTROL LINES
 * vint: about 30 um of metal 3 at 0.08 fF/um from the integral pump to the port at the left edge.

@@ -8,13 +8,15 @@ from picklock import netlist
 CASES = Path(__file__).parent / "cases"
 
 # Digest of digest_cells.spice over digest_top.spice, from the code that fitted the committed sets
-CASE_DIGEST = "69e1fe6e948c473b61ca281257d2d008b9dfac5129a150f634a928e7a4ffac6a"
+CASE_DIGEST = "b8c6cbe44319bcec8c5c1b1e5910b3a3ea02e5c08ec91a205910228788acbf18"
 
 
 @pytest.fixture
 def case_root(tmp_path, monkeypatch):
     (tmp_path / "spice").mkdir()
     shutil.copy(CASES / "digest_top.spice", tmp_path / "spice" / "picklock.spice")
+    (tmp_path / "benches" / "standin").mkdir(parents=True)
+    shutil.copy(netlist.ROOT / "benches" / "standin" / "div_mmd.spice", tmp_path / "benches" / "standin")
     monkeypatch.setattr(netlist, "ROOT", tmp_path)
     return tmp_path
 

@@ -240,6 +240,7 @@ def vco_circuit(vdd, band, points, cold):
             f"ph1_{k} ph2_{k} ph3_{k} vco{k} vco_core",
             f"xruns{k} 0 vco{k} vint{k} vprop{k} vco_runs",
             f"xdiv{k} vdd 0 vco{k} half{k} div2_tspc",
+            f"xmmd_buffer{k} vdd 0 vco{k} 0 mmd_clock{k} mmd_buffer",
             f"cpre{k} half{k} 0 10f",
             f"xout{k} vdd 0 vco{k} clk{k} outbuf",
             f"cload{k} clk{k} 0 200f",
@@ -594,6 +595,7 @@ def window_circuit(vdd, band, en_vco, tap_schedule, cold):
 ren_vco en_vco_s en_vco 1k
 xdiv2 vdd 0 vco half div2_tspc
 xdiv8910 vdd 0 half 0 vdd fdiv div8910_tspc
+xmmd_buffer vdd 0 vco 0 mmd_clock mmd_buffer
 xout vdd 0 vco clk outbuf
 cload clk 0 200f
 {tap_schedule(cold)}"""

@@ -194,6 +194,7 @@ xload_icp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 xvco vdd 0 en band0 band1 band2 band3 band4 band5 vint vprop iai ph1 ph2 ph3 vco vco_core
 xruns 0 vco vint vprop vco_runs
 xdiv2 vdd 0 vco half div2_tspc
+xmmd_buffer vdd 0 vco 0 mmd_clock mmd_buffer
 xout vdd 0 vco clk outbuf
 cload clk 0 200f
 """
