@@ -10,6 +10,7 @@ NAMES = ["v(vco)", "v(fdiv)", "v(modulus)", "v(clock)", "v(xmmd.end2)", "v(xmmd.
 MODULI = range(12, 32)
 SKIPPED_PERIODS = 2
 MODULUS_TOLERANCE = 0.1
+START_FALLS = (0, 1)                     # falls of fdiv that the counter may take before the first rise
 
 
 def falling_edges(time, wave, threshold):
@@ -30,12 +31,16 @@ def read_modulus(time, modulus, at):
     return nearest
 
 
-def fdiv_periods(time, vco, fdiv, modulus, vdd):
-    """Return [(modulus, VCO edges, high and gap in VCO periods)] for every counted fdiv period."""
+def fdiv_periods(time, vco, fdiv, modulus, end2, vdd):
+    """Return [(modulus, VCO edges, high, gap to the load point)] for every counted fdiv period.
+
+    The high time runs from the rise of fdiv to its fall, and the gap from the fall to the next
+    rise of end2, the chain's load point, where the next modulus is latched; both in VCO periods."""
     threshold = vdd / 2
     vco_edges = measure.rising_edges(time, vco, threshold)
     rises = measure.rising_edges(time, fdiv, threshold)
     falls = falling_edges(time, fdiv, threshold)
+    loads = measure.rising_edges(time, end2, threshold)
     if rises.size < SKIPPED_PERIODS + 2:
         raise measure.MeasureError(f"fdiv rises only {rises.size} times")
 
@@ -48,22 +53,35 @@ def fdiv_periods(time, vco, fdiv, modulus, vdd):
         fall = falls[(falls > start) & (falls < end)]
         if fall.size != 1:
             raise measure.MeasureError(f"fdiv falls {fall.size} times in the period from {start:g} s")
+        load = loads[(loads > fall[0]) & (loads < end)]
+        if load.size != 1:
+            raise measure.MeasureError(f"end2 rises {load.size} times between the fall at {fall[0]:g} s and the next rise")
 
         vco_period = (inside[-1] - inside[0]) / (inside.size - 1)
         periods.append((read_modulus(time, modulus, start), int(inside.size),
-                        (fall[0] - start) / vco_period, (end - fall[0]) / vco_period))
+                        (fall[0] - start) / vco_period, (load[0] - fall[0]) / vco_period))
     return periods, rises, vco_edges
 
 
 def check_order(path, read, table, needed):
-    """The moduli read from the third period on against the table, held at its last entry past the end."""
-    complete = SKIPPED_PERIODS + len(read)
-    if complete < needed:
-        raise measure.MeasureError(f"{path}: the run ends after {complete} periods of the {needed} it must cover")
-    for index, modulus in enumerate(read, start=SKIPPED_PERIODS):
-        expected = table[min(index, len(table) - 1)]
-        if modulus != expected:
-            raise measure.MeasureError(f"{path}: period {index} runs at modulus {modulus}, the table holds {expected}")
+    """The moduli read from the third period on against the table, held at its last entry past the end.
+
+    The ideal counter in the deck counts falls of fdiv from the start, and the chain's state at the
+    operating point may give one fall before the first rise, which puts the table one entry ahead of
+    the periods. Either alignment is taken, the same for the whole run, and nothing else."""
+    mismatch = None
+    for offset in START_FALLS:
+        complete = SKIPPED_PERIODS + offset + len(read)
+        expected = [table[min(index, len(table) - 1)]
+                    for index in range(SKIPPED_PERIODS + offset, SKIPPED_PERIODS + offset + len(read))]
+        if list(read) == expected:
+            if complete < needed:
+                raise measure.MeasureError(f"{path}: the run ends after {complete} periods of the {needed} it must cover")
+            return offset
+        if mismatch is None:
+            index = next(k for k, (got, want) in enumerate(zip(read, expected)) if got != want)
+            mismatch = (SKIPPED_PERIODS + index, read[index], expected[index])
+    raise measure.MeasureError(f"{path}: period {mismatch[0]} runs at modulus {mismatch[1]}, the table holds {mismatch[2]}")
 
 
 def retiming(time, vco, clock, end2, start, rises, vdd):
@@ -96,7 +114,7 @@ def retiming(time, vco, clock, end2, start, rises, vdd):
 
 def run_figures(path, vdd, table, needed, fastest=False):
     time, (vco, fdiv, modulus, clock, end2, start) = measure.read_wrdata(path, NAMES)
-    periods, rises, vco_edges = fdiv_periods(time, vco, fdiv, modulus, vdd)
+    periods, rises, vco_edges = fdiv_periods(time, vco, fdiv, modulus, end2, vdd)
     check_order(path, [period[0] for period in periods], table, needed)
     if vco_edges.size < 20:
         raise measure.MeasureError(f"{path}: the ring gives {vco_edges.size} edges")
@@ -133,7 +151,7 @@ def figures(folder, vdd, sweep=None, table=None):
         if not seen:
             raise measure.MeasureError(f"no counted period at modulus {modulus}")
         rows[f"high_m{modulus}"] = min(seen)
-    rows["gap_min_periods"] = min(fast["gap_min"], slow["gap_min"])
+    rows["load_gap_periods"] = min(fast["gap_min"], slow["gap_min"])
     rows["setup_ps"] = 1e12 * fast["setup_min"]
     rows["delay_spread_ps"] = 1e12 * fast["delay_spread"]
     rows["f_fastest_mhz"] = fast["f_mhz"]

@@ -9,7 +9,7 @@ CROSSINGS = [15, 16, 15, 16, 12, 31, 12, 31]
 STEPS = [13, 20, 13, 16, 23, 16]         # y from -3 to +4 and back at N_int = 16 and 19
 MASH_INTEGER = 16
 MASH_FRACTION = 19661
-MASH_CYCLES = 72
+MASH_CYCLES = 66                         # at least 64 counted, as the plan asks
 HOLD_COUNTS = 32                         # the last modulus is held this far past the table
 PAIRS_PER_LINE = 8
 

@@ -20,6 +20,7 @@ CLOCK_TO_Q = 250e-12                     # clock to xmmd.start
 MUX_DELAY = 400e-12                      # xmmd.start to fdiv
 SETUP = 150e-12
 MODULUS_DELAY = 200e-12                  # fdiv fall to the next modulus
+LOAD_LEAD = SETUP + CLOCK_TO_Q + MUX_DELAY  # end2's rise, the load point, before the rise of fdiv
 SWEEP = fracdiv_sequence.sweep()
 TABLE = SWEEP + [16, 17, 15, 16, 18, 14]
 SHORT = [18, 18, 16, 17, 16, 16, 20, 13]
@@ -100,7 +101,7 @@ def test_a_correct_divider_at_both_settings(tmp_path):
         assert rows[f"high_m{modulus}"] == pytest.approx(high_periods(modulus), abs=1e-6)
     assert rows["high_m12"] == pytest.approx(4, abs=1e-6)
     assert rows["high_m31"] == pytest.approx(11, abs=1e-6)
-    assert rows["gap_min_periods"] == pytest.approx(8, abs=1e-6)
+    assert rows["load_gap_periods"] == pytest.approx(8 - LOAD_LEAD / FAST, abs=1e-6)
     assert rows["setup_ps"] == pytest.approx(150, abs=0.01)
     assert rows["delay_spread_ps"] == pytest.approx(0, abs=0.01)
     assert rows["f_fastest_mhz"] == pytest.approx(1000, rel=1e-4)
@@ -159,7 +160,7 @@ def test_least_high_and_gap_in_either_order(tmp_path, order):
     highs[7] = 2                         # modulus 13 leaves a gap of 11, so 16 - 5.5 is the least
     figures = short_run(tmp_path, highs=highs)
     assert figures["high"][16] == pytest.approx(4.0, abs=1e-6)
-    assert figures["gap_min"] == pytest.approx(16 - 5.5, abs=1e-6)
+    assert figures["gap_min"] == pytest.approx(16 - 5.5 - LOAD_LEAD / FAST, abs=1e-6)
 
 
 @pytest.mark.parametrize("order", [(150e-12, 90e-12), (90e-12, 150e-12)])
@@ -184,7 +185,8 @@ def test_least_high_and_gap_over_both_settings(tmp_path, lower):
         write_pair(tmp_path, wide, options(SWEEP, 6.5, 6.0))
     rows = fracdiv_post.figures(tmp_path, VDD, SWEEP, TABLE)
     assert rows["high_m20"] == pytest.approx(6.5, abs=1e-6)
-    assert rows["gap_min_periods"] == pytest.approx(13 - 6.0, abs=1e-6)
+    period = FAST if lower == "fast" else SLOW
+    assert rows["load_gap_periods"] == pytest.approx(13 - 6.0 - LOAD_LEAD / period, abs=1e-6)
 
 
 # FAILURES
@@ -213,6 +215,24 @@ def test_a_wrong_modulus_order_fails(tmp_path):
     counts[3], counts[6] = counts[6], counts[3]
     with pytest.raises(measure.MeasureError, match="period 3 runs at modulus 20"):
         short_run(tmp_path, counts)
+
+
+def test_one_fall_before_the_first_rise_puts_the_table_one_ahead(tmp_path):
+    ahead = SHORT[1:] + SHORT[-1:]
+    figures = short_run(tmp_path, ahead)
+    assert figures["miscounts"] == 0 and figures["periods"] == len(SHORT) - 2
+    assert figures["high"][20] == pytest.approx(8, abs=1e-6)
+
+
+def test_a_table_two_ahead_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="the table holds"):
+        short_run(tmp_path, SHORT[2:] + SHORT[-1:] * 2)
+
+
+def test_a_load_point_after_the_rise_of_fdiv_fails(tmp_path):
+    setups = [SETUP] * 4 + [-(CLOCK_TO_Q + MUX_DELAY + 50e-12)] + [SETUP] * 3
+    with pytest.raises(measure.MeasureError, match="end2 rises 0 times"):
+        short_run(tmp_path, setups=setups)
 
 
 def test_a_stuck_counter_fails(tmp_path):
@@ -267,12 +287,12 @@ def test_main_prints_every_figure_over_the_committed_table(tmp_path):
     assert result.returncode == 0, result.stderr
     rows = dict(line.split(" = ") for line in result.stdout.splitlines())
     expected = (["miscounts", "counted_periods"] + [f"high_m{modulus}" for modulus in range(12, 32)] +
-                ["gap_min_periods", "setup_ps", "delay_spread_ps", "f_fastest_mhz", "f_slowest_mhz"])
+                ["load_gap_periods", "setup_ps", "delay_spread_ps", "f_fastest_mhz", "f_slowest_mhz"])
     assert list(rows) == expected
     assert rows["miscounts"] == "0"
     assert rows["counted_periods"] == str(len(fracdiv_sequence.moduli()) - 2 + len(SWEEP) - 2)
     assert rows["high_m27"] == "7"            # 27 = 0b11011: 4 + 2 + 1
-    assert rows["gap_min_periods"] == "8"
+    assert rows["load_gap_periods"] == "7.2"
     assert rows["setup_ps"] == "150"
     assert float(rows["f_slowest_mhz"]) == pytest.approx(333.3, abs=0.05)
 

@@ -39,19 +39,19 @@ def test_sweep_holds_the_crossings_and_the_largest_steps():
     assert len(sweep) == 2 + 20 + 4 + 4 + 6
 
 
-def test_table_ends_with_72_cycles_of_the_reference_mash():
+def test_table_ends_with_66_cycles_of_the_reference_mash():
     table = fracdiv_sequence.moduli()
-    expected = [16 + y for y in mash.sequence(19661, 72, dither=True)]
+    expected = [16 + y for y in mash.sequence(19661, 66, dither=True)]
     assert table[:len(fracdiv_sequence.sweep())] == fracdiv_sequence.sweep()
     assert table[len(fracdiv_sequence.sweep()):] == expected
-    assert len(table) == 36 + 72
+    assert len(table) == 36 + 66
     assert all(12 <= modulus <= 31 for modulus in table)
 
 
 def test_period_sums():
     text = fracdiv_sequence.include_text()
     assert ".param sweep_periods=715\n" in text
-    assert f".param all_periods={715 + 16 * 72 + sum(mash.sequence(19661, 72, dither=True))}\n" in text
+    assert f".param all_periods={715 + 16 * 66 + sum(mash.sequence(19661, 66, dither=True))}\n" in text
 
 
 # INCLUDE
