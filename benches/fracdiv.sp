@@ -7,8 +7,8 @@ picklock fractional divider bench: div_mmd in the top, driven by the loaded ring
 
 * RUN SETTINGS
 * slow = 0 is band 0 with both control lines at VDD, slow = 1 is band 63 with both at 0 V.
-* frac = 0 holds the chain, for its idle current at the end.
-.param slow=0 frac=1
+* frac = 0 holds the chain and ring = 0 the ring, for the chain's idle current at the end.
+.param slow=0 frac=1 ring=1
 vall nall 0 {all_periods}
 vsweep nsweep 0 {sweep_periods}
 
@@ -19,7 +19,7 @@ vdivs vddd 0 {vdd}
 vmmd vmmd 0 {vdd}
 
 * ENABLE KICK
-ven enin 0 pulse(0 {vdd} 0.2n 50p 50p 1 2)
+ven enin 0 pulse(0 {vdd*ring} 0.2n 50p 50p 1 2)
 xen enin 0 0 vdd vdd en_vco sky130_fd_sc_hd__buf_2
 
 * RESTING RING
@@ -142,14 +142,19 @@ foreach setting 0 1
 end
 
 * IDLE CURRENT
-* With frac_en low the buffer holds the chain's clock low and every cell is held; what the chain
-* and its buffer draw is then leakage. The ring is held at rest at the operating point.
+* With frac_en low the buffer holds the chain's clock low and every cell is held, so the chain and
+* its buffer draw only leakage; the ring is held too, so that no charge couples through the
+* buffer's input. A short run from the same held operating point as the main runs, because a bare
+* op at ff overflowed a varactor's cosh: .ic holds nothing in an op.
 alterparam slow = 0
 alterparam frac = 0
+alterparam ring = 0
 reset
-op
-let idle_ua = -1e6 * i(vmmd)
+tran 10p 12n 0 10p
+meas tran idle avg i(vmmd) from=6n to=12n
+let idle_ua = -1e6 * idle
 echo idle_current_ua = $&idle_ua
+destroy all
 
 * CPU TIME
 * rusage prints only the elapsed time in this build, so ngspice's CPU time is read from /proc.

@@ -59,6 +59,12 @@ The analog macro:
    * - cal_tap[1:0]
      - input
      - 0, 1 and 2 select 25/90, 45/90 and 65/90 of VDD (0.5, 0.9 and 1.3 V at 1.8 V)
+   * - frac_en
+     - input
+     - fractional mode: fdiv from the multi-modulus divider; low holds that divider still and gates its clock off
+   * - modulus[4:0]
+     - input
+     - the multi-modulus divider's modulus, 12 to 31, changed by the controller on the fall of fdiv and latched at the divider's next load point
 
 The controller has three clocks.
 ref_clk is the reference (20 ns), div_clk is fdiv (timed at 5.5 ns, the fastest VCO setting at N = 16), and pclk is the bus clock (10 ns).
@@ -87,7 +93,7 @@ The register block is in the pclk domain, so status can be read with no referenc
      - to the analog macro pins of the same names
    * - frac_en, modulus[4:0]
      - output
-     - fractional mode and the fractional divider's modulus, N_int + y, 12 to 31 (the macro takes them once the divider is in the top)
+     - fractional mode and the fractional divider's modulus, N_int + y, 12 to 31, to the analog macro pins of the same names
    * - irq
      - output
      - interrupt, from irq_status and irq_enable
@@ -174,8 +180,8 @@ Fractional-N mode
 -----------------
 
 The fractional-N mode synthesises N = N_int + F/65536, with N_int from 16 to 19 and F from 0 to 65535, so any frequency from 800 to 1000 MHz in 763 Hz steps.
-The integer divider and every integer figure below are unchanged, because the fractional divider stands beside the integer one and is held still in integer mode.
-The mode is built in two parts, and the first is not yet complete.
+Integer mode keeps the integer divider: the fractional divider stands beside it, held still, and its buffer's load on the vco tap and the fdiv mux are in every integer figure below.
+The mode is built in two parts. The first, with the fractional divider in the top, is built; the second, which scales the loop for the mode, is not.
 
 .. list-table::
    :header-rows: 1
@@ -189,9 +195,9 @@ The mode is built in two parts, and the first is not yet complete.
    * - picklock_set_frequency
      - built
      - C unit tests at 800, 900, 915 and 1000 MHz, at the carries and on input out of range
-   * - div23_tspc, mmd_buffer and div_mmd
-     - designed, not yet in the top
-     - the chain's own bench from an ideal clock (signoff sim benches/mmd.toml mmd, schematic, outside CI): every modulus from 12 to 31 and the steps counted at 2.9 GHz (1.5 GHz at ss) and 0.33 GHz, fdiv_frac duty 41.3 to 53.9%, 0.29 to 0.34 mW at 1 GHz, 2.3 to 2.6 fF on the vco tap
+   * - div23_tspc, div_mmd, mmd_buffer and the fdiv mux in the top
+     - built
+     - fracdiv (extracted core, every other block as its schematic): 0 miscounts at tt, ss and ff over every modulus, the crossings and 66 cycles of the modulator's output; the timing below
    * - cold start at 915 MHz
      - runs, does not lock
      - logic bench with the event model, RTL: listed misses on the unscaled loop
@@ -199,7 +205,55 @@ The mode is built in two parts, and the first is not yet complete.
      - not built
      - 
 
-The chain is kept out of the top for three reasons that are open in the design failures: its TSPC nodes float while its clock is gated, its kit gates make the integer runs several times longer even when held still, and in the divider bench driven by the extracted ring it counted the first period of modulus 20 after the start as 32.
+Fractional divider
+~~~~~~~~~~~~~~~~~~
+
+div_mmd is a chain of four TSPC 2/3 cells (div23_tspc) with an extension that gives the moduli 12 to 31.
+Its own buffer (mmd_buffer) takes it from the vco tap beside the integer divider, and a kit mux passes its output to fdiv when frac_en is high.
+With frac_en low the buffer holds the chain's clock low and every cell is held statically, so the chain draws only leakage (idle_current_ua in fracdiv), and the buffer's input stays on the tap as a load, which the vco rows include.
+The last cell is also held while the extension leaves it out (moduli 12 to 15).
+
+The chain takes a new modulus once a cycle, at its load point, the rise of end2 in the chain: five kit flip-flops clocked from end2 latch modulus[4:0], and the bits taken there set the period that starts there.
+fdiv rises one input period after the load point, where a kit flip-flop clocked from the first cell's clock node retimes end2, so its rise lies one clock-to-output after a VCO edge at every modulus.
+It falls with the last active cell's modout, which gives a high phase of 4 + 4·p2 + 2·p1 + p0 input periods from 16 to 31 and 4 + 2·p1 + p0 from 12 to 15: 25 to 48% duty over the modulator's moduli 13 to 23, and 17% at least, at 24.
+The controller changes the modulus on the fall of fdiv, and the flow times its modulus outputs to the gap from that fall to the next load point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (fracdiv, extracted)
+     - tt
+     - ss
+     - ff
+   * - Fastest / slowest VCO setting (MHz)
+     - 1436 / 441.2
+     - 1191 / 331.3
+     - 1931 / 664.9
+   * - Miscounts over the sequence, both settings
+     - 0 of 138
+     - 0 of 136
+     - 0 of 140
+   * - High phase at 12 / 16 / 23 / 31, least of both settings (input periods)
+     - 4.03 / 4.03 / 10.30 / 10.29
+     - 4.03 / 4.02 / 10.27 / 10.27
+     - 4.04 / 4.04 / 10.37 / 10.36
+   * - Least gap from the fall of fdiv to the next load point (input periods)
+     - 6.83
+     - 6.78
+     - 6.87
+   * - end2 ahead of the retiming clock edge, least, fastest setting (ps)
+     - 337.6
+     - 384.6
+     - 223.7
+   * - Spread of fdiv's rise after its VCO edge over the sequence, fastest setting (ps)
+     - 11.6
+     - 22.7
+     - 6.1
+
+The high phase follows the formula within 0.06 input periods at the fastest setting. At the slowest setting the moduli with p2 high run about 0.7 input periods short of it (7.30 against 8 at 20 at tt), which moves only the fall, the edge the controller clocks on.
+The kit flip-flop's setup for a rising D from its Liberty, at a 10 ps clock and a 0.1 ns data slew, is about 0.07 ns at tt, 0.24 ns at ss (1.60 V, 100 °C) and 0.04 ns at ff (1.95 V, -40 °C), so end2 leads it by at least 140 ps.
+The rise of fdiv moves with the modulus sequence by up to 22.7 ps at ss, more than a few ps, so the event model of the fractional loop will carry it as a modulus-dependent delay.
+These figures come from signoff sim fracdiv at tt, ss and ff on the circuits of commit ff871d3 (24 December), with the chain in the top; the same bench runs in CI.
 
 Electrical characteristics
 --------------------------

@@ -281,7 +281,7 @@ The fractional-N mode was read once more against the specification and the integ
      - The plan replaced the integer divider that the specification names with a chain of 2/3 cells in integer mode too, which reopened every measured integer row.
      - serious
      - The integer divider stays. div_mmd stands beside it, fed from the vco tap by its own buffer, which is gated off in integer mode, and a kit mux picks fdiv by frac_en. The buffer's load is counted in the range rows.
-     - In part. The chain's cells count every modulus from 12 to 31 and the modulator's largest steps on their own bench (signoff sim benches/mmd.toml mmd at tt, ss and ff, schematic). The chain is not yet in the top (Design failures, Dividers and output buffer), so the divider bench's fractional path and the vco rows with the buffer's load are still to run.
+     - The chain is in the top. fracdiv counts it on the extracted ring at tt, ss and ff with no miss, and the vco, divider, start-up and loop benches run with the buffer on the tap and the mux in fdiv's path (signoff sim of vco at tt, ss and ff and of divider, startup and loop at tt on the circuits of commit ff871d3, 24 December, and the CI runs in the README).
    * - Q3
      - A bleed current that keeps the PFD on one side of zero needs 2.6 to 3.4 ns of offset, not 500 ps, and puts the reference spur near -40 dBc.
      - serious
@@ -298,6 +298,41 @@ The fractional-N mode was read once more against the specification and the integ
      - The target is 915 MHz everywhere.
      - The C library's unit tests (915 MHz gives F = 19661 and 915000153 Hz) and the logic bench's fractional cold starts at N = 18 + 19661/65536. The frequency row of the fractional transistor loop is not built yet.
 
+Review of the landed fractional divider
+---------------------------------------
+
+The first landing of the fractional mode was read as a designer would, and its CI run on a clean clone was repeated. The modulator, its registers, the C call, the logic cases and the modulator's fault held, but the fractional divider was not yet usable. The plan was changed before the divider was built again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V20
+     - A 40 to 60% duty of the fractional fdiv made div_mmd carry a half-cycle timer of 14 kit flip-flops, five mux4 and a latch, most of its devices and most of its CPU. The counter and the reference-loss detector need only the fall well away from the rise.
+     - serious
+     - The timer is gone. fdiv's high phase comes from the chain's own end-of-cycle signals (V21).
+     - fracdiv's high phase at each modulus at tt, ss and ff: 4.02 to 10.37 input periods, within 0.06 of 4 + 4·p2 + 2·p1 + p0 (16 to 31) and 4 + 2·p1 + p0 (12 to 15) at the fastest setting.
+   * - V21
+     - end3 rises four input periods before end2, so an output taken from end3 above 15 and from end2 below 16 gives one period of M + 4 at every step down across 15/16 and M - 4 on the way back.
+     - serious
+     - fdiv rises at the load point, end2's rise, in both ranges, and falls with the last active cell's modout.
+     - fracdiv's crossings of 15/16 and 12/31 both ways and the modulator's own output at N_int = 16, counted between rises of fdiv at both VCO settings: 0 miscounts at tt, ss and ff.
+   * - V22
+     - A flip-flop that retimes end3 cannot meet setup within one input period at ss, and the first long period after short ones counted 32 when the last cell waited on stopped dynamic nodes.
+     - serious
+     - Only the rise is retimed, from end2, by a kit flip-flop clocked from the first cell's clock node. The last cell is held statically (fo low, modout high) while the extension leaves it out.
+     - fracdiv at the fastest setting: end2 ahead of the retiming clock edge by 337.6, 384.6 and 223.7 ps at tt, ss and ff against a Liberty setup of about 0.07, 0.24 and 0.04 ns; the rise's delay from its VCO edge spreads by 11.6, 22.7 and 6.1 ps over the sequence, which the next part's event model is to carry.
+   * - V23
+     - The fractional sequence inside the divider bench would be rerun by the divider fault, and the chain's devices made the integer runs several times as long.
+     - serious
+     - fracdiv is a bench of its own that no fault reruns. The loop decks and the divider bench leave the held chain out behind its gated buffer, which stays on the tap. The start-up bench keeps it.
+     - The chain's cost was measured in 150 ns of the whole top at tt (108.5 s of CPU with the chain held against 50.7 s without, the same time points) and in the start-up bench (389.5 s against 125.4 s). The README's CPU table gives the CI runs. The two-core budget is not met by this alone (README, CPU and wall time).
+
 What was run
 ------------
 
@@ -305,6 +340,8 @@ The covering runs of V13, V14 and V16 are the benches of the run of ``.ci/run`` 
 The design runs of V13 to V15 (make lock, make noise, make modelcheck and make -j 4 bringup) ran on commit a1d4c27, whose circuits, model and parameter sets are those of 0b757ea, and make crossings, make margins and make -j 2 taps on commit 5ef2cc0, which has the same circuits and older parameter sets that those targets do not read.
 The rows V11, V12 and V17 to V19 were covered by the two runs of ``.ci/run`` on commit 2b79412 and ``make lock`` on a fresh clone of it. The spur step study was not rerun since the parameter sets before the smaller Cp, and it did not confirm the 20 ps step.
 
-The covering runs of Q1, Q4 and Q5 are the logic bench and the C unit tests in the two-core run of ``.ci/run`` on a clean clone of commit f4c03c6 (exit 0, 78 min 39 s) and the eight-core run of commit 187a5b3, and that of Q2 is ``make mmd`` at tt, ss and ff. Q3 has no covering run yet.
+The covering runs of V20 to V22 are signoff sim fracdiv at tt, ss and ff on the circuits of commit ff871d3 with the extracted core (24 December), and those of V23 are the runs named in its row.
+
+The covering runs of Q1, Q4 and Q5 are the logic bench and the C unit tests in the two-core run of ``.ci/run`` on a clean clone of commit f4c03c6 (exit 0, 78 min 39 s) and the eight-core run of commit 187a5b3, and that of Q2 is fracdiv with the benches named in its row. Q3 has no covering run yet.
 
 No block other than the VCO core is drawn, so no other block has an extracted figure.

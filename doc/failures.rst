@@ -88,16 +88,21 @@ Divider bench voided at ss and -40 C
 Fractional divider's clocked nodes floating in integer mode
    With its clock gated low, each div23_tspc leaves fo and the node behind modout driven by no device, because their clocked pull-downs are off and their pull-ups wait on the precharged node.
    In a copy of the tt divider deck (fastest setting, integer run only, ngspice outside signoff, 23 December) the idle chain needed source stepping for its operating point and raised the run's CPU from 155 s without the chain to more than 660 s. A hold device on each of the two nodes brought it to 447 s.
-   Open: the cells get a hold input from frac_en. The chain is not yet in the top.
+   Fixed: each cell has a hold input that pulls fo and the node behind modout low, so a held cell sits at fo low and modout high. frac_en low holds every cell, and the last cell is also held while the extension leaves it out.
 
 Fractional divider's cost in the integer runs
    Even held still, the chain's kit gates (the modulus latch and the half-cycle timer, about 30 standard cells) made the divider bench's integer run at tt 4.5 times as long, and the whole bench ran past signoff's 30 minutes at ss and ff.
-   Open: fewer transistors in the latch and the timer, or the divider bench as a command bench with the integer and fractional paths in decks of their own. The loop benches would carry the same chain.
+   The timer is gone (design review, V20), but the chain of four cells, the five latch flip-flops, the retiming flip-flop and the output gates still has about as many devices as the rest of the top. In 150 ns of the whole top at tt with the pumps off (ngspice outside signoff, 24 December), the held chain took the run from 50.7 s to 108.5 s of CPU, with the same 15 113 time points and 50 354 iterations: it costs its device evaluations, not a harder solution.
+   Fixed in part: the loop decks and the divider bench leave the held chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice); the fractional divider runs on its own bench, fracdiv, which no fault reruns. The start-up bench keeps the whole chain, because without it the ring's settling time at tt moved from 117.6 ns to 78.8 ns (signoff sim startup at tt, both ways, 24 December), a change the row should see. That costs the start-up bench 389.5 s against 125.4 s of CPU at tt.
 
 First period of modulus 20 counted 32
    In the divider bench with the chain driven by the extracted ring at its fastest setting, the first period of modulus 20 after the start, following four periods of 12 and 13, lasted 32 ring periods at tt, ss and ff. Every other period counted right, the steps 15 to 22 and 16 to 23 included.
-   The last cell has not run since the start when the modulus first reaches 16, so its state is the likely cause, which is not yet confirmed. The chain's own bench from an ideal clock counts every modulus from 12 to 31 and the steps at 2.9 GHz (1.5 GHz at ss) and 0.33 GHz at tt, ss and ff (signoff sim benches/mmd.toml mmd, schematic), with fdiv_frac's duty from 41.3 to 53.9%.
-   Open: the last cell is cleared while the extension holds it out.
+   The last cell had not run since the start when the modulus first reached 16, and it waited on stopped dynamic nodes.
+   Fixed: the last cell is held statically (fo low, modout high) while the extension leaves it out, and fdiv rises only at the load point. fracdiv counts every period of its sequence right, the first ones above 15 after the start and the crossings of 12 to 31 included, at both settings at tt, ss and ff (Runs in the datasheet).
+
+Fractional divider one period long at 2.9 GHz at tt
+   The chain is designed to count at 2.9 GHz (the plan's aim, 1.5 times the fastest setting at ff). On its own bench from an ideal clock at tt, 2.9 GHz gave five periods one input period long, at the moduli 13, 17, 21, 25 and 29 (p0 high, p1 low), and 2.2 GHz counted all 30 (copies of the signoff tt deck of benches/mmd.toml run in ngspice outside signoff, 24 December). ff at 2.9 GHz and ss at 1.5 GHz counted all of them. The fastest setting at tt is 1.43 GHz, so the miss lies between 1.5 and 2 times the fastest ring.
+   Open: the cause is not found. The moduli that miss are those where the first cell swallows and the second does not.
 
 PFD and pumps
 -------------

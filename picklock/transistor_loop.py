@@ -99,12 +99,12 @@ rcal_force0 cal_force0_s cal_force0 1k
 {levels("cal_tap", 2, 1, vdd)}
 vfrac_en frac_en_s 0 0
 rfrac_en frac_en_s frac_en 1k
-{levels("mod", 5, 0, vdd)}
+{levels("modulus", 5, 0, vdd)}
 
 xpll vdd 0 ref_in clk_out fdiv en_bias en_vco en_pump
 + band0 band1 band2 band3 band4 band5 nsel0 nsel1
 + iptrim0 iptrim1 iptrim2 iptrim3 iptrim4 cal_force0 cal_tap0 cal_tap1
-+ frac_en mod0 mod1 mod2 mod3 mod4 picklock
++ frac_en modulus0 modulus1 modulus2 modulus3 modulus4 picklock
 cclk clk_out 0 200f
 xlogic fdiv 0 0 vbench vbench fdiv_load sky130_fd_sc_hd__inv_1
 """

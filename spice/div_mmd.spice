@@ -21,8 +21,10 @@ xextend end3 p4 vss vss vdd vdd modin2 sky130_fd_sc_hd__or2b_1
 * MODULUS LATCH
 * The load point is the rise of end2, once a cycle in both ranges. The bits taken there set the
 * period that starts there, and the first cell reads its bit four input periods later. The logic
-* changes mod[4:0] on the fall of fdiv_frac, which comes 8 input periods or more before the next
-* load, so at 1.93 GHz the logic's clock tree and clock-to-output have about 4 ns.
+* changes mod[4:0] on the fall of fdiv, which comes at least 6.78 input periods before the next
+* load (fracdiv, every corner), because fdiv rises one input period after the load point and falls
+* at least 8 before the next rise. At 1.93 GHz the logic's clock tree and clock-to-output have
+* about 3 ns, the flow's constraint on the modulus outputs.
 xload end2 vss vss vdd vdd load sky130_fd_sc_hd__clkbuf_1
 xlatch0 load mod0 vss vss vdd vdd p0 sky130_fd_sc_hd__dfxtp_1
 xlatch1 load mod1 vss vss vdd vdd p1 sky130_fd_sc_hd__dfxtp_1

@@ -1,7 +1,7 @@
 .subckt picklock vdd vss ref_in clk_out fdiv en_bias en_vco en_pump
 + band0 band1 band2 band3 band4 band5 nsel0 nsel1
 + iptrim0 iptrim1 iptrim2 iptrim3 iptrim4 cal_force cal_tap0 cal_tap1
-+ frac_en mod0 mod1 mod2 mod3 mod4
++ frac_en modulus0 modulus1 modulus2 modulus3 modulus4
 
 * BIAS
 xbias vdd vss en_bias iai icp vcm vtap_lo vtap_mid vtap_hi bias
@@ -21,7 +21,7 @@ xruns vss vco vint vprop vco_runs
 xdiv2 vdd vss vco half div2_tspc
 xdiv8910 vdd vss half nsel0 nsel1 fdiv_int div8910_tspc
 xmmd_buffer vdd vss vco frac_en mmd_clock mmd_buffer
-xmmd vdd vss mmd_clock frac_en mod0 mod1 mod2 mod3 mod4 fdiv_frac div_mmd
+xmmd vdd vss mmd_clock frac_en modulus0 modulus1 modulus2 modulus3 modulus4 fdiv_frac div_mmd
 xselect fdiv_int fdiv_frac frac_en vss vss vdd vdd fdiv sky130_fd_sc_hd__mux2_2
 xout vdd vss vco clk_out outbuf
 
