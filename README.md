@@ -1,6 +1,6 @@
 # picklock
 
-picklock is an integer-N clock generator for a system on chip on SKY130. It multiplies a 50 MHz reference by N = 16, 18 or 20 to give an 800, 900 or 1000 MHz clock, at 1.8 V ±5% from -40 to 125 °C. The loop is a dual-path charge-pump PLL. Its oscillator is a three-stage ring (two CMOS inverter stages and a NAND stage whose second input is the start-up enable) in which every stage node carries a 6-bit MIM band bank, an integral and a proportional MOS varactor, and a gyrator-C active inductor. The active inductor resonates with the node capacitance and adds inductive peaking, so the ring reaches its band at a given bank capacitance with less drive. A small controller in the reference domain starts the blocks, searches the band, trims the proportional gain from the measured VCO gain and watches lock and the reference. A fractional-N mode on the same VCO is being added beside the integer divider. The MASH modulator in the controller, its register and the C call that sets a frequency are built and tested. The cells of the multi-modulus divider are designed and counted right on their own bench, but are not yet in the top, and the loop's scaling for the mode, its noise and spurs and its transistor loop are not built yet (signoff/pending).
+picklock is an integer-N clock generator for a system on chip on SKY130. It multiplies a 50 MHz reference by N = 16, 18 or 20 to give an 800, 900 or 1000 MHz clock, at 1.8 V ±5% from -40 to 125 °C. The loop is a dual-path charge-pump PLL. Its oscillator is a three-stage ring (two CMOS inverter stages and a NAND stage whose second input is the start-up enable) in which every stage node carries a 6-bit MIM band bank, an integral and a proportional MOS varactor, and a gyrator-C active inductor. The active inductor resonates with the node capacitance and adds inductive peaking, so the ring reaches its band at a given bank capacitance with less drive. A small controller in the reference domain starts the blocks, searches the band, trims the proportional gain from the measured VCO gain and watches lock and the reference. A fractional-N mode on the same VCO is being added beside the integer divider. The MASH modulator in the controller, its register, the C call that sets a frequency and the multi-modulus divider in the top are built and tested; the divider counts every modulus on the extracted ring at its fastest and slowest settings at tt, ss and ff. The loop's scaling for the mode, its noise and spurs and its transistor loop are not built yet (signoff/pending).
 
 ```
  ref_in ──►┌─────┐ up/dn ┌────────────┐ vint ┌───────────────────────────┐ vco ┌────────┐
@@ -14,12 +14,26 @@ picklock is an integer-N clock generator for a system on chip on SKY130. It mult
  fdiv ─┴─[mux]  └──────────────┘  └───────────┘                             │
            ▲ └──┌──────────────────────────────────────┐  ┌────────────┐   │
    frac_en │    │ div_mmd: 4 x div23_tspc, 12 to 31    │◄─│ mmd_buffer │◄──┘  fractional, held still in
-           │    └──────────────────▲───────────────────┘  └────────────┘      integer mode (not yet in the top)
+           │    └──────────────────▲───────────────────┘  └────────────┘      integer mode
            │                       │ modulus[4:0]
   picklock_ctrl (SystemVerilog): sequencer, band search, gain trim, lock and reference-loss detect,
   registers, and ctrl_dsm, the MASH 1-1-1 modulator clocked by fdiv
   bias: beta multiplier, V/R reference for the pumps, vcm and window taps, active-inductor current
 ```
+
+The analog macro, spice/picklock.spice:
+
+| Port | Direction | Use |
+|---|---|---|
+| vdd, vss | supply | 1.8 V ±5% |
+| ref_in | input | 50 MHz reference |
+| clk_out | output | 800 to 1000 MHz clock, rated into 200 fF |
+| fdiv | output | divider output to the controller: the integer divider, or the fractional one with frac_en high |
+| en_bias, en_vco, en_pump | input | start-up enables, raised in that order by the sequencer |
+| band[5:0], nsel[1:0], iptrim[4:0] | input | band code, divide ratio (16, 18, 20) and proportional pump current |
+| cal_force, cal_tap[1:0] | input | hold vint at a window tap and vprop at vcm while the controller counts |
+| frac_en | input | fractional mode; low holds the fractional divider still and gates its clock off |
+| modulus[4:0] | input | the fractional divider's modulus, 12 to 31, changed on the fall of fdiv and latched at the divider's next load point |
 
 The datasheet, doc/datasheet.rst, gives the pins, the operation and programming, the C bring-up code, the registers, the electrical characteristics at tt, ss and ff, the crossings, the random jitter by source, and the area and power.
 
@@ -175,8 +189,9 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the seven rows of the fractional-N mode, whose divider is not yet in the top and whose loop is not yet scaled, the mismatch spread of the static phase error, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
-- The fractional divider's cells (div23_tspc, mmd_buffer, div_mmd) count every modulus on their own bench, which stays outside CI at 8 to 12 CPU-minutes a corner (`make mmd`). They are kept out of the top because their TSPC nodes float while the clock is gated, because the chain's kit gates made the divider bench's integer runs 4.5 times as long even when held still, and because the chain miscounted the first period of modulus 20 after a start when driven by the extracted ring (doc/failures.rst, Dividers and output buffer).
+signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
+- The loop decks, the divider bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. The start-up bench keeps it. The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (doc/failures.rst, Fractional divider one period long at 2.9 GHz at tt).
+- fdiv's rise in fractional mode moves with the modulus sequence by up to 22.7 ps at ss (fracdiv's delay_spread_ps), which the fractional event model of the next part is to carry.
 - The logic bench's three fractional cold starts at 915 MHz are listed misses: on the loop that is not yet scaled for fractional mode, the phase error less the quantization term spreads over 137 to 220 ps in the last 50 cycles.
 - The 16-sample mismatch run spreads the static phase error by 11.6 ps rms against the design review's aim of 8 ps. Three resizings of the PFD drivers did not lower it, because the low end of the window follows the timing between up and upb (doc/failures.rst, Mismatch spread of the static phase error).
 - The event model ends near its fitted static offset (-1.95 ps at tt) rather than the transistors' locked mean (-41.6 ps), because the integral pump's fixed charge a cycle moves with vint and the trim code more than one offset scaled by Ii can follow. Ki is read from a quadratic through the three taps, about 10% below the slope at the locked vint.
@@ -184,7 +199,7 @@ signoff/pending lists every row and part that is not met or not built, with its 
 - The loop bench requires the committed parameter set to have been fitted on its netlist, by the netlist's text digest. A host whose Magic wrote the core's extraction differently would fail the loop bench until `make params` is run there.
 - The fit reads the ring's creep after en_vco from 600 ns runs. At ss the ring slows by a further 0.15% over the next 2 us, which those runs do not see.
 - At ff the transistor loop's phase error still drifts over the last 10 cycles of the model's count (locked_error_ps 10.53).
-- The divshort, biascheck and taps benches carry no row, so `signoff run` leaves them out. `make crossings` exits non-zero while the divider bench prints no figure for the fractional divider's row.
+- The divshort, biascheck and taps benches carry no row, so `signoff run` leaves them out. `make crossings` has not been run since the fractional divider joined the top, and fracdiv is not among its benches.
 - The static phase error meets the specification's 100 ps everywhere but misses the plan's 50 ps target at ff (64.7 ps, extracted) and in the mismatch run (58.1 ps).
 - The pfdcp bench takes Kp/Ki from the simulated netlist's varactor sizes (1/3), while the vco bench measures 0.39 to 0.47.
 - The flow times the logic with the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty, the nearest views to the specification's corners, and gives the logic's power at those two corners only.
