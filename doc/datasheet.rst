@@ -210,12 +210,12 @@ Fractional divider
 
 div_mmd is a chain of four TSPC 2/3 cells (div23_tspc) with an extension that gives the moduli 12 to 31.
 Its own buffer (mmd_buffer) takes it from the vco tap beside the integer divider, and a kit mux passes its output to fdiv when frac_en is high.
-With frac_en low the buffer holds the chain's clock low and every cell is held statically, so the chain draws only leakage (idle_current_ua in fracdiv), and the buffer's input stays on the tap as a load, which the vco rows include.
+With frac_en low the buffer holds the chain's clock low and every cell is held statically, and the chain draws only leakage (idle_current_ua in fracdiv). The buffer's input stays on the tap as a load, which the vco rows include.
 The last cell is also held while the extension leaves it out (moduli 12 to 15).
 
-The chain takes a new modulus once a cycle, at its load point, the rise of end2 in the chain: five kit flip-flops clocked from end2 latch modulus[4:0], and the bits taken there set the period that starts there.
+The chain takes a new modulus once a cycle at its load point, the rise of end2 in the chain. There five kit flip-flops clocked from end2 latch modulus[4:0], and the bits set the period that starts there.
 fdiv rises one input period after the load point, where a kit flip-flop clocked from the first cell's clock node retimes end2, so its rise lies one clock-to-output after a VCO edge at every modulus.
-It falls with the last active cell's modout, which gives a high phase of 4 + 4·p2 + 2·p1 + p0 input periods from 16 to 31 and 4 + 2·p1 + p0 from 12 to 15: 25 to 48% duty over the modulator's moduli 13 to 23, and 17% at least, at 24.
+It falls with the last active cell's modout, which gives a high phase of 4 + 4·p2 + 2·p1 + p0 input periods from 16 to 31 and 4 + 2·p1 + p0 from 12 to 15. That is 25 to 48% duty over the modulator's moduli 13 to 23, and 17% at 24, the least.
 The controller changes the modulus on the fall of fdiv, and the flow times its modulus outputs to the gap from that fall to the next load point.
 
 .. list-table::
