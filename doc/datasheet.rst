@@ -249,11 +249,15 @@ The controller changes the modulus on the fall of fdiv, and the flow times its m
      - 11.6
      - 22.7
      - 6.1
+   * - Chain and buffer current with frac_en low, ring held (uA)
+     - 0.0049
+     - 0.096
+     - 0.33
 
 The high phase follows the formula within 0.06 input periods at the fastest setting. At the slowest setting the moduli with p2 high run about 0.7 input periods short of it (7.30 against 8 at 20 at tt), which moves only the fall, the edge the controller clocks on.
 The kit flip-flop's setup for a rising D from its Liberty, at a 10 ps clock and a 0.1 ns data slew, is about 0.07 ns at tt, 0.24 ns at ss (1.60 V, 100 °C) and 0.04 ns at ff (1.95 V, -40 °C), so end2 leads it by at least 140 ps.
 The rise of fdiv moves with the modulus sequence by up to 22.7 ps at ss, more than a few ps, so the event model of the fractional loop will carry it as a modulus-dependent delay.
-These figures come from signoff sim fracdiv at tt, ss and ff on the circuits of commit ff871d3 (24 December), with the chain in the top; the same bench runs in CI.
+These figures come from fracdiv in the CI run named under Runs; signoff sim fracdiv at tt, ss and ff on the circuits of commit ff871d3 gave the same values.
 
 Electrical characteristics
 --------------------------
@@ -276,24 +280,24 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - at most 800
      - 471.8
      - 347.4
-     - 731.5
+     - 731.6
      - extracted, vco
    * - Highest frequency, band 0 at the high tap (MHz)
      - at least 1000
-     - 1399.6
-     - 1163.3
-     - 1875.2
+     - 1400.2
+     - 1163.7
+     - 1876.0
      - extracted, vco
    * - Band 0 at the high window tap, the core alone with its real next stages (MHz)
      - at least 1020
-     - 1399.0
-     - 1163.2
-     - 1874.5
+     - 1399.6
+     - 1163.7
+     - 1875.2
      - extracted, vco_core
    * - Smallest overlap of adjacent bands (%)
      - at least 1.5
      - 4.65
-     - 2.14
+     - 2.12
      - 7.39
      - extracted, vco
    * - Extracted / bare schematic, band 0 at the high tap
@@ -334,9 +338,9 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - extracted, vco
    * - VCO core power at band 32 (mW)
      -  
-     - 5.51
-     - 4.25
-     - 7.62
+     - 5.52
+     - 4.26
+     - 7.63
      - extracted, vco
    * - Divider miscounts, fastest and slowest VCO setting, N = 16, 18, 20
      - 0
@@ -347,15 +351,21 @@ Every figure comes from the CI run named under Runs below, except where that sec
    * - Fastest / slowest VCO setting (MHz)
      -  
      - 1434 / 441
-     - 1189 / 331
+     - 1190 / 331
      - 1932 / 664
      - extracted, divider
    * - fdiv duty, least / greatest (%)
      - 40 to 60, a design target
-     - 44.7 / 50.9
-     - 44.6 / 50.7
-     - 44.8 / 51.3
+     - 44.8 / 51.4
+     - 44.7 / 51.1
+     - 45.0 / 51.9
      - extracted, divider
+   * - Fractional divider miscounts over the modulus sequence, fastest and slowest VCO setting
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted, fracdiv
    * - Static phase error (ps)
      - at most 100
      - 26.3
@@ -412,93 +422,93 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - extracted, pfdcp
    * - Initial phase error of the transistor loop (ps)
      - at least 1000
-     - 1492
-     - 1491
-     - 1423
+     - 1481
+     - 1500
+     - 1402
      - extracted, loop
    * - Locked phase error, largest deviation over the last 10 cycles (ps)
      - at most 50
-     - 2.00
-     - 1.91
-     - 10.53
+     - 5.99
+     - 2.04
+     - 9.64
      - extracted, loop
    * - Locked mean phase error (ps)
      -  
-     - -41.6
-     - 28.9
-     - -45.4
+     - -29.3
+     - 38.8
+     - -51.8
      - extracted, loop
    * - Model against transistors, largest difference a cycle (% of the step)
      - at most 20
-     - 2.95
-     - 4.36
-     - 4.78
+     - 4.72
+     - 4.95
+     - 5.96
      - model and extracted, loop
    * - Power locked at 1000 MHz (mW)
      - at most 14 at tt
-     - 7.35
-     - 6.15
-     - 9.53
+     - 7.37
+     - 6.12
+     - 9.48
      - extracted, loop
    * - Band / trim code of the loop run
      -  
      - 14 / 13
-     - 5 / 20
-     - 38 / 15
+     - 5 / 17
+     - 37 / 13
      - model, loop
    * - Loop run length from the model (reference cycles)
      - at most 90
      - 74
-     - 77
-     - 64
+     - 81
+     - 62
      - model, loop
    * - Reference spur at 1000 MHz, 20 cycles past the model's count (dBc)
      - at most -32 (stretch -35)
-     - -55.87
-     - -63.24
-     - -51.18
+     - -55.83
+     - -60.98
+     - -51.82
      - extracted, loop
    * - Peak-to-peak TIE over the same 20 cycles (ps)
      - at most 20
-     - 9.43
-     - 4.45
-     - 8.45
+     - 4.43
+     - 4.48
+     - 8.55
      - extracted, loop
    * - Window's mean phase error / drift (ps)
      -  
-     - -30.1 / 13.5
-     - 24.9 / -3.0
-     - -30.0 / 7.1
+     - -21.3 / 2.2
+     - 35.0 / -3.0
+     - -34.5 / 12.1
      - extracted, loop
    * - Bandwidth after trim, least / greatest over N (MHz)
      - 1.0 to 2.5
-     - 1.53 / 1.63
-     - 1.52 / 1.70
-     - 1.54 / 1.64
+     - 1.53 / 1.65
+     - 1.52 / 1.64
+     - 1.54 / 1.65
      - model, bandwidth
    * - Phase margin after trim, least over N (deg)
      - at least 50
-     - 60.3
-     - 59.0
-     - 59.6
+     - 60.1
+     - 59.2
+     - 59.5
      - model, bandwidth
    * - Trim codes chosen by the logic, N = 16 / 18 / 20
      -  
      - 16-17 / 13-15 / 13
-     - 21-24 / 18-20 / 16-17
-     - 18 / 16 / 14-15
+     - 21-22 / 18-20 / 16-18
+     - 18-20 / 16 / 14-15
      - model with the RTL, bandwidth
    * - Lock from cold start, worst of N and 8 phases (us)
      - at most 30
      - 22.76
-     - 23.14
-     - 22.00
+     - 23.12
+     - 22.04
      - model with the RTL, model
    * - Random jitter, 10 kHz to 25 MHz, an estimate (ps rms)
      - at most 12 at ss (stretch 9)
      - 4.73
-     - 2.63
-     - 4.83
+     - 2.82
+     - 4.95
      - model estimate, model
    * - C bring-up runs at N = 16, 18, 20 that did not report lock
      - 0
@@ -527,14 +537,14 @@ Every figure comes from the CI run named under Runs below, except where that sec
    * - Ring start after en_vco, from a cold supply (ns)
      - at most 20 (project)
      - 0.82
-     - 1.02
+     - 1.03
      - 0.58
      - extracted, startup
    * - Ring settled within 0.5% after en_vco (ns)
      - at most 320 (project)
-     - 109.3
-     - 131.3
-     - 6.2
+     - 117.6
+     - 138.5
+     - 7.2
      - extracted, startup
    * - Logic bench cases / failures / listed misses
      - at least 12 / 0
@@ -544,9 +554,9 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - RTL with the model, logic
    * - Fractional cold starts at 915 MHz on the unscaled loop, spread of the last 50 phase errors less the quantization term (ps)
      -  
-     - 180.9
-     - 136.5
-     - 220.2
+     - 179.5
+     - 136.8
+     - 237.8
      - RTL with the model, logic (listed misses)
    * - Unknown logic outputs after reset
      - 0
@@ -568,13 +578,13 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - stock OpenROAD flow, flow
    * - Logic: worst setup / hold slack at the slow corner (ns)
      - at least 0
-     - 0.155 / 0.265
+     - 0.208 / 0.457
      -  
      -  
      - stock OpenROAD flow, flow
    * - Logic: worst setup / hold slack at the fast corner (ns)
      - at least 0
-     - 1.842 / 0.085
+     - 2.584 / 0.097
      -  
      -  
      - stock OpenROAD flow, flow
@@ -592,13 +602,13 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - stock OpenROAD flow, flow
    * - Logic: standard-cell area (um2) / cells / flip-flops
      -  
-     - 35 892 / 4 321 / 656
+     - 35 881 / 4 316 / 656
      -  
      -  
      - stock OpenROAD flow, flow
    * - Logic: power at the slow / fast Liberty corner (mW)
      -  
-     - 5.54 / 8.11
+     - 5.51 / 8.06
      -  
      -  
      - stock OpenROAD flow, flow
@@ -619,28 +629,28 @@ The divider and the PFD are not in the estimate.
      - ff
    * - Ring devices, through the impulse sensitivity function
      - 2.89
-     - 2.28
-     - 3.02
+     - 2.45
+     - 3.09
    * - Active-inductor bias currents
      - 3.62
-     - 0.74
-     - 3.69
+     - 0.81
+     - 3.79
    * - Pumps
      - 0.84
-     - 0.98
-     - 0.64
+     - 1.01
+     - 0.67
    * - Rp
      - 0.26
-     - 0.26
-     - 0.18
+     - 0.28
+     - 0.19
    * - Bias (vcm, pump reference)
      - 0.41
-     - 0.42
-     - 0.29
+     - 0.44
+     - 0.31
    * - Total, ps rms (limit at most 12 at ss, stretch 9)
      - 4.73
-     - 2.63
-     - 4.83
+     - 2.82
+     - 4.95
 
 Crossings
 ---------
@@ -711,13 +721,13 @@ Area and power
      - Power
    * - VCO core, drawn
      - 29 398 um2
-     - 5.51 / 4.25 / 7.62 mW at band 32 at tt / ss / ff (vco bench, extracted)
+     - 5.52 / 4.26 / 7.63 mW at band 32 at tt / ss / ff (vco bench, extracted)
    * - Analog blocks, locked at 1000 MHz
      -  
-     - 7.35 / 6.15 / 9.53 mW at tt / ss / ff, at most 14 mW at tt (loop bench, extracted)
+     - 7.37 / 6.12 / 9.48 mW at tt / ss / ff, at most 14 mW at tt (loop bench, extracted)
    * - picklock_ctrl
-     - 35 892 um2 of standard cells on a 278.9 um square die, 4 321 cells of which 656 are flip-flops
-     - 5.54 mW at the slow and 8.11 mW at the fast Liberty corner (flow bench, the timer's default activity)
+     - 35 881 um2 of standard cells on a 278.9 um square die, 4 316 cells of which 656 are flip-flops
+     - 5.51 mW at the slow and 8.06 mW at the fast Liberty corner (flow bench, the timer's default activity)
 
 Plots
 -----
@@ -741,8 +751,8 @@ Plots
 Runs
 ----
 
-The electrical table and the jitter table come from the run of ``.ci/run`` on a clean clone of commit f4c03c6 on two cores (``signoff run -j 2``), which gave the same value for every figure as the eight-core run of commit 187a5b3 and, for every integer figure, as the earlier run of commit 0b757ea. Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
-The fractional divider's own figures come from ``make mmd`` (signoff sim benches/mmd.toml mmd at tt, ss and ff, schematic, 23 December), which is not a CI bench.
+The electrical table, the jitter table and the fractional divider's table come from the run of ``.ci/run`` on a clean clone of commit 969a51f on eight cores (``signoff run -j 8``, 24 December, exit 0). Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
+The chain's own design bench, ``make mmd``, is not a CI bench. The figures from it in the design failures were run on 24 December.
 The extracted/bare-schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner, 22 December), and the tuning curves from ``make vco`` on the extraction; the VCO core has not changed since.
 The crossings come from ``make crossings`` and ``make margins`` on commit 5ef2cc0, which has the circuits of 0b757ea and older parameter sets that neither target reads. The lock and phase-noise plots come from ``make lock`` and ``make noise`` on commit a1d4c27, whose circuits, model and parameter sets are those of 0b757ea.
 The spur and TIE come from the loop run's 20 reference cycles past the model's count, at the run's 20 ps step, which the step study at tt did not confirm (TIE 7.32, 5.94 and 3.61 ps and spur -57.67, -56.14 and -58.78 dBc at 20, 10 and 5 ps, from one preset on the parameter sets before the smaller Cp). The step study was not rerun.

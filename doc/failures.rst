@@ -100,6 +100,10 @@ First period of modulus 20 counted 32
    The last cell had not run since the start when the modulus first reached 16, and it waited on stopped dynamic nodes.
    Fixed: the last cell is held statically (fo low, modout high) while the extension leaves it out, and fdiv rises only at the load point. fracdiv counts every period of its sequence right, the first ones above 15 after the start and the crossings of 12 to 31 included, at both settings at tt, ss and ff (Runs in the datasheet).
 
+Fractional divider bench voided at ff by its idle-current point
+   fracdiv read the chain's idle current from a bare operating point after its two runs. At ff a varactor's cosh overflowed there, because .ic holds the varactor gates and wells only through the operating point of a transient run, and the bench gave no figure.
+   The idle current now comes from a 12 ns run with the ring and the chain held, from the same held operating point as the main runs: 0.0049, 0.096 and 0.33 uA at tt, ss and ff.
+
 Fractional divider one period long at 2.9 GHz at tt
    The chain is designed to count at 2.9 GHz (the plan's aim, 1.5 times the fastest setting at ff). On its own bench from an ideal clock at tt, 2.9 GHz gave five periods one input period long, at the moduli 13, 17, 21, 25 and 29 (p0 high, p1 low), and 2.2 GHz counted all 30 (copies of the signoff tt deck of benches/mmd.toml run in ngspice outside signoff, 24 December). ff at 2.9 GHz and ss at 1.5 GHz counted all of them. The fastest setting at tt is 1.43 GHz, so the miss lies between 1.5 and 2 times the fastest ring.
    Open: the cause is not found. The moduli that miss are those where the first cell swallows and the second does not.

@@ -39,24 +39,25 @@ The datasheet, doc/datasheet.rst, gives the pins, the operation and programming,
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a clean clone of commit f4c03c6 with an empty HOME on two cores (`signoff run -j 2`, CPU and wall time below), unless a paragraph below names another run. The eight-core run of commit 187a5b3 and the earlier runs of commit 0b757ea gave the same value for every integer figure, because the circuits, the model and the parameter sets have not changed since 0b757ea. Later commits than f4c03c6 change documents only. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
+Every figure below comes from the eight-core CI run of commit 969a51f on 24 December (`.ci/run` on a clean clone, `signoff run -j 8`, exit 0 after 37 min 25 s), unless a paragraph below names another run. Since the runs of commit f4c03c6 the fractional divider's buffer loads the vco tap, a kit mux sits in fdiv's path and the model's parameter sets were refitted, so many figures moved a little. Later commits than 969a51f change documents only. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
-| Lowest frequency, band 63 at the low tap (MHz) | at most 800 | 471.8 | 347.4 | 731.5 | extracted, vco |
-| Highest frequency, band 0 at the high tap (MHz) | at least 1000 | 1399.6 | 1163.3 | 1875.2 | extracted, vco |
-| Band 0 at the high window tap, the core alone with its real next stages (MHz) | at least 1020 | 1399.0 | 1163.2 | 1874.5 | extracted, vco_core |
-| Smallest overlap of adjacent bands (%) | at least 1.5 | 4.65 | 2.14 | 7.39 | extracted, vco |
+| Lowest frequency, band 63 at the low tap (MHz) | at most 800 | 471.8 | 347.4 | 731.6 | extracted, vco |
+| Highest frequency, band 0 at the high tap (MHz) | at least 1000 | 1400.2 | 1163.7 | 1876.0 | extracted, vco |
+| Band 0 at the high window tap, the core alone with its real next stages (MHz) | at least 1020 | 1399.6 | 1163.7 | 1875.2 | extracted, vco_core |
+| Smallest overlap of adjacent bands (%) | at least 1.5 | 4.65 | 2.12 | 7.39 | extracted, vco |
 | Extracted / bare schematic, band 0 at the high tap | | 0.561 | 0.551 | 0.586 | extracted and schematic, vco |
 | Extracted / bare schematic, band 63 at the low tap | | 0.818 | 0.820 | 0.834 | extracted and schematic, vco |
 | vcm (V) | | 0.896 | 0.851 | 0.940 | extracted, vco |
 | Bank ratio, f(band 0)/f(band 63) | | 2.71 | 3.16 | 2.27 | extracted, vco |
 | Integral tuning at band 0 / band 63 (%) | | 14.9 / 6.5 | 10.5 / 4.1 | 18.5 / 9.4 | extracted, vco |
 | Kp/Ki over nine bands | | 0.39 to 0.44 | 0.39 to 0.47 | 0.39 to 0.42 | extracted, vco |
-| VCO core power at band 32 (mW) | | 5.51 | 4.25 | 7.62 | extracted, vco |
+| VCO core power at band 32 (mW) | | 5.52 | 4.26 | 7.63 | extracted, vco |
 | Divider miscounts, fastest and slowest VCO setting, N = 16, 18, 20 | 0 | 0 | 0 | 0 | extracted, divider |
-| Fastest / slowest VCO setting (MHz) | | 1434 / 441 | 1189 / 331 | 1932 / 664 | extracted, divider |
-| fdiv duty, least / greatest (%) | 40 to 60, a design target | 44.7 / 50.9 | 44.6 / 50.7 | 44.8 / 51.3 | extracted, divider |
+| Fastest / slowest VCO setting (MHz) | | 1434 / 441 | 1190 / 331 | 1932 / 664 | extracted, divider |
+| fdiv duty, least / greatest (%) | 40 to 60, a design target | 44.8 / 51.4 | 44.7 / 51.1 | 45.0 / 51.9 | extracted, divider |
+| Fractional divider miscounts over the modulus sequence, fastest and slowest VCO setting | 0 | 0 | 0 | 0 | extracted, fracdiv |
 | Static phase error (ps) | at most 100 | 26.3 | 29.2 | 64.7 | extracted, pfdcp |
 | Static phase error, worst of 16 mismatch samples (ps) | at most 100 | 58.1 | | | extracted, pfdcp |
 | Static phase error over the 16 mismatch samples, least / mean / spread (ps, ps rms) | spread at most 8, a design review aim | 18.0 / 36.3 / 11.6 | | | extracted, pfdcp |
@@ -66,40 +67,40 @@ Every figure below comes from the run of `.ci/run` on a clean clone of commit f4
 | Ip*Rp at codes 0 / 31 (V) | | 1.39 / 6.03 | 1.63 / 7.16 | 1.17 / 4.96 | extracted, pfdcp |
 | Ii/Ip at codes 0 / 31 | | 0.256 / 0.276 | 0.260 / 0.276 | 0.254 / 0.282 | extracted, pfdcp |
 | PFD reset pulse (ps) | | 248 | 350 | 184 | extracted, pfdcp |
-| Initial phase error of the transistor loop (ps) | at least 1000 | 1492 | 1491 | 1423 | extracted, loop |
-| Locked phase error, largest deviation over the last 10 cycles (ps) | at most 50 | 2.00 | 1.91 | 10.53 | extracted, loop |
-| Locked mean phase error (ps) | | -41.6 | 28.9 | -45.4 | extracted, loop |
-| Model against transistors, largest difference a cycle (% of the step) | at most 20 | 2.95 | 4.36 | 4.78 | model and extracted, loop |
-| Power locked at 1000 MHz (mW) | at most 14 at tt | 7.35 | 6.15 | 9.53 | extracted, loop |
-| Band / trim code of the loop run | | 14 / 13 | 5 / 20 | 38 / 15 | model, loop |
-| Loop run length from the model (reference cycles) | at most 90 | 74 | 77 | 64 | model, loop |
-| Reference spur at 1000 MHz, 20 cycles past the model's count (dBc) | at most -32 (stretch -35) | -55.87 | -63.24 | -51.18 | extracted, loop |
-| Peak-to-peak TIE over the same 20 cycles (ps) | at most 20 | 9.43 | 4.45 | 8.45 | extracted, loop |
-| Window's mean phase error / drift (ps) | | -30.1 / 13.5 | 24.9 / -3.0 | -30.0 / 7.1 | extracted, loop |
-| Bandwidth after trim, least / greatest over N (MHz) | 1.0 to 2.5 | 1.53 / 1.63 | 1.52 / 1.70 | 1.54 / 1.64 | model, bandwidth |
-| Phase margin after trim, least over N (deg) | at least 50 | 60.3 | 59.0 | 59.6 | model, bandwidth |
-| Trim codes chosen by the logic, N = 16 / 18 / 20 | | 16-17 / 13-15 / 13 | 21-24 / 18-20 / 16-17 | 18 / 16 / 14-15 | model with the RTL, bandwidth |
-| Lock from cold start, worst of N and 8 phases (us) | at most 30 | 22.76 | 23.14 | 22.00 | model with the RTL, model |
-| Random jitter, 10 kHz to 25 MHz, an estimate (ps rms) | at most 12 at ss (stretch 9) | 4.73 | 2.63 | 4.83 | model estimate, model |
+| Initial phase error of the transistor loop (ps) | at least 1000 | 1481 | 1500 | 1402 | extracted, loop |
+| Locked phase error, largest deviation over the last 10 cycles (ps) | at most 50 | 5.99 | 2.04 | 9.64 | extracted, loop |
+| Locked mean phase error (ps) | | -29.3 | 38.8 | -51.8 | extracted, loop |
+| Model against transistors, largest difference a cycle (% of the step) | at most 20 | 4.72 | 4.95 | 5.96 | model and extracted, loop |
+| Power locked at 1000 MHz (mW) | at most 14 at tt | 7.37 | 6.12 | 9.48 | extracted, loop |
+| Band / trim code of the loop run | | 14 / 13 | 5 / 17 | 37 / 13 | model, loop |
+| Loop run length from the model (reference cycles) | at most 90 | 74 | 81 | 62 | model, loop |
+| Reference spur at 1000 MHz, 20 cycles past the model's count (dBc) | at most -32 (stretch -35) | -55.83 | -60.98 | -51.82 | extracted, loop |
+| Peak-to-peak TIE over the same 20 cycles (ps) | at most 20 | 4.43 | 4.48 | 8.55 | extracted, loop |
+| Window's mean phase error / drift (ps) | | -21.3 / 2.2 | 35.0 / -3.0 | -34.5 / 12.1 | extracted, loop |
+| Bandwidth after trim, least / greatest over N (MHz) | 1.0 to 2.5 | 1.53 / 1.65 | 1.52 / 1.64 | 1.54 / 1.65 | model, bandwidth |
+| Phase margin after trim, least over N (deg) | at least 50 | 60.1 | 59.2 | 59.5 | model, bandwidth |
+| Trim codes chosen by the logic, N = 16 / 18 / 20 | | 16-17 / 13-15 / 13 | 21-22 / 18-20 / 16-18 | 18-20 / 16 / 14-15 | model with the RTL, bandwidth |
+| Lock from cold start, worst of N and 8 phases (us) | at most 30 | 22.76 | 23.12 | 22.04 | model with the RTL, model |
+| Random jitter, 10 kHz to 25 MHz, an estimate (ps rms) | at most 12 at ss (stretch 9) | 4.73 | 2.82 | 4.95 | model estimate, model |
 | C bring-up runs at N = 16, 18, 20 that did not report lock | 0 | 0 | 0 | 0 | C on the RTL in Verilator with the model, model |
 | C bring-up's report of an absent reference (us) | at most 100 | 1.91 | 1.91 | 1.91 | C on the RTL in Verilator with the model, model |
 | C bring-up's own cases failed (reference lost in lock, failing calibration, N changed after lock, of 7) | | 0 | 0 | 0 | C on the RTL in Verilator with the model, model |
 | Fresh fit against the committed parameter set, largest difference as a share of its tolerance | at most 1, or the bench fails (project) | 0 | 0 | 0 | model, model |
-| Ring start after en_vco, from a cold supply (ns) | at most 20 (project) | 0.82 | 1.02 | 0.58 | extracted, startup |
-| Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 109.3 | 131.3 | 6.2 | extracted, startup |
+| Ring start after en_vco, from a cold supply (ns) | at most 20 (project) | 0.82 | 1.03 | 0.58 | extracted, startup |
+| Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 117.6 | 138.5 | 7.2 | extracted, startup |
 | Logic bench cases / failures / listed misses | at least 12 / 0 | 36 / 0 / 3 | | | RTL with the model, logic |
-| Fractional cold starts at 915 MHz on the unscaled loop, spread of the last 50 phase errors less the quantization term (ps) | | 180.9 | 136.5 | 220.2 | RTL with the model, logic (listed misses) |
+| Fractional cold starts at 915 MHz on the unscaled loop, spread of the last 50 phase errors less the quantization term (ps) | | 179.5 | 136.8 | 237.8 | RTL with the model, logic (listed misses) |
 | Unknown logic outputs after reset | 0 | 0 | | | RTL, reset |
 | Drawn core area (um2) | | 29 398 | | | layout, vco_core |
 | Logic: route violations | 0 | 0 | | | stock OpenROAD flow, flow |
-| Logic: worst setup / hold slack at the slow corner (ns) | at least 0 | 0.155 / 0.265 | | | stock OpenROAD flow, flow |
-| Logic: worst setup / hold slack at the fast corner (ns) | at least 0 | 1.842 / 0.085 | | | stock OpenROAD flow, flow |
+| Logic: worst setup / hold slack at the slow corner (ns) | at least 0 | 0.208 / 0.457 | | | stock OpenROAD flow, flow |
+| Logic: worst setup / hold slack at the fast corner (ns) | at least 0 | 2.584 / 0.097 | | | stock OpenROAD flow, flow |
 | Logic: derate, early and late (%) | at least 5 | 5 | | | stock OpenROAD flow, flow |
 | Logic: ref_clk / div_clk / pclk period timed (ns) | at most 20 / 6.0 / 10 | 20 / 5.5 / 10 | | | stock OpenROAD flow, flow |
-| Logic: standard-cell area (um2) / cells / flip-flops | | 35 892 / 4 321 / 656 | | | stock OpenROAD flow, flow |
-| Logic: power at the slow / fast Liberty corner (mW) | | 5.54 / 8.11 | | | stock OpenROAD flow, flow |
+| Logic: standard-cell area (um2) / cells / flip-flops | | 35 881 / 4 316 / 656 | | | stock OpenROAD flow, flow |
+| Logic: power at the slow / fast Liberty corner (mW) | | 5.51 / 8.06 | | | stock OpenROAD flow, flow |
 
-The loop run goes on 20 reference cycles past the model's count, and the spur and TIE are measured over those cycles at the run's 20 ps step, which the step study does not confirm (Open items). The loop's other figures stay on the model's count. Bandwidth and margin come from the bandwidth bench, which fits fresh at the corner only what they need and runs the RTL's search and trim on that fit. Its one-ring decks read Kp 2 to 5% below the model bench's five-ring decks, so its bandwidths run up to 4% below the model bench's (1.53 to 1.74 MHz, at least 58.8 degrees, in the same run). The bare schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner with the extraction keys taken out of a copy of the configuration, 22 December). The core passes LVS and its row; its DRC is open on Magic's licon.16 markers of the kit's varactor generator, a tool row in signoff/pending. The flow figures are the flow bench's, from the stock flow at the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty; its power assumes the timer's default activity (0.1 toggles a 5.5 ns cycle on every input, div_clk at 182 MHz), and the logic's die is 278.9 um square at 40% utilisation. The modulator's three pipelined accumulators and their synchronisers took the logic from 378 to 656 flip-flops and its power from 2.29 to 5.54 mW at the slow corner. The logic's power is not in the analog power row.
+The loop run goes on 20 reference cycles past the model's count, and the spur and TIE are measured over those cycles at the run's 20 ps step, which the step study does not confirm (Open items). The loop's other figures stay on the model's count. Bandwidth and margin come from the bandwidth bench, which fits fresh at the corner only what they need and runs the RTL's search and trim on that fit. Its one-ring decks read Kp 1 to 5% below the model bench's five-ring decks, so its bandwidths run up to 5% below the model bench's (1.49 to 1.75 MHz, at least 58.8 degrees, in the same run). The bare schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner with the extraction keys taken out of a copy of the configuration, 22 December). The core passes LVS and its row; its DRC is open on Magic's licon.16 markers of the kit's varactor generator, a tool row in signoff/pending. The flow figures are the flow bench's, from the stock flow at the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty; its power assumes the timer's default activity (0.1 toggles a 5.5 ns cycle on every input, div_clk at 182 MHz), and the logic's die is 278.9 um square at 40% utilisation. The modulator's three pipelined accumulators and their synchronisers took the logic from 378 to 656 flip-flops and its power from 2.29 to 5.51 mW at the slow corner. The logic's power is not in the analog power row.
 
 The random-jitter row binds at ss only. Its breakdown by source is in the datasheet.
 
