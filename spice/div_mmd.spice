@@ -34,14 +34,15 @@ xlatch4 load mod4 vss vss vdd vdd p4 sky130_fd_sc_hd__dfxtp_1
 
 * RETIMED RISE
 * end2 settles three cell delays after a clock edge and is taken on the next one, so the rise of
-* fdiv_frac lies one clock-to-output after an input edge whatever the modulus. At 1.19 GHz (ss)
-* the three cells and the setup share one 841 ps input period.
+* fdiv_frac lies one clock-to-output after an input edge at every modulus. At 1.19 GHz (ss) the
+* three cells and the setup share one 841 ps input period; fracdiv reads end2 224 to 385 ps
+* ahead of the edge and a 6 to 23 ps spread of the rise over its sequence.
 xretime clock end2 vss vss vdd vdd start sky130_fd_sc_hd__dfxtp_1
 
 * OUTPUT LATCH
 * fdiv_frac is set by the retimed end2 and held while the last active cell's modout is high:
-* end3 from 16 to 31, which falls 4 + 4*p2 + 2*p1 + p0 input periods after the load, and end2
-* below 16, which falls 4 + 2*p1 + p0 after it. end3 rises four input periods before the load,
+* end3 from 16 to 31, which falls 4 + 4*p2 + 2*p1 + p0 input periods after the retimed rise, and
+* end2 below 16, which falls 4 + 2*p1 + p0 after it. end3 rises four input periods before the load,
 * while fdiv_frac is still low, so it cannot set the latch.
 xkeep end3 p4 end2 vss vss vdd vdd keep sky130_fd_sc_hd__a21o_1
 xhold fdiv_frac keep start vss vss vdd vdd fdiv_frac sky130_fd_sc_hd__a21o_1
