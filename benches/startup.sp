@@ -1,8 +1,15 @@
 picklock start-up from a cold supply
 
 .options method=trap
-.include ../spice/div_mmd.spice
 .include ../spice/picklock.spice
+
+* FRACTIONAL DIVIDER
+* Its chain is left out behind its gated buffer, which stays on the vco tap, as in the loop decks:
+* with frac_en low the chain is held and only leaks. Run to 2.3 us at tt with and without it, the
+* ring's frequency in each 40 ns window after en_vco agreed within 0.03% either way with no offset,
+* and its 720th edge within 9 ps, while the chain doubled the run's CPU (design failures, Fractional
+* divider's cost in the integer runs).
+.include standin/div_mmd.spice
 
 * SUPPLY
 * The supply ramps in 200 ns, en_bias follows at 300 ns and en_vco 1 us later, as the sequencer does.

@@ -93,7 +93,9 @@ Fractional divider's clocked nodes floating in integer mode
 Fractional divider's cost in the integer runs
    Even held still, the chain's kit gates (the modulus latch and the half-cycle timer, about 30 standard cells) made the divider bench's integer run at tt 4.5 times as long, and the whole bench ran past signoff's 30 minutes at ss and ff.
    The timer is gone (design review, V20), but the chain of four cells, the five latch flip-flops, the retiming flip-flop and the output gates still has about as many devices as the rest of the top. In 150 ns of the whole top at tt with the pumps off (ngspice outside signoff, 24 December), the held chain took the run from 50.7 s to 108.5 s of CPU, with the same 15 113 time points and 50 354 iterations: it costs its device evaluations, not a harder solution.
-   Fixed in part: the loop decks and the divider bench leave the held chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice); the fractional divider runs on its own bench, fracdiv, which no fault reruns. The start-up bench keeps the whole chain. Without it the ring's settling time at tt read 78.8 ns against 117.6 ns (signoff sim startup at tt, both ways, 24 December). The bench stops once the frequency is steady, and the two runs stopped at 1.80 and 2.00 us; cut at 1.80 us, the record with the chain reads 109.3 ns by the same measure. The rest of the difference was not separated from the settling measure's own scatter, so the chain stays in. That costs the start-up bench 389.5 s against 125.4 s of CPU at tt.
+   Fixed: the loop decks, the divider bench and the start-up bench leave the held chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice); the fractional divider runs on its own bench, fracdiv, which no fault reruns.
+   The start-up bench kept the chain at first, because without it the ring's settling time at tt read 78.8 ns against 117.6 ns (signoff sim startup at tt, both ways, 24 December). That bench stops once the frequency is steady, and the two runs stopped at 1.80 and 2.00 us; cut at 1.80 us, the record with the chain reads 109.3 ns by the same measure. Two copies of its tt deck were then run to a fixed 2.3 us, with the chain and with the stand-in (ngspice outside signoff, 24 December). The ring's frequency in each 40 ns window from en_vco to the end agreed within 0.03%, with the sign changing from window to window, and its 720th edge after en_vco lay 9 ps apart. The chain does not move the ring. The settling figure moves with where the record ends, because its final value is the last five-cycle frequency, which scatters by 0.05% (one standard deviation), and the ring still rises by 0.02 to 0.05% in 40 ns where it crosses 0.5%. Read by startup_post's measure on the same two records cut at 1.8, 2.0 and 2.3 us, the run with the chain gives 64.8, 181.5 and 181.5 ns and the run without it 126.0, 145.4 and 145.4 ns. The chain doubled the run's CPU (671.9 s against 319.4 s).
+   Open: the settling figure's scatter with the record's end, tens of ns against the row's 320 ns.
 
 First period of modulus 20 counted 32
    In the divider bench with the chain driven by the extracted ring at its fastest setting, the first period of modulus 20 after the start, following four periods of 12 and 13, lasted 32 ring periods at tt, ss and ff. Every other period counted right, the steps 15 to 22 and 16 to 23 included.

@@ -191,7 +191,7 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 ## Open items
 
 signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
-- The loop decks, the divider bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. The start-up bench keeps it. The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (doc/failures.rst, Fractional divider one period long at 2.9 GHz at tt).
+- The loop decks, the divider bench, the start-up bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. In the start-up run at tt it moved the ring's frequency by at most 0.03% in any 40 ns window (doc/failures.rst, Fractional divider's cost in the integer runs). The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (doc/failures.rst, Fractional divider one period long at 2.9 GHz at tt).
 - fdiv's rise in fractional mode moves with the modulus sequence by up to 22.7 ps at ss (fracdiv's delay_spread_ps), which the fractional event model of the next part is to carry.
 - The logic bench's three fractional cold starts at 915 MHz are listed misses: on the loop that is not yet scaled for fractional mode, the phase error less the quantization term spreads over 137 to 220 ps in the last 50 cycles.
 - The 16-sample mismatch run spreads the static phase error by 11.6 ps rms against the design review's aim of 8 ps. Three resizings of the PFD drivers did not lower it, because the low end of the window follows the timing between up and upb (doc/failures.rst, Mismatch spread of the static phase error).
