@@ -122,11 +122,15 @@ class Rings:
         step = 1 / (50 * fastest)
         stop = 1e-9 + 8 / slowest
         name = f"bw_vco_b{band}_{tap}" + (f"_{'plus' if shift > 0 else 'minus'}" if shift else "")
+        # The point starts from cold starts shared as in the whole fit: the band's own ring at the low
+        # tap, moved by what the tap and shift change in band 0's ring. A cold start of each point
+        # was about half of this bench's CPU.
+        state = fit.vco_cold_state(fit.vco_cold_rings(self.simulator, band, [key]), band, [key])
         for _ in range(3):
             control = f".save {' '.join(signals)}\n.control\ntran {step:.4e} {stop:.4e} 0 {step:.4e} uic\n"
             control += fit.recorded(f"{name}.txt", signals) + "\n.endc"
-            fit.from_cold(self.simulator, name, lambda cold: fit.vco_circuit(self.simulator.vdd, band, [key], cold),
-                          control)
+            fit.from_state(self.simulator, name, lambda cold: fit.vco_circuit(self.simulator.vdd, band, [key], cold),
+                           control, state)
             time, columns = self.simulator.wave(f"{name}.txt", signals)
             frequency = fit.ring_frequency(time, columns[0], self.simulator.vdd / 2)
             if frequency:
