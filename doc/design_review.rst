@@ -19,7 +19,7 @@ The last column names the run that covers each finding, or says plainly that non
    * - R1
      - An extracted ring runs at 0.45 to 0.8 of its bare schematic, so a band 0 aimed at 1.25 GHz on the bare schematic at ss can land below 1000 MHz.
      - serious
-     - The schematic carries junction areas and wire loads estimated from a floorplan, and the range is budgeted at 0.8 of that loaded schematic. The core is now drawn (layout/vco_core.tcl), and its extraction runs at 0.55 to 0.59 of the bare schematic at band 0 and 0.82 to 0.83 at band 63 (vco bench at tt, ss and ff on each, 22 December; README, Results). The first drawing lost band 0 at ss; the channel between stages was redrawn and the drive raised 1.38 times (doc/failures.rst, Drawn core).
+     - The schematic carries junction areas and wire loads estimated from a floorplan, and the range is budgeted at 0.8 of that loaded schematic. The core is now drawn (layout/vco_core.tcl), and its extraction runs at 0.55 to 0.59 of the bare schematic at band 0 and 0.82 to 0.83 at band 63 (vco bench at tt, ss and ff on each, 22 December; README, Results). The first drawing lost band 0 at ss; the channel between stages was redrawn and the drive raised 1.38 times (Design failures, Drawn core).
      - vco_core bench (band 0 at the high tap, at least 1020 MHz) and the vco bench at tt, ss and ff, both on the extraction; every loop-level bench simulates the extraction.
    * - R2
      - A 2:1 bank cannot reach both 1.25 GHz at ss and 0.70 GHz at ff, and a 3.3:1 bank with the first varactor leaves band 63 with 1.3% overlap.
@@ -170,8 +170,8 @@ Review of the plan after the first transistor loop
    * - P1
      - Loop and spur runs of fixed length were either unsettled or too costly.
      - serious
-     - The loop run's length is the model's count of cycles to 2% of the step, a fifth more, at most 90. The spur run starts at the band, trim and vint of the locked state that the fitted model predicts, with the reference at the fitted static offset, and measures 20 locked cycles at 20 ps after 40 cycles of settling in the same run. Settling in short restarted runs failed at tt and ss (doc/failures.rst, Spur bench start).
-     - loop bench (loop_cycles at every corner) and spur bench at every corner. The step study at tt chose 5 ps, which the budget cannot carry at three corners, so the 20 ps step is not confirmed (doc/failures.rst, Spur step study).
+     - The loop run's length is the model's count of cycles to 2% of the step, a fifth more, at most 90. The spur run starts at the band, trim and vint of the locked state that the fitted model predicts, with the reference at the fitted static offset, and measures 20 locked cycles at 20 ps after 40 cycles of settling in the same run. Settling in short restarted runs failed at tt and ss (Design failures, Spur bench start).
+     - loop bench (loop_cycles at every corner) and spur bench at every corner. The step study at tt chose 5 ps, which the budget cannot carry at three corners, so the 20 ps step is not confirmed (Design failures, Spur step study).
    * - P2
      - A smaller Ii alone did not bring the mismatch run under 100 ps.
      - serious
@@ -206,7 +206,7 @@ A clean clone of the last landed commit, run as CI runs it on another machine of
      - The fault on the bandwidth row reran the whole model bench, about 28 minutes a corner on a loaded machine, and timed out at 60 minutes. The spur bench settled the loop for 40 cycles of its own, and pfdcp spent 70% of each run on the quiet tail of the cycle.
      - serious
      - Bandwidth and margin come from the bandwidth bench, which fits the bands that the search can visit, the pumps, the filter and the PFD fresh at the corner and runs the RTL's search and trim on them (cocotb on Icarus, N = 16, 18 and 20, eight release phases). The fault on the bandwidth row reruns it. The fit shares one cold start for each distinct cold circuit of a corner. The loop run goes on 20 cycles past the model's count and measures the spur and TIE there, and the spur bench is gone. pfdcp takes its steps from a truncation tolerance of 0.1 under a 200 ps cap, within 0.15 ps of a 5 ps run. The startup run goes on until the ring's frequency holds, because the 320 ns run left settle_ns following the run's length.
-     - The two CI runs below, with each bench's CPU time (README, CPU and wall time), fault_circuit_model in both, and the step study at tt (doc/failures.rst, Spur step study), which did not confirm the 20 ps step.
+     - The two CI runs below, with each bench's CPU time (README, CPU and wall time), fault_circuit_model in both, and the step study at tt (Design failures, Spur step study), which did not confirm the 20 ps step.
    * - V17
      - Helpers were written more than once: the bit-vector sources in the fit, the jitter estimate and the transistor loop, and the netlist helpers in the transistor loop although the fit used them too. The logic harness and its cases imported each other, and the harness typed the register offsets again.
      - minor
@@ -240,13 +240,13 @@ A reading of the design's figures against the plan found margins thinner than th
    * - V13
      - After the loop bench's 1.5 ns step at tt the transistors peaked at +260 ps and held near -38 ps from 0.8 us, while the event model peaked at +360 ps and still read +100 ps at 1.0 us (model agreement 13.67, 9.59 and 13.31% at tt, ss and ff).
      - serious
-     - The integral path's constants were within about 10% of the circuit's (Ci with the ring running, Ii/Ci from the run's own vint, Ki at the locked vint). The tail came from the ring, which creeps by a few tenths of a percent with a time constant of 0.3 to 0.7 us after en_vco while the loop closes 0.11 us after it. The fit now reads that creep at bands 0, 12 and 32, the event model follows it from the ring's own age at the step, and the ring's fast settling is read with the creep divided out. Model agreement reads 2.95, 4.36 and 4.78% at tt, ss and ff, and 6.41 and 4.78% at N = 16 and 18 at tt (make modelcheck), inside the 7% aim. The fitted static offset (-1.95 ps at tt) was not carried further, because the pump's fixed charge a cycle moves with vint and the code (-14.8 ps at code 13 and the locked vint, +8.8 ps on the middle tap) more than one offset scaled by Ii can follow, so the model still ends near its own offset rather than the transistors' (doc/failures.rst, Model's slow tail after the phase step).
+     - The integral path's constants were within about 10% of the circuit's (Ci with the ring running, Ii/Ci from the run's own vint, Ki at the locked vint). The tail came from the ring, which creeps by a few tenths of a percent with a time constant of 0.3 to 0.7 us after en_vco while the loop closes 0.11 us after it. The fit now reads that creep at bands 0, 12 and 32, the event model follows it from the ring's own age at the step, and the ring's fast settling is read with the creep divided out. Model agreement reads 2.95, 4.36 and 4.78% at tt, ss and ff, and 6.41 and 4.78% at N = 16 and 18 at tt (make modelcheck), inside the 7% aim. The fitted static offset (-1.95 ps at tt) was not carried further, because the pump's fixed charge a cycle moves with vint and the code (-14.8 ps at code 13 and the locked vint, +8.8 ps on the middle tap) more than one offset scaled by Ii can follow, so the model still ends near its own offset rather than the transistors' (Design failures, Model's slow tail after the phase step).
      - loop bench at tt, ss and ff in the CI run below, make modelcheck on commit a1d4c27, and tests/test_model_fit.py.
    * - V14
      - The margin after trim read 52.5 degrees at ss against the plan's 60. The 16-sample mismatch run of pfdcp spread the static phase error by 11.7 ps rms about 36 ps, so a four-sigma part sits near 83 ps.
      - serious
      - At ss the Rp*Cp pole sat 2.5 times above the crossing, because Cp had been sized for half the varactor wells that the fit finds on vprop. Cp was cut from 0.51 to 0.30 pF, and the margin reads 60.3, 59.0 and 59.6 degrees at tt, ss and ff and 57.7 to 61.1 degrees at the four crossings (make margins). The spur reads -55.9, -63.2 and -51.2 dBc and the TIE 9.4, 4.5 and 8.5 ps at tt, ss and ff, inside the specification's -32 dBc and 20 ps. The mismatch spread is not met. Three resizings of the PFD drivers gave 104.5 ps nominal, 186.8 ps nominal and 12.7 ps rms. The low end of the window follows the timing between up and upb, and a resizing moves that timing more than it lowers any one device's mismatch. The drivers keep their sizes and the spread stands in signoff/pending at 11.6 ps rms.
-     - bandwidth bench at tt, ss and ff and the pfdcp mismatch run in the CI run below, make margins on commit 5ef2cc0, and doc/failures.rst (Thin phase margin at ss, Mismatch spread of the static phase error).
+     - bandwidth bench at tt, ss and ff and the pfdcp mismatch run in the CI run below, make margins on commit 5ef2cc0, and Design failures (Thin phase margin at ss, Mismatch spread of the static phase error).
    * - V15
      - The lock and phase-noise plots were drawn on the schematic before the core was drawn, the crossings last ran on f377b55, and make bringup never reached steps 8 and 9 on the reworked pumps.
      - minor

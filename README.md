@@ -124,7 +124,7 @@ The taps bench (`make -j 2 taps`, signoff sim at each corner on commit 5ef2cc0, 
 
 ### CPU and wall time
 
-`.ci/run` ran on a clean clone of commit f4c03c6 with an empty HOME and nothing else running, held to two cores (`taskset -c 0,1`, so `signoff run -j 2`). It exited with 0 after 78 min 39 s of wall time and 154.6 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 3759 s and its faults check at 880 s, and 4 of 4 faults caught. On all eight cores the same code (commit f423623, which adds documents only) exited with 0 after 29 min 7 s and 156.4 CPU-minutes, with the spec check at 1171 s and the faults check at 504 s, and 4 of 4 faults caught. The eight-core column below is of an earlier run of commit 187a5b3, which differs only in the logic harness's fix for a second ReadOnly (doc/failures.rst, Logic bench stopped by a second ReadOnly). That run took 33 min 18 s and 173.8 CPU-minutes and exited with 2, because under the band-search fault the logic bench stopped instead of reporting its failures. Every figure was the same in all three runs. The plan's budget is 90 and 45 minutes. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu`; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
+`.ci/run` ran on a clean clone of commit f4c03c6 with an empty HOME and nothing else running, held to two cores (`taskset -c 0,1`, so `signoff run -j 2`). It exited with 0 after 78 min 39 s of wall time and 154.6 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 3759 s and its faults check at 880 s, and 4 of 4 faults caught. On all eight cores the same code (commit f423623, which adds documents only) exited with 0 after 29 min 7 s and 156.4 CPU-minutes, with the spec check at 1171 s and the faults check at 504 s, and 4 of 4 faults caught. The eight-core column below is of an earlier run of commit 187a5b3, which differs only in the logic harness's fix for a second ReadOnly (Design failures, Logic bench stopped by a second ReadOnly). That run took 33 min 18 s and 173.8 CPU-minutes and exited with 2, because under the band-search fault the logic bench stopped instead of reporting its failures. Every figure was the same in all three runs. The plan's budget is 90 and 45 minutes. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu`; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
 
 | Bench | CPU-minutes, three corners, two cores | eight cores | Plan's aim |
 |---|---|---|---|
@@ -191,12 +191,12 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 ## Open items
 
 signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
-- The loop decks, the divider bench, the start-up bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. In the start-up run at tt it moved the ring's frequency by at most 0.03% in any 40 ns window (doc/failures.rst, Fractional divider's cost in the integer runs). The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (doc/failures.rst, Fractional divider one period long at 2.9 GHz at tt).
+- The loop decks, the divider bench, the start-up bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. In the start-up run at tt it moved the ring's frequency by at most 0.03% in any 40 ns window (Design failures, Fractional divider's cost in the integer runs). The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (Design failures, Fractional divider one period long at 2.9 GHz at tt).
 - fdiv's rise in fractional mode moves with the modulus sequence by up to 22.7 ps at ss (fracdiv's delay_spread_ps), which the fractional event model of the next part is to carry.
 - The logic bench's three fractional cold starts at 915 MHz are listed misses: on the loop that is not yet scaled for fractional mode, the phase error less the quantization term spreads over 137 to 220 ps in the last 50 cycles.
-- The 16-sample mismatch run spreads the static phase error by 11.6 ps rms against the design review's aim of 8 ps. Three resizings of the PFD drivers did not lower it, because the low end of the window follows the timing between up and upb (doc/failures.rst, Mismatch spread of the static phase error).
+- The 16-sample mismatch run spreads the static phase error by 11.6 ps rms against the design review's aim of 8 ps. Three resizings of the PFD drivers did not lower it, because the low end of the window follows the timing between up and upb (Design failures, Mismatch spread of the static phase error).
 - The event model ends near its fitted static offset (-1.95 ps at tt) rather than the transistors' locked mean (-41.6 ps), because the integral pump's fixed charge a cycle moves with vint and the trim code more than one offset scaled by Ii can follow. Ki is read from a quadratic through the three taps, about 10% below the slope at the locked vint.
-- The loop run's spur window runs at 20 ps. The step study at tt (`make spursteps`, on the parameter sets before the smaller Cp) chose 5 ps again, because the 20 ps window differs from it by 3.7 ps on the TIE and 1.1 dB on the spur, and a 5 ps loop run costs about three times the CPU (doc/failures.rst, Spur step study). At 20 ps the TIE keeps more than 10 ps and the spur more than 19 dB of margin at every corner.
+- The loop run's spur window runs at 20 ps. The step study at tt (`make spursteps`, on the parameter sets before the smaller Cp) chose 5 ps again, because the 20 ps window differs from it by 3.7 ps on the TIE and 1.1 dB on the spur, and a 5 ps loop run costs about three times the CPU (Design failures, Spur step study). At 20 ps the TIE keeps more than 10 ps and the spur more than 19 dB of margin at every corner.
 - The loop bench requires the committed parameter set to have been fitted on its netlist, by the netlist's text digest. A host whose Magic wrote the core's extraction differently would fail the loop bench until `make params` is run there.
 - The fit reads the ring's creep after en_vco from 600 ns runs. At ss the ring slows by a further 0.15% over the next 2 us, which those runs do not see.
 - At ff the transistor loop's phase error still drifts over the last 10 cycles of the model's count (locked_error_ps 10.53).
