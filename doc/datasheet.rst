@@ -542,8 +542,8 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - extracted, startup
    * - Ring settled within 0.5% after en_vco (ns)
      - at most 320 (project)
-     - 117.6
-     - 138.5
+     - 78.8
+     - 153.0
      - 7.2
      - extracted, startup
    * - Logic bench cases / failures / listed misses
@@ -612,6 +612,8 @@ Every figure comes from the CI run named under Runs below, except where that sec
      -  
      -  
      - stock OpenROAD flow, flow
+
+The ring's settling time is read against its last five-cycle frequency, which scatters by about 0.05%, while the ring still creeps by 0.02 to 0.05% in 40 ns near the 0.5% crossing, so the figure moves by tens of ns with where the run ends: the same tt record cut at 1.8 and at 2.0 us gave 64.8 and 181.5 ns (ngspice outside signoff, 24 December). The start-up bench stops once the frequency holds and leaves the fractional divider's held chain out, which moved the ring's frequency by at most 0.03% in any 40 ns window.
 
 Random jitter
 -------------
@@ -751,7 +753,7 @@ Plots
 Runs
 ----
 
-The electrical table, the jitter table and the fractional divider's table come from the run of ``.ci/run`` on a clean clone of commit 969a51f on eight cores (``signoff run -j 8``, 24 December, exit 0). Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
+The electrical table, the jitter table and the fractional divider's table come from the run of ``.ci/run`` on a clean clone of commit a803392 held to two cores (``signoff run -j 2``, 24 December, exit 0); the eight-core run of the same code gave the same figures. Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
 The chain's own design bench, ``make mmd``, is not a CI bench. The figures from it in the design failures were run on 24 December.
 The extracted/bare-schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner, 22 December), and the tuning curves from ``make vco`` on the extraction; the VCO core has not changed since.
 The crossings come from ``make crossings`` and ``make margins`` on commit 5ef2cc0, which has the circuits of 0b757ea and older parameter sets that neither target reads. The lock and phase-noise plots come from ``make lock`` and ``make noise`` on commit a1d4c27, whose circuits, model and parameter sets are those of 0b757ea.

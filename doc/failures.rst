@@ -337,6 +337,19 @@ Startup run too short for a final frequency
    The startup bench ran 320 ns after en_vco and took the last five cycles as the final frequency. At 320 ns the ring still rose by 0.03 to 0.09% in 40 ns at every corner, while iai recovered from the 2 mV dip of the ring's start, so settle_ns followed the run's length. Cut to 150 ns, the same run would have read 9.2 ns at tt in place of 45.4 ns.
    The run now goes on in 20 ns pieces until, at three stops in a row, the mean frequency of the last 40 ns is within 0.025% of the 40 ns before, and startup_post fails a record that does not hold. tt, ss and ff read 114.8, 163.8 and 6.25 ns, ending 540, 640 and 380 ns after en_vco (signoff sim startup, extracted, 23 December). The sequencer's 320 ns wait still covers ss, by 156 ns.
 
+Continuous integration over its two-core budget
+   .ci/run held to two cores on a clean clone of commit a803392 exited with 0 after 119 min 25 s and 230.3 CPU-minutes (24 December), against the plan's 90 minutes and a minute inside CI's own limit of 120. Its benches took 228.0 CPU-minutes by make cpu, fracdiv 56.4 of them, where the plan had budgeted about 15 for fracdiv.
+   fracdiv's cost is the ring's and the chain's device evaluations at 50 points a ring period over about 2,600 ring periods a corner: a 300-period piece of its fastest run cost the same with the chain held as with it counting (118.4 s against 113.7 s of CPU at tt, ngspice outside signoff, 24 December). The benches that did not change took 16 to 49% more CPU in this run than in the eight-core run of commit 969a51f (loop 38.7 against 33.3, model 44.1 against 37.7, fracdiv 56.4 against 46.4, vco 11.2 against 7.5 CPU-minutes), so the two-core run did not run at a lower rate than the eight-core one, as the runs of f4c03c6 had.
+   Taken before the run: the start-up bench leaves the held chain out (6.4 CPU-minutes against 16.1), and the bandwidth bench starts its ring points from shared cold starts (the fit's cold starts at tt fell from 111 to 63 s of CPU with the same figures).
+   Tried and not taken, each at tt outside signoff on 24 December:
+   1. fracdiv with div8910_tspc left out for its input load: the operating point failed (gmin and source stepping), and ngspice's transient operating point ran for more than 15 minutes.
+   2. fracdiv's slowest run at a twenty-fifth of the period: 374.5 s against 415.2 s of CPU (the two runs beside different loads), no miscount either way and the high times within 0.03 of a ring period, but the slowest frequency read 443.3 MHz against 441.2.
+   3. The model fit's vco bands one ring a deck: 110 s of CPU against the committed fit's 136 s (beside different loads), but Kp moved by up to 10.6%.
+   4. KLU in place of Sparse: 134.0 s against 113.7 s on the 300-period piece of fracdiv.
+   5. Saving only the recorded vectors: 386.6 s against 397.3 s on fracdiv's slowest run, the same figures.
+   6. Shorter creep runs in the fit: fitted to the first 400 ns of the 600 ns runs, band 12's time constant moved from 0.94 to 8 us, so the 600 ns runs stay.
+   Open: the two-core budget needs about 60 CPU-minutes less at this run's rate, beyond what the next part's fractional benches will add (signoff/pending, ci_two_core_budget).
+
 Logic
 -----
 

@@ -39,7 +39,7 @@ The datasheet, doc/datasheet.rst, gives the pins, the operation and programming,
 
 ## Results
 
-Every figure below comes from the eight-core CI run of commit 969a51f on 24 December (`.ci/run` on a clean clone, `signoff run -j 8`, exit 0 after 37 min 25 s), unless a paragraph below names another run. Since the runs of commit f4c03c6 the fractional divider's buffer loads the vco tap, a kit mux sits in fdiv's path and the model's parameter sets were refitted, so many figures moved a little. Later commits than 969a51f change documents only. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
+Every figure below comes from the CI run of commit a803392 held to two cores on 24 December (`.ci/run` on a clean clone, `signoff run -j 2`, exit 0 after 119 min 25 s), unless a paragraph below names another run; the eight-core run of the same code is in CPU and wall time. Since the runs of commit f4c03c6 the fractional divider's buffer loads the vco tap, a kit mux sits in fdiv's path and the model's parameter sets were refitted, so many figures moved a little. Since the run of commit 969a51f the start-up bench leaves the held chain out and the bandwidth bench starts its ring points from shared cold starts; of the figures below only the start-up settling times moved (117.6 and 138.5 ns at tt and ss before). Later commits than a803392 change documents only. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ Every figure below comes from the eight-core CI run of commit 969a51f on 24 Dece
 | C bring-up's own cases failed (reference lost in lock, failing calibration, N changed after lock, of 7) | | 0 | 0 | 0 | C on the RTL in Verilator with the model, model |
 | Fresh fit against the committed parameter set, largest difference as a share of its tolerance | at most 1, or the bench fails (project) | 0 | 0 | 0 | model, model |
 | Ring start after en_vco, from a cold supply (ns) | at most 20 (project) | 0.82 | 1.03 | 0.58 | extracted, startup |
-| Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 117.6 | 138.5 | 7.2 | extracted, startup |
+| Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 78.8 | 153.0 | 7.2 | extracted, startup |
 | Logic bench cases / failures / listed misses | at least 12 / 0 | 36 / 0 / 3 | | | RTL with the model, logic |
 | Fractional cold starts at 915 MHz on the unscaled loop, spread of the last 50 phase errors less the quantization term (ps) | | 179.5 | 136.8 | 237.8 | RTL with the model, logic (listed misses) |
 | Unknown logic outputs after reset | 0 | 0 | | | RTL, reset |
@@ -124,23 +124,24 @@ The taps bench (`make -j 2 taps`, signoff sim at each corner on commit 5ef2cc0, 
 
 ### CPU and wall time
 
-`.ci/run` ran on a clean clone of commit f4c03c6 with an empty HOME and nothing else running, held to two cores (`taskset -c 0,1`, so `signoff run -j 2`). It exited with 0 after 78 min 39 s of wall time and 154.6 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 3759 s and its faults check at 880 s, and 4 of 4 faults caught. On all eight cores the same code (commit f423623, which adds documents only) exited with 0 after 29 min 7 s and 156.4 CPU-minutes, with the spec check at 1171 s and the faults check at 504 s, and 4 of 4 faults caught. The eight-core column below is of an earlier run of commit 187a5b3, which differs only in the logic harness's fix for a second ReadOnly (Design failures, Logic bench stopped by a second ReadOnly). That run took 33 min 18 s and 173.8 CPU-minutes and exited with 2, because under the band-search fault the logic bench stopped instead of reporting its failures. Every figure was the same in all three runs. The plan's budget is 90 and 45 minutes. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu`; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
+`.ci/run` ran on a clean clone of commit a803392 with an empty HOME and nothing else running, held to two cores (`taskset -c 0,1`, so `signoff run -j 2`), on 24 December. It exited with 0 after 119 min 25 s of wall time and 230.3 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 6207 s and its faults check at 885 s, and 4 of 4 faults caught. That is over the plan's budget of 90 minutes, and a minute inside CI's limit of 120: the budget is not met, and it stands in signoff/pending (ci_two_core_budget, and Design failures, Continuous integration over its two-core budget). On all eight cores the same code (commit b7a488b, which adds documents only) exited with 0 after 39 min 40 s and 206.3 CPU-minutes, with the spec check at 1857 s and the faults check at 459 s, and 4 of 4 faults caught, inside the plan's 45 minutes. Every figure was the same in both runs. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu`; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole. The eight-core run of commit 969a51f is the last before the start-up bench left the held chain out and the bandwidth bench shared its cold starts.
 
-| Bench | CPU-minutes, three corners, two cores | eight cores | Plan's aim |
-|---|---|---|---|
-| loop (64 to 77 cycles and the 20-cycle window at 20 ps, no fit) | 30.9 | 38.2 | the model's count and 20 cycles |
-| model (fit with the ring's creep, cold starts with the RTL, C bring-up on Verilator, jitter estimate) | 37.6 | 46.3 | |
-| bandwidth (the fit that bandwidth and margin need, the RTL's search and trim) | 12.5 | 15.9 | |
-| pfdcp, three corners and 16 mismatch samples | 10.7 | 12.2 | shorter runs |
-| vco and divider | 16.2 | 18.0 | |
-| startup | 5.7 | 6.4 | no long run at the tail |
-| logic (36 cases), reset and flow | 10.9 | 11.1 | |
-| fault on the bandwidth row (the bandwidth bench again) | 14.5 | 13.9 | at most 5 minutes a corner on one core |
-| faults on the divider, the band search and the modulator | 6.2, 3.3, 3.8 | 5.8, none printed, 3.1 | |
-| Sum of the lines | 152.4 | 170.8 | |
-| Whole .ci/run | 154.6 CPU-min, 78.6 min wall | 173.8 CPU-min, 33.3 min wall | 90 and 45 min wall |
+| Bench | CPU-minutes, three corners, two cores (a803392) | eight cores (b7a488b) | eight cores (969a51f) | Plan's aim |
+|---|---|---|---|---|
+| loop (64 to 77 cycles and the 20-cycle window at 20 ps, no fit) | 38.7 | 37.1 | 33.3 | the model's count and 20 cycles |
+| model (fit with the ring's creep, cold starts with the RTL, C bring-up on Verilator, jitter estimate) | 44.1 | 41.6 | 37.7 | about 10 a corner for the fit |
+| bandwidth (the fit that bandwidth and margin need, the RTL's search and trim) | 12.7 | 11.7 | 12.0 | |
+| fracdiv (the fractional divider on the ring at its fastest and slowest settings) | 56.4 | 46.9 | 46.4 | about 15 |
+| pfdcp, three corners and 16 mismatch samples | 11.6 | 10.9 | 8.3 | |
+| vco and divider | 17.8 | 16.6 | 12.2 | |
+| startup | 6.4 | 5.5 | 16.1 | |
+| logic (36 cases), reset and flow | 11.7 | 10.2 | 9.0 | |
+| fault on the bandwidth row (the bandwidth bench again) | 14.0 | 11.3 | 10.5 | at most 5 minutes a corner on one core |
+| faults on the divider, the band search and the modulator | 7.7, 3.9, 2.9 | 5.9, 3.1, 2.9 | 4.6, 2.4, 2.4 | |
+| Sum of the lines | 228.0 | 203.9 | 194.8 | |
+| Whole .ci/run | 230.3 CPU-min, 119.4 min wall | 206.3 CPU-min, 39.7 min wall | 197.2 CPU-min, 37.4 min wall | 90 and 45 min wall |
 
-Most benches took 11 to 27% more CPU on eight cores than on two, because CPU time on this machine moves with how many runs share it. The fractional part's logic cases, the larger logic in the flow and the modulator's fault add about 6.5 CPU-minutes.
+The benches that did not change between 969a51f and a803392 took 16 to 49% more CPU in the two-core run than in the eight-core run of 969a51f, and 4 to 20% more than in the eight-core run of the same code (fracdiv 56.4 against 46.9), so this host ran the two-core run at no lower rate than the eight-core ones, unlike the runs of commit f4c03c6 (154.6 CPU-minutes on two cores, 173.8 on eight). The same benches took 1 to 37% more CPU in the eight-core run of b7a488b than in that of 969a51f, so the two start-up and bandwidth savings (about 12 CPU-minutes at the earlier rate) do not show in the whole. The fault on the band search reruns the logic bench.
 
 ## Loop bring-up
 
@@ -190,7 +191,8 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
+signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, the two-core CI budget, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
+- CI held to two cores took 119 min 25 s on commit a803392, against the plan's 90 minutes and a minute inside CI's limit of 120, so a slower host would time out. fracdiv took 56.4 CPU-minutes where the plan budgeted 15, and every unchanged bench took more CPU than in the eight-core runs. About 60 CPU-minutes must go before the next part's fractional benches can land (signoff/pending, ci_two_core_budget; CPU and wall time).
 - The loop decks, the divider bench, the start-up bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. In the start-up run at tt it moved the ring's frequency by at most 0.03% in any 40 ns window (Design failures, Fractional divider's cost in the integer runs). The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (Design failures, Fractional divider one period long at 2.9 GHz at tt).
 - fdiv's rise in fractional mode moves with the modulus sequence by up to 22.7 ps at ss (fracdiv's delay_spread_ps), which the fractional event model of the next part is to carry.
 - The logic bench's three fractional cold starts at 915 MHz are listed misses: on the loop that is not yet scaled for fractional mode, the phase error less the quantization term spreads over 137 to 220 ps in the last 50 cycles.
