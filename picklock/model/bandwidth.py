@@ -124,7 +124,7 @@ class Rings:
         name = f"bw_vco_b{band}_{tap}" + (f"_{'plus' if shift > 0 else 'minus'}" if shift else "")
         # The point starts from cold starts shared as in the whole fit: the band's own ring at the low
         # tap, moved by what the tap and shift change in band 0's ring. A cold start of each point
-        # was about half of this bench's CPU.
+        # took 111 of the fit's 290 s of CPU at tt, and the shared ones 63 of 217 s.
         state = fit.vco_cold_state(fit.vco_cold_rings(self.simulator, band, [key]), band, [key])
         for _ in range(3):
             control = f".save {' '.join(signals)}\n.control\ntran {step:.4e} {stop:.4e} 0 {step:.4e} uic\n"
