@@ -39,7 +39,7 @@ The datasheet, doc/datasheet.rst, gives the pins, the operation and programming,
 
 ## Results
 
-Every figure below comes from the CI run of commit a803392 held to two cores on 24 December (`.ci/run` on a clean clone, `signoff run -j 2`, exit 0 after 119 min 25 s), unless a paragraph below names another run; the eight-core run of the same code is in CPU and wall time. Since the runs of commit f4c03c6 the fractional divider's buffer loads the vco tap, a kit mux sits in fdiv's path and the model's parameter sets were refitted, so many figures moved a little. Since the run of commit 969a51f the start-up bench leaves the held chain out and the bandwidth bench starts its ring points from shared cold starts; of the figures below only the start-up settling times moved (117.6 and 138.5 ns at tt and ss before). Later commits than a803392 change documents only. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
+Every figure below comes from the CI run of commit a803392 held to two cores on 24 December (`.ci/run` on a clean clone, `signoff run -j 2`, exit 0 after 119 min 25 s), unless a paragraph below names another run; the eight-core run of the same code is in CPU and wall time. Since the runs of commit f4c03c6 the fractional divider's buffer loads the vco tap, a kit mux sits in fdiv's path and the model's parameter sets were refitted, so many figures moved a little. Since the run of commit 969a51f the start-up bench leaves the held chain out and the bandwidth bench starts its ring points from shared cold starts; of the figures below only the start-up settling times moved (117.6 and 138.5 ns at tt and ss before). Later commits than a803392 change documents and one comment only. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
