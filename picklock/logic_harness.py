@@ -291,12 +291,13 @@ class ClosedLoop:
     async def cycles(self, count):
         await Timer(int(round(count * self.period * 1e12)), unit="ps")
 
-    def phase_record(self):
+    def phase_record(self, last=None):
         """Reference edge times after the pumps start, from enable, with the phase errors, less
-        the quantization term on a fractional ratio."""
+        the quantization term on a fractional ratio. With last, only the last so many."""
         if self.pump_time is None:
             return [], []
-        record = [(t, e) for t, e in self.model.phase_errors if t > self.pump_time]
+        logged = self.model.phase_errors if last is None else self.model.phase_errors[-last:]
+        record = [(t, e) for t, e in logged if t > self.pump_time]
         errors = [e for _, e in record]
         if self.ratio is not None:
             errors = less_quantization(record, self.model.periods, self.ratio, self.period)
@@ -386,7 +387,7 @@ async def settle(loop, cycles=MAX_CYCLES):
     def settled(run):
         if run.lock_flag_time is None:
             return False
-        errors = run.phase_record()[1][-SETTLED_SAMPLES:]
+        errors = run.phase_record(SETTLED_SAMPLES)[1]
         if len(errors) < SETTLED_SAMPLES:
             return False
         if loop.ratio is None:

@@ -123,6 +123,28 @@ def test_a_young_ring_creeping_moves_the_divider(params, creep, sign):
     assert np.max(np.abs(aged - settled)) < 0.1e-12
 
 
+
+# TIME FUNCTIONS
+def test_terms_integrate_a_ramp_and_a_decay_in_closed_form():
+    ramp = events.Terms.ramp(2.0, 3.0)
+    assert ramp.value(4.0) == 14.0
+    assert ramp.integral(4.0) == pytest.approx(2.0 * 4.0 + 1.5 * 16.0, rel=1e-15)
+    decay = events.Terms.relaxing(1.0, 0.0, 1e-9) * events.Terms.constant(5.0)
+    for s in (1e-14, 1e-9, 5e-9):
+        assert decay.value(s) == pytest.approx(5.0 * np.exp(-s / 1e-9), rel=1e-14)
+        assert decay.integral(s) == pytest.approx(5e-9 * -np.expm1(-s / 1e-9), rel=1e-12)
+
+
+@pytest.mark.parametrize("count", [0, 1, 7, 8, 9, 36, 129, 300])
+def test_array_sum_adds_in_the_order_of_numpy(count):
+    generator = np.random.default_rng(count)
+    for _ in range(200):
+        values = generator.standard_normal(count) * 10.0 ** generator.integers(-12, 12, count)
+        assert events._array_sum(values.tolist()) == float(np.sum(values))
+    # plain addition loses the 1.0, which a compensated sum() would keep
+    assert events._array_sum([1e16, 1.0, -1e16]) == 0.0
+
+
 # FRACTIONAL DIVIDER
 def test_quantization_term_of_a_known_sequence():
     term = events.quantization_term([18, 19, 18, 17], 18.25, PERIOD)

@@ -25,9 +25,9 @@ def fractional_high_cycles(modulus):
 # in closed form.
 class Terms:
     def __init__(self, coefficients=(), powers=(), rates=()):
-        self.c = np.asarray(coefficients, dtype=float)
-        self.k = np.asarray(powers, dtype=int)
-        self.lam = np.asarray(rates, dtype=float)
+        self.c = [float(c) for c in coefficients]
+        self.k = [int(k) for k in powers]
+        self.lam = [float(rate) for rate in rates]
 
     @classmethod
     def constant(cls, value):
@@ -44,39 +44,64 @@ class Terms:
         return cls([start, slope], [0, 1], [0.0, 0.0])
 
     def __add__(self, other):
-        return Terms(np.concatenate([self.c, other.c]), np.concatenate([self.k, other.k]),
-                     np.concatenate([self.lam, other.lam]))
+        return Terms(self.c + other.c, self.k + other.k, self.lam + other.lam)
 
     def scaled(self, factor):
-        return Terms(self.c * factor, self.k, self.lam)
+        return Terms([c * factor for c in self.c], self.k, self.lam)
 
     def __mul__(self, other):
-        return Terms(np.outer(self.c, other.c).ravel(), np.add.outer(self.k, other.k).ravel(),
-                     np.add.outer(self.lam, other.lam).ravel())
+        pairs = [(i, j) for i in range(len(self.c)) for j in range(len(other.c))]
+        return Terms([self.c[i] * other.c[j] for i, j in pairs], [self.k[i] + other.k[j] for i, j in pairs],
+                     [self.lam[i] + other.lam[j] for i, j in pairs])
 
     def value(self, s):
-        return float(np.sum(self.c * s ** self.k * np.exp(-self.lam * s)))
+        return _array_sum([c * s ** k * math.exp(-lam * s) for c, k, lam in zip(self.c, self.k, self.lam)])
 
     def integral(self, s):
-        return float(np.sum(self.c * _moment(self.k, self.lam, s)))
+        shapes = list(zip(self.k, self.lam))
+        moments = {shape: _moment(*shape, s) for shape in set(shapes)}
+        return _array_sum([c * moments[shape] for c, shape in zip(self.c, shapes)])
 
 
-def _moment(k, lam, s):
+def _moment(power, rate, s):
     # Integral of s**k * exp(-lam * s) from 0 to s for k = 0, 1, 2. A short series replaces the closed
     # form where lam * s is small, because the closed form cancels to nothing there.
-    x = lam * s
-    out = np.empty(len(k))
-    for i, (power, rate, product) in enumerate(zip(k, lam, x)):
-        if product < 1e-3:
-            series = sum((-product) ** n / math.factorial(n) / (power + n + 1) for n in range(6))
-            out[i] = s ** (power + 1) * series
-        elif power == 0:
-            out[i] = -math.expm1(-product) / rate
-        elif power == 1:
-            out[i] = (1 - math.exp(-product) * (1 + product)) / rate ** 2
-        else:
-            out[i] = (2 - math.exp(-product) * (product * product + 2 * product + 2)) / rate ** 3
-    return out
+    product = rate * s
+    if product < 1e-3:
+        series = 0.0
+        for n in range(6):
+            series += (-product) ** n / math.factorial(n) / (power + n + 1)
+        return s ** (power + 1) * series
+    if power == 0:
+        return -math.expm1(-product) / rate
+    if power == 1:
+        return (1 - math.exp(-product) * (1 + product)) / rate ** 2
+    return (2 - math.exp(-product) * (product * product + 2 * product + 2)) / rate ** 3
+
+
+def _array_sum(values, block=128):
+    # Sums in the pairwise order of numpy's sum over a float array, with eight running sums, because the
+    # terms were once held in arrays and the lock times must stay the same to the last bit. Python's own
+    # sum() compensates its rounding and so gives other last bits.
+    count = len(values)
+    if count < 8:
+        total = 0.0
+        for value in values:
+            total += value
+        return total
+    if count > block:
+        half = count // 2
+        half -= half % 8
+        return _array_sum(values[:half]) + _array_sum(values[half:])
+    lanes = list(values[:8])
+    end = count - count % 8
+    for start in range(8, end, 8):
+        for lane in range(8):
+            lanes[lane] += values[start + lane]
+    total = ((lanes[0] + lanes[1]) + (lanes[2] + lanes[3])) + ((lanes[4] + lanes[5]) + (lanes[6] + lanes[7]))
+    for value in values[end:]:
+        total += value
+    return total
 
 
 # RING START
