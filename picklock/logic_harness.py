@@ -7,6 +7,7 @@ import tempfile
 from pathlib import Path
 
 import cocotb
+import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import Event, First, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
@@ -70,11 +71,12 @@ def less_quantization(record, periods, ratio, ref_period):
     """
     if not periods:
         raise HarnessError("no divider period was logged")
-    rises = [time for time, _ in periods]
-    if any(b <= a for a, b in zip(rises, rises[1:])):
+    rises, lengths = zip(*periods)
+    edges = np.asarray(rises, dtype=float)
+    if np.any(edges[1:] <= edges[:-1]):
         raise HarnessError("the divider's rising edges do not increase")
     try:
-        term = [0.0] + list(quantization_term([length for _, length in periods], ratio, ref_period))
+        term = [0.0] + list(quantization_term(lengths, ratio, ref_period))
     except ValueError as error:
         raise HarnessError(f"no quantization term: {error}") from error
 

@@ -24,49 +24,58 @@ def fractional_high_cycles(modulus):
 # sum of terms c * s**k * exp(-lam * s) in the time s since the segment began, and its phase integrates
 # in closed form.
 class Terms:
+    __slots__ = ("c", "k", "lam", "_shapes")
+
     def __init__(self, coefficients=(), powers=(), rates=()):
-        self.c = [float(c) for c in coefficients]
-        self.k = [int(k) for k in powers]
-        self.lam = [float(rate) for rate in rates]
+        self.c, self.k, self.lam = list(coefficients), list(powers), list(rates)
+        self._shapes = None
 
     @classmethod
     def constant(cls, value):
-        return cls([value], [0], [0.0])
+        return cls([float(value)], [0], [0.0])
 
     @classmethod
     def relaxing(cls, start, final, tau):
         if math.isinf(tau):
             return cls.constant(start)
-        return cls([final, start - final], [0, 0], [0.0, 1.0 / tau])
+        return cls([float(final), float(start - final)], [0, 0], [0.0, 1.0 / tau])
 
     @classmethod
     def ramp(cls, start, slope):
-        return cls([start, slope], [0, 1], [0.0, 0.0])
+        return cls([float(start), float(slope)], [0, 1], [0.0, 0.0])
 
     def __add__(self, other):
         return Terms(self.c + other.c, self.k + other.k, self.lam + other.lam)
 
     def scaled(self, factor):
+        factor = float(factor)
         return Terms([c * factor for c in self.c], self.k, self.lam)
 
     def __mul__(self, other):
-        pairs = [(i, j) for i in range(len(self.c)) for j in range(len(other.c))]
-        return Terms([self.c[i] * other.c[j] for i, j in pairs], [self.k[i] + other.k[j] for i, j in pairs],
-                     [self.lam[i] + other.lam[j] for i, j in pairs])
+        return Terms([a * b for a in self.c for b in other.c], [a + b for a in self.k for b in other.k],
+                     [a + b for a in self.lam for b in other.lam])
 
     def value(self, s):
         return _array_sum([c * s ** k * math.exp(-lam * s) for c, k, lam in zip(self.c, self.k, self.lam)])
 
     def integral(self, s):
-        shapes = list(zip(self.k, self.lam))
-        moments = {shape: _moment(*shape, s) for shape in set(shapes)}
-        return _array_sum([c * moments[shape] for c, shape in zip(self.c, shapes)])
+        # terms of one shape share their moment
+        if self._shapes is None:
+            shapes = list(zip(self.k, self.lam))
+            unique = list(dict.fromkeys(shapes))
+            where = {shape: index for index, shape in enumerate(unique)}
+            self._shapes = unique, [where[shape] for shape in shapes]
+        unique, index = self._shapes
+        moments = [_moment(k, lam, s) for k, lam in unique]
+        return _array_sum([c * moments[i] for c, i in zip(self.c, index)])
 
 
 def _moment(power, rate, s):
     # Integral of s**k * exp(-lam * s) from 0 to s for k = 0, 1, 2. A short series replaces the closed
     # form where lam * s is small, because the closed form cancels to nothing there.
     product = rate * s
+    if product == 0:
+        return s ** (power + 1) * (1.0 / (power + 1))   # the series' first term alone
     if product < 1e-3:
         series = 0.0
         for n in range(6):
