@@ -22,6 +22,7 @@ ZERO_CYCLES = 4096
 FOLLOW_CYCLES = 1000          # modulus cycles compared after each change in the closed loop
 RESTART_CYCLES = 10           # reference cycles for a change to reach the sequencer
 STILL_CYCLES = 200
+MODULUS_LOG = "dsm_modulus.txt"   # written by benches/dsm_log.sv in the simulator's folder
 
 
 def verdict(misses, **figures):
@@ -85,6 +86,7 @@ def mean_misses(seen, f):
 # CTRL_DSM ALONE
 async def modulator_run(dut, f, dither, nint, cycles):
     """y of ctrl_dsm over its first running cycles after a reset and one change to frac_en high."""
+    dut.log_cycles.value = 0
     dut.frac_en.value, dut.dither.value, dut.nint.value, dut.f.value = 0, 0, 2, 0
     dut.div_rst_n.value = 0
     for _ in range(3):
@@ -97,17 +99,21 @@ async def modulator_run(dut, f, dither, nint, cycles):
     # The inputs stay still once the modulator runs, so its flags are not read again.
     for _ in range(20):
         await RisingEdge(dut.div_clk)
-        if running(dut):
+        if running(dut.dsm):
             break
     else:
         raise harness.HarnessError("ctrl_dsm did not start within 20 cycles")
-    values, edge, modulus = [], RisingEdge(dut.div_clk), dut.modulus
-    for _ in range(cycles):
-        await edge
-        values.append(modulus.value)
-    if not all(value.is_resolvable for value in values):
+
+    # The testbench writes the modulus of the next rising edges to its file, which saves a simulator
+    # callback on every one of them.
+    dut.log_cycles.value = cycles
+    await RisingEdge(dut.log_done)
+    values = Path(MODULUS_LOG).read_text().split()[-cycles:]
+    if len(values) != cycles:
+        raise harness.HarnessError(f"the testbench logged {len(values)} of {cycles} cycles")
+    if not all(set(value) <= {"0", "1"} for value in values):
         raise harness.HarnessError("the modulus has unknown bits")
-    return [int(value) - 16 - nint for value in values]
+    return [int(value, 2) - 16 - nint for value in values]
 
 
 async def mean_case(dut, job):
@@ -282,7 +288,7 @@ def loop_jobs(params):
 @cocotb.test()
 async def run_jobs(dut):
     jobs = json.loads(Path(os.environ["PICKLOCK_LOGIC_JOBS"]).read_text())
-    if hasattr(dut, "frac_on"):
+    if hasattr(dut, "log_cycles"):
         Clock(dut.div_clk, DIV_PERIOD_NS, unit="ns", impl="gpi").start()
         await Timer(1, unit="ns")
     results = []
@@ -299,5 +305,6 @@ def run(params, work=None):
     if work is None:
         work = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic"
     work = Path(work)
-    return (harness.simulate(alone_jobs(), work / "dsm_alone", test_module="picklock.dsm_cases", top="ctrl_dsm")
+    return (harness.simulate(alone_jobs(), work / "dsm_alone", test_module="picklock.dsm_cases", top="dsm_log",
+                             benches=["dsm_log.sv"])
             + harness.simulate(loop_jobs(params), work / "dsm_loop", test_module="picklock.dsm_cases"))

@@ -443,8 +443,9 @@ async def cold_start(dut, params, nsel, phase_s=0.0):
 
 
 # HOST SIDE
-def simulate(jobs, work=None, test_module="picklock.logic_cases", top=TOP):
-    """Run jobs in one Icarus process and return one result each."""
+def simulate(jobs, work=None, test_module="picklock.logic_cases", top=TOP, benches=()):
+    """Run jobs in one Icarus process and return one result each. benches names testbench
+    sources under benches/ that are built with the RTL."""
     from cocotb_tools.runner import get_results, get_runner
 
     if work is None and os.environ.get("SIGNOFF_DIR"):
@@ -457,6 +458,7 @@ def simulate(jobs, work=None, test_module="picklock.logic_cases", top=TOP):
     sources = sorted((ROOT / "rtl").glob("*.sv"))
     if not sources:
         raise HarnessError("no RTL under rtl/")
+    sources += [ROOT / "benches" / name for name in benches]
     job_file = work / "logic_jobs.json"
     result_file = work / "logic_results.json"
     job_file.write_text(json.dumps(jobs))
