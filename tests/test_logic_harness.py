@@ -137,6 +137,26 @@ def test_less_quantization_fails_on_a_missing_edge_or_a_garbled_log():
         less_quantization([(1e-6, 0.0)], [(1e-6, 18), (1.02e-6, 40)], 18.5, PERIOD)
 
 
+@pytest.mark.parametrize("ratio", [None, 18.5])
+def test_the_last_phase_errors_match_the_tail_of_the_whole_record(ratio):
+    from types import SimpleNamespace
+
+    from picklock.logic_harness import ClosedLoop
+
+    vco = PERIOD / 18.5
+    lengths = [18, 19] * 40
+    rises = [1e-6 + sum(lengths[:k]) * vco for k in range(len(lengths))]
+    references = [1e-6 + k * PERIOD for k in range(len(lengths))]
+    model = SimpleNamespace(phase_errors=[(reference, rise - reference) for reference, rise in zip(references, rises)],
+                            periods=list(zip(rises, lengths)))
+    loop = SimpleNamespace(model=model, pump_time=1e-6 + 3.5 * PERIOD, enable_time=0.5e-6, ratio=ratio,
+                           period=PERIOD)
+    times, whole = ClosedLoop.phase_record(loop)
+    assert len(whole) == 76
+    for last in (10, 76, 200):
+        assert ClosedLoop.phase_record(loop, last) == (times[-last:], whole[-last:])
+
+
 def test_fraction_word_and_modulator_ratio():
     from picklock.logic_harness import fraction_word, modulator_ratio
 
