@@ -135,6 +135,8 @@ class ClosedLoop:
         self.model = EventModel(params, nsel)
         self.ring_delay = ring_delay
         self.ratio = ratio
+        read = CONTROLS + (("frac_en", "modulus") if ratio is not None else ())
+        self.outputs = {name: getattr(dut, name) for name in read}
         self.origin_ps = int(round(get_sim_time("ps")))
         self.read_only_ps = None    # time of the last ReadOnly phase entered by the loop
         self.reference = True       # scenarios pause the reference through this flag
@@ -160,8 +162,8 @@ class ClosedLoop:
 
     def _read(self):
         values = {}
-        for name in CONTROLS + (("frac_en", "modulus") if self.ratio is not None else ()):
-            value = getattr(self.dut, name).value
+        for name, handle in self.outputs.items():
+            value = handle.value
             if not value.is_resolvable:
                 raise HarnessError(f"{name} is {value} at {self.model.now * 1e6:.3f} us")
             values[name] = int(value)

@@ -177,7 +177,7 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block, and the top (picklock.spice) |
-| benches/ | ngspice benches, the crossing corners, and benches/standin/ with the behavioural stand-ins used to bring the loop up |
+| benches/ | ngspice benches, the crossing corners, the Icarus top that logs ctrl_dsm's modulus for the logic bench, and benches/standin/ with the behavioural stand-ins used to bring the loop up |
 | rtl/ | the control logic, one SystemVerilog module a file |
 | regs/ | the register source and its generator |
 | sw/ | the C bring-up library and the generated register header |
