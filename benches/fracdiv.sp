@@ -101,16 +101,17 @@ set wr_vecnames
 foreach setting 0 1
 
 * RING PERIOD
-* A 40 ns run at a 10 ps step finds the period that sets the length and step of the main run.
+* A 24 ns run at a 20 ps step finds the period that sets the length and step of the main run. Most
+* of its CPU goes into the ring's first nanoseconds, so a longer run buys little accuracy.
   alterparam slow = $setting
   reset
-  tran 10p 40n 0 10p
+  tran 20p 24n 0 20p
   let above = v(vco) gt v(vdd) / 2
   let points = length(above)
   let rises = above[1,points-1] gt above[0,points-2]
   let edges = mean(rises) * (points - 1)
   if edges < 6
-    echo "error: the ring gives $&edges edges in 40 ns at setting $setting"
+    echo "error: the ring gives $&edges edges in 24 ns at setting $setting"
     quit 1
   end
   let last = floor(edges)
