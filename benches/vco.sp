@@ -3,6 +3,8 @@ picklock vco bench: band sweep at the bias taps, tuning gains and power of the l
 * Newton can overshoot on the kit varactor's internal well node until its cosh
 * overflows. Damping the trapezoidal rule a little (xmu below 0.5) makes that rarer.
 .options method=trap xmu=0.4
+* Every operating point needs gmin stepping, so the plain Newton pass that fails first is skipped.
+.options noopiter
 .csparam vsup={vdd}
 .include ../spice/picklock.spice
 
@@ -84,6 +86,7 @@ destroy all
 echo "* band point vint_v vprop_v f_mhz p_mw" > $outfile
 let last = $nset + $ncount
 set last = "$&last"
+set low_periods = ( )
 
 * JOBS
 * The bands are swept from 0 to 63 at the low tap and back from 63 to 0 at the high
@@ -92,6 +95,7 @@ set last = "$&last"
 set job = 0
 while $job < 155
   let j = $job
+  set bounded = 0
   if j < 64
     let band = j
     set vi = $vlo
@@ -115,6 +119,7 @@ while $job < 155
     set point = mid
     if g = 0
       set point = kplo
+      set bounded = 1
     end
     if g = 2
       set point = kphi
@@ -137,6 +142,21 @@ while $job < 155
   let vb = vsup * floor(band / 32)
   alter vb5 dc = $&vb
 
+* RUN LENGTH
+* The last edge comes before 0.85 ns plus 5.5 periods at every corner, and the
+* run length allows for a period 8% over the guess. The guess is the last run's
+* period, except at kplo, which follows a faster band. Its band's low tap run is
+* slower still and bounds it.
+  set bound = $period
+  if $bounded = 1
+    let index = band + 1
+    set index = "$&index"
+    let slower = $low_periods[$index]
+    if slower > $period
+      set bound = "$&slower"
+    end
+  end
+
 * A run too short for the last edge is repeated with twice the time, and a run
 * that finds the ring much faster than guessed is repeated at the finer step, so
 * every figure comes from 45 steps a period or more. Edges are counted before any
@@ -144,7 +164,7 @@ while $job < 155
   set try = 0
   set ok = 0
   while $try < 5
-    let tstop = 0.5e-9 + ($nset + $ncount + 1) * $period * 1.08
+    let tstop = 0.9e-9 + ($nset + $ncount - 0.5) * $bound * 1.08
     let tstep = $period / 50
     tran $&tstep $&tstop 0 $&tstep
     let above = v(vco) gt v(half)
@@ -161,11 +181,17 @@ while $job < 155
         let pw = -1e3 * vsup * iavg
         let fm = 1e-6 / pm
         echo $band $point $vi $vp $&fm $&pw >> $outfile
+        if $job < 64
+          set low_periods = ( $low_periods "$&pm" )
+        end
       end
       set period = "$&pm"
+      set bound = "$&pm"
     else
       let p2 = 2 * $period
       set period = "$&p2"
+      let b2 = 2 * $bound
+      set bound = "$&b2"
     end
     destroy all
     if $ok = 1
