@@ -69,19 +69,27 @@ xlogic fdiv 0 0 vdd vdd fdiv_load sky130_fd_sc_hd__inv_1
 .control
 set wr_singlescale
 set wr_vecnames
+set probe_stops = ( 12n 33n )
+set probe_steps = ( 10p 20p )
 foreach setting 0 1
 
 * RING PERIOD
-* A 40 ns run at a 10 ps step finds the period that lays out the schedule of the main run.
+* A short run finds the period that lays out the schedule of the main run. The ring
+* runs above 1 GHz at the fast setting and above 300 MHz at the slow one, so each
+* run gives about ten rises at the slowest corner, and 50 steps a period or more.
   alterparam slow = $setting
   reset
-  tran 10p 40n 0 10p
+  let index = $setting + 1
+  set index = "$&index"
+  set probe_stop = $probe_stops[$index]
+  set probe_step = $probe_steps[$index]
+  tran $probe_step $probe_stop 0 $probe_step
   let above = v(vco) gt v(vdd) / 2
   let points = length(above)
   let rises = above[1,points-1] gt above[0,points-2]
   let edges = mean(rises) * (points - 1)
   if edges < 6
-    echo "error: the ring gives $&edges edges in 40 ns at setting $setting"
+    echo "error: the ring gives $&edges edges in $probe_stop at setting $setting"
     quit 1
   end
   let last = floor(edges)
