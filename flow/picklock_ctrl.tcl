@@ -1,4 +1,18 @@
-# ORFS keeps only the running stage's hook variable, so this one file serves both hooks.
+# ORFS keeps only the running stage's hook variable, so this one file serves every hook.
+if {[info exists ::env(PRE_GLOBAL_ROUTE_TCL)]} {
+  # ROUTING RESOURCES
+  # Most of met1 is kept out of global routing, because wires there short against the pins'
+  # access vias and cost the router extra passes.
+  set_global_routing_layer_adjustment met1 0.9
+
+  # PIN ACCESS
+  # The stock script gives pin access no minimum, so the command is wrapped to ask for two access
+  # points a pin instead of the default three, which shortens the search and the router's passes.
+  rename pin_access stock_pin_access
+  proc pin_access {args} { stock_pin_access {*}$args -min_access_points 2 }
+  return
+}
+
 if {[info exists ::env(POST_CTS_TCL)]} {
   # REPAIR AGAINST THE TREE
   set ::clock_tree_built 1

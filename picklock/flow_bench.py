@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 RESULTS = Path("sky130hd") / "picklock_ctrl" / "base"
-CORES = 2
+CORES = 1  # two threads cost more CPU for the same result
 RULE = re.compile(r"^=+$")
 UNDERLINE = re.compile(r"^-+$")
 NUMBER = r"-?\d+(?:\.\d+)?"
