@@ -34,7 +34,5 @@ export POST_CTS_TCL = $(FLOW_DIR)/picklock_ctrl.tcl
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/picklock_ctrl.tcl
 
 # ROUTING
-# The router reuses the access points found before global routing, which the flow keeps current
-# through repair. Its arguments replace the stock ones, so the stock limit and reports are repeated.
 export PRE_GLOBAL_ROUTE_TCL = $(FLOW_DIR)/picklock_ctrl.tcl
-export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -verbose 1 -drc_report_iter_step 5
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/picklock_ctrl.tcl

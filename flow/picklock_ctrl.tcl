@@ -1,4 +1,19 @@
-# ORFS keeps only the running stage's hook variable, so this one file serves every hook.
+# ORFS erases the other stages' hook variables before a hook runs, except in detailed routing,
+# which erases them after its hook. This one file serves every hook, the routing hook first.
+if {[info exists ::env(PRE_DETAIL_ROUTE_TCL)]} {
+  # REUSED PIN ACCESS
+  # The first route reuses the access points found before global routing, which the flow keeps
+  # current through repair. A route after antenna repair must search again, because the new
+  # diodes have no access points and their guides would not connect.
+  rename detailed_route stock_detailed_route
+  proc detailed_route {args} {
+    rename detailed_route {}
+    rename stock_detailed_route detailed_route
+    detailed_route {*}$args -no_pin_access
+  }
+  return
+}
+
 if {[info exists ::env(PRE_GLOBAL_ROUTE_TCL)]} {
   # ROUTING RESOURCES
   # Most of met1 is kept out of global routing, because wires there short against the pins'
