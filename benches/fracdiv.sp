@@ -101,8 +101,8 @@ set wr_vecnames
 foreach setting 0 1
 
 * RING PERIOD
-* A 24 ns run at a 20 ps step finds the period that sets the length and step of the main run. Most
-* of its CPU goes into the ring's first nanoseconds, so a longer run buys little accuracy.
+* A 24 ns run at a 20 ps step finds the period that sets the length and step of the main run. It
+* gives at least seven rises at the slowest setting of every corner.
   alterparam slow = $setting
   reset
   tran 20p 24n 0 20p

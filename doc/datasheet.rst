@@ -228,27 +228,27 @@ The controller changes the modulus on the fall of fdiv, and the flow times its m
    * - Fastest / slowest VCO setting (MHz)
      - 1436 / 441.2
      - 1191 / 331.3
-     - 1931 / 664.9
+     - 1931 / 664.8
    * - Miscounts over the sequence, both settings
      - 0 of 138
      - 0 of 136
      - 0 of 140
    * - High phase at 12 / 16 / 23 / 31, least of both settings (input periods)
-     - 4.03 / 4.03 / 10.30 / 10.29
-     - 4.03 / 4.02 / 10.27 / 10.27
+     - 4.04 / 4.03 / 10.30 / 10.29
+     - 4.03 / 4.02 / 10.28 / 10.28
      - 4.04 / 4.04 / 10.37 / 10.36
    * - Least gap from the fall of fdiv to the next load point (input periods)
      - 6.83
      - 6.78
      - 6.87
    * - end2 ahead of the retiming clock edge, least, fastest setting (ps)
-     - 337.6
-     - 384.6
-     - 223.7
+     - 337.5
+     - 384.7
+     - 223.6
    * - Spread of fdiv's rise after its VCO edge over the sequence, fastest setting (ps)
-     - 11.6
-     - 22.7
-     - 6.1
+     - 12.6
+     - 21.4
+     - 6.4
    * - Chain and buffer current with frac_en low, ring held (uA)
      - 0.0049
      - 0.096
@@ -256,8 +256,8 @@ The controller changes the modulus on the fall of fdiv, and the flow times its m
 
 The high phase follows the formula within 0.06 input periods at the fastest setting. At the slowest setting the moduli with p2 high run about 0.7 input periods short of it (7.30 against 8 at 20 at tt), which moves only the fall, the edge the controller clocks on.
 The kit flip-flop's setup for a rising D from its Liberty, at a 10 ps clock and a 0.1 ns data slew, is about 0.07 ns at tt, 0.24 ns at ss (1.60 V, 100 °C) and 0.04 ns at ff (1.95 V, -40 °C), so end2 leads it by at least 140 ps.
-The rise of fdiv moves with the modulus sequence by up to 22.7 ps at ss, more than a few ps, so the event model of the fractional loop will carry it as a modulus-dependent delay.
-These figures come from fracdiv in the CI run named under Runs; signoff sim fracdiv at tt, ss and ff on the circuits of commit ff871d3 gave the same values.
+The rise of fdiv moves with the modulus sequence by up to 21.4 ps at ss, more than a few ps, so the event model of the fractional loop will carry it as a modulus-dependent delay.
+These figures come from fracdiv in the CI run named under Runs. Its period-finding run is shorter than in the CI run of commit a803392, which read the high phases within 0.011 input periods, the setup margins within 0.1 ps and the spreads as 11.6, 22.7 and 6.1 ps.
 
 Electrical characteristics
 --------------------------
@@ -578,13 +578,13 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - stock OpenROAD flow, flow
    * - Logic: worst setup / hold slack at the slow corner (ns)
      - at least 0
-     - 0.208 / 0.457
+     - 0.207 / 0.457
      -  
      -  
      - stock OpenROAD flow, flow
    * - Logic: worst setup / hold slack at the fast corner (ns)
      - at least 0
-     - 2.584 / 0.097
+     - 2.588 / 0.097
      -  
      -  
      - stock OpenROAD flow, flow
@@ -602,7 +602,7 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - stock OpenROAD flow, flow
    * - Logic: standard-cell area (um2) / cells / flip-flops
      -  
-     - 35 881 / 4 316 / 656
+     - 35 907 / 4 316 / 656
      -  
      -  
      - stock OpenROAD flow, flow
@@ -728,7 +728,7 @@ Area and power
      -  
      - 7.37 / 6.12 / 9.48 mW at tt / ss / ff, at most 14 mW at tt (loop bench, extracted)
    * - picklock_ctrl
-     - 35 881 um2 of standard cells on a 278.9 um square die, 4 316 cells of which 656 are flip-flops
+     - 35 907 um2 of standard cells on a 278.9 um square die, 4 316 cells of which 656 are flip-flops
      - 5.51 mW at the slow and 8.06 mW at the fast Liberty corner (flow bench, the timer's default activity)
 
 Plots
@@ -753,7 +753,7 @@ Plots
 Runs
 ----
 
-The electrical table, the jitter table and the fractional divider's table come from the run of ``.ci/run`` on a clean clone of commit a803392 held to two cores (``signoff run -j 2``, 24 December, exit 0); the eight-core run of the same code gave the same figures. Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
+The electrical table, the jitter table and the fractional divider's table come from the run of ``.ci/run`` on a clean clone of commit e6e2312 held to two cores (``signoff run -j 2``, 24 December, exit 0). Against the run of commit a803392 only the flow's slacks, the logic's area and fracdiv's figures moved, by the amounts given with them. Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
 The chain's own design bench, ``make mmd``, is not a CI bench. The figures from it in the design failures were run on 24 December.
 The extracted/bare-schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner, 22 December), and the tuning curves from ``make vco`` on the extraction; the VCO core has not changed since.
 The crossings come from ``make crossings`` and ``make margins`` on commit 5ef2cc0, which has the circuits of 0b757ea and older parameter sets that neither target reads. The lock and phase-noise plots come from ``make lock`` and ``make noise`` on commit a1d4c27, whose circuits, model and parameter sets are those of 0b757ea.

@@ -331,7 +331,7 @@ The first landing of the fractional mode was read as a designer would, and its C
      - The fractional sequence inside the divider bench would be rerun by the divider fault, and the chain's devices made the integer runs several times as long.
      - serious
      - fracdiv is a bench of its own that no fault reruns. The loop decks, the divider bench and the start-up bench leave the held chain out behind its gated buffer, which stays on the tap; in the start-up run at tt the chain moved the ring's frequency by at most 0.03% in any 40 ns window.
-     - The chain's cost was measured in 150 ns of the whole top at tt (108.5 s of CPU with the chain held against 50.7 s without, the same time points) and in the start-up deck run to a fixed 2.3 us at tt (671.9 s against 319.4 s, the ring's frequency within 0.03% in every 40 ns window). The CI runs of commit a803392 exited with 0, but held to two cores it took 119 min 25 s and 230.3 CPU-minutes, fracdiv 56.4 of them: the two-core budget is not met and stands in signoff/pending (README, CPU and wall time; Design failures, Continuous integration over its two-core budget).
+     - The chain's cost was measured in 150 ns of the whole top at tt (108.5 s of CPU with the chain held against 50.7 s without, the same time points) and in the start-up deck run to a fixed 2.3 us at tt (671.9 s against 319.4 s, the ring's frequency within 0.03% in every 40 ns window). The CI runs of commit a803392 exited with 0, but held to two cores it took 119 min 25 s and 230.3 CPU-minutes, fracdiv 56.4 of them, and the run of commit e6e2312 with further savings 118 min 37 s and 225.3 CPU-minutes, fracdiv 61.7: the two-core budget is not met and stands in signoff/pending (README, CPU and wall time; Design failures, Continuous integration over its two-core budget).
 
 What was run
 ------------

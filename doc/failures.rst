@@ -358,8 +358,9 @@ Continuous integration over its two-core budget
    - ctrl_dsm runs alone under a testbench top that writes its modulus at every rising edge, in place of a Python callback each cycle.
    - The flow keeps 90% of met1 out of global routing, asks for two access points a pin, lets the first detailed route reuse them, and runs on one thread, since two threads cost more CPU for the same result (426 to 236 CPU-s back to back, every slack within 0.004 ns). One access point a pin stopped global routing on DRT-0085 at a full adder, and all of met1 held out moved the worst ref_clk path so that the derate read 4.71%.
    - The vco bench skips the plain Newton pass, which failed at every operating point, and ends each run 0.9 ns plus 5.94 periods of its guess from the start (tt 247 to 207 s, ss 228 to 204 s, ff 277 to 239 s side by side, the 31 figures unchanged).
-   - The divider and fracdiv benches find the ring's period in 12 to 33 ns at 10 or 20 ps instead of 40 ns at 10 ps, since most of that run's CPU goes into the ring's first nanoseconds (the divider's period runs at ff fell from 33 to 17 s, its duty moved by at most 0.01 points, and fracdiv's figures at ss by at most 0.01 of a ring period and 1.4 ps).
-   Open: the two-core budget needs about 60 CPU-minutes less at this run's rate, beyond what the next part's fractional benches will add (signoff/pending, ci_two_core_budget).
+   - The divider and fracdiv benches find the ring's period in 12 to 33 ns at 10 or 20 ps instead of 40 ns at 10 ps, because the period only sets the length and step of the main run (the divider's period runs at ff fell from 33 to 17 s, its duty moved by at most 0.01 points, and fracdiv's figures at ss by at most 0.01 of a ring period and 1.4 ps).
+   The clean two-core run of commit e6e2312, with the savings above, exited with 0 after 118 min 37 s and 225.3 CPU-minutes (24 December). The logic bench with its two faults took 3.7 CPU-minutes against 9.9, the flow 5.0 against 8.6 and the bandwidth bench with its fault 22.1 against 26.7, but fracdiv took 61.7 against 56.4 over the same time points and pfdcp 14.3 against 11.6 with unchanged decks, so this host's spread from run to run swallowed the savings.
+   Open: the two-core budget needs about 60 CPU-minutes less at these runs' rate, beyond what the next part's fractional benches will add (signoff/pending, ci_two_core_budget). The large shares left are fracdiv (the chain is about two thirds of its CPU: a 144 ns piece took 92.7 s with it and 31.0 s without), the model fit's creep runs and the loop's closed run.
 
 Logic
 -----

@@ -89,9 +89,9 @@ def _moment(power, rate, s):
 
 
 def _array_sum(values, block=128):
-    # Sums in the pairwise order of numpy's sum over a float array, with eight running sums, because the
-    # terms were once held in arrays and the lock times must stay the same to the last bit. Python's own
-    # sum() compensates its rounding and so gives other last bits.
+    # Sums in the pairwise order of numpy's sum over a float array, with eight running sums, so that the
+    # lock times and records stay the same to the last bit as with the terms in arrays. Python's own sum()
+    # compensates its rounding and so gives other last bits.
     count = len(values)
     if count < 8:
         total = 0.0

@@ -39,7 +39,7 @@ The datasheet, doc/datasheet.rst, gives the pins, the operation and programming,
 
 ## Results
 
-Every figure below comes from the CI run of commit a803392 held to two cores on 24 December (`.ci/run` on a clean clone, `signoff run -j 2`, exit 0 after 119 min 25 s), unless a paragraph below names another run; the eight-core run of the same code is in CPU and wall time. Since the runs of commit f4c03c6 the fractional divider's buffer loads the vco tap, a kit mux sits in fdiv's path and the model's parameter sets were refitted, so many figures moved a little. Since the run of commit 969a51f the start-up bench leaves the held chain out and the bandwidth bench starts its ring points from shared cold starts; of the figures below only the start-up settling times moved (117.6 and 138.5 ns at tt and ss before). Later commits than a803392 change documents and one comment only. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
+Every figure below comes from the CI run of commit e6e2312 held to two cores on 24 December (`.ci/run` on a clean clone, `signoff run -j 2`, exit 0 after 118 min 37 s), unless a paragraph below names another run. Since the runs of commit f4c03c6 the fractional divider's buffer loads the vco tap, a kit mux sits in fdiv's path and the model's parameter sets were refitted, so many figures moved a little. Since the run of commit 969a51f the start-up bench leaves the held chain out and the bandwidth bench starts its ring points from shared cold starts; of the figures below only the start-up settling times moved (117.6 and 138.5 ns at tt and ss before). Since a803392 the logic's event model and the flow's settings changed and the vco, divider and fracdiv benches run shorter; of the figures below only the flow's slacks and the logic's area moved (0.208 and 2.584 ns, 35 881 um2 before), and fracdiv's within 0.011 input periods and 1.3 ps (datasheet). Later commits than e6e2312 change documents and comments only. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -93,11 +93,11 @@ Every figure below comes from the CI run of commit a803392 held to two cores on 
 | Unknown logic outputs after reset | 0 | 0 | | | RTL, reset |
 | Drawn core area (um2) | | 29 398 | | | layout, vco_core |
 | Logic: route violations | 0 | 0 | | | stock OpenROAD flow, flow |
-| Logic: worst setup / hold slack at the slow corner (ns) | at least 0 | 0.208 / 0.457 | | | stock OpenROAD flow, flow |
-| Logic: worst setup / hold slack at the fast corner (ns) | at least 0 | 2.584 / 0.097 | | | stock OpenROAD flow, flow |
+| Logic: worst setup / hold slack at the slow corner (ns) | at least 0 | 0.207 / 0.457 | | | stock OpenROAD flow, flow |
+| Logic: worst setup / hold slack at the fast corner (ns) | at least 0 | 2.588 / 0.097 | | | stock OpenROAD flow, flow |
 | Logic: derate, early and late (%) | at least 5 | 5 | | | stock OpenROAD flow, flow |
 | Logic: ref_clk / div_clk / pclk period timed (ns) | at most 20 / 6.0 / 10 | 20 / 5.5 / 10 | | | stock OpenROAD flow, flow |
-| Logic: standard-cell area (um2) / cells / flip-flops | | 35 881 / 4 316 / 656 | | | stock OpenROAD flow, flow |
+| Logic: standard-cell area (um2) / cells / flip-flops | | 35 907 / 4 316 / 656 | | | stock OpenROAD flow, flow |
 | Logic: power at the slow / fast Liberty corner (mW) | | 5.51 / 8.06 | | | stock OpenROAD flow, flow |
 
 The loop run goes on 20 reference cycles past the model's count, and the spur and TIE are measured over those cycles at the run's 20 ps step, which the step study does not confirm (Open items). The loop's other figures stay on the model's count. Bandwidth and margin come from the bandwidth bench, which fits fresh at the corner only what they need and runs the RTL's search and trim on that fit. Its one-ring decks read Kp 1 to 5% below the model bench's five-ring decks, so its bandwidths run up to 5% below the model bench's (1.49 to 1.75 MHz, at least 58.8 degrees, in the same run). The bare schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner with the extraction keys taken out of a copy of the configuration, 22 December). The core passes LVS and its row; its DRC is open on Magic's licon.16 markers of the kit's varactor generator, a tool row in signoff/pending. The flow figures are the flow bench's, from the stock flow at the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty; its power assumes the timer's default activity (0.1 toggles a 5.5 ns cycle on every input, div_clk at 182 MHz), and the logic's die is 278.9 um square at 40% utilisation. The modulator's three pipelined accumulators and their synchronisers took the logic from 378 to 656 flip-flops and its power from 2.29 to 5.51 mW at the slow corner. The logic's power is not in the analog power row.
@@ -124,24 +124,24 @@ The taps bench (`make -j 2 taps`, signoff sim at each corner on commit 5ef2cc0, 
 
 ### CPU and wall time
 
-`.ci/run` ran on a clean clone of commit a803392 with an empty HOME and nothing else running, held to two cores (`taskset -c 0,1`, so `signoff run -j 2`), on 24 December. It exited with 0 after 119 min 25 s of wall time and 230.3 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 6207 s and its faults check at 885 s, and 4 of 4 faults caught. That is over the plan's budget of 90 minutes, and a minute inside CI's limit of 120: the budget is not met, and it stands in signoff/pending (ci_two_core_budget, and Design failures, Continuous integration over its two-core budget). On all eight cores the same code (commit b7a488b, which adds documents only) exited with 0 after 39 min 40 s and 206.3 CPU-minutes, with the spec check at 1857 s and the faults check at 459 s, and 4 of 4 faults caught, inside the plan's 45 minutes. Every figure was the same in both runs. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu`; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole. The eight-core run of commit 969a51f is the last before the start-up bench left the held chain out and the bandwidth bench shared its cold starts.
+`.ci/run` ran on a clean clone of commit e6e2312 with an empty HOME and nothing else running, held to two cores (`taskset -c 0,1`, so `signoff run -j 2`), on 24 December. It exited with 0 after 118 min 37 s of wall time and 225.3 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 6385 s and its faults check at 663 s, and 4 of 4 faults caught. That is over the plan's budget of 90 minutes, and only just inside CI's limit of 120: the budget is not met, and it stands in signoff/pending (ci_two_core_budget, and Design failures, Continuous integration over its two-core budget). The run of commit a803392 before it took 119 min 25 s and 230.3 CPU-minutes on two cores, and the same code on all eight cores (commit b7a488b, documents only) 39 min 40 s and 206.3 CPU-minutes. The eight-core run of e6e2312 was not made. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu`; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
 
-| Bench | CPU-minutes, three corners, two cores (a803392) | eight cores (b7a488b) | eight cores (969a51f) | Plan's aim |
+| Bench | CPU-minutes, three corners, two cores (e6e2312) | two cores (a803392) | eight cores (b7a488b) | Plan's aim |
 |---|---|---|---|---|
-| loop (64 to 77 cycles and the 20-cycle window at 20 ps, no fit) | 38.7 | 37.1 | 33.3 | the model's count and 20 cycles |
-| model (fit with the ring's creep, cold starts with the RTL, C bring-up on Verilator, jitter estimate) | 44.1 | 41.6 | 37.7 | about 10 a corner for the fit |
-| bandwidth (the fit that bandwidth and margin need, the RTL's search and trim) | 12.7 | 11.7 | 12.0 | |
-| fracdiv (the fractional divider on the ring at its fastest and slowest settings) | 56.4 | 46.9 | 46.4 | about 15 |
-| pfdcp, three corners and 16 mismatch samples | 11.6 | 10.9 | 8.3 | |
-| vco and divider | 17.8 | 16.6 | 12.2 | |
-| startup | 6.4 | 5.5 | 16.1 | |
-| logic (36 cases), reset and flow | 11.7 | 10.2 | 9.0 | |
-| fault on the bandwidth row (the bandwidth bench again) | 14.0 | 11.3 | 10.5 | at most 5 minutes a corner on one core |
-| faults on the divider, the band search and the modulator | 7.7, 3.9, 2.9 | 5.9, 3.1, 2.9 | 4.6, 2.4, 2.4 | |
-| Sum of the lines | 228.0 | 203.9 | 194.8 | |
-| Whole .ci/run | 230.3 CPU-min, 119.4 min wall | 206.3 CPU-min, 39.7 min wall | 197.2 CPU-min, 37.4 min wall | 90 and 45 min wall |
+| loop (64 to 77 cycles and the 20-cycle window at 20 ps, no fit) | 38.5 | 38.7 | 37.1 | the model's count and 20 cycles |
+| model (fit with the ring's creep, cold starts with the RTL, C bring-up on Verilator, jitter estimate) | 46.3 | 44.1 | 41.6 | about 10 a corner for the fit |
+| bandwidth (the fit that bandwidth and margin need, the RTL's search and trim) | 11.2 | 12.7 | 11.7 | |
+| fracdiv (the fractional divider on the ring at its fastest and slowest settings) | 61.7 | 56.4 | 46.9 | about 15 |
+| pfdcp, three corners and 16 mismatch samples | 14.3 | 11.6 | 10.9 | |
+| vco and divider | 17.9 | 17.8 | 16.6 | |
+| startup | 7.1 | 6.4 | 5.5 | |
+| logic (36 cases), reset and flow | 6.3 | 11.7 | 10.2 | |
+| fault on the bandwidth row (the bandwidth bench again) | 10.9 | 14.0 | 11.3 | at most 5 minutes a corner on one core |
+| faults on the divider, the band search and the modulator | 6.4, 1.3, 1.1 | 7.7, 3.9, 2.9 | 5.9, 3.1, 2.9 | |
+| Sum of the lines | 222.9 | 228.0 | 203.9 | |
+| Whole .ci/run | 225.3 CPU-min, 118.6 min wall | 230.3 CPU-min, 119.4 min wall | 206.3 CPU-min, 39.7 min wall | 90 and 45 min wall |
 
-The benches that did not change between 969a51f and a803392 took 16 to 49% more CPU in the two-core run than in the eight-core run of 969a51f, and 4 to 20% more than in the eight-core run of the same code (fracdiv 56.4 against 46.9), so this host ran the two-core run at no lower rate than the eight-core ones, unlike the runs of commit f4c03c6 (154.6 CPU-minutes on two cores, 173.8 on eight). The same benches took 1 to 37% more CPU in the eight-core run of b7a488b than in that of 969a51f, so the two start-up and bandwidth savings (about 12 CPU-minutes at the earlier rate) do not show in the whole. The fault on the band search reruns the logic bench.
+Between the two two-core runs the logic bench and its two faults fell from 9.9 to 3.7 CPU-minutes, the flow from 8.6 to 5.0 and the bandwidth bench with its fault from 26.7 to 22.1, from the faster event model and the flow's settings (Design failures, Continuous integration over its two-core budget). fracdiv ran the same number of time points as before to within 0.2% and took 9% more CPU, pfdcp 23% more with unchanged decks, so the same work cost up to a quarter more CPU from one run to the next on this host, and the savings do not show in the whole.
 
 ## Loop bring-up
 
@@ -192,9 +192,9 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 ## Open items
 
 signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, the two-core CI budget, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
-- CI held to two cores took 119 min 25 s on commit a803392, against the plan's 90 minutes and a minute inside CI's limit of 120, so a slower host would time out. fracdiv took 56.4 CPU-minutes where the plan budgeted 15, and every unchanged bench took more CPU than in the eight-core runs. About 60 CPU-minutes must go before the next part's fractional benches can land (signoff/pending, ci_two_core_budget; CPU and wall time).
+- CI held to two cores took 118 min 37 s on commit e6e2312, against the plan's 90 minutes and only just inside CI's limit of 120, so a slower host would time out. fracdiv took 61.7 CPU-minutes where the plan budgeted 15. The savings taken since a803392 (about 15 CPU-minutes on the logic, the flow and the bandwidth bench) were lost in this host's run-to-run spread, and the next part's fractional benches will add about 35 CPU-minutes more (signoff/pending, ci_two_core_budget; CPU and wall time).
 - The loop decks, the divider bench, the start-up bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. In the start-up run at tt it moved the ring's frequency by at most 0.03% in any 40 ns window (Design failures, Fractional divider's cost in the integer runs). The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (Design failures, Fractional divider one period long at 2.9 GHz at tt).
-- fdiv's rise in fractional mode moves with the modulus sequence by up to 22.7 ps at ss (fracdiv's delay_spread_ps), which the fractional event model of the next part is to carry.
+- fdiv's rise in fractional mode moves with the modulus sequence by up to 21.4 ps at ss (fracdiv's delay_spread_ps), which the fractional event model of the next part is to carry.
 - The logic bench's three fractional cold starts at 915 MHz are listed misses: on the loop that is not yet scaled for fractional mode, the phase error less the quantization term spreads over 137 to 220 ps in the last 50 cycles.
 - The 16-sample mismatch run spreads the static phase error by 11.6 ps rms against the design review's aim of 8 ps. Three resizings of the PFD drivers did not lower it, because the low end of the window follows the timing between up and upb (Design failures, Mismatch spread of the static phase error).
 - The event model ends near its fitted static offset (-1.95 ps at tt) rather than the transistors' locked mean (-41.6 ps), because the integral pump's fixed charge a cycle moves with vint and the trim code more than one offset scaled by Ii can follow. Ki is read from a quadratic through the three taps, about 10% below the slope at the locked vint.
