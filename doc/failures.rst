@@ -348,12 +348,13 @@ Continuous integration over its two-core budget
    4. KLU in place of Sparse: 134.0 s against 113.7 s on the 300-period piece of fracdiv.
    5. Saving only the recorded vectors: 386.6 s against 397.3 s on fracdiv's slowest run, the same figures.
    6. Shorter creep runs in the fit: fitted to the first 400 ns of the 600 ns runs, band 12's time constant moved from 0.94 to 8 us, so the 600 ns runs stay.
+   Tried on 24 December with signoff sim or ngspice outside it:
    7. Device bypass (`.options bypass=1` for every deck): a 144 ns piece of fracdiv took 68.9 s against 92.7 s, but the bypassed pump devices gave wrong currents. The bandwidth bench stopped on Ip at code 16 (95.8 uA up against 745.0 uA down), and one mismatch sample of pfdcp read 581 ps of static phase error.
    8. The loop bench at a 30 ps step in place of 20 ps: 77 343 time points against 107 042, but the preset's vint moved from 0.7606 to 0.7449 V, so the ring ran 0.3% off, and the TIE rose from 4.43 to 7.33 ps peak to peak.
    9. pfdcp without a reset between its transients: the same figures (ff's static phase error moved by 0.007 ps), but each iteration cost more: side by side the runs without it took 35.0, 45.3 and 44.1 s at tt, ss and ff against 33.9, 36.2 and 39.9 s with it.
    10. The ring's creep runs in the fit, against the committed sets: an 80 ps step moved band 32's creep at tt by 12% and its time constant by 64%, the ring alone with its loads (half the CPU) moved creeps by up to 51% and time constants by up to 65% over tt, ss and ff, and bands started from band 32's cold start moved band 0's creep at tt by 83%. The creep also moves with the step itself: band 32's read 0.00770 at 40 ps, 0.00925 at 20 ps and 0.00986 at 10 ps, so the committed creeps carry a step error of 20 to 30%.
    11. The jitter estimate's ring runs at 10 ps in place of 5 ps: 106 against 161 s at tt, but rj_rms_ps moved by 0.9% and at 20 ps rj_vco_ps by 9.1%.
-   Taken after the run, each with the same figures where a bench's records could be compared bit for bit, or within the tolerance given:
+   Taken after the run, each measured with signoff sim, old and new deck side by side, on 24 December, with the same figures where a bench's records could be compared bit for bit, or within the tolerance given:
    - The event model works on plain floats, summed in numpy's pairwise order, and the settling check corrects only the last 50 phase errors, whose cost grew with the square of the run. The logic bench fell from 230 to 81 CPU-s, the model bench's 24 cold starts from 85 to 27 s and the bandwidth bench's search and trim from 64 to 24 s, side by side, with every record the same to the last bit. Python's own sum() was not used, because it compensates its rounding and so changed the last bits of every lock time.
    - ctrl_dsm runs alone under a testbench top that writes its modulus at every rising edge, in place of a Python callback each cycle.
    - The flow keeps 90% of met1 out of global routing, asks for two access points a pin, lets the first detailed route reuse them, and runs on one thread, since two threads cost more CPU for the same result (426 to 236 CPU-s back to back, every slack within 0.004 ns). One access point a pin stopped global routing on DRT-0085 at a full adder, and all of met1 held out moved the worst ref_clk path so that the derate read 4.71%.
