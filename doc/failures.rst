@@ -106,6 +106,11 @@ Fractional divider bench voided at ff by its idle-current point
    fracdiv read the chain's idle current from a bare operating point after its two runs. At ff a varactor's cosh overflowed there, because .ic holds the varactor gates and wells only through the operating point of a transient run, and the bench gave no figure.
    The idle current now comes from a 12 ns run with the ring and the chain held, from the same held operating point as the main runs: 0.0049, 0.096 and 0.33 uA at tt, ss and ff.
 
+Fractional divider one period short after a start from the operating point
+   fracdiv starts its runs with frac_en high, so the chain's cells begin from whatever state the operating point gives them. With the core's transistor fingers merged (Continuous integration over its two-core budget, item 13) the operating point changed, and at tt the chain counted M - 1 input periods at every modulus of the fastest run, 148 of 148 periods, with the retimed rise at its usual 470 ps after a ring edge and the fall four input periods late against the load point (load gap 2.83 periods against 6.83; signoff sim fracdiv at tt, 24 December).
+   On the chip the chain leaves its held state when frac_en rises, with every cell at fo low and modout high. With frac_en rising 2 ns after the start the same netlist counted every period right at tt, ss and ff, with the high times within 0.015 input periods and the setup within 0.2 ps of the CI run of commit e6e2312 (signoff sim fracdiv at each corner, 24 December). That change to the bench is taken with the merge.
+   Open: the chain held that count for the whole run, so a state that divides by M - 1 is stable once reached. The held start rules it out at the start, but no run has shown whether a disturbance in fractional mode can reach it, or whether the chain leaves it.
+
 Fractional divider one period long at 2.9 GHz at tt
    The chain is designed to count at 2.9 GHz (the plan's aim, 1.5 times the fastest setting at ff). On its own bench from an ideal clock at tt, 2.9 GHz gave five periods one input period long, at the moduli 13, 17, 21, 25 and 29 (p0 high, p1 low), and 2.2 GHz counted all 30 (copies of the signoff tt deck of benches/mmd.toml run in ngspice outside signoff, 24 December). ff at 2.9 GHz and ss at 1.5 GHz counted all of them. The fastest setting at tt is 1.43 GHz, so the miss lies between 1.5 and 2 times the fastest ring.
    Open: the cause is not found. The moduli that miss are those where the first cell swallows and the second does not.
@@ -361,7 +366,10 @@ Continuous integration over its two-core budget
    - The vco bench skips the plain Newton pass, which failed at every operating point, and ends each run 0.9 ns plus 5.94 periods of its guess from the start (tt 247 to 207 s, ss 228 to 204 s, ff 277 to 239 s side by side, the 31 figures unchanged).
    - The divider and fracdiv benches find the ring's period in 12 to 33 ns at 10 or 20 ps instead of 40 ns at 10 ps, because the period only sets the length and step of the main run (the divider's period runs at ff fell from 33 to 17 s, its duty moved by at most 0.01 points, and fracdiv's figures at ss by at most 0.01 of a ring period and 1.4 ps).
    The clean two-core run of commit e6e2312, with the savings above, exited with 0 after 118 min 37 s and 225.3 CPU-minutes (24 December). The logic bench with its two faults took 3.7 CPU-minutes against 9.9, the flow 5.0 against 8.6 and the bandwidth bench with its fault 22.1 against 26.7, but fracdiv took 61.7 against 56.4 over the same time points and pfdcp 14.3 against 11.6 with unchanged decks, so this host's spread from run to run swallowed the savings.
-   Open: the two-core budget needs about 60 CPU-minutes less at these runs' rate, beyond what the next part's fractional benches will add (signoff/pending, ci_two_core_budget). The large shares left are fracdiv (the chain is about two thirds of its CPU: a 144 ns piece took 92.7 s with it and 31.0 s without), the model fit's creep runs and the loop's closed run.
+   Tried after that run, at tt with signoff sim side by side on 24 December:
+   12. fracdiv's fastest run at a thirtieth and a thirty-fifth of the ring period in place of a fiftieth: 984 and 1046.5 s against 1143.7 s of CPU, no miscount and the high times unchanged, but the delay spread read 16.42 and 14.27 ps against 12.64, and the next part's event model takes that figure, so the step stays.
+   13. The core's transistor fingers merged whatever the order of source and drain and whatever their junction sizes, each junction summed on its node: 57 transistors in place of 123, with the same currents and charges at every bias, since the kit's transistor is symmetric in source and drain and its junctions are linear in area and perimeter (no finger's perimeter lies below its width, where the model would clamp). With it the decoupling and the bias's vcm gate capacitors as one multiplied device each, the jitter estimate's frozen deck started near the first point's solution (which its deck needed at ff on the merged core, where gmin stepping overflowed a varactor's cosh), the parameter sets refitted, and fracdiv's chain released from its held state (Fractional divider one period short after a start from the operating point). Side by side at tt the vco bench took 118.5 against 176.7 s of CPU with every figure within 0.04%, and the loop bench 701 against 838 s. The figures that read the run's last picoseconds or the ring's slow creep moved further: the loop's TIE at tt read 8.5 against 4.43 ps (its window drifted 9.1 against 2.2 ps), the start-up's settling 98.2 against 78.8 ns (where the ring's creep of about 0.6% meets the 0.5% band), and the refitted creep of band 12 moved by 8% at tt and its time constant from 1.0 to 3.2 us at ff, a fit that is ill-conditioned where the time constant passes the 600 ns run. .ci/run held to two cores on a clean clone of these changes took 86 min 38 s and 163.1 CPU-minutes (fracdiv 48.6, model 30.2, bandwidth with its fault 17.2, vco 6.4 against 11.3), but exited with 2: the loop bench at ff stopped after its bias run with the PFD's up flip-flop set (Design review, V24, the PFD with no reset), so its closed run did not run (586 CPU-s in the run of e6e2312, about 520 s on the merged core at the ratio measured at tt), and a whole run would take about 91 minutes. The changes are not taken until the PFD is held reset while en_pump is low.
+   Open: the two-core budget. With the merged core and the PFD's reset it would stand near 91 minutes and 172 CPU-minutes, just over, before the next part's fractional benches (about 35 more; signoff/pending, ci_two_core_budget). The large shares left are fracdiv (48.6 CPU-minutes in that run, the chain about two thirds of it), the model bench (30.2, of which the fit's creep runs about half) and the loop's closed runs.
 
 Logic
 -----
