@@ -369,6 +369,7 @@ Continuous integration over its two-core budget
    Tried after that run, at tt with signoff sim side by side on 24 December:
    12. fracdiv's fastest run at a thirtieth and a thirty-fifth of the ring period in place of a fiftieth: 984 and 1046.5 s against 1143.7 s of CPU, no miscount and the high times unchanged, but the delay spread read 16.42 and 14.27 ps against 12.64, and the next part's event model takes that figure, so the step stays.
    13. The core's transistor fingers merged whatever the order of source and drain and whatever their junction sizes, each junction summed on its node: 57 transistors in place of 123, with the same currents and charges at every bias, since the kit's transistor is symmetric in source and drain and its junctions are linear in area and perimeter (no finger's perimeter lies below its width, where the model would clamp). With it the decoupling and the bias's vcm gate capacitors as one multiplied device each, the jitter estimate's frozen deck started near the first point's solution (which its deck needed at ff on the merged core, where gmin stepping overflowed a varactor's cosh), the parameter sets refitted, and fracdiv's chain released from its held state (Fractional divider one period short after a start from the operating point). Side by side at tt the vco bench took 118.5 against 176.7 s of CPU with every figure within 0.04%, and the loop bench 701 against 838 s. The figures that read the run's last picoseconds or the ring's slow creep moved further: the loop's TIE at tt read 8.5 against 4.43 ps (its window drifted 9.1 against 2.2 ps), the start-up's settling 98.2 against 78.8 ns (where the ring's creep of about 0.6% meets the 0.5% band), and the refitted creep of band 12 moved by 8% at tt and its time constant from 1.0 to 3.2 us at ff, a fit that is ill-conditioned where the time constant passes the 600 ns run. .ci/run held to two cores on a clean clone of these changes (commit 3df6d91, 24 December) took 86 min 38 s and 163.1 CPU-minutes (fracdiv 48.6, model 30.2, bandwidth with its fault 17.2, vco 6.4 against 11.3), but exited with 2: the loop bench at ff stopped after its bias run with the PFD's up flip-flop set (Design review, V24, the PFD with no reset), so its closed run did not run (586 CPU-s in the run of e6e2312, about 520 s on the merged core at the ratio measured at tt), and a whole run would take about 91 minutes. The changes are not taken until the PFD is held reset while en_pump is low.
+   14. The model fit's PFD run with a 100 ps largest step in place of 20 ps (the fit's deck at tt from that run, ngspice outside signoff, 24 December): 13.9 against 43.0 s of CPU, but the charge of the later cycles read 6e-17 to 2.8e-16 C against -1.3e-17 to 1.4e-17 C and the PFD's delay 420 against 382 ps, so the step stays.
    Open: the two-core budget. With the merged core and the PFD's reset it would stand near 91 minutes and 172 CPU-minutes, just over, before the next part's fractional benches (about 35 more; signoff/pending, ci_two_core_budget). The large shares left are fracdiv (48.6 CPU-minutes in that run, the chain about two thirds of it), the model bench (30.2, of which the fit's creep runs about half) and the loop's closed runs.
 
 Logic
