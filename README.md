@@ -192,7 +192,7 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 ## Open items
 
 signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, the two-core CI budget, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
-- CI held to two cores took 118 min 37 s on commit e6e2312, against the plan's 90 minutes and only just inside CI's limit of 120, so a slower host would time out. fracdiv took 61.7 CPU-minutes where the plan budgeted 15. The savings taken since a803392 (about 15 CPU-minutes on the logic, the flow and the bandwidth bench) were lost in this host's run-to-run spread, and the next part's fractional benches will add about 35 CPU-minutes more (signoff/pending, ci_two_core_budget; CPU and wall time). Merging the core's transistor fingers whatever the order of source and drain (57 transistors in place of 123) took a two-core run of .ci/run to 86 min 38 s and 163.1 CPU-minutes, but that run's loop bench at ff stopped after its bias run on the PFD that powers up with up set (Design review, V24), so the merge is not taken until the PFD is held reset while en_pump is low; with it a whole run would take about 91 minutes (Design failures, Continuous integration over its two-core budget, item 13).
+- CI held to two cores took 118 min 37 s on commit e6e2312, against the plan's 90 minutes and only just inside CI's limit of 120, so a slower host would time out. fracdiv took 61.7 CPU-minutes where the plan budgeted 15. The savings taken since a803392 (about 15 CPU-minutes on the logic, the flow and the bandwidth bench) were lost in this host's run-to-run spread, and the next part's fractional benches will add about 35 CPU-minutes more (signoff/pending, ci_two_core_budget; CPU and wall time). Merging the core's transistor fingers whatever the order of source and drain (57 transistors in place of 123) took a two-core run of .ci/run to 86 min 38 s and 163.1 CPU-minutes, but that run's loop bench at ff stopped after its bias run on the PFD that powers up with up set (Design review, V24), so the merge is not taken until the PFD is held reset while en_pump is low. That reset is built and the loop bench then starts at every corner, but the eight-core run of both (commit 06ff3ae) lost pfdcp's mismatch sample 5 at tt to a varactor overflow in its operating point, so neither is taken yet; with them a whole two-core run would take about 91 minutes (Design failures, Continuous integration over its two-core budget, item 13).
 - fracdiv starts the chain with frac_en high, from whatever state the operating point gives its cells. Started so on the merged core, the chain counted one input period short at every modulus and held that count for the whole run at tt; released from its held state 2 ns after the start, as on the chip, it counted right at tt, ss and ff. Whether a disturbance in fractional mode can reach that state is open (Design failures, Fractional divider one period short after a start from the operating point).
 - The loop decks, the divider bench, the start-up bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. In the start-up run at tt it moved the ring's frequency by at most 0.03% in any 40 ns window (Design failures, Fractional divider's cost in the integer runs). The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (Design failures, Fractional divider one period long at 2.9 GHz at tt).
 - fdiv's rise in fractional mode moves with the modulus sequence by up to 21.4 ps at ss (fracdiv's delay_spread_ps), which the fractional event model of the next part is to carry.
