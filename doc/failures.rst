@@ -368,7 +368,7 @@ Continuous integration over its two-core budget
    The clean two-core run of commit e6e2312, with the savings above, exited with 0 after 118 min 37 s and 225.3 CPU-minutes (24 December). The logic bench with its two faults took 3.7 CPU-minutes against 9.9, the flow 5.0 against 8.6 and the bandwidth bench with its fault 22.1 against 26.7, but fracdiv took 61.7 against 56.4 over the same time points and pfdcp 14.3 against 11.6 with unchanged decks, so this host's spread from run to run swallowed the savings.
    Tried after that run, at tt with signoff sim side by side on 24 December:
    12. fracdiv's fastest run at a thirtieth and a thirty-fifth of the ring period in place of a fiftieth: 984 and 1046.5 s against 1143.7 s of CPU, no miscount and the high times unchanged, but the delay spread read 16.42 and 14.27 ps against 12.64, and the next part's event model takes that figure, so the step stays.
-   13. The core's transistor fingers merged whatever the order of source and drain and whatever their junction sizes, each junction summed on its node: 57 transistors in place of 123, with the same currents and charges at every bias, since the kit's transistor is symmetric in source and drain and its junctions are linear in area and perimeter (no finger's perimeter lies below its width, where the model would clamp). With it the decoupling and the bias's vcm gate capacitors as one multiplied device each, the jitter estimate's frozen deck started near the first point's solution (which its deck needed at ff on the merged core, where gmin stepping overflowed a varactor's cosh), the parameter sets refitted, and fracdiv's chain released from its held state (Fractional divider one period short after a start from the operating point). Side by side at tt the vco bench took 118.5 against 176.7 s of CPU with every figure within 0.04%, and the loop bench 701 against 838 s. The figures that read the run's last picoseconds or the ring's slow creep moved further: the loop's TIE at tt read 8.5 against 4.43 ps (its window drifted 9.1 against 2.2 ps), the start-up's settling 98.2 against 78.8 ns (where the ring's creep of about 0.6% meets the 0.5% band), and the refitted creep of band 12 moved by 8% at tt and its time constant from 1.0 to 3.2 us at ff, a fit that is ill-conditioned where the time constant passes the 600 ns run. .ci/run held to two cores on a clean clone of these changes (commit 3df6d91, 24 December) took 86 min 38 s and 163.1 CPU-minutes (fracdiv 48.6, model 30.2, bandwidth with its fault 17.2, vco 6.4 against 11.3), but exited with 2: the loop bench at ff stopped after its bias run with the PFD's up flip-flop set (Design review, V24, the PFD with no reset), so its closed run did not run (586 CPU-s in the run of e6e2312, about 520 s on the merged core at the ratio measured at tt), and a whole run would take about 91 minutes. The changes are not taken until the PFD is held reset while en_pump is low. That reset was then built: the inverter after the reset nand became a nand with en_pump, the reset pulse read 252.3, 355.2 and 187.7 ps against 248.0, 349.8 and 184.4 at tt, ss and ff (signoff sim pfdcp without mismatch samples), the event model's PFD was held the same way, and with the parameter sets refitted the loop bench started at tt, ss and ff with up and dn low and locked to 6.77, 2.23 and 6.11 ps (signoff sim loop, 24 December). .ci/run on eight cores on a clean clone of those changes with the merge (commit 06ff3ae, 24 December) took 35 min 50 s and 170.3 CPU-minutes with 4 of 4 faults caught, but exited with 2 on pfdcp: its mismatch sample 5 at tt gave no value, because a varactor's cosh overflowed in a gmin step of its operating point, the failure that the fingers merged into m had first cured (Static phase error at ff on the drawn core). The merge, the reset and the refitted sets therefore wait until that operating point converges at every sample.
+   13. The core's transistor fingers merged whatever the order of source and drain and whatever their junction sizes, each junction summed on its node: 57 transistors in place of 123, with the same currents and charges at every bias, since the kit's transistor is symmetric in source and drain and its junctions are linear in area and perimeter (no finger's perimeter lies below its width, where the model would clamp). With it the decoupling and the bias's vcm gate capacitors as one multiplied device each, the jitter estimate's frozen deck started near the first point's solution (which its deck needed at ff on the merged core, where gmin stepping overflowed a varactor's cosh), the parameter sets refitted, and fracdiv's chain released from its held state (Fractional divider one period short after a start from the operating point). Side by side at tt the vco bench took 118.5 against 176.7 s of CPU with every figure within 0.04%, and the loop bench 701 against 838 s. The figures that read the run's last picoseconds or the ring's slow creep moved further: the loop's TIE at tt read 8.5 against 4.43 ps (its window drifted 9.1 against 2.2 ps), the start-up's settling 98.2 against 78.8 ns (where the ring's creep of about 0.6% meets the 0.5% band), and the refitted creep of band 12 moved by 8% at tt and its time constant from 1.0 to 3.2 us at ff, a fit that is ill-conditioned where the time constant passes the 600 ns run. .ci/run held to two cores on a clean clone of these changes (commit 3df6d91, 24 December) took 86 min 38 s and 163.1 CPU-minutes (fracdiv 48.6, model 30.2, bandwidth with its fault 17.2, vco 6.4 against 11.3), but exited with 2: the loop bench at ff stopped after its bias run with the PFD's up flip-flop set (Design review, V24, the PFD with no reset), so its closed run did not run (586 CPU-s in the run of e6e2312, about 520 s on the merged core at the ratio measured at tt), and a whole run would take about 91 minutes. The changes are not taken until the PFD is held reset while en_pump is low. That reset was then built: the inverter after the reset nand became a nand with en_pump, the reset pulse read 252.3, 355.2 and 187.7 ps against 248.0, 349.8 and 184.4 at tt, ss and ff (signoff sim pfdcp without mismatch samples), the event model's PFD was held the same way, and with the parameter sets refitted the loop bench started at tt, ss and ff with up and dn low and locked to 6.77, 2.23 and 6.11 ps (signoff sim loop, 24 December). .ci/run on eight cores on a clean clone of those changes with the merge (commit 06ff3ae, 24 December) took 35 min 50 s and 170.3 CPU-minutes with 4 of 4 faults caught, but exited with 2 on pfdcp: its mismatch sample 5 at tt gave no value, because a varactor's cosh overflowed in a gmin step of its operating point, the failure that the fingers merged into m had first cured (Static phase error at ff on the drawn core). The merge, the reset and the refitted sets therefore wait until that operating point converges at every sample. With the core's inner nets set at the ring's mean as the operating point's start, all 16 samples at tt gave values, the nominal 26.09 ps unchanged, but the worst sample read 74.57 ps against 58.1 ps in the run of e6e2312, which is not yet explained, and ss and ff were not rerun (signoff sim pfdcp at tt with 16 samples, 24 December).
    14. The model fit's PFD run with a 100 ps largest step in place of 20 ps (the fit's deck at tt from that run, ngspice outside signoff, 24 December): 13.9 against 43.0 s of CPU, but the charge of the later cycles read 6e-17 to 2.8e-16 C against -1.3e-17 to 1.4e-17 C and the PFD's delay 420 against 382 ps, so the step stays.
    Open: the two-core budget. With the merged core and the PFD's reset it would stand near 91 minutes and 172 CPU-minutes, just over, before the next part's fractional benches (about 35 more; signoff/pending, ci_two_core_budget). The large shares left are fracdiv (48.6 CPU-minutes in that run, the chain about two thirds of it), the model bench (30.2, of which the fit's creep runs about half) and the loop's closed runs.
 
