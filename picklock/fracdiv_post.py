@@ -5,12 +5,13 @@ import numpy as np
 
 from picklock import fracdiv_sequence, measure
 
-RUN_FILES = (("fastest", "fracdiv_fast.txt"), ("slowest", "fracdiv_slow.txt"))
 NAMES = ["v(vco)", "v(fdiv)", "v(modulus)", "v(clock)", "v(xmmd.end2)", "v(xmmd.start)"]
 MODULI = range(12, 32)
-SKIPPED_PERIODS = 2
 MODULUS_TOLERANCE = 0.1
 START_FALLS = (0, 1)                     # falls of fdiv that the counter may take before the first rise
+EDGE_LOW, EDGE_HIGH = 0.2, 0.8
+FIRST_TAP_EDGE = 2                       # the ring's first rises are left out of its shape
+IDLE_WINDOW = (6e-9, 12e-9)
 
 
 def falling_edges(time, wave, threshold):
@@ -31,7 +32,7 @@ def read_modulus(time, modulus, at):
     return nearest
 
 
-def fdiv_periods(time, vco, fdiv, modulus, end2, vdd):
+def fdiv_periods(time, vco, fdiv, modulus, end2, vdd, skipped=0):
     """Return [(modulus, VCO edges, high, gap to the load point)] for every counted fdiv period.
 
     The high time runs from the rise of fdiv to its fall, and the gap from the fall to the next
@@ -41,11 +42,11 @@ def fdiv_periods(time, vco, fdiv, modulus, end2, vdd):
     rises = measure.rising_edges(time, fdiv, threshold)
     falls = falling_edges(time, fdiv, threshold)
     loads = measure.rising_edges(time, end2, threshold)
-    if rises.size < SKIPPED_PERIODS + 2:
+    if rises.size < skipped + 2:
         raise measure.MeasureError(f"fdiv rises only {rises.size} times")
 
     periods = []
-    for index in range(SKIPPED_PERIODS, rises.size - 1):
+    for index in range(skipped, rises.size - 1):
         start, end = rises[index], rises[index + 1]
         inside = vco_edges[(vco_edges > start) & (vco_edges <= end)]
         if inside.size < 2:
@@ -63,28 +64,27 @@ def fdiv_periods(time, vco, fdiv, modulus, end2, vdd):
     return periods, rises, vco_edges
 
 
-def check_order(path, read, table, needed):
-    """The moduli read from the third period on against the table, held at its last entry past the end.
+def check_order(path, read, table, needed, skipped=0):
+    """The moduli read from the counted periods on against the table, held at its last entry past the end.
 
     The ideal counter in the deck counts falls of fdiv from the start, and the chain's state at the
     operating point may give one fall before the first rise, which puts the table one entry ahead of
     the periods. Either alignment is taken, the same for the whole run, and nothing else."""
     mismatch = None
     for offset in START_FALLS:
-        complete = SKIPPED_PERIODS + offset + len(read)
-        expected = [table[min(index, len(table) - 1)]
-                    for index in range(SKIPPED_PERIODS + offset, SKIPPED_PERIODS + offset + len(read))]
+        complete = skipped + offset + len(read)
+        expected = [table[min(index, len(table) - 1)] for index in range(skipped + offset, complete)]
         if list(read) == expected:
             if complete < needed:
                 raise measure.MeasureError(f"{path}: the run ends after {complete} periods of the {needed} it must cover")
             return offset
         if mismatch is None:
             index = next(k for k, (got, want) in enumerate(zip(read, expected)) if got != want)
-            mismatch = (SKIPPED_PERIODS + index, read[index], expected[index])
+            mismatch = (skipped + index, read[index], expected[index])
     raise measure.MeasureError(f"{path}: period {mismatch[0]} runs at modulus {mismatch[1]}, the table holds {mismatch[2]}")
 
 
-def retiming(time, vco, clock, end2, start, rises, vdd):
+def retiming(time, vco, clock, end2, start, rises, vdd, skipped=0):
     """Setup of end2 to the capturing clock rise, and delay from the launching VCO edge to each counted fdiv rise."""
     threshold = vdd / 2
     vco_edges = measure.rising_edges(time, vco, threshold)
@@ -93,7 +93,7 @@ def retiming(time, vco, clock, end2, start, rises, vdd):
     start_edges = measure.rising_edges(time, start, threshold)
 
     setups, delays = [], []
-    for index in range(SKIPPED_PERIODS, rises.size - 1):
+    for index in range(max(skipped, 1), rises.size - 1):
         fdiv_rise = rises[index]
         launch = last_before(start_edges, fdiv_rise, rises[index - 1])
         if launch is None:
@@ -113,70 +113,119 @@ def retiming(time, vco, clock, end2, start, rises, vdd):
 
 
 def run_figures(path, vdd, table, needed, fastest=False):
+    """Counts, high times and load gaps of a run counted from the first rise of fdiv."""
     time, (vco, fdiv, modulus, clock, end2, start) = measure.read_wrdata(path, NAMES)
     periods, rises, vco_edges = fdiv_periods(time, vco, fdiv, modulus, end2, vdd)
     check_order(path, [period[0] for period in periods], table, needed)
     if vco_edges.size < 20:
-        raise measure.MeasureError(f"{path}: the ring gives {vco_edges.size} edges")
+        raise measure.MeasureError(f"{path}: the input clock gives {vco_edges.size} edges")
 
     high = {}
     for modulus_read, _, high_periods, _ in periods:
         high[modulus_read] = min(high.get(modulus_read, np.inf), high_periods)
-    span = vco_edges[-1] - vco_edges[10]
     figures = {
         "miscounts": sum(1 for modulus_read, count, _, _ in periods if count != modulus_read),
         "periods": len(periods),
         "high": high,
         "gap_min": min(gap for _, _, _, gap in periods),
-        "f_mhz": 1e-6 * (vco_edges.size - 11) / span,
     }
     if fastest:
         figures["setup_min"], figures["delay_spread"] = retiming(time, vco, clock, end2, start, rises, vdd)
     return figures
 
 
-def figures(folder, vdd, sweep=None, table=None):
-    sweep = fracdiv_sequence.sweep() if sweep is None else sweep
-    table = fracdiv_sequence.moduli() if table is None else table
-    files = dict(RUN_FILES)
-    fast = run_figures(os.path.join(folder, files["fastest"]), vdd, table, len(table), fastest=True)
-    slow = run_figures(os.path.join(folder, files["slowest"]), vdd, table, len(sweep))
+def crossings(time, wave, level, rising):
+    return measure.rising_edges(time, wave if rising else -wave, level if rising else -level)
+
+
+def edge_times(time, wave, low, high, rising):
+    """20 to 80% times of every whole edge of one direction."""
+    first, second = (low, high) if rising else (high, low)
+    starts = crossings(time, wave, first, rising)
+    ends = crossings(time, wave, second, rising)
+    times = []
+    for end in ends:
+        before = starts[starts < end]
+        if before.size:
+            times.append(end - before[-1])
+    return np.array(times)
+
+
+def tap_shape(path, vdd, name="v(vco)"):
+    """Period, duty cycle and 20 to 80% edges of a clock, from its third rise on."""
+    time, (wave,) = measure.read_wrdata(path, [name])
+    rises = measure.rising_edges(time, wave, vdd / 2)
+    falls = falling_edges(time, wave, vdd / 2)
+    if rises.size < FIRST_TAP_EDGE + 4:
+        raise measure.MeasureError(f"{path}: the clock rises only {rises.size} times")
+    rises = rises[FIRST_TAP_EDGE:]
+    period = (rises[-1] - rises[0]) / (rises.size - 1)
+    highs = []
+    for rise in rises[:-1]:
+        fall = falls[falls > rise]
+        highs.append(fall[0] - rise)
+    start = rises[0] - period / 2
+    kept = time >= start
+    rise_times = edge_times(time[kept], wave[kept], EDGE_LOW * vdd, EDGE_HIGH * vdd, True)
+    fall_times = edge_times(time[kept], wave[kept], EDGE_LOW * vdd, EDGE_HIGH * vdd, False)
+    if rise_times.size < 3 or fall_times.size < 3:
+        raise measure.MeasureError(f"{path}: too few whole edges")
+    return {"period": period, "duty": float(np.mean(highs)) / period,
+            "rise": float(np.median(rise_times)), "fall": float(np.median(fall_times))}
+
+
+def idle_current(path):
+    time, (current,) = measure.read_wrdata(path, ["i(vmmd)"])
+    window = (time >= IDLE_WINDOW[0]) & (time <= IDLE_WINDOW[1])
+    if np.count_nonzero(window) < 10:
+        raise measure.MeasureError(f"{path}: the run does not cover {IDLE_WINDOW[0]:g} to {IDLE_WINDOW[1]:g} s")
+    return -1e6 * float(np.trapz(current[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def figures(records, shapes, idle, vdd, speedup):
+    """The bench's figures from its runs: the two sequences from the inverter, the starts and the
+    modulator's cycles on the ring, with the ring probes' shapes that set the inverter's clock."""
+    sequence = fracdiv_sequence.sequence()
+    starts = fracdiv_sequence.start_sequence()
+    mash = fracdiv_sequence.mash_moduli()
+    runs = {
+        "fast": run_figures(records["fast"], vdd, sequence, len(sequence)),
+        "slow": run_figures(records["slow"], vdd, sequence, len(fracdiv_sequence.slow_sequence())),
+        "mash": run_figures(records["mash"], vdd, mash, len(mash) - 1, fastest=True),
+    }
+    start_runs = [name for name in records if name == "stopped" or name.startswith("phase")]
+    for name in start_runs:
+        runs[name] = run_figures(records[name], vdd, sequence, len(starts))
+
+    ratios = []
+    for setting in ("fast", "slow"):
+        drive = tap_shape(records[setting], vdd)
+        ring = shapes[setting]
+        ratios += [drive["rise"] / ring["rise"], drive["fall"] / ring["fall"]]
+        if abs(drive["period"] / (speedup * ring["period"]) - 1) > 0.01:
+            raise measure.MeasureError(f"the inverter's clock runs at {drive['period']:g} s at the {setting} setting, "
+                                       f"not {speedup:g} of the ring's {ring['period']:g} s")
+    if min(ratios) < 1:
+        raise measure.MeasureError(f"an edge of the inverter is {min(ratios):.3f} of the ring's, faster than the ring")
 
     rows = {
-        "miscounts": fast["miscounts"] + slow["miscounts"],
-        "counted_periods": fast["periods"] + slow["periods"],
+        "miscounts": sum(run["miscounts"] for run in runs.values()),
+        "counted_periods": sum(run["periods"] for run in runs.values()),
+        "start_miscounts": sum(runs[name]["miscounts"] for name in start_runs),
+        "start_runs": len(start_runs),
     }
     for modulus in MODULI:
-        seen = [run["high"][modulus] for run in (fast, slow) if modulus in run["high"]]
+        seen = [runs[name]["high"][modulus] for name in ("fast", "slow") if modulus in runs[name]["high"]]
         if not seen:
             raise measure.MeasureError(f"no counted period at modulus {modulus}")
         rows[f"high_m{modulus}"] = min(seen)
-    rows["load_gap_periods"] = min(fast["gap_min"], slow["gap_min"])
-    rows["setup_ps"] = 1e12 * fast["setup_min"]
-    rows["delay_spread_ps"] = 1e12 * fast["delay_spread"]
-    rows["f_fastest_mhz"] = fast["f_mhz"]
-    rows["f_slowest_mhz"] = slow["f_mhz"]
+    rows["load_gap_periods"] = min(run["gap_min"] for run in runs.values())
+    rows["setup_ps"] = 1e12 * runs["mash"]["setup_min"]
+    rows["delay_spread_ps"] = 1e12 * runs["mash"]["delay_spread"]
+    rows["f_fastest_mhz"] = 1e-6 / shapes["fast"]["period"]
+    rows["f_slowest_mhz"] = 1e-6 / shapes["slow"]["period"]
+    rows["tap_duty_fastest_pct"] = 100 * shapes["fast"]["duty"]
+    rows["tap_duty_slowest_pct"] = 100 * shapes["slow"]["duty"]
+    rows["drive_edge_ratio_min"] = min(ratios)
+    rows["idle_current_ua"] = idle_current(idle)
     return rows
-
-
-def main():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"fracdiv_post: no supply voltage: {error}", file=sys.stderr)
-        return 1
-    try:
-        rows = figures(os.environ.get("SIGNOFF_DIR", "."), vdd)
-    except measure.MeasureError as error:
-        print(f"fracdiv_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in rows.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
