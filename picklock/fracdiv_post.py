@@ -12,6 +12,8 @@ START_FALLS = (0, 1)                     # falls of fdiv that the counter may ta
 EDGE_LOW, EDGE_HIGH = 0.2, 0.8
 FIRST_TAP_EDGE = 2                       # the ring's first rises are left out of its shape
 IDLE_WINDOW = (6e-9, 12e-9)
+START_RUNS = ("stopped", "phase0", "phase1", "phase2", "phase3")
+RUNS = ("fast", "slow", "mash") + START_RUNS
 
 
 def falling_edges(time, wave, threshold):
@@ -179,12 +181,26 @@ def idle_current(path):
     window = (time >= IDLE_WINDOW[0]) & (time <= IDLE_WINDOW[1])
     if np.count_nonzero(window) < 10:
         raise measure.MeasureError(f"{path}: the run does not cover {IDLE_WINDOW[0]:g} to {IDLE_WINDOW[1]:g} s")
-    return -1e6 * float(np.trapz(current[window], time[window]) / (time[window][-1] - time[window][0]))
+    return -1e6 * float(np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def start_figures(records, vdd):
+    """Miscounts of the start runs alone, each counted from the first rise of fdiv."""
+    missing = [name for name in START_RUNS if name not in records]
+    if missing:
+        raise measure.MeasureError(f"no record of the run {', '.join(missing)}")
+    sequence = fracdiv_sequence.sequence()
+    runs = [run_figures(records[name], vdd, sequence, len(fracdiv_sequence.start_sequence())) for name in START_RUNS]
+    return {"start_miscounts": sum(run["miscounts"] for run in runs), "start_runs": len(runs),
+            "start_counted_periods": sum(run["periods"] for run in runs)}
 
 
 def figures(records, shapes, idle, vdd, speedup):
     """The bench's figures from its runs: the two sequences from the inverter, the starts and the
     modulator's cycles on the ring, with the ring probes' shapes that set the inverter's clock."""
+    missing = [name for name in RUNS if name not in records]
+    if missing:
+        raise measure.MeasureError(f"no record of the run {', '.join(missing)}")
     sequence = fracdiv_sequence.sequence()
     starts = fracdiv_sequence.start_sequence()
     mash = fracdiv_sequence.mash_moduli()
@@ -193,7 +209,7 @@ def figures(records, shapes, idle, vdd, speedup):
         "slow": run_figures(records["slow"], vdd, sequence, len(fracdiv_sequence.slow_sequence())),
         "mash": run_figures(records["mash"], vdd, mash, len(mash) - 1, fastest=True),
     }
-    start_runs = [name for name in records if name == "stopped" or name.startswith("phase")]
+    start_runs = [name for name in records if name in START_RUNS]
     for name in start_runs:
         runs[name] = run_figures(records[name], vdd, sequence, len(starts))
 

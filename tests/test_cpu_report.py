@@ -41,3 +41,17 @@ def test_no_runs_fail(tmp_path):
         cpu_report.bench_cpu(tmp_path)
     with pytest.raises(cpu_report.ReportError):
         cpu_report.bench_cpu(tmp_path / "absent")
+
+
+def test_fault_folders_are_named_by_their_fault():
+    assert cpu_report.fault_name("build/signoff/picklock/faults/fault_circuit/run/spec") == "fault_circuit"
+    assert cpu_report.fault_name("build/signoff/picklock/spec") == ""
+
+
+@pytest.mark.parametrize("order", [(300.0, 120.0), (120.0, 300.0)])
+def test_an_envelope_sums_its_bench_and_its_fault(order):
+    tables = {"": {"divider": (order[0], 3), "vco": (420.0, 3)}, "fault_circuit": {"divider": (order[1], 3)}}
+    rows = {group: (minutes, envelope) for group, minutes, envelope in cpu_report.envelope_rows(tables)}
+    assert rows["divider and its fault"] == (pytest.approx(7.0), 7)
+    assert rows["vco"] == (pytest.approx(7.0), 7)
+    assert rows["loop"] == (None, 42)

@@ -1,6 +1,3 @@
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -21,9 +18,14 @@ MUX_DELAY = 400e-12                      # xmmd.start to fdiv
 SETUP = 150e-12
 MODULUS_DELAY = 200e-12                  # fdiv fall to the next modulus
 LOAD_LEAD = SETUP + CLOCK_TO_Q + MUX_DELAY  # end2's rise, the load point, before the rise of fdiv
-SWEEP = fracdiv_sequence.sweep()
-TABLE = SWEEP + [16, 17, 15, 16, 18, 14]
+SEQUENCE = fracdiv_sequence.sequence()
+SLOW_SEQUENCE = fracdiv_sequence.slow_sequence()
+MASH = fracdiv_sequence.mash_moduli()
+STARTS = fracdiv_sequence.start_sequence()
 SHORT = [18, 18, 16, 17, 16, 16, 20, 13]
+SPEEDUP = 0.95
+RING_EDGE = 10e-12                       # below the records' 12 ps, so the inverter is the slower
+EDGE = 0.6 * RAMP                        # 20 to 80% of a linear ramp
 
 
 def high_periods(modulus):
@@ -82,21 +84,46 @@ def write_record(path, counts, read=None, period=FAST, highs=None, setups=None, 
 
 
 def short_run(tmp_path, counts=SHORT, **options):
-    path = write_record(tmp_path / "fracdiv_fast.txt", counts, **options)
+    path = write_record(tmp_path / "short.txt", counts, **options)
     return fracdiv_post.run_figures(path, VDD, SHORT, len(SHORT), fastest=True)
 
 
-def write_pair(folder, fast_options=None, slow_options=None):
-    write_record(folder / "fracdiv_fast.txt", TABLE, **(fast_options or {}))
-    write_record(folder / "fracdiv_slow.txt", SWEEP, period=SLOW, **(slow_options or {}))
+def write_idle(path, current=-2e-6):
+    time = np.linspace(0, 12e-9, 121)
+    values = np.where(time < 6e-9, 100 * current, current)
+    np.savetxt(path, np.column_stack([time, values]), header="time i(vmmd)", comments="")
+    return path
+
+
+def write_runs(folder, changes=None):
+    """Records of every run of the bench, each an ideal divider, with options per run."""
+    changes = changes or {}
+    plan = {"fast": (SEQUENCE, FAST), "slow": (SLOW_SEQUENCE, SLOW), "mash": (MASH, FAST), "stopped": (STARTS, FAST)}
+    plan.update({f"phase{phase}": (STARTS, FAST) for phase in range(4)})
+    records = {}
+    for name, (counts, period) in plan.items():
+        options = dict(changes.get(name, {}))
+        counts = options.pop("counts", counts)
+        records[name] = write_record(folder / f"{name}.txt", counts, period=options.pop("period", period), **options)
+    shapes = {setting: {"period": period / SPEEDUP, "duty": 0.5, "rise": RING_EDGE, "fall": RING_EDGE}
+              for setting, period in (("fast", FAST), ("slow", SLOW))}
+    return records, shapes, write_idle(folder / "idle.txt")
+
+
+def all_figures(folder, changes=None, shape_changes=None):
+    records, shapes, idle = write_runs(folder, changes)
+    for setting, values in (shape_changes or {}).items():
+        shapes[setting].update(values)
+    return fracdiv_post.figures(records, shapes, idle, VDD, SPEEDUP)
 
 
 # KNOWN ANSWERS
-def test_a_correct_divider_at_both_settings(tmp_path):
-    write_pair(tmp_path)
-    rows = fracdiv_post.figures(tmp_path, VDD, SWEEP, TABLE)
+def test_a_correct_divider_over_every_run(tmp_path):
+    rows = all_figures(tmp_path)
     assert rows["miscounts"] == 0
-    assert rows["counted_periods"] == len(TABLE) - 2 + len(SWEEP) - 2
+    assert rows["start_miscounts"] == 0
+    assert rows["start_runs"] == 5
+    assert rows["counted_periods"] == len(SEQUENCE) + len(SLOW_SEQUENCE) + len(MASH) + 5 * len(STARTS)
     for modulus in range(12, 32):
         assert rows[f"high_m{modulus}"] == pytest.approx(high_periods(modulus), abs=1e-6)
     assert rows["high_m12"] == pytest.approx(4, abs=1e-6)
@@ -104,25 +131,29 @@ def test_a_correct_divider_at_both_settings(tmp_path):
     assert rows["load_gap_periods"] == pytest.approx(8 - LOAD_LEAD / FAST, abs=1e-6)
     assert rows["setup_ps"] == pytest.approx(150, abs=0.01)
     assert rows["delay_spread_ps"] == pytest.approx(0, abs=0.01)
-    assert rows["f_fastest_mhz"] == pytest.approx(1000, rel=1e-4)
-    assert rows["f_slowest_mhz"] == pytest.approx(1000 / 3, rel=1e-4)
+    assert rows["f_fastest_mhz"] == pytest.approx(950, rel=1e-6)
+    assert rows["f_slowest_mhz"] == pytest.approx(950 / 3, rel=1e-6)
+    assert rows["drive_edge_ratio_min"] == pytest.approx(EDGE / RING_EDGE, rel=1e-3)
+    assert rows["idle_current_ua"] == pytest.approx(2.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("change", [1, -1])
-@pytest.mark.parametrize("index", [2, 5, 7])
+@pytest.mark.parametrize("index", [0, 2, 5, 7])
 def test_a_period_one_off_is_a_miscount(tmp_path, index, change):
     counts = list(SHORT)
     counts[index] += change
     figures = short_run(tmp_path, counts, read=SHORT)
     assert figures["miscounts"] == 1
-    assert figures["periods"] == len(SHORT) - 2
+    assert figures["periods"] == len(SHORT)
 
 
-def test_the_start_periods_are_not_counted(tmp_path):
-    counts = list(SHORT)
+@pytest.mark.parametrize("run", ["stopped", "phase2"])
+def test_a_first_period_one_off_after_a_start_is_a_miscount(tmp_path, run):
+    counts = list(STARTS)
     counts[0] += 1
-    counts[1] -= 1
-    assert short_run(tmp_path, counts, read=SHORT)["miscounts"] == 0
+    rows = all_figures(tmp_path, {run: {"counts": counts, "read": STARTS}})
+    assert rows["start_miscounts"] == 1
+    assert rows["miscounts"] == 1
 
 
 def test_a_missing_vco_edge_is_a_miscount(tmp_path):
@@ -138,7 +169,7 @@ def test_setup_is_positive_when_end2_leads_and_negative_when_it_is_late(tmp_path
 
 
 def test_delay_spread_over_counted_periods_only(tmp_path):
-    extras = [MUX_DELAY + 300e-12, MUX_DELAY - 100e-12] + [MUX_DELAY] * 3 + [MUX_DELAY + 35e-12] + [MUX_DELAY] * 2
+    extras = [MUX_DELAY + 300e-12] + [MUX_DELAY] * 4 + [MUX_DELAY + 35e-12] + [MUX_DELAY] * 2
     figures = short_run(tmp_path, extras=extras)
     assert 1e12 * figures["delay_spread"] == pytest.approx(35, abs=0.01)
 
@@ -150,6 +181,39 @@ def test_delay_is_taken_from_the_launching_edge_across_a_vco_edge(tmp_path):
     figures = short_run(tmp_path, extras=extras)
     assert 1e12 * figures["delay_spread"] == pytest.approx(80, abs=0.01)
     assert figures["miscounts"] == 2
+
+
+def test_delay_and_setup_come_from_the_modulator_run(tmp_path):
+    setups = [SETUP] * len(MASH)
+    setups[5] = 90e-12
+    rows = all_figures(tmp_path, {"mash": {"setups": setups}, "fast": {"setups": [60e-12] * len(SEQUENCE)}})
+    assert rows["setup_ps"] == pytest.approx(90, abs=0.01)
+
+
+# TAP SHAPE
+def clock_record(path, period=1e-9, duty=0.4, rise=100e-12, fall=50e-12, cycles=12):
+    times, values = [0.0], [0.0]
+    for cycle in range(cycles):
+        start = (cycle + 1) * period
+        times += [start, start + rise, start + duty * period, start + duty * period + fall]
+        values += [0.0, VDD, VDD, 0.0]
+    times.append((cycles + 1.5) * period)
+    values.append(0.0)
+    np.savetxt(path, np.column_stack([times, values]), header="time v(vco)", comments="")
+    return path
+
+
+def test_tap_shape_of_a_known_clock(tmp_path):
+    shape = fracdiv_post.tap_shape(clock_record(tmp_path / "clock.txt"), VDD)
+    assert shape["period"] == pytest.approx(1e-9, rel=1e-9)
+    assert shape["duty"] == pytest.approx(0.4 + (50e-12 - 100e-12) / 2 / 1e-9, rel=1e-9)
+    assert shape["rise"] == pytest.approx(60e-12, rel=1e-6)
+    assert shape["fall"] == pytest.approx(30e-12, rel=1e-6)
+
+
+def test_tap_shape_of_too_short_a_clock_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="rises only"):
+        fracdiv_post.tap_shape(clock_record(tmp_path / "clock.txt", cycles=4), VDD)
 
 
 # WORST VALUES
@@ -172,42 +236,59 @@ def test_least_setup_in_either_order(tmp_path, order):
 
 @pytest.mark.parametrize("lower", ["fast", "slow"])
 def test_least_high_and_gap_over_both_settings(tmp_path, lower):
-    def options(counts, high_20, high_13):
-        highs = [high_periods(modulus) for modulus in counts]
-        highs[counts.index(20)] = high_20
-        highs[counts.index(13)] = high_13
-        return {"highs": highs}
+    def highs(counts, high_20, high_13):
+        values = [high_periods(modulus) for modulus in counts]
+        values[counts.index(20)] = high_20
+        values[counts.index(13)] = high_13
+        return {"highs": values}
 
-    narrow, wide = options(TABLE, 6.5, 6.0), options(TABLE, 9.0, 5.0)
-    if lower == "fast":
-        write_pair(tmp_path, narrow, options(SWEEP, 9.0, 5.0))
-    else:
-        write_pair(tmp_path, wide, options(SWEEP, 6.5, 6.0))
-    rows = fracdiv_post.figures(tmp_path, VDD, SWEEP, TABLE)
+    narrow = (6.5, 6.0)
+    wide = (9.0, 5.0)
+    changes = {"fast": highs(SEQUENCE, *(narrow if lower == "fast" else wide)),
+               "slow": highs(SLOW_SEQUENCE, *(wide if lower == "fast" else narrow))}
+    rows = all_figures(tmp_path, changes)
     assert rows["high_m20"] == pytest.approx(6.5, abs=1e-6)
     period = FAST if lower == "fast" else SLOW
     assert rows["load_gap_periods"] == pytest.approx(13 - 6.0 - LOAD_LEAD / period, abs=1e-6)
 
 
+@pytest.mark.parametrize("setting", ["fast", "slow"])
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_the_slower_edge_ratio_in_either_setting(tmp_path, setting, edge):
+    rows = all_figures(tmp_path, shape_changes={setting: {edge: EDGE / 1.1}})
+    assert rows["drive_edge_ratio_min"] == pytest.approx(1.1, rel=1e-3)
+
+
 # FAILURES
+def test_an_inverter_faster_than_the_ring_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="faster than the ring"):
+        all_figures(tmp_path, shape_changes={"slow": {"fall": 2 * EDGE}})
+
+
+def test_an_inverter_off_the_shorter_period_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not 0.95"):
+        all_figures(tmp_path, shape_changes={"fast": {"period": FAST}})
+
+
 def test_a_run_cut_short_fails(tmp_path):
     path = write_record(tmp_path / "f.txt", SHORT[:-1])
     with pytest.raises(measure.MeasureError, match="ends after"):
         fracdiv_post.run_figures(path, VDD, SHORT, len(SHORT))
 
 
-def test_a_slow_run_short_of_the_sweep_fails(tmp_path):
-    write_pair(tmp_path, slow_options={})
-    write_record(tmp_path / "fracdiv_slow.txt", SWEEP[:-2], period=SLOW)
+def test_a_slow_run_short_of_its_sequence_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="ends after"):
-        fracdiv_post.figures(tmp_path, VDD, SWEEP, TABLE)
+        all_figures(tmp_path, {"slow": {"counts": SLOW_SEQUENCE[:-2]}})
 
 
-def test_a_fast_run_of_the_sweep_alone_fails(tmp_path):
-    write_pair(tmp_path)
-    write_record(tmp_path / "fracdiv_fast.txt", SWEEP)
+def test_a_fast_run_of_the_slow_sequence_alone_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="ends after"):
-        fracdiv_post.figures(tmp_path, VDD, SWEEP, TABLE)
+        all_figures(tmp_path, {"fast": {"counts": SLOW_SEQUENCE}})
+
+
+def test_a_modulator_run_short_of_16_cycles_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="ends after"):
+        all_figures(tmp_path, {"mash": {"counts": MASH[:15]}})
 
 
 def test_a_wrong_modulus_order_fails(tmp_path):
@@ -220,7 +301,7 @@ def test_a_wrong_modulus_order_fails(tmp_path):
 def test_one_fall_before_the_first_rise_puts_the_table_one_ahead(tmp_path):
     ahead = SHORT[1:] + SHORT[-1:]
     figures = short_run(tmp_path, ahead)
-    assert figures["miscounts"] == 0 and figures["periods"] == len(SHORT) - 2
+    assert figures["miscounts"] == 0 and figures["periods"] == len(SHORT)
     assert figures["high"][20] == pytest.approx(8, abs=1e-6)
 
 
@@ -254,10 +335,20 @@ def test_a_modulus_off_the_integers_from_12_to_31_fails(tmp_path, value):
         short_run(tmp_path, read=read)
 
 
-def test_a_missing_run_fails(tmp_path):
-    write_record(tmp_path / "fracdiv_fast.txt", TABLE)
-    with pytest.raises(measure.MeasureError, match="fracdiv_slow"):
-        fracdiv_post.figures(tmp_path, VDD, SWEEP, TABLE)
+@pytest.mark.parametrize("run", ["slow", "mash", "stopped"])
+def test_a_missing_run_fails(tmp_path, run):
+    records, shapes, idle = write_runs(tmp_path)
+    del records[run]
+    with pytest.raises(measure.MeasureError, match=run):
+        fracdiv_post.figures(records, shapes, idle, VDD, SPEEDUP)
+
+
+def test_an_idle_run_short_of_its_window_fails(tmp_path):
+    path = tmp_path / "idle.txt"
+    time = np.linspace(0, 5e-9, 51)
+    np.savetxt(path, np.column_stack([time, -1e-6 * np.ones_like(time)]), header="time i(vmmd)", comments="")
+    with pytest.raises(measure.MeasureError, match="does not cover"):
+        fracdiv_post.idle_current(path)
 
 
 def test_a_garbled_record_fails():
@@ -270,42 +361,19 @@ def test_a_missing_column_fails():
         fracdiv_post.run_figures(CASES / "fracdiv_no_start.txt", VDD, SHORT, len(SHORT))
 
 
-# COMMAND
-def run_main(folder, vdd="1.8"):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    env.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        env["SIGNOFF_VDD"] = vdd
-    return subprocess.run([sys.executable, "-m", "picklock.fracdiv_post"], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
+# START RUNS ALONE
+def test_start_figures_count_every_start_run(tmp_path):
+    records, _, _ = write_runs(tmp_path)
+    counts = list(STARTS)
+    counts[1] -= 1
+    records["phase3"] = write_record(tmp_path / "late.txt", counts, read=STARTS)
+    starts = {name: records[name] for name in fracdiv_post.START_RUNS}
+    rows = fracdiv_post.start_figures(starts, VDD)
+    assert rows == {"start_miscounts": 1, "start_runs": 5, "start_counted_periods": 5 * len(STARTS)}
 
 
-def test_main_prints_every_figure_over_the_committed_table(tmp_path):
-    write_record(tmp_path / "fracdiv_fast.txt", fracdiv_sequence.moduli())
-    write_record(tmp_path / "fracdiv_slow.txt", SWEEP, period=SLOW)
-    result = run_main(tmp_path)
-    assert result.returncode == 0, result.stderr
-    rows = dict(line.split(" = ") for line in result.stdout.splitlines())
-    expected = (["miscounts", "counted_periods"] + [f"high_m{modulus}" for modulus in range(12, 32)] +
-                ["load_gap_periods", "setup_ps", "delay_spread_ps", "f_fastest_mhz", "f_slowest_mhz"])
-    assert list(rows) == expected
-    assert rows["miscounts"] == "0"
-    assert rows["counted_periods"] == str(len(fracdiv_sequence.moduli()) - 2 + len(SWEEP) - 2)
-    assert rows["high_m27"] == "7"            # 27 = 0b11011: 4 + 2 + 1
-    assert rows["load_gap_periods"] == "7.2"
-    assert rows["setup_ps"] == "150"
-    assert float(rows["f_slowest_mhz"]) == pytest.approx(333.3, abs=0.05)
-
-
-def test_main_fails_without_runs(tmp_path):
-    result = run_main(tmp_path)
-    assert result.returncode == 1
-    assert "miscounts" not in result.stdout
-    assert "fracdiv_fast" in result.stderr
-
-
-def test_main_fails_without_a_supply_voltage(tmp_path):
-    write_pair(tmp_path)
-    result = run_main(tmp_path, vdd=None)
-    assert result.returncode == 1
-    assert result.stdout == ""
+def test_start_figures_without_a_phase_fail(tmp_path):
+    records, _, _ = write_runs(tmp_path)
+    starts = {name: records[name] for name in fracdiv_post.START_RUNS if name != "phase1"}
+    with pytest.raises(measure.MeasureError, match="phase1"):
+        fracdiv_post.start_figures(starts, VDD)

@@ -9,10 +9,14 @@ def contains(sequence, part):
     return any(sequence[index:index + len(part)] == part for index in range(len(sequence) - len(part) + 1))
 
 
-def pwl_breakpoints(text):
-    body = text[text.index("pwl(v(count),") + len("pwl(v(count),"):text.rindex(")")]
-    numbers = [float(value) for value in re.findall(r"-?\d+(?:\.\d+)?", body.replace("+", " "))]
-    return list(zip(numbers[0::2], numbers[1::2]))
+def pwl_tables(text):
+    """Breakpoints of the modulator's table and of the sequence's, in the include's order."""
+    tables = []
+    for body in text.split("pwl(v(count),")[1:]:
+        body = body[:body.index(")")]
+        numbers = [float(value) for value in re.findall(r"-?\d+(?:\.\d+)?", body.replace("+", " "))]
+        tables.append(list(zip(numbers[0::2], numbers[1::2])))
+    return tables
 
 
 def value_at(points, count):
@@ -23,35 +27,41 @@ def value_at(points, count):
 
 
 # TABLE CONTENT
-def test_sweep_starts_at_18_and_runs_every_modulus_in_order():
-    sweep = fracdiv_sequence.sweep()
-    assert sweep[:2] == [18, 18]
-    assert sweep[2:22] == list(range(12, 32))
-    assert set(sweep[2:]) == set(range(12, 32))
+def test_slow_sequence_starts_at_18_and_runs_every_modulus_in_order():
+    slow = fracdiv_sequence.slow_sequence()
+    assert slow[:2] == [18, 18]
+    assert slow[2:22] == list(range(12, 32))
+    assert contains(slow, [15, 16, 15, 16])
+    assert contains(slow, [12, 31, 12, 31])
+    assert len(slow) == 2 + 20 + 8
 
 
-def test_sweep_holds_the_crossings_and_the_largest_steps():
-    sweep = fracdiv_sequence.sweep()
-    assert contains(sweep, [15, 16, 15, 16])
-    assert contains(sweep, [12, 31, 12, 31])
-    assert contains(sweep, [13, 20, 13])
-    assert contains(sweep, [16, 23, 16])
-    assert len(sweep) == 2 + 20 + 4 + 4 + 6
+def test_fast_sequence_adds_the_largest_steps_and_the_pairs():
+    sequence = fracdiv_sequence.sequence()
+    assert sequence[:30] == fracdiv_sequence.slow_sequence()
+    assert contains(sequence, [13, 20, 13])
+    assert contains(sequence, [16, 23, 16])
+    assert contains(sequence, [15, 17])
+    assert contains(sequence, [18, 16])
+    assert len(sequence) == 30 + 6 + 4
+    assert all(12 <= modulus <= 31 for modulus in sequence)
 
 
-def test_table_ends_with_66_cycles_of_the_reference_mash():
-    table = fracdiv_sequence.moduli()
-    expected = [16 + y for y in mash.sequence(19661, 66, dither=True)]
-    assert table[:len(fracdiv_sequence.sweep())] == fracdiv_sequence.sweep()
-    assert table[len(fracdiv_sequence.sweep()):] == expected
-    assert len(table) == 36 + 66
-    assert all(12 <= modulus <= 31 for modulus in table)
+def test_starts_count_the_first_entries():
+    assert fracdiv_sequence.start_sequence() == [18, 18, 12]
+
+
+def test_modulator_table_is_17_cycles_of_the_reference_mash():
+    expected = [16 + y for y in mash.sequence(19661, 17, dither=True)]
+    assert fracdiv_sequence.mash_moduli() == expected
+    assert all(12 <= modulus <= 31 for modulus in expected)
 
 
 def test_period_sums():
     text = fracdiv_sequence.include_text()
-    assert ".param sweep_periods=715\n" in text
-    assert f".param all_periods={715 + 16 * 66 + sum(mash.sequence(19661, 66, dither=True))}\n" in text
+    mash_periods = 16 * 17 + sum(mash.sequence(19661, 17, dither=True))
+    assert ".param fast_periods=781 slow_periods=614\n" in text
+    assert f".param start_periods=48 mash_periods={mash_periods}\n" in text
 
 
 # INCLUDE
@@ -65,9 +75,16 @@ def test_include_first_line_names_its_generator():
     assert "python -m picklock.fracdiv_sequence" in first
 
 
-def test_pwl_holds_entry_k_around_count_k():
-    points = pwl_breakpoints(fracdiv_sequence.include_text())
-    table = fracdiv_sequence.moduli()
+def test_table_one_selects_the_modulator():
+    text = fracdiv_sequence.include_text()
+    assert "v = {table} > 0.5 ? pwl(v(count)," in text
+    assert "+ : pwl(v(count)," in text
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_pwl_holds_entry_k_around_count_k(which):
+    points = pwl_tables(fracdiv_sequence.include_text())[which]
+    table = [fracdiv_sequence.mash_moduli(), fracdiv_sequence.sequence()][which]
     for count, modulus in enumerate(table):
         assert value_at(points, count) == modulus
         assert value_at(points, count - 0.4) == modulus
