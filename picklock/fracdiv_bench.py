@@ -10,18 +10,20 @@ DRIVE = ("tap_drive.inc", "fracdiv_chain.inc", "fracdiv_moduli.inc")
 SETTINGS = ("fast", "slow")
 DRIVE_LOADS = {"fast": 10e-15, "slow": 20e-15}  # the tap's other loads, edges no faster than the ring's
 DRIVE_SPEEDUP = 0.95                     # the probe sees a ring that has not finished its creep
-DRIVE_POINTS = 25
+DRIVE_POINTS = 10                        # the pulse's breakpoints and the chain's edges set the step
 RING_POINTS = 50
-PROBE_TIME = 24e-9
+PROBE_TIMES = {"fast": 12e-9, "slow": 24e-9}  # at least seven rises at every corner
 PROBE_STEP = 10e-12
 RELEASE = 2e-9                           # frac_en rises this long into a run
 CLOCK_START = 0.5e-9
 STOPPED_CLOCK = 1e-6
 STOPPED_STEP = 1e-9                      # largest step while nothing switches
 PHASES = 4
-PHASE_LEAD = 8                           # running clock periods before the first phase
-SPARE_PERIODS = 10
-START_SPARE = 25                         # a start may take most of a cycle to its first rise
+IDLE_TIME = 8e-9
+PHASE_LEAD = 3                           # running clock periods before the first phase
+SPARE_PERIODS = 15
+MASH_SPARE = 5
+START_SPARE = 20                         # a start may take most of a cycle to its first rise
 
 
 def ring_params(setting, **changes):
@@ -39,11 +41,10 @@ def drive_params(setting, shape, **changes):
 
 
 def ring_shapes(bench, vdd, settings=SETTINGS):
-    """Period, duty cycle and edges of the loaded ring's tap; 24 ns at 10 ps with the chain held
-    give at least seven rises at the slowest setting."""
+    """Period, duty cycle and edges of the loaded ring's tap, with the chain held."""
     shapes = {}
     for setting in settings:
-        path = bench.run(f"ring_{setting}", RING, ring_params(setting, frac=0), tran(PROBE_STEP, PROBE_TIME), "v(vco)")
+        path = bench.run(f"ring_{setting}", RING, ring_params(setting, frac=0), tran(PROBE_STEP, PROBE_TIMES[setting]), "v(vco)")
         shapes[setting] = fracdiv_post.tap_shape(path, vdd)
     return shapes
 
@@ -73,11 +74,11 @@ def sequence_runs(bench, shapes):
     records = {}
     for setting in SETTINGS:
         period = DRIVE_SPEEDUP * shapes[setting]["period"]
-        stop = RELEASE + (lengths[setting] + 4 * SPARE_PERIODS) * period
+        stop = RELEASE + (lengths[setting] + SPARE_PERIODS) * period
         records[setting] = bench.run(f"drive_{setting}", DRIVE, drive_params(setting, shapes[setting]),
                                      tran(period / DRIVE_POINTS, stop), RECORDED)
     period = shapes["fast"]["period"]
-    stop = RELEASE + (sum(fracdiv_sequence.mash_moduli()) + SPARE_PERIODS) * period
+    stop = RELEASE + (sum(fracdiv_sequence.mash_moduli()) + MASH_SPARE) * period
     records["mash"] = bench.run("mash", RING, ring_params("fast", table=1), tran(period / RING_POINTS, stop), RECORDED)
     return records
 
@@ -99,7 +100,7 @@ def main(argv):
         # IDLE CURRENT
         # frac_en low holds every cell and the buffer holds the chain's clock low, with the ring
         # held too, so that no charge couples through the buffer's input.
-        idle = bench.run("idle", RING, ring_params("fast", kick=0, frac=0), tran(10e-12, 12e-9), "i(vmmd)")
+        idle = bench.run("idle", RING, ring_params("fast", kick=0, frac=0), tran(20e-12, IDLE_TIME), "i(vmmd)")
         rows = fracdiv_post.figures(records, shapes, idle, vdd, DRIVE_SPEEDUP)
     else:
         raise LoopError(f"usage: python3 -m picklock.fracdiv_bench [starts], not {' '.join(argv[1:])}")

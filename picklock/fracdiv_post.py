@@ -11,7 +11,7 @@ MODULUS_TOLERANCE = 0.1
 START_FALLS = (0, 1)                     # falls of fdiv that the counter may take before the first rise
 EDGE_LOW, EDGE_HIGH = 0.2, 0.8
 FIRST_TAP_EDGE = 2                       # the ring's first rises are left out of its shape
-IDLE_WINDOW = (6e-9, 12e-9)
+IDLE_WINDOW = (4e-9, 8e-9)
 START_RUNS = ("stopped", "phase0", "phase1", "phase2", "phase3")
 RUNS = ("fast", "slow", "mash") + START_RUNS
 
@@ -207,7 +207,7 @@ def figures(records, shapes, idle, vdd, speedup):
     runs = {
         "fast": run_figures(records["fast"], vdd, sequence, len(sequence)),
         "slow": run_figures(records["slow"], vdd, sequence, len(fracdiv_sequence.slow_sequence())),
-        "mash": run_figures(records["mash"], vdd, mash, len(mash) - 1, fastest=True),
+        "mash": run_figures(records["mash"], vdd, mash, len(mash), fastest=True),
     }
     start_runs = [name for name in records if name in START_RUNS]
     for name in start_runs:

@@ -4,20 +4,20 @@ from pathlib import Path
 from picklock import mash
 
 INCLUDE = Path(__file__).resolve().parent.parent / "benches" / "fracdiv_moduli.inc"
-START = [18, 18]
+START = [18]
 CROSSINGS = [15, 16, 15, 16, 12, 31, 12, 31]
 STEPS = [13, 20, 13, 16, 23, 16]         # y from -3 to +4 and back at N_int = 16 and 19
 PAIRS = [15, 17, 18, 16]                 # onto p0 high and p1 low across 15/16, and back down
-START_ENTRIES = 3                        # the start runs count the table's first entries
+START_ENTRIES = 2                        # the start runs count the table's first entries
 MASH_INTEGER = 16
 MASH_FRACTION = 19661
-MASH_CYCLES = 17                         # 16 counted, with one spare if the first fall leads
+MASH_CYCLES = 16
 HOLD_COUNTS = 32                         # the last modulus is held this far past the table
 PAIRS_PER_LINE = 8
 
 
 def slow_sequence():
-    """The moduli run at both VCO settings: the two start periods, every modulus, the crossings."""
+    """The moduli run at both VCO settings: a start period, every modulus, the crossings."""
     return START + list(range(12, 32)) + CROSSINGS
 
 

@@ -89,8 +89,8 @@ def short_run(tmp_path, counts=SHORT, **options):
 
 
 def write_idle(path, current=-2e-6):
-    time = np.linspace(0, 12e-9, 121)
-    values = np.where(time < 6e-9, 100 * current, current)
+    time = np.linspace(0, 8e-9, 81)
+    values = np.where(time < 3.5e-9, 100 * current, current)
     np.savetxt(path, np.column_stack([time, values]), header="time i(vmmd)", comments="")
     return path
 
@@ -345,7 +345,7 @@ def test_a_missing_run_fails(tmp_path, run):
 
 def test_an_idle_run_short_of_its_window_fails(tmp_path):
     path = tmp_path / "idle.txt"
-    time = np.linspace(0, 5e-9, 51)
+    time = np.linspace(0, 3e-9, 31)
     np.savetxt(path, np.column_stack([time, -1e-6 * np.ones_like(time)]), header="time i(vmmd)", comments="")
     with pytest.raises(measure.MeasureError, match="does not cover"):
         fracdiv_post.idle_current(path)

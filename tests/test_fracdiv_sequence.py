@@ -29,39 +29,39 @@ def value_at(points, count):
 # TABLE CONTENT
 def test_slow_sequence_starts_at_18_and_runs_every_modulus_in_order():
     slow = fracdiv_sequence.slow_sequence()
-    assert slow[:2] == [18, 18]
-    assert slow[2:22] == list(range(12, 32))
+    assert slow[:1] == [18]
+    assert slow[1:21] == list(range(12, 32))
     assert contains(slow, [15, 16, 15, 16])
     assert contains(slow, [12, 31, 12, 31])
-    assert len(slow) == 2 + 20 + 8
+    assert len(slow) == 1 + 20 + 8
 
 
 def test_fast_sequence_adds_the_largest_steps_and_the_pairs():
     sequence = fracdiv_sequence.sequence()
-    assert sequence[:30] == fracdiv_sequence.slow_sequence()
+    assert sequence[:29] == fracdiv_sequence.slow_sequence()
     assert contains(sequence, [13, 20, 13])
     assert contains(sequence, [16, 23, 16])
     assert contains(sequence, [15, 17])
     assert contains(sequence, [18, 16])
-    assert len(sequence) == 30 + 6 + 4
+    assert len(sequence) == 29 + 6 + 4
     assert all(12 <= modulus <= 31 for modulus in sequence)
 
 
 def test_starts_count_the_first_entries():
-    assert fracdiv_sequence.start_sequence() == [18, 18, 12]
+    assert fracdiv_sequence.start_sequence() == [18, 12]
 
 
-def test_modulator_table_is_17_cycles_of_the_reference_mash():
-    expected = [16 + y for y in mash.sequence(19661, 17, dither=True)]
+def test_modulator_table_is_16_cycles_of_the_reference_mash():
+    expected = [16 + y for y in mash.sequence(19661, 16, dither=True)]
     assert fracdiv_sequence.mash_moduli() == expected
     assert all(12 <= modulus <= 31 for modulus in expected)
 
 
 def test_period_sums():
     text = fracdiv_sequence.include_text()
-    mash_periods = 16 * 17 + sum(mash.sequence(19661, 17, dither=True))
-    assert ".param fast_periods=781 slow_periods=614\n" in text
-    assert f".param start_periods=48 mash_periods={mash_periods}\n" in text
+    mash_periods = 16 * 16 + sum(mash.sequence(19661, 16, dither=True))
+    assert ".param fast_periods=763 slow_periods=596\n" in text
+    assert f".param start_periods=30 mash_periods={mash_periods}\n" in text
 
 
 # INCLUDE
