@@ -121,11 +121,13 @@ params: extracted sw verilator
 
 # CROSSINGS
 # Each block's shortest bench once at the combinations beyond the sign-off corners, without
-# mismatch samples, one run a target (make -j 2 crossings). A run that fails notes it at the end
+# mismatch samples, one run a target (make -j 2 crossings). The fractional divider's start runs
+# go to the crossing with the most leakage (ff_hot_low) and the slowest (ss_cold). A run that fails notes it at the end
 # of its log, and the summary lists every figure and fails on any such note, so the other runs go on.
 CROSSINGS := ss_cold ff_hot_low ss_low_passives ff_high_passives
 CROSSING_BENCHES := vco divider pfdcp startup taps
-CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing/$(bench)/$(corner)))
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),crossing/$(bench)/$(corner))) \
+  crossing/fracdiv_starts/ss_cold crossing/fracdiv_starts/ff_hot_low
 .PHONY: $(CROSSING_RUNS)
 
 crossings: $(CROSSING_RUNS)
