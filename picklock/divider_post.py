@@ -1,14 +1,13 @@
-import os
-import sys
-
 import numpy as np
 
-from picklock import measure
+from picklock import fracdiv_post, measure
 
-RUN_FILES = (("fastest", "divider_fast.txt"), ("slowest", "divider_slow.txt"))
+NAMES = ["v(vco)", "v(fdiv)", "v(nsel0)", "v(nsel1)"]
+SETTINGS = (("fast", "fastest"), ("slow", "slowest"))
 RATIOS = {0: 16, 1: 18, 2: 20}
 SKIPPED_PERIODS = 2
 PERIODS_NEEDED = 3
+PERIOD_TOLERANCE = 0.01
 
 
 def falling_edges(time, wave, threshold):
@@ -45,58 +44,54 @@ def divider_periods(time, vco, fdiv, nsel0, nsel1, vdd):
         if fall.size != 1:
             raise measure.MeasureError(f"fdiv falls {fall.size} times in the period from {start:g} s")
         periods.append((RATIOS[code], count, 100.0 * (fall[0] - start) / (end - start)))
-    return periods, vco_edges
+    return periods
 
 
 def run_figures(path, vdd):
-    names = ["v(vco)", "v(fdiv)", "v(nsel0)", "v(nsel1)"]
-    time, columns = measure.read_wrdata(path, names)
-    periods, vco_edges = divider_periods(time, *columns, vdd)
+    time, columns = measure.read_wrdata(path, NAMES)
+    periods = divider_periods(time, *columns, vdd)
     for ratio in RATIOS.values():
         seen = sum(1 for n, _, _ in periods if n == ratio)
         if seen < PERIODS_NEEDED:
             raise measure.MeasureError(f"{path}: {seen} settled periods at N = {ratio}, {PERIODS_NEEDED} needed")
-    if vco_edges.size < 20:
-        raise measure.MeasureError(f"{path}: the ring gives {vco_edges.size} edges")
-    span = vco_edges[-1] - vco_edges[10]
     return {
         "miscounts": sum(1 for n, count, _ in periods if count != n),
         "periods": len(periods),
         "duty_min": min(duty for _, _, duty in periods),
         "duty_max": max(duty for _, _, duty in periods),
-        "f_mhz": 1e-6 * (vco_edges.size - 11) / span,
     }
 
 
-def figures(folder, vdd):
-    runs = {name: run_figures(os.path.join(folder, file), vdd) for name, file in RUN_FILES}
-    return {
+def drive_edge_ratio(drive, ring, speedup, setting):
+    """Slower of the inverter's two edges against the ring's, after checking the inverter's period."""
+    if abs(drive["period"] / (speedup * ring["period"]) - 1) > PERIOD_TOLERANCE:
+        raise measure.MeasureError(f"the inverter's clock runs at {drive['period']:g} s at the {setting} setting, "
+                                   f"not {speedup:g} of the ring's {ring['period']:g} s")
+    return min(drive["rise"] / ring["rise"], drive["fall"] / ring["fall"])
+
+
+def figures(records, shapes, vdd, speedup):
+    """Counts and duty of fdiv from the inverter's runs, with the ring probes' shapes that set its clock.
+
+    An inverter edge faster than the ring's fails the bench, because a sharper clock than the
+    chip's could hide a miscount."""
+    runs, ratios = {}, []
+    for setting, _ in SETTINGS:
+        runs[setting] = run_figures(records[setting], vdd)
+        drive = fracdiv_post.tap_shape(records[setting], vdd)
+        ratios.append(drive_edge_ratio(drive, shapes[setting], speedup, setting))
+    if min(ratios) < 1:
+        raise measure.MeasureError(f"an edge of the inverter is {min(ratios):.3f} of the ring's, faster than the ring")
+
+    rows = {
         "miscounts": sum(run["miscounts"] for run in runs.values()),
         "counted_periods": sum(run["periods"] for run in runs.values()),
         "duty_min_pct": min(run["duty_min"] for run in runs.values()),
         "duty_max_pct": max(run["duty_max"] for run in runs.values()),
-        "f_fastest_mhz": runs["fastest"]["f_mhz"],
-        "f_slowest_mhz": runs["slowest"]["f_mhz"],
     }
-
-
-def main():
-    try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        rows = figures(os.environ.get("SIGNOFF_DIR", "."), vdd)
-    except (KeyError, ValueError) as error:
-        print(f"divider_post: no supply voltage: {error}", file=sys.stderr)
-        return 1
-    except measure.MeasureError as error:
-        print(f"divider_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in rows.items():
-        if isinstance(value, int):
-            print(f"{name} = {value}")
-        else:
-            print(f"{name} = {value:.4g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+    for setting, name in SETTINGS:
+        rows[f"f_{name}_mhz"] = 1e-6 / shapes[setting]["period"]
+    for setting, name in SETTINGS:
+        rows[f"tap_duty_{name}_pct"] = 100 * shapes[setting]["duty"]
+    rows["drive_edge_ratio_min"] = min(ratios)
+    return rows

@@ -11,20 +11,35 @@ from picklock import divider_post, measure
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
 PERIOD = 1e-9
-STEP = PERIOD / 50
+STEP = 5e-12
+RISE, FALL = 50e-12, 20e-12              # 20 to 80% edges of 30 and 12 ps
+SPEEDUP = 0.95
+
+
+def clock_wave(time, first, count, vdd, high=0.5):
+    """Trapezoid clock whose ramps start and end on the time grid, high for `high` of a period at vdd/2."""
+    points = [(0.0, 0.0)]
+    for index in range(count):
+        rise = first + index * PERIOD
+        fall = rise + RISE / 2 + high * PERIOD - FALL / 2
+        points += [(rise, 0.0), (rise + RISE, vdd), (fall, vdd), (fall + FALL, 0.0)]
+    times, values = zip(*points)
+    return np.interp(time, times, values)
 
 
 def write_record(path, periods, duty=45.0, vdd=1.8):
     """periods: [(nsel code, VCO periods in that fdiv period)], with nsel moving halfway
-    through the period before the first one of a new code."""
+    through the period before the first one of a new code; duty is in % and may be given
+    for each period."""
     counts = np.array([count for _, count in periods])
+    duties = np.broadcast_to(duty, counts.shape)
     rises = 3.3 * PERIOD + PERIOD * np.concatenate(([0], np.cumsum(counts)))
-    time = np.arange(0, rises[-1] + 3 * PERIOD, STEP)
+    time = np.arange(0, round((rises[-1] + 3 * PERIOD) / STEP)) * STEP
 
-    vco = np.where(np.mod(time / PERIOD + 0.5, 1) < 0.5, vdd, 0.0)
+    vco = clock_wave(time, 0.5 * PERIOD - RISE / 2, int(time[-1] / PERIOD), vdd)
     fdiv = np.zeros_like(time)
-    for start, count in zip(rises, counts):
-        fdiv[(time >= start) & (time < start + duty / 100 * count * PERIOD)] = vdd
+    for start, count, high in zip(rises, counts, duties):
+        fdiv[(time >= start) & (time < start + high / 100 * count * PERIOD)] = vdd
     fdiv[time >= rises[-1]] = vdd
 
     code_at = np.zeros_like(time)
@@ -45,14 +60,33 @@ def clean_schedule(extra=()):
     return schedule + list(extra)
 
 
+def ring(rise=24e-12, fall=8e-12, period=PERIOD / SPEEDUP, duty=0.54):
+    return {"period": period, "duty": duty, "rise": rise, "fall": fall}
+
+
+def records(folder, fast=(), slow=(), fast_duty=45.0, slow_duty=45.0):
+    return {"fast": write_record(folder / "drive_fast.txt", clean_schedule(fast), fast_duty),
+            "slow": write_record(folder / "drive_slow.txt", clean_schedule(slow), slow_duty)}
+
+
+# COUNTS AND DUTY OF ONE RUN
 def test_a_correct_chain_counts_every_settled_period(tmp_path):
-    path = write_record(tmp_path / "divider_fast.txt", clean_schedule())
+    path = write_record(tmp_path / "drive_fast.txt", clean_schedule())
     figures = divider_post.run_figures(path, 1.8)
     # 16 periods less the first two and two around each change of nsel
     assert figures["periods"] == 16 - 2 - 4
     assert figures["miscounts"] == 0
     assert figures["duty_min"] == pytest.approx(45.0, abs=0.3)
-    assert figures["f_mhz"] == pytest.approx(1000, rel=1e-3)
+    assert figures["duty_max"] == pytest.approx(45.0, abs=0.3)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_worst_duty_of_a_run_in_either_order(tmp_path, low_first):
+    duties = np.full(16, 50.0)
+    duties[[4, 14] if low_first else [14, 4]] = (41.0, 58.0)
+    figures = divider_post.run_figures(write_record(tmp_path / "d.txt", clean_schedule(), duties), 1.8)
+    assert figures["duty_min"] == pytest.approx(41.0, abs=0.3)
+    assert figures["duty_max"] == pytest.approx(58.0, abs=0.3)
 
 
 @pytest.mark.parametrize("bad", [3, 9, 13])
@@ -70,36 +104,10 @@ def test_swapped_ratios_are_all_miscounts(tmp_path):
     assert figures["miscounts"] == 3 + 4
 
 
-def test_worst_duty_in_either_order(tmp_path):
-    low = divider_post.run_figures(write_record(tmp_path / "a.txt", clean_schedule(), duty=38.0), 1.8)
-    high = divider_post.run_figures(write_record(tmp_path / "b.txt", clean_schedule(), duty=61.0), 1.8)
-    for first, second in ((low, high), (high, low)):
-        runs = [first, second]
-        assert min(r["duty_min"] for r in runs) == pytest.approx(38.0, abs=0.3)
-        assert max(r["duty_max"] for r in runs) == pytest.approx(61.0, abs=0.3)
-
-
-def test_both_runs_are_summed(tmp_path):
-    schedule = clean_schedule()
-    schedule[4] = (0, 15)
-    write_record(tmp_path / "divider_fast.txt", clean_schedule(), duty=47.0)
-    write_record(tmp_path / "divider_slow.txt", schedule, duty=52.0)
-    figures = divider_post.figures(tmp_path, 1.8)
-    assert figures["miscounts"] == 1
-    assert figures["duty_min_pct"] == pytest.approx(47.0, abs=0.3)
-    assert figures["duty_max_pct"] == pytest.approx(52.0, abs=0.3)
-
-
 def test_too_few_periods_at_one_ratio_fails(tmp_path):
     schedule = [(0, 16)] * 6 + [(1, 18)] * 5 + [(2, 20)] * 3
     with pytest.raises(measure.MeasureError):
         divider_post.run_figures(write_record(tmp_path / "d.txt", schedule), 1.8)
-
-
-def test_a_missing_run_fails(tmp_path):
-    write_record(tmp_path / "divider_fast.txt", clean_schedule())
-    with pytest.raises(measure.MeasureError):
-        divider_post.figures(tmp_path, 1.8)
 
 
 def test_a_garbled_record_fails():
@@ -107,9 +115,69 @@ def test_a_garbled_record_fails():
         divider_post.run_figures(CASES / "wrdata_garbled.txt", 1.8)
 
 
-def test_main_fails_without_runs(tmp_path):
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
-    result = subprocess.run([sys.executable, "-m", "picklock.divider_post"], cwd=ROOT, env=env,
+# BENCH FIGURES
+def test_figures_known_answer(tmp_path):
+    shapes = {"fast": ring(), "slow": ring(duty=0.52)}
+    rows = divider_post.figures(records(tmp_path), shapes, 1.8, SPEEDUP)
+    assert rows["miscounts"] == 0
+    assert rows["counted_periods"] == 2 * 10
+    assert rows["duty_min_pct"] == pytest.approx(45.0, abs=0.3)
+    assert rows["f_fastest_mhz"] == pytest.approx(950.0, rel=1e-9)
+    assert rows["tap_duty_fastest_pct"] == pytest.approx(54.0)
+    assert rows["tap_duty_slowest_pct"] == pytest.approx(52.0)
+    # rise 30 against 24 ps and fall 12 against 8 ps; a swapped pair reads 12/24 and fails
+    assert rows["drive_edge_ratio_min"] == pytest.approx(1.25, abs=0.01)
+
+
+def test_miscounts_of_both_settings_are_summed(tmp_path):
+    shapes = {"fast": ring(), "slow": ring()}
+    rows = divider_post.figures(records(tmp_path, fast=[(2, 21)], slow=[(2, 19), (2, 20), (2, 22)]),
+                                shapes, 1.8, SPEEDUP)
+    assert rows["miscounts"] == 1 + 2
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_worst_duty_in_either_order(tmp_path, low_first):
+    duties = (38.0, 61.0) if low_first else (61.0, 38.0)
+    shapes = {"fast": ring(), "slow": ring()}
+    rows = divider_post.figures(records(tmp_path, fast_duty=duties[0], slow_duty=duties[1]), shapes, 1.8, SPEEDUP)
+    assert rows["duty_min_pct"] == pytest.approx(38.0, abs=0.3)
+    assert rows["duty_max_pct"] == pytest.approx(61.0, abs=0.3)
+
+
+@pytest.mark.parametrize("slower_ring", ["fast", "slow"])
+def test_worst_edge_ratio_in_either_order(tmp_path, slower_ring):
+    shapes = {"fast": ring(), "slow": ring()}
+    shapes[slower_ring] = ring(rise=27e-12)
+    rows = divider_post.figures(records(tmp_path), shapes, 1.8, SPEEDUP)
+    assert rows["drive_edge_ratio_min"] == pytest.approx(30 / 27, abs=0.01)
+
+
+@pytest.mark.parametrize("setting", ["fast", "slow"])
+@pytest.mark.parametrize("edge", [{"rise": 33e-12}, {"fall": 13e-12}])
+def test_an_edge_faster_than_the_ring_fails(tmp_path, setting, edge):
+    shapes = {"fast": ring(), "slow": ring()}
+    shapes[setting] = ring(**edge)
+    with pytest.raises(measure.MeasureError, match="faster than the ring"):
+        divider_post.figures(records(tmp_path), shapes, 1.8, SPEEDUP)
+
+
+def test_a_drive_off_its_period_fails(tmp_path):
+    shapes = {"fast": ring(), "slow": ring(period=PERIOD / 0.9)}
+    with pytest.raises(measure.MeasureError, match="inverter's clock"):
+        divider_post.figures(records(tmp_path), shapes, 1.8, SPEEDUP)
+
+
+def test_a_missing_run_fails(tmp_path):
+    runs = records(tmp_path)
+    runs["slow"].unlink()
+    with pytest.raises(measure.MeasureError):
+        divider_post.figures(runs, {"fast": ring(), "slow": ring()}, 1.8, SPEEDUP)
+
+
+def test_bench_fails_without_its_environment(tmp_path):
+    env = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    result = subprocess.run([sys.executable, "-m", "picklock.divider_bench"], cwd=ROOT, env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "miscounts" not in result.stdout
