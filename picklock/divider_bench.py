@@ -8,7 +8,7 @@ RECORDED = "v(vco) v(fdiv) v(nsel0) v(nsel1)"
 RING = ("divider_ring.inc", "divider_chain.inc")
 DRIVE = ("tap_drive.inc", "divider_chain.inc")
 SETTINGS = ("fast", "slow")
-DRIVE_LOADS = {"fast": 6e-15, "slow": 20e-15}
+DRIVE_LOADS = {"fast": 8e-15, "slow": 20e-15}
 DRIVE_SPEEDUP = 0.95                     # the probe sees a ring that has not finished its creep
 DRIVE_POINTS = 25
 PROBE_TIMES = {"fast": 12e-9, "slow": 24e-9}  # six rises down to 500 and to 300 MHz
@@ -43,8 +43,9 @@ def main():
         shapes[setting] = fracdiv_post.tap_shape(path, vdd)
 
     # RATIO SCHEDULE FROM THE INVERTER
-    # The inverter drives the tap's own devices from divider_chain.inc. cdrive keeps fracdiv's
-    # values, which leave its edges slower than the ring's, the harder case for TSPC stages.
+    # The inverter drives the tap's own devices from divider_chain.inc, and cdrive slows its edges
+    # to no faster than the ring's. At the fast setting it is 8 fF, not fracdiv's 6, because 6 fF
+    # left the inverter's rise only 0.8% slower than the ring's at ff, 1.71 V and 125 C.
     records = {}
     for setting in SETTINGS:
         period = DRIVE_SPEEDUP * shapes[setting]["period"]
