@@ -5,7 +5,7 @@ from picklock.bench_runs import Bench, environment, tran
 from picklock.transistor_loop import LoopError
 
 RECORDED = "v(vco) v(fdiv) v(nsel0) v(nsel1)"
-RING = ("divider_ring.inc", "divider_chain.inc")
+RING = ("ring.inc", "divider_chain.inc")
 DRIVE = ("tap_drive.inc", "divider_chain.inc")
 SETTINGS = ("fast", "slow")
 DRIVE_LOADS = {"fast": 8e-15, "slow": 20e-15}
@@ -19,7 +19,7 @@ UNUSED = 1.0                             # nsel changes after the end of a probe
 
 
 def ring_params(setting):
-    return {"slow": SETTINGS.index(setting), "t18": UNUSED, "t20": 2 * UNUSED}
+    return {"slow": SETTINGS.index(setting), "kick": 1, "t18": UNUSED, "t20": 2 * UNUSED}
 
 
 def drive_params(setting, shape):

@@ -5,7 +5,7 @@ from picklock.bench_runs import Bench, environment, tran
 from picklock.transistor_loop import LoopError
 
 RECORDED = "v(vco) v(fdiv) v(modulus) v(clock) v(xmmd.end2) v(xmmd.start)"
-RING = ("fracdiv_ring.inc", "fracdiv_chain.inc", "fracdiv_moduli.inc")
+RING = ("ring.inc", "fracdiv_tap.inc", "fracdiv_chain.inc", "fracdiv_moduli.inc")
 DRIVE = ("tap_drive.inc", "fracdiv_chain.inc", "fracdiv_moduli.inc")
 SETTINGS = ("fast", "slow")
 DRIVE_LOADS = {"fast": 10e-15, "slow": 20e-15}  # the tap's other loads, edges no faster than the ring's
