@@ -343,34 +343,140 @@ Startup run too short for a final frequency
    The run now goes on in 20 ns pieces until, at three stops in a row, the mean frequency of the last 40 ns is within 0.025% of the 40 ns before, and startup_post fails a record that does not hold. tt, ss and ff read 114.8, 163.8 and 6.25 ns, ending 540, 640 and 380 ns after en_vco (signoff sim startup, extracted, 23 December). The sequencer's 320 ns wait still covers ss, by 156 ns.
 
 Continuous integration over its two-core budget
-   .ci/run held to two cores on a clean clone of commit a803392 exited with 0 after 119 min 25 s and 230.3 CPU-minutes (24 December), against the plan's 90 minutes and a minute inside CI's own limit of 120. Its benches took 228.0 CPU-minutes by make cpu, fracdiv 56.4 of them, where the plan had budgeted about 15 for fracdiv.
-   fracdiv's cost is the ring's and the chain's device evaluations at 50 points a ring period over about 2,600 ring periods a corner: a 300-period piece of its fastest run cost the same with the chain held as with it counting (118.4 s against 113.7 s of CPU at tt, ngspice outside signoff, 24 December). The benches that did not change took 16 to 49% more CPU in this run than in the eight-core run of commit 969a51f (loop 38.7 against 33.3, model 44.1 against 37.7, fracdiv 56.4 against 46.4, vco 11.2 against 7.5 CPU-minutes), so the two-core run did not run at a lower rate than the eight-core one, as the runs of f4c03c6 had.
-   Taken before the run: the start-up bench leaves the held chain out (6.4 CPU-minutes against 16.1), and the bandwidth bench starts its ring points from shared cold starts (the fit's cold starts at tt fell from 111 to 63 s of CPU with the same figures).
-   Tried and not taken, each at tt outside signoff on 24 December:
-   1. fracdiv with div8910_tspc left out for its input load: the operating point failed (gmin and source stepping), and ngspice's transient operating point ran for more than 15 minutes.
-   2. fracdiv's slowest run at a twenty-fifth of the period: 374.5 s against 415.2 s of CPU (the two runs beside different loads), no miscount either way and the high times within 0.03 of a ring period, but the slowest frequency read 443.3 MHz against 441.2.
-   3. The model fit's vco bands one ring a deck: 110 s of CPU against the committed fit's 136 s (beside different loads), but Kp moved by up to 10.6%.
-   4. KLU in place of Sparse: 134.0 s against 113.7 s on the 300-period piece of fracdiv.
-   5. Saving only the recorded vectors: 386.6 s against 397.3 s on fracdiv's slowest run, the same figures.
-   6. Shorter creep runs in the fit: fitted to the first 400 ns of the 600 ns runs, band 12's time constant moved from 0.94 to 8 us, so the 600 ns runs stay.
-   Tried on 24 December with signoff sim or ngspice outside it:
-   7. Device bypass (`.options bypass=1` for every deck): a 144 ns piece of fracdiv took 68.9 s against 92.7 s, but the bypassed pump devices gave wrong currents. The bandwidth bench stopped on Ip at code 16 (95.8 uA up against 745.0 uA down), and one mismatch sample of pfdcp read 581 ps of static phase error.
-   8. The loop bench at a 30 ps step in place of 20 ps: 77 343 time points against 107 042, but the preset's vint moved from 0.7606 to 0.7449 V, so the ring ran 0.3% off, and the TIE rose from 4.43 to 7.33 ps peak to peak.
-   9. pfdcp without a reset between its transients: the same figures (ff's static phase error moved by 0.007 ps), but each iteration cost more: side by side the runs without it took 35.0, 45.3 and 44.1 s at tt, ss and ff against 33.9, 36.2 and 39.9 s with it.
-   10. The ring's creep runs in the fit, against the committed sets: an 80 ps step moved band 32's creep at tt by 12% and its time constant by 64%, the ring alone with its loads (half the CPU) moved creeps by up to 51% and time constants by up to 65% over tt, ss and ff, and bands started from band 32's cold start moved band 0's creep at tt by 83%. The creep also moves with the step itself: band 32's read 0.00770 at 40 ps, 0.00925 at 20 ps and 0.00986 at 10 ps, so the committed creeps carry a step error of 20 to 30%.
-   11. The jitter estimate's ring runs at 10 ps in place of 5 ps: 106 against 161 s at tt, but rj_rms_ps moved by 0.9% and at 20 ps rj_vco_ps by 9.1%.
-   Taken after the run, each measured with signoff sim, old and new deck side by side, on 24 December, with the same figures where a bench's records could be compared bit for bit, or within the tolerance given:
-   - The event model works on plain floats, summed in numpy's pairwise order, and the settling check corrects only the last 50 phase errors, whose cost grew with the square of the run. The logic bench fell from 230 to 81 CPU-s, the model bench's 24 cold starts from 85 to 27 s and the bandwidth bench's search and trim from 64 to 24 s, side by side, with every record the same to the last bit. Python's own sum() was not used, because it compensates its rounding and so changed the last bits of every lock time.
-   - ctrl_dsm runs alone under a testbench top that writes its modulus at every rising edge, in place of a Python callback each cycle.
-   - The flow keeps 90% of met1 out of global routing, asks for two access points a pin, lets the first detailed route reuse them, and runs on one thread, since two threads cost more CPU for the same result (426 to 236 CPU-s back to back, every slack within 0.004 ns). One access point a pin stopped global routing on DRT-0085 at a full adder, and all of met1 held out moved the worst ref_clk path so that the derate read 4.71%.
-   - The vco bench skips the plain Newton pass, which failed at every operating point, and ends each run 0.9 ns plus 5.94 periods of its guess from the start (tt 247 to 207 s, ss 228 to 204 s, ff 277 to 239 s side by side, the 31 figures unchanged).
-   - The divider and fracdiv benches find the ring's period in 12 to 33 ns at 10 or 20 ps instead of 40 ns at 10 ps, because the period only sets the length and step of the main run (the divider's period runs at ff fell from 33 to 17 s, its duty moved by at most 0.01 points, and fracdiv's figures at ss by at most 0.01 of a ring period and 1.4 ps).
-   The clean two-core run of commit e6e2312, with the savings above, exited with 0 after 118 min 37 s and 225.3 CPU-minutes (24 December). The logic bench with its two faults took 3.7 CPU-minutes against 9.9, the flow 5.0 against 8.6 and the bandwidth bench with its fault 22.1 against 26.7, but fracdiv took 61.7 against 56.4 over the same time points and pfdcp 14.3 against 11.6 with unchanged decks, so this host's spread from run to run swallowed the savings.
-   Tried after that run, at tt with signoff sim side by side on 24 December:
-   12. fracdiv's fastest run at a thirtieth and a thirty-fifth of the ring period in place of a fiftieth: 984 and 1046.5 s against 1143.7 s of CPU, no miscount and the high times unchanged, but the delay spread read 16.42 and 14.27 ps against 12.64, and the next part's event model takes that figure, so the step stays.
-   13. The core's transistor fingers merged whatever the order of source and drain and whatever their junction sizes, each junction summed on its node: 57 transistors in place of 123, with the same currents and charges at every bias, since the kit's transistor is symmetric in source and drain and its junctions are linear in area and perimeter (no finger's perimeter lies below its width, where the model would clamp). With it the decoupling and the bias's vcm gate capacitors as one multiplied device each, the jitter estimate's frozen deck started near the first point's solution (which its deck needed at ff on the merged core, where gmin stepping overflowed a varactor's cosh), the parameter sets refitted, and fracdiv's chain released from its held state (Fractional divider one period short after a start from the operating point). Side by side at tt the vco bench took 118.5 against 176.7 s of CPU with every figure within 0.04%, and the loop bench 701 against 838 s. The figures that read the run's last picoseconds or the ring's slow creep moved further: the loop's TIE at tt read 8.5 against 4.43 ps (its window drifted 9.1 against 2.2 ps), the start-up's settling 98.2 against 78.8 ns (where the ring's creep of about 0.6% meets the 0.5% band), and the refitted creep of band 12 moved by 8% at tt and its time constant from 1.0 to 3.2 us at ff, a fit that is ill-conditioned where the time constant passes the 600 ns run. .ci/run held to two cores on a clean clone of these changes (commit 3df6d91, 24 December) took 86 min 38 s and 163.1 CPU-minutes (fracdiv 48.6, model 30.2, bandwidth with its fault 17.2, vco 6.4 against 11.3), but exited with 2: the loop bench at ff stopped after its bias run with the PFD's up flip-flop set (Design review, V24, the PFD with no reset), so its closed run did not run (586 CPU-s in the run of e6e2312, about 520 s on the merged core at the ratio measured at tt), and a whole run would take about 91 minutes. The changes are not taken until the PFD is held reset while en_pump is low. That reset was then built: the inverter after the reset nand became a nand with en_pump, the reset pulse read 252.3, 355.2 and 187.7 ps against 248.0, 349.8 and 184.4 at tt, ss and ff (signoff sim pfdcp without mismatch samples), the event model's PFD was held the same way, and with the parameter sets refitted the loop bench started at tt, ss and ff with up and dn low and locked to 6.77, 2.23 and 6.11 ps (signoff sim loop, 24 December). .ci/run on eight cores on a clean clone of those changes with the merge (commit 06ff3ae, 24 December) took 35 min 50 s and 170.3 CPU-minutes with 4 of 4 faults caught, but exited with 2 on pfdcp: its mismatch sample 5 at tt gave no value, because a varactor's cosh overflowed in a gmin step of its operating point, the failure that the fingers merged into m had first cured (Static phase error at ff on the drawn core). The merge, the reset and the refitted sets therefore wait until that operating point converges at every sample. With the core's inner nets set at the ring's mean as the operating point's start, all 16 samples at tt gave values, the nominal 26.09 ps unchanged, but the worst sample read 74.57 ps against 58.1 ps in the run of e6e2312, which is not yet explained, and ss and ff were not rerun (signoff sim pfdcp at tt with 16 samples, 24 December).
-   14. The model fit's PFD run with a 100 ps largest step in place of 20 ps (the fit's deck at tt from that run, ngspice outside signoff, 24 December): 13.9 against 43.0 s of CPU, but the charge of the later cycles read 6e-17 to 2.8e-16 C against -1.3e-17 to 1.4e-17 C and the PFD's delay 420 against 382 ps, so the step stays.
-   Open: the two-core budget. With the merged core and the PFD's reset it would stand near 91 minutes and 172 CPU-minutes, just over, before the next part's fractional benches (about 35 more; signoff/pending, ci_two_core_budget). The large shares left are fracdiv (48.6 CPU-minutes in that run, the chain about two thirds of it), the model bench (30.2, of which the fit's creep runs about half) and the loop's closed runs.
+   Held to two cores on a clean clone, .ci/run exited with 0 on commit a803392 after 119 min 25 s and 230.3 CPU-minutes, and on commit e6e2312 after 118 min 37 s and 225.3 CPU-minutes (24 December). The plan allows 90 minutes, and the first run came within a minute of CI's own limit of 120.
+
+   The cause is the benches' CPU, 228.0 CPU-minutes by make cpu in the run of a803392. fracdiv took 56.4 of them where the plan had budgeted about 15, because it evaluates the ring's and the chain's devices at 50 points a ring period over about 2,600 ring periods a corner. A 300-period piece of its fastest run cost the same with the chain held as with it counting (118.4 s against 113.7 s of CPU at tt, ngspice outside signoff, 24 December).
+
+   The benches that did not change took 16 to 49% more CPU in that run than in the eight-core run of commit 969a51f (loop 38.7 against 33.3, model 44.1 against 37.7, fracdiv 56.4 against 46.4, vco 11.2 against 7.5 CPU-minutes), so the two-core run did not run at a lower rate than the eight-core one, as the runs of f4c03c6 had. In the run of e6e2312 the logic bench with its two faults took 3.7 CPU-minutes against 9.9, the flow 5.0 against 8.6 and the bandwidth bench with its fault 22.1 against 26.7. fracdiv took 61.7 against 56.4 over the same time points and pfdcp 14.3 against 11.6 with unchanged decks, so this host's spread from run to run swallowed the savings.
+
+   The fix being taken runs the fractional divider's modulus sequence without the ring. Short runs of the loaded ring with the chain held read the tap's period and duty cycle, and a kit clock inverter driven at 0.95 of that period clocks the chain through the sweep, the crossings and the start runs. Only the modulator's own cycles stay on the ring, because the tap's edge and the chain's load on it move the delay to the rise of fdiv. Its CPU is not yet measured. The other savings taken, and the trials that were not, are listed below.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 32 12
+
+      * - Trial
+        - CPU saved
+        - Figures moved
+        - Taken or not
+      * - Start-up bench without the held chain
+        - 6.4 against 16.1 CPU-minutes
+        - not recorded
+        - taken before the run of a803392
+      * - Bandwidth bench's ring points from shared cold starts
+        - the fit's cold starts at tt from 111 to 63 s
+        - the same figures
+        - taken before the run of a803392
+      * - 1\. fracdiv without div8910_tspc, for its input load (tt, outside signoff, 24 December)
+        - not measured
+        - the operating point failed in gmin and source stepping, and ngspice's transient operating point ran for more than 15 minutes
+        - not taken
+      * - 2\. fracdiv's slowest run at a twenty-fifth of the period (tt, outside signoff, 24 December)
+        - 374.5 against 415.2 s, the two runs beside different loads
+        - no miscount either way and the high times within 0.03 of a ring period, but the slowest frequency 443.3 against 441.2 MHz
+        - not taken
+      * - 3\. Model fit's vco bands one ring a deck (tt, outside signoff, 24 December)
+        - 110 against 136 s for the committed fit, beside different loads
+        - Kp by up to 10.6%
+        - not taken
+      * - 4\. KLU in place of Sparse (tt, outside signoff, 24 December)
+        - none, 134.0 against 113.7 s on the 300-period piece of fracdiv
+        - not recorded
+        - not taken
+      * - 5\. Only the recorded vectors saved (tt, outside signoff, 24 December)
+        - 386.6 against 397.3 s on fracdiv's slowest run
+        - the same figures
+        - not taken
+      * - 6\. Fit's creep runs shortened, fitted to the first 400 ns of the 600 ns runs (tt, outside signoff, 24 December)
+        - not measured
+        - band 12's time constant from 0.94 to 8 us
+        - not taken, the 600 ns runs stay
+      * - 7\. Device bypass, ``.options bypass=1`` for every deck (signoff sim or ngspice outside it, 24 December)
+        - 68.9 against 92.7 s on a 144 ns piece of fracdiv
+        - wrong currents from the bypassed pump devices. The bandwidth bench stopped on Ip at code 16 (95.8 uA up against 745.0 uA down), and one mismatch sample of pfdcp read 581 ps of static phase error.
+        - not taken
+      * - 8\. Loop bench at a 30 ps step in place of 20 ps (signoff sim or ngspice outside it, 24 December)
+        - 77 343 against 107 042 time points
+        - the preset's vint from 0.7606 to 0.7449 V, so the ring ran 0.3% off, and the TIE from 4.43 to 7.33 ps peak to peak
+        - not taken
+      * - 9\. pfdcp without a reset between its transients (signoff sim or ngspice outside it, 24 December)
+        - none, side by side 35.0, 45.3 and 44.1 s at tt, ss and ff against 33.9, 36.2 and 39.9 s with the reset
+        - the same figures, ff's static phase error by 0.007 ps
+        - not taken
+      * - 10\. Ring's creep runs in the fit at an 80 ps step, against the committed sets (signoff sim or ngspice outside it, 24 December)
+        - not measured
+        - band 32's creep at tt by 12% and its time constant by 64%. The creep also moves with the step, band 32's reading 0.00770 at 40 ps, 0.00925 at 20 ps and 0.00986 at 10 ps, so the committed creeps carry a step error of 20 to 30%.
+        - not taken
+      * - 10\. Ring's creep runs in the fit on the ring alone with its loads, against the committed sets (signoff sim or ngspice outside it, 24 December)
+        - half the CPU
+        - creeps by up to 51% and time constants by up to 65% over tt, ss and ff
+        - not taken
+      * - 10\. Ring's creep runs in the fit with the bands started from band 32's cold start, against the committed sets (signoff sim or ngspice outside it, 24 December)
+        - not measured
+        - band 0's creep at tt by 83%
+        - not taken
+      * - 11\. Jitter estimate's ring runs at 10 ps in place of 5 ps (signoff sim or ngspice outside it, 24 December)
+        - 106 against 161 s at tt
+        - rj_rms_ps by 0.9%, and at 20 ps rj_vco_ps by 9.1%
+        - not taken
+      * - Event model on plain floats summed in numpy's pairwise order, and the settling check correcting only the last 50 phase errors, whose cost grew with the square of the run (signoff sim side by side, 24 December)
+        - logic bench from 230 to 81 CPU-s, the model bench's 24 cold starts from 85 to 27 s and the bandwidth bench's search and trim from 64 to 24 s
+        - every record the same to the last bit. Python's own sum() was not used, because it compensates its rounding and so changed the last bits of every lock time.
+        - taken after the run of a803392
+      * - ctrl_dsm alone under a testbench top that writes its modulus at every rising edge, in place of a Python callback each cycle (signoff sim side by side, 24 December)
+        - not measured
+        - the same figures
+        - taken after the run of a803392
+      * - Flow with 90% of met1 kept out of global routing, two access points a pin reused by the first detailed route, and one thread, because two threads cost more CPU for the same result (signoff sim back to back, 24 December)
+        - from 426 to 236 CPU-s
+        - every slack within 0.004 ns
+        - taken after the run of a803392
+      * - Flow with one access point a pin (signoff sim, 24 December)
+        - not measured
+        - global routing stopped on DRT-0085 at a full adder
+        - not taken
+      * - Flow with all of met1 kept out of global routing (signoff sim, 24 December)
+        - not measured
+        - the worst ref_clk path moved, and the derate read 4.71%
+        - not taken
+      * - vco bench without the plain Newton pass, which failed at every operating point, and each run ended 0.9 ns plus 5.94 periods of its guess from the start (signoff sim side by side, 24 December)
+        - tt from 247 to 207 s, ss from 228 to 204 s, ff from 277 to 239 s
+        - the 31 figures unchanged
+        - taken after the run of a803392
+      * - Divider and fracdiv benches find the ring's period in 12 to 33 ns at 10 or 20 ps in place of 40 ns at 10 ps, because the period only sets the length and step of the main run (signoff sim side by side, 24 December)
+        - the divider's period runs at ff from 33 to 17 s
+        - the divider's duty by at most 0.01 points, and fracdiv's figures at ss by at most 0.01 of a ring period and 1.4 ps
+        - taken after the run of a803392
+      * - 12\. fracdiv's fastest run at a thirtieth and a thirty-fifth of the ring period in place of a fiftieth (tt, signoff sim side by side, 24 December)
+        - 984 and 1046.5 s against 1143.7 s
+        - no miscount and the high times unchanged, but the delay spread 16.42 and 14.27 ps against 12.64. The next part's event model takes that figure.
+        - not taken, the step stays
+      * - 13\. Core's transistor fingers merged whatever the order of source and drain and whatever their junction sizes, each junction summed on its node, 57 transistors in place of 123. Along with it the decoupling and the bias's vcm gate capacitors became one multiplied device each, the jitter estimate's frozen deck started near the first point's solution (which its deck needed at ff on the merged core, where gmin stepping overflowed a varactor's cosh), the parameter sets were refitted and fracdiv's chain was released from its held state (Fractional divider one period short after a start from the operating point), at tt with signoff sim side by side on 24 December
+        - vco bench 118.5 against 176.7 s, loop bench 701 against 838 s
+        - The same currents and charges at every bias, because the kit's transistor is symmetric in source and drain and its junctions are linear in area and perimeter (no finger's perimeter lies below its width, where the model would clamp). Every vco figure within 0.04%. The figures that read the run's last picoseconds or the ring's slow creep moved further. The loop's TIE at tt read 8.5 against 4.43 ps (its window drifted 9.1 against 2.2 ps), the start-up's settling 98.2 against 78.8 ns (where the ring's creep of about 0.6% meets the 0.5% band), and band 12's refitted creep moved by 8% at tt and its time constant from 1.0 to 3.2 us at ff, a fit that is ill-conditioned where the time constant passes the 600 ns run.
+        - built, not taken
+      * - 13\. Two-core .ci/run on a clean clone with the merge (commit 3df6d91, 24 December)
+        - 86 min 38 s and 163.1 CPU-minutes (fracdiv 48.6, model 30.2, bandwidth with its fault 17.2, vco 6.4 against 11.3)
+        - exited with 2. The loop bench at ff stopped after its bias run with the PFD's up flip-flop set (Design review, V24), so its closed run did not run (586 CPU-s in the run of e6e2312, about 520 s on the merged core at the ratio measured at tt). A whole run would take about 91 minutes.
+        - not taken until the PFD is held reset while en_pump is low
+      * - 13\. PFD held reset while en_pump is low, the inverter after the reset nand made a nand with en_pump, the event model's PFD held the same way and the parameter sets refitted (signoff sim pfdcp without mismatch samples and signoff sim loop, 24 December)
+        - not measured
+        - the reset pulse 252.3, 355.2 and 187.7 ps against 248.0, 349.8 and 184.4 at tt, ss and ff. The loop bench started at tt, ss and ff with up and dn low and locked to 6.77, 2.23 and 6.11 ps.
+        - built, not taken
+      * - 13\. Eight-core .ci/run on a clean clone with the merge and the reset (commit 06ff3ae, 24 December)
+        - 35 min 50 s and 170.3 CPU-minutes
+        - 4 of 4 faults caught, but exited with 2 on pfdcp. Its mismatch sample 5 at tt gave no value, because a varactor's cosh overflowed in a gmin step of its operating point, the failure that the fingers merged into m had first cured (Static phase error at ff on the drawn core).
+        - the merge, the reset and the refitted sets wait until that operating point converges at every sample
+      * - 13\. pfdcp's operating point started with the core's inner nets at the ring's mean (signoff sim pfdcp at tt with 16 samples, 24 December)
+        - not measured
+        - all 16 samples at tt gave values and the nominal 26.09 ps was unchanged, but the worst sample read 74.57 ps against 58.1 ps in the run of e6e2312, which is not yet explained. ss and ff were not rerun.
+        - not taken
+      * - 14\. Model fit's PFD run with a 100 ps largest step in place of 20 ps (the fit's deck at tt from that run, ngspice outside signoff, 24 December)
+        - 13.9 against 43.0 s
+        - the charge of the later cycles 6e-17 to 2.8e-16 C against -1.3e-17 to 1.4e-17 C, and the PFD's delay 420 against 382 ps
+        - not taken, the step stays
+
+   Open: the two-core budget (signoff/pending, ci_two_core_budget). With the merged core and the PFD's reset (item 13) a run would stand near 91 minutes and 172 CPU-minutes, just over, before the next part's fractional benches add about 35 more. The large shares left are fracdiv (48.6 CPU-minutes in the run of 3df6d91, the chain about two thirds of it), the model bench (30.2, of which the fit's creep runs about half) and the loop's closed runs.
 
 Logic
 -----
