@@ -29,13 +29,13 @@ class Bench:
         (self.folder / "blocks.spice").write_text(netlist_text(netlist_path))
         self.cpu_s = 0.0
 
-    def run(self, name, includes, params, analysis, record):
+    def run(self, name, includes, params, analysis, record, options=""):
         settings = " ".join(f"{key}={value}" for key, value in params.items())
         files = "\n".join(f".include {BENCHES / include}" for include in includes)
         deck = f"""{self.title}, {name}
 .include {self.header}
 .include blocks.spice
-.options method=trap xmu=0.4
+.options method=trap xmu=0.4 {options}
 .param {settings}
 {files}
 .control

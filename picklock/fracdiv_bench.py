@@ -11,6 +11,7 @@ SETTINGS = ("fast", "slow")
 DRIVE_LOADS = {"fast": 10e-15, "slow": 20e-15}  # the tap's other loads, edges no faster than the ring's
 DRIVE_SPEEDUP = 0.95                     # the probe sees a ring that has not finished its creep
 DRIVE_POINTS = 10                        # the pulse's breakpoints and the chain's edges set the step
+DRIVE_OPTIONS = "bypass=1"               # these decks hold no pump, whose currents bypass upsets
 RING_POINTS = 50
 PROBE_TIMES = {"fast": 12e-9, "slow": 24e-9}  # at least seven rises at every corner
 PROBE_STEP = 10e-12
@@ -57,12 +58,12 @@ def start_runs(bench, shape):
     length = sum(fracdiv_sequence.start_sequence())
     stop = STOPPED_CLOCK + (length + START_SPARE) * period
     records = {"stopped": bench.run("start_stopped", DRIVE, drive_params("fast", shape, tclock=f"{STOPPED_CLOCK:.6e}"),
-                                    tran(period / DRIVE_POINTS, stop, STOPPED_STEP), RECORDED)}
+                                    tran(period / DRIVE_POINTS, stop, STOPPED_STEP), RECORDED, DRIVE_OPTIONS)}
     for phase in range(PHASES):
         rise = CLOCK_START + (PHASE_LEAD + phase / PHASES) * period
         stop = rise + (length + START_SPARE) * period
         records[f"phase{phase}"] = bench.run(f"start_phase{phase}", DRIVE, drive_params("fast", shape, tfrac=f"{rise:.6e}"),
-                                             tran(period / DRIVE_POINTS, stop), RECORDED)
+                                             tran(period / DRIVE_POINTS, stop), RECORDED, DRIVE_OPTIONS)
     return records
 
 
@@ -76,7 +77,7 @@ def sequence_runs(bench, shapes):
         period = DRIVE_SPEEDUP * shapes[setting]["period"]
         stop = RELEASE + (lengths[setting] + SPARE_PERIODS) * period
         records[setting] = bench.run(f"drive_{setting}", DRIVE, drive_params(setting, shapes[setting]),
-                                     tran(period / DRIVE_POINTS, stop), RECORDED)
+                                     tran(period / DRIVE_POINTS, stop), RECORDED, DRIVE_OPTIONS)
     period = shapes["fast"]["period"]
     stop = RELEASE + (sum(fracdiv_sequence.mash_moduli()) + MASH_SPARE) * period
     records["mash"] = bench.run("mash", RING, ring_params("fast", table=1), tran(period / RING_POINTS, stop), RECORDED)
