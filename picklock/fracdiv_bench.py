@@ -22,9 +22,7 @@ STOPPED_STEP = 1e-9                      # largest step while nothing switches
 PHASES = 4
 IDLE_TIME = 8e-9
 PHASE_LEAD = 3                           # running clock periods before the first phase
-SPARE_PERIODS = 15
-MASH_SPARE = 5
-START_SPARE = 20                         # a start may take most of a cycle to its first rise
+SPARE_PERIODS = 25                       # the first rise comes at the first load point after the release
 
 
 def ring_params(setting, **changes):
@@ -56,12 +54,12 @@ def start_runs(bench, shape):
     clock starts."""
     period = DRIVE_SPEEDUP * shape["period"]
     length = sum(fracdiv_sequence.start_sequence())
-    stop = STOPPED_CLOCK + (length + START_SPARE) * period
+    stop = STOPPED_CLOCK + (length + SPARE_PERIODS) * period
     records = {"stopped": bench.run("start_stopped", DRIVE, drive_params("fast", shape, tclock=f"{STOPPED_CLOCK:.6e}"),
                                     tran(period / DRIVE_POINTS, stop, STOPPED_STEP), RECORDED, DRIVE_OPTIONS)}
     for phase in range(PHASES):
         rise = CLOCK_START + (PHASE_LEAD + phase / PHASES) * period
-        stop = rise + (length + START_SPARE) * period
+        stop = rise + (length + SPARE_PERIODS) * period
         records[f"phase{phase}"] = bench.run(f"start_phase{phase}", DRIVE, drive_params("fast", shape, tfrac=f"{rise:.6e}"),
                                              tran(period / DRIVE_POINTS, stop), RECORDED, DRIVE_OPTIONS)
     return records
@@ -79,7 +77,7 @@ def sequence_runs(bench, shapes):
         records[setting] = bench.run(f"drive_{setting}", DRIVE, drive_params(setting, shapes[setting]),
                                      tran(period / DRIVE_POINTS, stop), RECORDED, DRIVE_OPTIONS)
     period = shapes["fast"]["period"]
-    stop = RELEASE + (sum(fracdiv_sequence.mash_moduli()) + MASH_SPARE) * period
+    stop = RELEASE + (sum(fracdiv_sequence.mash_moduli()) + SPARE_PERIODS) * period
     records["mash"] = bench.run("mash", RING, ring_params("fast", table=1), tran(period / RING_POINTS, stop), RECORDED)
     return records
 
