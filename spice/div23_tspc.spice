@@ -47,8 +47,10 @@ xm26 modout mb vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd
 * STOPPED STATE
 * With the clock held low, fo and mb are driven by no device. hold pulls both low, so a stopped cell
 * sits statically at fo low and modout high, and every other node of the cell is then driven
-* through its open input latch or its precharge device. The chain holds every cell in integer mode
-* and the last one while the extension leaves it out (div_mmd).
+* through its open input latch or its precharge device. div_mmd holds every cell until the chain's
+* clock runs, and the last one also while the extension leaves it out. Held with the clock running
+* (two input periods at a start), hold fights the output stages while the clock is high and pulls
+* fo and mb low again while it is low.
 xm27 fo hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, off whenever the cell runs
 xm28 mb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum, off whenever the cell runs
 .ends

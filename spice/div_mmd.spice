@@ -6,10 +6,19 @@ xcell1 vdd vss fo0 end2 p1 stop fo1 end1 div23_tspc
 xcell2 vdd vss fo1 modin2 p2 stop fo2 end2 div23_tspc
 xcell3 vdd vss clock3 vdd p3 stop3 fo3 end3 div23_tspc
 
-* HOLDS
-* Every cell is held in integer mode, and the last one also while the extension leaves it out.
-xstop frac_en vss vss vdd vdd stop sky130_fd_sc_hd__inv_1
-xstop3 frac_en p4 vss vss vdd vdd stop3 sky130_fd_sc_hd__nand2_1
+* START AND HOLDS
+* frac_en comes straight from its register, so it may rise while the ring is stopped. Every cell
+* is held (fo low, modout high) until run, which two static kit flip-flops raise on the second fall
+* of the chain's clock after frac_en, so a runt pulse from the buffer when frac_en rises while vco is
+* high has a whole input period to settle in the first. Before run the clock reaches the first cell:
+* the hold devices fight its output stage while the clock is high and restore the held state
+* while it is low, so the cells start from the held state on the first rise after run. The last
+* cell is held also while the extension leaves it out. In integer mode both flip-flops are held
+* reset and the clock is held low, so nothing switches and no node floats.
+xsync0 clock vdd frac_en vss vss vdd vdd sync sky130_fd_sc_hd__dfrtn_1  $ smallest static reset flip-flop; its clock pin is a minimum inverter on the chain's clock
+xsync1 clock sync frac_en vss vss vdd vdd run sky130_fd_sc_hd__dfrtn_1  $ second stage, a whole input period after the first; smallest
+xstop run vss vss vdd vdd stop sky130_fd_sc_hd__inv_1  $ smallest; drives six minimum hold gates and the arming gate, once a start
+xstop3 run p4 vss vss vdd vdd stop3 sky130_fd_sc_hd__nand2_1  $ smallest; two minimum hold gates
 
 * EXTENSION
 * With p4 low the third cell sees modin high every cycle, which gives 8 to 15, and the last
@@ -37,15 +46,23 @@ xlatch4 load mod4 vss vss vdd vdd p4 sky130_fd_sc_hd__dfxtp_1
 * fdiv_frac lies one clock-to-output after an input edge at every modulus. At 1.19 GHz (ss) the
 * three cells and the setup share one 841 ps input period; fracdiv reads end2 224 to 385 ps
 * ahead of the edge and a 6 to 23 ps spread of the rise over its sequence.
-xretime clock end2 vss vss vdd vdd start sky130_fd_sc_hd__dfxtp_1
+xretime clock end2 armed vss vss vdd vdd start sky130_fd_sc_hd__dfrtp_1  $ the kit's reset version of the dfxtp_1 it replaces, the same clock pin and output
+
+* ARMING
+* The held state has end2 high, which the retiming flip-flop would take as a load point on the first
+* clock rise. armed rises when end2 first falls after run and stays high until frac_en falls; until
+* then start and fdiv_frac are held low, so fdiv first rises at the first load point after the start.
+xarm armed_n end2 stop vss vss vdd vdd armed sky130_fd_sc_hd__a21oi_1  $ smallest; switches once a start
+xarmed armed vss vss vdd vdd armed_n sky130_fd_sc_hd__inv_1  $ smallest; closes the arming latch
 
 * OUTPUT LATCH
-* fdiv_frac is set by the retimed end2 and held while the last active cell's modout is high:
+* fdiv_frac is set by the retimed end2 and held while the last active cell's modout is high
+* (and armed, so it is low while the cells are held):
 * end3 from 16 to 31, which falls 4 + 4*p2 + 2*p1 + p0 input periods after the retimed rise, and
 * end2 below 16, which falls 4 + 2*p1 + p0 after it. end3 rises four input periods before the load,
 * while fdiv_frac is still low, so it cannot set the latch.
 xkeep end3 p4 end2 vss vss vdd vdd keep sky130_fd_sc_hd__a21o_1
-xhold fdiv_frac keep start vss vss vdd vdd fdiv_frac sky130_fd_sc_hd__a21o_1
+xhold fdiv_frac keep armed start vss vss vdd vdd fdiv_frac sky130_fd_sc_hd__a31o_1  $ the three-input version of the a21o_1 it replaces, the same output stage
 
 * WIRE LOADS
 * The cells sit in a row about 30 um long beside the latch, metal 2 at about 0.08 fF/um.
@@ -62,4 +79,10 @@ cp1 p1 vss 3f
 cp2 p2 vss 3f
 cp3 p3 vss 3f
 cp4 p4 vss 3f
+* The start flip-flops and the arming latch sit at the end of the row beside the retiming flip-flop.
+csync sync vss 1f
+crun run vss 1f
+cstop stop vss 3f
+carmed armed vss 2f
+carmed_n armed_n vss 1f
 .ends
