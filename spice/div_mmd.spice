@@ -11,8 +11,9 @@ xcell3 vdd vss clock3 vdd p3 stop3 fo3 end3 div23_tspc
 * is held (fo low, modout high) until run, which two static kit flip-flops raise on the second fall
 * of the chain's clock after frac_en, so a runt pulse from the buffer when frac_en rises while vco is
 * high has a whole input period to settle in the first. Before run the clock reaches the first cell:
-* the hold devices fight its output stage while the clock is high and restore the held state
-* while it is low, so the cells start from the held state on the first rise after run. The last
+* the hold devices fight its output stage while the clock is high (fo0 reached 0.83 to 1.34 V and
+* the node behind end0 0.40 to 1.14 V at the fastest setting of ff, tt and ss) and pull both low
+* again while it is low, so the cells start from the held state on the first rise after run. The last
 * cell is held also while the extension leaves it out. In integer mode both flip-flops are held
 * reset and the clock is held low, so nothing switches and no node floats.
 xsync0 clock vdd frac_en vss vss vdd vdd sync sky130_fd_sc_hd__dfrtn_1  $ smallest static reset flip-flop; its clock pin is a minimum inverter on the chain's clock
@@ -28,24 +29,27 @@ xgate fo2 p4 vss vss vdd vdd clock3 sky130_fd_sc_hd__and2_1
 xextend end3 p4 vss vss vdd vdd modin2 sky130_fd_sc_hd__or2b_1
 
 * MODULUS LATCH
-* The load point is the rise of end2, once a cycle in both ranges. The bits taken there set the
-* period that starts there, and the first cell reads its bit four input periods later. The logic
-* changes mod[4:0] on the fall of fdiv, which comes at least 6.78 input periods before the next
-* load (fracdiv, every corner), because fdiv rises one input period after the load point and falls
-* at least 8 before the next rise. At 1.93 GHz the logic's clock tree and clock-to-output have
-* about 3 ns, the flow's constraint on the modulus outputs.
+* The load point is the rise of end2, once a cycle in both ranges. The latches are open while end2
+* is high and closed at its fall; the bits they hold set the period that starts at the load point,
+* and the first cell reads its bit four input periods later. The logic changes mod[4:0] on the fall
+* of fdiv, which comes after end2 falls and at least 6.78 input periods before the next load
+* (fracdiv, every corner), because fdiv rises one input period after the load point and falls at
+* least 8 before the next rise. At 1.93 GHz the logic's clock tree and clock-to-output have about
+* 3 ns, the flow's constraint on the modulus outputs. While the cells are held end2 is high, so the
+* latches follow mod[4:0] and the first cycle after a start counts the bits presented at the release.
 xload end2 vss vss vdd vdd load sky130_fd_sc_hd__clkbuf_1
-xlatch0 load mod0 vss vss vdd vdd p0 sky130_fd_sc_hd__dfxtp_1
-xlatch1 load mod1 vss vss vdd vdd p1 sky130_fd_sc_hd__dfxtp_1
-xlatch2 load mod2 vss vss vdd vdd p2 sky130_fd_sc_hd__dfxtp_1
-xlatch3 load mod3 vss vss vdd vdd p3 sky130_fd_sc_hd__dfxtp_1
-xlatch4 load mod4 vss vss vdd vdd p4 sky130_fd_sc_hd__dfxtp_1
+xlatch0 mod0 load vss vss vdd vdd p0 sky130_fd_sc_hd__dlxtp_1  $ smallest kit latch, 18 devices against the dfxtp_1's 24
+xlatch1 mod1 load vss vss vdd vdd p1 sky130_fd_sc_hd__dlxtp_1  $ as xlatch0
+xlatch2 mod2 load vss vss vdd vdd p2 sky130_fd_sc_hd__dlxtp_1  $ as xlatch0
+xlatch3 mod3 load vss vss vdd vdd p3 sky130_fd_sc_hd__dlxtp_1  $ as xlatch0
+xlatch4 mod4 load vss vss vdd vdd p4 sky130_fd_sc_hd__dlxtp_1  $ as xlatch0
 
 * RETIMED RISE
 * end2 settles three cell delays after a clock edge and is taken on the next one, so the rise of
 * fdiv_frac lies one clock-to-output after an input edge at every modulus. At 1.19 GHz (ss) the
 * three cells and the setup share one 841 ps input period; fracdiv reads end2 224 to 385 ps
-* ahead of the edge and a 6 to 23 ps spread of the rise over its sequence.
+* ahead of the edge and a 6 to 23 ps spread of the rise over its sequence (with the dfxtp_1 that
+* the reset flip-flop replaced; from a kit inverter at 1.19 GHz, end2 leads by 372 to 375 ps at ss).
 xretime clock end2 armed vss vss vdd vdd start sky130_fd_sc_hd__dfrtp_1  $ the kit's reset version of the dfxtp_1 it replaces, the same clock pin and output
 
 * ARMING
