@@ -4,7 +4,7 @@ vsup vdd 0 {vdd}
 vmmd vmmd 0 {vdd}
 
 * CHAIN, MUX AND THE LOGIC'S INPUT
-vfrac fracin 0 pwl(0 0 {tfrac} 0 {tfrac + 50p} {vdd*frac})
+vfrac fracin 0 pwl(0 {vdd*frac*early} {tfrac} {vdd*frac*early} {tfrac + 50p} {vdd*frac})
 rfrac fracin frac_en 1k
 rmux_idle fdiv_int 0 1meg
 xmmd_buffer vmmd 0 vco frac_en clock mmd_buffer

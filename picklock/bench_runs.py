@@ -29,7 +29,7 @@ class Bench:
         (self.folder / "blocks.spice").write_text(netlist_text(netlist_path))
         self.cpu_s = 0.0
 
-    def run(self, name, includes, params, analysis, record, options=""):
+    def run(self, name, includes, params, analysis, record, options="", extra=""):
         settings = " ".join(f"{key}={value}" for key, value in params.items())
         files = "\n".join(f".include {BENCHES / include}" for include in includes)
         deck = f"""{self.title}, {name}
@@ -38,6 +38,7 @@ class Bench:
 .options method=trap xmu=0.4 {options}
 .param {settings}
 {files}
+{extra}
 .control
 set wr_singlescale
 set wr_vecnames

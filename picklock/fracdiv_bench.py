@@ -20,13 +20,18 @@ CLOCK_START = 0.5e-9
 STOPPED_CLOCK = 1e-6
 STOPPED_STEP = 1e-9                      # largest step while nothing switches
 PHASES = 4
+# The start flip-flops released and fdiv armed, as in a running chain; their kit cells' master
+# and slave nodes, with Q on the net named in div_mmd.
+RUNNING = """.ic v(xmmd.sync)={vdd} v(xmmd.run)={vdd} v(xmmd.armed)={vdd} v(xmmd.armed_n)=0
+.ic v(xmmd.xsync0.a_1108_47#)={vdd} v(xmmd.xsync0.a_1283_21#)=0 v(xmmd.xsync0.a_543_47#)=0 v(xmmd.xsync0.a_761_289#)={vdd}
+.ic v(xmmd.xsync1.a_1108_47#)={vdd} v(xmmd.xsync1.a_1283_21#)=0 v(xmmd.xsync1.a_543_47#)=0 v(xmmd.xsync1.a_761_289#)={vdd}"""
 IDLE_TIME = 8e-9
 PHASE_LEAD = 3                           # running clock periods before the first phase
 SPARE_PERIODS = 25                       # the first rise comes at the first load point after the release
 
 
 def ring_params(setting, **changes):
-    params = {"slow": SETTINGS.index(setting), "kick": 1, "table": 0, "frac": 1,
+    params = {"slow": SETTINGS.index(setting), "kick": 1, "table": 0, "frac": 1, "early": 0,
               "tfrac": f"{RELEASE:.6e}", "tclock": 0, "period": 0, "duty": 0, "cdrive": 0}
     params.update(changes)
     return params
@@ -62,6 +67,13 @@ def start_runs(bench, shape):
         stop = rise + (length + SPARE_PERIODS) * period
         records[f"phase{phase}"] = bench.run(f"start_phase{phase}", DRIVE, drive_params("fast", shape, tfrac=f"{rise:.6e}"),
                                              tran(period / DRIVE_POINTS, stop), RECORDED, DRIVE_OPTIONS)
+    # FORCED STATE
+    # The cells started in the state in which the chain before its start hold counted M - 1 at
+    # every period, with the clock at the phase at which that state was taken.
+    stop = (sum(fracdiv_sequence.forced_sequence()) + SPARE_PERIODS) * period
+    records["forced"] = bench.run("start_forced", DRIVE + ("fracdiv_forced.inc",),
+                                  drive_params("fast", shape, tclock=0, early=1),
+                                  tran(period / DRIVE_POINTS, stop), RECORDED, DRIVE_OPTIONS, RUNNING)
     return records
 
 

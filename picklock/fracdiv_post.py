@@ -13,7 +13,8 @@ EDGE_LOW, EDGE_HIGH = 0.2, 0.8
 FIRST_TAP_EDGE = 2                       # the ring's first rises are left out of its shape
 IDLE_WINDOW = (4e-9, 8e-9)
 START_RUNS = ("stopped", "phase0", "phase1", "phase2", "phase3")
-RUNS = ("fast", "slow", "mash") + START_RUNS
+FORCED_ALLOWANCE = 2                     # output periods a forced state may miscount
+RUNS = ("fast", "slow", "mash", "forced") + START_RUNS
 
 
 def falling_edges(time, wave, threshold):
@@ -136,6 +137,18 @@ def run_figures(path, vdd, table, needed, fastest=False):
     return figures
 
 
+def forced_figures(path, vdd, table, needed):
+    """Leading miscounted periods after a forced state, and the miscounts: those past the allowance
+    among the leading ones, and every one after the first right period."""
+    time, (vco, fdiv, modulus, clock, end2, start) = measure.read_wrdata(path, NAMES)
+    periods, _, _ = fdiv_periods(time, vco, fdiv, modulus, end2, vdd)
+    check_order(path, [period[0] for period in periods], table, needed)
+    wrong = [count != modulus_read for modulus_read, count, _, _ in periods]
+    recovery = next((index for index, miss in enumerate(wrong) if not miss), len(wrong))
+    late = max(recovery - FORCED_ALLOWANCE, 0) + sum(wrong[recovery:])
+    return {"recovery": recovery, "miscounts": late, "periods": len(periods)}
+
+
 def crossings(time, wave, level, rising):
     return measure.rising_edges(time, wave if rising else -wave, level if rising else -level)
 
@@ -186,13 +199,16 @@ def idle_current(path):
 
 def start_figures(records, vdd):
     """Miscounts of the start runs alone, each counted from the first rise of fdiv."""
-    missing = [name for name in START_RUNS if name not in records]
+    missing = [name for name in START_RUNS + ("forced",) if name not in records]
     if missing:
         raise measure.MeasureError(f"no record of the run {', '.join(missing)}")
     sequence = fracdiv_sequence.sequence()
     runs = [run_figures(records[name], vdd, sequence, len(fracdiv_sequence.start_sequence())) for name in START_RUNS]
-    return {"start_miscounts": sum(run["miscounts"] for run in runs), "start_runs": len(runs),
-            "start_counted_periods": sum(run["periods"] for run in runs)}
+    forced = forced_figures(records["forced"], vdd, sequence, len(fracdiv_sequence.forced_sequence()))
+    return {"start_miscounts": sum(run["miscounts"] for run in runs) + forced["miscounts"],
+            "start_runs": len(runs) + 1,
+            "start_counted_periods": sum(run["periods"] for run in runs) + forced["periods"],
+            "forced_recovery_periods": forced["recovery"]}
 
 
 def figures(records, shapes, idle, vdd, speedup):
@@ -202,16 +218,12 @@ def figures(records, shapes, idle, vdd, speedup):
     if missing:
         raise measure.MeasureError(f"no record of the run {', '.join(missing)}")
     sequence = fracdiv_sequence.sequence()
-    starts = fracdiv_sequence.start_sequence()
     mash = fracdiv_sequence.mash_moduli()
     runs = {
         "fast": run_figures(records["fast"], vdd, sequence, len(sequence)),
         "slow": run_figures(records["slow"], vdd, sequence, len(fracdiv_sequence.slow_sequence())),
         "mash": run_figures(records["mash"], vdd, mash, len(mash), fastest=True),
     }
-    start_runs = [name for name in records if name in START_RUNS]
-    for name in start_runs:
-        runs[name] = run_figures(records[name], vdd, sequence, len(starts))
 
     ratios = []
     for setting in ("fast", "slow"):
@@ -224,11 +236,12 @@ def figures(records, shapes, idle, vdd, speedup):
     if min(ratios) < 1:
         raise measure.MeasureError(f"an edge of the inverter is {min(ratios):.3f} of the ring's, faster than the ring")
 
+    starts = start_figures({name: records[name] for name in START_RUNS + ("forced",)}, vdd)
     rows = {
-        "miscounts": sum(run["miscounts"] for run in runs.values()),
-        "counted_periods": sum(run["periods"] for run in runs.values()),
-        "start_miscounts": sum(runs[name]["miscounts"] for name in start_runs),
-        "start_runs": len(start_runs),
+        "miscounts": sum(run["miscounts"] for run in runs.values()) + starts["start_miscounts"],
+        "counted_periods": sum(run["periods"] for run in runs.values()) + starts["start_counted_periods"],
+        "start_miscounts": starts["start_miscounts"],
+        "forced_recovery_periods": starts["forced_recovery_periods"],
     }
     for modulus in MODULI:
         seen = [runs[name]["high"][modulus] for name in ("fast", "slow") if modulus in runs[name]["high"]]

@@ -8,6 +8,7 @@ START = [18]
 CROSSINGS = [15, 16, 15, 16, 12, 31, 12, 31]
 STEPS = [13, 20, 13, 16, 23, 16]         # y from -3 to +4 and back at N_int = 16 and 19
 PAIRS = [15, 17, 18, 16]                 # onto p0 high and p1 low across 15/16, and back down
+FORCED_ENTRIES = 6                       # the forced start's recovery and four periods after it
 START_ENTRIES = 2                        # the start runs count the table's first entries
 MASH_INTEGER = 16
 MASH_FRACTION = 19661
@@ -28,6 +29,10 @@ def sequence():
 
 def start_sequence():
     return sequence()[:START_ENTRIES]
+
+
+def forced_sequence():
+    return sequence()[:FORCED_ENTRIES]
 
 
 def mash_moduli():

@@ -22,6 +22,7 @@ SEQUENCE = fracdiv_sequence.sequence()
 SLOW_SEQUENCE = fracdiv_sequence.slow_sequence()
 MASH = fracdiv_sequence.mash_moduli()
 STARTS = fracdiv_sequence.start_sequence()
+FORCED = fracdiv_sequence.forced_sequence()
 SHORT = [18, 18, 16, 17, 16, 16, 20, 13]
 SPEEDUP = 0.95
 RING_EDGE = 10e-12                       # below the records' 12 ps, so the inverter is the slower
@@ -100,6 +101,7 @@ def write_runs(folder, changes=None):
     changes = changes or {}
     plan = {"fast": (SEQUENCE, FAST), "slow": (SLOW_SEQUENCE, SLOW), "mash": (MASH, FAST), "stopped": (STARTS, FAST)}
     plan.update({f"phase{phase}": (STARTS, FAST) for phase in range(4)})
+    plan["forced"] = (FORCED, FAST)
     records = {}
     for name, (counts, period) in plan.items():
         options = dict(changes.get(name, {}))
@@ -122,8 +124,8 @@ def test_a_correct_divider_over_every_run(tmp_path):
     rows = all_figures(tmp_path)
     assert rows["miscounts"] == 0
     assert rows["start_miscounts"] == 0
-    assert rows["start_runs"] == 5
-    assert rows["counted_periods"] == len(SEQUENCE) + len(SLOW_SEQUENCE) + len(MASH) + 5 * len(STARTS)
+    assert rows["forced_recovery_periods"] == 0
+    assert rows["counted_periods"] == len(SEQUENCE) + len(SLOW_SEQUENCE) + len(MASH) + 5 * len(STARTS) + len(FORCED)
     for modulus in range(12, 32):
         assert rows[f"high_m{modulus}"] == pytest.approx(high_periods(modulus), abs=1e-6)
     assert rows["high_m12"] == pytest.approx(4, abs=1e-6)
@@ -368,12 +370,35 @@ def test_start_figures_count_every_start_run(tmp_path):
     counts[1] -= 1
     records["phase3"] = write_record(tmp_path / "late.txt", counts, read=STARTS)
     starts = {name: records[name] for name in fracdiv_post.START_RUNS}
+    starts["forced"] = records["forced"]
     rows = fracdiv_post.start_figures(starts, VDD)
-    assert rows == {"start_miscounts": 1, "start_runs": 5, "start_counted_periods": 5 * len(STARTS)}
+    assert rows == {"start_miscounts": 1, "start_runs": 6, "start_counted_periods": 5 * len(STARTS) + len(FORCED),
+                    "forced_recovery_periods": 0}
 
 
 def test_start_figures_without_a_phase_fail(tmp_path):
     records, _, _ = write_runs(tmp_path)
-    starts = {name: records[name] for name in fracdiv_post.START_RUNS if name != "phase1"}
+    starts = {name: records[name] for name in fracdiv_post.START_RUNS + ("forced",) if name != "phase1"}
     with pytest.raises(measure.MeasureError, match="phase1"):
         fracdiv_post.start_figures(starts, VDD)
+
+
+# FORCED STATE
+@pytest.mark.parametrize("wrong, recovery, miscounts", [((0,), 1, 0), ((0, 1), 2, 0), ((0, 1, 2), 3, 1),
+                                                         ((1,), 0, 1), ((0, 3), 1, 1), ((4, 0), 1, 1)])
+def test_forced_recovery_and_the_miscounts_after_it(tmp_path, wrong, recovery, miscounts):
+    counts = list(FORCED)
+    for index in wrong:
+        counts[index] -= 1
+    path = write_record(tmp_path / "forced.txt", counts, read=FORCED)
+    figures = fracdiv_post.forced_figures(path, VDD, SEQUENCE, len(FORCED))
+    assert figures == {"recovery": recovery, "miscounts": miscounts, "periods": len(FORCED)}
+
+
+def test_a_forced_miscount_past_two_periods_is_a_miscount_of_the_row(tmp_path):
+    counts = list(FORCED)
+    counts[0] += 1
+    counts[2] += 1
+    rows = all_figures(tmp_path, {"forced": {"counts": counts, "read": FORCED}})
+    assert rows["forced_recovery_periods"] == 1
+    assert rows["miscounts"] == 1
