@@ -49,4 +49,5 @@ wrdata {name}.txt {record}
 """
         _, cpu = run_ngspice(deck, name, self.folder)
         self.cpu_s += cpu
+        print(f"{name}_cpu_s = {cpu:.1f}")
         return self.folder / f"{name}.txt"

@@ -8,10 +8,11 @@ RECORDED = "v(vco) v(fdiv) v(modulus) v(clock) v(xmmd.end2) v(xmmd.start)"
 RING = ("ring.inc", "fracdiv_tap.inc", "fracdiv_chain.inc", "fracdiv_moduli.inc")
 DRIVE = ("tap_drive.inc", "fracdiv_chain.inc", "fracdiv_moduli.inc")
 SETTINGS = ("fast", "slow")
-DRIVE_LOADS = {"fast": 10e-15, "slow": 20e-15}  # the tap's other loads, edges no faster than the ring's
+DRIVE_LOADS = {"fast": 10e-15, "slow": 24e-15}  # the tap's other loads, edges no faster than the ring's
 DRIVE_SPEEDUP = 0.95                     # the probe sees a ring that has not finished its creep
 DRIVE_POINTS = 10                        # the pulse's breakpoints and the chain's edges set the step
-DRIVE_OPTIONS = "bypass=1"               # these decks hold no pump, whose currents bypass upsets
+SEQUENCE_OPTIONS = "bypass=1"            # these decks hold no pump, whose currents bypass upsets
+TRIM_PERIODS = 14
 RING_POINTS = 50
 PROBE_TIMES = {"fast": 12e-9, "slow": 24e-9}  # at least seven rises at every corner
 PROBE_STEP = 10e-12
@@ -39,17 +40,26 @@ def ring_params(setting, **changes):
 
 def drive_params(setting, shape, **changes):
     params = ring_params(setting, tclock=f"{CLOCK_START:.6e}", period=f"{DRIVE_SPEEDUP * shape['period']:.6e}",
-                         duty=f"{shape['duty']:.6f}", cdrive=f"{DRIVE_LOADS[setting]:.3e}")
+                         duty=f"{shape['command_duty']:.6f}", cdrive=f"{DRIVE_LOADS[setting]:.3e}")
     params.update(changes)
     return params
 
 
 def ring_shapes(bench, vdd, settings=SETTINGS):
-    """Period, duty cycle and edges of the loaded ring's tap, with the chain held."""
+    """Period, duty cycle and edges of the loaded ring's tap, with the chain held, and the pulse's
+    duty cycle that gives the inverter the ring's. The inverter's edges differ from each other
+    (its fall is up to 1.7 times its rise at ss), so a short run with the chain held measures the
+    inverter's duty cycle and the pulse is corrected by the difference."""
     shapes = {}
     for setting in settings:
         path = bench.run(f"ring_{setting}", RING, ring_params(setting, frac=0), tran(PROBE_STEP, PROBE_TIMES[setting]), "v(vco)")
-        shapes[setting] = fracdiv_post.tap_shape(path, vdd)
+        shape = fracdiv_post.tap_shape(path, vdd)
+        shape["command_duty"] = shape["duty"]
+        period = DRIVE_SPEEDUP * shape["period"]
+        path = bench.run(f"trim_{setting}", DRIVE, drive_params(setting, shape, frac=0),
+                         tran(period / 25, CLOCK_START + TRIM_PERIODS * period), "v(vco)")
+        shape["command_duty"] = 2 * shape["duty"] - fracdiv_post.tap_shape(path, vdd)["duty"]
+        shapes[setting] = shape
     return shapes
 
 
@@ -61,19 +71,20 @@ def start_runs(bench, shape):
     length = sum(fracdiv_sequence.start_sequence())
     stop = STOPPED_CLOCK + (length + SPARE_PERIODS) * period
     records = {"stopped": bench.run("start_stopped", DRIVE, drive_params("fast", shape, tclock=f"{STOPPED_CLOCK:.6e}"),
-                                    tran(period / DRIVE_POINTS, stop, STOPPED_STEP), RECORDED, DRIVE_OPTIONS)}
+                                    tran(period / DRIVE_POINTS, stop, STOPPED_STEP), RECORDED)}
     for phase in range(PHASES):
         rise = CLOCK_START + (PHASE_LEAD + phase / PHASES) * period
         stop = rise + (length + SPARE_PERIODS) * period
         records[f"phase{phase}"] = bench.run(f"start_phase{phase}", DRIVE, drive_params("fast", shape, tfrac=f"{rise:.6e}"),
-                                             tran(period / DRIVE_POINTS, stop), RECORDED, DRIVE_OPTIONS)
+                                             tran(period / DRIVE_POINTS, stop), RECORDED)
+
     # FORCED STATE
     # The cells started in the state in which the chain before its start hold counted M - 1 at
     # every period, with the clock at the phase at which that state was taken.
     stop = (sum(fracdiv_sequence.forced_sequence()) + SPARE_PERIODS) * period
     records["forced"] = bench.run("start_forced", DRIVE + ("fracdiv_forced.inc",),
                                   drive_params("fast", shape, tclock=0, early=1),
-                                  tran(period / DRIVE_POINTS, stop), RECORDED, DRIVE_OPTIONS, RUNNING)
+                                  tran(period / DRIVE_POINTS, stop), RECORDED, extra=RUNNING)
     return records
 
 
@@ -87,7 +98,7 @@ def sequence_runs(bench, shapes):
         period = DRIVE_SPEEDUP * shapes[setting]["period"]
         stop = RELEASE + (lengths[setting] + SPARE_PERIODS) * period
         records[setting] = bench.run(f"drive_{setting}", DRIVE, drive_params(setting, shapes[setting]),
-                                     tran(period / DRIVE_POINTS, stop), RECORDED, DRIVE_OPTIONS)
+                                     tran(period / DRIVE_POINTS, stop), RECORDED, SEQUENCE_OPTIONS)
     period = shapes["fast"]["period"]
     stop = RELEASE + (sum(fracdiv_sequence.mash_moduli()) + SPARE_PERIODS) * period
     records["mash"] = bench.run("mash", RING, ring_params("fast", table=1), tran(period / RING_POINTS, stop), RECORDED)

@@ -13,6 +13,7 @@ EDGE_LOW, EDGE_HIGH = 0.2, 0.8
 FIRST_TAP_EDGE = 2                       # the ring's first rises are left out of its shape
 IDLE_WINDOW = (4e-9, 8e-9)
 START_RUNS = ("stopped", "phase0", "phase1", "phase2", "phase3")
+DUTY_TOLERANCE = 0.01                    # the inverter's duty cycle against the ring's
 FORCED_ALLOWANCE = 2                     # output periods a forced state may miscount
 RUNS = ("fast", "slow", "mash", "forced") + START_RUNS
 
@@ -225,14 +226,17 @@ def figures(records, shapes, idle, vdd, speedup):
         "mash": run_figures(records["mash"], vdd, mash, len(mash), fastest=True),
     }
 
-    ratios = []
+    ratios, duty_errors = [], []
     for setting in ("fast", "slow"):
         drive = tap_shape(records[setting], vdd)
         ring = shapes[setting]
         ratios += [drive["rise"] / ring["rise"], drive["fall"] / ring["fall"]]
+        duty_errors.append(abs(drive["duty"] - ring["duty"]))
         if abs(drive["period"] / (speedup * ring["period"]) - 1) > 0.01:
             raise measure.MeasureError(f"the inverter's clock runs at {drive['period']:g} s at the {setting} setting, "
                                        f"not {speedup:g} of the ring's {ring['period']:g} s")
+    if max(duty_errors) > DUTY_TOLERANCE:
+        raise measure.MeasureError(f"the inverter's duty cycle is {100 * max(duty_errors):.2f} points off the ring's")
     if min(ratios) < 1:
         raise measure.MeasureError(f"an edge of the inverter is {min(ratios):.3f} of the ring's, faster than the ring")
 
@@ -256,5 +260,6 @@ def figures(records, shapes, idle, vdd, speedup):
     rows["tap_duty_fastest_pct"] = 100 * shapes["fast"]["duty"]
     rows["tap_duty_slowest_pct"] = 100 * shapes["slow"]["duty"]
     rows["drive_edge_ratio_min"] = min(ratios)
+    rows["drive_duty_error_pct"] = 100 * max(duty_errors)
     rows["idle_current_ua"] = idle_current(idle)
     return rows

@@ -137,6 +137,7 @@ def test_a_correct_divider_over_every_run(tmp_path):
     assert rows["f_slowest_mhz"] == pytest.approx(950 / 3, rel=1e-6)
     assert rows["drive_edge_ratio_min"] == pytest.approx(EDGE / RING_EDGE, rel=1e-3)
     assert rows["idle_current_ua"] == pytest.approx(2.0, rel=1e-6)
+    assert rows["drive_duty_error_pct"] == pytest.approx(0, abs=1e-6)
 
 
 @pytest.mark.parametrize("change", [1, -1])
@@ -265,6 +266,18 @@ def test_the_slower_edge_ratio_in_either_setting(tmp_path, setting, edge):
 def test_an_inverter_faster_than_the_ring_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="faster than the ring"):
         all_figures(tmp_path, shape_changes={"slow": {"fall": 2 * EDGE}})
+
+
+@pytest.mark.parametrize("setting", ["fast", "slow"])
+def test_the_larger_duty_error_of_either_setting(tmp_path, setting):
+    rows = all_figures(tmp_path, shape_changes={setting: {"duty": 0.506}})
+    assert rows["drive_duty_error_pct"] == pytest.approx(0.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("duty", [0.488, 0.512])
+def test_an_inverter_off_the_ring_duty_cycle_fails(tmp_path, duty):
+    with pytest.raises(measure.MeasureError, match="1.20 points off"):
+        all_figures(tmp_path, shape_changes={"fast": {"duty": duty}})
 
 
 def test_an_inverter_off_the_shorter_period_fails(tmp_path):
