@@ -11,11 +11,11 @@ SETTINGS = ("fast", "slow")
 DRIVE_LOADS = {"fast": 10e-15, "slow": 24e-15}  # the tap's other loads, edges no faster than the ring's
 DRIVE_SPEEDUP = 0.95                     # the probe sees a ring that has not finished its creep
 DRIVE_POINTS = 10                        # the pulse's breakpoints and the chain's edges set the step
-SEQUENCE_OPTIONS = "bypass=1"            # these decks hold no pump, whose currents bypass upsets
+BYPASS = "bypass=1"                      # no pump, whose currents bypass upsets, and no ring
 TRIM_PERIODS = 14
 RING_POINTS = 50
 PROBE_TIMES = {"fast": 12e-9, "slow": 24e-9}  # at least seven rises at every corner
-PROBE_STEP = 10e-12
+PROBE_STEPS = {"fast": 10e-12, "slow": 20e-12}  # five or more points on a 20 to 80% edge
 RELEASE = 2e-9                           # frac_en rises this long into a run
 CLOCK_START = 0.5e-9
 STOPPED_CLOCK = 1e-6
@@ -52,7 +52,7 @@ def ring_shapes(bench, vdd, settings=SETTINGS):
     inverter's duty cycle and the pulse is corrected by the difference."""
     shapes = {}
     for setting in settings:
-        path = bench.run(f"ring_{setting}", RING, ring_params(setting, frac=0), tran(PROBE_STEP, PROBE_TIMES[setting]), "v(vco)")
+        path = bench.run(f"ring_{setting}", RING, ring_params(setting, frac=0), tran(PROBE_STEPS[setting], PROBE_TIMES[setting]), "v(vco)")
         shape = fracdiv_post.tap_shape(path, vdd)
         shape["command_duty"] = shape["duty"]
         period = DRIVE_SPEEDUP * shape["period"]
@@ -71,16 +71,17 @@ def start_runs(bench, shape):
     length = sum(fracdiv_sequence.start_sequence())
     stop = STOPPED_CLOCK + (length + SPARE_PERIODS) * period
     records = {"stopped": bench.run("start_stopped", DRIVE, drive_params("fast", shape, tclock=f"{STOPPED_CLOCK:.6e}"),
-                                    tran(period / DRIVE_POINTS, stop, STOPPED_STEP), RECORDED)}
+                                    tran(period / DRIVE_POINTS, stop, STOPPED_STEP), RECORDED, BYPASS)}
     for phase in range(PHASES):
         rise = CLOCK_START + (PHASE_LEAD + phase / PHASES) * period
         stop = rise + (length + SPARE_PERIODS) * period
         records[f"phase{phase}"] = bench.run(f"start_phase{phase}", DRIVE, drive_params("fast", shape, tfrac=f"{rise:.6e}"),
-                                             tran(period / DRIVE_POINTS, stop), RECORDED)
+                                             tran(period / DRIVE_POINTS, stop), RECORDED, BYPASS)
 
     # FORCED STATE
     # The cells started in the state in which the chain before its start hold counted M - 1 at
-    # every period, with the clock at the phase at which that state was taken.
+    # every period, with the clock at the phase at which that state was taken. No bypass here,
+    # because with it the operating point at ff left nodes near mid-supply for the first 50 ps.
     stop = (sum(fracdiv_sequence.forced_sequence()) + SPARE_PERIODS) * period
     records["forced"] = bench.run("start_forced", DRIVE + ("fracdiv_forced.inc",),
                                   drive_params("fast", shape, tclock=0, early=1),
@@ -98,7 +99,7 @@ def sequence_runs(bench, shapes):
         period = DRIVE_SPEEDUP * shapes[setting]["period"]
         stop = RELEASE + (lengths[setting] + SPARE_PERIODS) * period
         records[setting] = bench.run(f"drive_{setting}", DRIVE, drive_params(setting, shapes[setting]),
-                                     tran(period / DRIVE_POINTS, stop), RECORDED, SEQUENCE_OPTIONS)
+                                     tran(period / DRIVE_POINTS, stop), RECORDED, BYPASS)
     period = shapes["fast"]["period"]
     stop = RELEASE + (sum(fracdiv_sequence.mash_moduli()) + SPARE_PERIODS) * period
     records["mash"] = bench.run("mash", RING, ring_params("fast", table=1), tran(period / RING_POINTS, stop), RECORDED)
