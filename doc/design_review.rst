@@ -333,6 +333,36 @@ The first landing of the fractional mode was read as a designer would, and its C
      - fracdiv is a bench of its own that no fault reruns. The loop decks, the divider bench and the start-up bench leave the held chain out behind its gated buffer, which stays on the tap; in the start-up run at tt the chain moved the ring's frequency by at most 0.03% in any 40 ns window.
      - The chain's cost was measured in 150 ns of the whole top at tt (108.5 s of CPU with the chain held against 50.7 s without, the same time points) and in the start-up deck run to a fixed 2.3 us at tt (671.9 s against 319.4 s, the ring's frequency within 0.03% in every 40 ns window). The CI runs of commit a803392 exited with 0, but held to two cores it took 119 min 25 s and 230.3 CPU-minutes, fracdiv 56.4 of them, and the run of commit e6e2312 with further savings 118 min 37 s and 225.3 CPU-minutes, fracdiv 61.7: the two-core budget is not met and stands in signoff/pending (README, CPU and wall time; Design failures, Continuous integration over its two-core budget).
 
+Review of the fractional divider in the top and of the CI budget
+-----------------------------------------------------------------
+
+A clean clone of the landed fractional divider was run as CI runs it, held to two cores and on eight, and its benches were read. The divider counted every period of its sequence, but its bench was CI's longest run, a start with fractional mode set before the PLL was enabled was not covered, and the benches' CPU did not fit the two-core budget. The findings below are those that this change covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 30 19
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V28
+     - fracdiv ran the extracted ring and the integer divider through about 2,600 input periods a corner at 50 points a period: 54.2 CPU-minutes in a two-core run, more than every other block bench together, and on eight cores it started 17 minutes into the run and ran 27 minutes a corner.
+     - serious
+     - Short probes of the loaded ring read the tap's period, duty cycle and 20 to 80% edges. A kit clock inverter, fed by a pulse through 1 kohm at 0.95 of the ring's period and loaded so that its edges are no faster than the ring's, then clocks the chain through the sweep, the crossings, the steps and the start runs, with its duty cycle trimmed to the ring's. Only the modulator's 16 cycles run on the ring at 50 points a period, where the setup margin and the delay spread are read. The integer divider bench is driven the same way, and frac_divider_counts stands beside the loop-level rows.
+     - {{V28_COVER}}
+   * - V30
+     - frac_en comes straight from its register, so fractional mode set before the PLL is enabled released the cells with their clock stopped for the 1 us bias wait, and the ring then started them from whatever state leakage left. A start from the operating point had divided by M - 1 at every modulus.
+     - serious
+     - Two static reset flip-flops on the chain's clock hold the cells until the clock runs, fdiv first rises at the first load point after the release, and the modulus latches are open while end2 is high, so the first period counts the bits presented.
+     - {{V30_COVER}}
+   * - V33
+     - The first CPU envelopes summed to about 177 CPU-minutes, over what two cores run in 90 minutes, and no bench's CPU was held against its envelope.
+     - serious
+     - make cpu prints each bench's CPU beside its envelope. fracdiv and the divider bench run their sequences from the inverter, and the divider bench with its fault falls from 13.5 to about 5 CPU-minutes.
+     - {{V33_COVER}}
+
 What was run
 ------------
 

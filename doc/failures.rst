@@ -119,7 +119,24 @@ Fractional divider released with its clock stopped, and its first period after a
    frac_en came straight from its register and released the cells whenever it was high (design review, V30), so fractional mode set before the PLL was enabled left fo and the node behind modout floating for the 1 us bias wait. A held start also began with a period that was not the modulus: the held cells keep end2 high, which the retiming flip-flop took on the first clock rise, and fdiv_frac kept whatever it held, so fdiv first rose at the release and the first period counted 6 input periods where 18 was presented (schematic, private bench at tt with frac_en rising 3 ns into the run). The modulus latch, clocked at the rise of end2, also kept its old bits through the first cycle.
    Fixed: two static reset flip-flops, held reset while frac_en is low and clocked on the fall of the chain's clock, release the cells on the second fall after frac_en; until then the held state is restored in every low phase of the clock. The retiming flip-flop and the output latch are held low until end2 first falls after the release, so fdiv first rises at a load point, and the modulus latches are latches open while end2 is high, so the held cells take the bits presented at the release. From the schematic, every period from the first rise of fdiv counted its modulus over 12 to 31, the crossings 15/16 and 12/31 both ways and the steps 15 to 17 and 18 to 16, at 1.43, 1.19 and 1.93 GHz and at 0.43 GHz, with the bits changing 2.65 ns after the fall of fdiv, from frac_en raised at six phases of the input period (runt pulses from the buffer of 0.27 to 1.15 V peak among them) and from frac_en raised 1 us before the clock started: 0 miscounts in 272 periods (signoff sim of a private bench at tt, ss and ff, 25 December). The chain has 40 devices more, and the bench's tt run at 1.43 GHz took 104.7 against 86.6 s of CPU, the two run side by side.
    A bench that starts with frac_en already high at its operating point leaves the two flip-flops to that operating point: at tt and ff it released the cells there, and with the clock then stopped for 1 us the first period at ff counted 27 for 18 (schematic, the same bench). On the chip the register resets frac_en low, which resets them, so such a case must raise frac_en after the start.
-   Not found: the state that divided by M - 1 (Fractional divider one period short after a start from the operating point). A logic model of the four cells (fo and modout of each, all 256 states, every modulus and a 200-entry random sequence with the bits loaded at each rise of end2) leaves no load-to-load period wrong after the first. On the old schematic at tt (the private bench), 76 random draws of every cell's stored nodes and the latch outputs (seed 1) and 16 draws at random levels (seed 7) miscounted at most the first period after the first rise of fdiv, and 128 combinations of fo and the node behind modout (those with the last cell's node low, y and ym matched, the clock low at the start) counted every period. The new chain, started from the same 128 with its flip-flops and arming latch set released, counted every period in 110 of them and a first period of 28 for 18 in the other 18, all with the third cell's end2 starting low, so the latches start closed and the first rise comes from the retiming flip-flop's starting state, not from a load point (the latch outputs were not recorded, so the 28 is read as bits left by the operating point); every period after the first was right. A short copy of fracdiv's tt deck started from its operating point on the merged core counted right too. Open: whether that run's state can be reached at all.
+   Not found: the state that divided by M - 1 (Fractional divider one period short after a start from the operating point). A logic model of the four cells (fo and modout of each, all 256 states, every modulus and a 200-entry random sequence with the bits loaded at each rise of end2) leaves no load-to-load period wrong after the first. On the old schematic at tt (the private bench), 76 random draws of every cell's stored nodes and the latch outputs (seed 1) and 16 draws at random levels (seed 7) miscounted at most the first period after the first rise of fdiv, and 128 combinations of fo and the node behind modout (those with the last cell's node low, y and ym matched, the clock low at the start) counted every period. The new chain, started from the same 128 with its flip-flops and arming latch set released, counted every period in 110 of them and a first period of 28 for 18 in the other 18, all with the third cell's end2 starting low, so the latches start closed and the first rise comes from the retiming flip-flop's starting state, not from a load point (the latch outputs were not recorded, so the 28 is read as bits left by the operating point); every period after the first was right. A short copy of fracdiv's tt deck started from its operating point on the merged core counted right too.
+   The state was then reached from a held start of the old chain driven from the kit inverter at tt, with the modulus bits changing 2.5 ns after the fall of fdiv: after a first period of 6 for 18 the chain counted M - 1 at every later period (ngspice outside signoff on fracdiv's tt deck, 25 December). Its cells' stored nodes at 100.09 ns, at a rising edge of the pulse, are fracdiv's forced start (benches/fracdiv_forced.inc). Started from them with its flip-flops and arming latch released, the new chain counted 17 for 18 in its first period and every later period right {{FORCED_RESULT}}. Open: the mechanism that held the old chain in that state.
+
+Fractional divider bench with one deck for the ring and the inverter
+   The first form of the bench switched the ring and the inverter in and out of one deck with .if on a parameter. Any .if, even .if (1), left 45 of the kit's own parameters undefined when the deck was parsed with the corner's models (signoff sim fracdiv at tt, 25 December), so the deck never ran.
+   Fixed: fracdiv is a command bench whose ring probes, inverter runs and ring run are separate decks, each built from the corner's header, the signed-off cells and the bench's includes.
+
+Logic's delay as a transmission line in the fractional bench
+   The bench's stand-in for the logic changed the modulus bits 2.5 ns after the fall of fdiv through an ideal transmission line. The line held the step near 2 ps all through the run, 146 460 time points for 821 input periods (about 178 a period) in the inverter run at the fastest setting at tt, which was stopped after several CPU-minutes (signoff sim fracdiv, 25 December).
+   Fixed: four event-driven buffers of 0.55 ns each, each shorter than fdiv's shortest high phase, delay the counter's clock. The same run then took about 44 time points a period.
+
+Inverter faster than the ring, or off its duty cycle
+   With 6 fF on the inverter the fastest setting's rise read 59 ps against the ring's 78 ps at tt, and with 20 fF the slowest setting's rise read 0.981 of the ring's at ss. At ss the kit clock inverter's fall is up to 1.7 times its rise, so with the pulse at the ring's duty cycle the inverter's read 60.0% against the ring's 54.7% at the fastest setting (signoff sim fracdiv, 25 December).
+   Fixed: 10 fF at the fastest setting and 24 fF at the slowest, and a short run with the chain held measures the inverter's duty cycle before each sequence so that the pulse is trimmed by the difference. The bench fails when either edge of the inverter is faster than the ring's, when its period is more than 1% off 0.95 of the ring's, or when its duty cycle is more than one point off the ring's.
+
+Device bypass and the operating point at ff
+   With .options bypass=1, the fractional bench's start runs at ff began from an operating point with vco, the chain's clock, end2 and fdiv between 0.85 and 1.14 V, which settled within 50 ps. Without bypass the same deck started at 0 V on those nodes (signoff sim fracdiv at ff and ngspice outside signoff, 25 December). The forced start reads its first periods from such a state, and at ff its record showed an fdiv rise at 0.3 ps.
+   Fixed: the forced start runs without bypass. The sequences and the other starts keep it, because their cells are held by frac_en low through the first 2 ns or more, and bypass took a third off their time per step (3.2 against 4.8 ms at tt).
 
 PFD and pumps
 -------------

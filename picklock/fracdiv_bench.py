@@ -4,7 +4,7 @@ from picklock import fracdiv_post, fracdiv_sequence, measure
 from picklock.bench_runs import Bench, environment, tran
 from picklock.transistor_loop import LoopError
 
-RECORDED = "v(vco) v(fdiv) v(modulus) v(clock) v(xmmd.end2) v(xmmd.start)"
+RECORDED = "v(vco) v(fdiv) v(modulus) v(clock) v(xmmd.end2) v(xmmd.start) v(frac_en)"
 RING = ("ring.inc", "fracdiv_tap.inc", "fracdiv_chain.inc", "fracdiv_moduli.inc")
 DRIVE = ("tap_drive.inc", "fracdiv_chain.inc", "fracdiv_moduli.inc")
 SETTINGS = ("fast", "slow")
@@ -26,7 +26,7 @@ PHASES = 4
 RUNNING = """.ic v(xmmd.sync)={vdd} v(xmmd.run)={vdd} v(xmmd.armed)={vdd} v(xmmd.armed_n)=0
 .ic v(xmmd.xsync0.a_1108_47#)={vdd} v(xmmd.xsync0.a_1283_21#)=0 v(xmmd.xsync0.a_543_47#)=0 v(xmmd.xsync0.a_761_289#)={vdd}
 .ic v(xmmd.xsync1.a_1108_47#)={vdd} v(xmmd.xsync1.a_1283_21#)=0 v(xmmd.xsync1.a_543_47#)=0 v(xmmd.xsync1.a_761_289#)={vdd}"""
-IDLE_TIME = 8e-9
+IDLE_TIME = 12e-9
 PHASE_LEAD = 3                           # running clock periods before the first phase
 SPARE_PERIODS = 25                       # the first rise comes at the first load point after the release
 
@@ -123,7 +123,7 @@ def main(argv):
         # IDLE CURRENT
         # frac_en low holds every cell and the buffer holds the chain's clock low, with the ring
         # held too, so that no charge couples through the buffer's input.
-        idle = bench.run("idle", RING, ring_params("fast", kick=0, frac=0), tran(20e-12, IDLE_TIME), "i(vmmd)")
+        idle = bench.run("idle", RING, ring_params("fast", kick=0, frac=0), tran(10e-12, IDLE_TIME), "i(vmmd)")
         rows = fracdiv_post.figures(records, shapes, idle, vdd, DRIVE_SPEEDUP)
     else:
         raise LoopError(f"usage: python3 -m picklock.fracdiv_bench [starts], not {' '.join(argv[1:])}")

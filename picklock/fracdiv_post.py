@@ -5,13 +5,13 @@ import numpy as np
 
 from picklock import fracdiv_sequence, measure
 
-NAMES = ["v(vco)", "v(fdiv)", "v(modulus)", "v(clock)", "v(xmmd.end2)", "v(xmmd.start)"]
+NAMES = ["v(vco)", "v(fdiv)", "v(modulus)", "v(clock)", "v(xmmd.end2)", "v(xmmd.start)", "v(frac_en)"]
 MODULI = range(12, 32)
 MODULUS_TOLERANCE = 0.1
 START_FALLS = (0, 1)                     # falls of fdiv that the counter may take before the first rise
 EDGE_LOW, EDGE_HIGH = 0.2, 0.8
 FIRST_TAP_EDGE = 2                       # the ring's first rises are left out of its shape
-IDLE_WINDOW = (4e-9, 8e-9)
+IDLE_WINDOW = (6e-9, 12e-9)
 START_RUNS = ("stopped", "phase0", "phase1", "phase2", "phase3")
 DUTY_TOLERANCE = 0.01                    # the inverter's duty cycle against the ring's
 FORCED_ALLOWANCE = 2                     # output periods a forced state may miscount
@@ -36,7 +36,7 @@ def read_modulus(time, modulus, at):
     return nearest
 
 
-def fdiv_periods(time, vco, fdiv, modulus, end2, vdd, skipped=0):
+def fdiv_periods(time, vco, fdiv, modulus, end2, vdd, skipped=0, enable=None):
     """Return [(modulus, VCO edges, high, gap to the load point)] for every counted fdiv period.
 
     The high time runs from the rise of fdiv to its fall, and the gap from the fall to the next
@@ -44,6 +44,12 @@ def fdiv_periods(time, vco, fdiv, modulus, end2, vdd, skipped=0):
     threshold = vdd / 2
     vco_edges = measure.rising_edges(time, vco, threshold)
     rises = measure.rising_edges(time, fdiv, threshold)
+    if enable is not None and enable[0] < threshold:
+        # A rise of the integer divider before frac_en rises is no period of the chain.
+        switched = measure.rising_edges(time, enable, threshold)
+        if switched.size == 0:
+            raise measure.MeasureError("frac_en never rises")
+        rises = rises[rises > switched[0]]
     falls = falling_edges(time, fdiv, threshold)
     loads = measure.rising_edges(time, end2, threshold)
     if rises.size < skipped + 2:
@@ -118,8 +124,8 @@ def retiming(time, vco, clock, end2, start, rises, vdd, skipped=0):
 
 def run_figures(path, vdd, table, needed, fastest=False):
     """Counts, high times and load gaps of a run counted from the first rise of fdiv."""
-    time, (vco, fdiv, modulus, clock, end2, start) = measure.read_wrdata(path, NAMES)
-    periods, rises, vco_edges = fdiv_periods(time, vco, fdiv, modulus, end2, vdd)
+    time, (vco, fdiv, modulus, clock, end2, start, enable) = measure.read_wrdata(path, NAMES)
+    periods, rises, vco_edges = fdiv_periods(time, vco, fdiv, modulus, end2, vdd, enable=enable)
     check_order(path, [period[0] for period in periods], table, needed)
     if vco_edges.size < 20:
         raise measure.MeasureError(f"{path}: the input clock gives {vco_edges.size} edges")
@@ -141,8 +147,8 @@ def run_figures(path, vdd, table, needed, fastest=False):
 def forced_figures(path, vdd, table, needed):
     """Leading miscounted periods after a forced state, and the miscounts: those past the allowance
     among the leading ones, and every one after the first right period."""
-    time, (vco, fdiv, modulus, clock, end2, start) = measure.read_wrdata(path, NAMES)
-    periods, _, _ = fdiv_periods(time, vco, fdiv, modulus, end2, vdd)
+    time, (vco, fdiv, modulus, clock, end2, start, enable) = measure.read_wrdata(path, NAMES)
+    periods, _, _ = fdiv_periods(time, vco, fdiv, modulus, end2, vdd, enable=enable)
     check_order(path, [period[0] for period in periods], table, needed)
     wrong = [count != modulus_read for modulus_read, count, _, _ in periods]
     recovery = next((index for index, miss in enumerate(wrong) if not miss), len(wrong))

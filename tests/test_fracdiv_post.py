@@ -51,7 +51,7 @@ def pulses(rises, falls):
 
 
 def write_record(path, counts, read=None, period=FAST, highs=None, setups=None, extras=None,
-                 skip_pulse=None, skip_vco=None, names=fracdiv_post.NAMES):
+                 skip_pulse=None, skip_vco=None, enable=None, names=fracdiv_post.NAMES):
     """An ideal ring and divider: fdiv period i lasts counts[i] VCO periods and the modulus
     source shows read[i] from just after the fall of period i - 1."""
     count = len(counts)
@@ -77,6 +77,7 @@ def write_record(path, counts, read=None, period=FAST, highs=None, setups=None, 
         "v(modulus)": trace(read[0], changes),
         "v(xmmd.end2)": pulses(captures - np.array(setups), captures + period / 2),
         "v(xmmd.start)": pulses(starts, starts + period),
+        "v(frac_en)": trace(VDD, []) if enable is None else trace(0.0, [] if enable == "never" else [(enable, VDD)]),
     }
     grid = np.unique(np.concatenate([times for times, _ in waves.values()] + [[edges[-1] + period]]))
     columns = [grid] + [np.interp(grid, *waves[name]) for name in names]
@@ -90,8 +91,8 @@ def short_run(tmp_path, counts=SHORT, **options):
 
 
 def write_idle(path, current=-2e-6):
-    time = np.linspace(0, 8e-9, 81)
-    values = np.where(time < 3.5e-9, 100 * current, current)
+    time = np.linspace(0, 12e-9, 121)
+    values = np.where(time < 5.5e-9, 100 * current, current)
     np.savetxt(path, np.column_stack([time, values]), header="time i(vmmd)", comments="")
     return path
 
@@ -415,3 +416,27 @@ def test_a_forced_miscount_past_two_periods_is_a_miscount_of_the_row(tmp_path):
     rows = all_figures(tmp_path, {"forced": {"counts": counts, "read": FORCED}})
     assert rows["forced_recovery_periods"] == 1
     assert rows["miscounts"] == 1
+
+
+# MODE SWITCH
+def test_a_rise_before_frac_en_rises_is_no_period(tmp_path):
+    # the first pulse stands for the integer divider's, passed by the mux before frac_en rises
+    counts = [9] + list(SHORT)
+    path = write_record(tmp_path / "switch.txt", counts, read=[SHORT[0]] + list(SHORT),
+                        enable=(FIRST_EDGE + 5) * FAST)
+    figures = fracdiv_post.run_figures(path, VDD, SHORT, len(SHORT), fastest=True)
+    assert figures["miscounts"] == 0
+    assert figures["periods"] == len(SHORT)
+
+
+def test_the_same_record_counted_from_its_first_rise_miscounts(tmp_path):
+    counts = [9] + list(SHORT)
+    path = write_record(tmp_path / "switch.txt", counts, read=[SHORT[0]] + list(SHORT))
+    with pytest.raises(measure.MeasureError, match="the table holds"):
+        fracdiv_post.run_figures(path, VDD, SHORT, len(SHORT))
+
+
+def test_frac_en_that_never_rises_fails(tmp_path):
+    path = write_record(tmp_path / "never.txt", SHORT, enable="never")
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        fracdiv_post.run_figures(path, VDD, SHORT, len(SHORT))
