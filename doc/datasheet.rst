@@ -197,7 +197,7 @@ The mode is built in two parts. The first, with the fractional divider in the to
      - C unit tests at 800, 900, 915 and 1000 MHz, at the carries and on input out of range
    * - div23_tspc, div_mmd, mmd_buffer and the fdiv mux in the top
      - built
-     - fracdiv (extracted core, every other block as its schematic): 0 miscounts at tt, ss and ff over every modulus, the crossings and 66 cycles of the modulator's output; the timing below
+     - fracdiv (extracted core, every other block as its schematic): 0 miscounts at tt, ss and ff over every modulus, the crossings, the steps, 16 cycles of the modulator's output and six starts; the timing below
    * - cold start at 915 MHz
      - runs, does not lock
      - logic bench with the event model, RTL: listed misses on the unscaled loop
@@ -213,10 +213,15 @@ Its own buffer (mmd_buffer) takes it from the vco tap beside the integer divider
 With frac_en low the buffer holds the chain's clock low and every cell is held statically, and the chain draws only leakage (idle_current_ua in fracdiv). The buffer's input stays on the tap as a load, which the vco rows include.
 The last cell is also held while the extension leaves it out (moduli 12 to 15).
 
-The chain takes a new modulus once a cycle at its load point, the rise of end2 in the chain. There five kit flip-flops clocked from end2 latch modulus[4:0], and the bits set the period that starts there.
+The cells stay held after frac_en rises until the chain's clock runs: two static kit flip-flops, reset while frac_en is low and clocked on the fall of the chain's clock, release them on the second fall. Software may therefore set fractional mode before it enables the PLL, with the ring still stopped.
+fdiv first rises at the first load point after the release, so the first period of fdiv counts the modulus presented at the inputs.
+
+The chain takes a new modulus once a cycle at its load point, the rise of end2 in the chain. Five kit latches, open while end2 is high, pass modulus[4:0] to the cells, and the bits set the period that starts there.
 fdiv rises one input period after the load point, where a kit flip-flop clocked from the first cell's clock node retimes end2, so its rise lies one clock-to-output after a VCO edge at every modulus.
 It falls with the last active cell's modout, which gives a high phase of 4 + 4·p2 + 2·p1 + p0 input periods from 16 to 31 and 4 + 2·p1 + p0 from 12 to 15. That is 25 to 48% duty over the modulator's moduli 13 to 23, and 17% at 24, the least.
 The controller changes the modulus on the fall of fdiv, and the flow times its modulus outputs to the gap from that fall to the next load point.
+
+fracdiv measures the loaded ring's tap at the fastest and slowest setting with short runs, then clocks the chain from a kit clock inverter at 0.95 of that period, at the ring's duty cycle and with edges no faster than the ring's, through every modulus, the crossings of 15/16 and 12/31 both ways and, at the fastest setting, the modulator's largest steps and the steps 15 to 17 and 18 to 16. The modulus bits change 2.5 ns after the fall of fdiv, the latest that the logic's timing allows. Sixteen cycles of the modulator's own output at N_int = 16 run on the ring, where the setup margin and the delay spread are read. The start runs raise frac_en 1 us before the clock starts and at four phases of a running clock's period, and a last run starts the cells from the state in which the chain before its start hold counted M - 1 at every period. Every period is counted between rises of fdiv from the first rise after frac_en rises.
 
 .. list-table::
    :header-rows: 1
@@ -225,39 +230,12 @@ The controller changes the modulus on the fall of fdiv, and the flow times its m
      - tt
      - ss
      - ff
-   * - Fastest / slowest VCO setting (MHz)
-     - 1436 / 441.2
-     - 1191 / 331.3
-     - 1931 / 664.8
-   * - Miscounts over the sequence, both settings
-     - 0 of 138
-     - 0 of 136
-     - 0 of 140
-   * - High phase at 12 / 16 / 23 / 31, least of both settings (input periods)
-     - 4.04 / 4.03 / 10.30 / 10.29
-     - 4.03 / 4.02 / 10.28 / 10.28
-     - 4.04 / 4.04 / 10.37 / 10.36
-   * - Least gap from the fall of fdiv to the next load point (input periods)
-     - 6.83
-     - 6.78
-     - 6.87
-   * - end2 ahead of the retiming clock edge, least, fastest setting (ps)
-     - 337.5
-     - 384.7
-     - 223.6
-   * - Spread of fdiv's rise after its VCO edge over the sequence, fastest setting (ps)
-     - 12.6
-     - 21.4
-     - 6.4
-   * - Chain and buffer current with frac_en low, ring held (uA)
-     - 0.0049
-     - 0.096
-     - 0.33
+{{FRACDIV_TABLE}}
 
-The high phase follows the formula within 0.06 input periods at the fastest setting. At the slowest setting the moduli with p2 high run about 0.7 input periods short of it (7.30 against 8 at 20 at tt), which moves only the fall, the edge the controller clocks on.
-The kit flip-flop's setup for a rising D from its Liberty, at a 10 ps clock and a 0.1 ns data slew, is about 0.07 ns at tt, 0.24 ns at ss (1.60 V, 100 °C) and 0.04 ns at ff (1.95 V, -40 °C), so end2 leads it by at least 140 ps.
-The rise of fdiv moves with the modulus sequence by up to 21.4 ps at ss, more than a few ps, so the event model of the fractional loop will carry it as a modulus-dependent delay.
-These figures come from fracdiv in the CI run named under Runs. Its period-finding run is shorter than in the CI run of commit a803392, which read the high phases within 0.011 input periods, the setup margins within 0.1 ps and the spreads as 11.6, 22.7 and 6.1 ps.
+The high phase follows the formula within 0.07 input periods at the fastest setting. At the slowest setting the moduli with p2 high run about 0.7 input periods short of it, which moves only the fall, the edge the controller clocks on.
+The kit flip-flop's setup for a rising D from its Liberty, at a 10 ps clock and a 0.1 ns data slew, is about 0.07 ns at tt, 0.24 ns at ss (1.60 V, 100 °C) and 0.04 ns at ff (1.95 V, -40 °C), so end2 leads it by at least 170 ps.
+The spread of fdiv's rise is read over the modulator's 16 cycles on the ring, moduli 14 to 19. The bench before this one ran the whole sequence on the ring, on the chain before its start hold, and read 12.6, 21.4 and 6.4 ps over every modulus. The event model of the fractional loop is to carry the larger figure until the new chain is read over every modulus on the ring.
+These figures come from fracdiv in the CI run named under Runs.
 
 Electrical characteristics
 --------------------------
@@ -708,7 +686,7 @@ Crossings
      - 57.7
      - 59.2
 
-Every row of the specification holds at every crossing. ``make crossings`` still exits non-zero, because the divider bench prints no figure for the fractional divider's row, which is not built yet and stands in signoff/pending.
+Every row of the specification holds at every crossing. When these runs were made the divider bench still carried the fractional divider and printed no figure for its row, so ``make crossings`` exited non-zero. The fractional divider's start runs were run alone at ss_cold and ff_hot_low (signoff sim of fracdiv_starts in benches/crossings.toml, 25 December, extracted core): 0 miscounts over 16 and 17 periods, and the forced start counted right from its first period at ss_cold and from its second at ff_hot_low. The divider bench in its present form, clocked from the kit inverter at the ring's measured period, counted every period at all four crossings, with the inverter's edges 1.13 to 1.69 times the ring's (signoff sim of divider in benches/crossings.toml, 25 December). The whole target has not been rerun since.
 At ss and -40 °C the smallest overlap, 1.69%, is under the plan's 2% target, and band 0 reaches 1057 MHz at the high tap.
 The tap settles within 1 mV in 93.5 ns there, after the sequencer's 80 ns wait, which moves a 256-cycle count by a small part of an edge.
 

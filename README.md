@@ -193,9 +193,9 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 
 signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, the two-core CI budget, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
 - CI held to two cores took 118 min 37 s on commit e6e2312, against the plan's 90 minutes and only just inside CI's limit of 120, so a slower host would time out. fracdiv took 61.7 CPU-minutes where the plan budgeted 15. The savings taken since a803392 (about 15 CPU-minutes on the logic, the flow and the bandwidth bench) were lost in this host's run-to-run spread, and the next part's fractional benches will add about 35 CPU-minutes more (signoff/pending, ci_two_core_budget; CPU and wall time). Merging the core's transistor fingers whatever the order of source and drain (57 transistors in place of 123) took a two-core run of .ci/run to 86 min 38 s and 163.1 CPU-minutes, but that run's loop bench at ff stopped after its bias run on the PFD that powers up with up set (Design review, V24), so the merge is not taken until the PFD is held reset while en_pump is low. That reset is built and the loop bench then starts at every corner, but the eight-core run of both (commit 06ff3ae) lost pfdcp's mismatch sample 5 at tt to a varactor overflow in its operating point, so neither is taken yet; with them a whole two-core run would take about 91 minutes (Design failures, Continuous integration over its two-core budget, item 13).
-- fracdiv starts the chain with frac_en high, from whatever state the operating point gives its cells. Started so on the merged core, the chain counted one input period short at every modulus and held that count for the whole run at tt; released from its held state 2 ns after the start, as on the chip, it counted right at tt, ss and ff. Whether a disturbance in fractional mode can reach that state is open (Design failures, Fractional divider one period short after a start from the operating point).
-- The loop decks, the divider bench, the start-up bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. In the start-up run at tt it moved the ring's frequency by at most 0.03% in any 40 ns window (Design failures, Fractional divider's cost in the integer runs). The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (Design failures, Fractional divider one period long at 2.9 GHz at tt).
-- fdiv's rise in fractional mode moves with the modulus sequence by up to 21.4 ps at ss (fracdiv's delay_spread_ps), which the fractional event model of the next part is to carry.
+- The fractional divider's cells are held until its clock runs, and fdiv first rises at a load point, so fractional mode may be set before the PLL is enabled. The state in which the chain before that change counted one input period short at every modulus was reached from a held start of the old chain, and it is fracdiv's forced start: the present chain counts right from its first or second period there at tt, ss, ff, ss_cold and ff_hot_low. What held the old chain in that state is not found (Design failures, Fractional divider released with its clock stopped, and its first period after a start).
+- The loop decks, the divider bench, the start-up bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. In the start-up run at tt it moved the ring's frequency by at most 0.03% in any 40 ns window (Design failures, Fractional divider's cost in the integer runs). The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (Design failures, Fractional divider one period long at 2.9 GHz at tt). It starts with frac_en high at its operating point, which leaves the chain's start flip-flops to that point, and it has not been run on the present chain.
+- fdiv's rise in fractional mode moved with the modulus sequence by up to 21.4 ps at ss over every modulus on the chain before its start hold. fracdiv now reads the spread over the modulator's 16 cycles on the ring only (delay_spread_ps, moduli 14 to 19), so the fractional event model of the next part is to carry the larger figure until the present chain is read over every modulus on the ring.
 - The logic bench's three fractional cold starts at 915 MHz are listed misses: on the loop that is not yet scaled for fractional mode, the phase error less the quantization term spreads over 137 to 220 ps in the last 50 cycles.
 - The 16-sample mismatch run spreads the static phase error by 11.6 ps rms against the design review's aim of 8 ps. Three resizings of the PFD drivers did not lower it, because the low end of the window follows the timing between up and upb (Design failures, Mismatch spread of the static phase error).
 - The event model ends near its fitted static offset (-1.95 ps at tt) rather than the transistors' locked mean (-41.6 ps), because the integral pump's fixed charge a cycle moves with vint and the trim code more than one offset scaled by Ii can follow. Ki is read from a quadratic through the three taps, about 10% below the slope at the locked vint.
@@ -203,7 +203,7 @@ signoff/pending lists every row and part that is not met or not built, with its 
 - The loop bench requires the committed parameter set to have been fitted on its netlist, by the netlist's text digest. A host whose Magic wrote the core's extraction differently would fail the loop bench until `make params` is run there.
 - The fit reads the ring's creep after en_vco from 600 ns runs. At ss the ring slows by a further 0.15% over the next 2 us, which those runs do not see.
 - At ff the transistor loop's phase error still drifts over the last 10 cycles of the model's count (locked_error_ps 10.53).
-- The divshort, biascheck and taps benches carry no row, so `signoff run` leaves them out. `make crossings` has not been run since the fractional divider joined the top, and fracdiv is not among its benches.
+- The divshort, biascheck and taps benches carry no row, so `signoff run` leaves them out. `make crossings` has not been run whole since the fractional divider joined the top. Its fracdiv_starts runs (the fractional divider's start runs at ss_cold and ff_hot_low) and the present divider bench at all four crossings were run one by one (datasheet, Crossings).
 - The static phase error meets the specification's 100 ps everywhere but misses the plan's 50 ps target at ff (64.7 ps, extracted) and in the mismatch run (58.1 ps).
 - The pfdcp bench takes Kp/Ki from the simulated netlist's varactor sizes (1/3), while the vco bench measures 0.39 to 0.47.
 - The flow times the logic with the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty, the nearest views to the specification's corners, and gives the logic's power at those two corners only.
