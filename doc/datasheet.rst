@@ -230,10 +230,53 @@ fracdiv measures the loaded ring's tap at the fastest and slowest setting with s
      - tt
      - ss
      - ff
-{{FRACDIV_TABLE}}
+   * - Fastest / slowest VCO setting, from the ring probes (MHz)
+     - 1431 / 435.5
+     - 1182 / 325.4
+     - 1931 / 659.4
+   * - Tap's duty cycle, fastest / slowest setting (%)
+     - 54.3 / 53.2
+     - 54.7 / 53.8
+     - 55.8 / 55.0
+   * - Miscounts over every run, both settings and the starts
+     - 0 of 101
+     - 0 of 101
+     - 0 of 100
+   * - Miscounts of the start runs, clock stopped 1 us and four phases
+     - 0
+     - 0
+     - 0
+   * - Periods of the forced start before it counts right
+     - 1
+     - 1
+     - 0
+   * - High phase at 12 / 16 / 23 / 31, least of both settings (input periods)
+     - 4.05 / 4.05 / 10.31 / 10.30
+     - 4.04 / 4.04 / 10.28 / 10.28
+     - 4.06 / 4.06 / 10.39 / 10.39
+   * - Least gap from the fall of fdiv to the next load point (input periods)
+     - 6.79
+     - 6.72
+     - 6.86
+   * - end2 ahead of the retiming clock edge, least, the modulator's cycles on the ring (ps)
+     - 331.3
+     - 377.8
+     - 216.2
+   * - Spread of fdiv's rise after its VCO edge, the modulator's cycles on the ring (ps)
+     - 0.91
+     - 0.98
+     - 0.81
+   * - Inverter's edges against the ring's, least ratio
+     - 1.06
+     - 1.05
+     - 1.18
+   * - Chain and buffer current with frac_en low, ring held (uA)
+     - 0.0039
+     - 0.069
+     - 0.0010
 
 The high phase follows the formula within 0.07 input periods at the fastest setting. At the slowest setting the moduli with p2 high run about 0.7 input periods short of it, which moves only the fall, the edge the controller clocks on.
-The kit flip-flop's setup for a rising D from its Liberty, at a 10 ps clock and a 0.1 ns data slew, is about 0.07 ns at tt, 0.24 ns at ss (1.60 V, 100 °C) and 0.04 ns at ff (1.95 V, -40 °C), so end2 leads it by at least 170 ps.
+The dfxtp_1 that was the retiming flip-flop before the start hold has a setup for a rising D, from its Liberty at a 10 ps clock and a 0.1 ns data slew, of about 0.07 ns at tt, 0.24 ns at ss (1.60 V, 100 °C) and 0.04 ns at ff (1.95 V, -40 °C), which end2 would clear by at least 130 ps. The setup of the dfrtp_1 that replaced it has not been read from its Liberty.
 The spread of fdiv's rise is read over the modulator's 16 cycles on the ring, moduli 14 to 19. The bench before this one ran the whole sequence on the ring, on the chain before its start hold, and read 12.6, 21.4 and 6.4 ps over every modulus. The event model of the fractional loop is to carry the larger figure until the new chain is read over every modulus on the ring.
 These figures come from fracdiv in the CI run named under Runs.
 

@@ -336,7 +336,7 @@ The first landing of the fractional mode was read as a designer would, and its C
 Review of the fractional divider in the top and of the CI budget
 -----------------------------------------------------------------
 
-A clean clone of the landed fractional divider was run as CI runs it, held to two cores and on eight, and its benches were read. The divider counted every period of its sequence, but its bench was CI's longest run, a start with fractional mode set before the PLL was enabled was not covered, and the benches' CPU did not fit the two-core budget. The findings below are those that this change covers.
+A clean clone of the landed fractional divider was run as CI runs it, held to two cores and on eight, and its benches were read. The divider counted every period of its sequence, but its bench was CI's longest run, a start with fractional mode set before the PLL was enabled was not covered, and the benches' CPU did not fit the two-core budget. The table holds the findings that are fixed. V29 (the merged core's mismatch scaling), V31 (the ring's creep) and V32 (the start of the fractional transistor loop) are not yet fixed.
 
 .. list-table::
    :header-rows: 1
@@ -351,17 +351,17 @@ A clean clone of the landed fractional divider was run as CI runs it, held to tw
      - fracdiv ran the extracted ring and the integer divider through about 2,600 input periods a corner at 50 points a period: 54.2 CPU-minutes in a two-core run, more than every other block bench together, and on eight cores it started 17 minutes into the run and ran 27 minutes a corner.
      - serious
      - Short probes of the loaded ring read the tap's period, duty cycle and 20 to 80% edges. A kit clock inverter, fed by a pulse through 1 kohm at 0.95 of the ring's period and loaded so that its edges are no faster than the ring's, then clocks the chain through the sweep, the crossings, the steps and the start runs, with its duty cycle trimmed to the ring's. Only the modulator's 16 cycles run on the ring at 50 points a period, where the setup margin and the delay spread are read. The integer divider bench is driven the same way, and frac_divider_counts stands beside the loop-level rows.
-     - {{V28_COVER}}
+     - fracdiv in the eight-core run of ``.ci/run`` on commit 6716535: 0 miscounts at tt, ss and ff over 101, 101 and 100 periods, the inverter's edges 1.05 to 1.18 times the ring's and its duty cycle within 0.61 points of it. fracdiv took {{FRACDIV_CPU}} CPU-minutes over three corners against its envelope of 18, which is over (Design failures, Continuous integration over its two-core budget). The divider bench counted right at tt, ss and ff and at the four crossings, and its fault still gives 18 miscounts at tt.
    * - V30
      - frac_en comes straight from its register, so fractional mode set before the PLL is enabled released the cells with their clock stopped for the 1 us bias wait, and the ring then started them from whatever state leakage left. A start from the operating point had divided by M - 1 at every modulus.
      - serious
      - Two static reset flip-flops on the chain's clock hold the cells until the clock runs, fdiv first rises at the first load point after the release, and the modulus latches are open while end2 is high, so the first period counts the bits presented.
-     - {{V30_COVER}}
+     - fracdiv's start runs at tt, ss and ff in the same run: frac_en raised 1 us before the clock starts and at four phases of a running clock's period, 0 miscounts from the first rise of fdiv. The forced start from the cells' state in which the chain before this fix counted M - 1 counted right from its second, second and first period. The start runs alone at ss_cold and ff_hot_low (signoff sim of fracdiv_starts, 25 December): 0 miscounts, the forced start right from its first and second period. The mechanism that held the old chain in that state is not found (Design failures, Fractional divider released with its clock stopped, and its first period after a start).
    * - V33
      - The first CPU envelopes summed to about 177 CPU-minutes, over what two cores run in 90 minutes, and no bench's CPU was held against its envelope.
      - serious
      - make cpu prints each bench's CPU beside its envelope. fracdiv and the divider bench run their sequences from the inverter, and the divider bench with its fault falls from 13.5 to about 5 CPU-minutes.
-     - {{V33_COVER}}
+     - make cpu in the eight-core and two-core runs of ``.ci/run`` (README, CPU and wall time), each bench beside its envelope. {{V33_RESULT}}
 
 What was run
 ------------
@@ -371,6 +371,8 @@ The design runs of V13 to V15 (make lock, make noise, make modelcheck and make -
 The rows V11, V12 and V17 to V19 were covered by the two runs of ``.ci/run`` on commit 2b79412 and ``make lock`` on a fresh clone of it. The spur step study was not rerun since the parameter sets before the smaller Cp, and it did not confirm the 20 ps step.
 
 The covering runs of V20 to V22 are signoff sim fracdiv at tt, ss and ff on the circuits of commit ff871d3 with the extracted core (24 December), and those of V23 are the runs named in its row.
+
+The covering runs of V28, V30 and V33 are the runs of ``.ci/run`` on clean clones named in their rows, on eight cores and held to two, and signoff sim of the start runs alone at two crossings (25 December), with the VCO core extracted from its drawing and every other block as its schematic.
 
 The covering runs of Q1, Q4 and Q5 are the logic bench and the C unit tests in the two-core run of ``.ci/run`` on a clean clone of commit f4c03c6 (exit 0, 78 min 39 s) and the eight-core run of commit 187a5b3, and that of Q2 is fracdiv with the benches named in its row. Q3 has no covering run yet.
 

@@ -120,7 +120,7 @@ Fractional divider released with its clock stopped, and its first period after a
    Fixed: two static reset flip-flops, held reset while frac_en is low and clocked on the fall of the chain's clock, release the cells on the second fall after frac_en; until then the held state is restored in every low phase of the clock. The retiming flip-flop and the output latch are held low until end2 first falls after the release, so fdiv first rises at a load point, and the modulus latches are latches open while end2 is high, so the held cells take the bits presented at the release. From the schematic, every period from the first rise of fdiv counted its modulus over 12 to 31, the crossings 15/16 and 12/31 both ways and the steps 15 to 17 and 18 to 16, at 1.43, 1.19 and 1.93 GHz and at 0.43 GHz, with the bits changing 2.65 ns after the fall of fdiv, from frac_en raised at six phases of the input period (runt pulses from the buffer of 0.27 to 1.15 V peak among them) and from frac_en raised 1 us before the clock started: 0 miscounts in 272 periods (signoff sim of a private bench at tt, ss and ff, 25 December). The chain has 40 devices more, and the bench's tt run at 1.43 GHz took 104.7 against 86.6 s of CPU, the two run side by side.
    A bench that starts with frac_en already high at its operating point leaves the two flip-flops to that operating point: at tt and ff it released the cells there, and with the clock then stopped for 1 us the first period at ff counted 27 for 18 (schematic, the same bench). On the chip the register resets frac_en low, which resets them, so such a case must raise frac_en after the start.
    Not found: the state that divided by M - 1 (Fractional divider one period short after a start from the operating point). A logic model of the four cells (fo and modout of each, all 256 states, every modulus and a 200-entry random sequence with the bits loaded at each rise of end2) leaves no load-to-load period wrong after the first. On the old schematic at tt (the private bench), 76 random draws of every cell's stored nodes and the latch outputs (seed 1) and 16 draws at random levels (seed 7) miscounted at most the first period after the first rise of fdiv, and 128 combinations of fo and the node behind modout (those with the last cell's node low, y and ym matched, the clock low at the start) counted every period. The new chain, started from the same 128 with its flip-flops and arming latch set released, counted every period in 110 of them and a first period of 28 for 18 in the other 18, all with the third cell's end2 starting low, so the latches start closed and the first rise comes from the retiming flip-flop's starting state, not from a load point (the latch outputs were not recorded, so the 28 is read as bits left by the operating point); every period after the first was right. A short copy of fracdiv's tt deck started from its operating point on the merged core counted right too.
-   The state was then reached from a held start of the old chain driven from the kit inverter at tt, with the modulus bits changing 2.5 ns after the fall of fdiv: after a first period of 6 for 18 the chain counted M - 1 at every later period (ngspice outside signoff on fracdiv's tt deck, 25 December). Its cells' stored nodes at 100.09 ns, at a rising edge of the pulse, are fracdiv's forced start (benches/fracdiv_forced.inc). Started from them with its flip-flops and arming latch released, the new chain counted 17 for 18 in its first period and every later period right {{FORCED_RESULT}}. Open: the mechanism that held the old chain in that state.
+   The state was then reached from a held start of the old chain driven from the kit inverter at tt, with the modulus bits changing 2.5 ns after the fall of fdiv: after a first period of 6 for 18 the chain counted M - 1 at every later period (ngspice outside signoff on fracdiv's tt deck, 25 December). Its cells' stored nodes at 100.09 ns, at a rising edge of the pulse, are fracdiv's forced start (benches/fracdiv_forced.inc). Started from them with its flip-flops and arming latch released, the new chain counted 17 for 18 in its first period and every later period right at tt and ss, and every period right at ff (forced_recovery_periods 1, 1 and 0 in fracdiv, signoff sim, 25 December). Open: the mechanism that held the old chain in that state.
 
 Fractional divider bench with one deck for the ring and the inverter
    The first form of the bench switched the ring and the inverter in and out of one deck with .if on a parameter. Any .if, even .if (1), left 45 of the kit's own parameters undefined when the deck was parsed with the corner's models (signoff sim fracdiv at tt, 25 December), so the deck never ran.
@@ -372,7 +372,7 @@ Continuous integration over its two-core budget
 
    The benches that did not change took 16 to 49% more CPU in that run than in the eight-core run of commit 969a51f (loop 38.7 against 33.3, model 44.1 against 37.7, fracdiv 56.4 against 46.4, vco 11.2 against 7.5 CPU-minutes), so the two-core run did not run at a lower rate than the eight-core one, as the runs of f4c03c6 had. In the run of e6e2312 the logic bench with its two faults took 3.7 CPU-minutes against 9.9, the flow 5.0 against 8.6 and the bandwidth bench with its fault 22.1 against 26.7. fracdiv took 61.7 against 56.4 over the same time points and pfdcp 14.3 against 11.6 with unchanged decks, so this host's spread from run to run swallowed the savings.
 
-   The fix being taken runs the fractional divider's modulus sequence without the ring. Short runs of the loaded ring with the chain held read the tap's period and duty cycle, and a kit clock inverter driven at 0.95 of that period clocks the chain through the sweep, the crossings and the start runs. Only the modulator's own cycles stay on the ring, because the tap's edge and the chain's load on it move the delay to the rise of fdiv. Its CPU is not yet measured. The other savings taken, and the trials that were not, are listed below.
+   The fix being taken runs the fractional divider's modulus sequence without the ring. Short runs of the loaded ring with the chain held read the tap's period and duty cycle, and a kit clock inverter driven at 0.95 of that period clocks the chain through the sweep, the crossings and the start runs. Only the modulator's own cycles stay on the ring, because the tap's edge and the chain's load on it move the delay to the rise of fdiv. The integer divider bench is driven the same way (items 15 and 16). The other savings taken, and the trials that were not, are listed below.
 
    .. list-table::
       :header-rows: 1
@@ -498,8 +498,24 @@ Continuous integration over its two-core budget
         - 13.9 against 43.0 s
         - the charge of the later cycles 6e-17 to 2.8e-16 C against -1.3e-17 to 1.4e-17 C, and the PFD's delay 420 against 382 ps
         - not taken, the step stays
+      * - 15\. fracdiv's sequence from a kit clock inverter at 0.95 of the ring's period, only the modulator's 16 cycles on the ring, and six start runs (signoff sim fracdiv, 25 December, tt alone, ss and ff beside other runs)
+        - 524.6, 499.6 and 559.5 s a corner against about 1,080 s a corner in the two-core run of d63373f
+        - the high phases within 0.07 input periods of the formula as before. The delay spread is now read over the modulator's 16 cycles only, 0.81 to 0.98 ps against 6.4 to 21.4 ps over every modulus on the ring before.
+        - taken
+      * - 16\. Divider bench from the same inverter, the ring in short probes only (signoff sim divider, 25 December)
+        - 36 to 51 s a corner against 128 to 139 s, its fault 39.0 s at tt
+        - the duty within 0.06 points, the slowest frequency 1 to 1.3% lower because the 24 ns probe sees the ring still creeping, and the fault's miscounts 18 against 17 at tt
+        - taken
+      * - 17\. Device bypass in fracdiv's inverter decks, which hold no pump and no ring (signoff sim fracdiv at tt, 25 December)
+        - 3.2 against 4.8 ms a time step, and 36.6 against 47.7 s on a 200 ns piece
+        - the high phases and load gaps within 0.006 input periods. The operating point at ff was spoiled (Device bypass and the operating point at ff), so the forced start runs without it.
+        - taken, but not for the forced start
+      * - 18\. Coarser steps in the inverter decks: a largest step of a tenth of the period in place of a twenty-fifth, pulse edges of a quarter period, trtol = 20, reltol = 3e-3 (ngspice outside signoff on a 200 ns piece at tt, 25 December)
+        - none, 4%, none and 16% fewer time points
+        - the step follows the pulse's breakpoints and the chain's own edges, about 44 points a period at the fastest setting and 64 at the slowest
+        - the largest step of a tenth taken, as it changes nothing. The looser reltol was not taken.
 
-   Open: the two-core budget (signoff/pending, ci_two_core_budget). With the merged core and the PFD's reset (item 13) a run would stand near 91 minutes and 172 CPU-minutes, just over, before the next part's fractional benches add about 35 more. The large shares left are fracdiv (48.6 CPU-minutes in the run of 3df6d91, the chain about two thirds of it), the model bench (30.2, of which the fit's creep runs about half) and the loop's closed runs.
+   Open: the two-core budget (signoff/pending, ci_two_core_budget). fracdiv still takes about 26 CPU-minutes over three corners against its envelope of 18, because the chain grew by the start hold (about a fifth of its CPU) and the inverter runs cost 0.14 CPU-s a period at the fastest setting and 0.22 at the slowest, where the trial behind the envelope read 0.14 for both. {{CI_BUDGET_RESULT}} With the merged core and the PFD's reset (item 13) still to come, the large shares left are the model bench (the fit's creep runs about half of it), the loop's closed runs and fracdiv.
 
 Logic
 -----

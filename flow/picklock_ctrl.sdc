@@ -36,14 +36,15 @@ set_output_delay {*}$ref_outside -min 0.0 $analog_outputs
 
 # MODULUS
 # The divider latches the modulus at its load point, the rise of end2 in the chain, which comes at
-# least 6.78 input periods after the fall of fdiv (the least of the fracdiv bench over its sequence
+# least 6.72 input periods after the fall of fdiv (the least of the fracdiv bench over its sequence
 # at tt, ss and ff, both VCO settings; fdiv rises one input period after the load point, where the
-# chain's end2 is retimed). The shortest input period is the fastest VCO setting, 1932 MHz at ff.
+# chain's end2 is retimed). The shortest input period is the fastest VCO setting, 1932 MHz at ff,
+# where the least gap is 6.86 input periods.
 # Every div_clk register is inverted, so at_mean_arrival has no reference pin and the budget
 # starts at the slow corner's mean clock arrival at the registers.
 set vco_period [expr {1 / 1.932}]
-set load_gap 6.75 ;# input periods from the fall of fdiv to the load point, below the least measured
-set latch_path 0.5 ;# the modulus bits' wires and the kit dfxtp's setup in the divider
+set load_gap 6.75 ;# input periods from the fall of fdiv to the load point, below the least at ff
+set latch_path 0.5 ;# the modulus bits' wires and the kit latch's setup in the divider
 set modulus_outputs [get_ports {modulus[*]}]
 set modulus_budget [expr {$load_gap * $vco_period - $latch_path + [mean_clock_arrival div_clk slow]}]
 set_output_delay -clock div_clk -clock_fall -max [expr {$div_period - $modulus_budget}] $modulus_outputs

@@ -32,8 +32,8 @@ xextend end3 p4 vss vss vdd vdd modin2 sky130_fd_sc_hd__or2b_1
 * The load point is the rise of end2, once a cycle in both ranges. The latches are open while end2
 * is high and closed at its fall; the bits they hold set the period that starts at the load point,
 * and the first cell reads its bit four input periods later. The logic changes mod[4:0] on the fall
-* of fdiv, which comes after end2 falls and at least 6.78 input periods before the next load
-* (fracdiv, every corner), because fdiv rises one input period after the load point and falls at
+* of fdiv, which comes after end2 falls and at least 6.72 input periods before the next load
+* (fracdiv at tt, ss and ff, 6.86 at ff), because fdiv rises one input period after the load point and falls at
 * least 8 before the next rise. At 1.93 GHz the logic's clock tree and clock-to-output have about
 * 3 ns, the flow's constraint on the modulus outputs. While the cells are held end2 is high, so the
 * latches follow mod[4:0] and the first cycle after a start counts the bits presented at the release.

@@ -39,7 +39,7 @@ The datasheet, doc/datasheet.rst, gives the pins, the operation and programming,
 
 ## Results
 
-Every figure below comes from the CI run of commit e6e2312 held to two cores on 24 December (`.ci/run` on a clean clone, `signoff run -j 2`, exit 0 after 118 min 37 s), unless a paragraph below names another run. Since the runs of commit f4c03c6 the fractional divider's buffer loads the vco tap, a kit mux sits in fdiv's path and the model's parameter sets were refitted, so many figures moved a little. Since the run of commit 969a51f the start-up bench leaves the held chain out and the bandwidth bench starts its ring points from shared cold starts; of the figures below only the start-up settling times moved (117.6 and 138.5 ns at tt and ss before). Since a803392 the logic's event model and the flow's settings changed and the vco, divider and fracdiv benches run shorter; of the figures below only the flow's slacks and the logic's area moved (0.208 and 2.584 ns, 35 881 um2 before), and fracdiv's within 0.011 input periods and 1.3 ps (datasheet). Later commits than e6e2312 change documents and comments only. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
+Every figure below comes from the CI run of commit 6716535 on eight cores on 25 December (`.ci/run` on a clean clone with an empty HOME, `signoff run -j 8`, exit 0 after 31 min 38 s), unless a paragraph below names another run. Against the two-core run of commit e6e2312 only the divider's and the fractional divider's figures moved, because both benches now clock their dividers from a kit inverter at 0.95 of the period that short probes of the loaded ring read: the slowest setting reads about 1.3% lower, since a 24 ns probe sees the ring still creeping. The other benches did not change. Of their figures the loop's locked errors, the static phase errors, the flow's slacks and the model's bandwidth and margin were read again in this run and are the same as below; the rest come from the run of e6e2312 and were not compared line by line. In the divider and fracdiv rows, "extracted ring probes" marks the ring's figures read on the extracted core, while the divider's counts come from the inverter's runs. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -54,10 +54,10 @@ Every figure below comes from the CI run of commit e6e2312 held to two cores on 
 | Integral tuning at band 0 / band 63 (%) | | 14.9 / 6.5 | 10.5 / 4.1 | 18.5 / 9.4 | extracted, vco |
 | Kp/Ki over nine bands | | 0.39 to 0.44 | 0.39 to 0.47 | 0.39 to 0.42 | extracted, vco |
 | VCO core power at band 32 (mW) | | 5.52 | 4.26 | 7.63 | extracted, vco |
-| Divider miscounts, fastest and slowest VCO setting, N = 16, 18, 20 | 0 | 0 | 0 | 0 | extracted, divider |
-| Fastest / slowest VCO setting (MHz) | | 1434 / 441 | 1190 / 331 | 1932 / 664 | extracted, divider |
-| fdiv duty, least / greatest (%) | 40 to 60, a design target | 44.8 / 51.4 | 44.7 / 51.1 | 45.0 / 51.9 | extracted, divider |
-| Fractional divider miscounts over the modulus sequence, fastest and slowest VCO setting | 0 | 0 | 0 | 0 | extracted, fracdiv |
+| Divider miscounts, fastest and slowest VCO setting, N = 16, 18, 20 | 0 | 0 | 0 | 0 | extracted ring probes, divider |
+| Fastest / slowest VCO setting, from 12 and 24 ns probes (MHz) | | 1431 / 435 | 1182 / 325 | 1933 / 658 | extracted, divider |
+| fdiv duty, least / greatest (%) | 40 to 60, a design target | 44.9 / 51.5 | 44.7 / 51.2 | 45.0 / 52.0 | extracted ring probes, divider |
+| Fractional divider miscounts over the modulus sequence and six starts, fastest and slowest VCO setting | 0 | 0 | 0 | 0 | extracted ring probes and ring run, fracdiv |
 | Static phase error (ps) | at most 100 | 26.3 | 29.2 | 64.7 | extracted, pfdcp |
 | Static phase error, worst of 16 mismatch samples (ps) | at most 100 | 58.1 | | | extracted, pfdcp |
 | Static phase error over the 16 mismatch samples, least / mean / spread (ps, ps rms) | spread at most 8, a design review aim | 18.0 / 36.3 / 11.6 | | | extracted, pfdcp |
@@ -124,24 +124,27 @@ The taps bench (`make -j 2 taps`, signoff sim at each corner on commit 5ef2cc0, 
 
 ### CPU and wall time
 
-`.ci/run` ran on a clean clone of commit e6e2312 with an empty HOME and nothing else running, held to two cores (`taskset -c 0,1`, so `signoff run -j 2`), on 24 December. It exited with 0 after 118 min 37 s of wall time and 225.3 CPU-minutes (user and system time of the whole run, /usr/bin/time), with signoff's spec check at 6385 s and its faults check at 663 s, and 4 of 4 faults caught. That is over the plan's budget of 90 minutes, and only just inside CI's limit of 120: the budget is not met, and it stands in signoff/pending (ci_two_core_budget, and Design failures, Continuous integration over its two-core budget). The run of commit a803392 before it took 119 min 25 s and 230.3 CPU-minutes on two cores, and the same code on all eight cores (commit b7a488b, documents only) 39 min 40 s and 206.3 CPU-minutes. The eight-core run of e6e2312 was not made. The CPU of each bench below is the sum of its own printed CPU figure over its corners and samples, from `make cpu`; the rest of the run (the unit tests, the drawn core, the Verilator build and signoff itself) is the difference to the whole.
+`.ci/run` ran on clean clones with an empty HOME and nothing else running, on all eight cores (commit 6716535, `signoff run -j 8`) and held to two cores (`taskset -c 0,1`, so `signoff run -j 2`, commit {{TWO_COMMIT}}, which differs from 6716535 in comments and documents only), on 25 December. CPU is user and system time of the whole run (/usr/bin/time). Each bench's CPU is the sum of its own printed CPU figure over its corners and samples, from `make cpu`, which prints it beside the plan's envelope. The envelopes of the loop, model, bandwidth, pfdcp, vco and startup benches assume the core's fingers merged as in the design failures (Continuous integration over its two-core budget, item 13), which is not yet taken.
 
-| Bench | CPU-minutes, three corners, two cores (e6e2312) | two cores (a803392) | eight cores (b7a488b) | Plan's aim |
-|---|---|---|---|---|
-| loop (64 to 77 cycles and the 20-cycle window at 20 ps, no fit) | 38.5 | 38.7 | 37.1 | the model's count and 20 cycles |
-| model (fit with the ring's creep, cold starts with the RTL, C bring-up on Verilator, jitter estimate) | 46.3 | 44.1 | 41.6 | about 10 a corner for the fit |
-| bandwidth (the fit that bandwidth and margin need, the RTL's search and trim) | 11.2 | 12.7 | 11.7 | |
-| fracdiv (the fractional divider on the ring at its fastest and slowest settings) | 61.7 | 56.4 | 46.9 | about 15 |
-| pfdcp, three corners and 16 mismatch samples | 14.3 | 11.6 | 10.9 | |
-| vco and divider | 17.9 | 17.8 | 16.6 | |
-| startup | 7.1 | 6.4 | 5.5 | |
-| logic (36 cases), reset and flow | 6.3 | 11.7 | 10.2 | |
-| fault on the bandwidth row (the bandwidth bench again) | 10.9 | 14.0 | 11.3 | at most 5 minutes a corner on one core |
-| faults on the divider, the band search and the modulator | 6.4, 1.3, 1.1 | 7.7, 3.9, 2.9 | 5.9, 3.1, 2.9 | |
-| Sum of the lines | 222.9 | 228.0 | 203.9 | |
-| Whole .ci/run | 225.3 CPU-min, 118.6 min wall | 230.3 CPU-min, 119.4 min wall | 206.3 CPU-min, 39.7 min wall | 90 and 45 min wall |
+| Run | Wall time | CPU-minutes | Budget |
+|---|---|---|---|
+| Eight cores, 6716535 | 31 min 38 s | 162.7 | 45 min |
+| Two cores, {{TWO_COMMIT}} | {{TWO_WALL}} | {{TWO_CPU}} | 90 min |
 
-Between the two two-core runs the logic bench and its two faults fell from 9.9 to 3.7 CPU-minutes, the flow from 8.6 to 5.0 and the bandwidth bench with its fault from 26.7 to 22.1, from the faster event model and the flow's settings (Design failures, Continuous integration over its two-core budget). fracdiv ran the same number of time points as before to within 0.2% and took 9% more CPU, pfdcp 23% more with unchanged decks, so the same work cost up to a quarter more CPU from one run to the next on this host, and the savings do not show in the whole.
+| Bench, three corners | CPU-min, eight cores | CPU-min, two cores | Envelope |
+|---|---|---|---|
+| loop | 35.5 | {{C_loop}} | 42 |
+| model | 38.5 | {{C_model}} | 26 |
+| bandwidth and the fault on its row | 10.2 + 10.4 | {{C_bandwidth}} | 20 |
+| fracdiv (probes, the sequence from the inverter, six starts, 16 modulator cycles on the ring) | 27.1 | {{C_fracdiv}} | 18 |
+| pfdcp, with 16 mismatch samples | 11.7 | {{C_pfdcp}} | 8 |
+| vco | 9.5 | {{C_vco}} | 7 |
+| divider and the fault on it | 2.1 + 1.9 | {{C_divider}} | 7 |
+| startup | 6.0 | {{C_startup}} | 6 |
+| logic, reset, flow and the two logic faults | 1.1 + 0.0 + 4.0 + 1.0 + 1.1 | {{C_logic}} | 8 |
+| Sum of the benches | 158.5 | {{C_sum}} | 142 |
+
+The eight-core run is inside its 45 minutes. fracdiv is over its envelope by about half: its inverter runs cost 0.14 CPU-s a period at the fastest setting and 0.22 at the slowest, and the start hold added about a fifth to the chain's CPU, where the envelope assumed 0.14 for both (Design failures, Continuous integration over its two-core budget, item 15). The divider bench with its fault fell from 13.5 to 4.0 CPU-minutes. {{TWO_SENTENCE}}
 
 ## Loop bring-up
 
