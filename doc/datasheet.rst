@@ -369,19 +369,19 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - 0
      - 0
      - extracted, divider
-   * - Fastest / slowest VCO setting (MHz)
+   * - Fastest / slowest VCO setting, from 12 and 24 ns probes (MHz)
      -  
-     - 1434 / 441
-     - 1190 / 331
-     - 1932 / 664
+     - 1431 / 435
+     - 1182 / 325
+     - 1933 / 658
      - extracted, divider
    * - fdiv duty, least / greatest (%)
      - 40 to 60, a design target
-     - 44.8 / 51.4
-     - 44.7 / 51.1
-     - 45.0 / 51.9
-     - extracted, divider
-   * - Fractional divider miscounts over the modulus sequence, fastest and slowest VCO setting
+     - 44.9 / 51.5
+     - 44.7 / 51.2
+     - 45.0 / 52.0
+     - extracted ring probes, divider
+   * - Fractional divider miscounts over the modulus sequence and six starts, fastest and slowest VCO setting
      - 0
      - 0
      - 0
@@ -774,8 +774,8 @@ Plots
 Runs
 ----
 
-The electrical table, the jitter table and the fractional divider's table come from the run of ``.ci/run`` on a clean clone of commit e6e2312 held to two cores (``signoff run -j 2``, 24 December, exit 0). Against the run of commit a803392 only the flow's slacks, the logic's area and fracdiv's figures moved, by the amounts given with them. Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
-The chain's own design bench, ``make mmd``, is not a CI bench. The figures from it in the design failures were run on 24 December.
+The electrical table and the jitter table come from the run of ``.ci/run`` on a clean clone of commit e6e2312 held to two cores (``signoff run -j 2``, 24 December, exit 0). Against the run of commit a803392 only the flow's slacks, the logic's area and fracdiv's figures moved, by the amounts given with them. The fractional divider's table and the divider's rows come from the run of ``.ci/run`` on a clean clone of commit 6716535 on eight cores (``signoff run -j 8``, 25 December, exit 0), in which the loop's, the static phase error's, the flow's and the bandwidth bench's figures read as in the run of e6e2312. Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
+The chain's own design bench, ``make mmd``, is not a CI bench. The figures from it in the design failures were run on 24 December, on the chain before its start hold.
 The extracted/bare-schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner, 22 December), and the tuning curves from ``make vco`` on the extraction; the VCO core has not changed since.
 The crossings come from ``make crossings`` and ``make margins`` on commit 5ef2cc0, which has the circuits of 0b757ea and older parameter sets that neither target reads. The lock and phase-noise plots come from ``make lock`` and ``make noise`` on commit a1d4c27, whose circuits, model and parameter sets are those of 0b757ea.
 The spur and TIE come from the loop run's 20 reference cycles past the model's count, at the run's 20 ps step, which the step study at tt did not confirm (TIE 7.32, 5.94 and 3.61 ps and spur -57.67, -56.14 and -58.78 dBc at 20, 10 and 5 ps, from one preset on the parameter sets before the smaller Cp). The step study was not rerun.

@@ -351,7 +351,7 @@ A clean clone of the landed fractional divider was run as CI runs it, held to tw
      - fracdiv ran the extracted ring and the integer divider through about 2,600 input periods a corner at 50 points a period: 54.2 CPU-minutes in a two-core run, more than every other block bench together, and on eight cores it started 17 minutes into the run and ran 27 minutes a corner.
      - serious
      - Short probes of the loaded ring read the tap's period, duty cycle and 20 to 80% edges. A kit clock inverter, fed by a pulse through 1 kohm at 0.95 of the ring's period and loaded so that its edges are no faster than the ring's, then clocks the chain through the sweep, the crossings, the steps and the start runs, with its duty cycle trimmed to the ring's. Only the modulator's 16 cycles run on the ring at 50 points a period, where the setup margin and the delay spread are read. The integer divider bench is driven the same way, and frac_divider_counts stands beside the loop-level rows.
-     - fracdiv in the eight-core run of ``.ci/run`` on commit 6716535: 0 miscounts at tt, ss and ff over 101, 101 and 100 periods, the inverter's edges 1.05 to 1.18 times the ring's and its duty cycle within 0.61 points of it. fracdiv took {{FRACDIV_CPU}} CPU-minutes over three corners against its envelope of 18, which is over (Design failures, Continuous integration over its two-core budget). The divider bench counted right at tt, ss and ff and at the four crossings, and its fault still gives 18 miscounts at tt.
+     - fracdiv in the eight-core run of ``.ci/run`` on commit 6716535: 0 miscounts at tt, ss and ff over 101, 101 and 100 periods, the inverter's edges 1.05 to 1.18 times the ring's and its duty cycle within 0.61 points of it. fracdiv took 27.1 on eight cores and 23.6 held to two CPU-minutes over three corners against its envelope of 18, which is over (Design failures, Continuous integration over its two-core budget). The divider bench counted right at tt, ss and ff and at the four crossings, and its fault still gives 18 miscounts at tt.
    * - V30
      - frac_en comes straight from its register, so fractional mode set before the PLL is enabled released the cells with their clock stopped for the 1 us bias wait, and the ring then started them from whatever state leakage left. A start from the operating point had divided by M - 1 at every modulus.
      - serious
@@ -361,7 +361,7 @@ A clean clone of the landed fractional divider was run as CI runs it, held to tw
      - The first CPU envelopes summed to about 177 CPU-minutes, over what two cores run in 90 minutes, and no bench's CPU was held against its envelope.
      - serious
      - make cpu prints each bench's CPU beside its envelope. fracdiv and the divider bench run their sequences from the inverter, and the divider bench with its fault falls from 13.5 to about 5 CPU-minutes.
-     - make cpu in the eight-core and two-core runs of ``.ci/run`` (README, CPU and wall time), each bench beside its envelope. {{V33_RESULT}}
+     - make cpu in the eight-core and two-core runs of ``.ci/run`` (README, CPU and wall time), each bench beside its envelope. The eight-core run of 6716535 took 31 min 38 s and 162.7 CPU-minutes and the two-core run of 62d97a5, which differs in comments and documents only, 80 min 51 s and 152.0 CPU-minutes, both inside their budgets. fracdiv, the model, bandwidth, pfdcp, vco and startup benches are still over their envelopes, and the next part's benches do not fit until the merged core's savings land.
 
 What was run
 ------------

@@ -515,7 +515,7 @@ Continuous integration over its two-core budget
         - the step follows the pulse's breakpoints and the chain's own edges, about 44 points a period at the fastest setting and 64 at the slowest
         - the largest step of a tenth taken, as it changes nothing. The looser reltol was not taken.
 
-   Open: the two-core budget (signoff/pending, ci_two_core_budget). fracdiv still takes about 26 CPU-minutes over three corners against its envelope of 18, because the chain grew by the start hold (about a fifth of its CPU) and the inverter runs cost 0.14 CPU-s a period at the fastest setting and 0.22 at the slowest, where the trial behind the envelope read 0.14 for both. {{CI_BUDGET_RESULT}} With the merged core and the PFD's reset (item 13) still to come, the large shares left are the model bench (the fit's creep runs about half of it), the loop's closed runs and fracdiv.
+   Open: fracdiv still takes about 26 CPU-minutes over three corners against its envelope of 18, because the chain grew by the start hold (about a fifth of its CPU) and the inverter runs cost 0.14 CPU-s a period at the fastest setting and 0.22 at the slowest, where the trial behind the envelope read 0.14 for both. .ci/run on clean clones then took 31 min 38 s and 162.7 CPU-minutes on eight cores (commit 6716535) and 80 min 51 s and 152.0 CPU-minutes held to two (commit 62d97a5, comments and documents only after 6716535), both with exit 0 on 25 December, so both wall-time budgets hold for now. The next part's fractional benches (about 32 CPU-minutes by their envelopes) do not fit yet. With the merged core and the PFD's reset (item 13) still to come, the large shares left are the model bench (the fit's creep runs about half of it), the loop's closed runs and fracdiv.
 
 Logic
 -----

@@ -124,27 +124,27 @@ The taps bench (`make -j 2 taps`, signoff sim at each corner on commit 5ef2cc0, 
 
 ### CPU and wall time
 
-`.ci/run` ran on clean clones with an empty HOME and nothing else running, on all eight cores (commit 6716535, `signoff run -j 8`) and held to two cores (`taskset -c 0,1`, so `signoff run -j 2`, commit {{TWO_COMMIT}}, which differs from 6716535 in comments and documents only), on 25 December. CPU is user and system time of the whole run (/usr/bin/time). Each bench's CPU is the sum of its own printed CPU figure over its corners and samples, from `make cpu`, which prints it beside the plan's envelope. The envelopes of the loop, model, bandwidth, pfdcp, vco and startup benches assume the core's fingers merged as in the design failures (Continuous integration over its two-core budget, item 13), which is not yet taken.
+`.ci/run` ran on clean clones with an empty HOME and nothing else running, on all eight cores (commit 6716535, `signoff run -j 8`) and held to two cores (`taskset -c 0,1`, so `signoff run -j 2`, commit 62d97a5, which differs from 6716535 in comments and documents only), on 25 December. CPU is user and system time of the whole run (/usr/bin/time). Each bench's CPU is the sum of its own printed CPU figure over its corners and samples, from `make cpu`, which prints it beside the plan's envelope. The envelopes of the loop, model, bandwidth, pfdcp, vco and startup benches assume the core's fingers merged as in the design failures (Continuous integration over its two-core budget, item 13), which is not yet taken.
 
 | Run | Wall time | CPU-minutes | Budget |
 |---|---|---|---|
 | Eight cores, 6716535 | 31 min 38 s | 162.7 | 45 min |
-| Two cores, {{TWO_COMMIT}} | {{TWO_WALL}} | {{TWO_CPU}} | 90 min |
+| Two cores, 62d97a5 | 80 min 51 s | 152.0 | 90 min |
 
 | Bench, three corners | CPU-min, eight cores | CPU-min, two cores | Envelope |
 |---|---|---|---|
-| loop | 35.5 | {{C_loop}} | 42 |
-| model | 38.5 | {{C_model}} | 26 |
-| bandwidth and the fault on its row | 10.2 + 10.4 | {{C_bandwidth}} | 20 |
-| fracdiv (probes, the sequence from the inverter, six starts, 16 modulator cycles on the ring) | 27.1 | {{C_fracdiv}} | 18 |
-| pfdcp, with 16 mismatch samples | 11.7 | {{C_pfdcp}} | 8 |
-| vco | 9.5 | {{C_vco}} | 7 |
-| divider and the fault on it | 2.1 + 1.9 | {{C_divider}} | 7 |
-| startup | 6.0 | {{C_startup}} | 6 |
-| logic, reset, flow and the two logic faults | 1.1 + 0.0 + 4.0 + 1.0 + 1.1 | {{C_logic}} | 8 |
-| Sum of the benches | 158.5 | {{C_sum}} | 142 |
+| loop | 35.5 | 31.8 | 42 |
+| model | 38.5 | 35.2 | 26 |
+| bandwidth and the fault on its row | 10.2 + 10.4 | 9.4 + 10.7 | 20 |
+| fracdiv (probes, the sequence from the inverter, six starts, 16 modulator cycles on the ring) | 27.1 | 23.6 | 18 |
+| pfdcp, with 16 mismatch samples | 11.7 | 11.2 | 8 |
+| vco | 9.5 | 9.8 | 7 |
+| divider and the fault on it | 2.1 + 1.9 | 2.1 + 2.0 | 7 |
+| startup | 6.0 | 6.7 | 6 |
+| logic, reset, flow and the two logic faults | 1.1 + 0.0 + 4.0 + 1.0 + 1.1 | 1.1 + 0.0 + 3.7 + 1.2 + 1.1 | 8 |
+| Sum of the benches | 160.1 | 149.6 | 142 |
 
-The eight-core run is inside its 45 minutes. fracdiv is over its envelope by about half: its inverter runs cost 0.14 CPU-s a period at the fastest setting and 0.22 at the slowest, and the start hold added about a fifth to the chain's CPU, where the envelope assumed 0.14 for both (Design failures, Continuous integration over its two-core budget, item 15). The divider bench with its fault fell from 13.5 to 4.0 CPU-minutes. {{TWO_SENTENCE}}
+The eight-core run is inside its 45 minutes. fracdiv is over its envelope by a third to a half: its inverter runs cost 0.14 CPU-s a period at the fastest setting and 0.22 at the slowest, and the start hold added about a fifth to the chain's CPU, where the envelope assumed 0.14 for both (Design failures, Continuous integration over its two-core budget, item 15). The divider bench with its fault fell from 13.5 to 4.0 CPU-minutes. Held to two cores the run took 80 min 51 s, inside its 90 minutes, and both exited with 0, 4 of 4 faults caught and SIGNOFF OPEN on the pending rows only. The next part's fractional benches (frac and fracmodel, envelopes 20 and 12 CPU-minutes) would take the two-core run past 90 minutes unless the savings of the merged core land first.
 
 ## Loop bring-up
 
@@ -194,8 +194,8 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, the two-core CI budget, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
-- CI held to two cores took 118 min 37 s on commit e6e2312, against the plan's 90 minutes and only just inside CI's limit of 120, so a slower host would time out. fracdiv took 61.7 CPU-minutes where the plan budgeted 15. The savings taken since a803392 (about 15 CPU-minutes on the logic, the flow and the bandwidth bench) were lost in this host's run-to-run spread, and the next part's fractional benches will add about 35 CPU-minutes more (signoff/pending, ci_two_core_budget; CPU and wall time). Merging the core's transistor fingers whatever the order of source and drain (57 transistors in place of 123) took a two-core run of .ci/run to 86 min 38 s and 163.1 CPU-minutes, but that run's loop bench at ff stopped after its bias run on the PFD that powers up with up set (Design review, V24), so the merge is not taken until the PFD is held reset while en_pump is low. That reset is built and the loop bench then starts at every corner, but the eight-core run of both (commit 06ff3ae) lost pfdcp's mismatch sample 5 at tt to a varactor overflow in its operating point, so neither is taken yet; with them a whole two-core run would take about 91 minutes (Design failures, Continuous integration over its two-core budget, item 13).
+signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
+- CI now meets both wall-time budgets (80 min 51 s held to two cores, 31 min 38 s on eight; CPU and wall time), with about 9 minutes of the two-core budget left, but not every bench is inside its envelope. fracdiv takes 27.1 CPU-minutes over three corners on eight cores and 23.6 held to two, against its envelope of 18, and the model, bandwidth, pfdcp, vco and startup benches are over theirs until the core's fingers are merged. Merging the core's transistor fingers whatever the order of source and drain (57 transistors in place of 123) took a two-core run of .ci/run to 86 min 38 s and 163.1 CPU-minutes, but that run's loop bench at ff stopped after its bias run on the PFD that powers up with up set (Design review, V24), so the merge is not taken until the PFD is held reset while en_pump is low. That reset is built and the loop bench then starts at every corner, but the eight-core run of both (commit 06ff3ae) lost pfdcp's mismatch sample 5 at tt to a varactor overflow in its operating point, so neither is taken yet (Design failures, Continuous integration over its two-core budget, item 13). The next part's fractional benches will add about 32 CPU-minutes more (CPU and wall time).
 - The fractional divider's cells are held until its clock runs, and fdiv first rises at a load point, so fractional mode may be set before the PLL is enabled. The state in which the chain before that change counted one input period short at every modulus was reached from a held start of the old chain, and it is fracdiv's forced start: the present chain counts right from its first or second period there at tt, ss, ff, ss_cold and ff_hot_low. What held the old chain in that state is not found (Design failures, Fractional divider released with its clock stopped, and its first period after a start).
 - The loop decks, the divider bench, the start-up bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. In the start-up run at tt it moved the ring's frequency by at most 0.03% in any 40 ns window (Design failures, Fractional divider's cost in the integer runs). The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (Design failures, Fractional divider one period long at 2.9 GHz at tt). It starts with frac_en high at its operating point, which leaves the chain's start flip-flops to that point, and it has not been run on the present chain.
 - fdiv's rise in fractional mode moved with the modulus sequence by up to 21.4 ps at ss over every modulus on the chain before its start hold. fracdiv now reads the spread over the modulator's 16 cycles on the ring only (delay_spread_ps, moduli 14 to 19), so the fractional event model of the next part is to carry the larger figure until the present chain is read over every modulus on the ring.
