@@ -144,7 +144,7 @@ The taps bench (`make -j 2 taps`, signoff sim at each corner on commit 5ef2cc0, 
 | logic, reset, flow and the two logic faults | 1.1 + 0.0 + 4.0 + 1.0 + 1.1 | 1.1 + 0.0 + 3.7 + 1.2 + 1.1 | 8 |
 | Sum of the benches | 160.1 | 149.6 | 142 |
 
-The eight-core run is inside its 45 minutes. fracdiv is over its envelope by a third to a half: its inverter runs cost 0.14 CPU-s a period at the fastest setting and 0.22 at the slowest, and the start hold added about a fifth to the chain's CPU, where the envelope assumed 0.14 for both (Design failures, Continuous integration over its two-core budget, item 15). The divider bench with its fault fell from 13.5 to 4.0 CPU-minutes. Held to two cores the run took 80 min 51 s, inside its 90 minutes, and both exited with 0, 4 of 4 faults caught and SIGNOFF OPEN on the pending rows only. The next part's fractional benches (frac and fracmodel, envelopes 20 and 12 CPU-minutes) would take the two-core run past 90 minutes unless the savings of the merged core land first.
+The eight-core run is inside its 45 minutes. fracdiv is over its envelope by a third to a half: its inverter runs cost 0.14 CPU-s a period at the fastest setting and 0.22 at the slowest, and the start hold added about a fifth to the chain's CPU, where the envelope assumed 0.14 for both (Design failures, Continuous integration over its two-core budget, item 15). The divider bench with its fault fell from 13.5 CPU-minutes (6.4 + 7.1 in the two-core run of d63373f) to 4.0 and 4.1. Held to two cores the run took 80 min 51 s, inside its 90 minutes, and both exited with 0, 4 of 4 faults caught and SIGNOFF OPEN on the pending rows only. The next part's fractional benches (frac and fracmodel, envelopes 20 and 12 CPU-minutes) would take the two-core run past 90 minutes unless the savings of the merged core land first.
 
 ## Loop bring-up
 
