@@ -44,8 +44,8 @@ def main():
 
     # RATIO SCHEDULE FROM THE INVERTER
     # The inverter drives the tap's own devices from divider_chain.inc, and cdrive slows its edges
-    # to no faster than the ring's. At the fast setting it is 8 fF, not fracdiv's 6, because 6 fF
-    # left the inverter's rise only 0.8% slower than the ring's at ff, 1.71 V and 125 C.
+    # to no faster than the ring's. At the fast setting it is 8 fF, because 6 fF left the
+    # inverter's rise only 0.8% slower than the ring's at ff, 1.71 V and 125 C.
     records = {}
     for setting in SETTINGS:
         period = DRIVE_SPEEDUP * shapes[setting]["period"]

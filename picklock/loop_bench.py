@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from picklock import measure, spur
+from picklock.bench_runs import environment
 from picklock.model import events
 from picklock.netlist import netlist_digest
 from picklock.transistor_loop import (DIVIDE_RATIOS, NSEL, REFERENCE_PERIOD, RING_ON, STEP, LoopError, TransistorLoop,
@@ -23,13 +24,6 @@ SETTLED_CYCLES = 10
 WINDOW_CYCLES = 20
 CLOCK_VECTORS = ("v(clk_out)",)
 PARAMS = Path(__file__).resolve().parent / "model" / "params"
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise LoopError(f"{name} is not set")
-    return value
 
 
 def loop_nsel():

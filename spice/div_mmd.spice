@@ -47,9 +47,9 @@ xlatch4 mod4 load vss vss vdd vdd p4 sky130_fd_sc_hd__dlxtp_1  $ as xlatch0
 * RETIMED RISE
 * end2 settles three cell delays after a clock edge and is taken on the next one, so the rise of
 * fdiv_frac lies one clock-to-output after an input edge at every modulus. At 1.19 GHz (ss) the
-* three cells and the setup share one 841 ps input period; fracdiv reads end2 224 to 385 ps
-* ahead of the edge and a 6 to 23 ps spread of the rise over its sequence (with the dfxtp_1 that
-* the reset flip-flop replaced; from a kit inverter at 1.19 GHz, end2 leads by 372 to 375 ps at ss).
+* three cells and the setup share one 841 ps input period; fracdiv reads end2 216 to 378 ps
+* ahead of the edge over the modulator's cycles on the ring at ff and ss, and a spread of the
+* rise under 1 ps there (6 to 23 ps over every modulus with the dfxtp_1 it replaced).
 xretime clock end2 armed vss vss vdd vdd start sky130_fd_sc_hd__dfrtp_1  $ the kit's reset version of the dfxtp_1 it replaces, the same clock pin and output
 
 * ARMING
