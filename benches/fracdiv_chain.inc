@@ -14,21 +14,23 @@ xlogic fdiv 0 0 vdd vdd fdiv_load sky130_fd_sc_hd__inv_1
 
 * MODULUS SEQUENCER
 * An ideal master-slave pair counts the falls of fdiv while frac_en is high, as the logic's
-* div_clk does. Both switches see fdiv 2.2 ns late through four event-driven buffers, each shorter
-* than the shortest high phase, and the slave follows the master about 200 ps after the late fall
-* through its 300 ps time constant. The modulus bits therefore change about 2.5 ns after the fall
-* of fdiv, the logic's clock tree and clock-to-output at its slow corner, the latest that its
-* timing allows. The tables in fracdiv_moduli.inc map the count to the modulus; their generator
-* is picklock.fracdiv_sequence.
-aadc [fdiv] [fdiv_digital] fdiv_adc
-adelay1 fdiv_digital fdiv_d1 quarter_delay
-adelay2 fdiv_d1 fdiv_d2 quarter_delay
-adelay3 fdiv_d2 fdiv_d3 quarter_delay
-adelay4 fdiv_d3 fdiv_d4 quarter_delay
-adac [fdiv_d4] [fdiv_late] fdiv_dac
-.model fdiv_adc adc_bridge(in_low={vdd/2} in_high={vdd/2})
-.model quarter_delay d_buffer(rise_delay=0.55n fall_delay=0.55n)
-.model fdiv_dac dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+* div_clk does. Both switches see fdiv 2.3 ns late, through four stages of an RC and a threshold,
+* each shorter than the shortest high phase, and the slave follows the master about 200 ps after
+* the late fall through its 300 ps time constant. The modulus bits therefore change about 2.5 ns
+* after the fall of fdiv, the logic's clock tree and clock-to-output at its slow corner, the
+* latest that its timing allows. Event-driven buffers gave the same delay but cut the step at
+* every event, and a transmission line held it near 2 ps. The tables in fracdiv_moduli.inc map
+* the count to the modulus; their generator is picklock.fracdiv_sequence.
+.subckt late_stage in out
+bthreshold edge 0 v = {vdd}*(0.5 + 0.5*tanh(20*(v(in)/{vdd} - 0.5)))
+rdelay edge out 1k
+cdelay out 0 0.83p
+.ends
+xlate1 fdiv late1 late_stage
+xlate2 late1 late2 late_stage
+xlate3 late2 late3 late_stage
+xlate4 late3 late4 late_stage
+blate fdiv_late 0 v = {vdd}*(0.5 + 0.5*tanh(20*(v(late4)/{vdd} - 0.5)))
 bcounted counted 0 v = min(v(fdiv_late), v(frac_en))
 .model swmaster sw vt={vdd/2} vh=0.1 ron=1k roff=1e12
 .model swslave sw vt={-vdd/2} vh=0.1 ron=3k roff=1e12

@@ -130,9 +130,18 @@ Logic's delay as a transmission line in the fractional bench
    The bench's stand-in for the logic changed the modulus bits 2.5 ns after the fall of fdiv through an ideal transmission line. The line held the step near 2 ps all through the run, 146 460 time points for 821 input periods (about 178 a period) in the inverter run at the fastest setting at tt, which was stopped after several CPU-minutes (signoff sim fracdiv, 25 December).
    Fixed: four event-driven buffers of 0.55 ns each, each shorter than fdiv's shortest high phase, delay the counter's clock. The same run then took about 44 time points a period.
 
+Logic's delay through event-driven buffers
+   The buffers' analog-to-digital bridge kept its default delay of 1 ns, so the modulus bits changed 3.44 ns after the fall of fdiv, not 2.5 ns, later than the logic's timing allows. Every event also cut the step: in the inverter run at the fastest setting at tt the sequencer's events took the run from 3 553 to 6 490 time points and from 18 882 to 34 243 Newton iterations over its first 100 ns (ngspice outside signoff on fracdiv's tt deck, 25 December).
+   Fixed: four stages of an RC and a threshold, each 0.58 ns and shorter than fdiv's shortest high phase, delay the counter's clock, and the bits change 2.40 to 2.53 ns after the fall. The whole fastest run at tt then took 61.4 s of CPU, against 106.2 s in the two-core CI run of 62d97a5 (signoff sim fracdiv, 25 December).
+
+Fractional bench miscounting at ss at the slowest setting
+   With the event-driven buffers gone, the pulse's breakpoints alone cut the step at the inverter's edges, and between them the step grew to its largest, a tenth of the period. At ss the slowest setting's run then read 41 for 19, 16 for 24 and five more wrong periods, with a largest step of 292 ps, and four wrong periods at 195 ps. At 117 ps and at 80 ps it counted every period, and the same run at tt counted every period at 218 ps (ngspice outside signoff on fracdiv's decks, 25 December). The chain's own edges between the clock's need the shorter step, whatever the clock's period.
+   Fixed: every inverter run takes at most a tenth of the fastest setting's period a step at the corner (66 ps at tt, 85 ps at ss and 52 ps at ff), and the slowest setting counted every period at tt, ss and ff (signoff sim fracdiv, 25 December). At ff the shorter step is also the cheaper one, because at 80 ps Newton took 10.8 iterations a time point: a 200 ns piece of the slowest run took 56 780 iterations at 80 ps, 46 692 at 50 ps and 38 496 at 30 ps, where tt took 17 789 at 80 ps and 25 132 at 40 ps (ngspice outside signoff, 25 December).
+
 Inverter faster than the ring, or off its duty cycle
    With 6 fF on the inverter the fastest setting's rise read 59 ps against the ring's 78 ps at tt, and with 20 fF the slowest setting's rise read 0.981 of the ring's at ss. At ss the kit clock inverter's fall is up to 1.7 times its rise, so with the pulse at the ring's duty cycle the inverter's read 60.0% against the ring's 54.7% at the fastest setting (signoff sim fracdiv, 25 December).
    Fixed: 10 fF at the fastest setting and 24 fF at the slowest, and a short run with the chain held measures the inverter's duty cycle before each sequence so that the pulse is trimmed by the difference. The bench fails when either edge of the inverter is faster than the ring's, when its period is more than 1% off 0.95 of the ring's, or when its duty cycle is more than one point off the ring's.
+   The running chain loads the inverter more than the held one: at the fastest setting at tt the inverter's duty cycle read 0.45 points higher with the chain running, at a twenty-fifth and at a hundredth of the period, and the sequence runs' tenth of a period read its edges 13% slower than a twenty-fifth did (ngspice outside signoff on fracdiv's tt decks, 25 December). The trim run now runs the chain, and the inverter's edges are read there at a twenty-fifth of the period.
 
 Device bypass and the operating point at ff
    With .options bypass=1, the fractional bench's start runs at ff began from an operating point with vco, the chain's clock, end2 and fdiv between 0.85 and 1.14 V, which settled within 50 ps. Without bypass the same deck started at 0 V on those nodes (signoff sim fracdiv at ff and ngspice outside signoff, 25 December). The forced start reads its first periods from such a state, and at ff its record showed an fdiv rise at 0.3 ps.
@@ -514,6 +523,22 @@ Continuous integration over its two-core budget
         - none, 4%, none and 16% fewer time points
         - the step follows the pulse's breakpoints and the chain's own edges, about 44 points a period at the fastest setting and 64 at the slowest
         - the largest step of a tenth taken, as it changes nothing. The looser reltol was not taken.
+      * - 19\. Sequencer's delay as four stages of an RC and a threshold in place of event-driven buffers (Logic's delay through event-driven buffers; signoff sim fracdiv, 25 December)
+        - the fastest inverter run at tt 61.4 against 106.2 s, the slowest 71.2 against 120.6 s
+        - the bits change 2.40 to 2.53 ns after the fall of fdiv, against 3.44 ns. The delay spread on the ring at tt 0.26 against 0.91 ps, the setup margin 330.5 against 331.3 ps.
+        - taken
+      * - 19\. A smooth source with 48 ps edges in place of the pulse, whose breakpoints cut the step (ngspice outside signoff on fracdiv's tt decks, 25 December)
+        - none, the fastest run at tt 69.5 s at a twenty-fifth of the period against 61.4 s for the pulse at a tenth (signoff sim fracdiv)
+        - At the slowest setting at a twenty-fifth the inverter's duty cycle wandered from 50.7 to 52.7% from period to period and read 1.45 points off the ring's after the trim. At a fortieth it read 52.2% against 52.17% at a hundredth, at 22% more CPU. With no breakpoint at the clock's start, the stopped start ran at 6.5 points a period after it.
+        - not taken
+      * - 19\. Device bypass in the run of the modulator's cycles on the ring (ngspice outside signoff on fracdiv's tt deck, 25 December)
+        - 100.9 against 110.9 s
+        - the delay spread 1.45 against 0.26 ps, the setup margin 326.3 against 330.5 ps
+        - not taken
+      * - 19\. vntol 1e-4 and abstol 1e-10, or reltol 2e-3, in the inverter runs (ngspice outside signoff on a 150 ns piece of fracdiv's tt deck, 25 December)
+        - 5 and 2% fewer Newton iterations
+        - not read
+        - not taken
 
    Open: fracdiv still takes about 26 CPU-minutes over three corners against its envelope of 18, because the chain grew by the start hold (about a fifth of its CPU) and the inverter runs cost 0.14 CPU-s a period at the fastest setting and 0.22 at the slowest, where the trial behind the envelope read 0.14 for both. .ci/run on clean clones then took 31 min 38 s and 162.7 CPU-minutes on eight cores (commit 6716535) and 80 min 51 s and 152.0 CPU-minutes held to two (commit 62d97a5, comments and documents only after 6716535), both with exit 0 on 25 December, so both wall-time budgets hold for now. The next part's fractional benches (about 32 CPU-minutes by their envelopes) do not fit yet. With the merged core and the PFD's reset (item 13) still to come, the large shares left are the model bench (the fit's creep runs about half of it), the loop's closed runs and fracdiv.
 

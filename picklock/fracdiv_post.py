@@ -236,7 +236,7 @@ def figures(records, shapes, idle, vdd, speedup):
     for setting in ("fast", "slow"):
         drive = tap_shape(records[setting], vdd)
         ring = shapes[setting]
-        ratios += [drive["rise"] / ring["rise"], drive["fall"] / ring["fall"]]
+        ratios += [ring["drive_rise"] / ring["rise"], ring["drive_fall"] / ring["fall"]]
         duty_errors.append(abs(drive["duty"] - ring["duty"]))
         if abs(drive["period"] / (speedup * ring["period"]) - 1) > 0.01:
             raise measure.MeasureError(f"the inverter's clock runs at {drive['period']:g} s at the {setting} setting, "

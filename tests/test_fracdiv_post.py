@@ -108,7 +108,8 @@ def write_runs(folder, changes=None):
         options = dict(changes.get(name, {}))
         counts = options.pop("counts", counts)
         records[name] = write_record(folder / f"{name}.txt", counts, period=options.pop("period", period), **options)
-    shapes = {setting: {"period": period / SPEEDUP, "duty": 0.5, "rise": RING_EDGE, "fall": RING_EDGE}
+    shapes = {setting: {"period": period / SPEEDUP, "duty": 0.5, "rise": RING_EDGE, "fall": RING_EDGE,
+                        "drive_rise": EDGE, "drive_fall": EDGE}
               for setting, period in (("fast", FAST), ("slow", SLOW))}
     return records, shapes, write_idle(folder / "idle.txt")
 
@@ -267,6 +268,12 @@ def test_the_slower_edge_ratio_in_either_setting(tmp_path, setting, edge):
 def test_an_inverter_faster_than_the_ring_fails(tmp_path):
     with pytest.raises(measure.MeasureError, match="faster than the ring"):
         all_figures(tmp_path, shape_changes={"slow": {"fall": 2 * EDGE}})
+
+
+@pytest.mark.parametrize("setting", ["fast", "slow"])
+def test_a_trim_edge_faster_than_the_ring_fails(tmp_path, setting):
+    with pytest.raises(measure.MeasureError, match="faster than the ring"):
+        all_figures(tmp_path, shape_changes={setting: {"drive_rise": 0.9 * RING_EDGE}})
 
 
 @pytest.mark.parametrize("setting", ["fast", "slow"])
