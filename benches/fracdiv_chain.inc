@@ -18,9 +18,9 @@ xlogic fdiv 0 0 vdd vdd fdiv_load sky130_fd_sc_hd__inv_1
 * each shorter than the shortest high phase, and the slave follows the master about 200 ps after
 * the late fall through its 300 ps time constant. The modulus bits therefore change about 2.5 ns
 * after the fall of fdiv, the logic's clock tree and clock-to-output at its slow corner, the
-* latest that its timing allows. Event-driven buffers gave the same delay but cut the step at
-* every event, and a transmission line held it near 2 ps. The tables in fracdiv_moduli.inc map
-* the count to the modulus; their generator is picklock.fracdiv_sequence.
+* latest that its timing allows. Event-driven buffers cut the step at every event, and a
+* transmission line held it near 2 ps. The tables in fracdiv_moduli.inc map the count to the
+* modulus; their generator is picklock.fracdiv_sequence.
 .subckt late_stage in out
 bthreshold edge 0 v = {vdd}*(0.5 + 0.5*tanh(20*(v(in)/{vdd} - 0.5)))
 rdelay edge out 1k

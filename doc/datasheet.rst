@@ -221,7 +221,7 @@ fdiv rises one input period after the load point, where a kit flip-flop clocked 
 It falls with the last active cell's modout, which gives a high phase of 4 + 4·p2 + 2·p1 + p0 input periods from 16 to 31 and 4 + 2·p1 + p0 from 12 to 15. That is 25 to 48% duty over the modulator's moduli 13 to 23, and 17% at 24, the least.
 The controller changes the modulus on the fall of fdiv, and the flow times its modulus outputs to the gap from that fall to the next load point.
 
-fracdiv measures the loaded ring's tap at the fastest and slowest setting with short runs, then clocks the chain from a kit clock inverter at 0.95 of that period, at the ring's duty cycle and with edges no faster than the ring's, through every modulus, the crossings of 15/16 and 12/31 both ways and, at the fastest setting, the modulator's largest steps and the steps 15 to 17 and 18 to 16. The modulus bits change 2.5 ns after the fall of fdiv, the latest that the logic's timing allows. Sixteen cycles of the modulator's own output at N_int = 16 run on the ring, where the setup margin and the delay spread are read. The start runs raise frac_en 1 us before the clock starts and at four phases of a running clock's period, and a last run starts the cells from the state in which the chain before its start hold counted M - 1 at every period. Every period is counted between rises of fdiv from the first rise after frac_en rises.
+fracdiv measures the loaded ring's tap at the fastest and slowest setting with short runs, then clocks the chain from a kit clock inverter at 0.95 of that period, at the ring's duty cycle and with edges no faster than the ring's, through every modulus, the crossings of 15/16 and 12/31 both ways and, at the fastest setting, the modulator's largest steps and the steps 15 to 17 and 18 to 16. A short run with the chain counting trims the inverter's duty cycle and reads its edges, and the sequence runs take at most a tenth of the fastest setting's period a step. The modulus bits change 2.4 to 2.5 ns after the fall of fdiv, the latest that the logic's timing allows. Sixteen cycles of the modulator's own output at N_int = 16 run on the ring, where the setup margin and the delay spread are read. The start runs raise frac_en 1 us before the clock starts and at four phases of a running clock's period, and a last run starts the cells from the state in which the chain before its start hold counted M - 1 at every period. Every period is counted between rises of fdiv from the first rise after frac_en rises.
 
 .. list-table::
    :header-rows: 1
@@ -270,7 +270,7 @@ fracdiv measures the loaded ring's tap at the fastest and slowest setting with s
      - 1.06
      - 1.05
      - 1.18
-   * - Chain and buffer current with frac_en low, ring held (uA)
+   * - Chain and buffer current with frac_en low, tap held low (uA)
      - 0.0039
      - 0.069
      - 0.0010
@@ -729,7 +729,7 @@ Crossings
      - 57.7
      - 59.2
 
-Every row of the specification holds at every crossing. When these runs were made the divider bench still carried the fractional divider and printed no figure for its row, so ``make crossings`` exited non-zero. The fractional divider's start runs were run alone at ss_cold and ff_hot_low (signoff sim of fracdiv_starts in benches/crossings.toml, 25 December, extracted core): 0 miscounts over 16 and 17 periods, and the forced start counted right from its first period at ss_cold and from its second at ff_hot_low. The divider bench in its present form, clocked from the kit inverter at the ring's measured period, counted every period at all four crossings, with the inverter's edges 1.13 to 1.69 times the ring's (signoff sim of divider in benches/crossings.toml, 25 December). The whole target has not been rerun since.
+Every row of the specification holds at every crossing. The vco, pfdcp, startup and taps figures come from an earlier ``make crossings``, in which the divider bench still carried the fractional divider and gave no figure for its row. The divider bench in its present form, clocked from the kit inverter at the ring's measured period, counted every period at all four crossings, with the inverter's edges 1.13 to 1.69 times the ring's (signoff sim of divider in benches/crossings.toml, 25 December). The fractional divider's start runs, with the clock stopped for 1 us under frac_en, frac_en rising at four phases and the forced start, counted every period at ss_cold and ff_hot_low, 15 and 16 periods, and the forced start counted right from its first and its second period (``make crossing/fracdiv_starts/ss_cold crossing/fracdiv_starts/ff_hot_low`` on commit 90d93b9, 25 December, extracted core). The whole target has not been rerun since the fractional divider joined the top.
 At ss and -40 °C the smallest overlap, 1.69%, is under the plan's 2% target, and band 0 reaches 1057 MHz at the high tap.
 The tap settles within 1 mV in 93.5 ns there, after the sequencer's 80 ns wait, which moves a 256-cycle count by a small part of an edge.
 
