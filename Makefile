@@ -201,6 +201,21 @@ modelcheck: extracted
 	  if [ -n "$$figure" ]; then echo "N = $$ratio: $$figure"; else echo "N = $$ratio: no model error, see build/modelcheck_n$$ratio.txt"; status=1; fi; \
 	done; exit $$status
 
+# PFD AT EVERY START
+# The loop bench's bias run alone at every ratio and corner, one run a target (make -j 9 pfdstart),
+# each printing which PFD outputs its end state leaves high. The loop runs start from that state.
+PFDSTART_RUNS := $(foreach ratio,16 18 20,$(foreach corner,tt ss ff,pfdstart/$(ratio)/$(corner)))
+.PHONY: pfdstart $(PFDSTART_RUNS)
+
+pfdstart: $(PFDSTART_RUNS)
+	grep -H "^start_pfd_high = " $(foreach run,$(PFDSTART_RUNS),build/$(subst /,_,$(run))/spec/loop/$(word 3,$(subst /, ,$(run)))/command.log) \
+	  | tee build/pfdstart.txt
+	test $$(grep -c "= none$$" build/pfdstart.txt) -eq $(words $(PFDSTART_RUNS))
+
+$(PFDSTART_RUNS): pfdstart/%: extracted
+	ratio=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); out=build/pfdstart_$${ratio}_$$corner; \
+	rm -rf $$out; PICKLOCK_LOOP_START=1 PICKLOCK_LOOP_N=$$ratio $(SIM) loop --corner $$corner --out $$out > $$out.txt 2>&1 || true
+
 # LAYOUT
 .PHONY: layout layout_plot extracted
 # Magic exits 0 after a script error, so its log is read for one.

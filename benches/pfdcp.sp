@@ -50,7 +50,7 @@ xbdiv divs 0 0 vdda vdda div sky130_fd_sc_hd__buf_2
 * DEVICE UNDER TEST
 * cal_force stays low throughout, because a held vint would otherwise pull the tap it is switched to.
 vcal calf 0 0
-xpfd vdd 0 ref div up upb dn dnb pfd
+xpfd vdd 0 en ref div up upb dn dnb pfd
 xprop vdd 0 en up upb dn dnb icp t0 t1 t2 t3 t4 calf vcm vprop iint pump_prop
 xint vdd 0 en up upb dn dnb iint calf 0 0 tap_lo tap_mid tap_hi vint pump_int
 

@@ -11,7 +11,7 @@ from picklock.bench_runs import environment
 from picklock.model import events
 from picklock.netlist import netlist_digest
 from picklock.transistor_loop import (DIVIDE_RATIOS, NSEL, REFERENCE_PERIOD, RING_ON, STEP, LoopError, TransistorLoop,
-                                      target_hz)
+                                      pfd_state, target_hz)
 
 # The divider leads after the step, so the first pulses are down pulses. The model follows the
 # transistors more closely with this sign at every corner, because the large first pulses do not
@@ -158,10 +158,18 @@ def loop_mode():
     print(f"iptrim_code = {trim}")
     print(f"model_vint_v = {vint:.4f}")
 
+    transistors = TransistorLoop(header, netlist, vdd, folder, nsel=nsel)
+    if os.environ.get("PICKLOCK_LOOP_START", "").strip() == "1":
+        # make pfdstart: only the bias run, whose end is the state every loop run starts from
+        high = pfd_state(transistors.bias_run(band, trim), vdd)
+        print(f"start_pfd_high = {' and '.join(high) or 'none'}")
+        print(f"loop_bench_cpu_s = {measure.cpu_seconds() - before:.0f}")
+        return
+
     cycles = loop.settle_cycles(params, nsel, band, trim, INITIAL_ERROR)
     save_start(folder / "loop_start.json", band, trim, vint, integral_gain(params, band, vint), cycles, vdd)
-    transistors = TransistorLoop(header, netlist, vdd, folder, nsel=nsel)
     start, run = closed_run(transistors, load_start(folder / "loop_start.json"))
+    print("start_pfd_high = none")
     print(f"preset_vint_v = {start['vint']:.4f}")
     print(f"preset_passes = {start['passes']}")
     print(f"start_frequency_error_pct = {100 * start['frequency_error']:.4f}")

@@ -74,14 +74,6 @@ xmckick vdd vtap_hi vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd
 
 * VCM DECOUPLING
 * A 1 ns pump pulse of 160 uA lands on these capacitors before the buffer can react, so about 45 pF keeps the step under 5 mV.
-xcvcm0 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF a unit
-xcvcm1 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; same as xcvcm0
-xcvcm2 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; same as xcvcm0
-xcvcm3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; same as xcvcm0
-xcvcm4 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; same as xcvcm0
-xcvcm5 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; same as xcvcm0
-xmvcm0 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 ; gate oxide under the MIM array, about 8 pF
-xmvcm1 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 ; same as xmvcm0
-xmvcm2 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 ; same as xmvcm0
-xmvcm3 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 ; same as xmvcm0
+xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=6 mf=6 ; six units of 1.8 pF, mf for the kit's mismatch of six
+xmvcm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2 m=4 mult=4 ; gate oxide under the MIM array, four of about 8 pF
 .ends bias

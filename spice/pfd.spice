@@ -1,4 +1,4 @@
-.subckt pfd vdd vss ref div up upb dn dnb
+.subckt pfd vdd vss en_pump ref div up upb dn dnb
 
 * INPUT BUFFERS
 * Both inputs see the same two inverters and the same flip-flop clock load.
@@ -12,11 +12,14 @@ xffup refclk vdd rstb vss vss vdd vdd qup sky130_fd_sc_hd__dfrtp_1
 xffdn divclk vdd rstb vss vss vdd vdd qdn sky130_fd_sc_hd__dfrtp_1
 
 * RESET DELAY
-* A nand and two inverters hold the reset back, so that up and dn last about 250 ps at ss, the
+* A nand and two more gates hold the reset back, so that up and dn last about 250 ps at ss, the
 * shortest at which both pumps still reach full current. A longer pulse multiplies the up/down
 * mismatch into static phase error.
+* The first of the two is a nand with en_pump, so both flip-flops are held reset while the pumps
+* are off and whatever state the supply ramp left in them is cleared before en_pump rises. The
+* reset goes through the delay gates, not past them, so the pulse keeps its length.
 xrnand qup qdn vss vss vdd vdd rst0 sky130_fd_sc_hd__nand2_1
-xrd1 rst0 vss vss vdd vdd rst1 sky130_fd_sc_hd__inv_1
+xrd1 rst0 en_pump vss vss vdd vdd rst1 sky130_fd_sc_hd__nand2_1
 xrd2 rst1 vss vss vdd vdd rstb sky130_fd_sc_hd__inv_1
 
 * UP DRIVERS

@@ -7,7 +7,7 @@
 xbias vdd vss en_bias iai icp vcm vtap_lo vtap_mid vtap_hi bias
 
 * PHASE DETECTOR AND PUMPS
-xpfd vdd vss ref_in fdiv up upb dn dnb pfd
+xpfd vdd vss en_pump ref_in fdiv up upb dn dnb pfd
 xprop vdd vss en_pump up upb dn dnb icp iptrim0 iptrim1 iptrim2 iptrim3 iptrim4
 + cal_force vcm vprop iint pump_prop
 xint vdd vss en_pump up upb dn dnb iint cal_force cal_tap0 cal_tap1

@@ -255,3 +255,24 @@ def test_set_modulus_refuses_a_value_outside_the_divider(params, modulus):
     model = events.EventModel(params, 2)
     with pytest.raises((ValueError, TypeError)):
         model.set_modulus(modulus)
+
+
+def test_the_pfd_is_held_reset_while_en_pump_is_low(params):
+    model = events.EventModel(params, 2)
+    model.set_controls(1, 1, 0, 15, 2, 0, 0, 1)
+    run(model, 30)
+    # The ring and the divider run and the reference arrives, but neither flip-flop is set.
+    assert model.periods and model.phase_errors == []
+    assert not model.up and not model.dn
+    model.set_controls(1, 1, 1, 15, 2, 0, 0, 1)
+    run(model, 5, start=30)
+    assert len(model.phase_errors) >= 4
+
+
+def test_a_flip_flop_left_set_is_cleared_when_en_pump_falls(params):
+    model = events.EventModel(params, 2)
+    model.set_controls(1, 1, 1, 15, 2, 0, 0, 1)
+    run(model, 10)
+    model.up, model.reset_end = True, None
+    model.set_controls(1, 1, 0, 15, 2, 0, 0, 1)
+    assert not model.up and not model.dn and model.reset_end is None

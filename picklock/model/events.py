@@ -207,6 +207,10 @@ class EventModel:
             raise ValueError(f"control out of range: band {band}, iptrim {iptrim}, cal_tap {cal_tap}, nsel {nsel}")
         ring_was_on = self.ring_running
         self.en_bias, self.en_vco, self.en_pump = en_bias, en_vco, en_pump
+        if not en_pump:
+            # The PFD's flip-flops are held reset while en_pump is low, as the transistors' reset gate holds them.
+            self.up = self.dn = False
+            self.reset_end = None
         self.band, self.nsel, self.iptrim = band, nsel, iptrim
         self.cal_force, self.cal_tap = cal_force, cal_tap
         if self.ring_running and not ring_was_on:
@@ -285,7 +289,7 @@ class EventModel:
 
     # PHASE DETECTOR
     def _pfd_input(self, which, time):
-        if self.reset_end is not None:
+        if self.reset_end is not None or not self.en_pump:
             return
         if which == "ref" and not self.up:
             self.up, self.up_time = True, time

@@ -516,7 +516,7 @@ def pfd_circuit(vdd, reference, divider, cold):
 {pulse_train("divs", "divs", vdd, divider, cold)}
 xbref refs 0 0 vdd vdd ref sky130_fd_sc_hd__buf_2
 xbdiv divs 0 0 vdd vdd div sky130_fd_sc_hd__buf_2
-xpfd vdd 0 ref div up upb dn dnb pfd
+xpfd vdd 0 en_pump ref div up upb dn dnb pfd
 eprop propa 0 vcm 0 1
 vmprop vprop propa 0
 * vint is held through 100 Ohm, because trap integration rings on a capacitor pinned by a source.
