@@ -7,7 +7,6 @@ TRANSISTORS = ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt", "pfet
 MIM = ("cap_mim_m3_1", "cap_mim_m3_2")
 VARACTORS = ("cap_var_lvt", "cap_var_hvt")
 RESISTORS = ("res_high_po_0p35", "res_high_po_0p69")
-VARACTOR_TERMINAL_F = 0.15e-15  # the kit varactor's c3 and c4, which vm does not multiply
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
@@ -79,9 +78,9 @@ def format_number(value):
 # on the node they sit on. Junctions are linear in area and in perimeter beyond the width, so the sum
 # over the count simulates the same, unless a perimeter is under the width, where the model clamps.
 # The kit scales mismatch by its own count parameter, which ngspice's m leaves at 1, so a merged
-# instance carries that count too and averages as its fingers would. mult and mf change nothing
-# else. The varactor's vm also multiplies its charge and gate resistance, so it stands in for m, and
-# the two terminal capacitors that vm leaves alone are added for the other fingers.
+# instance carries that count too and averages as its fingers would. mult and mf change nothing else.
+# The varactor's count, vm, also multiplies its charge, and signoff's extraction check reads a
+# varactor's size from m alone, so merged varactors carry m and keep one finger's mismatch.
 class Group:
 
     def __init__(self, name, nodes, model, kind, sizes):
@@ -118,11 +117,19 @@ class Group:
             return [" ".join(words + [f"m={count}", f"mult={count}"])]
         if self.kind == "mim":
             return [" ".join(words + [f"m={count}", f"mf={count}"])]
-        terminal = format_number((count - 1) * VARACTOR_TERMINAL_F)
-        c0, c1, body = self.nodes
-        return [" ".join(words + [f"vm={count}"]),
-                f"C{self.name}_c0 {c0} {body} {terminal}",
-                f"C{self.name}_c1 {c1} {body} {terminal}"]
+        return [" ".join(words + [f"m={count}"])]
+
+
+# VARACTOR NODESET
+# An operating point found by gmin stepping can throw a varactor's inner node, which in DC hangs on
+# the varactor's gate resistance alone, over a hundred volts away, where the kit's charge expression
+# overflows cosh(). One mismatch sample of pfdcp did so at tt. Those nodes start at mid-rail.
+NODESET_V = 0.9
+
+
+def varactor_nodeset(groups):
+    entries = [f"v({group.name.lower()}.p2)={NODESET_V}" for group in groups if group.kind == "varactor"]
+    return [".nodeset " + " ".join(entries[k:k + 4]) for k in range(0, len(entries), 4)]
 
 
 def group_key(nodes, model, kind, sizes, line):
@@ -154,6 +161,7 @@ def merge_parallel(text, cell):
         if inside and keyword == ".ends":
             for group in groups.values():
                 out.extend(group.lines())
+            out.extend(varactor_nodeset(groups.values()))
             inside = False
             out.append(line)
             continue

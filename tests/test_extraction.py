@@ -53,17 +53,13 @@ def test_two_fingers_in_either_orientation_carry_both_counts_and_their_junctions
         "X2 vss a out vss sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.6 as=0.3 ps=2.5 w=1 l=0.15 m=2 mult=2"]
 
 
-def test_equal_varactors_carry_the_kit_count_and_the_fixed_terminal_capacitors():
+def test_equal_varactors_become_one_instance_with_m():
     text, before, after = extraction.merge_parallel(CELL, "core")
     core = text.split(".subckt other")[0]
     assert instances(core, "cap_var_lvt") == [
-        "X1 a b vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 vm=3",
+        "X1 a b vss sky130_fd_pr__cap_var_lvt w=5 l=0.18 m=3",
         "X4 a c vss sky130_fd_pr__cap_var_lvt w=5 l=0.18",
         "X5 a b vss sky130_fd_pr__cap_var_lvt w=5 l=0.5"]
-    # Two more fingers' 0.15 fF from each terminal to the body.
-    assert "CX1_c0 a vss 3e-16" in core.splitlines()
-    assert "CX1_c1 b vss 3e-16" in core.splitlines()
-    assert not any(line.startswith(("CX4", "CX5")) for line in core.splitlines())
     assert (before, after) == (11, 5)
 
 
@@ -116,6 +112,16 @@ def test_the_command_fails_on_a_missing_file(tmp_path):
     assert not (tmp_path / "out.spice").exists()
 
 
+def test_every_varactor_of_the_cell_starts_at_mid_rail_and_no_other_device():
+    text, _, _ = extraction.merge_parallel(CELL, "core")
+    core, other = text.split(".subckt other")
+    assert [line for line in core.splitlines() if line.startswith(".nodeset")] == [
+        ".nodeset v(x1.p2)=0.9 v(x4.p2)=0.9 v(x5.p2)=0.9"]
+    assert ".nodeset" not in other
+    text, _, _ = extraction.merge_parallel(TWO_FINGERS, "cell")
+    assert ".nodeset" not in text
+
+
 def kit_model(name):
     root = os.environ.get("PDK_ROOT")
     assert root, "PDK_ROOT is not set, so the kit's models cannot be read"
@@ -130,18 +136,7 @@ def kit_model(name):
 
 @pytest.mark.parametrize("name, count", [
     *((name, "mult") for name in extraction.TRANSISTORS + extraction.RESISTORS),
-    *((name, "mf") for name in extraction.MIM),
-    *((name, "vm") for name in extraction.VARACTORS)])
+    *((name, "mf") for name in extraction.MIM)])
 def test_the_kit_scales_its_mismatch_by_the_count_the_merge_sets(name, count):
     text = kit_model(name)
     assert re.search(rf"sqrt\([^)]*\b{count}\)", text), f"{name}'s mismatch does not read {count}"
-
-
-@pytest.mark.parametrize("name", extraction.VARACTORS)
-def test_the_kit_varactor_keeps_its_terminal_capacitors_outside_vm(name):
-    text = kit_model(name)
-    terminals = re.findall(r"^c[34]\s+(\w+)\s+(\w+)\s+c\s*=\s*'([^']+)'", text, re.M | re.I)
-    assert [(a, b, float(value)) for a, b, value in terminals] == [
-        ("c0", "b", extraction.VARACTOR_TERMINAL_F), ("c1", "b", extraction.VARACTOR_TERMINAL_F)]
-    assert re.search(r"^cg\s.*\*vm'\s*$", text, re.M | re.I)
-    assert re.search(r"^rg\s.*/vm\*", text, re.M | re.I)
