@@ -123,12 +123,10 @@ class Group:
 # VARACTOR NODESET
 # An operating point found by gmin stepping can throw a varactor's inner node, which in DC hangs on
 # the varactor's gate resistance alone, over a hundred volts away, where the kit's charge expression
-# overflows cosh(). One mismatch sample of pfdcp did so at tt. Those nodes start at mid-rail.
-NODESET_V = 0.9
-
-
+# overflows cosh(). Mismatch samples of pfdcp did so at tt and ss. Those nodes start at mid-rail,
+# from the corner's vdd, because a guess of 0.9 V still failed one sample at 1.71 V.
 def varactor_nodeset(groups):
-    entries = [f"v({group.name.lower()}.p2)={NODESET_V}" for group in groups if group.kind == "varactor"]
+    entries = [f"v({group.name.lower()}.p2)={{vdd/2}}" for group in groups if group.kind == "varactor"]
     return [".nodeset " + " ".join(entries[k:k + 4]) for k in range(0, len(entries), 4)]
 
 

@@ -116,7 +116,7 @@ def test_every_varactor_of_the_cell_starts_at_mid_rail_and_no_other_device():
     text, _, _ = extraction.merge_parallel(CELL, "core")
     core, other = text.split(".subckt other")
     assert [line for line in core.splitlines() if line.startswith(".nodeset")] == [
-        ".nodeset v(x1.p2)=0.9 v(x4.p2)=0.9 v(x5.p2)=0.9"]
+        ".nodeset v(x1.p2)={vdd/2} v(x4.p2)={vdd/2} v(x5.p2)={vdd/2}"]
     assert ".nodeset" not in other
     text, _, _ = extraction.merge_parallel(TWO_FINGERS, "cell")
     assert ".nodeset" not in text
