@@ -220,6 +220,18 @@ Mismatch spread of the static phase error, three attempts
    The drivers are kept as they were, and the spread is open. The next step is on the pump side or in a complement that does not follow its own path, for example with cross-coupled inverters between up and upb.
    (signoff sim pfdcp on the extracted core, and mismatch_budget.py on the schematic core with its none group for the two delays, working trees of 5923983, 23 December. The kept drivers' figures are those of b075721.)
 
+PFD powering up with a flip-flop set
+   A loop run at another ratio than CI's stopped after its bias run with up high, because the PFD's flip-flops had only their own reset and the supply ramp chose their state (Design review, V24).
+   The first gate after the reset nand is now a nand with en_pump, so both flip-flops are held reset while the pumps are off and the reset pulse keeps its path. The event model's PFD is held the same way. The loop bench's bias run no longer clears a set down flip-flop with a reference edge, and make pfdstart prints the PFD's state at the end of the bias run at N = 16, 18 and 20 at tt, ss and ff.
+
+Operating point overflow in a new mismatch draw
+   With the merged netlist, pfdcp's mismatch sample 5 at tt printed "out of range for cosh" from a core varactor's charge expression during gmin stepping, and signoff took the sample as void. The merge had changed the order in which every device draws its mismatch, so each sample was a new draw.
+   In DC a varactor's inner node hangs on its gate resistance alone, and a Newton step threw it over 100 V away. The operating points of all 14 transients of every sample were run alone at tt, ss and ff (ngspice outside signoff, 25 December). With noopiter, as committed, tt sample 5 overflowed. A plain first Newton pass cured it but overflowed at ff sample 2. Node sets of 0.9 V on the six merged varactors' inner nodes, written by the merge into the core's subcircuit, cleared all 51 samples but one at ss (1.71 V), and node sets at the corner's vdd/2 cleared every one of them. The core now carries the latter, and pfdcp at tt and ss gave every sample (signoff sim pfdcp, 25 December).
+
+Static phase error at ff over the limit in a mismatch draw
+   signoff's mismatch row runs its 16 samples at tt. On the merged netlist's draw they read 20.7 to 74.6 ps at tt (36.6 ps mean, 14.7 ps rms), and a run of the same samples at ss read 20.9 to 69.0 ps. At ff two of the 16 samples read 107.96 and 107.59 ps against the specification's 100 ps (signoff sim pfdcp with its samples at each corner, 25 December). The draw before the merge had read 58.1 ps at worst at tt, and had not been run at ss or ff.
+   The two worst samples show neither the largest pump mismatch nor the largest PFD skew of the run, so the cause is not found. The nominal ff figure is 64.3 ps, already over the plan's 50 ps target. The item stays in the pending list. pump_prop's replica control, which the second fractional part brings, is the first step.
+
 Calibration taps too slow with the larger Ci
    A 7.5 pF Ci switched from the low tap onto the high tap's 1.8 pF of decoupling left vint 0.44 V short after the 80 ns wait.
    pump_int now switches in a 2.9 kOhm ladder of its own while cal_force is high, so vint settles within 1 mV in 70, 54 and 41 ns at ss, tt and ff (taps bench). The first version of that ladder pulled the bias taps by 360 mV when off, and its gates now sit on the taps.
@@ -332,6 +344,14 @@ Static phase error at ff on the drawn core
    The pfdcp bench fails at ff with a cosh overflow of the varactor model in its operating point, because the core's inner nets float with every port on the ring node.
    Holding vint and vprop with .ic in place of the node set ran, but read 4654 ps, so it was not kept.
    With the extraction's parallel fingers merged into m the operating point converges with the node set as before, and ff reads 66.3 ps (signoff sim pfdcp at ff with no mismatch samples, extracted, 22 December), the same as the schematic's 66.2 ps.
+
+Merged fingers moving as one finger in a mismatch run
+   The extraction's merged instances carried m alone. The kit scales each device's mismatch by its own count parameter (mult for transistors and resistors, mf for MIM capacitors), which ngspice's m leaves at 1, so a merged instance of k fingers moved as one finger would, by the square root of k too much.
+   Every merged transistor, resistor and MIM capacitor now carries its count twice, as m and as the kit's parameter, and the merge takes transistor fingers in either order of source and drain with each junction summed on its node (407 kit devices in 83 instances, 57 of them transistors). The decoupling and the bias block's vcm capacitors are one counted instance each. The vco bench on the merged netlist reads within 0.03% of Magic's unmerged netlist in every frequency, tuning, overlap, power and tap figure at tt, ss and ff. Kp differs by up to 0.44% at ss (band 56, 10.295 against 10.25 MHz/V), a difference of 9 kHz over the 0.2 V step about vcm (signoff sim vco, 25 December).
+
+Varactor count that the extraction check does not read
+   The kit's varactor has no count for its mismatch alone: vm scales its mismatch and also multiplies its charge and gate resistance. A merged varactor written with vm in place of m simulates the same, but signoff's extraction check reads a varactor's size from w and m, and failed the vco bench ("W=90 in the schematic and W=5 in the layout").
+   Unmerged, the 72 varactor fingers took the vco bench from 262 to 1131 CPU-s at tt (signoff sim side by side, 25 December). The merged varactors keep m, and so move in a mismatch run as one finger each. They load vint and vprop in pfdcp, whose row reads the static phase error, and the ring in the loop runs, which have no mismatch. The item is a tool row in the pending list.
 
 Spur bench start
    1. The first start was 547 ppm off after the open passes, and TIE read 86.9 ps at tt. Settling runs now continue from one another's last point.

@@ -160,15 +160,20 @@ def loop_mode():
 
     transistors = TransistorLoop(header, netlist, vdd, folder, nsel=nsel)
     if os.environ.get("PICKLOCK_LOOP_START", "").strip() == "1":
-        # make pfdstart: only the bias run, whose end is the state every loop run starts from
-        high = pfd_state(transistors.bias_run(band, trim), vdd)
-        print(f"start_pfd_high = {' and '.join(high) or 'none'}")
+        # make pfdstart: only the bias runs, whose end is the state every loop run starts from
+        state = transistors.bias_run(band, trim)
+        first = pfd_state(state, vdd)
+        if first == ["dn"]:
+            state = transistors.bias_run(band, trim, clear_down=True)
+        print(f"bias_pfd_high = {' and '.join(first) or 'none'}")
+        print(f"start_pfd_high = {' and '.join(pfd_state(state, vdd)) or 'none'}")
         print(f"loop_bench_cpu_s = {measure.cpu_seconds() - before:.0f}")
         return
 
     cycles = loop.settle_cycles(params, nsel, band, trim, INITIAL_ERROR)
     save_start(folder / "loop_start.json", band, trim, vint, integral_gain(params, band, vint), cycles, vdd)
     start, run = closed_run(transistors, load_start(folder / "loop_start.json"))
+    print(f"bias_pfd_high = {' and '.join(transistors.bias_pfd_high) or 'none'}")
     print("start_pfd_high = none")
     print(f"preset_vint_v = {start['vint']:.4f}")
     print(f"preset_passes = {start['passes']}")

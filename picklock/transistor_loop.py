@@ -110,7 +110,7 @@ xlogic fdiv 0 0 vbench vbench fdiv_load sky130_fd_sc_hd__inv_1
 """
 
 
-def bias_deck(header, vdd, band, trim, pumps=True, nsel=NSEL):
+def bias_deck(header, vdd, band, trim, pumps=True, clear_down=False, nsel=NSEL):
     """Cold start with the ring off and the reference still, which gives every node's biased value.
 
     The pumps are enabled here and not in the loop run, because the integral pump's replica loop
@@ -119,17 +119,23 @@ def bias_deck(header, vdd, band, trim, pumps=True, nsel=NSEL):
     meanwhile, as during calibration, because a vint set by .ic drifts during the supply ramp and
     can make the varactor model overflow at the first step. It is released well before the end, or
     its switches would still be on when the loop run starts and pull vint to the tap. The PFD is held
-    reset until en_pump rises, and with both its inputs still no pulse reaches the pumps.
+    reset until en_pump rises. With the ring off, the divider's held nodes can still give fdiv a late
+    edge at ss, which sets the down flip-flop. One reference edge (clear_down) then sets the up
+    flip-flop and so resets both.
 
     The open passes start from a second state with the pumps never enabled (pumps=False). Turning
     them off at the start of a pass releases the replica amplifier's input charge onto vint and
     lifts it by about 15 mV at tt, which the loop run never sees.
     """
+    reference = "0"
+    if clear_down:
+        edge = CAL_RELEASE - 0.3e-6
+        reference = f"pwl(0 0 {edge:.6e} 0 {edge + REFERENCE_EDGE:.6e} {vdd})"
     return f"""picklock loop bias start
 .include {header}
 .include blocks.spice
 .options method=trap xmu=0.4
-{top_level(vdd, band, trim, "0", "0", step_on(PUMP_ENABLE, vdd) if pumps else "0", f"pwl(0 0 200n {vdd})",
+{top_level(vdd, band, trim, reference, "0", step_on(PUMP_ENABLE, vdd) if pumps else "0", f"pwl(0 0 200n {vdd})",
            f"pwl(0 {vdd} {CAL_RELEASE:.6e} {vdd} {CAL_RELEASE + 0.1e-9:.6e} 0)", nsel)}
 .control
 set num_threads=1
@@ -268,22 +274,27 @@ class TransistorLoop:
         self.folder = Path(folder)
         (self.folder / "blocks.spice").write_text(netlist_text(netlist_path, standins))
         self.cpu_s = 0.0
+        self.bias_pfd_high = []
 
     def run(self, deck, name):
         output, cpu = run_ngspice(deck, name, self.folder)
         self.cpu_s += cpu
         return output
 
-    def bias_run(self, band, trim, pumps=True):
+    def bias_run(self, band, trim, pumps=True, clear_down=False):
         name = "bias" if pumps else "bias_off"
         path = self.folder / ("state.raw" if pumps else "state_off.raw")
-        self.run(bias_deck(self.header, self.vdd, band, trim, pumps, nsel=self.nsel), name)
+        self.run(bias_deck(self.header, self.vdd, band, trim, pumps, clear_down, nsel=self.nsel), name)
         return read_state(path)
 
     def biased_state(self, band, trim, pumps=True):
+        """The bias run's end state, with the first run's high PFD outputs kept in bias_pfd_high."""
         state = self.bias_run(band, trim, pumps)
         if not pumps:
             return state
+        self.bias_pfd_high = pfd_state(state, self.vdd)
+        if self.bias_pfd_high == ["dn"]:
+            state = self.bias_run(band, trim, pumps, clear_down=True)
         high = pfd_state(state, self.vdd)
         if high:
             raise LoopError(f"the PFD leaves the bias run with {' and '.join(high)} high, so a pump is left on")

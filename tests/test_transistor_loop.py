@@ -110,8 +110,12 @@ def test_pfd_state_names_the_outputs_left_high():
         tl.pfd_state({"xpll.up": 0.0}, 1.8)
 
 
-def test_the_bias_deck_keeps_the_reference_still():
-    assert "vref ref_s 0 0\n" in tl.bias_deck("header.spice", 1.8, 13, 0)
+def test_the_bias_deck_clears_a_down_flip_flop_with_one_reference_edge():
+    plain = tl.bias_deck("header.spice", 1.8, 13, 0)
+    cleared = tl.bias_deck("header.spice", 1.8, 13, 0, clear_down=True)
+    assert "vref ref_s 0 0\n" in plain
+    wave = cleared.split("vref ref_s 0 ")[1].split("\n")[0]
+    assert wave.startswith("pwl(") and len(wave[4:-1].split()) == 6
 
 
 def test_the_open_passes_start_from_a_state_with_the_pumps_never_enabled():

@@ -287,8 +287,10 @@ def isf_figures(phases, sensitivities, qmax):
 # NOISE DECKS
 def frozen_deck(circuit, vdd, points, mirror_holds, bias_weights):
     """Ring held at points of its cycle, then the bias mirrors at their mean drain voltages."""
-    # Sparse rather than KLU, because KLU breaks .noise.
-    lines = [f"noise along the cycle\n{circuit}", ".options sparse"]
+    # Sparse rather than KLU, because KLU breaks .noise. Each point's operating point starts from gmin
+    # stepping, because a plain first Newton pass threw a varactor's inner node into the kit's cosh
+    # overflow at ff on the merged core.
+    lines = [f"noise along the cycle\n{circuit}", ".options sparse noopiter"]
     for node in (1, 2, 3):
         lines += [f"vh{node} h{node} 0 dc {points[0][node - 1]} ac 0",
                   f"rh{node} ph{node} h{node} {HOLD_OHM} noisy=0"]
