@@ -336,7 +336,7 @@ The first landing of the fractional mode was read as a designer would, and its C
 Review of the fractional divider in the top and of the CI budget
 -----------------------------------------------------------------
 
-A clean clone of the landed fractional divider was run as CI runs it, held to two cores and on eight, and its benches were read. The divider counted every period of its sequence, but its bench was CI's longest run, a start with fractional mode set before the PLL was enabled was not covered, and the benches' CPU did not fit the two-core budget. The table holds the findings that are fixed. V29 (the merged core's mismatch scaling), V31 (the ring's creep) and V32 (the start of the fractional transistor loop) are not yet fixed.
+A clean clone of the landed fractional divider was run as CI runs it, held to two cores and on eight, and its benches were read. The divider counted every period of its sequence, but its bench was CI's longest run, a start with fractional mode set before the PLL was enabled was not covered, and the benches' CPU did not fit the two-core budget. The table holds the findings that are fixed, and V24 from the review before it. V31 (the ring's creep) and V32 (the start of the fractional transistor loop) are not yet fixed.
 
 .. list-table::
    :header-rows: 1
@@ -357,6 +357,16 @@ A clean clone of the landed fractional divider was run as CI runs it, held to tw
      - serious
      - Two static reset flip-flops on the chain's clock hold the cells until the clock runs, fdiv first rises at the first load point after the release, and the modulus latches are open while end2 is high, so the first period counts the bits presented.
      - fracdiv's start runs at tt, ss and ff in the same run: frac_en raised 1 us before the clock starts and at four phases of a running clock's period, 0 miscounts from the first rise of fdiv. The forced start from the cells' state in which the chain before this fix counted M - 1 counted right from its second, second and first period. The start runs alone at ss_cold and ff_hot_low (signoff sim of fracdiv_starts, 25 December): 0 miscounts, the forced start right from its first and second period. The mechanism that held the old chain in that state is not found (Design failures, Fractional divider released with its clock stopped, and its first period after a start).
+   * - V24
+     - The PFD's flip-flops had only their own reset, so the supply ramp chose their state, and a loop start at another ratio than CI's found up high after the bias run.
+     - serious
+     - The first gate after the reset nand is a nand with en_pump, so both flip-flops are held reset while the pumps are off and the reset pulse keeps its path. The event model's PFD is held the same way.
+     - make pfdstart, the loop bench's bias run at N = 16, 18 and 20 at tt, ss and ff, printing the PFD's state: PFD_START_RESULT
+   * - V29
+     - The merged core's instances carried m alone, so each moved in a mismatch run as one finger, and the merge of the remaining fingers changed every device's draw.
+     - serious
+     - Merged transistors, resistors and MIM capacitors carry the kit's own count (mult, mf) equal to m, and the decoupling and vcm capacitors are one counted instance each. The varactor's count also multiplies its charge and signoff's extraction check reads m alone, so merged varactors keep m and one finger's mismatch (a tool row in the pending list).
+     - The merge's unit tests on a two-finger cell. The vco bench within 0.03% of Magic's unmerged netlist in every frequency, tuning, overlap, power and tap figure, Kp within 0.44% (signoff sim vco at tt, ss and ff, 25 December). The mismatch run on the merged netlist as a new draw: 20.7 to 74.6 ps at tt, 14.7 ps rms (CI_RUN_NOTE). The same samples at ff put two of 16 over 100 ps (Design failures, Static phase error at ff over the limit in a mismatch draw).
    * - V33
      - The first CPU envelopes summed to about 177 CPU-minutes, over what two cores run in 90 minutes, and no bench's CPU was held against its envelope.
      - serious

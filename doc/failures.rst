@@ -222,14 +222,15 @@ Mismatch spread of the static phase error, three attempts
 
 PFD powering up with a flip-flop set
    A loop run at another ratio than CI's stopped after its bias run with up high, because the PFD's flip-flops had only their own reset and the supply ramp chose their state (Design review, V24).
-   The first gate after the reset nand is now a nand with en_pump, so both flip-flops are held reset while the pumps are off and the reset pulse keeps its path. The event model's PFD is held the same way. The loop bench's bias run no longer clears a set down flip-flop with a reference edge, and make pfdstart prints the PFD's state at the end of the bias run at N = 16, 18 and 20 at tt, ss and ff.
+   The first gate after the reset nand is now a nand with en_pump, so both flip-flops are held reset while the pumps are off and the reset pulse keeps its path. The event model's PFD is held the same way.
+   At ss the bias run still ended with dn high at N = 16, 18 and 20, because the divider, held still with the ring off, gives fdiv a late edge after en_pump rises at 0.4 us. The bias run therefore keeps its one reference edge that clears a set down flip-flop. make pfdstart prints the PFD's state at the end of the bias run and after that edge at every ratio and corner (PFD_START_RESULT).
 
 Operating point overflow in a new mismatch draw
    With the merged netlist, pfdcp's mismatch sample 5 at tt printed "out of range for cosh" from a core varactor's charge expression during gmin stepping, and signoff took the sample as void. The merge had changed the order in which every device draws its mismatch, so each sample was a new draw.
    In DC a varactor's inner node hangs on its gate resistance alone, and a Newton step threw it over 100 V away. The operating points of all 14 transients of every sample were run alone at tt, ss and ff (ngspice outside signoff, 25 December). With noopiter, as committed, tt sample 5 overflowed. A plain first Newton pass cured it but overflowed at ff sample 2. Node sets of 0.9 V on the six merged varactors' inner nodes, written by the merge into the core's subcircuit, cleared all 51 samples but one at ss (1.71 V), and node sets at the corner's vdd/2 cleared every one of them. The core now carries the latter, and pfdcp at tt and ss gave every sample (signoff sim pfdcp, 25 December).
 
 Static phase error at ff over the limit in a mismatch draw
-   signoff's mismatch row runs its 16 samples at tt. On the merged netlist's draw they read 20.7 to 74.6 ps at tt (36.6 ps mean, 14.7 ps rms), and a run of the same samples at ss read 20.9 to 69.0 ps. At ff two of the 16 samples read 107.96 and 107.59 ps against the specification's 100 ps (signoff sim pfdcp with its samples at each corner, 25 December). The draw before the merge had read 58.1 ps at worst at tt, and had not been run at ss or ff.
+   signoff's mismatch row runs its 16 samples at tt. On the merged netlist's draw they read 20.7 to 74.6 ps at tt (36.6 ps mean, 14.7 ps rms), and a run of the same samples at ss read 20.9 to 69.0 ps. At ff two of the 16 samples read 107.96 and 107.59 ps (23.1 to 108.0 ps, 56.6 ps mean, 25.1 ps rms) against the specification's 100 ps (signoff sim pfdcp with its samples at each corner, 25 December). The draw before the merge had read 58.1 ps at worst at tt, and had not been run at ss or ff.
    The two worst samples show neither the largest pump mismatch nor the largest PFD skew of the run, so the cause is not found. The nominal ff figure is 64.3 ps, already over the plan's 50 ps target. The item stays in the pending list. pump_prop's replica control, which the second fractional part brings, is the first step.
 
 Calibration taps too slow with the larger Ci
@@ -328,6 +329,10 @@ Model's slow tail after the phase step
    The fitted static offset is unchanged. With the PFD aligned and vint held, the integral pump's fixed charge a cycle settles at +278 aC at trim 13 and 0.758 V (-14.8 ps), +225 aC at trim 0 and 0.758 V (-30 ps) and -165 aC at trim 13 on the middle tap (+8.8 ps), against the +14.6 aC (-1.95 ps) that the fit reads at trim 0 on the middle tap (41- and 61-cycle runs at tt). It moves with vint and the code more than one offset scaled by Ii can follow, and with the creep in the model a -15 ps offset put the tt figure up, from 4.65 to 4.98% in the model recomputed on the tt run with band 14's creep.
    Open: the offset as a function of vint and code, and Ki from more than three points of vint. A quartic through the taps and their midpoints comes within 2% of the eleven-point slope, and the tt figure of the first attempt, recomputed with Ki 10% higher, falls from 4.49 to 3.51%. At ss the ring also slows by about 0.15% over the 2 us after its creep, which the 600 ns runs do not see, and the loop follows it with vint rising and a positive phase error. The two added ring runs cost about 90 s to the fit's CPU at tt (398 to 487 s).
 
+
+Loop closed on a creeping ring
+   The loop bench closes the loop about 0.1 us after en_vco, while the ring still creeps, and the model follows it with a creep fitted from 600 ns runs, which is ill-conditioned where the time constant passes the run (Design review, V31).
+   The first measurement of a loop that closes on a settled ring: the loop bench's deck at tt (band 14, vint 0.788 V, pumps off, 20 ps step) ran the ring 0.37% slow 20 ns after en_vco, 0.21% at 220 ns, 0.09% at 420 ns and 0.035% at 620 ns, and its frequency moved by less than 0.01% over 200 ns from 840 ns on. The 1.6 us run took 945 CPU-s and 84,882 time points beside six other runs, so a settle run to 1.1 us would cost about 650 s at tt, against about 400 s for the fit's two creep runs with their bias runs (bands 0 and 12, 600 ns at 40 ps, the fit of 25 December at tt). The runs of the two attempts, a settled ring against creep runs long enough to see the time constant, at both signs of step at tt, ss and ff, are not yet made (ngspice outside signoff on the merged core, 25 December).
 
 Drawn core
 ----------
