@@ -43,7 +43,7 @@ The analog macro:
      - divider output to the controller, f_vco/N
    * - en_bias, en_vco, en_pump
      - input
-     - start-up enables, raised in that order by the sequencer
+     - start-up enables, raised in that order by the sequencer. en_pump low also holds the PFD reset.
    * - band[5:0]
      - input
      - band code, 0 is the fastest band

@@ -350,8 +350,8 @@ A clean clone of the landed fractional divider was run as CI runs it, held to tw
    * - V28
      - fracdiv ran the extracted ring and the integer divider through about 2,600 input periods a corner at 50 points a period: 54.2 CPU-minutes in a two-core run, more than every other block bench together, and on eight cores it started 17 minutes into the run and ran 27 minutes a corner.
      - serious
-     - Short probes of the loaded ring read the tap's period, duty cycle and 20 to 80% edges. A kit clock inverter, fed by a pulse through 1 kohm at 0.95 of the ring's period and loaded so that its edges are no faster than the ring's, then clocks the chain through the sweep, the crossings, the steps and the start runs, with its duty cycle trimmed to the ring's. Only the modulator's 16 cycles run on the ring at 50 points a period, where the setup margin and the delay spread are read. The integer divider bench is driven the same way, and frac_divider_counts stands beside the loop-level rows.
-     - fracdiv in the eight-core run of ``.ci/run`` on commit 6716535: 0 miscounts at tt, ss and ff over 101, 101 and 100 periods, the inverter's edges 1.05 to 1.18 times the ring's and its duty cycle within 0.61 points of it. fracdiv took 27.1 on eight cores and 23.6 held to two CPU-minutes over three corners against its envelope of 18, which is over (Design failures, Continuous integration over its two-core budget). The divider bench counted right at tt, ss and ff and at the four crossings, and its fault still gives 18 miscounts at tt.
+     - Short probes of the loaded ring read the tap's period, duty cycle and 20 to 80% edges. A kit clock inverter, fed by a pulse through 1 kohm at 0.95 of the ring's period and loaded so that its edges are no faster than the ring's, then clocks the chain through the sweep, the crossings, the steps and the start runs, with its duty cycle trimmed to the ring's in a short run with the chain counting. Its runs step at most a tenth of the fastest setting's period, and the modulus bits change 2.4 to 2.5 ns after the fall of fdiv through an RC delay rather than event-driven buffers, whose events cut the step. Only the modulator's 16 cycles run on the ring at 50 points a period, where the setup margin and the delay spread are read. The integer divider bench is driven the same way, and frac_divider_counts stands beside the loop-level rows.
+     - fracdiv alone at tt, ss and ff (signoff sim on commit 90d93b9, 25 December): 0 miscounts over 100, 100 and 99 periods, the inverter's edges 1.04 to 1.16 times the ring's after the trim and its duty cycle within 0.11 points of it. It took 17.5 CPU-minutes over three corners alone on the machine and 21.9 beside other runs, against its envelope of 18 (Design failures, Continuous integration over its two-core budget). FRACDIV_CI The divider bench counted right at tt, ss and ff and at the four crossings, and its fault still gives 18 miscounts at tt.
    * - V30
      - frac_en comes straight from its register, so fractional mode set before the PLL is enabled released the cells with their clock stopped for the 1 us bias wait, and the ring then started them from whatever state leakage left. A start from the operating point had divided by M - 1 at every modulus.
      - serious
@@ -361,12 +361,12 @@ A clean clone of the landed fractional divider was run as CI runs it, held to tw
      - The PFD's flip-flops had only their own reset, so the supply ramp chose their state, and a loop start at another ratio than CI's found up high after the bias run.
      - serious
      - The first gate after the reset nand is a nand with en_pump, so both flip-flops are held reset while the pumps are off and the reset pulse keeps its path. The event model's PFD is held the same way.
-     - make pfdstart, the loop bench's bias run at N = 16, 18 and 20 at tt, ss and ff, printing the PFD's state: PFD_START_RESULT
+     - make pfdstart, the loop bench's bias run at N = 16, 18 and 20 at tt, ss and ff, printing the PFD's state: every start at N = 16, 18 and 20 at tt, ss and ff ended with up and dn low. At ss the bias run first left dn high at all three ratios, from a late edge of the held divider, and the bench's one reference edge cleared it (signoff sim of each run, 25 December).
    * - V29
      - The merged core's instances carried m alone, so each moved in a mismatch run as one finger, and the merge of the remaining fingers changed every device's draw.
      - serious
      - Merged transistors, resistors and MIM capacitors carry the kit's own count (mult, mf) equal to m, and the decoupling and vcm capacitors are one counted instance each. The varactor's count also multiplies its charge and signoff's extraction check reads m alone, so merged varactors keep m and one finger's mismatch (a tool row in the pending list).
-     - The merge's unit tests on a two-finger cell. The vco bench within 0.03% of Magic's unmerged netlist in every frequency, tuning, overlap, power and tap figure, Kp within 0.44% (signoff sim vco at tt, ss and ff, 25 December). The mismatch run on the merged netlist as a new draw: 20.7 to 74.6 ps at tt, 14.7 ps rms (CI_RUN_NOTE). The same samples at ff put two of 16 over 100 ps (Design failures, Static phase error at ff over the limit in a mismatch draw).
+     - The merge's unit tests on a two-finger cell. The vco bench within 0.03% of Magic's unmerged netlist in every frequency, tuning, overlap, power and tap figure, Kp within 0.44% (signoff sim vco at tt, ss and ff, 25 December). The mismatch run on the merged netlist as a new draw: 20.7 to 74.6 ps at tt, 14.7 ps rms (signoff sim pfdcp at tt with its 16 samples, 25 December). The same samples at ff put two of 16 over 100 ps (Design failures, Static phase error at ff over the limit in a mismatch draw).
    * - V33
      - The first CPU envelopes summed to about 177 CPU-minutes, over what two cores run in 90 minutes, and no bench's CPU was held against its envelope.
      - serious

@@ -223,7 +223,7 @@ Mismatch spread of the static phase error, three attempts
 PFD powering up with a flip-flop set
    A loop run at another ratio than CI's stopped after its bias run with up high, because the PFD's flip-flops had only their own reset and the supply ramp chose their state (Design review, V24).
    The first gate after the reset nand is now a nand with en_pump, so both flip-flops are held reset while the pumps are off and the reset pulse keeps its path. The event model's PFD is held the same way.
-   At ss the bias run still ended with dn high at N = 16, 18 and 20, because the divider, held still with the ring off, gives fdiv a late edge after en_pump rises at 0.4 us. The bias run therefore keeps its one reference edge that clears a set down flip-flop. make pfdstart prints the PFD's state at the end of the bias run and after that edge at every ratio and corner (PFD_START_RESULT).
+   At ss the bias run still ended with dn high at N = 16, 18 and 20, because the divider, held still with the ring off, gives fdiv a late edge after en_pump rises at 0.4 us. The bias run therefore keeps its one reference edge that clears a set down flip-flop. make pfdstart prints the PFD's state at the end of the bias run and after that edge at every ratio and corner (every start ended with up and dn low, and dn was first high at ss only, signoff sim of each run, 25 December).
 
 Operating point overflow in a new mismatch draw
    With the merged netlist, pfdcp's mismatch sample 5 at tt printed "out of range for cosh" from a core varactor's charge expression during gmin stepping, and signoff took the sample as void. The merge had changed the order in which every device draws its mismatch, so each sample was a new draw.
@@ -524,6 +524,10 @@ Continuous integration over its two-core budget
         - 35 min 50 s and 170.3 CPU-minutes
         - 4 of 4 faults caught, but exited with 2 on pfdcp. Its mismatch sample 5 at tt gave no value, because a varactor's cosh overflowed in a gmin step of its operating point, the failure that the fingers merged into m had first cured (Static phase error at ff on the drawn core).
         - the merge, the reset and the refitted sets wait until that operating point converges at every sample
+      * - 13\. The merge again with the kit's own counts on every merged instance, the PFD's reset, the merged varactors' inner nodes started at mid-rail and the jitter estimate's frozen points started from gmin stepping (Merged fingers moving as one finger in a mismatch run; Operating point overflow in a new mismatch draw; signoff sim of vco, pfdcp with its samples, model and loop at tt, ss and ff, 25 December)
+        - the vco bench 205, 199 and 205 CPU-s at tt, ss and ff beside six other runs, against 1454, 1363 and 1643 s for Magic's unmerged netlist beside the same runs
+        - every loop and pfdcp row met at tt, ss and ff, the model's agreement 4.52, 1.97 and 5.66% at tt, ss and ff, every pfdcp sample gave a value, and the mismatch run's new draw reads 74.6 ps at worst at tt
+        - taken
       * - 13\. pfdcp's operating point started with the core's inner nets at the ring's mean (signoff sim pfdcp at tt with 16 samples, 24 December)
         - not measured
         - all 16 samples at tt gave values and the nominal 26.09 ps was unchanged, but the worst sample read 74.57 ps against 58.1 ps in the run of e6e2312, which is not yet explained. ss and ff were not rerun.
@@ -565,7 +569,7 @@ Continuous integration over its two-core budget
         - not read
         - not taken
 
-   Open: fracdiv still takes about 26 CPU-minutes over three corners against its envelope of 18, because the chain grew by the start hold (about a fifth of its CPU) and the inverter runs cost 0.14 CPU-s a period at the fastest setting and 0.22 at the slowest, where the trial behind the envelope read 0.14 for both. .ci/run on clean clones then took 31 min 38 s and 162.7 CPU-minutes on eight cores (commit 6716535) and 80 min 51 s and 152.0 CPU-minutes held to two (commit 62d97a5, comments and documents only after 6716535), both with exit 0 on 25 December, so both wall-time budgets hold for now. The next part's fractional benches (about 32 CPU-minutes by their envelopes) do not fit yet. With the merged core and the PFD's reset (item 13) still to come, the large shares left are the model bench (the fit's creep runs about half of it), the loop's closed runs and fracdiv.
+   Open: fracdiv took 17.5 CPU-minutes over three corners alone on the machine and 21.9 beside other runs (signoff sim fracdiv at tt, ss and ff on commit 90d93b9, 25 December), against its envelope of 18, and the ring deck of the same run moved from 14.2 to 20.7 CPU-s between two such runs, so this host's load decides which side of the envelope it falls. The merged core with the kit's counts and the PFD's reset are now taken (item 13). The two-core run of .ci/run on the present state is in the README, and what the fractional benches of the next part need beyond it is still to be found, the loop's closed run being the largest share.
 
 Logic
 -----

@@ -82,7 +82,6 @@ def format_number(value):
 # The varactor's count, vm, also multiplies its charge, and signoff's extraction check reads a
 # varactor's size from m alone, so merged varactors carry m and keep one finger's mismatch.
 class Group:
-
     def __init__(self, name, nodes, model, kind, sizes):
         self.name, self.nodes, self.model, self.kind, self.sizes = name, nodes, model, kind, sizes
         self.count = 0

@@ -29,7 +29,7 @@ The analog macro, spice/picklock.spice:
 | ref_in | input | 50 MHz reference |
 | clk_out | output | 800 to 1000 MHz clock, rated into 200 fF |
 | fdiv | output | divider output to the controller: the integer divider, or the fractional one with frac_en high |
-| en_bias, en_vco, en_pump | input | start-up enables, raised in that order by the sequencer |
+| en_bias, en_vco, en_pump | input | start-up enables, raised in that order by the sequencer; en_pump low also holds the PFD reset |
 | band[5:0], nsel[1:0], iptrim[4:0] | input | band code, divide ratio (16, 18, 20) and proportional pump current |
 | cal_force, cal_tap[1:0] | input | hold vint at a window tap and vprop at vcm while the controller counts |
 | frac_en | input | fractional mode; low holds the fractional divider still and gates its clock off |
@@ -194,19 +194,19 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 
 ## Open items
 
-signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, and one tool row: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in. Beyond the pending list:
-- CI now meets both wall-time budgets (80 min 51 s held to two cores, 31 min 38 s on eight; CPU and wall time), with about 9 minutes of the two-core budget left, but not every bench is inside its envelope. fracdiv takes 27.1 CPU-minutes over three corners on eight cores and 23.6 held to two, against its envelope of 18, and the model, bandwidth, pfdcp, vco and startup benches are over theirs until the core's fingers are merged. Merging the core's transistor fingers whatever the order of source and drain (57 transistors in place of 123) took a two-core run of .ci/run to 86 min 38 s and 163.1 CPU-minutes, but that run's loop bench at ff stopped after its bias run on the PFD that powers up with up set (Design review, V24), so the merge is not taken until the PFD is held reset while en_pump is low. That reset is built and the loop bench then starts at every corner, but the eight-core run of both (commit 06ff3ae) lost pfdcp's mismatch sample 5 at tt to a varactor overflow in its operating point, so neither is taken yet (Design failures, Continuous integration over its two-core budget, item 13). The next part's fractional benches will add about 32 CPU-minutes more (CPU and wall time).
+signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, the mismatch samples at ff that read over 100 ps, and two tool rows: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in; and signoff's extraction check reads a varactor's size from m alone, so the core's merged varactors keep one finger's mismatch. Beyond the pending list:
+- The core's fingers are now merged with the kit's own counts and the PFD is held reset while en_pump is low (Design review, V24 and V29). In the trial of 24 December the merge took a third off the vco bench's CPU and a sixth off the loop bench's at tt (Design failures, Continuous integration over its two-core budget, item 13). The CI runs of this state and each bench's CPU against its envelope are in CPU and wall time.
 - The fractional divider's cells are held until its clock runs, and fdiv first rises at a load point, so fractional mode may be set before the PLL is enabled. The state in which the chain before that change counted one input period short at every modulus was reached from a held start of the old chain, and it is fracdiv's forced start: the present chain counts right from its first or second period there at tt, ss, ff, ss_cold and ff_hot_low. What held the old chain in that state is not found (Design failures, Fractional divider released with its clock stopped, and its first period after a start).
 - The loop decks, the divider bench, the start-up bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. In the start-up run at tt it moved the ring's frequency by at most 0.03% in any 40 ns window (Design failures, Fractional divider's cost in the integer runs). The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (Design failures, Fractional divider one period long at 2.9 GHz at tt). It starts with frac_en high at its operating point, which leaves the chain's start flip-flops to that point, and it has not been run on the present chain.
 - fdiv's rise in fractional mode moved with the modulus sequence by up to 21.4 ps at ss over every modulus on the chain before its start hold. fracdiv now reads the spread over the modulator's 16 cycles on the ring only (delay_spread_ps, moduli 14 to 19), so the fractional event model of the next part is to carry the larger figure until the present chain is read over every modulus on the ring.
 - The logic bench's three fractional cold starts at 915 MHz are listed misses: on the loop that is not yet scaled for fractional mode, the phase error less the quantization term spreads over 137 to 220 ps in the last 50 cycles.
-- The 16-sample mismatch run spreads the static phase error by 11.6 ps rms against the design review's aim of 8 ps. Three resizings of the PFD drivers did not lower it, because the low end of the window follows the timing between up and upb (Design failures, Mismatch spread of the static phase error).
+- The 16-sample mismatch run spreads the static phase error by 14.7 ps rms at tt on the merged core's draw (20.7 to 74.6 ps) against the design review's aim of 8 ps, and the same samples read 20.9 to 69.0 ps at ss and 23.1 to 108.0 ps at ff, two of them over the specification's 100 ps (signoff sim pfdcp with its samples at each corner, 25 December). signoff's row runs the samples at tt only. Three resizings of the PFD drivers did not lower the spread, because the low end of the window follows the timing between up and upb (Design failures, Mismatch spread of the static phase error; Static phase error at ff over the limit in a mismatch draw).
 - The event model ends near its fitted static offset (-1.95 ps at tt) rather than the transistors' locked mean (-41.6 ps), because the integral pump's fixed charge a cycle moves with vint and the trim code more than one offset scaled by Ii can follow. Ki is read from a quadratic through the three taps, about 10% below the slope at the locked vint.
 - The loop run's spur window runs at 20 ps. The step study at tt (`make spursteps`, on the parameter sets before the smaller Cp) chose 5 ps again, because the 20 ps window differs from it by 3.7 ps on the TIE and 1.1 dB on the spur, and a 5 ps loop run costs about three times the CPU (Design failures, Spur step study). At 20 ps the TIE keeps more than 10 ps and the spur more than 19 dB of margin at every corner.
 - The loop bench requires the committed parameter set to have been fitted on its netlist, by the netlist's text digest. A host whose Magic wrote the core's extraction differently would fail the loop bench until `make params` is run there.
-- The fit reads the ring's creep after en_vco from 600 ns runs. At ss the ring slows by a further 0.15% over the next 2 us, which those runs do not see.
+- The loop closes about 0.1 us after en_vco on a ring that still creeps, and the fit reads that creep from 600 ns runs, which do not see its time constant (Design review, V31). At tt the loop bench's ring with the pumps off moved by less than 0.01% over 200 ns only from 840 ns on, and a settle run that long costs more than the fit's creep runs (Design failures, Loop closed on a creeping ring). The two attempts that the choice rests on are not yet run.
 - At ff the transistor loop's phase error still drifts over the last 10 cycles of the model's count (locked_error_ps 10.53).
 - The divshort, biascheck and taps benches carry no row, so `signoff run` leaves them out. `make crossings` has not been run whole since the fractional divider joined the top. Its fracdiv_starts runs (the fractional divider's start runs at ss_cold and ff_hot_low) and the present divider bench at all four crossings were run one by one (datasheet, Crossings).
-- The static phase error meets the specification's 100 ps everywhere but misses the plan's 50 ps target at ff (64.7 ps, extracted) and in the mismatch run (58.1 ps).
+- The static phase error meets the specification's 100 ps at every corner but misses the plan's 50 ps target at ff (64.3 ps, extracted) and in the mismatch run at tt (74.6 ps).
 - The pfdcp bench takes Kp/Ki from the simulated netlist's varactor sizes (1/3), while the vco bench measures 0.39 to 0.47.
 - The flow times the logic with the kit's ss 1.60 V 100 °C and ff 1.95 V -40 °C Liberty, the nearest views to the specification's corners, and gives the logic's power at those two corners only.
