@@ -351,7 +351,7 @@ A clean clone of the landed fractional divider was run as CI runs it, held to tw
      - fracdiv ran the extracted ring and the integer divider through about 2,600 input periods a corner at 50 points a period: 54.2 CPU-minutes in a two-core run, more than every other block bench together, and on eight cores it started 17 minutes into the run and ran 27 minutes a corner.
      - serious
      - Short probes of the loaded ring read the tap's period, duty cycle and 20 to 80% edges. A kit clock inverter, fed by a pulse through 1 kohm at 0.95 of the ring's period and loaded so that its edges are no faster than the ring's, then clocks the chain through the sweep, the crossings, the steps and the start runs, with its duty cycle trimmed to the ring's in a short run with the chain counting. Its runs step at most a tenth of the fastest setting's period, and the modulus bits change 2.4 to 2.5 ns after the fall of fdiv through an RC delay rather than event-driven buffers, whose events cut the step. Only the modulator's 16 cycles run on the ring at 50 points a period, where the setup margin and the delay spread are read. The integer divider bench is driven the same way, and frac_divider_counts stands beside the loop-level rows.
-     - fracdiv alone at tt, ss and ff (signoff sim on commit 90d93b9, 25 December): 0 miscounts over 100, 100 and 99 periods, the inverter's edges 1.04 to 1.16 times the ring's after the trim and its duty cycle within 0.11 points of it. It took 17.5 CPU-minutes over three corners alone on the machine and 21.9 beside other runs, against its envelope of 18 (Design failures, Continuous integration over its two-core budget). FRACDIV_CI The divider bench counted right at tt, ss and ff and at the four crossings, and its fault still gives 18 miscounts at tt.
+     - fracdiv alone at tt, ss and ff (signoff sim on commit 90d93b9, 25 December): 0 miscounts over 100, 100 and 99 periods, the inverter's edges 1.04 to 1.16 times the ring's after the trim and its duty cycle within 0.11 points of it. It took 17.5 CPU-minutes over three corners alone on the machine and 21.9 beside other runs, against its envelope of 18 (Design failures, Continuous integration over its two-core budget). The divider bench counted right at tt, ss and ff and at the four crossings, and its fault still gives 18 miscounts at tt.
    * - V30
      - frac_en comes straight from its register, so fractional mode set before the PLL is enabled released the cells with their clock stopped for the 1 us bias wait, and the ring then started them from whatever state leakage left. A start from the operating point had divided by M - 1 at every modulus.
      - serious
