@@ -203,7 +203,8 @@ modelcheck: extracted
 
 # PFD AT EVERY START
 # The loop bench's bias run alone at every ratio and corner, one run a target (make -j 9 pfdstart),
-# each printing which PFD outputs its end state leaves high. The loop runs start from that state.
+# each printing which PFD outputs the bias run leaves high and which are still high after its
+# clearing edge. Every loop run starts from that last state.
 PFDSTART_RUNS := $(foreach ratio,16 18 20,$(foreach corner,tt ss ff,pfdstart/$(ratio)/$(corner)))
 .PHONY: pfdstart $(PFDSTART_RUNS)
 
