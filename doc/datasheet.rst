@@ -378,7 +378,7 @@ Every figure comes from the CI run named under Runs below, except where that sec
    * - fdiv duty, least / greatest (%)
      - 40 to 60, a design target
      - 44.9 / 51.5
-     - 44.7 / 51.2
+     - 44.7 / 51.1
      - 45.0 / 52.0
      - extracted ring probes, divider
    * - Fractional divider miscounts over the modulus sequence and six starts, fastest and slowest VCO setting
@@ -389,27 +389,27 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - extracted, fracdiv
    * - Static phase error (ps)
      - at most 100
-     - 26.3
-     - 29.2
-     - 64.7
+     - 26.1
+     - 29.3
+     - 64.3
      - extracted, pfdcp
    * - Static phase error, worst of 16 mismatch samples (ps)
      - at most 100
-     - 58.1
-     -  
-     -  
-     - extracted, pfdcp
+     - 74.6
+     - 69.0
+     - 108.0
+     - extracted, pfdcp (ss and ff outside CI)
    * - Static phase error over the 16 mismatch samples, least / mean / spread (ps, ps rms)
      - spread at most 8, a design review aim
-     - 18.0 / 36.3 / 11.6
-     -  
-     -  
-     - extracted, pfdcp
+     - 20.7 / 36.6 / 14.7
+     - 20.9 / 43.3 / 15.0
+     - 23.1 / 56.6 / 25.1
+     - extracted, pfdcp (ss and ff outside CI)
    * - Integral pump up/down mismatch (%)
      -  
-     - 4.3
-     - 5.4
-     - 3.7
+     - 4.5
+     - 5.8
+     - 3.6
      - extracted, pfdcp
    * - Skew at the pump switches, up after dn / upb after dnb, inputs together (ps)
      -  
@@ -419,51 +419,51 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - extracted, pfdcp
    * - Ip at codes 0 / 31 (uA)
      -  
-     - 34.8 / 150.7
-     - 34.1 / 149.8
-     - 35.0 / 148.1
+     - 34.5 / 150.1
+     - 33.9 / 148.1
+     - 34.8 / 146.7
      - extracted, pfdcp
    * - Ip*Rp at codes 0 / 31 (V)
      -  
-     - 1.39 / 6.03
-     - 1.63 / 7.16
-     - 1.17 / 4.96
+     - 1.38 / 6.00
+     - 1.62 / 7.08
+     - 1.16 / 4.92
      - extracted, pfdcp
    * - Ii/Ip at codes 0 / 31
      -  
      - 0.256 / 0.276
-     - 0.260 / 0.276
-     - 0.254 / 0.282
+     - 0.260 / 0.278
+     - 0.255 / 0.283
      - extracted, pfdcp
    * - PFD reset pulse (ps)
      -  
-     - 248
-     - 350
-     - 184
+     - 252
+     - 355
+     - 188
      - extracted, pfdcp
    * - Initial phase error of the transistor loop (ps)
      - at least 1000
-     - 1481
-     - 1500
-     - 1402
+     - 1442
+     - 1457
+     - 1413
      - extracted, loop
    * - Locked phase error, largest deviation over the last 10 cycles (ps)
      - at most 50
-     - 5.99
-     - 2.04
-     - 9.64
+     - 6.50
+     - 2.22
+     - 7.63
      - extracted, loop
    * - Locked mean phase error (ps)
      -  
      - -29.3
-     - 38.8
-     - -51.8
+     - 36.9
+     - -54.0
      - extracted, loop
    * - Model against transistors, largest difference a cycle (% of the step)
      - at most 20
-     - 4.72
-     - 4.95
-     - 5.96
+     - 4.52
+     - 1.97
+     - 5.66
      - model and extracted, loop
    * - Power locked at 1000 MHz (mW)
      - at most 14 at tt
@@ -485,21 +485,21 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - model, loop
    * - Reference spur at 1000 MHz, 20 cycles past the model's count (dBc)
      - at most -32 (stretch -35)
-     - -55.83
-     - -60.98
-     - -51.82
+     - -55.66
+     - -61.27
+     - -51.99
      - extracted, loop
    * - Peak-to-peak TIE over the same 20 cycles (ps)
      - at most 20
-     - 4.43
-     - 4.48
-     - 8.55
+     - 4.83
+     - 4.70
+     - 10.27
      - extracted, loop
    * - Window's mean phase error / drift (ps)
      -  
-     - -21.3 / 2.2
-     - 35.0 / -3.0
-     - -34.5 / 12.1
+     - -20.2 / 3.0
+     - 33.0 / -2.9
+     - -35.6 / 16.9
      - extracted, loop
    * - Bandwidth after trim, least / greatest over N (MHz)
      - 1.0 to 2.5
@@ -521,9 +521,9 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - model with the RTL, bandwidth
    * - Lock from cold start, worst of N and 8 phases (us)
      - at most 30
-     - 22.76
-     - 23.12
-     - 22.04
+     - 23.08
+     - 23.84
+     - 22.20
      - model with the RTL, model
    * - Random jitter, 10 kHz to 25 MHz, an estimate (ps rms)
      - at most 12 at ss (stretch 9)
@@ -563,9 +563,9 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - extracted, startup
    * - Ring settled within 0.5% after en_vco (ns)
      - at most 320 (project)
-     - 78.8
-     - 153.0
-     - 7.2
+     - 89.8
+     - 113.2
+     - 6.2
      - extracted, startup
    * - Logic bench cases / failures / listed misses
      - at least 12 / 0
@@ -774,8 +774,8 @@ Plots
 Runs
 ----
 
-The electrical table and the jitter table come from the run of ``.ci/run`` on a clean clone of commit e6e2312 held to two cores (``signoff run -j 2``, 24 December, exit 0). Against the run of commit a803392 only the flow's slacks, the logic's area and fracdiv's figures moved, by the amounts given with them. The fractional divider's table and the divider's rows come from the run of ``.ci/run`` on a clean clone of commit 6716535 on eight cores (``signoff run -j 8``, 25 December, exit 0), in which the loop's, the static phase error's, the flow's and the bandwidth bench's figures read as in the run of e6e2312. Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
+The electrical table, the jitter table and the fractional divider's table come from the run of ``.ci/run`` on a clean clone of commit 33bd3f6 on eight cores (``signoff run -j 8``, 25 December, exit 0), the first on the core merged with the kit's own counts and the PFD held reset while en_pump is low. The worst and spread of the mismatch samples at ss and ff come from signoff sim pfdcp with its samples at those corners on the same circuits, outside CI. Each bench's log is under build/signoff/picklock/spec/BENCH/CORNER/ in that run. The logic's area and power come from the flow bench of the same run (the stock flow's reports under build/signoff/picklock/spec/flow/tt/orfs/).
 The chain's own design bench, ``make mmd``, is not a CI bench. The figures from it in the design failures were run on 24 December, on the chain before its start hold.
 The extracted/bare-schematic ratios come from the vco bench on the core's schematic with no wire loads inside the core (signoff sim vco at each corner, 22 December), and the tuning curves from ``make vco`` on the extraction; the VCO core has not changed since.
-The crossings come from ``make crossings`` and ``make margins`` on commit 5ef2cc0, which has the circuits of 0b757ea and older parameter sets that neither target reads. The lock and phase-noise plots come from ``make lock`` and ``make noise`` on commit a1d4c27, whose circuits, model and parameter sets are those of 0b757ea.
+The crossings come from ``make crossings`` and ``make margins`` on commit 5ef2cc0, which has the circuits of 0b757ea and older parameter sets that neither target reads, before the core's merge with the kit's counts and the PFD's reset, and have not been run since. The lock and phase-noise plots come from ``make lock`` and ``make noise`` on commit a1d4c27, whose circuits, model and parameter sets are those of 0b757ea, and have not been drawn again on the merged core.
 The spur and TIE come from the loop run's 20 reference cycles past the model's count, at the run's 20 ps step, which the step study at tt did not confirm (TIE 7.32, 5.94 and 3.61 ps and spur -57.67, -56.14 and -58.78 dBc at 20, 10 and 5 ps, from one preset on the parameter sets before the smaller Cp). The step study was not rerun.

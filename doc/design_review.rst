@@ -351,7 +351,7 @@ A clean clone of the landed fractional divider was run as CI runs it, held to tw
      - fracdiv ran the extracted ring and the integer divider through about 2,600 input periods a corner at 50 points a period: 54.2 CPU-minutes in a two-core run, more than every other block bench together, and on eight cores it started 17 minutes into the run and ran 27 minutes a corner.
      - serious
      - Short probes of the loaded ring read the tap's period, duty cycle and 20 to 80% edges. A kit clock inverter, fed by a pulse through 1 kohm at 0.95 of the ring's period and loaded so that its edges are no faster than the ring's, then clocks the chain through the sweep, the crossings, the steps and the start runs, with its duty cycle trimmed to the ring's in a short run with the chain counting. Its runs step at most a tenth of the fastest setting's period, and the modulus bits change 2.4 to 2.5 ns after the fall of fdiv through an RC delay rather than event-driven buffers, whose events cut the step. Only the modulator's 16 cycles run on the ring at 50 points a period, where the setup margin and the delay spread are read. The integer divider bench is driven the same way, and frac_divider_counts stands beside the loop-level rows.
-     - fracdiv alone at tt, ss and ff (signoff sim on commit 90d93b9, 25 December): 0 miscounts over 100, 100 and 99 periods, the inverter's edges 1.04 to 1.16 times the ring's after the trim and its duty cycle within 0.11 points of it. It took 17.5 CPU-minutes over three corners alone on the machine and 21.9 beside other runs, against its envelope of 18 (Design failures, Continuous integration over its two-core budget). The divider bench counted right at tt, ss and ff and at the four crossings, and its fault still gives 18 miscounts at tt.
+     - fracdiv alone at tt, ss and ff (signoff sim on commit 90d93b9, 25 December): 0 miscounts over 100, 100 and 99 periods, the inverter's edges 1.04 to 1.16 times the ring's after the trim and its duty cycle within 0.11 points of it. It took 17.5 CPU-minutes over three corners alone on the machine and 21.9 beside other runs, against its envelope of 18 (Design failures, Continuous integration over its two-core budget). In the eight-core run of ``.ci/run`` on commit 33bd3f6, on the merged core and a machine running at about half the speed, it read the same counts and took 52.4 CPU-minutes. The divider bench counted right at tt, ss and ff and at the four crossings, and its fault still gives 18 miscounts at tt.
    * - V30
      - frac_en comes straight from its register, so fractional mode set before the PLL is enabled released the cells with their clock stopped for the 1 us bias wait, and the ring then started them from whatever state leakage left. A start from the operating point had divided by M - 1 at every modulus.
      - serious
@@ -371,7 +371,7 @@ A clean clone of the landed fractional divider was run as CI runs it, held to tw
      - The first CPU envelopes summed to about 177 CPU-minutes, over what two cores run in 90 minutes, and no bench's CPU was held against its envelope.
      - serious
      - make cpu prints each bench's CPU beside its envelope. fracdiv and the divider bench run their sequences from the inverter, and the divider bench with its fault falls from 13.5 to about 5 CPU-minutes.
-     - make cpu in the eight-core and two-core runs of ``.ci/run`` (README, CPU and wall time), each bench beside its envelope. The eight-core run of 6716535 took 31 min 38 s and 162.7 CPU-minutes and the two-core run of 62d97a5, which differs in comments and documents only, 80 min 51 s and 152.0 CPU-minutes, both inside their budgets. fracdiv, the model, bandwidth, pfdcp, vco and startup benches are still over their envelopes, and the next part's benches do not fit until the merged core's savings land.
+     - make cpu in the runs of ``.ci/run`` (README, CPU and wall time), each bench beside its envelope. The eight-core run of 6716535 took 31 min 38 s and 162.7 CPU-minutes and the two-core run of 62d97a5 80 min 51 s and 152.0 CPU-minutes, both inside their budgets. The eight-core run of 33bd3f6, on the merged core with the PFD's reset, took 53 min 25 s and 334.6 CPU-minutes on a machine that ran the same decks at about half the speed, with every bench over its envelope; its two-core run is not measured, and the budget is back in the pending list until both are measured again.
 
 What was run
 ------------
@@ -382,7 +382,7 @@ The rows V11, V12 and V17 to V19 were covered by the two runs of ``.ci/run`` on 
 
 The covering runs of V20 to V22 are signoff sim fracdiv at tt, ss and ff on the circuits of commit ff871d3 with the extracted core (24 December), and those of V23 are the runs named in its row.
 
-The covering runs of V28, V30 and V33 are the runs of ``.ci/run`` on clean clones named in their rows, on eight cores and held to two, and signoff sim of the start runs alone at two crossings (25 December), with the VCO core extracted from its drawing and every other block as its schematic.
+The covering runs of V24, V28 to V30 and V33 are the runs of ``.ci/run`` on clean clones and the signoff sim runs named in their rows, on eight cores and held to two, and signoff sim of the start runs alone at two crossings (25 December), with the VCO core extracted from its drawing and every other block as its schematic.
 
 The covering runs of Q1, Q4 and Q5 are the logic bench and the C unit tests in the two-core run of ``.ci/run`` on a clean clone of commit f4c03c6 (exit 0, 78 min 39 s) and the eight-core run of commit 187a5b3, and that of Q2 is fracdiv with the benches named in its row. Q3 has no covering run yet.
 

@@ -569,7 +569,7 @@ Continuous integration over its two-core budget
         - not read
         - not taken
 
-   Open: fracdiv took 17.5 CPU-minutes over three corners alone on the machine and 21.9 beside other runs (signoff sim fracdiv at tt, ss and ff on commit 90d93b9, 25 December), against its envelope of 18, and the ring deck of the same run moved from 14.2 to 20.7 CPU-s between two such runs, so this host's load decides which side of the envelope it falls. The merged core with the kit's counts and the PFD's reset are now taken (item 13). The two-core run of .ci/run on the present state is in the README, and what the fractional benches of the next part need beyond it is still to be found, the loop's closed run being the largest share.
+   Open: fracdiv took 17.5 CPU-minutes over three corners alone on the machine and 21.9 beside other runs (signoff sim fracdiv at tt, ss and ff on commit 90d93b9, 25 December), against its envelope of 18, and the ring deck of the same run moved from 14.2 to 20.7 CPU-s between two such runs, so this host's load decides which side of the envelope it falls. The merged core with the kit's counts and the PFD's reset are now taken (item 13). The eight-core run of .ci/run on the present state (commit 33bd3f6, 25 December) exited with 0 after 53 min 25 s and 334.6 CPU-minutes, on a machine that ran the same decks at about half the speed of the day's earlier runs (fracdiv 52.4 CPU-minutes), and its two-core run is not measured. What the fractional benches of the next part need beyond the budget is still to be found, the loop's closed run being the largest share.
 
 Logic
 -----

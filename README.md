@@ -39,7 +39,7 @@ The datasheet, doc/datasheet.rst, gives the pins, the operation and programming,
 
 ## Results
 
-Every figure below comes from the CI run of commit 6716535 on eight cores on 25 December (`.ci/run` on a clean clone with an empty HOME, `signoff run -j 8`, exit 0 after 31 min 38 s), unless a paragraph below names another run. Against the two-core run of commit e6e2312 only the divider's and the fractional divider's figures moved, because both benches now clock their dividers from a kit inverter at 0.95 of the period that short probes of the loaded ring read: the slowest setting reads about 1.3% lower, since a 24 ns probe sees the ring still creeping. The other benches did not change. Of their figures the loop's locked errors, the static phase errors, the flow's slacks and the model's bandwidth and margin were read again in this run and are the same as below; the rest come from the run of e6e2312 and were not compared line by line. In the divider and fracdiv rows, "extracted ring probes" marks the ring's figures read on the extracted core, while the divider's counts come from the inverter's runs. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into m) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
+Every figure below comes from the CI run of commit 33bd3f6 on eight cores on 25 December (`.ci/run` on a clean clone with an empty HOME, `signoff run -j 8`, exit 0 after 53 min 25 s), unless a paragraph below names another run. Against the runs of 6716535 and e6e2312 the core's fingers are merged with the kit's own counts and the PFD is held reset while en_pump is low, so every loop, model, pfdcp, startup, divider and fracdiv figure was read again on the new netlist, and the parameter sets were refitted. The worst and spread of the mismatch samples at ss and ff come from signoff sim pfdcp with its samples at those corners on the same circuits, outside CI, whose row runs them at tt. In the divider and fracdiv rows, "extracted ring probes" marks the ring's figures read on the extracted core, while the divider's counts come from the inverter's runs. `.ci/run` simulates every bench at tt, ss and ff and leaves each run's log under build/signoff/. "Extracted" marks a transistor figure of a bench in which the VCO core is Magic's extraction of the drawn core (layout/vco_core.tcl, parallel fingers merged into counted instances) and every other block is its schematic with junction areas and estimated wire loads; every bench that holds the core does so. "Schematic" marks a bench without the core. Model figures come from the phase-domain model fitted at the same corner in the same bench, on the extracted core. signoff's own table labels all of these rows "on the schematic", because the other blocks are not drawn. Limits are the specification's unless marked project.
 
 | Figure | Limit | tt | ss | ff | Source, bench |
 |---|---|---|---|---|---|
@@ -56,38 +56,38 @@ Every figure below comes from the CI run of commit 6716535 on eight cores on 25 
 | VCO core power at band 32 (mW) | | 5.52 | 4.26 | 7.63 | extracted, vco |
 | Divider miscounts, fastest and slowest VCO setting, N = 16, 18, 20 | 0 | 0 | 0 | 0 | extracted ring probes, divider |
 | Fastest / slowest VCO setting, from 12 and 24 ns probes (MHz) | | 1431 / 435 | 1182 / 325 | 1933 / 658 | extracted, divider |
-| fdiv duty, least / greatest (%) | 40 to 60, a design target | 44.9 / 51.5 | 44.7 / 51.2 | 45.0 / 52.0 | extracted ring probes, divider |
+| fdiv duty, least / greatest (%) | 40 to 60, a design target | 44.9 / 51.5 | 44.7 / 51.1 | 45.0 / 52.0 | extracted ring probes, divider |
 | Fractional divider miscounts over the modulus sequence and six starts, fastest and slowest VCO setting | 0 | 0 | 0 | 0 | extracted ring probes and ring run, fracdiv |
-| Static phase error (ps) | at most 100 | 26.3 | 29.2 | 64.7 | extracted, pfdcp |
-| Static phase error, worst of 16 mismatch samples (ps) | at most 100 | 58.1 | | | extracted, pfdcp |
-| Static phase error over the 16 mismatch samples, least / mean / spread (ps, ps rms) | spread at most 8, a design review aim | 18.0 / 36.3 / 11.6 | | | extracted, pfdcp |
-| Integral pump up/down mismatch (%) | | 4.3 | 5.4 | 3.7 | extracted, pfdcp |
+| Static phase error (ps) | at most 100 | 26.1 | 29.3 | 64.3 | extracted, pfdcp |
+| Static phase error, worst of 16 mismatch samples (ps) | at most 100 | 74.6 | 69.0 | 108.0 | extracted, pfdcp (ss and ff outside CI) |
+| Static phase error over the 16 mismatch samples, least / mean / spread (ps, ps rms) | spread at most 8, a design review aim | 20.7 / 36.6 / 14.7 | 20.9 / 43.3 / 15.0 | 23.1 / 56.6 / 25.1 | extracted, pfdcp (ss and ff outside CI) |
+| Integral pump up/down mismatch (%) | | 4.5 | 5.8 | 3.6 | extracted, pfdcp |
 | Skew at the pump switches, up after dn / upb after dnb, inputs together (ps) | | 14.2 / -16.7 | 23.3 / -31.9 | 9.1 / -5.9 | extracted, pfdcp |
-| Ip at codes 0 / 31 (uA) | | 34.8 / 150.7 | 34.1 / 149.8 | 35.0 / 148.1 | extracted, pfdcp |
-| Ip*Rp at codes 0 / 31 (V) | | 1.39 / 6.03 | 1.63 / 7.16 | 1.17 / 4.96 | extracted, pfdcp |
-| Ii/Ip at codes 0 / 31 | | 0.256 / 0.276 | 0.260 / 0.276 | 0.254 / 0.282 | extracted, pfdcp |
-| PFD reset pulse (ps) | | 248 | 350 | 184 | extracted, pfdcp |
-| Initial phase error of the transistor loop (ps) | at least 1000 | 1481 | 1500 | 1402 | extracted, loop |
-| Locked phase error, largest deviation over the last 10 cycles (ps) | at most 50 | 5.99 | 2.04 | 9.64 | extracted, loop |
-| Locked mean phase error (ps) | | -29.3 | 38.8 | -51.8 | extracted, loop |
-| Model against transistors, largest difference a cycle (% of the step) | at most 20 | 4.72 | 4.95 | 5.96 | model and extracted, loop |
+| Ip at codes 0 / 31 (uA) | | 34.5 / 150.1 | 33.9 / 148.1 | 34.8 / 146.7 | extracted, pfdcp |
+| Ip*Rp at codes 0 / 31 (V) | | 1.38 / 6.00 | 1.62 / 7.08 | 1.16 / 4.92 | extracted, pfdcp |
+| Ii/Ip at codes 0 / 31 | | 0.256 / 0.276 | 0.260 / 0.278 | 0.255 / 0.283 | extracted, pfdcp |
+| PFD reset pulse (ps) | | 252 | 355 | 188 | extracted, pfdcp |
+| Initial phase error of the transistor loop (ps) | at least 1000 | 1442 | 1457 | 1413 | extracted, loop |
+| Locked phase error, largest deviation over the last 10 cycles (ps) | at most 50 | 6.50 | 2.22 | 7.63 | extracted, loop |
+| Locked mean phase error (ps) | | -29.3 | 36.9 | -54.0 | extracted, loop |
+| Model against transistors, largest difference a cycle (% of the step) | at most 20 | 4.52 | 1.97 | 5.66 | model and extracted, loop |
 | Power locked at 1000 MHz (mW) | at most 14 at tt | 7.37 | 6.12 | 9.48 | extracted, loop |
 | Band / trim code of the loop run | | 14 / 13 | 5 / 17 | 37 / 13 | model, loop |
 | Loop run length from the model (reference cycles) | at most 90 | 74 | 81 | 62 | model, loop |
-| Reference spur at 1000 MHz, 20 cycles past the model's count (dBc) | at most -32 (stretch -35) | -55.83 | -60.98 | -51.82 | extracted, loop |
-| Peak-to-peak TIE over the same 20 cycles (ps) | at most 20 | 4.43 | 4.48 | 8.55 | extracted, loop |
-| Window's mean phase error / drift (ps) | | -21.3 / 2.2 | 35.0 / -3.0 | -34.5 / 12.1 | extracted, loop |
+| Reference spur at 1000 MHz, 20 cycles past the model's count (dBc) | at most -32 (stretch -35) | -55.66 | -61.27 | -51.99 | extracted, loop |
+| Peak-to-peak TIE over the same 20 cycles (ps) | at most 20 | 4.83 | 4.70 | 10.27 | extracted, loop |
+| Window's mean phase error / drift (ps) | | -20.2 / 3.0 | 33.0 / -2.9 | -35.6 / 16.9 | extracted, loop |
 | Bandwidth after trim, least / greatest over N (MHz) | 1.0 to 2.5 | 1.53 / 1.65 | 1.52 / 1.64 | 1.54 / 1.65 | model, bandwidth |
 | Phase margin after trim, least over N (deg) | at least 50 | 60.1 | 59.2 | 59.5 | model, bandwidth |
 | Trim codes chosen by the logic, N = 16 / 18 / 20 | | 16-17 / 13-15 / 13 | 21-22 / 18-20 / 16-18 | 18-20 / 16 / 14-15 | model with the RTL, bandwidth |
-| Lock from cold start, worst of N and 8 phases (us) | at most 30 | 22.76 | 23.12 | 22.04 | model with the RTL, model |
+| Lock from cold start, worst of N and 8 phases (us) | at most 30 | 23.08 | 23.84 | 22.20 | model with the RTL, model |
 | Random jitter, 10 kHz to 25 MHz, an estimate (ps rms) | at most 12 at ss (stretch 9) | 4.73 | 2.82 | 4.95 | model estimate, model |
 | C bring-up runs at N = 16, 18, 20 that did not report lock | 0 | 0 | 0 | 0 | C on the RTL in Verilator with the model, model |
 | C bring-up's report of an absent reference (us) | at most 100 | 1.91 | 1.91 | 1.91 | C on the RTL in Verilator with the model, model |
 | C bring-up's own cases failed (reference lost in lock, failing calibration, N changed after lock, of 7) | | 0 | 0 | 0 | C on the RTL in Verilator with the model, model |
 | Fresh fit against the committed parameter set, largest difference as a share of its tolerance | at most 1, or the bench fails (project) | 0 | 0 | 0 | model, model |
 | Ring start after en_vco, from a cold supply (ns) | at most 20 (project) | 0.82 | 1.03 | 0.58 | extracted, startup |
-| Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 78.8 | 153.0 | 7.2 | extracted, startup |
+| Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 89.8 | 113.2 | 6.2 | extracted, startup |
 | Logic bench cases / failures / listed misses | at least 12 / 0 | 36 / 0 / 3 | | | RTL with the model, logic |
 | Fractional cold starts at 915 MHz on the unscaled loop, spread of the last 50 phase errors less the quantization term (ps) | | 179.5 | 136.8 | 237.8 | RTL with the model, logic (listed misses) |
 | Unknown logic outputs after reset | 0 | 0 | | | RTL, reset |
@@ -124,27 +124,28 @@ The taps bench (`make -j 2 taps`, signoff sim at each corner on commit 5ef2cc0, 
 
 ### CPU and wall time
 
-`.ci/run` ran on clean clones with an empty HOME and nothing else running, on all eight cores (commit 6716535, `signoff run -j 8`) and held to two cores (`taskset -c 0,1`, so `signoff run -j 2`, commit 62d97a5, which differs from 6716535 in comments and documents only), on 25 December. CPU is user and system time of the whole run (/usr/bin/time). Each bench's CPU is the sum of its own printed CPU figure over its corners and samples, from `make cpu`, which prints it beside the plan's envelope. The envelopes of the loop, model, bandwidth, pfdcp, vco and startup benches assume the core's fingers merged as in the design failures (Continuous integration over its two-core budget, item 13), which is not yet taken.
+`.ci/run` ran on a clean clone of commit 33bd3f6 with an empty HOME and nothing else running, on all eight cores (`signoff run -j 8`), on 25 December: exit 0 after 53 min 25 s and 334.6 CPU-minutes (user and system time, /usr/bin/time), with 596 unit tests, 4 of 4 faults caught and SIGNOFF OPEN on the pending rows only. That is over the plan's 45 minutes. The machine ran about half as fast as in the day's earlier runs: the same decks took about twice the CPU (the loop bench 87.0 CPU-minutes against 35.5 in the run of 6716535, fracdiv 52.4 against 17.5 alone on the machine earlier on 25 December), and a loop of 10^7 Python additions took 1.58 s of user time on the idle machine at 14:56, against 1.07 s at 12:39. The two-core run of this state is not measured: one, on commit a08df53, which differs in comments only, was stopped after 18 minutes so that the eight-core run could finish within the session. Each bench's CPU is the sum of its own printed CPU figure over its corners and samples, from `make cpu`, which prints it beside the plan's envelope.
 
 | Run | Wall time | CPU-minutes | Budget |
 |---|---|---|---|
-| Eight cores, 6716535 | 31 min 38 s | 162.7 | 45 min |
-| Two cores, 62d97a5 | 80 min 51 s | 152.0 | 90 min |
+| Eight cores, 33bd3f6 | 53 min 25 s | 334.6 | 45 min |
+| Eight cores, 6716535 (before the merge and the PFD's reset) | 31 min 38 s | 162.7 | 45 min |
+| Two cores, 62d97a5 (before the merge and the PFD's reset) | 80 min 51 s | 152.0 | 90 min |
 
-| Bench, three corners | CPU-min, eight cores | CPU-min, two cores | Envelope |
+| Bench, three corners | CPU-min, eight cores, 33bd3f6 | CPU-min, eight cores, 6716535 | Envelope |
 |---|---|---|---|
-| loop | 35.5 | 31.8 | 42 |
-| model | 38.5 | 35.2 | 26 |
-| bandwidth and the fault on its row | 10.2 + 10.4 | 9.4 + 10.7 | 20 |
-| fracdiv (probes, the sequence from the inverter, six starts, 16 modulator cycles on the ring) | 27.1 | 23.6 | 18 |
-| pfdcp, with 16 mismatch samples | 11.7 | 11.2 | 8 |
-| vco | 9.5 | 9.8 | 7 |
-| divider and the fault on it | 2.1 + 1.9 | 2.1 + 2.0 | 7 |
-| startup | 6.0 | 6.7 | 6 |
-| logic, reset, flow and the two logic faults | 1.1 + 0.0 + 4.0 + 1.0 + 1.1 | 1.1 + 0.0 + 3.7 + 1.2 + 1.1 | 8 |
-| Sum of the benches | 160.1 | 149.6 | 142 |
+| loop | 87.0 | 35.5 | 42 |
+| model | 80.3 | 38.5 | 26 |
+| bandwidth and the fault on its row | 19.1 + 11.2 | 10.2 + 10.4 | 20 |
+| fracdiv | 52.4 | 27.1 | 18 |
+| pfdcp, with 16 mismatch samples | 29.2 | 11.7 | 8 |
+| vco | 16.2 | 9.5 | 7 |
+| divider and the fault on it | 4.3 + 2.7 | 2.1 + 1.9 | 7 |
+| startup | 11.9 | 6.0 | 6 |
+| logic, reset, flow and the two logic faults | 2.7 + 0.0 + 9.4 + 2.0 + 1.9 | 1.1 + 0.0 + 4.0 + 1.0 + 1.1 | 8 |
+| Sum of the benches | 330.3 | 160.1 | 142 |
 
-The eight-core run is inside its 45 minutes. fracdiv is over its envelope by a third to a half: its inverter runs cost 0.14 CPU-s a period at the fastest setting and 0.22 at the slowest, and the start hold added about a fifth to the chain's CPU, where the envelope assumed 0.14 for both (Design failures, Continuous integration over its two-core budget, item 15). The divider bench with its fault fell from 13.5 CPU-minutes (6.4 + 7.1 in the two-core run of d63373f) to 4.0 and 4.1. Held to two cores the run took 80 min 51 s, inside its 90 minutes, and both exited with 0, 4 of 4 faults caught and SIGNOFF OPEN on the pending rows only. The next part's fractional benches (frac and fracmodel, envelopes 20 and 12 CPU-minutes) would take the two-core run past 90 minutes unless the savings of the merged core land first.
+Every bench is over its envelope in the run of 33bd3f6, because of the machine's speed on that run, so the table does not show what the merge saved. The side-by-side trials of the merge at tt (Design failures, Continuous integration over its two-core budget, item 13) took the vco bench from 176.7 to 118.5 CPU-s and the loop bench from 838 to 701 CPU-s. fracdiv alone on the machine took 17.5 CPU-minutes over three corners on the same circuits. The budgets are to be measured again, held to two cores and on eight, on a machine running at the speed of the earlier runs.
 
 ## Loop bring-up
 
@@ -195,7 +196,7 @@ Other targets: `make vco`, `make pfdcp`, `make divider`, `make startup` and `mak
 ## Open items
 
 signoff/pending lists every row and part that is not met or not built, with its reason, and CI prints it. It holds the six rows of the fractional-N mode's loop, which is not yet scaled for the mode, the mismatch spread of the static phase error, the mismatch samples at ff that read over 100 ps, and two tool rows: Magic's full rules mark every gate of the kit's own varactor generator as an uncontacted tap (licon.16), and the kit's KLayout deck, which reads the core clean, stands in; and signoff's extraction check reads a varactor's size from m alone, so the core's merged varactors keep one finger's mismatch. Beyond the pending list:
-- The core's fingers are now merged with the kit's own counts and the PFD is held reset while en_pump is low (Design review, V24 and V29). In the trial of 24 December the merge took a third off the vco bench's CPU and a sixth off the loop bench's at tt (Design failures, Continuous integration over its two-core budget, item 13). The CI runs of this state and each bench's CPU against its envelope are in CPU and wall time.
+- The core's fingers are now merged with the kit's own counts and the PFD is held reset while en_pump is low (Design review, V24 and V29). In the trial of 24 December the merge took a third off the vco bench's CPU and a sixth off the loop bench's at tt (Design failures, Continuous integration over its two-core budget, item 13). The eight-core CI run of this state took 53 min 25 s, over the plan's 45 minutes, on a machine running about half as fast as for the earlier runs, and the two-core run of this state is not measured, so both budgets are open until they are measured again (CPU and wall time).
 - The fractional divider's cells are held until its clock runs, and fdiv first rises at a load point, so fractional mode may be set before the PLL is enabled. The state in which the chain before that change counted one input period short at every modulus was reached from a held start of the old chain, and it is fracdiv's forced start: the present chain counts right from its first or second period there at tt, ss, ff, ss_cold and ff_hot_low. What held the old chain in that state is not found (Design failures, Fractional divider released with its clock stopped, and its first period after a start).
 - The loop decks, the divider bench, the start-up bench and the bring-up leave the fractional divider's chain out behind its gated buffer, which stays on the vco tap (benches/standin/div_mmd.spice): held in integer mode it only leaks (fracdiv's idle_current_ua), but its devices doubled a loop-level run's CPU. In the start-up run at tt it moved the ring's frequency by at most 0.03% in any 40 ns window (Design failures, Fractional divider's cost in the integer runs). The chain's own design bench, `make mmd`, stays outside CI; at tt it counts one period long at 2.9 GHz at the moduli with p0 high and p1 low, twice the fastest setting at tt, an open miss of the plan's design aim (Design failures, Fractional divider one period long at 2.9 GHz at tt). It starts with frac_en high at its operating point, which leaves the chain's start flip-flops to that point, and it has not been run on the present chain.
 - fdiv's rise in fractional mode moved with the modulus sequence by up to 21.4 ps at ss over every modulus on the chain before its start hold. fracdiv now reads the spread over the modulator's 16 cycles on the ring only (delay_spread_ps, moduli 14 to 19), so the fractional event model of the next part is to carry the larger figure until the present chain is read over every modulus on the ring.
