@@ -575,9 +575,9 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - RTL with the model, logic
    * - Fractional cold starts at 915 MHz on the unscaled loop, spread of the last 50 phase errors less the quantization term (ps)
      -  
-     - 179.5
+     - 179.4
      - 136.8
-     - 237.8
+     - 237.6
      - RTL with the model, logic (listed misses)
    * - Unknown logic outputs after reset
      - 0

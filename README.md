@@ -89,7 +89,7 @@ Every figure below comes from the CI run of commit 33bd3f6 on eight cores on 25 
 | Ring start after en_vco, from a cold supply (ns) | at most 20 (project) | 0.82 | 1.03 | 0.58 | extracted, startup |
 | Ring settled within 0.5% after en_vco (ns) | at most 320 (project) | 89.8 | 113.2 | 6.2 | extracted, startup |
 | Logic bench cases / failures / listed misses | at least 12 / 0 | 36 / 0 / 3 | | | RTL with the model, logic |
-| Fractional cold starts at 915 MHz on the unscaled loop, spread of the last 50 phase errors less the quantization term (ps) | | 179.5 | 136.8 | 237.8 | RTL with the model, logic (listed misses) |
+| Fractional cold starts at 915 MHz on the unscaled loop, spread of the last 50 phase errors less the quantization term (ps) | | 179.4 | 136.8 | 237.6 | RTL with the model, logic (listed misses) |
 | Unknown logic outputs after reset | 0 | 0 | | | RTL, reset |
 | Drawn core area (um2) | | 29 398 | | | layout, vco_core |
 | Logic: route violations | 0 | 0 | | | stock OpenROAD flow, flow |
