@@ -227,7 +227,7 @@ PFD powering up with a flip-flop set
 
 Operating point overflow in a new mismatch draw
    With the merged netlist, pfdcp's mismatch sample 5 at tt printed "out of range for cosh" from a core varactor's charge expression during gmin stepping, and signoff took the sample as void. The merge had changed the order in which every device draws its mismatch, so each sample was a new draw.
-   In DC a varactor's inner node hangs on its gate resistance alone, and a Newton step threw it over 100 V away. The operating points of all 14 transients of every sample were run alone at tt, ss and ff (ngspice outside signoff, 25 December). With noopiter, as committed, tt sample 5 overflowed. A plain first Newton pass cured it but overflowed at ff sample 2. Node sets of 0.9 V on the six merged varactors' inner nodes, written by the merge into the core's subcircuit, cleared all 51 samples but one at ss (1.71 V), and node sets at the corner's vdd/2 cleared every one of them. The core now carries the latter, and pfdcp at tt and ss gave every sample (signoff sim pfdcp, 25 December).
+   In DC a varactor's inner node hangs on its gate resistance alone, and a Newton step threw it over 100 V away. The operating points of all 14 transients of every sample were run alone at tt, ss and ff (ngspice outside signoff, 25 December). With noopiter, as committed, tt sample 5 overflowed. A plain first Newton pass cured it but overflowed at ff sample 2. Node sets of 0.9 V on the six merged varactors' inner nodes, written by the merge into the core's subcircuit, cleared all 51 samples but one at ss (1.71 V), and node sets at the corner's vdd/2 cleared the 49 samples that the trial reached. The core now carries the latter, and pfdcp then gave every sample at tt, ss and ff (signoff sim pfdcp with its samples at each corner, and the CI run of 33bd3f6 at tt, 25 December).
 
 Static phase error at ff over the limit in a mismatch draw
    signoff's mismatch row runs its 16 samples at tt. On the merged netlist's draw they read 20.7 to 74.6 ps at tt (36.6 ps mean, 14.7 ps rms), and a run of the same samples at ss read 20.9 to 69.0 ps. At ff two of the 16 samples read 107.96 and 107.59 ps (23.1 to 108.0 ps, 56.6 ps mean, 25.1 ps rms) against the specification's 100 ps (signoff sim pfdcp with its samples at each corner, 25 December). The draw before the merge had read 58.1 ps at worst at tt, and had not been run at ss or ff.
@@ -355,7 +355,7 @@ Merged fingers moving as one finger in a mismatch run
    Every merged transistor, resistor and MIM capacitor now carries its count twice, as m and as the kit's parameter, and the merge takes transistor fingers in either order of source and drain with each junction summed on its node (407 kit devices in 83 instances, 57 of them transistors). The decoupling and the bias block's vcm capacitors are one counted instance each. The vco bench on the merged netlist reads within 0.03% of Magic's unmerged netlist in every frequency, tuning, overlap, power and tap figure at tt, ss and ff. Kp differs by up to 0.44% at ss (band 56, 10.295 against 10.25 MHz/V), a difference of 9 kHz over the 0.2 V step about vcm (signoff sim vco, 25 December).
 
 Varactor count that the extraction check does not read
-   The kit's varactor has no count for its mismatch alone: vm scales its mismatch and also multiplies its charge and gate resistance. A merged varactor written with vm in place of m simulates the same, but signoff's extraction check reads a varactor's size from w and m, and failed the vco bench ("W=90 in the schematic and W=5 in the layout").
+   The kit's varactor has no count for its mismatch alone: vm scales its mismatch and also multiplies its charge and gate resistance. By the kit's model text a merged varactor written with vm in place of m, with the two terminal capacitors that vm leaves alone added for the other fingers, is the same circuit, but signoff's extraction check reads a varactor's size from w and m, and failed the vco bench ("W=90 in the schematic and W=5 in the layout").
    Unmerged, the 72 varactor fingers took the vco bench from 262 to 1131 CPU-s at tt (signoff sim side by side, 25 December). The merged varactors keep m, and so move in a mismatch run as one finger each. They load vint and vprop in pfdcp, whose row reads the static phase error, and the ring in the loop runs, which have no mismatch. The item is a tool row in the pending list.
 
 Spur bench start
