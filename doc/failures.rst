@@ -356,7 +356,7 @@ Merged fingers moving as one finger in a mismatch run
 
 Varactor count that the extraction check does not read
    The kit's varactor has no count for its mismatch alone: vm scales its mismatch and also multiplies its charge and gate resistance. By the kit's model text a merged varactor written with vm in place of m, with the two terminal capacitors that vm leaves alone added for the other fingers, is the same circuit, but signoff's extraction check reads a varactor's size from w and m, and failed the vco bench ("W=90 in the schematic and W=5 in the layout").
-   Unmerged, the 72 varactor fingers took the vco bench from 262 to 1131 CPU-s at tt (signoff sim side by side, 25 December). The merged varactors keep m, and so move in a mismatch run as one finger each. They load vint and vprop in pfdcp, whose row reads the static phase error, and the ring in the loop runs, which have no mismatch. The item is a tool row in the pending list.
+   Unmerged, the 72 varactor fingers took the vco bench from 262 to 1131 CPU-s at tt (signoff sim side by side, 25 December). The merged varactors keep m, and so move in a mismatch run as one finger each. They load vint and vprop in pfdcp, whose row reads the static phase error, and the ring in the loop runs, which have no mismatch. pfdcp's 16 mismatch samples at tt with the varactors left one instance a finger read 20.67 to 74.45 ps (36.64 ps mean, 14.68 ps rms), against 20.68 to 74.57 ps with them merged (signoff sim pfdcp on a copy of the merged netlist, 25 December), so the row does not move. The item is a tool row in the pending list, with that run as the check that stands in.
 
 Spur bench start
    1. The first start was 547 ppm off after the open passes, and TIE read 86.9 ps at tt. Settling runs now continue from one another's last point.
