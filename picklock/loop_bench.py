@@ -161,11 +161,8 @@ def loop_mode():
     transistors = TransistorLoop(header, netlist, vdd, folder, nsel=nsel)
     if os.environ.get("PICKLOCK_LOOP_START", "").strip() == "1":
         # make pfdstart: only the bias runs, whose end is the state every loop run starts from
-        state = transistors.bias_run(band, trim)
-        first = pfd_state(state, vdd)
-        if first == ["dn"]:
-            state = transistors.bias_run(band, trim, clear_down=True)
-        print(f"bias_pfd_high = {' and '.join(first) or 'none'}")
+        state = transistors.cleared_bias_state(band, trim)
+        print(f"bias_pfd_high = {' and '.join(transistors.bias_pfd_high) or 'none'}")
         print(f"start_pfd_high = {' and '.join(pfd_state(state, vdd)) or 'none'}")
         print(f"loop_bench_cpu_s = {measure.cpu_seconds() - before:.0f}")
         return

@@ -287,14 +287,19 @@ class TransistorLoop:
         self.run(bias_deck(self.header, self.vdd, band, trim, pumps, clear_down, nsel=self.nsel), name)
         return read_state(path)
 
-    def biased_state(self, band, trim, pumps=True):
-        """The bias run's end state, with the first run's high PFD outputs kept in bias_pfd_high."""
-        state = self.bias_run(band, trim, pumps)
-        if not pumps:
-            return state
+    def cleared_bias_state(self, band, trim):
+        """The pumps-on bias run's end state after any clearing edge, with the first run's high PFD
+        outputs kept in bias_pfd_high."""
+        state = self.bias_run(band, trim)
         self.bias_pfd_high = pfd_state(state, self.vdd)
         if self.bias_pfd_high == ["dn"]:
-            state = self.bias_run(band, trim, pumps, clear_down=True)
+            state = self.bias_run(band, trim, clear_down=True)
+        return state
+
+    def biased_state(self, band, trim, pumps=True):
+        if not pumps:
+            return self.bias_run(band, trim, pumps=False)
+        state = self.cleared_bias_state(band, trim)
         high = pfd_state(state, self.vdd)
         if high:
             raise LoopError(f"the PFD leaves the bias run with {' and '.join(high)} high, so a pump is left on")
