@@ -111,6 +111,9 @@ vint is then left at the tap nearest the lock voltage, cal_force is released and
 Lock is declared after four 64-cycle windows with exactly 64 fdiv edges.
 It is dropped after a window that is off by two or more, when the count error summed since lock reaches two edges, or when either reference detector fires.
 The status register shows lock only while the reference is present.
+Band and trim stay as calibrated while the loop runs and do not follow temperature.
+A band calibrated at one end of the temperature range can miss the target at the other end, and does so at the slow and fast corners, which drops lock.
+picklock_start must then be called again.
 cal_fail is set when the second count still misses the window, or when the trim difference lies outside trim_bounds.
 A reference detector that fires during a count restarts calibration.
 
@@ -501,7 +504,7 @@ Every figure comes from the CI run named under Runs below, except where that sec
      - 33.0 / -2.9
      - -35.6 / 16.9
      - extracted, loop
-   * - Bandwidth after trim, least / greatest over N (MHz)
+   * - Bandwidth after trim, open-loop unity-gain frequency, least / greatest over N (MHz)
      - 1.0 to 2.5
      - 1.53 / 1.65
      - 1.52 / 1.64
@@ -718,7 +721,7 @@ Crossings
      - 42.4
      - 46.3
      - 64.3
-   * - Bandwidth after trim, least / greatest over N (MHz)
+   * - Bandwidth after trim, open-loop unity-gain frequency, least / greatest over N (MHz)
      - 1.44 / 1.58
      - 1.52 / 1.63
      - 1.51 / 1.66

@@ -77,7 +77,7 @@ Every figure below comes from the CI run of commit 33bd3f6 on eight cores on 25 
 | Reference spur at 1000 MHz, 20 cycles past the model's count (dBc) | at most -32 (stretch -35) | -55.66 | -61.27 | -51.99 | extracted, loop |
 | Peak-to-peak TIE over the same 20 cycles (ps) | at most 20 | 4.83 | 4.70 | 10.27 | extracted, loop |
 | Window's mean phase error / drift (ps) | | -20.2 / 3.0 | 33.0 / -2.9 | -35.6 / 16.9 | extracted, loop |
-| Bandwidth after trim, least / greatest over N (MHz) | 1.0 to 2.5 | 1.53 / 1.65 | 1.52 / 1.64 | 1.54 / 1.65 | model, bandwidth |
+| Bandwidth after trim, open-loop unity-gain frequency, least / greatest over N (MHz) | 1.0 to 2.5 | 1.53 / 1.65 | 1.52 / 1.64 | 1.54 / 1.65 | model, bandwidth |
 | Phase margin after trim, least over N (deg) | at least 50 | 60.1 | 59.2 | 59.5 | model, bandwidth |
 | Trim codes chosen by the logic, N = 16 / 18 / 20 | | 16-17 / 13-15 / 13 | 21-22 / 18-20 / 16-18 | 18-20 / 16 / 14-15 | model with the RTL, bandwidth |
 | Lock from cold start, worst of N and 8 phases (us) | at most 30 | 23.08 | 23.84 | 22.20 | model with the RTL, model |
